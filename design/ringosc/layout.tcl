@@ -1,0 +1,74 @@
+# Layout of the ringosc cells, run inside Magic with the kit's magicrc
+
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here .. ..]]
+lappend auto_path [file join $root lib]
+package require texring
+source [file join $here params.tcl]
+set build [file join $root build]
+file mkdir [file join $build mag] [file join $build gds]
+cd [file join $build mag]
+addpath [file join $root lib texring leaf]
+
+# Check that a leaf is the unit the parameter file sizes
+proc check_unit {type} {
+    global unit
+    set leaf [texring::leaf ${type}_unit]
+    foreach key {w l fingers} {
+        if {[dict get $leaf $key] != [dict get $unit($type) $key]} {
+            error "leaf ${type}_unit has $key [dict get $leaf $key], params.tcl says [dict get $unit($type) $key]"
+        }
+    }
+}
+
+# Strap the mirror's source column across the guard ring on its right,
+# which is drawn with the default space of 0.4 um and width of 0.3 um
+proc tie_source {column mirror_box} {
+    lassign $column x1 y1 x2 y2
+    lassign $mirror_box - - mx2
+    texring::strap metal1 [list $x1 $y1 [expr {$mx2 + 0.7}] $y2]
+}
+
+proc finish {cell} {
+    global build
+    select top cell
+    save $cell
+    gds write [file join $build gds $cell.gds]
+}
+
+# BIAS_P diode and the five ring headers on BIAS_F, in an n-well ring
+proc hdr_mirror {} {
+    global hdr_mirror
+    check_unit pmos
+    load hdr_mirror
+    set outputs {}
+    for {set i 1} {$i <= $hdr_mirror(headers)} {incr i} {
+        lappend outputs VR$i $hdr_mirror(header)
+    }
+    set mirror [texring::mirror -type pmos -reference [list BIAS_P $hdr_mirror(reference)] \
+        -outputs $outputs -gate BIAS_F -source VDD -rows $hdr_mirror(rows)]
+    set column [texring::port_box VDD]
+    texring::guard -kind ntap -box $mirror -port VDD
+    tie_source $column $mirror
+    finish hdr_mirror
+}
+
+# Core copy current into the BIAS_P diode, in a substrate ring
+proc core_nmirror {} {
+    global core_nmirror
+    check_unit nmos
+    load core_nmirror
+    set mirror [texring::mirror -type nmos -reference [list NCOPY $core_nmirror(reference)] \
+        -outputs [list BIAS_P $core_nmirror(output)] -source VSS -rows $core_nmirror(rows)]
+    set column [texring::port_box VSS]
+    texring::guard -kind ptap -box $mirror -port VSS
+    tie_source $column $mirror
+    finish core_nmirror
+}
+
+# Magic would fall back to its prompt on an error, so fail here
+if {[catch {hdr_mirror; core_nmirror} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,16 @@
+# Sizes of the ringosc cells, provisional until the sizing script writes this file
+
+# Leaf units of the mirrors, two fingers each
+set unit(pmos) {w 2.5 l 0.5 fingers 2}
+set unit(nmos) {w 2.0 l 1.0 fingers 2}
+
+# hdr_mirror: BIAS_P diode and five ring headers, 400 uA in all
+set hdr_mirror(reference) 5
+set hdr_mirror(header) 8
+set hdr_mirror(headers) 5
+set hdr_mirror(rows) 3
+
+# core_nmirror: core copy current into the BIAS_P diode, 1:5
+set core_nmirror(reference) 2
+set core_nmirror(output) 10
+set core_nmirror(rows) 1

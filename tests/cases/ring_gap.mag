@@ -1,0 +1,17 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< ptap >>
+rect 0 0 1000 60
+rect 0 740 480 800
+rect 520 740 1000 800
+rect 0 60 60 740
+rect 940 60 1000 740
+<< ptapc >>
+rect 14 14 986 46
+rect 14 754 466 786
+rect 534 754 986 786
+rect 14 96 46 704
+rect 954 96 986 704
+<< end >>

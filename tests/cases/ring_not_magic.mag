@@ -1,0 +1,2 @@
+ptap ring
+rect 0 0 10 10

@@ -1,0 +1,54 @@
+# texring
+
+texring is a library of Magic layout primitives for the IHP SG13G2 process, written in Tcl, and the first block built from it: `ringosc`, a temperature-compensated five-stage ring oscillator that gives a local 1 GHz clock to sensor and low-power radio chips running from -40 to 125 C.
+
+The oscillator has three parts. An HBT reference of the Banba type mixes a PTAT and a CTAT current so that the ring's own rise of frequency with temperature is cancelled. Five current-starved inverters share one virtual rail fed by PMOS headers that mirror that reference. A slicer and an inverter chain turn the ring's swing into a rail-to-rail clock on CLK. Its specification is `signoff/texring.limits.toml`, a locked copy that the project never edits.
+
+The library (`lib/texring`) draws matched devices for such blocks. Hand-drawn leaf cells hold one MOS unit each, and Tcl procedures tile them into primitives that label their ports on metal and return their bounding box.
+
+| Procedure | Draws |
+|---|---|
+| `texring::mirror` | an NMOS or PMOS current mirror, interdigitated, with dummies, the output gate optionally split from the reference |
+| `texring::guard` | a closed ptap ring in the substrate or ntap ring in an n-well around a box, contacted on Metal1 |
+| `texring::strap`, `texring::via1`, `texring::port_box` | routing helpers |
+
+The pair, npn13G2 array, rppd string and cap_cmim array primitives come next. `doc/library.rst` describes the procedures and the cells built so far, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
+
+## Commands
+
+On a fresh machine of the project's image, these two commands do all the set-up and run everything:
+
+    make        # build every layout and schematic from source, then run the sign-off
+    make test   # the project's own tests, then the sign-off
+
+`make` writes the layouts to `build/gds/` with Magic and rewrites the schematics in `cells/` from `design/ringosc/params.tcl`. `bash .ci/run` is what CI runs. It checks the tools, runs `make test` with an empty HOME, prints `signoff/pending` and ends with the count of the own tests.
+
+## Sign-off
+
+The project's sign-off is the `signoff` command of the machine image, run as `signoff run signoff/texring.toml`. The project writes none of the checks that it makes (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, and the benches at the corners of the specification). Only a run whose last line is `SIGNOFF PASS` is signed off. While the block is being built the run ends in `SIGNOFF OPEN`, and every item that is still open stands in `signoff/pending` with its reason.
+
+## Tools
+
+| Tool | Used for | Comes with |
+|---|---|---|
+| Magic | leaf cells, layout generation, GDS | machine image |
+| netgen | LVS, called by signoff | machine image |
+| KLayout | DRC with the kit's deck, called by signoff | machine image |
+| ngspice | benches | machine image |
+| OpenVAF | the Verilog-A model, later | machine image |
+| tclsh with tcllib | schematic writer and tests | machine image |
+| signoff | the sign-off | machine image |
+| IHP SG13G2 kit | technology, models, DRC deck | machine image, under `$PDK_ROOT` |
+
+No Debian or Python package is installed by the project so far. `.ci/run` fails and names the tool when one of these is missing.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `lib/texring/` | the Tcl package and its leaf cells |
+| `design/ringosc/` | the parameter file, the layout script and the schematic writer |
+| `cells/` | SPICE schematics, written by `design/ringosc/schematics.tcl` and committed |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | the own tests, with their inputs in `tests/cases/` |
+| `doc/` | documents |
