@@ -31,7 +31,11 @@ test mirror-missing-source {} -body {
 
 test mirror-zero-outputs {} -body {
     texring::mirror -type nmos -reference {A 1} -outputs {} -source VSS
-} -returnCodes error -result {texring::mirror: missing option -outputs}
+} -returnCodes error -result {texring::mirror: a mirror needs at least one output}
+
+test mirror-missing-reference {} -body {
+    texring::mirror -type nmos -outputs {B 1} -source VSS
+} -returnCodes error -result {texring::mirror: missing option -reference}
 
 test mirror-zero-units {} -body {
     texring::mirror -type nmos -reference {A 1} -outputs {B 0} -source VSS
@@ -91,7 +95,46 @@ test mirror-wrong-leaf {} -body {
 
 test mirror-missing-leaf {} -body {
     texring::mirror -type nmos -leaf nokit_unit -reference {A 1} -outputs {B 2} -source VSS
-} -returnCodes error -match glob -result {texring::leaf: no leaf cell 'nokit_unit' in *}
+} -returnCodes error -match glob -result {texring::leaf: no leaf cell 'nokit_unit' at *}
+
+# Leaf cells and their sizes
+
+test leaf-pmos {} -body {
+    set leaf [texring::leaf pmos_unit]
+    lmap key {kind w l fingers pitch} {dict get $leaf $key}
+} -result {pmos 2.500 0.500 2 460}
+
+test check-leaf-equal {} -body {
+    dict get [texring::check_leaf nmos_unit {w 2.0 l 1.0 fingers 2}] kind
+} -result nmos
+
+test check-leaf-width {one grid step narrower} -body {
+    texring::check_leaf pmos_unit {w 2.495 l 0.5 fingers 2}
+} -returnCodes error -result {texring::check_leaf: leaf 'pmos_unit' has w 2.500, the sizes say 2.495}
+
+test check-leaf-length {one grid step longer} -body {
+    texring::check_leaf nmos_unit {w 2.0 l 1.005 fingers 2}
+} -returnCodes error -result {texring::check_leaf: leaf 'nmos_unit' has l 1.000, the sizes say 1.005}
+
+test check-leaf-garbled {} -body {
+    texring::check_leaf nmos_unit {w 2.0 l one fingers 2}
+} -returnCodes error -result {texring::check_leaf: sizes 'w 2.0 l one fingers 2' give no number for l}
+
+test check-leaf-missing-key {} -body {
+    texring::check_leaf nmos_unit {w 2.0 l 1.0}
+} -returnCodes error -result {texring::check_leaf: sizes 'w 2.0 l 1.0' give no number for fingers}
+
+test leaf-unequal-fingers {} -body {
+    texring::leaf [file join $cases leaf_unequal_fingers.mag]
+} -returnCodes error -result {texring::leaf: leaf 'leaf_unequal_fingers' has unequal fingers}
+
+test leaf-no-bbox {} -body {
+    texring::leaf [file join $cases leaf_no_bbox.mag]
+} -returnCodes error -result {texring::leaf: leaf 'leaf_no_bbox' has no FIXED_BBOX property}
+
+test leaf-one-finger {} -body {
+    texring::leaf [file join $cases leaf_one_finger.mag]
+} -returnCodes error -result {texring::leaf: leaf 'leaf_one_finger' is not two fingers with three contact strips and one gate contact}
 
 # Interleaving
 

@@ -10,17 +10,6 @@ file mkdir [file join $build mag] [file join $build gds]
 cd [file join $build mag]
 addpath [file join $root lib texring leaf]
 
-# Check that a leaf is the unit the parameter file sizes
-proc check_unit {type} {
-    global unit
-    set leaf [texring::leaf ${type}_unit]
-    foreach key {w l fingers} {
-        if {[dict get $leaf $key] != [dict get $unit($type) $key]} {
-            error "leaf ${type}_unit has $key [dict get $leaf $key], params.tcl says [dict get $unit($type) $key]"
-        }
-    }
-}
-
 # Strap the mirror's source column across the guard ring on its right,
 # which is drawn with the default space of 0.4 um and width of 0.3 um
 proc tie_source {column mirror_box} {
@@ -38,8 +27,8 @@ proc finish {cell} {
 
 # BIAS_P diode and the five ring headers on BIAS_F, in an n-well ring
 proc hdr_mirror {} {
-    global hdr_mirror
-    check_unit pmos
+    global hdr_mirror unit
+    texring::check_leaf pmos_unit $unit(pmos)
     load hdr_mirror
     set outputs {}
     for {set i 1} {$i <= $hdr_mirror(headers)} {incr i} {
@@ -55,8 +44,8 @@ proc hdr_mirror {} {
 
 # Core copy current into the BIAS_P diode, in a substrate ring
 proc core_nmirror {} {
-    global core_nmirror
-    check_unit nmos
+    global core_nmirror unit
+    texring::check_leaf nmos_unit $unit(nmos)
     load core_nmirror
     set mirror [texring::mirror -type nmos -reference [list NCOPY $core_nmirror(reference)] \
         -outputs [list BIAS_P $core_nmirror(output)] -source VSS -rows $core_nmirror(rows)]

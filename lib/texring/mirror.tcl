@@ -37,7 +37,7 @@ proc texring::mirror {args} {
     set command texring::mirror
     set o [options $command \
         {type "" reference "" outputs "" gate "" source "" rows 1 dummies 1 leaf "" origin {0 0}} \
-        {type reference outputs source} $args]
+        {type reference source} $args]
 
     # Arguments
     set type [dict get $o type]

@@ -160,13 +160,19 @@ proc texring::port_box {net} {
 # Leaf cells
 
 # Geometry of a two-finger MOS leaf, read from its .mag file: pitch,
-# device kind, gate width and length, the contact strips (source,
-# drain, source) and the gate contact. All in internal units.
+# device kind, gate width and length in microns, the contact strips
+# (source, drain, source) and the gate contact in internal units. NAME
+# is a leaf of the package or the path of a .mag file.
 proc texring::leaf {name} {
     variable leaf_path
-    set path [file join $leaf_path $name.mag]
+    if {[file extension $name] eq ".mag"} {
+        set path $name
+        set name [file rootname [file tail $name]]
+    } else {
+        set path [file join $leaf_path $name.mag]
+    }
     if {![file readable $path]} {
-        fail texring::leaf "no leaf cell '$name' in $leaf_path"
+        fail texring::leaf "no leaf cell '$name' at $path"
     }
     set handle [open $path]
     set text [read $handle]
@@ -214,6 +220,24 @@ proc texring::leaf {name} {
         pitch [expr {[lindex $fixed 2] - [lindex $fixed 0]}] \
         w [microns [lindex $widths 0]] l [microns [lindex $lengths 0]] fingers 2 \
         diff [list $gy1 $gy2] strips $strips gate [lindex $pads 0]]
+}
+
+# Refuse a leaf whose unit differs from the sizes {w W l L fingers N}
+# that a parameter file gives
+proc texring::check_leaf {name sizes} {
+    set leaf [leaf $name]
+    if {[llength $sizes] % 2} {
+        fail texring::check_leaf "sizes must be pairs {w W l L fingers N}, got '$sizes'"
+    }
+    foreach key {w l fingers} {
+        if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]} {
+            fail texring::check_leaf "sizes '$sizes' give no number for $key"
+        }
+        if {abs([dict get $leaf $key] - [dict get $sizes $key]) > 1e-9} {
+            fail texring::check_leaf "leaf '$name' has $key [dict get $leaf $key], the sizes say [dict get $sizes $key]"
+        }
+    }
+    return $leaf
 }
 
 # Place a leaf with its origin at (x, y), internal units
