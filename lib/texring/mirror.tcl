@@ -119,16 +119,20 @@ proc texring::mirror {args} {
     }
     lappend columns $source
 
-    # Row band, relative to the leaf origin at the bottom of the diffusion
+    # Row band, relative to the leaf origin at the bottom of the diffusion.
+    # Metal1 runs 0.05 um past a contact (M1.c1), the n-well 0.31 um past
+    # the diffusion (NW.c), and drain track 0 is centred 0.65 um below it.
+    set overhang 10
+    set well 62
     lassign [dict get $leaf fixed] fx1
     set step [dict get $leaf pitch]
     lassign [dict get $leaf diff] diff_bottom diff_top
     lassign [dict get $leaf gate] px1 py1 px2 py2
     set strips [dict get $leaf strips]
-    set strip_bottom [expr {[lindex $strips 0 1] - 10}]
-    set strip_top [expr {[lindex $strips 0 3] + 10}]
-    set pad_bottom [expr {$py1 - 10}]
-    set pad_top [expr {$py2 + 10}]
+    set strip_bottom [expr {[lindex $strips 0 1] - $overhang}]
+    set strip_top [expr {[lindex $strips 0 3] + $overhang}]
+    set pad_bottom [expr {$py1 - $overhang}]
+    set pad_top [expr {$py2 + $overhang}]
     set half [expr {$wire / 2}]
     set track_drain [dict create]
     set j 0
@@ -215,8 +219,8 @@ proc texring::mirror {args} {
         via_units [expr {$xc + $half}] [expr {$base + $rail}]
 
         if {$type eq "pmos"} {
-            paint_box nwell [expr {$x0 - 38}] [expr {$base + $diff_bottom - 62}] \
-                [expr {$row_end + 38}] [expr {$base + $diff_top + 62}]
+            paint_box nwell [expr {$x0 - $fx1 - $well}] [expr {$base + $diff_bottom - $well}] \
+                [expr {$row_end + $fx1 + $well}] [expr {$base + $diff_top + $well}]
         }
         incr r
     }
@@ -227,6 +231,6 @@ proc texring::mirror {args} {
         label_units $net metal1 $x $bottom [expr {$x + $wire}] $top
     }
 
-    set left [expr {$type eq "pmos" ? $x0 - 38 : $x0}]
+    set left [expr {$type eq "pmos" ? $x0 - $fx1 - $well : $x0}]
     return [box_microns [list $left $bottom $right $top]]
 }
