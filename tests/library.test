@@ -270,3 +270,20 @@ test port-box-missing {} -body {
     fresh test_empty
     texring::port_box NOWHERE
 } -returnCodes error -result {texring::port_box: no label 'NOWHERE' in the edit cell}
+
+test strap-garbled-box {} -body {
+    texring::strap metal2 {0 0 1}
+} -returnCodes error -result {texring::strap: box must be four numbers {x1 y1 x2 y2}, got '0 0 1'}
+
+test via1-off-grid {} -body {
+    texring::via1 0.0025 0
+} -returnCodes error -result {texring::via1: x 0.0025 is off the 0.005 um grid}
+
+test via1-garbled {} -body {
+    texring::via1 1.0 y
+} -returnCodes error -result {texring::via1: y must be a number of microns, got 'y'}
+
+test via1-draws {returns its Metal1 pad} -body {
+    fresh test_via
+    texring::via1 1.0 2.0
+} -result {0.855 1.855 1.145 2.145}

@@ -135,10 +135,12 @@ proc texring::strap {layer box} {
 }
 
 proc texring::via1 {x y} {
+    variable via_pad
     set xu [units texring::via1 x $x]
     set yu [units texring::via1 y $y]
     via_units $xu $yu
-    return [box_microns [list [expr {$xu - 29}] [expr {$yu - 29}] [expr {$xu + 29}] [expr {$yu + 29}]]]
+    set pad [expr {$via_pad / 2}]
+    return [box_microns [list [expr {$xu - $pad}] [expr {$yu - $pad}] [expr {$xu + $pad}] [expr {$yu + $pad}]]]
 }
 
 # Box of the port label NET in the edit cell, in microns. findlabel
