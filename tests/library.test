@@ -101,8 +101,8 @@ test mirror-missing-leaf {} -body {
 
 test leaf-pmos {} -body {
     set leaf [texring::leaf pmos_unit]
-    lmap key {kind w l fingers pitch} {dict get $leaf $key}
-} -result {pmos 2.500 0.500 2 460}
+    lmap key {kind w l fingers pitch island} {dict get $leaf $key}
+} -result {pmos 2.500 0.500 2 460 {0 412}}
 
 test check-leaf-equal {} -body {
     dict get [texring::check_leaf nmos_unit {w 2.0 l 1.0 fingers 2}] kind

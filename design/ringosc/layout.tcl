@@ -10,12 +10,17 @@ file mkdir [file join $build mag] [file join $build gds]
 cd [file join $build mag]
 addpath [file join $root lib texring leaf]
 
-# Strap the mirror's source column across the guard ring on its right,
-# which is drawn with the default space of 0.4 um and width of 0.3 um
-proc tie_source {column mirror_box} {
+# Guard ring around a mirror, with the mirror's source column strapped
+# across the ring's right side
+set ring(space) 0.4
+set ring(width) 0.3
+proc ring_and_tie {kind net mirror_box} {
+    global ring
+    set column [texring::port_box $net]
+    texring::guard -kind $kind -box $mirror_box -port $net -space $ring(space) -width $ring(width)
     lassign $column x1 y1 x2 y2
     lassign $mirror_box - - mx2
-    texring::strap metal1 [list $x1 $y1 [expr {$mx2 + 0.7}] $y2]
+    texring::strap metal1 [list $x1 $y1 [expr {$mx2 + $ring(space) + $ring(width)}] $y2]
 }
 
 proc finish {cell} {
@@ -36,9 +41,7 @@ proc hdr_mirror {} {
     }
     set mirror [texring::mirror -type pmos -reference [list BIAS_P $hdr_mirror(reference)] \
         -outputs $outputs -gate BIAS_F -source VDD -rows $hdr_mirror(rows)]
-    set column [texring::port_box VDD]
-    texring::guard -kind ntap -box $mirror -port VDD
-    tie_source $column $mirror
+    ring_and_tie ntap VDD $mirror
     finish hdr_mirror
 }
 
@@ -49,9 +52,7 @@ proc core_nmirror {} {
     load core_nmirror
     set mirror [texring::mirror -type nmos -reference [list NCOPY $core_nmirror(reference)] \
         -outputs [list BIAS_P $core_nmirror(output)] -source VSS -rows $core_nmirror(rows)]
-    set column [texring::port_box VSS]
-    texring::guard -kind ptap -box $mirror -port VSS
-    tie_source $column $mirror
+    ring_and_tie ptap VSS $mirror
     finish core_nmirror
 }
 

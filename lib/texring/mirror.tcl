@@ -161,6 +161,9 @@ proc texring::mirror {args} {
         incr c
     }
     set right [expr {[dict get $column_x $source] + $wire}]
+    lassign [dict get $leaf island] island_left island_right
+    set well_left [expr {$x0 - $fx1 + $island_left - $well}]
+    set well_right [expr {$row_end - $step - $fx1 + $island_right + $well}]
     set bottom $y0
     set top [expr {$y0 + $rows * $band - $wire}]
 
@@ -204,23 +207,20 @@ proc texring::mirror {args} {
         }
 
         # Tracks to their columns
-        dict for {net y} $track_drain {
-            set xc [dict get $column_x $net]
-            paint_box metal2 $x0 [expr {$base + $y - $half}] [expr {$xc + $wire}] [expr {$base + $y + $half}]
-            via_units [expr {$xc + $half}] [expr {$base + $y}]
-        }
-        dict for {net y} $track_gate {
-            set xc [dict get $column_x $net]
-            paint_box metal2 $x0 [expr {$base + $y - $half}] [expr {$xc + $wire}] [expr {$base + $y + $half}]
-            via_units [expr {$xc + $half}] [expr {$base + $y}]
+        foreach tracks [list $track_drain $track_gate] {
+            dict for {net y} $tracks {
+                set xc [dict get $column_x $net]
+                paint_box metal2 $x0 [expr {$base + $y - $half}] [expr {$xc + $wire}] [expr {$base + $y + $half}]
+                via_units [expr {$xc + $half}] [expr {$base + $y}]
+            }
         }
         set xc [dict get $column_x $source]
         paint_box metal2 $x0 [expr {$base + $rail_bottom}] [expr {$xc + $wire}] [expr {$base + $rail_top}]
         via_units [expr {$xc + $half}] [expr {$base + $rail}]
 
         if {$type eq "pmos"} {
-            paint_box nwell [expr {$x0 - $fx1 - $well}] [expr {$base + $diff_bottom - $well}] \
-                [expr {$row_end + $fx1 + $well}] [expr {$base + $diff_top + $well}]
+            paint_box nwell $well_left [expr {$base + $diff_bottom - $well}] \
+                $well_right [expr {$base + $diff_top + $well}]
         }
         incr r
     }
@@ -231,6 +231,6 @@ proc texring::mirror {args} {
         label_units $net metal1 $x $bottom [expr {$x + $wire}] $top
     }
 
-    set left [expr {$type eq "pmos" ? $x0 - $fx1 - $well : $x0}]
+    set left [expr {$type eq "pmos" ? $well_left : $x0}]
     return [box_microns [list $left $bottom $right $top]]
 }

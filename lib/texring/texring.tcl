@@ -162,8 +162,9 @@ proc texring::port_box {net} {
 # Leaf cells
 
 # Geometry of a two-finger MOS leaf, read from its .mag file: pitch,
-# device kind, gate width and length in microns, the contact strips
-# (source, drain, source) and the gate contact in internal units. NAME
+# device kind, gate width and length in microns, and in internal units
+# the diffusion's height and horizontal extent, the contact strips
+# (source, drain, source) and the gate contact. NAME
 # is a leaf of the package or the path of a .mag file.
 proc texring::leaf {name} {
     variable leaf_path
@@ -218,10 +219,20 @@ proc texring::leaf {name} {
     if {[lindex $lengths 0] != [lindex $lengths 1] || [lindex $widths 0] != [lindex $widths 1]} {
         fail texring::leaf "leaf '$name' has unequal fingers"
     }
+    set island {}
+    foreach layer [list [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}] $contact] {
+        if {[dict exists $rects $layer]} {
+            lappend island {*}[dict get $rects $layer]
+        }
+    }
+    lappend island {*}$gates
+    set island_left [tcl::mathfunc::min {*}[lmap r $island {lindex $r 0}]]
+    set island_right [tcl::mathfunc::max {*}[lmap r $island {lindex $r 2}]]
     return [dict create name $name kind $kind fixed $fixed \
         pitch [expr {[lindex $fixed 2] - [lindex $fixed 0]}] \
         w [microns [lindex $widths 0]] l [microns [lindex $lengths 0]] fingers 2 \
-        diff [list $gy1 $gy2] strips $strips gate [lindex $pads 0]]
+        diff [list $gy1 $gy2] island [list $island_left $island_right] \
+        strips $strips gate [lindex $pads 0]]
 }
 
 # Refuse a leaf whose unit differs from the sizes {w W l L fingers N}
