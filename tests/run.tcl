@@ -12,10 +12,26 @@ file delete -force $work
 file mkdir $work
 cd $work
 
+namespace import ::tcltest::test
+set cases [file join $tests cases]
+source [file join $tests ring.tcl]
+
+# A cell emptied for one test
+proc fresh {name} {
+    load $name
+    select top cell
+    erase
+    catch {delete}
+    return $name
+}
+
+# One file of tests for each part of the library
 tcltest::configure -verbose {body error}
-if {[catch {source [file join $tests library.test]} message]} {
-    puts "library.test stopped: $message"
-    incr tcltest::numTests(Failed)
+foreach file [lsort [glob -directory [file join $tests library] *.test]] {
+    if {[catch {source $file} message]} {
+        puts "[file tail $file] stopped: $message"
+        incr tcltest::numTests(Failed)
+    }
 }
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)

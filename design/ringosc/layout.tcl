@@ -57,7 +57,8 @@ proc core_nmirror {} {
 }
 
 # Magic would fall back to its prompt on an error, so fail here
-if {[catch {hdr_mirror; core_nmirror} message]} {
+set cells {hdr_mirror core_nmirror}
+if {[catch {foreach cell $cells {$cell}} message]} {
     puts stderr "layout: $message"
     exit 1
 }

@@ -260,7 +260,8 @@ proc texring::place {leaf x y} {
     getcell [dict get $leaf name]
 }
 
-source [file join [file dirname [file normalize [info script]]] mirror.tcl]
-source [file join [file dirname [file normalize [info script]]] guard.tcl]
+foreach part {mirror guard} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+}
 
 package provide texring $texring::version

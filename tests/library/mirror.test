@@ -1,23 +1,4 @@
-# Tests of the texring package, run inside Magic by tests/run.tcl
-
-package require tcltest
-namespace import ::tcltest::test
-
-set cases [file join $tests cases]
-source [file join $tests ring.tcl]
-
-proc fresh {name} {
-    load $name
-    select top cell
-    erase
-    catch {delete}
-    return $name
-}
-
-proc error_of {script} {
-    catch {uplevel 1 $script} message
-    return $message
-}
+# Tests of the leaves, the mirror, the guard ring and the routing helpers
 
 # Argument errors of texring::mirror
 
