@@ -6,7 +6,8 @@ namespace eval texring {
     # Magic's internal grid with the kit's magicrc (scalegrid 1 2)
     variable grid 0.005
 
-    variable leaf_path [file join [file dirname [file normalize [info script]]] leaf]
+    variable here [file dirname [file normalize [info script]]]
+    variable leaf_path [file join $here leaf]
 
     # Routing pitch in internal units: a 0.3 um wire on a 0.6 um pitch
     variable wire 60
@@ -260,8 +261,8 @@ proc texring::place {leaf x y} {
     getcell [dict get $leaf name]
 }
 
-foreach part {mirror guard} {
-    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+foreach texring::part {mirror guard} {
+    source [file join $texring::here $texring::part.tcl]
 }
 
 package provide texring $texring::version
