@@ -7,11 +7,8 @@
 # The outputs share one gate net, the reference net unless -gate names
 # another, so a filter can sit between the two. Each device is a count
 # of two-finger leaf units, spread evenly along the rows, and every row
-# ends in -dummies units tied off to the source. Drains run on Metal2
-# tracks below each row, gates on tracks above it, and each net has a
-# Metal1 column at the right, labelled as a port. The source column is
-# the rightmost and spans the whole height, so a guard ring can be
-# strapped to it. Returns the bounding box in microns.
+# ends in -dummies units tied off to the source. texring::rows draws
+# and wires the rows. Returns the bounding box in microns.
 
 # Order of units along the rows for a dict of device net to unit
 # count. Each device's units sit at even fractions of the sequence, and
@@ -32,8 +29,6 @@ proc texring::interleave {devices} {
 }
 
 proc texring::mirror {args} {
-    variable wire
-    variable pitch
     set command texring::mirror
     set o [options $command \
         {type "" reference "" outputs "" gate "" source "" rows 1 dummies 1 leaf "" origin {0 0}} \
@@ -110,127 +105,12 @@ proc texring::mirror {args} {
         lappend row_lists [concat $ends $chunk $ends]
     }
 
-    # Tracks and columns
-    set drains [dict keys $devices]
-    set gates [lsort -unique [list $reference_net $gate]]
-    set columns $drains
-    if {$gate ni $columns} {
-        lappend columns $gate
+    # Each device is named after its drain net
+    set drains [dict create]
+    set gates [dict create]
+    dict for {net units} $devices {
+        dict set drains $net $net
+        dict set gates $net [expr {$net eq $reference_net ? $reference_net : $gate}]
     }
-    lappend columns $source
-
-    # Row band, relative to the leaf origin at the bottom of the diffusion.
-    # Metal1 runs 0.05 um past a contact (M1.c1), the n-well 0.31 um past
-    # the diffusion (NW.c), and drain track 0 is centred 0.65 um below it.
-    set overhang 10
-    set well 62
-    lassign [dict get $leaf fixed] fx1
-    set step [dict get $leaf pitch]
-    lassign [dict get $leaf diff] diff_bottom diff_top
-    lassign [dict get $leaf gate] px1 py1 px2 py2
-    set strips [dict get $leaf strips]
-    set strip_bottom [expr {[lindex $strips 0 1] - $overhang}]
-    set strip_top [expr {[lindex $strips 0 3] + $overhang}]
-    set pad_bottom [expr {$py1 - $overhang}]
-    set pad_top [expr {$py2 + $overhang}]
-    set half [expr {$wire / 2}]
-    set track_drain [dict create]
-    set j 0
-    foreach net $drains {
-        dict set track_drain $net [expr {$diff_bottom - 130 - $pitch * $j}]
-        incr j
-    }
-    set rail_top [expr {$diff_bottom - 130 - $pitch * ($j - 1) - $half - $wire}]
-    set rail_bottom [expr {$rail_top - 100}]
-    set rail [expr {($rail_top + $rail_bottom) / 2}]
-    set track_gate [dict create]
-    set k 0
-    foreach net $gates {
-        dict set track_gate $net [expr {$pad_top + $wire + $half + $pitch * $k}]
-        incr k
-    }
-    set band_top [expr {$pad_top + $wire + $pitch * ($k - 1) + $wire}]
-    set band [expr {$band_top - $rail_bottom + $wire}]
-
-    set positions [llength [lindex $row_lists 0]]
-    set row_end [expr {$x0 + $positions * $step}]
-    set column_x [dict create]
-    set c 0
-    foreach net $columns {
-        dict set column_x $net [expr {$row_end + $wire + $pitch * $c}]
-        incr c
-    }
-    set right [expr {[dict get $column_x $source] + $wire}]
-    lassign [dict get $leaf island] island_left island_right
-    set well_left [expr {$x0 - $fx1 + $island_left - $well}]
-    set well_right [expr {$row_end - $step - $fx1 + $island_right + $well}]
-    set bottom $y0
-    set top [expr {$y0 + $rows * $band - $wire}]
-
-    # Rows of leaves with their drain, source and gate wiring
-    set r 0
-    foreach row $row_lists {
-        set base [expr {$y0 - $rail_bottom + $r * $band}]
-        set p 0
-        foreach net $row {
-            set ox [expr {$x0 - $fx1 + $p * $step}]
-            place $leaf $ox $base
-            set s 0
-            foreach strip $strips {
-                lassign $strip sx1 - sx2
-                set cx [expr {$ox + ($sx1 + $sx2) / 2}]
-                if {$s == 1 && $net ne ""} {
-                    set y [expr {$base + [dict get $track_drain $net]}]
-                } else {
-                    set y [expr {$base + $rail}]
-                }
-                paint_box metal1 [expr {$ox + $sx1}] $y [expr {$ox + $sx2}] [expr {$base + $strip_bottom}]
-                via_units $cx $y
-                incr s
-            }
-            if {$net eq ""} {
-                # Dummy gate tied to both source strips
-                lassign [lindex $strips 0] ax1
-                lassign [lindex $strips 2] - - bx2
-                paint_box metal1 [expr {$ox + $ax1}] [expr {$base + $pad_bottom}] [expr {$ox + $bx2}] [expr {$base + $pad_top}]
-                foreach strip [list [lindex $strips 0] [lindex $strips 2]] {
-                    lassign $strip sx1 - sx2
-                    paint_box metal1 [expr {$ox + $sx1}] [expr {$base + $strip_top}] [expr {$ox + $sx2}] [expr {$base + $pad_top}]
-                }
-            } else {
-                set gate_net [expr {$net eq $reference_net ? $reference_net : $gate}]
-                set y [expr {$base + [dict get $track_gate $gate_net]}]
-                paint_box metal1 [expr {$ox + $px1}] [expr {$base + $pad_top}] [expr {$ox + $px2}] $y
-                via_units [expr {$ox + ($px1 + $px2) / 2}] $y
-            }
-            incr p
-        }
-
-        # Tracks to their columns
-        foreach tracks [list $track_drain $track_gate] {
-            dict for {net y} $tracks {
-                set xc [dict get $column_x $net]
-                paint_box metal2 $x0 [expr {$base + $y - $half}] [expr {$xc + $wire}] [expr {$base + $y + $half}]
-                via_units [expr {$xc + $half}] [expr {$base + $y}]
-            }
-        }
-        set xc [dict get $column_x $source]
-        paint_box metal2 $x0 [expr {$base + $rail_bottom}] [expr {$xc + $wire}] [expr {$base + $rail_top}]
-        via_units [expr {$xc + $half}] [expr {$base + $rail}]
-
-        if {$type eq "pmos"} {
-            paint_box nwell $well_left [expr {$base + $diff_bottom - $well}] \
-                $well_right [expr {$base + $diff_top + $well}]
-        }
-        incr r
-    }
-
-    # Columns, each labelled as a port
-    dict for {net x} $column_x {
-        paint_box metal1 $x $bottom [expr {$x + $wire}] $top
-        label_units $net metal1 $x $bottom [expr {$x + $wire}] $top
-    }
-
-    set left [expr {$type eq "pmos" ? $well_left : $x0}]
-    return [box_microns [list $left $bottom $right $top]]
+    return [rows $leaf $x0 $y0 $row_lists $drains $gates $source]
 }
