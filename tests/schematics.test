@@ -30,6 +30,11 @@ test hdr-mirror-sizes {a header is 8 units of two 2.5 um fingers} -body {
         [slurp [file join $work hdr_mirror.spice]]
 } -result 1
 
+test iref-pair-sizes {each input is 4 units of two 2.0 um fingers, sources on TAIL} -body {
+    regexp -line {^XINPUT_B DB B TAIL VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=8$} \
+        [slurp [file join $work iref_pair.spice]]
+} -result 1
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 set handle [open [file join $root build tests schematics.txt] w]

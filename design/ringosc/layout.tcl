@@ -56,8 +56,19 @@ proc core_nmirror {} {
     finish core_nmirror
 }
 
+# Opamp input pair, sources on TAIL, in a substrate ring of its own
+proc iref_pair {} {
+    global iref_pair unit ring
+    texring::check_leaf nmos_unit $unit(nmos)
+    load iref_pair
+    set pair [texring::pair -type nmos -inputs {A B} -drains {DA DB} -source TAIL \
+        -units $iref_pair(units) -rows $iref_pair(rows)]
+    texring::guard -kind ptap -box $pair -port VSS -space $ring(space) -width $ring(width)
+    finish iref_pair
+}
+
 # Magic would fall back to its prompt on an error, so fail here
-set cells {hdr_mirror core_nmirror}
+set cells {hdr_mirror core_nmirror iref_pair}
 if {[catch {foreach cell $cells {$cell}} message]} {
     puts stderr "layout: $message"
     exit 1

@@ -14,3 +14,7 @@ set hdr_mirror(rows) 3
 set core_nmirror(reference) 2
 set core_nmirror(output) 10
 set core_nmirror(rows) 1
+
+# iref_pair: the opamp's NMOS input pair on nodes A and B, 4 units a side in 2 rows
+set iref_pair(units) 4
+set iref_pair(rows) 2

@@ -42,3 +42,8 @@ write_cell hdr_mirror "VDD BIAS_P BIAS_F $headers" $lines
 write_cell core_nmirror "VSS NCOPY BIAS_P" [list \
     [device REFERENCE NCOPY NCOPY VSS VSS nmos $core_nmirror(reference)] \
     [device OUTPUT BIAS_P NCOPY VSS VSS nmos $core_nmirror(output)]]
+
+# iref_pair: opamp input pair, A and B in, DA and DB out, sources on TAIL
+write_cell iref_pair "VSS TAIL A B DA DB" [list \
+    [device INPUT_A DA A TAIL VSS nmos $iref_pair(units)] \
+    [device INPUT_B DB B TAIL VSS nmos $iref_pair(units)]]

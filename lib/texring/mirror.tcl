@@ -35,18 +35,7 @@ proc texring::mirror {args} {
         {type reference source} $args]
 
     # Arguments
-    set type [dict get $o type]
-    if {$type ni {nmos pmos}} {
-        fail $command "-type must be nmos or pmos, got '$type'"
-    }
-    set name [dict get $o leaf]
-    if {$name eq ""} {
-        set name ${type}_unit
-    }
-    set leaf [leaf $name]
-    if {[dict get $leaf kind] ne $type} {
-        fail $command "leaf '$name' is [dict get $leaf kind], not $type"
-    }
+    set leaf [unit_leaf $command [dict get $o type] [dict get $o leaf]]
     set reference [dict get $o reference]
     if {[llength $reference] != 2} {
         fail $command "-reference must be {NET UNITS}, got '$reference'"
@@ -82,12 +71,7 @@ proc texring::mirror {args} {
     }
     set rows [count $command -rows [dict get $o rows]]
     set dummies [count $command -dummies [dict get $o dummies]]
-    set origin [dict get $o origin]
-    if {[llength $origin] != 2} {
-        fail $command "-origin must be {X Y} in microns, got '$origin'"
-    }
-    set x0 [units $command "-origin x" [lindex $origin 0]]
-    set y0 [units $command "-origin y" [lindex $origin 1]]
+    lassign [origin_units $command [dict get $o origin]] x0 y0
 
     set sequence [interleave $devices]
     set total [llength $sequence]

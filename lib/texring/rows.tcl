@@ -10,6 +10,29 @@
 # strapped to it. X0 and Y0 are the lower left corner in internal
 # units. Returns the bounding box in microns, n-well included.
 
+# Leaf of a MOS type, the package's own unless NAME is given
+proc texring::unit_leaf {command type name} {
+    if {$type ni {nmos pmos}} {
+        fail $command "-type must be nmos or pmos, got '$type'"
+    }
+    if {$name eq ""} {
+        set name ${type}_unit
+    }
+    set leaf [leaf $name]
+    if {[dict get $leaf kind] ne $type} {
+        fail $command "leaf '$name' is [dict get $leaf kind], not $type"
+    }
+    return $leaf
+}
+
+# An origin {X Y} in microns as internal units
+proc texring::origin_units {command origin} {
+    if {[llength $origin] != 2} {
+        fail $command "-origin must be {X Y} in microns, got '$origin'"
+    }
+    return [list [units $command "-origin x" [lindex $origin 0]] [units $command "-origin y" [lindex $origin 1]]]
+}
+
 proc texring::rows {leaf x0 y0 row_lists drains gates source} {
     variable wire
     variable pitch
