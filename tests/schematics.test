@@ -30,6 +30,12 @@ test hdr-mirror-sizes {a header is 8 units of two 2.5 um fingers} -body {
         [slurp [file join $work hdr_mirror.spice]]
 } -result 1
 
+test iref-npn-units {Q1 on A and eight diode-connected Q2 units on B2} -body {
+    set text [slurp [file join $work iref_npn.spice]]
+    list [regexp -all -line {^XQ1 A A VSS VSS npn13G2 Nx=1$} $text] \
+        [regexp -all -line {^XQ2_\d+ B2 B2 VSS VSS npn13G2 Nx=1$} $text]
+} -result {1 8}
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 set handle [open [file join $root build tests schematics.txt] w]

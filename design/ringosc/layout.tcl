@@ -56,8 +56,21 @@ proc core_nmirror {} {
     finish core_nmirror
 }
 
+# Q1 and the Q2 units of the reference core, in a substrate ring. The
+# array reads the kit's npn13G2 cell from the kit's GDS itself. A saved
+# iref_npn.mag of an earlier run would be loaded and drawn over, and
+# would bring in an empty npn13G2, so it is deleted first.
+proc iref_npn {} {
+    global iref_npn
+    file delete iref_npn.mag
+    load iref_npn
+    set array [texring::npn_array -reference A -array B2 -emitter VSS -ratio $iref_npn(ratio)]
+    ring_and_tie ptap VSS $array
+    finish iref_npn
+}
+
 # Magic would fall back to its prompt on an error, so fail here
-set cells {hdr_mirror core_nmirror}
+set cells {hdr_mirror core_nmirror iref_npn}
 if {[catch {foreach cell $cells {$cell}} message]} {
     puts stderr "layout: $message"
     exit 1

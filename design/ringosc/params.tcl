@@ -14,3 +14,6 @@ set hdr_mirror(rows) 3
 set core_nmirror(reference) 2
 set core_nmirror(output) 10
 set core_nmirror(rows) 1
+
+# iref_npn: Q1 and the Q2 units of the reference core, 1:8 in a 3 x 3 common centroid
+set iref_npn(ratio) 8

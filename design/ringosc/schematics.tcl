@@ -42,3 +42,11 @@ write_cell hdr_mirror "VDD BIAS_P BIAS_F $headers" $lines
 write_cell core_nmirror "VSS NCOPY BIAS_P" [list \
     [device REFERENCE NCOPY NCOPY VSS VSS nmos $core_nmirror(reference)] \
     [device OUTPUT BIAS_P NCOPY VSS VSS nmos $core_nmirror(output)]]
+
+# iref_npn: Q1 on A and the Q2 units on B2, each a kit npn13G2 with its
+# collector tied to its base, emitters and substrate on VSS
+set lines [list "XQ1 A A VSS VSS npn13G2 Nx=1"]
+for {set i 1} {$i <= $iref_npn(ratio)} {incr i} {
+    lappend lines "XQ2_$i B2 B2 VSS VSS npn13G2 Nx=1"
+}
+write_cell iref_npn "A B2 VSS" $lines

@@ -9,10 +9,11 @@ The library (`lib/texring`) draws matched devices for such blocks. Hand-drawn le
 | Procedure | Draws |
 |---|---|
 | `texring::mirror` | an NMOS or PMOS current mirror, interdigitated, with dummies, the output gate optionally split from the reference |
+| `texring::npn_array` | the kit's npn13G2 units in a 1:N common centroid, 3 x 3 for 1:8, each diode connected |
 | `texring::guard` | a closed ptap ring in the substrate or ntap ring in an n-well around a box, contacted on Metal1 |
 | `texring::strap`, `texring::via1`, `texring::port_box` | routing helpers |
 
-The pair, npn13G2 array, rppd string and cap_cmim array primitives come next. `doc/library.rst` describes the procedures and the cells built so far, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
+The pair, rppd string and cap_cmim array primitives come next. `doc/library.rst` describes the procedures and the cells built so far, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
 
 ## Commands
 
