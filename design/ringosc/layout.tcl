@@ -6,6 +6,9 @@ lappend auto_path [file join $root lib]
 package require texring
 source [file join $here params.tcl]
 set build [file join $root build]
+
+# Magic's load would read a cell saved by an earlier run and draw over it
+file delete -force [file join $build mag]
 file mkdir [file join $build mag] [file join $build gds]
 cd [file join $build mag]
 addpath [file join $root lib texring leaf]
@@ -67,8 +70,18 @@ proc iref_pair {} {
     finish iref_pair
 }
 
+# Q1 and the Q2 units of the reference core, in a substrate ring. The
+# array reads the kit's npn13G2 cell from the kit's GDS itself.
+proc iref_npn {} {
+    global iref_npn
+    load iref_npn
+    set array [texring::npn_array -reference A -array B2 -emitter VSS -ratio $iref_npn(ratio)]
+    ring_and_tie ptap VSS $array
+    finish iref_npn
+}
+
 # Magic would fall back to its prompt on an error, so fail here
-set cells {hdr_mirror core_nmirror iref_pair}
+set cells {hdr_mirror core_nmirror iref_pair iref_npn}
 if {[catch {foreach cell $cells {$cell}} message]} {
     puts stderr "layout: $message"
     exit 1

@@ -18,3 +18,6 @@ set core_nmirror(rows) 1
 # iref_pair: the opamp's NMOS input pair on nodes A and B, 4 units a side in 2 rows
 set iref_pair(units) 4
 set iref_pair(rows) 2
+
+# iref_npn: Q1 and the Q2 units of the reference core, 1:8 in a 3 x 3 common centroid
+set iref_npn(ratio) 8

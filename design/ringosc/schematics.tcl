@@ -47,3 +47,11 @@ write_cell core_nmirror "VSS NCOPY BIAS_P" [list \
 write_cell iref_pair "VSS TAIL A B DA DB" [list \
     [device INPUT_A DA A TAIL VSS nmos $iref_pair(units)] \
     [device INPUT_B DB B TAIL VSS nmos $iref_pair(units)]]
+
+# iref_npn: Q1 on A and the Q2 units on B2, each a kit npn13G2 with its
+# collector tied to its base, emitters and substrate on VSS
+set lines [list "XQ1 A A VSS VSS npn13G2 Nx=1"]
+for {set i 1} {$i <= $iref_npn(ratio)} {incr i} {
+    lappend lines "XQ2_$i B2 B2 VSS VSS npn13G2 Nx=1"
+}
+write_cell iref_npn "A B2 VSS" $lines
