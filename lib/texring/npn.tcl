@@ -105,12 +105,7 @@ proc texring::npn_array {args} {
     if {$side * $side != $ratio + 1 || $side % 2 == 0} {
         fail $command "ratio 1:$ratio cannot be placed in common centroid, it must be k*k - 1 for an odd k of 3 or more (8, 24, 48, ...)"
     }
-    set origin [dict get $o origin]
-    if {[llength $origin] != 2} {
-        fail $command "-origin must be {X Y} in microns, got '$origin'"
-    }
-    set x0 [units $command "-origin x" [lindex $origin 0]]
-    set y0 [units $command "-origin y" [lindex $origin 1]]
+    lassign [origin_units $command [dict get $o origin]] x0 y0
     set unit [kit_cell $command [dict get $o unit] [dict get $o library]]
 
     # Grid of units, abutting at the pSD rings, and the unit's strips
