@@ -56,8 +56,18 @@ proc core_nmirror {} {
     finish core_nmirror
 }
 
+# Compensation capacitor on the core's gate line, in a substrate ring
+proc iref_cc {} {
+    global iref_cc ring
+    load iref_cc
+    set array [texring::mim_array -w $iref_cc(w) -l $iref_cc(l) \
+        -devices [list PCORE VDD $iref_cc(units)] -columns $iref_cc(columns)]
+    texring::guard -kind ptap -box $array -port VSS -space $ring(space) -width $ring(width)
+    finish iref_cc
+}
+
 # Magic would fall back to its prompt on an error, so fail here
-set cells {hdr_mirror core_nmirror}
+set cells {hdr_mirror core_nmirror iref_cc}
 if {[catch {foreach cell $cells {$cell}} message]} {
     puts stderr "layout: $message"
     exit 1

@@ -14,3 +14,11 @@ set hdr_mirror(rows) 3
 set core_nmirror(reference) 2
 set core_nmirror(output) 10
 set core_nmirror(rows) 1
+
+# iref_cc: the opamp's compensation capacitor from PCORE to VDD, about
+# 0.6 pF in four cap_cmim units (doc/library.rst gives the arithmetic),
+# provisional until the sizing script sets it
+set iref_cc(w) 10.0
+set iref_cc(l) 10.0
+set iref_cc(units) 4
+set iref_cc(columns) 2

@@ -42,3 +42,11 @@ write_cell hdr_mirror "VDD BIAS_P BIAS_F $headers" $lines
 write_cell core_nmirror "VSS NCOPY BIAS_P" [list \
     [device REFERENCE NCOPY NCOPY VSS VSS nmos $core_nmirror(reference)] \
     [device OUTPUT BIAS_P NCOPY VSS VSS nmos $core_nmirror(output)]]
+
+# iref_cc: compensation capacitor from PCORE to VDD, one kit device for
+# each unit; VSS is the guard ring's net
+set lines {}
+for {set i 1} {$i <= $iref_cc(units)} {incr i} {
+    lappend lines "XC$i PCORE VDD cap_cmim w=$iref_cc(w)u l=$iref_cc(l)u"
+}
+write_cell iref_cc "PCORE VDD VSS" $lines

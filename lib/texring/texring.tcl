@@ -261,7 +261,7 @@ proc texring::place {leaf x y} {
     getcell [dict get $leaf name]
 }
 
-foreach texring::part {mirror guard} {
+foreach texring::part {mirror guard mim} {
     source [file join $texring::here $texring::part.tcl]
 }
 
