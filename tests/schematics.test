@@ -30,6 +30,11 @@ test hdr-mirror-sizes {a header is 8 units of two 2.5 um fingers} -body {
         [slurp [file join $work hdr_mirror.spice]]
 } -result 1
 
+test iref-cc-units {four 10 x 10 um cap_cmim units, top plate on PCORE} -body {
+    regexp -all -line {^XC[1-4] PCORE VDD cap_cmim w=10.0u l=10.0u$} \
+        [slurp [file join $work iref_cc.spice]]
+} -result 4
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 set handle [open [file join $root build tests schematics.txt] w]
