@@ -14,7 +14,10 @@
 # unit wide, surrounds the array, both plates on the -dummy net. Returns
 # the bounding box in microns.
 
-# Kit rules for the MIM unit, in internal units of 5 nm
+# Kit rules for the MIM unit, lengths in internal units of 5 nm and
+# areas in um2. Magic draws a TopVia1 as a 0.62 um box that carries the
+# 0.1 um of Metal5 around the cut (TV1.c), and wants it 1.117 um clear
+# of the Vmim.
 namespace eval texring {
     namespace export mim_array
     variable mim_least 228
@@ -189,8 +192,8 @@ proc texring::mim_array {args} {
             if {$core_row < 0 || $core_row >= $rows || $core_column < 0 || $core_column >= $columns} {
                 lappend cells [list $r $c $dummy $dummy]
             } else {
-                set top [lindex $order [expr {$core_row * $columns + $core_column}]]
-                lappend cells [list $r $c $top [dict get $bottoms $top]]
+                set net [lindex $order [expr {$core_row * $columns + $core_column}]]
+                lappend cells [list $r $c $net [dict get $bottoms $net]]
             }
         }
     }
@@ -198,8 +201,8 @@ proc texring::mim_array {args} {
     # One track and one column for each net, each top plate followed by
     # its bottom plate, so a shared bottom net runs between two tops
     set nets {}
-    dict for {top bottom} $bottoms {
-        foreach net [list $top $bottom] {
+    dict for {device bottom_net} $bottoms {
+        foreach net [list $device $bottom_net] {
             if {$net ni $nets} {
                 lappend nets $net
             }
@@ -211,9 +214,8 @@ proc texring::mim_array {args} {
     set tracks [llength $nets]
 
     # Unit geometry relative to the MIM's lower left corner. TopMetal1
-    # is at least 1.64 um wide (TM1.a) and covers the TopVia1 below the
-    # MIM by 0.32 um, which stays 1.12 um clear of the Vmim (MIM.c +
-    # MIM.d + M5.b). Track 0 runs 0.45 um under the TopVia1.
+    # is at least 1.64 um wide (TM1.a) and reaches down over the TopVia1
+    # with 0.32 um to spare. Track 0 runs 0.45 um under the TopVia1.
     set plate [expr {max($width, $top_width)}]
     set plate_left [expr {-(($plate - $width + 1) / 2)}]
     set via_top [expr {-$top_via_clear}]
