@@ -41,6 +41,11 @@ test iref-npn-units {Q1 on A and eight diode-connected Q2 units on B2} -body {
         [regexp -all -line {^XQ2_\d+ B2 B2 VSS VSS npn13G2 Nx=1$} $text]
 } -result {1 8}
 
+test iref-cc-units {four 10 x 10 um cap_cmim units, top plate on PCORE} -body {
+    regexp -all -line {^XC[1-4] PCORE VDD cap_cmim w=10.0u l=10.0u$} \
+        [slurp [file join $work iref_cc.spice]]
+} -result 4
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 set handle [open [file join $root build tests schematics.txt] w]

@@ -21,3 +21,11 @@ set iref_pair(rows) 2
 
 # iref_npn: Q1 and the Q2 units of the reference core, 1:8 in a 3 x 3 common centroid
 set iref_npn(ratio) 8
+
+# iref_cc: the opamp's compensation capacitor from PCORE to VDD, about
+# 0.6 pF in four cap_cmim units (doc/library.rst gives the arithmetic),
+# provisional until the sizing script sets it
+set iref_cc(w) 10.0
+set iref_cc(l) 10.0
+set iref_cc(units) 4
+set iref_cc(columns) 2

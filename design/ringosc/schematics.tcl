@@ -55,3 +55,11 @@ for {set i 1} {$i <= $iref_npn(ratio)} {incr i} {
     lappend lines "XQ2_$i B2 B2 VSS VSS npn13G2 Nx=1"
 }
 write_cell iref_npn "A B2 VSS" $lines
+
+# iref_cc: compensation capacitor from PCORE to VDD, one kit device for
+# each unit; VSS is the guard ring's net
+set lines {}
+for {set i 1} {$i <= $iref_cc(units)} {incr i} {
+    lappend lines "XC$i PCORE VDD cap_cmim w=$iref_cc(w)u l=$iref_cc(l)u"
+}
+write_cell iref_cc "PCORE VDD VSS" $lines
