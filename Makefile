@@ -3,13 +3,14 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-CELLS := hdr_mirror core_nmirror
+CELLS := hdr_mirror core_nmirror iref_r1 iref_r2
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/%.spice)
-LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag)
+LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics clean
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock clean
 
 all: signoff
 
@@ -19,6 +20,7 @@ $(GDS) &: design/ringosc/layout.tcl design/ringosc/params.tcl $(LIBRARY)
 	@mkdir -p build
 	$(MAGIC) design/ringosc/layout.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@for gds in $(GDS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
+	$(PYTHON_EXE) lib/texring/extblock.py $(GDS) || { rm -f $(GDS); exit 1; }
 
 schematics: $(SCHEMATICS)
 
@@ -36,7 +38,10 @@ test-library: layout
 test-schematics: schematics
 	tclsh tests/schematics.test
 
-test: test-schematics test-library signoff
+test-extblock:
+	$(PYTHON_EXE) tests/extblock.py
+
+test: test-schematics test-library test-extblock signoff
 
 clean:
 	rm -rf build

@@ -56,8 +56,37 @@ proc core_nmirror {} {
     finish core_nmirror
 }
 
+# A new cell. Magic's load would read the last build's .mag and paint
+# over it, so that file goes first.
+proc start {cell} {
+    global build
+    file delete [file join $build mag $cell.mag]
+    load $cell
+}
+
+# R1 from B to B2, in a substrate ring
+proc iref_r1 {} {
+    global iref_r1 unit
+    start iref_r1
+    set string [texring::rstring -w [dict get $unit(rppd) w] -l [dict get $unit(rppd) l] \
+        -strings [list [list B $iref_r1(units) B2]] -dummy VSS -rows $iref_r1(rows)]
+    ring_and_tie ptap VSS $string
+    finish iref_r1
+}
+
+# The two R2 strings from A and B to VSS, interleaved, in a substrate ring
+proc iref_r2 {} {
+    global iref_r2 unit
+    start iref_r2
+    set strings [list [list A $iref_r2(units) VSS] [list B $iref_r2(units) VSS]]
+    set string [texring::rstring -w [dict get $unit(rppd) w] -l [dict get $unit(rppd) l] \
+        -strings $strings -dummy VSS -rows $iref_r2(rows)]
+    ring_and_tie ptap VSS $string
+    finish iref_r2
+}
+
 # Magic would fall back to its prompt on an error, so fail here
-set cells {hdr_mirror core_nmirror}
+set cells {hdr_mirror core_nmirror iref_r1 iref_r2}
 if {[catch {foreach cell $cells {$cell}} message]} {
     puts stderr "layout: $message"
     exit 1

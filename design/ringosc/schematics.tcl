@@ -42,3 +42,26 @@ write_cell hdr_mirror "VDD BIAS_P BIAS_F $headers" $lines
 write_cell core_nmirror "VSS NCOPY BIAS_P" [list \
     [device REFERENCE NCOPY NCOPY VSS VSS nmos $core_nmirror(reference)] \
     [device OUTPUT BIAS_P NCOPY VSS VSS nmos $core_nmirror(output)]]
+
+# A string of kit rppd units in series from FIRST to LAST, one instance
+# a unit with the body on VSS, which LVS merges into one resistor
+proc rppd_string {name first last units} {
+    global unit
+    set w [dict get $unit(rppd) w]
+    set l [dict get $unit(rppd) l]
+    set lines {}
+    set from $first
+    for {set i 1} {$i <= $units} {incr i} {
+        set to [expr {$i == $units ? $last : "${name}_$i"}]
+        lappend lines "X${name}_$i $from $to VSS rppd w=${w}u l=${l}u b=0"
+        set from $to
+    }
+    return $lines
+}
+
+# iref_r1: R1 from B to B2
+write_cell iref_r1 "B B2 VSS" [rppd_string R1 B B2 $iref_r1(units)]
+
+# iref_r2: R2 from A and from B to VSS
+write_cell iref_r2 "A B VSS" [concat [rppd_string R2A A VSS $iref_r2(units)] \
+    [rppd_string R2B B VSS $iref_r2(units)]]

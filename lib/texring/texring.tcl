@@ -15,7 +15,7 @@ namespace eval texring {
     variable via 40
     variable via_pad 58
 
-    namespace export mirror guard strap via1 port_box
+    namespace export mirror guard rstring strap via1 port_box
 }
 
 # Options and values
@@ -261,7 +261,7 @@ proc texring::place {leaf x y} {
     getcell [dict get $leaf name]
 }
 
-foreach texring::part {mirror guard} {
+foreach texring::part {mirror guard rstring} {
     source [file join $texring::here $texring::part.tcl]
 }
 
