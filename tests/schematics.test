@@ -30,6 +30,13 @@ test hdr-mirror-sizes {a header is 8 units of two 2.5 um fingers} -body {
         [slurp [file join $work hdr_mirror.spice]]
 } -result 1
 
+test iref-r2-units {each R2 string is 30 rppd units, ending on VSS} -body {
+    set text [slurp [file join $work iref_r2.spice]]
+    list [regexp -all -line {^XR2A_\d+ \S+ \S+ VSS rppd w=1.0u l=11.6u b=0$} $text] \
+        [regexp -all -line {^XR2B_\d+ \S+ \S+ VSS rppd w=1.0u l=11.6u b=0$} $text] \
+        [regexp -line {^XR2B_30 R2B_29 VSS VSS } $text]
+} -result {30 30 1}
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 set handle [open [file join $root build tests schematics.txt] w]

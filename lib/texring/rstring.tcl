@@ -56,7 +56,9 @@ proc texring::rstring_strings {command strings} {
             }
         }
         foreach net [lrange $nets 1 end-1] {
-            dict set inner $net $index
+            if {![dict exists $inner $net]} {
+                dict set inner $net $index
+            }
         }
         lappend result [list $nets $counts]
     }
@@ -339,7 +341,7 @@ proc texring::rstring {args} {
         paint_box metal2 [expr {$xa - $half}] [expr {$y - $half}] [expr {$xb + $half}] [expr {$y + $half}]
     }
 
-    # Columns: links between rows, then the nets, each labelled as a port
+    # Columns of the links between rows, then of the nets, labelled as ports
     for {set k 0} {$k < $links} {incr k} {
         set x [dict get $column_x link$k]
         lassign [lsort -integer [dict get $link_y column$k]] ya yb
