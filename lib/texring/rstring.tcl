@@ -24,7 +24,8 @@
 # Unit geometry in internal units. The contact sits 0.2 um from the body
 # (Rppd.c, exactly), the poly runs 0.07 um past it and Metal1 0.05 um
 # past its ends (M1.c1). Units are 0.6 um apart, more than the 0.4 um
-# from a body to unrelated poly.
+# from a body to unrelated poly. The border is the pSD and EXTBlock that
+# the GDS gets around the poly, kept inside the returned box.
 namespace eval texring {
     variable rppd [dict create head 86 contact_gap 40 contact 32 \
         contact_inset 14 metal_endcap 10 space 120 border 36]
