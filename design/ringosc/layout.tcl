@@ -90,8 +90,29 @@ proc iref_cc {} {
     finish iref_cc
 }
 
+# R1 from B to B2, in a substrate ring
+proc iref_r1 {} {
+    global iref_r1 unit
+    load iref_r1
+    set string [texring::rstring -w [dict get $unit(rppd) w] -l [dict get $unit(rppd) l] \
+        -strings [list [list B $iref_r1(units) B2]] -dummy VSS -rows $iref_r1(rows)]
+    ring_and_tie ptap VSS $string
+    finish iref_r1
+}
+
+# The two R2 strings from A and B to VSS, interleaved, in a substrate ring
+proc iref_r2 {} {
+    global iref_r2 unit
+    load iref_r2
+    set strings [list [list A $iref_r2(units) VSS] [list B $iref_r2(units) VSS]]
+    set string [texring::rstring -w [dict get $unit(rppd) w] -l [dict get $unit(rppd) l] \
+        -strings $strings -dummy VSS -rows $iref_r2(rows)]
+    ring_and_tie ptap VSS $string
+    finish iref_r2
+}
+
 # Magic would fall back to its prompt on an error, so fail here
-set cells {hdr_mirror core_nmirror iref_pair iref_npn iref_cc}
+set cells {hdr_mirror core_nmirror iref_pair iref_npn iref_cc iref_r1 iref_r2}
 if {[catch {foreach cell $cells {$cell}} message]} {
     puts stderr "layout: $message"
     exit 1

@@ -4,18 +4,19 @@ texring is a library of Magic layout primitives for the IHP SG13G2 process, writ
 
 The oscillator has three parts. An HBT reference of the Banba type mixes a PTAT and a CTAT current so that the ring's own rise of frequency with temperature is cancelled. Five current-starved inverters share one virtual rail fed by PMOS headers that mirror that reference. A slicer and an inverter chain turn the ring's swing into a rail-to-rail clock on CLK. Its specification is `signoff/texring.limits.toml`, a locked copy that the project never edits.
 
-The library (`lib/texring`) draws matched devices for such blocks. Hand-drawn leaf cells hold one MOS unit each, and Tcl procedures tile them into primitives that label their ports on metal and return their bounding box.
+The library (`lib/texring`) draws matched devices for such blocks. Hand-drawn leaf cells hold one MOS unit each and the procedures tile them. The rppd and MIM units are painted by their procedures, and the npn13G2 unit is the kit's own cell, read from the kit's GDS at build time. Every primitive labels its ports on metal and returns its bounding box.
 
 | Procedure | Draws |
 |---|---|
 | `texring::mirror` | an NMOS or PMOS current mirror, interdigitated, with dummies, the output gate optionally split from the reference |
 | `texring::pair` | an NMOS or PMOS differential pair in ABBA rows, common centroid, with dummies |
 | `texring::npn_array` | the kit's npn13G2 units in a 1:N common centroid, 3 x 3 for 1:8, each diode connected |
+| `texring::rstring` | rppd unit resistors in series strings with taps, interleaved when there are several, with a dummy unit at each row end |
 | `texring::mim_array` | cap_cmim units in an array, devices spread about one centroid, with an optional ring of dummy units |
 | `texring::guard` | a closed ptap ring in the substrate or ntap ring in an n-well around a box, contacted on Metal1 |
 | `texring::strap`, `texring::via1`, `texring::port_box` | routing helpers |
 
-The rppd string primitive comes next. `doc/library.rst` describes the procedures and the cells built so far, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
+`doc/library.rst` describes the procedures and the cells built so far, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
 
 ## Commands
 
@@ -36,7 +37,7 @@ The project's sign-off is the `signoff` command of the machine image, run as `si
 |---|---|---|
 | Magic | leaf cells, layout generation, GDS | machine image |
 | netgen | LVS, called by signoff | machine image |
-| KLayout | DRC with the kit's deck, called by signoff | machine image |
+| KLayout | DRC with the kit's deck, called by signoff, and the EXTBlock step of the GDS (`lib/texring/extblock.py`, run with `$PYTHON_EXE`) | machine image |
 | ngspice | benches | machine image |
 | OpenVAF | the Verilog-A model, later | machine image |
 | tclsh with tcllib | schematic writer and tests | machine image |
