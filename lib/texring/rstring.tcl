@@ -77,6 +77,29 @@ proc texring::rstring_strings {command strings} {
     return $result
 }
 
+# Rows of slots for a dict of string index to unit count: the units
+# spread by texring::interleave and cut into ROWS rows, each slot
+# {STRING UNIT} or dummy, with a dummy at both ends of every row
+proc texring::rstring_rows {devices rows} {
+    set sequence [interleave $devices]
+    set per_row [expr {([llength $sequence] + $rows - 1) / $rows}]
+    set slots {}
+    set next [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        set row [list dummy]
+        foreach s [lrange $sequence [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]] {
+            dict incr next $s
+            lappend row [list $s [expr {[dict get $next $s] - 1}]]
+        }
+        while {[llength $row] < $per_row + 1} {
+            lappend row dummy
+        }
+        lappend row dummy
+        lappend slots $row
+    }
+    return $slots
+}
+
 proc texring::rstring {args} {
     variable wire
     variable pitch
@@ -106,26 +129,11 @@ proc texring::rstring {args} {
         dict set devices $s [tcl::mathop::+ {*}[lindex $string 1]]
         incr s
     }
-    set sequence [interleave $devices]
-    set total [llength $sequence]
+    set total [tcl::mathop::+ {*}[dict values $devices]]
     if {$rows > $total} {
         fail $command "$rows rows for $total units"
     }
-    set per_row [expr {($total + $rows - 1) / $rows}]
-    set slots {}
-    set next [dict create]
-    for {set r 0} {$r < $rows} {incr r} {
-        set row [list dummy]
-        foreach s [lrange $sequence [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]] {
-            dict incr next $s
-            lappend row [list $s [expr {[dict get $next $s] - 1}]]
-        }
-        while {[llength $row] < $per_row + 1} {
-            lappend row dummy
-        }
-        lappend row dummy
-        lappend slots $row
-    }
+    set slots [rstring_rows $devices $rows]
 
     # Net of each node: node j of a string lies between its units j-1 and
     # j, on the bottom heads for even j and the top heads for odd j

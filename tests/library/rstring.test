@@ -158,3 +158,47 @@ test rstring-origin {the box moves with -origin} -body {
     fresh test_rstring_origin
     texring::rstring -w 1 -l 4 -strings {{A 2 B}} -dummy VSS -origin {10 -5}
 } -result {10.000 -5.000 17.780 2.820}
+
+# Centroids of interleaved strings
+
+# Mean {x y} position of each string's units in rows of slots
+proc string_centroids {slots} {
+    set sums [dict create]
+    set y 0
+    foreach row $slots {
+        set x 0
+        foreach slot $row {
+            if {$slot ne "dummy"} {
+                dict lappend sums [lindex $slot 0] [list $x $y]
+            }
+            incr x
+        }
+        incr y
+    }
+    set result [dict create]
+    dict for {string points} [lsort -stride 2 -index 0 $sums] {
+        set n [llength $points]
+        dict set result $string [list \
+            [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 0}]] / double($n)}] \
+            [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / double($n)}]]
+    }
+    return $result
+}
+
+test rstring-rows-r2 {the two R2 strings of 30 units in 2 rows share one centroid} -body {
+    string_centroids [texring::rstring_rows {0 30 1 30} 2]
+} -result {0 {15.5 0.5} 1 {15.5 0.5}}
+
+test rstring-rows-ends {every row starts and ends in a dummy} -body {
+    lmap row [texring::rstring_rows {0 3 1 3} 2] {list [lindex $row 0] [lindex $row end] [llength $row]}
+} -result {{dummy dummy 5} {dummy dummy 5}}
+
+test rstring-rows-unequal {strings of 7 and 3 units keep their counts} -body {
+    set counts [dict create]
+    foreach row [texring::rstring_rows {0 7 1 3} 1] {
+        foreach slot $row {
+            dict incr counts [lindex $slot 0]
+        }
+    }
+    lsort -stride 2 -index 0 $counts
+} -result {0 7 1 3 dummy 2}
