@@ -1,14 +1,4 @@
 # texring::guard: closed tap ring around a box
-#
-#   texring::guard -kind ptap -box {x1 y1 x2 y2} -port VSS
-#
-# A ptap ring sits in the substrate around NMOS or npn13G2 devices, an
-# ntap ring in an n-well that also covers the whole box, around PMOS
-# devices. The ring's diffusion and Metal1 are closed, and each side
-# carries its own contact strip, kept 0.18 um clear of the strips of
-# the neighbouring sides at the corners. -space is the gap from the box
-# to the ring. Returns the outer bounding box in microns, n-well
-# included.
 
 proc texring::guard {args} {
     set command texring::guard

@@ -1,18 +1,4 @@
 # texring::mim_array: cap_cmim unit array with an optional ring of dummies
-#
-#   texring::mim_array -w 10 -l 10 -devices {PCORE VDD 4} -columns 2
-#   texring::mim_array -w 5 -l 5 -devices {CA VSS 4 CB VSS 4} -columns 4 \
-#       -dummies 1 -dummy VSS
-#
-# Each device is {TOP BOTTOM UNITS}: a count of MIM units of -w by -l
-# microns between Metal5 (bottom plate) and TopMetal1 (top plate), on
-# one pitch in rows of -columns units. Every unit has its own Metal5
-# plate. Its top plate drops through a TopVia1 beside the MIM to a
-# Metal5 stub, and both plates reach Metal4 tracks in a channel below
-# the row, one track for each net. Each net has a Metal3 column at the
-# right, labelled as a port. With -dummies 1 a ring of dummy units, one
-# unit wide, surrounds the array, both plates on the -dummy net. Returns
-# the bounding box in microns.
 
 # Kit rules for the MIM unit, lengths in internal units of 5 nm and
 # areas in um2. Magic draws a TopVia1 as a 0.62 um box that carries the

@@ -1,14 +1,4 @@
 # texring::mirror: interdigitated MOS current mirror with dummies
-#
-#   texring::mirror -type pmos -reference {BIAS_P 5} \
-#       -outputs {VR1 8 VR2 8} -gate BIAS_F -source VDD -rows 3
-#
-# The reference device is diode connected (drain and gate on its net).
-# The outputs share one gate net, the reference net unless -gate names
-# another, so a filter can sit between the two. Each device is a count
-# of two-finger leaf units, spread evenly along the rows, and every row
-# ends in -dummies units tied off to the source. texring::rows draws
-# and wires the rows. Returns the bounding box in microns.
 
 # Order of units along the rows for a dict of device net to unit
 # count. Each device's units sit at even fractions of the sequence, and

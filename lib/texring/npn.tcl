@@ -1,20 +1,4 @@
 # texring::npn_array: npn13G2 1:N array in common centroid
-#
-#   texring::npn_array -reference A -array B2 -emitter VSS -ratio 8
-#
-# Places units of the kit's own npn13G2 cell on an odd k x k grid, one
-# unit Q1 in the middle and the N = k*k - 1 units of Q2 around it, so
-# 1:8 is 3 x 3 and 1:24 is 5 x 5. Both devices are diode connected,
-# collector tied to base in every unit, and all emitters join on
-# -emitter. The kit cell is read from the kit's GDS with
-# `gds readonly true` the first time it is needed. Emitters run on
-# Metal2 rows into a Metal1 column at the right, which is labelled as
-# the emitter port and spans the whole height, so a guard ring can be
-# strapped to it. The Q2 units join on Metal3 into a column labelled
-# with the array net, and Q1 leaves through the gap that the Q2 wiring
-# keeps open below the middle row's right half, into a shorter Metal3
-# column labelled with the reference net. Returns the bounding box in
-# microns.
 
 namespace eval texring {
     # The kit's npn13G2 cell, in internal units about its origin: the

@@ -1,15 +1,4 @@
 # texring::pair: common-centroid MOS differential pair with dummies
-#
-#   texring::pair -type nmos -inputs {A B} -drains {DA DB} -source TAIL \
-#       -units 4 -rows 2
-#
-# Each input device is -units two-finger leaf units, spread over the
-# rows in equal shares. A row holds its share in ABBA order and the next
-# row in BAAB order, so the two devices have one centroid along the rows
-# and, with an even number of rows, across them too. Every row ends in
-# -dummies units tied off to the source. texring::rows draws and wires
-# the rows, with a column for each drain, each input and the source.
-# Returns the bounding box in microns.
 
 # Order of the units in each row: SHARE units of each device, ABBA
 # repeated, the order turned over on every other row

@@ -1,14 +1,4 @@
 # texring::rows: rows of MOS leaf units with their drain, gate and source wiring
-#
-# ROW_LISTS holds one list a row of device names, with "" for a dummy
-# unit. DRAINS and GATES map each device to its drain and gate net. A
-# dummy's gate, drain and sources all go to SOURCE. Drains run on
-# Metal2 tracks below each row, gates on tracks above it, and each net
-# has a Metal1 column at the right, labelled as a port: the drain nets,
-# then any gate net that is not a drain, then the source, which is the
-# rightmost and spans the whole height so that a guard ring can be
-# strapped to it. X0 and Y0 are the lower left corner in internal
-# units. Returns the bounding box in microns, n-well included.
 
 # Leaf of a MOS type, the package's own unless NAME is given
 proc texring::unit_leaf {command type name} {
@@ -33,6 +23,10 @@ proc texring::origin_units {command origin} {
     return [list [units $command "-origin x" [lindex $origin 0]] [units $command "-origin y" [lindex $origin 1]]]
 }
 
+# ROW_LISTS holds a list of device names for each row, "" standing for
+# a dummy, whose gate, drain and sources go to SOURCE. DRAINS and GATES
+# map each device to its nets. X0 and Y0 are the lower left corner in
+# internal units. Returns the bounding box in microns, n-well included.
 proc texring::rows {leaf x0 y0 row_lists drains gates source} {
     variable wire
     variable pitch

@@ -1,25 +1,4 @@
 # texring::rstring: rppd unit strings, interleaved, with end dummies
-#
-#   texring::rstring -w 1.0 -l 11.6 -strings {{A 30 VSS} {B 30 VSS}} \
-#       -dummy VSS -rows 2
-#
-# Every unit is the kit's rppd, a p+ poly body of -w by -l microns
-# between two poly heads, painted here. Units stand side by side at one
-# pitch, and a string runs from its first net to its last through COUNT
-# units to each named net between, so {B 3 X 4 B2} is seven units with a
-# tap X after the third. The strings' units are spread along one
-# sequence by texring::interleave, in ABBA order for two equal strings,
-# so that they share one centroid. The sequence is cut into rows, and
-# every row ends in a dummy unit at each side with both heads on -dummy.
-#
-# Each head has a Metal1 riser to a Metal2 track on its side of the row.
-# A string's inner nodes are links on the string's own track, a named net
-# has a track of its own, and every net has a Metal1 column at the right,
-# labelled as a port. The dummy net's column is the rightmost, so a guard
-# ring can be strapped to it. A link from one row to the next enters on
-# a second track of the string and climbs an unlabelled column. The body
-# terminal of every unit is the substrate. Returns the bounding box in
-# microns, including the 0.18 um of pSD and EXTBlock around the poly.
 
 # Unit geometry in internal units. The contact sits 0.2 um from the body
 # (Rppd.c, exactly), the poly runs 0.07 um past it and Metal1 0.05 um
