@@ -153,12 +153,7 @@ proc texring::mim_array {args} {
         }
         net_name $command -dummy $dummy
     }
-    set origin [dict get $o origin]
-    if {[llength $origin] != 2} {
-        fail $command "-origin must be {X Y} in microns, got '$origin'"
-    }
-    set x0 [units $command "-origin x" [lindex $origin 0]]
-    set y0 [units $command "-origin y" [lindex $origin 1]]
+    lassign [origin_units $command [dict get $o origin]] x0 y0
 
     set total [tcl::mathop::+ {*}[dict values $devices]]
     if {$total % $columns} {
