@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock clean
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard clean
 
 all: signoff
 
@@ -41,7 +41,25 @@ test-schematics: schematics
 test-extblock:
 	$(PYTHON_EXE) tests/extblock.py
 
-test: test-schematics test-library test-extblock signoff
+# Guard rings: largest spacing from a cell's devices to its ring and
+# longest uncontacted stretch along a side, in um (doc/library.rst)
+GUARD_SPACE := 6.0
+GUARD_GAP := 0.35
+
+check-guard: layout
+	$(PYTHON_EXE) checks/guard_ring.py --list design/ringosc/guard_rings.txt \
+		--space $(GUARD_SPACE) --gap $(GUARD_GAP) $(GDS)
+
+# The cases are drawn first, and a case that Magic could not draw fails
+# in the driver too
+test-guard:
+	@mkdir -p build/tests
+	@rm -f build/tests/guard.txt
+	@$(MAGIC) tests/guard_cases.tcl < /dev/null > build/tests/guard_cases.log 2>&1; drawn=$$?; \
+		grep '^guard cases' build/tests/guard_cases.log; \
+		$(PYTHON_EXE) tests/guard_ring.py --space $(GUARD_SPACE) --gap $(GUARD_GAP) && test $$drawn = 0
+
+test: test-schematics test-library test-extblock test-guard check-guard signoff
 
 clean:
 	rm -rf build

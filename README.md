@@ -37,7 +37,7 @@ The project's sign-off is the `signoff` command of the machine image, run as `si
 |---|---|---|
 | Magic | leaf cells, layout generation, GDS | machine image |
 | netgen | LVS, called by signoff | machine image |
-| KLayout | DRC with the kit's deck, called by signoff, and the EXTBlock step of the GDS (`lib/texring/extblock.py`, run with `$PYTHON_EXE`) | machine image |
+| KLayout | DRC with the kit's deck, called by signoff, the EXTBlock step of the GDS (`lib/texring/extblock.py`) and the guard ring check (`checks/guard_ring.py`), both run with `$PYTHON_EXE` | machine image |
 | ngspice | benches | machine image |
 | OpenVAF | the Verilog-A model, later | machine image |
 | tclsh with tcllib | schematic writer and tests | machine image |
@@ -53,6 +53,7 @@ No Debian or Python package is installed by the project so far. `.ci/run` fails 
 | `lib/texring/` | the Tcl package and its leaf cells |
 | `design/ringosc/` | the parameter file, the layout script and the schematic writer |
 | `cells/` | SPICE schematics, written by `design/ringosc/schematics.tcl` and committed |
+| `checks/` | the project's own layout checks, so far the guard ring check (`make check-guard`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the own tests, with their inputs in `tests/cases/` |
 | `doc/` | documents |
