@@ -1,0 +1,4 @@
+# Mirror's ring with 0.6 um uncontacted on its left, the test's gap limit
+set mirror [case_mirror nmos]
+texring::guard -kind ptap -box $mirror -port VSS
+contact_gap $mirror left 0.6

@@ -1,0 +1,2 @@
+# NMOS mirror in an ntap ring
+texring::guard -kind ntap -box [case_mirror nmos] -port VDD
