@@ -31,7 +31,7 @@ Findings of the first review
      - The kit's npn13G2 cell has its own closed ring and the block ring encloses everything, so a check that each device lies in some ring cannot see a removed array ring.
      - high
      - The guard ring check holds each listed primitive cell to its own contacted tap ring of the right kind. Kit rings and block rings do not count.
-     - Cases with the block ring only and the kit ring only, then the planted fault. Pending as ``build:check:guard_ring`` and ``build:fault:guard_ring_removed``.
+     - The guard ring check (``checks/guard_ring.py``, described in ``doc/library.rst``). In ``make test-guard`` its cases ``kit_ring_only`` and ``block_ring_only`` print ``FAIL no closed ptap ring holds all 9 devices, the most one holds is 1`` for the array's cell, and ``own_ring_npn`` prints ok. ``make check-guard`` prints ok for all seven cells. The fault ``guard_ring_removed`` of ``signoff run`` passes, because its patched copy printed ``iref_npn: FAIL no closed ptap ring holds all 9 devices, the most one holds is 1``.
    * - DR4
      - With the HBT ratio at 1:1 the core has no operating point, and a dead ring would void the drift run instead of failing it.
      - medium
