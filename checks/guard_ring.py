@@ -109,8 +109,6 @@ class Ring:
     """One hole of a merged tap polygon, with its contacts and spacing."""
 
     def __init__(self, polygon, hole, contacts, devices):
-        self.polygon = polygon
-        self.hole = hole
         inner = hole.bbox()
         outer = polygon.bbox()
         box = devices.bbox()
