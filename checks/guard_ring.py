@@ -158,17 +158,28 @@ def devices_of(cell):
 
 def rings_round(candidates, devices):
     """Holes of the candidate polygons that hold every device, and the
-    most devices that any one hole holds."""
+    most devices that any one polygon holds."""
     found = []
     most = 0
     total = devices.count()
     for polygon in candidates.each():
-        for index in range(polygon.holes()):
-            hole = db.Polygon(list(polygon.each_point_hole(index)))
+        holes = [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+        for hole in holes:
             held = devices.inside(db.Region(hole)).count()
             most = max(most, held)
             if held == total:
                 found.append((polygon, hole))
+
+        # A ring that merges with the kit's own device rings splits its
+        # inside into several holes, so the holes are also taken together
+        if holes and not any(pair[0] == polygon for pair in found):
+            inside = db.Region()
+            for hole in holes:
+                inside.insert(hole)
+            held = devices.inside(inside).count()
+            most = max(most, held)
+            if held == total:
+                found.append((polygon, db.Polygon(inside.bbox())))
     return found, most
 
 

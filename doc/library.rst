@@ -333,7 +333,7 @@ The list holds one cell name a line, and ``#`` starts a comment. A listed cell m
 
 For each cell the check flattens the cell's whole tree and collects its devices. These are the MOS gates (Activ under GatPoly), the npn13G2 units (TRANS), the rppd bodies (PolyRes) and the cap_cmim plates (MIM). A gate under pSD is PMOS and needs an ntap ring, and every other device needs a ptap ring. A cell that holds both kinds fails. We tell PMOS from NMOS by the implant rather than by the n-well, because an ntap ring drawn round NMOS would otherwise put them in its own n-well and make them look like PMOS.
 
-A ptap ring is Activ under pSD outside NWell, and an ntap ring is Activ in NWell without pSD. A ring counts when one merged polygon of the right kind has a hole that holds every device of the cell. Each of its four sides must then carry contacts (Cont on the ring's diffusion, covered by Metal1), with no stretch along the hole's edge longer than ``--gap`` left uncontacted, and the hole's edge must lie at most ``--space`` from the bounding box of the devices on every side. The kit's npn13G2 cell has a closed ring of Activ under pSD round each unit, but its hole holds one unit and it has no contacts, so it never counts. A ring drawn in a parent cell lies outside the listed cell's tree and does not count for it either (design review DR3).
+A ptap ring is Activ under pSD outside NWell, and an ntap ring is Activ in NWell without pSD. A ring counts when one merged polygon of the right kind has a hole that holds every device of the cell. A ring drawn against the kit's rings of the npn13G2 units merges with them and splits its inside into one hole per unit, so the holes of one polygon are also taken together, and their common bounding box stands for the hole. Each of its four sides must then carry contacts (Cont on the ring's diffusion, covered by Metal1), with no stretch along the hole's edge longer than ``--gap`` left uncontacted, and the hole's edge must lie at most ``--space`` from the bounding box of the devices on every side. The kit's npn13G2 cell has a closed ring of Activ under pSD round each unit, but its hole holds one unit and it has no contacts, so it never counts. A ring drawn in a parent cell lies outside the listed cell's tree and does not count for it either (design review DR3).
 
 The limits come from the cells themselves. ``make check-guard`` printed these figures for the seven cells, spacings in microns on the left, bottom, right and top.
 
@@ -393,6 +393,9 @@ The largest spacing is on the right of ``hdr_mirror``, where the mirror's eight 
      - Printed
    * - ``own_ring_nmos``, ``own_ring_pmos``, ``own_ring_npn``
      - a mirror or the 1:8 array in its own ring
+     - ok
+   * - ``ring_touching_kit``
+     - the 1:8 array in its own ring, which overlaps the kit's rings of the outer units
      - ok
    * - ``kit_ring_only``
      - the 1:8 array without a ring

@@ -84,6 +84,8 @@ def cases(space, gap):
         ("own_ring_pmos", 0, "own_ring_pmos: ntap ring round 10 devices, spacing 1.050/2.600/2.660/1.460 um, "
                              "longest uncontacted stretch 0.??? um, ok"),
         ("own_ring_npn", 0, f"own_ring_npn: {NPN}"),
+        ("ring_touching_kit", 0, "ring_touching_kit: ptap ring round 9 devices, spacing 0.400/0.400/2.700/0.400 um, "
+                                 "longest uncontacted stretch 0.??? um, ok"),
         ("kit_ring_only", 1, "kit_ring_only: FAIL no closed ptap ring holds all 9 devices, the most one holds is 1"),
         ("side_uncontacted", 1, "side_uncontacted: FAIL ptap ring round 10 devices, no contact on the left side"),
         ("wrong_kind_nmos", 1, "wrong_kind_nmos: FAIL the closed ring round all 10 devices is ntap, they need ptap"),
