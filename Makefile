@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock clean
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock figures test-figures clean
 
 all: signoff
 
@@ -27,6 +27,25 @@ schematics: $(SCHEMATICS)
 $(SCHEMATICS) &: design/ringosc/schematics.tcl design/ringosc/params.tcl
 	tclsh design/ringosc/schematics.tcl
 
+# Primitives' figures on the extracted netlists against hand values
+FIGURE_CELLS := core_nmirror iref_pair iref_npn iref_cc iref_r1 iref_r2
+FIGURE_DECKS := mirror pair npn rstring mim
+
+figures: layout schematics
+	@mkdir -p build/figures
+	signoff extract signoff/texring.toml $(FIGURE_CELLS) > build/figures/extract.log 2>&1 || { cat build/figures/extract.log; exit 1; }
+	@for deck in $(FIGURE_DECKS); do \
+		echo "ngspice -b benches/primitives/$$deck.sp"; \
+		rm -f build/figures/$$deck.out; \
+		ngspice -b benches/primitives/$$deck.sp > build/figures/$$deck.out 2>&1 || { tail -20 build/figures/$$deck.out; exit 1; }; \
+	done
+	$(PYTHON_EXE) benches/primitives/figures.py --params design/ringosc/params.tcl \
+		--models $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models --extracted build/extracted \
+		--results build/figures --table build/figures/table.txt
+
+test-figures: figures
+	$(PYTHON_EXE) tests/figures.py
+
 signoff: layout schematics
 	signoff run signoff/texring.toml
 
@@ -41,7 +60,7 @@ test-schematics: schematics
 test-extblock:
 	$(PYTHON_EXE) tests/extblock.py
 
-test: test-schematics test-library test-extblock signoff
+test: test-schematics test-library test-extblock test-figures signoff
 
 clean:
 	rm -rf build
