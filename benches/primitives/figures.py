@@ -212,7 +212,7 @@ def hand_values(params, params_path, kit, wiring, pair_id_over_gm_mv):
     hand = {}
     hand["mirror_ratio"] = number("core_nmirror", "output") / number("core_nmirror", "reference")
 
-    # Pelgrom: each side is n fingers of W x L, each with its own draws
+    # Pelgrom's law for n fingers of W x L a side, each with its own draws
     fingers = number("iref_pair", "units") * number("unit", "nmos", "fingers")
     w = number("unit", "nmos", "w")
     l = number("unit", "nmos", "l")

@@ -8,8 +8,8 @@ pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 .endc
 
-* Copy current of the plan, 10 uA into NCOPY
-* Equal drain voltages: BIAS_P follows NCOPY through a unity buffer
+* Equal drain voltages, BIAS_P following NCOPY through a unity buffer,
+* at the plan's copy current of 10 uA
 Xequal 0 ncopy_equal bias_p_equal core_nmirror
 Iequal 0 ncopy_equal 10u
 Eequal follow 0 ncopy_equal 0 1

@@ -3,15 +3,16 @@
 .include build/extracted/iref_pair.spice
 .temp 27
 
-* The OSDI models must be loaded before the netlist is read, and the seed
-* set before the first mismatch values are drawn
+* The OSDI models must be loaded before the netlist is read. The seed is
+* set once here, because a seed in .options would be set again by every
+* mc_source and repeat the first sample.
 .control
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 pre_setseed 4
 .endc
 
-* Plan's operating point: 10 uA tail, inputs and drains at Vbe, 0.71 V
+* Plan's operating point, 10 uA tail with inputs and drains at Vbe, 0.71 V
 Xpair 0 tail a b da db iref_pair
 Itail tail 0 10u
 Vcm a 0 0.71
@@ -27,8 +28,8 @@ let offset = vector(samples)
 let id_over_gm = vector(samples)
 let k = 0
 
-* Each sample sweeps B by 1 mV about A; the offset is the input
-* difference that balances the drain currents, from the slope
+* Each sample steps B by 1 mV on either side of A. The offset is the
+* input difference that balances the drain currents, found from the slope.
 while k < samples
   dc Vdelta -1m 1m 1m
   let imbalance = i(vda) - i(vdb)

@@ -27,6 +27,8 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make` writes the layouts to `build/gds/` with Magic and rewrites the schematics in `cells/` from `design/ringosc/params.tcl`. `bash .ci/run` is what CI runs. It checks the tools, runs `make test` with an empty HOME, prints `signoff/pending` and ends with the count of the own tests.
 
+`make figures` compares the figures of the primitives on their extracted netlists with hand calculations, as `doc/library.rst` describes, and `make test` runs it too.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command of the machine image, run as `signoff run signoff/texring.toml`. The project writes none of the checks that it makes (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, and the benches at the corners of the specification). Only a run whose last line is `SIGNOFF PASS` is signed off. While the block is being built the run ends in `SIGNOFF OPEN`, and every item that is still open stands in `signoff/pending` with its reason.
@@ -54,5 +56,6 @@ No Debian or Python package is installed by the project so far. `.ci/run` fails 
 | `design/ringosc/` | the parameter file, the layout script and the schematic writer |
 | `cells/` | SPICE schematics, written by `design/ringosc/schematics.tcl` and committed |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/` |
 | `tests/` | the own tests, with their inputs in `tests/cases/` |
 | `doc/` | documents |
