@@ -10,7 +10,7 @@ BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 KELVIN = 273.15
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# Figures each deck prints, as (deck, name)
+# Figures that each deck prints
 DECKS = {
     "mirror": ["mirror_ratio", "mirror_ratio_bias_p", "mirror_vgs_mv"],
     "pair": ["pair_samples", "pair_offset_sigma_mv", "pair_offset_mean_mv", "pair_id_over_gm_mv"],
@@ -19,7 +19,7 @@ DECKS = {
     "mim": ["mim_c_ff", "mim_c_total_ff"],
 }
 
-# Relative tolerance of each compared figure; doc/library.rst gives the reasons
+# Relative tolerances, whose reasons doc/library.rst gives
 TOLERANCES = {
     "mirror_ratio": 0.01,
     "pair_offset_sigma_mv": 0.15,
