@@ -425,7 +425,7 @@ For the npn array, Q1 and the eight Q2 units carry the same current, so Q1 runs 
 
     dVbe = nF(T) * (k T / q) * ln 8,   nF(T) = NF * (1 + TNF * (T - TNOM))
 
-with NF = 1.018, TNF = 1.5e-4 per K and TNOM = 27 C read from the model ``npn13G2_NX_vbic`` in ``sg13g2_hbt_mod.lib``, and 8 from ``iref_npn(ratio)``. Without nF, Vt ln 8 is 53.79 mV at 27 C. The issue's 53.5 mV is 0.5% under that, and the model's ideality factor adds 1.8%, so we compare with nF Vt ln 8.
+with NF = 1.018, TNF = 1.5e-4 per K and TNOM = 27 C read from the model ``npn13G2_NX_vbic`` in ``sg13g2_hbt_mod.lib``, and 8 from ``iref_npn(ratio)``. Without nF, Vt ln 8 is 53.79 mV at 27 C. The model's ideality factor adds 1.8% to that, so we compare with nF Vt ln 8.
 
 Each string is its number of rppd units times the resistance of one unit::
 
