@@ -1,12 +1,12 @@
 """Tests of lib/texring/extblock.py; writes build/tests/extblock.txt."""
 
 import os
-import shutil
 import subprocess
 import sys
-import traceback
 
 import klayout.db as db
+
+import suite
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "lib", "texring", "extblock.py")
@@ -153,25 +153,7 @@ def test_no_arguments_fails():
 
 
 def main():
-    shutil.rmtree(WORK, ignore_errors=True)
-    os.makedirs(WORK)
-    passed = failed = 0
-    for name, case in list(globals().items()):
-        if not name.startswith("test_"):
-            continue
-        try:
-            case()
-        except Exception:
-            failed += 1
-            print(f"==== {name} FAILED")
-            traceback.print_exc(limit=1)
-        else:
-            passed += 1
-    summary = f"extblock: {passed} passed, {failed} failed"
-    with open(os.path.join(ROOT, "build", "tests", "extblock.txt"), "w") as handle:
-        print(summary, file=handle)
-    print(summary)
-    return 1 if failed else 0
+    return suite.run("extblock", globals(), WORK)
 
 
 if __name__ == "__main__":

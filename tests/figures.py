@@ -6,7 +6,8 @@ import re
 import shutil
 import subprocess
 import sys
-import traceback
+
+import suite
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "primitives", "figures.py")
@@ -267,25 +268,7 @@ def test_garbled_wiring_capacitor_fails():
 
 
 def main():
-    shutil.rmtree(WORK, ignore_errors=True)
-    os.makedirs(WORK)
-    passed = failed = 0
-    for name, case in list(globals().items()):
-        if not name.startswith("test_"):
-            continue
-        try:
-            case()
-        except Exception:
-            failed += 1
-            print(f"==== {name} FAILED")
-            traceback.print_exc(limit=1)
-        else:
-            passed += 1
-    summary = f"figures: {passed} passed, {failed} failed"
-    with open(os.path.join(ROOT, "build", "tests", "figures.txt"), "w") as handle:
-        print(summary, file=handle)
-    print(summary)
-    return 1 if failed else 0
+    return suite.run("figures", globals(), WORK)
 
 
 if __name__ == "__main__":

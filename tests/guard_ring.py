@@ -8,6 +8,8 @@ import sys
 
 import klayout.db as db
 
+import suite
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHECK = os.path.join(ROOT, "checks", "guard_ring.py")
 CASES = os.path.join(ROOT, "tests", "cases", "guard")
@@ -224,11 +226,7 @@ def main(arguments):
             print(f"==== {name} FAILED\n{miss}")
         else:
             passed += 1
-    summary = f"guard: {passed} passed, {failed} failed"
-    with open(os.path.join(ROOT, "build", "tests", "guard.txt"), "w") as handle:
-        print(summary, file=handle)
-    print(summary)
-    return 1 if failed else 0
+    return suite.summarise("guard", passed, failed)
 
 
 if __name__ == "__main__":
