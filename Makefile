@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures clean
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push clean
 
 all: signoff
 
@@ -77,6 +77,52 @@ test-guard:
 	@$(MAGIC) tests/guard_cases.tcl < /dev/null > build/tests/guard_cases.log 2>&1; drawn=$$?; \
 		grep '^guard cases' build/tests/guard_cases.log; \
 		$(PYTHON_EXE) tests/guard_ring.py --space $(GUARD_SPACE) --gap $(GUARD_GAP) && test $$drawn = 0
+
+# Sizing: characterisation decks into build/sizing, then the sizing script
+# (doc/sizing.rst). The ring decks need the stage that the charge deck sets.
+SIZING := build/sizing
+SIZING_SCRIPT := design/ringosc/sizing.tcl
+SIZING_CORNERS := tt ss ff
+SIZING_RUNS := $(SIZING)/reference.txt $(SIZING_CORNERS:%=$(SIZING)/ring_%.txt)
+
+size:
+	@mkdir -p $(SIZING)
+	$(MAKE) --no-print-directory -j2 $(SIZING)/params.tcl
+
+$(SIZING)/sizes.inc: $(SIZING_SCRIPT) signoff/texring.limits.toml
+	@mkdir -p $(SIZING)
+	tclsh $(SIZING_SCRIPT) --sizes $@
+
+$(SIZING)/charge.txt $(SIZING)/reference.txt: $(SIZING)/%.txt: benches/sizing/%.sp benches/sizing/ring.inc $(SIZING)/sizes.inc
+	@rm -f $@
+	ngspice -b $< > $(SIZING)/$*.out 2>&1 || { tail -20 $(SIZING)/$*.out; exit 1; }
+
+$(SIZING)/stage.inc: $(SIZING)/charge.txt
+	tclsh $(SIZING_SCRIPT) --stage $@
+
+$(SIZING)/ring_%.txt: benches/sizing/ring_%.sp benches/sizing/ring_corner.inc benches/sizing/ring.inc $(SIZING)/stage.inc
+	@rm -f $@
+	ngspice -b $< > $(SIZING)/ring_$*.out 2>&1 || { tail -20 $(SIZING)/ring_$*.out; exit 1; }
+
+$(SIZING)/params.tcl: $(SIZING)/charge.txt $(SIZING_RUNS)
+	tclsh $(SIZING_SCRIPT) --params $@ > $(SIZING)/report.txt || { cat $(SIZING)/report.txt; rm -f $@; exit 1; }
+	@cat $(SIZING)/report.txt
+
+# Stand-in ring with an ideal BIAS_P current at the sizes of params.tcl,
+# pushing at every push point against the header's half of the row
+RING_PUSH := build/ring_push
+RING_PUSH_RUNS := $(SIZING_CORNERS:%=$(RING_PUSH)/ring_push_%.txt) $(RING_PUSH)/ring_nominal.txt
+
+ring-push:
+	@mkdir -p $(RING_PUSH)
+	tclsh checks/ring_push.tcl --include $(RING_PUSH)/push.inc
+	$(MAKE) --no-print-directory -j2 $(RING_PUSH_RUNS)
+	@cat $(RING_PUSH)/ring_nominal.txt
+	tclsh checks/ring_push.tcl --runs $(RING_PUSH)
+
+$(RING_PUSH)/%.txt: benches/sizing/%.sp benches/sizing/ring_push.inc benches/sizing/ring.inc $(RING_PUSH)/push.inc
+	@rm -f $@
+	ngspice -b $< > $(RING_PUSH)/$*.out 2>&1 || { tail -20 $(RING_PUSH)/$*.out; exit 1; }
 
 test: test-schematics test-library test-extblock test-guard check-guard test-figures signoff
 

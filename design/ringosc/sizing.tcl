@@ -1,0 +1,942 @@
+# Sizes of the ringosc cells from the specification and the sizing runs of make size
+
+package require Tcl 8.6
+
+namespace eval sizing {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+
+    # Ring current and its feed
+    variable header_current 400e-6
+    variable headers 5
+    variable bias_current 50e-6
+    variable branch_current 10e-6
+    variable header_fingers 16
+    variable boost_factor 5
+
+    # Header fingers keep W/L at 5 and only the length is chosen. The decks
+    # hold four candidate circuits, so the list has four lengths.
+    variable header_ratio 5
+    variable header_lengths {0.5 1.0 1.5 2.0}
+
+    # Stand-in ring stage per finger pair, W and L in um
+    variable stage_pmos {w 3.0 l 0.13}
+    variable stage_nmos {w 1.5 l 0.13}
+    variable stages 5
+
+    # Fixed rails of the charge deck, in V
+    variable charge_rails {0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95}
+
+    # Ring currents at the nominal temperature for the exponent of f ~ I^alpha,
+    # 10% either side of the header current
+    variable probe_currents {360 400 440}
+    variable nominal_temperature 27
+
+    # Q1 currents of the reference deck, in uA
+    variable q1_currents {1.0 1.5 2.0 2.5 3.0 3.5 4.0 5.0 6.0}
+
+    # Cascoded NMOS mirror of the BIAS_P branch, 2 units in and 10 out
+    variable mirror_unit {w 4.0 l 1.0 fingers 2}
+    variable mirror_input_units 2
+
+    # L4 asks for this saturation margin on every mirror and header device
+    variable headroom_margin 0.050
+
+    # The header takes half of the pushing row and leaves the other half
+    # to the reference (design review L2)
+    variable header_push_share 0.5
+
+    # Supply step of the push bench and the step the row is scaled to, in V
+    variable push_step 0.06
+    variable push_scale 0.1
+
+    # Sizes this script carries unchanged into params.tcl until it derives them
+    variable carried {
+        unit(pmos) {w 2.5 l 0.5 fingers 2}
+        unit(nmos) {w 2.0 l 1.0 fingers 2}
+        unit(rppd) {w 1.0 l 11.6}
+        hdr_mirror(rows) 3
+        core_nmirror(rows) 1
+        iref_pair(units) 4
+        iref_pair(rows) 2
+        iref_npn(ratio) 8
+        iref_cc(w) 10.0
+        iref_cc(l) 10.0
+        iref_cc(units) 4
+        iref_cc(columns) 2
+        iref_r1(rows) 1
+        iref_r2(rows) 2
+    }
+
+    variable boltzmann_over_charge 8.617333262e-5
+}
+
+proc sizing::fail {message} {
+    return -code error -errorcode {SIZING} $message
+}
+
+proc sizing::slurp {path} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Limits file
+
+# The few TOML forms the limits file uses: tables of arrays, keys with
+# strings, numbers, booleans, flat arrays and inline tables, one a line
+proc sizing::read_limits {path} {
+    set limits [dict create top {}]
+    set table top
+    set number 0
+    foreach line [split [slurp $path] \n] {
+        incr number
+        set text [string trim [strip_comment $line]]
+        if {$text eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[([A-Za-z_][A-Za-z0-9_]*)\]\]$} $text -> name]} {
+            dict lappend limits $name {}
+            set table $name
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $text -> key rest]} {
+            fail "$path line $number: cannot parse '$line'"
+        }
+        if {[catch {toml_value $rest} parsed] || [lindex $parsed 1] != [string length $rest]} {
+            fail "$path line $number: cannot parse the value of $key: '$rest'"
+        }
+        set value [lindex $parsed 0]
+        if {$table eq "top"} {
+            dict set limits top $key $value
+        } else {
+            set entries [dict get $limits $table]
+            set last [lindex $entries end]
+            if {[dict exists $last $key]} {
+                fail "$path line $number: $key given twice in one \[\[$table\]\]"
+            }
+            dict set last $key $value
+            dict set limits $table [lreplace $entries end end $last]
+        }
+    }
+    return $limits
+}
+
+# The line without a comment, keeping a # inside a string
+proc sizing::strip_comment {line} {
+    set quoted 0
+    for {set i 0} {$i < [string length $line]} {incr i} {
+        set char [string index $line $i]
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {$char eq "#" && !$quoted} {
+            return [string range $line 0 [expr {$i - 1}]]
+        }
+    }
+    return $line
+}
+
+# One value at the start of TEXT: returns the value and the index after it
+proc sizing::toml_value {text {start 0}} {
+    set i [skip_space $text $start]
+    set char [string index $text $i]
+    if {$char eq "\""} {
+        set end [string first "\"" $text [expr {$i + 1}]]
+        if {$end < 0} {
+            error "unterminated string"
+        }
+        return [list [string range $text [expr {$i + 1}] [expr {$end - 1}]] [skip_space $text [expr {$end + 1}]]]
+    }
+    if {$char eq "\["} {
+        set items {}
+        set i [skip_space $text [expr {$i + 1}]]
+        while {[string index $text $i] ne "\]"} {
+            lassign [toml_value $text $i] item i
+            lappend items $item
+            if {[string index $text $i] eq ","} {
+                set i [skip_space $text [expr {$i + 1}]]
+            } elseif {[string index $text $i] ne "\]"} {
+                error "expected , or \] at $i"
+            }
+        }
+        return [list $items [skip_space $text [expr {$i + 1}]]]
+    }
+    if {$char eq "\{"} {
+        set table {}
+        set i [skip_space $text [expr {$i + 1}]]
+        while {[string index $text $i] ne "\}"} {
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=} [string range $text $i end] match key]} {
+                error "expected a key at $i"
+            }
+            lassign [toml_value $text [expr {$i + [string length $match]}]] item i
+            dict set table $key $item
+            if {[string index $text $i] eq ","} {
+                set i [skip_space $text [expr {$i + 1}]]
+            } elseif {[string index $text $i] ne "\}"} {
+                error "expected , or \} at $i"
+            }
+        }
+        return [list $table [skip_space $text [expr {$i + 1}]]]
+    }
+    if {[regexp {^(true|false)} [string range $text $i end] word]} {
+        return [list [expr {$word eq "true"}] [skip_space $text [expr {$i + [string length $word]}]]]
+    }
+    if {[regexp {^[-+]?[0-9][0-9_]*(\.[0-9]+)?([eE][-+]?[0-9]+)?} [string range $text $i end] word]
+        && [string is double -strict [string map {_ {}} $word]]} {
+        return [list [string map {_ {} + {}} $word] [skip_space $text [expr {$i + [string length $word]}]]]
+    }
+    error "unknown value at $i"
+}
+
+proc sizing::skip_space {text i} {
+    while {[string is space -strict [string index $text $i]]} {
+        incr i
+    }
+    return $i
+}
+
+# The entry of an array of tables with the given name
+proc sizing::entry {limits path table name} {
+    if {[dict exists $limits $table]} {
+        foreach entry [dict get $limits $table] {
+            if {[dict exists $entry name] && [dict get $entry name] eq $name} {
+                return $entry
+            }
+        }
+    }
+    fail "$path: no \[\[$table\]\] named $name"
+}
+
+proc sizing::field {entry path what args} {
+    if {![dict exists $entry {*}$args]} {
+        fail "$path: $what has no [join $args .]"
+    }
+    return [dict get $entry {*}$args]
+}
+
+proc sizing::numbers {values path what} {
+    if {[llength $values] == 0} {
+        fail "$path: $what is empty"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            fail "$path: $what holds '$value', not a number"
+        }
+    }
+    return $values
+}
+
+# What the sizing needs from the specification
+proc sizing::specification {path} {
+    set limits [read_limits $path]
+
+    set frequency [entry $limits $path spec frequency]
+    set low [field $frequency $path "spec frequency" min]
+    set high [field $frequency $path "spec frequency" max]
+    set supplies [numbers [field $frequency $path "spec frequency" at vdd] $path "spec frequency's at.vdd"]
+    numbers [list $low $high] $path "spec frequency's min and max"
+
+    set drift [entry $limits $path spec drift]
+    set temperatures [numbers [field $drift $path "spec drift" at temp] $path "spec drift's at.temp"]
+    set drift_max [numbers [field $drift $path "spec drift" max] $path "spec drift's max"]
+
+    set pushing [entry $limits $path spec pushing]
+    set push_max [numbers [field $pushing $path "spec pushing" max] $path "spec pushing's max"]
+    set points {}
+    foreach name [field $pushing $path "spec pushing" corners] {
+        set corner [entry $limits $path corner $name]
+        set process [field $corner $path "corner $name" process]
+        foreach celsius [numbers [field $pushing $path "spec pushing" at temp] $path "spec pushing's at.temp"] {
+            foreach supply [numbers [field $pushing $path "spec pushing" at vdd] $path "spec pushing's at.vdd"] {
+                lappend points [list $process $celsius $supply]
+            }
+        }
+    }
+
+    set corners {}
+    foreach name {tt ss ff} {
+        set corner [entry $limits $path corner $name]
+        dict set corners $name [dict create \
+            process [field $corner $path "corner $name" process] \
+            temp [numbers [field $corner $path "corner $name" temp] $path "corner $name's temp"] \
+            vdd [numbers [field $corner $path "corner $name" vdd] $path "corner $name's vdd"]]
+    }
+
+    return [dict create \
+        frequency_min $low frequency_max $high \
+        centre [expr {($low + $high) / 2.0}] \
+        supply_low [tcl::mathfunc::min {*}$supplies] supply_high [tcl::mathfunc::max {*}$supplies] \
+        temperature_low [tcl::mathfunc::min {*}$temperatures] \
+        temperature_high [tcl::mathfunc::max {*}$temperatures] \
+        drift_max $drift_max push_max $push_max push_points $points corners $corners]
+}
+
+# Figures of the runs
+
+# Every line of a run's figure file is NAME = NUMBER
+proc sizing::read_figures {path} {
+    if {![file isfile $path]} {
+        fail "$path: no such file (make size runs the decks that write it)"
+    }
+    set figures [dict create]
+    set number 0
+    foreach line [split [slurp $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^([A-Za-z][A-Za-z0-9_.+-]*) = (\S+)$} $line -> name value]
+            || ![string is double -strict $value] || [string is alpha [string trimleft $value -+]]} {
+            fail "$path line $number: cannot parse '$line'"
+        }
+        if {[dict exists $figures $name]} {
+            fail "$path line $number: $name given twice"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        fail "$path: no figures"
+    }
+    return $figures
+}
+
+proc sizing::figure {runs file name} {
+    variable figures
+    set path [file join $runs $file]
+    if {![info exists figures($path)]} {
+        set figures($path) [read_figures $path]
+    }
+    if {![dict exists $figures($path) $name]} {
+        fail "$path: no figure $name"
+    }
+    return [dict get $figures($path) $name]
+}
+
+# Linear interpolation of Y at X over points sorted by X
+proc sizing::interpolate {xs ys x what} {
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x0 [lindex $xs [expr {$i - 1}]]
+        set x1 [lindex $xs $i]
+        if {($x0 <= $x && $x <= $x1) || ($x1 <= $x && $x <= $x0)} {
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            if {$x1 == $x0} {
+                return $y0
+            }
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    fail "$what: [format %.4g $x] lies outside [format %.4g [lindex $xs 0]] to [format %.4g [lindex $xs end]]"
+}
+
+# A number as the decks' names print it: ngspice reads the loop values as
+# numbers and prints them back in %g form, so 0.60 becomes 0.6
+proc sizing::name {value} {
+    return [format %g $value]
+}
+
+# a. Stage size from the switched charge of one finger pair
+
+# Rising frequency and current with the rail, one finger pair an inverter
+proc sizing::charge_table {runs} {
+    variable charge_rails
+    set frequencies {}
+    set currents {}
+    foreach rail $charge_rails {
+        lappend frequencies [figure $runs charge.txt f_ghz_[name $rail]]
+        lappend currents [figure $runs charge.txt i_ua_[name $rail]]
+    }
+    for {set i 1} {$i < [llength $charge_rails]} {incr i} {
+        if {[lindex $frequencies $i] <= [lindex $frequencies $i-1]
+            || [lindex $currents $i] <= [lindex $currents $i-1]} {
+            fail "[file join $runs charge.txt]: frequency and current do not rise with the rail\
+                between [lindex $charge_rails $i-1] and [lindex $charge_rails $i] V"
+        }
+    }
+    return [list $charge_rails $frequencies $currents]
+}
+
+proc sizing::stage {runs spec} {
+    variable header_current
+    variable stages
+    lassign [charge_table $runs] rails frequencies currents
+    set path [file join $runs charge.txt]
+    set centre [dict get $spec centre]
+
+    # Rail and finger-pair current at the centre frequency
+    set rail [interpolate $frequencies $rails $centre "$path, the rail for $centre GHz"]
+    set pair_ua [interpolate $rails $currents $rail "$path, the pair current"]
+    set capacitance [expr {$header_current / ($stages * $rail * $centre * 1e9)}]
+    set pair_charge [expr {$pair_ua * 1e-6 / ($stages * $centre * 1e9)}]
+    set pair_capacitance [expr {$pair_charge / $rail}]
+    set exact [expr {$capacitance / $pair_capacitance}]
+
+    # Of the two whole finger counts either side, the one nearer the centre
+    set best {}
+    foreach fingers [whole_either_side $exact] {
+        set share [expr {$header_current * 1e6 / $fingers}]
+        set predicted_rail [interpolate $currents $rails $share "$path, the rail at $share uA a pair"]
+        set predicted [interpolate $rails $frequencies $predicted_rail "$path, the frequency"]
+        set miss [expr {abs($predicted - $centre)}]
+        if {$best eq "" || $miss < [dict get $best miss]} {
+            set best [dict create fingers $fingers rail $predicted_rail frequency $predicted miss $miss]
+        }
+    }
+    return [dict merge $best [dict create exact $exact capacitance $capacitance \
+        pair_charge $pair_charge pair_capacitance $pair_capacitance centre_rail $rail]]
+}
+
+# b. Ring exponent and the header current for the centre frequency
+
+proc sizing::alpha {runs corner} {
+    variable probe_currents
+    variable nominal_temperature
+    set low [lindex $probe_currents 0]
+    set high [lindex $probe_currents end]
+    set file ring_$corner.txt
+    set f_low [figure $runs $file f_ghz_${corner}_${nominal_temperature}_$low]
+    set f_high [figure $runs $file f_ghz_${corner}_${nominal_temperature}_$high]
+    if {$f_low <= 0 || $f_high <= $f_low} {
+        fail "[file join $runs $file]: the ring at $corner does not speed up from $low to $high uA\
+            ($f_low and $f_high GHz)"
+    }
+    return [expr {log($f_high / $f_low) / log(double($high) / $low)}]
+}
+
+proc sizing::ring_frequency {runs corner celsius} {
+    variable header_current
+    set microamps [expr {int(round($header_current * 1e6))}]
+    set celsius [name $celsius]
+    set f [figure $runs ring_$corner.txt f_ghz_${corner}_${celsius}_$microamps]
+    if {$f <= 0} {
+        fail "[file join $runs ring_$corner.txt]: the ring stopped at $corner, $celsius C, $microamps uA"
+    }
+    return $f
+}
+
+proc sizing::ring_rail {runs corner celsius} {
+    variable header_current
+    set microamps [expr {int(round($header_current * 1e6))}]
+    return [figure $runs ring_$corner.txt vr_${corner}_[name $celsius]_$microamps]
+}
+
+proc sizing::current {runs spec} {
+    variable header_current
+    variable nominal_temperature
+    set alpha [alpha $runs tt]
+    set f [ring_frequency $runs tt $nominal_temperature]
+    set needed [expr {$header_current * pow([dict get $spec centre] / $f, 1.0 / $alpha)}]
+    return [dict create alpha $alpha frequency $f rail [ring_rail $runs tt $nominal_temperature] current $needed]
+}
+
+# c. Temperature law of the ring at constant current
+
+proc sizing::temperature_law {runs spec corner} {
+    variable nominal_temperature
+    set low [dict get $spec temperature_low]
+    set high [dict get $spec temperature_high]
+    set f_low [ring_frequency $runs $corner $low]
+    set f_nominal [ring_frequency $runs $corner $nominal_temperature]
+    set f_high [ring_frequency $runs $corner $high]
+    set slope [expr {($f_high - $f_low) / ($f_nominal * ($high - $low))}]
+    set alpha [alpha $runs $corner]
+    return [dict create low [expr {$f_low / $f_nominal - 1}] high [expr {$f_high / $f_nominal - 1}] \
+        slope $slope alpha $alpha current_slope [expr {-$slope / $alpha}]]
+}
+
+# d. R2/R1 mix of the reference
+
+proc sizing::thermal_voltage {celsius} {
+    variable boltzmann_over_charge
+    return [expr {$boltzmann_over_charge * ($celsius + 273.15)}]
+}
+
+# Vbe of Q1 at its current, linear in log current between the deck's points
+proc sizing::vbe {runs celsius amps} {
+    variable q1_currents
+    set logs {}
+    set values {}
+    foreach microamps $q1_currents {
+        lappend logs [expr {log($microamps * 1e-6)}]
+        lappend values [expr {[figure $runs reference.txt vbe_mv_[name $celsius]_[name $microamps]] / 1000.0}]
+    }
+    return [interpolate $logs $values [expr {log($amps)}] \
+        "[file join $runs reference.txt], log of the Q1 current at $celsius C"]
+}
+
+# rppd unit at CELSIUS over the unit at the nominal temperature
+proc sizing::resistance_ratio {runs celsius} {
+    variable nominal_temperature
+    set unit [figure $runs reference.txt rppd_ohm_[name $celsius]]
+    set nominal [figure $runs reference.txt rppd_ohm_$nominal_temperature]
+    if {$unit <= 0 || $nominal <= 0} {
+        fail "[file join $runs reference.txt]: rppd unit of $unit ohm at $celsius C"
+    }
+    return [expr {$unit / $nominal}]
+}
+
+# Branch current and Q1 current at CELSIUS for R1 and R2 at the nominal temperature
+proc sizing::branch {runs celsius r1 r2} {
+    variable carried
+    set ratio [dict get $carried iref_npn(ratio)]
+    set scale [resistance_ratio $runs $celsius]
+    set q1 [expr {[thermal_voltage $celsius] * log($ratio) / ($r1 * $scale)}]
+    set current [expr {$q1 + [vbe $runs $celsius $q1] / ($r2 * $scale)}]
+    return [list $current $q1]
+}
+
+proc sizing::mix {runs spec slope} {
+    variable branch_current
+    variable carried
+    variable nominal_temperature
+    set ratio [dict get $carried iref_npn(ratio)]
+    set low [dict get $spec temperature_low]
+    set high [dict get $spec temperature_high]
+
+    # Linear in 1/R1 and 1/R2 once Vbe is known; Vbe follows Q1's current
+    set q1 [dict create $low 2.5e-6 $nominal_temperature 2.5e-6 $high 2.5e-6]
+    for {set pass 0} {$pass < 30} {incr pass} {
+        foreach celsius [list $low $nominal_temperature $high] {
+            set scale($celsius) [resistance_ratio $runs $celsius]
+            set ptat($celsius) [expr {[thermal_voltage $celsius] * log($ratio) / $scale($celsius)}]
+            set ctat($celsius) [expr {[vbe $runs $celsius [dict get $q1 $celsius]] / $scale($celsius)}]
+        }
+        set a11 $ptat($nominal_temperature)
+        set a12 $ctat($nominal_temperature)
+        set a21 [expr {$ptat($high) - $ptat($low)}]
+        set a22 [expr {$ctat($high) - $ctat($low)}]
+        set b1 $branch_current
+        set b2 [expr {$slope * ($high - $low) * $branch_current}]
+        set determinant [expr {$a11 * $a22 - $a12 * $a21}]
+        set x [expr {($b1 * $a22 - $a12 * $b2) / $determinant}]
+        set y [expr {($a11 * $b2 - $a21 * $b1) / $determinant}]
+        if {$x <= 0 || $y <= 0} {
+            fail "no positive R1 and R2 give [format %.0f [expr {$slope * 1e6}]] ppm/K\
+                at [format %.1f [expr {$branch_current * 1e6}]] uA"
+        }
+        foreach celsius [list $low $nominal_temperature $high] {
+            dict set q1 $celsius [expr {$ptat($celsius) * $x}]
+        }
+    }
+    set r1 [expr {1.0 / $x}]
+    set r2 [expr {1.0 / $y}]
+
+    # Of the whole rppd unit counts either side of R1 and R2, the pair whose
+    # slope comes nearest the target
+    set unit [figure $runs reference.txt rppd_ohm_$nominal_temperature]
+    set best {}
+    foreach r1_units [whole_either_side [expr {$r1 / $unit}]] {
+        foreach r2_units [whole_either_side [expr {$r2 / $unit}]] {
+            set rounded {}
+            foreach celsius [list $low $nominal_temperature $high] {
+                dict set rounded $celsius [lindex [branch $runs $celsius \
+                    [expr {$r1_units * $unit}] [expr {$r2_units * $unit}]] 0]
+            }
+            set nominal [dict get $rounded $nominal_temperature]
+            set rounded_slope [expr {([dict get $rounded $high] - [dict get $rounded $low]) / ($nominal * ($high - $low))}]
+            if {$best eq "" || abs($rounded_slope - $slope) < abs([dict get $best slope] - $slope)} {
+                set best [dict create r1_units $r1_units r2_units $r2_units \
+                    branch $nominal currents $rounded slope $rounded_slope]
+            }
+        }
+    }
+    return [dict merge $best [dict create r1 $r1 r2 $r2 unit $unit \
+        ptat_share [expr {$ptat($nominal_temperature) * $x / $branch_current}] \
+        q1 [dict get $q1 $nominal_temperature]]]
+}
+
+proc sizing::whole_either_side {value} {
+    return [lsort -unique -integer [list [expr {max(1, int(floor($value)))}] [expr {max(1, int(ceil($value)))}]]]
+}
+
+# e. Header length from the pushing with an ideal BIAS_P current
+
+# Pushing in % per 100 mV of the ring at one point for one candidate
+proc sizing::pushing {runs process celsius supply candidate alpha} {
+    variable push_step
+    variable push_scale
+    set celsius [name $celsius]
+    set file ring_$process.txt
+    set stepped [name [expr {$supply + $push_step}]]
+    set supply [name $supply]
+    set before [figure $runs $file header_ua_${process}_${celsius}_${supply}_$candidate]
+    set after [figure $runs $file header_ua_${process}_${celsius}_${stepped}_$candidate]
+    if {$before <= 0} {
+        fail "[file join $runs $file]: no header current at $process, $celsius C, $supply V"
+    }
+    return [expr {100 * $alpha * abs($after / $before - 1) * $push_scale / $push_step}]
+}
+
+proc sizing::header_length {runs spec} {
+    variable header_lengths
+    variable header_push_share
+    set limit [expr {$header_push_share * [dict get $spec push_max]}]
+    set candidates {}
+    set chosen {}
+    foreach length $header_lengths candidate {1 2 3 4} {
+        set worst {}
+        foreach point [dict get $spec push_points] {
+            lassign $point process celsius supply
+            set value [pushing $runs $process $celsius $supply $candidate [alpha $runs $process]]
+            if {$worst eq "" || $value > [lindex $worst 0]} {
+                set worst [list $value $process $celsius $supply]
+            }
+        }
+        lappend candidates [list $length {*}$worst]
+        if {$chosen eq "" && [lindex $worst 0] <= $limit} {
+            set chosen $length
+        }
+    }
+    if {$chosen eq ""} {
+        fail "no candidate header length ([join $header_lengths {, }] um) pushes at most $limit% per 100 mV"
+    }
+    return [dict create length $chosen candidate [expr {[lsearch -exact $header_lengths $chosen] + 1}] \
+        limit $limit candidates $candidates]
+}
+
+# f. Headroom of the headers and of the BIAS_P branch's mirror
+
+proc sizing::headroom {runs spec corner candidate} {
+    variable headroom_margin
+    set point [dict get $spec corners $corner]
+    set process [dict get $point process]
+    set celsius [name [dict get $point temp]]
+    set supply [name [dict get $point vdd]]
+    set file ring_$process.txt
+    set rail [ring_rail $runs $process $celsius]
+    set header_vdss [figure $runs $file header_vdss_${process}_${celsius}_${supply}_$candidate]
+    set diode_vsg [figure $runs $file diode_vsg_${process}_${celsius}_${supply}_$candidate]
+    set reference_vgs [figure $runs $file reference_vgs_${process}_$celsius]
+    set reference_vdss [figure $runs $file reference_vdss_${process}_$celsius]
+    set cascode_vgs [figure $runs $file cascode_vgs_${process}_$celsius]
+    set cascode_vdss [figure $runs $file cascode_vdss_${process}_$celsius]
+
+    # Both sides of the mirror run at one current density, so OUTPUT sits
+    # at REFERENCE's Vgs and CASCODE_OUT drops the rest to BIAS_P
+    set bias_p [expr {$supply - $diode_vsg}]
+    set devices [list \
+        HEADER [expr {$supply - $rail}] $header_vdss \
+        REFERENCE $reference_vgs $reference_vdss \
+        CASCODE_IN $cascode_vgs $cascode_vdss \
+        OUTPUT $reference_vgs $reference_vdss \
+        CASCODE_OUT [expr {$bias_p - $reference_vgs}] $cascode_vdss]
+    set rows {}
+    foreach {device vds vdsat} $devices {
+        lappend rows [list $device $vds $vdsat [expr {$vds - $vdsat}]]
+    }
+    return [dict create process $process celsius $celsius supply $supply rows $rows]
+}
+
+# Output
+
+proc sizing::verdict {value low high} {
+    if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+        return outside
+    }
+    return within
+}
+
+# Writes the deck sizes that need no run
+proc sizing::write_sizes {path spec} {
+    variable header_current
+    variable stage_pmos
+    variable stage_nmos
+    variable carried
+    variable charge_rails
+    variable probe_currents
+    variable nominal_temperature
+    variable q1_currents
+    variable push_step
+    set supplies {}
+    foreach point [dict get $spec push_points] {
+        set supply [lindex $point 2]
+        lappend supplies [format %.2f $supply] [format %.2f [expr {$supply + $push_step}]]
+    }
+    foreach corner {ss ff} {
+        lappend supplies [format %.2f [dict get $spec corners $corner vdd]]
+    }
+    set temperatures [lsort -real -unique [list [dict get $spec temperature_low] \
+        $nominal_temperature [dict get $spec temperature_high]]]
+    set handle [open $path w]
+    puts $handle "* Deck sizes and points, written by design/ringosc/sizing.tcl"
+    puts $handle ".param wp=[dict get $stage_pmos w] wn=[dict get $stage_nmos w]"
+    puts $handle ".param rppd_w=[dict get [dict get $carried unit(rppd)] w] rppd_l=[dict get [dict get $carried unit(rppd)] l]"
+    puts $handle ".control"
+    puts $handle "set rails = ( $charge_rails )"
+    puts $handle "set probe_currents = ( $probe_currents )"
+    puts $handle "set header_microamps = [expr {int(round($header_current * 1e6))}]"
+    puts $handle "set nominal = $nominal_temperature"
+    puts $handle "set temperatures = ( [lmap t $temperatures {name $t}] )"
+    puts $handle "set supplies = ( [lsort -real -unique $supplies] )"
+    puts $handle "set q1_currents = ( $q1_currents )"
+    puts $handle ".endc"
+    close $handle
+}
+
+# Writes the stage and the candidates for the ring decks
+proc sizing::write_stage {path stage} {
+    variable header_ratio
+    variable header_lengths
+    variable header_fingers
+    variable bias_current
+    variable header_current
+    variable headers
+    variable mirror_unit
+    variable mirror_input_units
+    variable branch_current
+    variable probe_currents
+    set diode [diode_fingers]
+    set handle [open $path w]
+    puts $handle "* Stage and candidate sizes, written by design/ringosc/sizing.tcl"
+    puts $handle ".param fingers=[dict get $stage fingers]"
+    set lengths {}
+    foreach length $header_lengths candidate {1 2 3 4} {
+        lappend lengths header_l$candidate=$length
+    }
+    puts $handle ".param header_ratio=$header_ratio [join $lengths]"
+    puts $handle ".param diode=$diode header=$header_fingers bias=$bias_current"
+    puts $handle ".param mirror_w=[dict get $mirror_unit w] mirror_l=[dict get $mirror_unit l]\
+        mirror_fingers=[expr {$mirror_input_units * [dict get $mirror_unit fingers]}] copy=$branch_current"
+    close $handle
+}
+
+# Fingers of the BIAS_P diode at the header's current density
+proc sizing::diode_fingers {} {
+    variable header_fingers
+    variable bias_current
+    variable header_current
+    variable headers
+    set exact [expr {$header_fingers * $bias_current / ($header_current / $headers)}]
+    if {abs($exact - round($exact)) > 1e-9 || round($exact) % 2} {
+        fail "the BIAS_P diode would have $exact fingers, not a whole number of two-finger units"
+    }
+    return [expr {int(round($exact))}]
+}
+
+proc sizing::write_params {path stage length mix} {
+    variable carried
+    variable header_ratio
+    variable header_fingers
+    variable headers
+    variable boost_factor
+    variable mirror_unit
+    variable mirror_input_units
+    variable bias_current
+    variable branch_current
+    variable stage_pmos
+    variable stage_nmos
+    set reference [expr {[diode_fingers] / 2}]
+    set output [expr {$mirror_input_units * round($bias_current / $branch_current)}]
+    set w [format %.1f [expr {$header_ratio * $length}]]
+    set l [format %.1f $length]
+    set lines [list \
+        "# Sizes of the ringosc cells, written by design/ringosc/sizing.tcl (make size)" \
+        "" \
+        "# Leaf units of the mirrors, two fingers each" \
+        "set unit(pmos) [list [dict get $carried unit(pmos)]]" \
+        "set unit(nmos) [list [dict get $carried unit(nmos)]]" \
+        "set unit(pmos_long) {w $w l $l fingers 2}" \
+        "set unit(nmos_wide) [list $mirror_unit]" \
+        "" \
+        "# Stand-in ring: one finger pair of each stage's inverter, and the fingers a stage" \
+        "set unit(ring_pmos) {w [dict get $stage_pmos w] l [dict get $stage_pmos l] fingers 1}" \
+        "set unit(ring_nmos) {w [dict get $stage_nmos w] l [dict get $stage_nmos l] fingers 1}" \
+        "set ring5(fingers) [dict get $stage fingers]" \
+        "" \
+        "# hdr_mirror in pmos_long units: BIAS_P diode, start-up boost and five headers" \
+        "set hdr_mirror(reference) $reference" \
+        "set hdr_mirror(header) [expr {$header_fingers / 2}]" \
+        "set hdr_mirror(headers) $headers" \
+        "set hdr_mirror(boost) [expr {($boost_factor - 1) * $reference}]" \
+        "set hdr_mirror(rows) [dict get $carried hdr_mirror(rows)]" \
+        "" \
+        "# core_nmirror in nmos_wide units: copy current into the BIAS_P diode, cascoded" \
+        "set core_nmirror(reference) $mirror_input_units" \
+        "set core_nmirror(output) $output" \
+        "set core_nmirror(boost) [expr {($boost_factor - 1) * $output}]" \
+        "set core_nmirror(rows) [dict get $carried core_nmirror(rows)]" \
+        "" \
+        "# iref_pair: the opamp's NMOS input pair on nodes A and B" \
+        "set iref_pair(units) [dict get $carried iref_pair(units)]" \
+        "set iref_pair(rows) [dict get $carried iref_pair(rows)]" \
+        "" \
+        "# iref_npn: Q1 and the Q2 units of the reference core" \
+        "set iref_npn(ratio) [dict get $carried iref_npn(ratio)]" \
+        "" \
+        "# iref_cc: the opamp's compensation capacitor from PCORE to VDD" \
+        "set iref_cc(w) [dict get $carried iref_cc(w)]" \
+        "set iref_cc(l) [dict get $carried iref_cc(l)]" \
+        "set iref_cc(units) [dict get $carried iref_cc(units)]" \
+        "set iref_cc(columns) [dict get $carried iref_cc(columns)]" \
+        "" \
+        "# rppd unit of R1 and R2" \
+        "set unit(rppd) [list [dict get $carried unit(rppd)]]" \
+        "" \
+        "# iref_r1: R1 from B to B2" \
+        "set iref_r1(units) [dict get $mix r1_units]" \
+        "set iref_r1(rows) [dict get $carried iref_r1(rows)]" \
+        "" \
+        "# iref_r2: the two R2 strings, A and B to VSS" \
+        "set iref_r2(units) [dict get $mix r2_units]" \
+        "set iref_r2(rows) [dict get $carried iref_r2(rows)]"]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc sizing::report {spec stage current laws mix length headroom} {
+    variable header_current
+    variable branch_current
+    variable nominal_temperature
+    variable headroom_margin
+    set low [dict get $spec temperature_low]
+    set high [dict get $spec temperature_high]
+    set centre [dict get $spec centre]
+    set fmin [dict get $spec frequency_min]
+    set fmax [dict get $spec frequency_max]
+
+    puts "Stage"
+    puts [format "  stage capacitance for %.2f GHz at %.0f uA   %.1f fF (VR %.3f V)" \
+        $centre [expr {$header_current * 1e6}] [expr {[dict get $stage capacitance] * 1e15}] \
+        [dict get $stage centre_rail]]
+    puts [format "  switched charge per finger pair            %.2f fC, %.2f fF" \
+        [expr {[dict get $stage pair_charge] * 1e15}] [expr {[dict get $stage pair_capacitance] * 1e15}]]
+    puts [format "  fingers a stage                            %d (%.2f exact)" \
+        [dict get $stage fingers] [dict get $stage exact]]
+    puts [format "  predicted frequency at TT                  %.3f GHz, VR %.3f V   limit %s to %s GHz   %s" \
+        [dict get $stage frequency] [dict get $stage rail] $fmin $fmax \
+        [verdict [dict get $stage frequency] $fmin $fmax]]
+    puts [format "  constant-current ring at TT, %.0f uA       %.3f GHz, VR %.3f V" \
+        [expr {$header_current * 1e6}] [dict get $current frequency] [dict get $current rail]]
+    puts ""
+
+    puts "Header current"
+    puts [format "  exponent alpha of f ~ I^alpha at TT        %.3f" [dict get $current alpha]]
+    puts [format "  header current for %.2f GHz                %.1f uA (design %.0f uA)" \
+        $centre [expr {[dict get $current current] * 1e6}] [expr {$header_current * 1e6}]]
+    puts ""
+
+    puts "Temperature law of the ring at constant current"
+    foreach corner {tt ss ff} {
+        set law [dict get $laws $corner]
+        puts [format "  %s  f(%s C) %+.2f%%  f(%s C) %+.2f%%  slope %+.0f ppm/K  alpha %.3f  current slope to cancel %+.0f ppm/K" \
+            $corner [name $low] [expr {100 * [dict get $law low]}] [name $high] \
+            [expr {100 * [dict get $law high]}] [expr {1e6 * [dict get $law slope]}] \
+            [dict get $law alpha] [expr {1e6 * [dict get $law current_slope]}]]
+    }
+    puts ""
+
+    puts "Reference mix at TT"
+    puts [format "  R1 %.2f kOhm, R2 %.2f kOhm, R2/R1 %.3f, PTAT share %.0f%%, Q1 at %.2f uA" \
+        [expr {[dict get $mix r1] / 1e3}] [expr {[dict get $mix r2] / 1e3}] \
+        [expr {[dict get $mix r2] / [dict get $mix r1]}] [expr {100 * [dict get $mix ptat_share]}] \
+        [expr {[dict get $mix q1] * 1e6}]]
+    puts [format "  rppd unit %.1f ohm: R1 %d units, R2 %d units" \
+        [dict get $mix unit] [dict get $mix r1_units] [dict get $mix r2_units]]
+    puts [format "  rounded design: branch %.2f uA at %s C (design %.1f uA), slope %+.0f ppm/K (target %+.0f)" \
+        [expr {[dict get $mix branch] * 1e6}] $nominal_temperature [expr {$branch_current * 1e6}] \
+        [expr {1e6 * [dict get $mix slope]}] [expr {1e6 * [dict get [dict get $laws tt] current_slope]}]]
+    set currents [dict get $mix currents]
+    foreach corner {tt ss ff} {
+        set law [dict get $laws $corner]
+        set alpha [dict get $law alpha]
+        set drifts {}
+        foreach celsius [list $low $high] side {low high} {
+            set ratio [expr {[dict get $currents $celsius] / [dict get $currents $nominal_temperature]}]
+            lappend drifts [expr {100 * ((1 + [dict get $law $side]) * pow($ratio, $alpha) - 1)}]
+        }
+        set worst [tcl::mathfunc::max {*}[lmap d $drifts {expr {abs($d)}}]]
+        puts [format "  predicted drift, %s ring with the TT reference   %+.2f%% at %s C, %+.2f%% at %s C   limit %s%%   %s" \
+            $corner [lindex $drifts 0] [name $low] [lindex $drifts 1] [name $high] \
+            [dict get $spec drift_max] [verdict $worst {} [dict get $spec drift_max]]]
+    }
+    puts ""
+
+    puts "Header length (ideal BIAS_P current, header fingers at W/L 5)"
+    foreach row [dict get $length candidates] {
+        lassign $row candidate worst process celsius supply
+        puts [format "  %.1f um   worst pushing %.2f%% per 100 mV at %s, %s C, %s V   limit %s%%   %s" \
+            $candidate $worst $process [name $celsius] $supply [dict get $length limit] \
+            [verdict $worst {} [dict get $length limit]]]
+    }
+    puts [format "  chosen: %.1f um, fingers of %.1f/%.1f um" [dict get $length length] \
+        [expr {5 * [dict get $length length]}] [dict get $length length]]
+    puts ""
+
+    puts "Headroom, Vds - Vdsat"
+    foreach corner {ss ff} {
+        set point [dict get $headroom $corner]
+        puts [format "  %s, %s C, %s V" [dict get $point process] [dict get $point celsius] [dict get $point supply]]
+        foreach row [dict get $point rows] {
+            lassign $row device vds vdsat margin
+            puts [format "    %-12s Vds %.3f V  Vdsat %.3f V  margin %3.0f mV   limit %.0f mV   %s" \
+                $device $vds $vdsat [expr {1000 * $margin}] [expr {1000 * $headroom_margin}] \
+                [verdict $margin $headroom_margin {}]]
+        }
+    }
+    puts ""
+
+    # Reference start-up, filter and loop
+    puts "Reference start-up, filter and loop"
+    puts "  kick, settling, bypass, loop time constant, filter corner and charge injection:"
+    puts "  not derived by this script yet (architecture.md, Current reference)"
+}
+
+proc sizing::main {arguments} {
+    variable root
+    set options [dict create \
+        --limits [file join $root signoff texring.limits.toml] \
+        --runs [file join $root build sizing] \
+        --params [file join $root design ringosc params.tcl] \
+        --sizes {} --stage {}]
+    if {[llength $arguments] % 2} {
+        fail "options come in pairs, got '$arguments'"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $options $name]} {
+            fail "unknown option '$name' (known: [join [dict keys $options] {, }])"
+        }
+        dict set options $name $value
+    }
+    set runs [dict get $options --runs]
+    set spec [specification [dict get $options --limits]]
+
+    if {[dict get $options --sizes] ne ""} {
+        write_sizes [dict get $options --sizes] $spec
+        return
+    }
+    set stage [stage $runs $spec]
+    if {[dict get $options --stage] ne ""} {
+        write_stage [dict get $options --stage] $stage
+        return
+    }
+
+    set current [current $runs $spec]
+    set laws {}
+    foreach corner {tt ss ff} {
+        dict set laws $corner [temperature_law $runs $spec $corner]
+    }
+    set mix [mix $runs $spec [dict get $laws tt current_slope]]
+    set length [header_length $runs $spec]
+    set headroom {}
+    foreach corner {ss ff} {
+        dict set headroom $corner [headroom $runs $spec $corner [dict get $length candidate]]
+    }
+    report $spec $stage $current $laws $mix $length $headroom
+    write_params [dict get $options --params] $stage [dict get $length length] $mix
+    puts "\nwrote [dict get $options --params]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sizing::main $argv} message options]} {
+        if {[dict get $options -errorcode] eq "SIZING"} {
+            puts stderr "sizing: $message"
+            exit 1
+        }
+        return -options $options $message
+    }
+}
