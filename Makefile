@@ -124,7 +124,11 @@ $(RING_PUSH)/%.txt: benches/sizing/%.sp benches/sizing/ring_push.inc benches/siz
 	@rm -f $@
 	ngspice -b $< > $(RING_PUSH)/$*.out 2>&1 || { tail -20 $(RING_PUSH)/$*.out; exit 1; }
 
-test: test-schematics test-library test-extblock test-guard check-guard test-figures signoff
+test-sizing: size
+	@mkdir -p build/tests
+	tclsh tests/sizing.test
+
+test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push signoff
 
 clean:
 	rm -rf build

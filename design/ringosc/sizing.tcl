@@ -313,7 +313,7 @@ proc sizing::figure {runs file name} {
     if {![dict exists $figures($path) $name]} {
         fail "$path: no figure $name"
     }
-    return [dict get $figures($path) $name]
+    return [expr {double([dict get $figures($path) $name])}]
 }
 
 # Linear interpolation of Y at X over points sorted by X

@@ -1,0 +1,485 @@
+# Tests of design/ringosc/sizing.tcl and checks/ring_push.tcl; writes build/tests/sizing.txt
+
+package require tcltest
+namespace import ::tcltest::test
+
+set tests [file dirname [file normalize [info script]]]
+set root [file dirname $tests]
+set limits [file join $root signoff texring.limits.toml]
+set script [file join $root design ringosc sizing.tcl]
+set checker [file join $root checks ring_push.tcl]
+set work [file join $root build tests sizing]
+file delete -force $work
+file mkdir $work
+source $script
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spill {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A copy of one folder of tests/cases for one test
+proc copy_case {from name} {
+    global tests work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file copy [file join $tests cases $from] $folder
+    return $folder
+}
+
+# Sets one figure of a run file in FOLDER to VALUE, or removes it
+proc set_figure {folder file name {value {}}} {
+    set path [file join $folder $file]
+    set lines {}
+    set found 0
+    foreach line [split [string trimright [slurp $path] \n] \n] {
+        if {[string match "$name = *" $line]} {
+            set found 1
+            if {$value eq ""} {
+                continue
+            }
+            set line "$name = $value"
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        error "$path has no $name"
+    }
+    spill $path [join $lines \n]\n
+}
+
+# Exit status and output of a script
+proc run {args} {
+    set status [catch {exec tclsh {*}$args 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        return [list crash $output]
+    }
+    return [list [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}] $output]
+}
+
+proc sizing_run {folder} {
+    global script work
+    return [run $script --runs $folder --params [file join $folder params.tcl]]
+}
+
+proc within {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+set spec [sizing::specification $limits]
+
+# Limits file
+
+test limits-specification {the keys the sizing reads from the locked limits file} -body {
+    list [dict get $spec centre] [dict get $spec supply_low] [dict get $spec supply_high] \
+        [dict get $spec temperature_low] [dict get $spec temperature_high] \
+        [dict get $spec push_max] [llength [dict get $spec push_points]] \
+        [lindex [dict get $spec push_points] 0] [dict get $spec corners ss]
+} -result {1.0 1.08 1.32 -40 125 3 12 {tt -40 1.08} {process ss temp -40 vdd 1.08}}
+
+test limits-forms {strings with #, inline tables, arrays, booleans and comments} -body {
+    set path [file join $work forms.toml]
+    spill $path "kind = \"a # b\"  # comment\n\n\[\[spec\]\]\nname = \"x\"\nat = {temp = \[-40, 125\], vdd = \[1.08\]}\nstretch = true\nmax = 1e-3\n"
+    set parsed [sizing::read_limits $path]
+    list [dict get $parsed top kind] [dict get [lindex [dict get $parsed spec] 0] at] \
+        [dict get [lindex [dict get $parsed spec] 0] stretch] [dict get [lindex [dict get $parsed spec] 0] max]
+} -result {{a # b} {temp {-40 125} vdd 1.08} 1 1e-3}
+
+test limits-garbled-line {a line that is not a key, a table or a comment} -body {
+    set path [file join $work garbled.toml]
+    spill $path "kind = \"analog\"\nfrequency 1.0\n"
+    sizing::read_limits $path
+} -returnCodes error -match glob -result "*garbled.toml line 2: cannot parse 'frequency 1.0'"
+
+test limits-unterminated-array {an inline table whose array is not closed} -body {
+    set path [file join $work unterminated.toml]
+    spill $path "\[\[spec\]\]\nat = {vdd = \[1.08, 1.2}\n"
+    sizing::read_limits $path
+} -returnCodes error -match glob -result "*unterminated.toml line 2: cannot parse the value of at*"
+
+test limits-missing-file {} -body {
+    sizing::specification [file join $work nokit.toml]
+} -returnCodes error -match glob -result "*nokit.toml: no such file"
+
+test limits-missing-spec {a limits file without the frequency row} -body {
+    set path [file join $work no_frequency.toml]
+    spill $path [string map {{name = "frequency"} {name = "frequencies"}} [slurp $limits]]
+    sizing::specification $path
+} -returnCodes error -match glob -result "*no_frequency.toml: no \\\[\\\[spec\\\]\\\] named frequency"
+
+test limits-push-points-missing-vdd {the pushing row without its supplies} -body {
+    set path [file join $work no_push_vdd.toml]
+    spill $path [string map {{at = {temp = [-40, 125], vdd = [1.08, 1.26]}} {at = {temp = [-40, 125]}}} [slurp $limits]]
+    sizing::specification $path
+} -returnCodes error -match glob -result "*no_push_vdd.toml: spec pushing has no at.vdd"
+
+# Run files
+
+test figures-garbled {a figure whose value is not a number} -body {
+    set folder [copy_case sizing figures_garbled]
+    set_figure $folder charge.txt f_ghz_0.6 fast
+    sizing::read_figures [file join $folder charge.txt]
+} -returnCodes error -match glob -result "*charge.txt line 1: cannot parse 'f_ghz_0.6 = fast'"
+
+test figures-not-a-number {ngspice's nan is refused} -body {
+    set folder [copy_case sizing figures_nan]
+    set_figure $folder charge.txt f_ghz_0.6 nan
+    sizing::read_figures [file join $folder charge.txt]
+} -returnCodes error -match glob -result "*charge.txt line 1: cannot parse 'f_ghz_0.6 = nan'"
+
+test figures-twice {one figure given twice} -body {
+    set folder [copy_case sizing figures_twice]
+    set path [file join $folder charge.txt]
+    spill $path "[slurp $path]f_ghz_0.6 = 0.4\n"
+    sizing::read_figures $path
+} -returnCodes error -match glob -result "*charge.txt line 17: f_ghz_0.6 given twice"
+
+test figures-empty {} -body {
+    set path [file join $work empty.txt]
+    spill $path "\n"
+    sizing::read_figures $path
+} -returnCodes error -match glob -result "*empty.txt: no figures"
+
+# Derived values of tests/cases/sizing. Its charge file has f = 4 (VR - 0.5)
+# GHz and 11 fC a finger pair, so 1.0 GHz falls at VR = 0.75 V, where a
+# stage needs 400 uA / (5 x 0.75 V x 1 GHz) = 106.67 fF and a pair holds
+# 11 fC / 0.75 V = 14.67 fF: 7.27 fingers. Seven fingers draw 57.14 uA a
+# pair, so f = 57.14 / 55 = 1.039 GHz, nearer the centre than eight (0.909).
+set nominal [file join $tests cases sizing]
+
+test stage-capacitance {} -body {
+    set stage [sizing::stage $nominal $spec]
+    list [within [dict get $stage capacitance] 106.67e-15 0.001] \
+        [within [dict get $stage pair_capacitance] 14.667e-15 0.001] \
+        [dict get $stage fingers] [within [dict get $stage frequency] 1.0390 0.001] \
+        [within [dict get $stage rail] 0.75974 0.001]
+} -result {1 1 7 1 1}
+
+test stage-ceiling-nearer {at 10.5 fC a pair, eight fingers (0.952 GHz) beat seven (1.088 GHz)} -body {
+    set folder [copy_case sizing stage_ceiling]
+    foreach rail {0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95} {
+        set_figure $folder charge.txt i_ua_$rail [expr {5 * 4 * ($rail - 0.5) * 10.5}]
+    }
+    set stage [sizing::stage $folder $spec]
+    list [dict get $stage fingers] [within [dict get $stage frequency] [expr {50.0 / 52.5}] 0.001]
+} -result {8 1}
+
+test stage-outside-rails {a centre frequency beyond the rails swept fails} -body {
+    set folder [copy_case sizing stage_outside]
+    foreach rail {0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95} {
+        set_figure $folder charge.txt f_ghz_$rail [expr {0.2 * $rail}]
+    }
+    sizing::stage $folder $spec
+} -returnCodes error -match glob -result "*charge.txt, the rail for 1.0 GHz: 1 lies outside 0.12 to 0.19"
+
+# The ring files hold f ~ I^0.8 at every corner and 0.95 GHz at 400 uA at
+# TT, so 1.0 GHz needs 400 uA x (1 / 0.95)^(1 / 0.8) = 426.49 uA
+test header-current {} -body {
+    set current [sizing::current $nominal $spec]
+    list [within [dict get $current alpha] 0.8 0.0001] [within [dict get $current current] 426.49e-6 0.001]
+} -result {1 1}
+
+# TT moves by -4% and +6% from -40 to 125 C: 0.10 / 165 K = +606.1 ppm/K,
+# and the current must fall by 606.1 / 0.8 = 757.6 ppm/K
+test temperature-law {} -body {
+    set law [sizing::temperature_law $nominal $spec tt]
+    list [within [dict get $law slope] 606.06e-6 0.001] [within [dict get $law current_slope] -757.58e-6 0.001]
+} -result {1 1}
+
+# With Vbe = V0 + Vt ln(I / 2.5 uA), V0 of 0.78, 0.69 and 0.56 V at -40, 27
+# and 125 C, and rppd 2990, 3000 and 3050 ohm, 10 uA at 27 C and -757.6 ppm/K
+# need R1 = 23.47 kOhm and R2 = 89.22 kOhm (7.82 and 29.74 units, worked
+# with a separate Newton solve of the same two equations). Of 7 or 8 and
+# 29 or 30 units, 8 and 30 give -772.6 ppm/K at 9.876 uA.
+test reference-mix {} -body {
+    set mix [sizing::mix $nominal $spec -757.58e-6]
+    list [within [dict get $mix r1] 23467 0.002] [within [dict get $mix r2] 89225 0.002] \
+        [dict get $mix r1_units] [dict get $mix r2_units] \
+        [within [dict get $mix slope] -772.57e-6 0.002] [within [dict get $mix branch] 9.8763e-6 0.002]
+} -result {1 1 8 30 1 1}
+
+test reference-q1-outside {a Q1 current beyond the deck's currents fails} -body {
+    sizing::vbe $nominal 27 20e-6
+} -returnCodes error -match glob -result "*reference.txt, log of the Q1 current at 27 C: *lies outside*"
+
+# The header files give a worst pushing of 3.0, 2.0, 1.4 and 1.0% per
+# 100 mV at ss, -40 C, 1.08 V and 0.6 of that elsewhere
+test header-length {the shortest length within 1.5%} -body {
+    set length [sizing::header_length $nominal $spec]
+    list [dict get $length length] [dict get $length limit] \
+        [lmap row [dict get $length candidates] {format %.2f [lindex $row 1]}]
+} -result {1.5 1.5 {3.00 2.00 1.40 1.00}}
+
+# Header current after the step for a pushing of PERCENT at alpha 0.8
+proc stepped {percent} {
+    return [expr {78 * (1 + $percent / 100.0 / 0.8 * 0.06 / 0.1)}]
+}
+
+test header-length-just-past {1.51% at 1.5 um moves the choice to 2.0 um} -body {
+    set folder [copy_case sizing header_past]
+    set_figure $folder ring_ss.txt header_ua_ss_-40_1.14_3 [stepped 1.51]
+    dict get [sizing::header_length $folder $spec] length
+} -result 2.0
+
+test header-length-just-inside {1.49% at 1.5 um keeps it} -body {
+    set folder [copy_case sizing header_inside]
+    set_figure $folder ring_ss.txt header_ua_ss_-40_1.14_3 [stepped 1.49]
+    dict get [sizing::header_length $folder $spec] length
+} -result 1.5
+
+test header-length-worst-first {of 1.45% at tt, 125 C, 1.26 V and 1.40% at ss, the tt point is the worst} -body {
+    set folder [copy_case sizing worst_first]
+    set_figure $folder ring_tt.txt header_ua_tt_125_1.32_3 [stepped 1.45]
+    lassign [lindex [dict get [sizing::header_length $folder $spec] candidates] 2] length worst process celsius supply
+    list [format %.2f $worst] $process $celsius $supply
+} -result {1.45 tt 125 1.26}
+
+test header-length-worst-second {of 1.35% at tt and 1.40% at ss, the ss point is the worst} -body {
+    set folder [copy_case sizing worst_second]
+    set_figure $folder ring_tt.txt header_ua_tt_125_1.32_3 [stepped 1.35]
+    lassign [lindex [dict get [sizing::header_length $folder $spec] candidates] 2] length worst process celsius supply
+    list [format %.2f $worst] $process $celsius $supply
+} -result {1.40 ss -40 1.08}
+
+test header-length-none {no candidate within the limit fails} -body {
+    set folder [copy_case sizing header_none]
+    set_figure $folder ring_ss.txt header_ua_ss_-40_1.14_3 [stepped 1.6]
+    set_figure $folder ring_ss.txt header_ua_ss_-40_1.14_4 [stepped 1.6]
+    sizing::header_length $folder $spec
+} -returnCodes error -result "no candidate header length (0.5, 1.0, 1.5, 2.0 um) pushes at most 1.5% per 100 mV"
+
+# CASCODE_OUT at ss, -40 C, 1.08 V has 1.08 - 0.56 - 0.355 = 0.165 V
+proc cascode_out_margin {vdss} {
+    global spec
+    set folder [copy_case sizing margin_$vdss]
+    set_figure $folder ring_ss.txt cascode_vdss_ss_-40 $vdss
+    set rows [dict get [sizing::headroom $folder $spec ss 3] rows]
+    set margin [lindex [lsearch -index 0 -inline $rows CASCODE_OUT] 3]
+    return [list [format %.3f $margin] [sizing::verdict $margin $sizing::headroom_margin {}]]
+}
+
+test headroom-just-past {49 mV of margin is outside the 50 mV} -body {
+    cascode_out_margin 0.116
+} -result {0.049 outside}
+
+test headroom-just-inside {51 mV of margin is within} -body {
+    cascode_out_margin 0.114
+} -result {0.051 within}
+
+test verdict-frequency {either side of the frequency row} -body {
+    list [sizing::verdict 1.1001 0.9 1.1] [sizing::verdict 1.0999 0.9 1.1] \
+        [sizing::verdict 0.8999 0.9 1.1] [sizing::verdict 0.9001 0.9 1.1]
+} -result {outside within outside within}
+
+# Whole runs of the script
+
+test run-nominal {the script on tests/cases/sizing writes the derived sizes} -body {
+    set folder [copy_case sizing run_nominal]
+    lassign [sizing_run $folder] status output
+    set params [slurp [file join $folder params.tcl]]
+    list $status [regexp {fingers a stage +7 } $output] \
+        [regexp -line {^set ring5\(fingers\) 7$} $params] \
+        [regexp -line {^set iref_r1\(units\) 8$} $params] \
+        [regexp -line {^set iref_r2\(units\) 30$} $params] \
+        [regexp -line {^set unit\(pmos_long\) \{w 7.5 l 1.5 fingers 2\}$} $params] \
+        [regexp -line {^set hdr_mirror\(boost\) 20$} $params] \
+        [regexp -line {^set core_nmirror\(boost\) 40$} $params]
+} -result {0 1 1 1 1 1 1 1}
+
+test run-every-key {the written file keeps every key of the hand-written one and adds the agreed ones} -body {
+    set sizes [interp create]
+    $sizes eval [slurp [file join $work run_nominal params.tcl]]
+    set missing {}
+    foreach key {unit(pmos) unit(nmos) unit(rppd) unit(pmos_long) unit(nmos_wide)
+        hdr_mirror(reference) hdr_mirror(header) hdr_mirror(headers) hdr_mirror(rows) hdr_mirror(boost)
+        core_nmirror(reference) core_nmirror(output) core_nmirror(rows) core_nmirror(boost)
+        iref_pair(units) iref_pair(rows) iref_npn(ratio) iref_cc(w) iref_cc(l) iref_cc(units)
+        iref_cc(columns) iref_r1(units) iref_r1(rows) iref_r2(units) iref_r2(rows)} {
+        if {![$sizes eval [list info exists $key]]} {
+            lappend missing $key
+        }
+    }
+    list $missing [$sizes eval {set unit(nmos_wide)}] [$sizes eval {set core_nmirror(output)}]
+} -cleanup {
+    interp delete $sizes
+} -result {{} {w 4.0 l 1.0 fingers 2} 10}
+
+test run-header-past {1.51% at 1.5 um writes 10/2 um header fingers} -body {
+    set folder [copy_case sizing run_header_past]
+    set_figure $folder ring_ss.txt header_ua_ss_-40_1.14_3 [stepped 1.51]
+    lassign [sizing_run $folder] status output
+    list $status [regexp -line {^set unit\(pmos_long\) \{w 10.0 l 2.0 fingers 2\}$} [slurp [file join $folder params.tcl]]]
+} -result {0 1}
+
+test run-missing-file {a missing run file is named and nothing is written} -body {
+    set folder [copy_case sizing run_missing]
+    file delete [file join $folder ring_ff.txt]
+    lassign [sizing_run $folder] status output
+    list $status [string match "*ring_ff.txt: no such file*" $output] [file exists [file join $folder params.tcl]]
+} -result {1 1 0}
+
+test run-garbled-line {a garbled line is named with its file and line} -body {
+    set folder [copy_case sizing run_garbled]
+    set path [file join $folder ring_tt.txt]
+    spill $path [string map {"vr_tt_-40_400 = 0.76" "vr_tt_-40_400 = 0.76 V"} [slurp $path]]
+    lassign [sizing_run $folder] status output
+    list $status [string match "*ring_tt.txt line 2: cannot parse 'vr_tt_-40_400 = 0.76 V'*" $output]
+} -result {1 1}
+
+test run-missing-figure {a figure the script needs and the run did not print} -body {
+    set folder [copy_case sizing run_missing_figure]
+    set_figure $folder ring_tt.txt f_ghz_tt_27_440
+    lassign [sizing_run $folder] status output
+    list $status [string match "*ring_tt.txt: no figure f_ghz_tt_27_440*" $output]
+} -result {1 1}
+
+test run-stopped-ring {a ring that stopped at a corner fails by name} -body {
+    set folder [copy_case sizing run_stopped]
+    set_figure $folder ring_ss.txt f_ghz_ss_125_400 0
+    lassign [sizing_run $folder] status output
+    list $status [string match "*the ring stopped at ss, 125 C, 400 uA*" $output]
+} -result {1 1}
+
+test run-sizes {the deck sizes and points need no run} -body {
+    set path [file join $work sizes.inc]
+    lassign [run $script --sizes $path] status output
+    set text [slurp $path]
+    list $status [regexp -line {^set supplies = \( 1.08 1.14 1.26 1.32 \)$} $text] \
+        [regexp -line {^set temperatures = \( -40 27 125 \)$} $text] [regexp -line {^\.param wp=3.0 wn=1.5$} $text]
+} -result {0 1 1 1}
+
+test run-stage {the stage include of the ring decks} -body {
+    set path [file join $work stage.inc]
+    lassign [run $script --runs $nominal --stage $path] status output
+    set text [slurp $path]
+    list $status [regexp -line {^\.param fingers=7$} $text] \
+        [regexp -line {^\.param header_ratio=5 header_l1=0.5 header_l2=1.0 header_l3=1.5 header_l4=2.0$} $text]
+} -result {0 1 1}
+
+# The committed params.tcl is what make size wrote from the simulations
+test params-committed {build/sizing/params.tcl against design/ringosc/params.tcl at HEAD} -body {
+    set written [file join $root build sizing params.tcl]
+    if {![file isfile $written]} {
+        error "$written: no such file (make size writes it)"
+    }
+    expr {[exec git -C $root show HEAD:design/ringosc/params.tcl] eq [string trimright [slurp $written] \n]}
+} -result 1
+
+# Pushing checker
+
+proc push_run {folder} {
+    global checker
+    return [run $checker --runs $folder]
+}
+
+# f before each step is 1 GHz, so a pushing of P needs 1 + 0.006 P after it
+proc after_step {percent} {
+    return [expr {1 + $percent * 0.6 / 100}]
+}
+
+test push-nominal {twelve points within the limit} -body {
+    lassign [push_run [copy_case ring_push push_nominal]] status output
+    list $status [regexp {ring-push: 12 points, 0 failed} $output] \
+        [regexp {worst pushing 1.20% per 100 mV at ss, -40 C, 1.08 V} $output]
+} -result {0 1 1}
+
+test push-just-past {1.51% per 100 mV fails} -body {
+    set folder [copy_case ring_push push_past]
+    set_figure $folder ring_push_ss.txt f_ghz_ss_-40_1.14 [after_step 1.51]
+    lassign [push_run $folder] status output
+    list $status [regexp {ss, -40 C, 1.08 V +f 1.0000 and 1.0091 GHz   pushing 1.51% per 100 mV   limit 1.5%   FAIL} $output]
+} -result {1 1}
+
+test push-just-inside {1.49% per 100 mV passes} -body {
+    set folder [copy_case ring_push push_inside]
+    set_figure $folder ring_push_ss.txt f_ghz_ss_-40_1.14 [after_step 1.49]
+    lindex [push_run $folder] 0
+} -result 0
+
+test push-falling {a frequency that falls by 1.51% per 100 mV fails too} -body {
+    set folder [copy_case ring_push push_falling]
+    set_figure $folder ring_push_ss.txt f_ghz_ss_-40_1.14 [after_step -1.51]
+    lassign [push_run $folder] status output
+    list $status [regexp {pushing 1.51% per 100 mV   limit 1.5%   FAIL} $output]
+} -result {1 1}
+
+test push-worst-first {1.2% at ss beats 1.0% at tt} -body {
+    lassign [push_run [copy_case ring_push push_worst_first]] status output
+    regexp -inline {worst pushing [^\n]*} $output
+} -result {{worst pushing 1.20% per 100 mV at ss, -40 C, 1.08 V}}
+
+test push-worst-second {1.3% at tt beats 1.2% at ss} -body {
+    set folder [copy_case ring_push push_worst_second]
+    set_figure $folder ring_push_tt.txt f_ghz_tt_-40_1.14 [after_step 1.3]
+    lassign [push_run $folder] status output
+    regexp -inline {worst pushing [^\n]*} $output
+} -result {{worst pushing 1.30% per 100 mV at tt, -40 C, 1.08 V}}
+
+test push-stopped-before {a ring stopped before the step fails without dividing by zero} -body {
+    set folder [copy_case ring_push push_stopped]
+    set_figure $folder ring_push_ff.txt f_ghz_ff_125_1.26 0
+    lassign [push_run $folder] status output
+    list $status [regexp {ff, 125 C, 1.26 V +f 0.0000 and 1.0030 GHz   ring stopped   FAIL} $output] \
+        [regexp {12 points, 1 failed} $output]
+} -result {1 1 1}
+
+test push-stopped-after {a ring stopped after the step fails} -body {
+    set folder [copy_case ring_push push_stopped_after]
+    set_figure $folder ring_push_ff.txt f_ghz_ff_125_1.32 0
+    lassign [push_run $folder] status output
+    list $status [regexp {ring stopped   FAIL} $output]
+} -result {1 1}
+
+test push-missing-file {} -body {
+    set folder [copy_case ring_push push_missing]
+    file delete [file join $folder ring_push_ff.txt]
+    lassign [push_run $folder] status output
+    list $status [string match "*ring_push_ff.txt: no such file*" $output]
+} -result {1 1}
+
+test push-missing-point {a push point the run did not print} -body {
+    set folder [copy_case ring_push push_missing_point]
+    set_figure $folder ring_push_tt.txt f_ghz_tt_125_1.32
+    lassign [push_run $folder] status output
+    list $status [string match "*ring_push_tt.txt: no figure f_ghz_tt_125_1.32*" $output]
+} -result {1 1}
+
+test push-garbled {} -body {
+    set folder [copy_case ring_push push_garbled]
+    set path [file join $folder ring_push_ss.txt]
+    spill $path "[slurp $path]Error: no such vector f_ghz\n"
+    lassign [push_run $folder] status output
+    list $status [string match "*ring_push_ss.txt line 17: cannot parse 'Error: no such vector f_ghz'*" $output]
+} -result {1 1}
+
+test push-include {the decks' sizes from the committed params.tcl} -body {
+    set path [file join $work push.inc]
+    lassign [run $checker --include $path] status output
+    set text [slurp $path]
+    list $status [regexp -line {^\.param fingers=\d+ wp=3.0 wn=1.5$} $text] \
+        [regexp -line {^\.param header_w=7.5 header_l=1.5 diode=10 header=16 bias=50e-6$} $text] \
+        [regexp -line {^set push_supplies = \( 1.08 1.14 1.26 1.32 \)$} $text]
+} -result {0 1 1 1}
+
+test push-include-missing-key {a params.tcl without the ring's keys} -body {
+    set params [file join $work old_params.tcl]
+    spill $params "set unit(pmos) {w 2.5 l 0.5 fingers 2}\n"
+    lassign [run $checker --include [file join $work push_old.inc] --params $params] status output
+    list $status [string match "*old_params.tcl: no unit(ring_pmos)*" $output]
+} -result {1 1}
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+set handle [open [file join $root build tests sizing.txt] w]
+puts $handle "sizing: $passed passed, $failed failed"
+close $handle
+puts "sizing: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
