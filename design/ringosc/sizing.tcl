@@ -6,12 +6,15 @@ namespace eval sizing {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
 
-    # Ring current and its feed
+    # Ring current and its feed, from the current budget. BIAS_P carries an
+    # eighth of the header current so that its line stays low impedance.
     variable header_current 400e-6
     variable headers 5
+    variable header_fingers 16
     variable bias_current 50e-6
     variable branch_current 10e-6
-    variable header_fingers 16
+
+    # The start-up runs the BIAS_P branch at five times its current
     variable boost_factor 5
 
     # Header fingers keep W/L at 5 and only the length is chosen. The decks
@@ -601,7 +604,6 @@ proc sizing::header_length {runs spec} {
 # f. Headroom of the headers and of the BIAS_P branch's mirror
 
 proc sizing::headroom {runs spec corner candidate} {
-    variable headroom_margin
     set point [dict get $spec corners $corner]
     set process [dict get $point process]
     set celsius [name [dict get $point temp]]
@@ -683,12 +685,9 @@ proc sizing::write_stage {path stage} {
     variable header_lengths
     variable header_fingers
     variable bias_current
-    variable header_current
-    variable headers
     variable mirror_unit
     variable mirror_input_units
     variable branch_current
-    variable probe_currents
     set diode [diode_fingers]
     set handle [open $path w]
     puts $handle "* Stage and candidate sizes, written by design/ringosc/sizing.tcl"
@@ -790,6 +789,7 @@ proc sizing::write_params {path stage length mix} {
 
 proc sizing::report {spec stage current laws mix length headroom} {
     variable header_current
+    variable header_ratio
     variable branch_current
     variable nominal_temperature
     variable headroom_margin
@@ -840,6 +840,9 @@ proc sizing::report {spec stage current laws mix length headroom} {
     puts [format "  rounded design: branch %.2f uA at %s C (design %.1f uA), slope %+.0f ppm/K (target %+.0f)" \
         [expr {[dict get $mix branch] * 1e6}] $nominal_temperature [expr {$branch_current * 1e6}] \
         [expr {1e6 * [dict get $mix slope]}] [expr {1e6 * [dict get [dict get $laws tt] current_slope]}]]
+    set with_reference [expr {[dict get $stage frequency] * pow([dict get $mix branch] / $branch_current, [dict get $current alpha])}]
+    puts [format "  predicted frequency at TT with this branch current   %.3f GHz   limit %s to %s GHz   %s" \
+        $with_reference $fmin $fmax [verdict $with_reference $fmin $fmax]]
     set currents [dict get $mix currents]
     foreach corner {tt ss ff} {
         set law [dict get $laws $corner]
@@ -856,7 +859,7 @@ proc sizing::report {spec stage current laws mix length headroom} {
     }
     puts ""
 
-    puts "Header length (ideal BIAS_P current, header fingers at W/L 5)"
+    puts "Header length (ideal BIAS_P current, header fingers at W/L $header_ratio)"
     foreach row [dict get $length candidates] {
         lassign $row candidate worst process celsius supply
         puts [format "  %.1f um   worst pushing %.2f%% per 100 mV at %s, %s C, %s V   limit %s%%   %s" \
@@ -864,7 +867,7 @@ proc sizing::report {spec stage current laws mix length headroom} {
             [verdict $worst {} [dict get $length limit]]]
     }
     puts [format "  chosen: %.1f um, fingers of %.1f/%.1f um" [dict get $length length] \
-        [expr {5 * [dict get $length length]}] [dict get $length length]]
+        [expr {$header_ratio * [dict get $length length]}] [dict get $length length]]
     puts ""
 
     puts "Headroom, Vds - Vdsat"

@@ -29,6 +29,8 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make figures` compares the figures of the primitives on their extracted netlists with hand calculations, as `doc/library.rst` describes, and `make test` runs it too.
 
+`make size` runs the sizing script's characterisation decks and the script, which writes `build/sizing/params.tcl` and prints its predictions, and `make ring-push` checks the pushing of the stand-in ring at the sizes of `design/ringosc/params.tcl`. `doc/sizing.rst` describes both, and `make test` runs them too.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command of the machine image, run as `signoff run signoff/texring.toml`. The project writes none of the checks that it makes (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, and the benches at the corners of the specification). Only a run whose last line is `SIGNOFF PASS` is signed off. While the block is being built the run ends in `SIGNOFF OPEN`, and every item that is still open stands in `signoff/pending` with its reason.
@@ -53,10 +55,10 @@ No Debian or Python package is installed by the project so far. `.ci/run` fails 
 | Path | Holds |
 |---|---|
 | `lib/texring/` | the Tcl package and its leaf cells |
-| `design/ringosc/` | the parameter file, the layout script and the schematic writer |
+| `design/ringosc/` | the parameter file, the sizing script that writes it, the layout script and the schematic writer |
 | `cells/` | SPICE schematics, written by `design/ringosc/schematics.tcl` and committed |
-| `checks/` | the project's own layout checks, so far the guard ring check (`make check-guard`) |
+| `checks/` | the project's own checks, the guard ring check (`make check-guard`) and the stand-in ring's pushing (`make ring-push`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/` |
+| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/` and those of the sizing in `benches/sizing/` |
 | `tests/` | the own tests, with their inputs in `tests/cases/` |
 | `doc/` | documents |
