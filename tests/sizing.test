@@ -105,6 +105,12 @@ test limits-unterminated-array {an inline table whose array is not closed} -body
     sizing::read_limits $path
 } -returnCodes error -match glob -result "*unterminated.toml line 2: cannot parse the value of at*"
 
+test limits-key-twice {one key given twice in a table} -body {
+    set path [file join $work twice.toml]
+    spill $path "\[\[spec\]\]\nname = \"frequency\"\nmax = 1.1\nmax = 1.2\n"
+    sizing::read_limits $path
+} -returnCodes error -match glob -result "*twice.toml line 4: max given twice in one \\\[\\\[spec\\\]\\\]"
+
 test limits-missing-file {} -body {
     sizing::specification [file join $work nokit.toml]
 } -returnCodes error -match glob -result "*nokit.toml: no such file"
@@ -261,7 +267,7 @@ proc cascode_out_margin {vdss} {
     global spec
     set folder [copy_case sizing margin_$vdss]
     set_figure $folder ring_ss.txt cascode_vdss_ss_-40 $vdss
-    set rows [dict get [sizing::headroom $folder $spec ss 3] rows]
+    set rows [dict get [sizing::headroom $folder $spec slow 3] rows]
     set margin [lindex [lsearch -index 0 -inline $rows CASCODE_OUT] 3]
     return [list [format %.3f $margin] [sizing::verdict $margin $sizing::headroom_margin {}]]
 }
@@ -273,6 +279,13 @@ test headroom-just-past {49 mV of margin is outside the 50 mV} -body {
 test headroom-just-inside {51 mV of margin is within} -body {
     cascode_out_margin 0.114
 } -result {0.051 within}
+
+# At ff, 125 C, 1.32 V the case has Vgs 0.25 and 0.27 V, Vdsat 0.15 V, a
+# diode Vsg of 0.40 V and VR 0.68 V
+test headroom-fast {every device at the fast end} -body {
+    set rows [dict get [sizing::headroom $nominal $spec fast 3] rows]
+    lmap row $rows {list [lindex $row 0] [format %.3f [lindex $row 1]] [format %.3f [lindex $row 3]]}
+} -result {{HEADER 0.640 0.440} {REFERENCE 0.250 0.100} {CASCODE_IN 0.270 0.120} {OUTPUT 0.250 0.100} {CASCODE_OUT 0.670 0.520}}
 
 test verdict-frequency {either side of the frequency row} -body {
     list [sizing::verdict 1.1001 0.9 1.1] [sizing::verdict 1.0999 0.9 1.1] \

@@ -115,6 +115,9 @@ proc sizing::read_limits {path} {
         }
         set value [lindex $parsed 0]
         if {$table eq "top"} {
+            if {[dict exists $limits top $key]} {
+                fail "$path line $number: $key given twice"
+            }
             dict set limits top $key $value
         } else {
             set entries [dict get $limits $table]
@@ -603,11 +606,17 @@ proc sizing::header_length {runs spec} {
 
 # f. Headroom of the headers and of the BIAS_P branch's mirror
 
-proc sizing::headroom {runs spec corner candidate} {
-    set point [dict get $spec corners $corner]
-    set process [dict get $point process]
-    set celsius [name [dict get $point temp]]
-    set supply [name [dict get $point vdd]]
+# At the slow end (ss, coldest, lowest supply) or the fast end (ff, hottest, highest)
+proc sizing::headroom {runs spec end candidate} {
+    if {$end eq "slow"} {
+        set process [dict get $spec corners ss process]
+        set celsius [name [dict get $spec temperature_low]]
+        set supply [name [dict get $spec supply_low]]
+    } else {
+        set process [dict get $spec corners ff process]
+        set celsius [name [dict get $spec temperature_high]]
+        set supply [name [dict get $spec supply_high]]
+    }
     set file ring_$process.txt
     set rail [ring_rail $runs $process $celsius]
     set header_vdss [figure $runs $file header_vdss_${process}_${celsius}_${supply}_$candidate]
@@ -658,9 +667,7 @@ proc sizing::write_sizes {path spec} {
         set supply [lindex $point 2]
         lappend supplies [format %.2f $supply] [format %.2f [expr {$supply + $push_step}]]
     }
-    foreach corner {ss ff} {
-        lappend supplies [format %.2f [dict get $spec corners $corner vdd]]
-    }
+    lappend supplies [format %.2f [dict get $spec supply_low]] [format %.2f [dict get $spec supply_high]]
     set temperatures [lsort -real -unique [list [dict get $spec temperature_low] \
         $nominal_temperature [dict get $spec temperature_high]]]
     set handle [open $path w]
@@ -871,8 +878,8 @@ proc sizing::report {spec stage current laws mix length headroom} {
     puts ""
 
     puts "Headroom, Vds - Vdsat"
-    foreach corner {ss ff} {
-        set point [dict get $headroom $corner]
+    foreach end {slow fast} {
+        set point [dict get $headroom $end]
         puts [format "  %s, %s C, %s V" [dict get $point process] [dict get $point celsius] [dict get $point supply]]
         foreach row [dict get $point rows] {
             lassign $row device vds vdsat margin
@@ -926,8 +933,8 @@ proc sizing::main {arguments} {
     set mix [mix $runs $spec [dict get $laws tt current_slope]]
     set length [header_length $runs $spec]
     set headroom {}
-    foreach corner {ss ff} {
-        dict set headroom $corner [headroom $runs $spec $corner [dict get $length candidate]]
+    foreach end {slow fast} {
+        dict set headroom $end [headroom $runs $spec $end [dict get $length candidate]]
     }
     report $spec $stage $current $laws $mix $length $headroom
     write_params [dict get $options --params] $stage [dict get $length length] $mix
