@@ -47,16 +47,16 @@ The start-up, filter and loop of the reference (kick, settling, bypass, loop tim
 Running it
 ----------
 
-``make size`` runs everything into ``build/sizing/`` in four steps, two decks at a time. The script first writes the deck sizes and points (``sizes.inc``), then the charge and reference decks run, then the script sets the stage (``stage.inc``), which the three ring decks need, and last the script derives the rest, prints ``build/sizing/report.txt`` and writes ``build/sizing/params.tcl``. The whole run took 30 s of wall time with two decks at a time.
+``make size`` runs everything into ``build/sizing/`` in four steps, two decks at a time. The script first writes the deck sizes and points (``sizes.inc``), then the charge and reference decks run, then the script sets the stage (``stage.inc``), which the three ring decks need, and last the script derives the rest, prints ``build/sizing/report.txt`` and writes ``build/sizing/params.tcl``. On commit 580a00c the whole run took 29 s of wall time, two decks at a time.
 
 ``make size`` does not touch the committed file. ``make test-sizing`` holds ``design/ringosc/params.tcl`` to the file that ``make size`` wrote, as ``tests/schematics.test`` does for the schematics, so after a change of the script or the decks we copy ``build/sizing/params.tcl`` over it and commit both.
 
-``make ring-push`` is the stand-in ring's own test of design review L2. It reads the stage, the header unit and the finger counts from ``params.tcl`` through ``checks/ring_push.tcl``, runs the ring fed by five headers from an ideal 50 uA BIAS_P diode at every push point and at its stepped supply (``benches/sizing/ring_push_tt.sp`` and its ss and ff twins), and at TT, 27 C, 1.2 V (``ring_nominal.sp``). The checker prints the pushing of each point and fails above 1.5% per 100 mV, on a ring that stopped at either supply, and on a missing or garbled run file. ``make test`` runs both targets.
+``make ring-push`` is the stand-in ring's own test of design review L2. It reads the stage, the header unit and the finger counts from ``params.tcl`` through ``checks/ring_push.tcl``, runs the ring fed by five headers from an ideal 50 uA BIAS_P diode at every push point and at its stepped supply (``benches/sizing/ring_push_tt.sp`` and its ss and ff twins), and at TT, 27 C, 1.2 V (``ring_nominal.sp``). The checker prints the pushing of each point and fails above 1.5% per 100 mV, on a ring that stopped at either supply, and on a missing or garbled run file. On the same commit it took 29 s. ``make test`` runs both targets.
 
 Results
 -------
 
-These figures come from ``make size`` and ``make ring-push`` on commit b610d26. The script chose 8 fingers a stage and header fingers of 7.5/1.5 um.
+These figures come from ``make size`` and ``make ring-push`` on commit 580a00c. The script chose 8 fingers a stage and header fingers of 7.5/1.5 um.
 
 .. list-table::
    :header-rows: 1
