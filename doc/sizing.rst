@@ -35,12 +35,12 @@ What the script derives
 
 The script works in this order.
 
-1. The stage. Each of the five nodes is charged once a period, so a stage needs C = I / (5 VR f). The charge deck gives the rail at which one finger pair runs at 1.0 GHz and the charge it switches there, and so the fingers a stage. Of the two whole counts either side, the script keeps the one whose predicted frequency is nearer the centre.
+1. The stage. Each of the five nodes is charged once a period, so a stage needs C = I / (5 VR f). The charge deck gives the rail at which one finger pair runs at 1.0 GHz and the charge it switches there, and the ratio of the two capacitances is the number of fingers a stage needs. Of the two whole counts either side, the script keeps the one whose predicted frequency is nearer the centre.
 2. The header current for 1.0 GHz, from the constant-current ring at 360 and 440 uA and the exponent alpha of f ~ I^alpha.
 3. The ring's temperature law at constant current at tt, ss and ff, and the slope of current that cancels it, which is the frequency slope divided by alpha with its sign turned.
 4. The R2/R1 mix of the reference at TT. The branch current is I = Vt ln 8 / R1 + Vbe(Q1) / R2 at 10 uA, with Vbe taken at Q1's own current and both resistors following the rppd unit's measured change with temperature. The script solves for R1 and R2, then keeps the whole unit counts either side whose slope comes nearest the target.
 5. The header length. For each candidate and each push point, the pushing is alpha times the change of the header current when VDD steps by 60 mV at the ring's VR, scaled to 100 mV. The script keeps the shortest length whose worst pushing is at most half the pushing row (1.5% per 100 mV), which leaves the other half to the reference (design review L2). It fails if no candidate meets that.
-6. The headroom, Vds - Vdsat, of the header and of the four devices of the BIAS_P branch's cascoded NMOS mirror at SS, -40 C, 1.08 V and at FF, 125 C, 1.32 V, beside the 50 mV margin of design review L4. Vdsat is PSP's ``vdss``, read as ``@n.xNAME.xDEVICE.nsg13_lv_nmos[vdss]``. Both sides of the mirror run at one current density, so OUTPUT sits at REFERENCE's Vgs and CASCODE_OUT takes what is left up to BIAS_P.
+6. The headroom, Vds - Vdsat, of the header and of the four devices of the BIAS_P branch's cascoded NMOS mirror at SS, -40 C, 1.08 V and at FF, 125 C, 1.32 V, beside the 50 mV margin of design review L4. Vdsat is PSP's ``vdss``. The kit's subcircuit holds one OSDI instance named ``Nsg13_lv_nmos``, and ngspice names it by the path of subcircuit instances above it, so the REFERENCE unit's figure is ``@n.xstack.xreference.nsg13_lv_nmos[vdss]``. Both sides of the mirror run at one current density, so OUTPUT sits at REFERENCE's Vgs and CASCODE_OUT takes what is left up to BIAS_P.
 
 The start-up, filter and loop of the reference (kick, settling, bypass, loop time constant, filter corner and charge injection) are not derived yet. The script keeps a section for them in its printout.
 
@@ -75,10 +75,10 @@ These figures come from ``make size`` and ``make ring-push`` on commit 580a00c. 
      -
    * - frequency at TT, 27 C, 400 uA
      - 0.952 GHz
-     - 0.955 GHz constant current (``ring_tt.sp``), 0.954 GHz ideal-bias headers at 1.2 V (``ring_nominal.sp``)
+     - 0.955 GHz at constant current (``ring_tt.sp`` in ``make size``), 0.954 GHz with ideal-bias headers at 1.2 V (``ring_nominal.sp`` in ``make ring-push``)
    * - VR at TT, 27 C
      - 0.736 V
-     - 0.737 V constant current, 0.737 V ideal-bias headers
+     - 0.737 V at constant current, 0.737 V with ideal-bias headers, from the same runs
    * - exponent alpha at TT
      - 0.789
      -
@@ -103,4 +103,4 @@ These figures come from ``make size`` and ``make ring-push`` on commit 580a00c. 
 
 The ring-push run gave 0.29 to 1.30% per 100 mV over the twelve points, all within the limit, with the worst at ss, -40 C, 1.08 V, where the script also puts it. The predicted drift of each corner's ring with the TT reference stays within 2.3%, but that uses the reference's typical HBT and resistor models at every corner.
 
-Two figures need the lead's attention. First, the rounded R1 and R2 give 9.70 uA instead of 10 uA, which moves the predicted frequency at TT to 0.930 GHz. Second, at FF, 125 C, 1.32 V the mirror's REFERENCE and OUTPUT have only 3 mV between Vgs (0.164 V) and Vdsat (0.161 V), and CASCODE_IN 25 mV, all below the 50 mV margin. At SS, -40 C, 1.08 V every device keeps at least 72 mV.
+Two figures are still open. First, the rounded R1 and R2 give 9.70 uA instead of 10 uA, which moves the predicted frequency at TT to 0.930 GHz. Second, at FF, 125 C, 1.32 V the mirror's REFERENCE and OUTPUT have only 3 mV between Vgs (0.164 V) and Vdsat (0.161 V), and CASCODE_IN 25 mV, all below the 50 mV margin. At SS, -40 C, 1.08 V every device keeps at least 72 mV.
