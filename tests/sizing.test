@@ -212,6 +212,21 @@ test reference-mix {} -body {
         [within [dict get $mix slope] -772.57e-6 0.002] [within [dict get $mix branch] 9.8763e-6 0.002]
 } -result {1 1 8 30 1 1}
 
+# At -650 ppm/K the exact counts are 7.23 and 30.58 units. Of the four
+# pairs, 7 and 30 give -634.0 ppm/K, nearest the target, and 8 and 30 the
+# farthest (-772.6).
+test reference-units-nearest-first {} -body {
+    set mix [sizing::mix $nominal $spec -650e-6]
+    list [dict get $mix r1_units] [dict get $mix r2_units]
+} -result {7 30}
+
+# At -700 ppm/K the exact counts are 7.49 and 30.18, which round to 7 and
+# 30 (-634.0 ppm/K), but 8 and 31 (-742.9 ppm/K) come nearer
+test reference-units-nearest-last {} -body {
+    set mix [sizing::mix $nominal $spec -700e-6]
+    list [dict get $mix r1_units] [dict get $mix r2_units] [within [dict get $mix slope] -742.9e-6 0.002]
+} -result {8 31 1}
+
 test reference-q1-outside {a Q1 current beyond the deck's currents fails} -body {
     sizing::vbe $nominal 27 20e-6
 } -returnCodes error -match glob -result "*reference.txt, log of the Q1 current at 27 C: *lies outside*"
