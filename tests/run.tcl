@@ -25,6 +25,38 @@ proc fresh {name} {
     return $name
 }
 
+# Ports and devices of the edit cell from Magic's flat extraction into
+# the work folder: the ports in order, each device as {DRAIN GATE SOURCE}
+# with drain and source sorted and its count of fingers, and the sizes
+# {w W l L} found
+proc extracted {cell} {
+    save $cell
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice -o $cell.spice
+    set handle [open $cell.spice]
+    set lines [split [read $handle] \n]
+    close $handle
+    set ports {}
+    set devices [dict create]
+    set sizes {}
+    foreach line $lines {
+        if {[regexp {^\.subckt \S+ (.*)$} $line -> names]} {
+            set ports $names
+        } elseif {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sg13_lv_[np]mos .* w=(\S+) l=(\S+)$} $line -> d g s w l]} {
+            lassign [lsort [list $d $s]] first second
+            dict incr devices [list $first $g $second]
+            if {[list w $w l $l] ni $sizes} {
+                lappend sizes [list w $w l $l]
+            }
+        }
+    }
+    return [dict create ports $ports devices [lsort -index 0 -stride 2 $devices] sizes $sizes]
+}
+
 # One file of tests for each part of the library
 tcltest::configure -verbose {body error}
 foreach file [lsort [glob -directory [file join $tests library] *.test]] {

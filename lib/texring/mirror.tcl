@@ -1,4 +1,4 @@
-# texring::mirror: interdigitated MOS current mirror with dummies
+# texring::mirror and texring::cascode: interdigitated MOS current mirrors with dummies
 
 # Order of units along the rows for a dict of device net to unit
 # count. Each device's units sit at even fractions of the sequence, and
@@ -18,10 +18,30 @@ proc texring::interleave {devices} {
     return [lmap item [lsort -real -index 0 [lsort -integer -index 1 $order]] {lindex $item 2}]
 }
 
+# SEQUENCE cut into ROWS rows of equal length, the last one filled up
+# with dummies, and DUMMIES more at both ends of every row
+proc texring::cut_rows {command sequence rows dummies} {
+    set total [llength $sequence]
+    if {$rows > $total} {
+        fail $command "$rows rows for $total units"
+    }
+    set per_row [expr {($total + $rows - 1) / $rows}]
+    set row_lists {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set chunk [lrange $sequence [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
+        while {[llength $chunk] < $per_row} {
+            lappend chunk ""
+        }
+        set ends [lrepeat $dummies ""]
+        lappend row_lists [concat $ends $chunk $ends]
+    }
+    return $row_lists
+}
+
 proc texring::mirror {args} {
     set command texring::mirror
     set o [options $command \
-        {type "" reference "" outputs "" gate "" source "" rows 1 dummies 1 leaf "" origin {0 0}} \
+        {type "" reference "" outputs "" gate "" reference_gate "" source "" rows 1 dummies 1 leaf "" origin {0 0}} \
         {type reference source} $args]
 
     # Arguments
@@ -59,32 +79,84 @@ proc texring::mirror {args} {
     if {$gate ne $reference_net && [dict exists $devices $gate]} {
         fail $command "output gate '$gate' is also a drain net"
     }
+    set reference_gate [dict get $o reference_gate]
+    foreach net $reference_gate {
+        if {$net eq $reference_net || ![dict exists $devices $net]} {
+            fail $command "-reference_gate names '$net', which is not an output"
+        }
+    }
     set rows [count $command -rows [dict get $o rows]]
     set dummies [count $command -dummies [dict get $o dummies]]
     lassign [origin_units $command [dict get $o origin]] x0 y0
-
-    set sequence [interleave $devices]
-    set total [llength $sequence]
-    if {$rows > $total} {
-        fail $command "$rows rows for $total units"
-    }
-    set per_row [expr {($total + $rows - 1) / $rows}]
-    set row_lists {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set chunk [lrange $sequence [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
-        while {[llength $chunk] < $per_row} {
-            lappend chunk ""
-        }
-        set ends [lrepeat $dummies ""]
-        lappend row_lists [concat $ends $chunk $ends]
-    }
+    set row_lists [cut_rows $command [interleave $devices] $rows $dummies]
 
     # Each device is named after its drain net
     set drains [dict create]
     set gates [dict create]
     dict for {net units} $devices {
         dict set drains $net $net
-        dict set gates $net [expr {$net eq $reference_net ? $reference_net : $gate}]
+        dict set gates $net [expr {$net eq $reference_net || $net in $reference_gate ? $reference_net : $gate}]
     }
     return [rows $leaf $x0 $y0 $row_lists $drains $gates $source]
+}
+
+# texring::cascode: a mirror and its cascodes, the cascode gate line
+# taken from a diode stacked on the reference
+proc texring::cascode {args} {
+    set command texring::cascode
+    set o [options $command \
+        {type "" reference "" outputs "" source "" rows 1 dummies 1 leaf "" origin {0 0}} \
+        {type reference source} $args]
+
+    # Arguments
+    set leaf [unit_leaf $command [dict get $o type] [dict get $o leaf]]
+    set reference [dict get $o reference]
+    if {[llength $reference] != 3} {
+        fail $command "-reference must be {LOWER UPPER UNITS}, got '$reference'"
+    }
+    set outputs [dict get $o outputs]
+    if {[llength $outputs] == 0} {
+        fail $command "a cascode mirror needs at least one output"
+    }
+    if {[llength $outputs] % 3} {
+        fail $command "-outputs must be triples {MIDDLE DRAIN UNITS ...}, got '$outputs'"
+    }
+    set source [net_name $command -source [dict get $o source]]
+    set lower [dict create]
+    set upper [dict create]
+    set nets [list $source]
+    foreach {middle drain units} [concat $reference $outputs] {
+        foreach net [list $middle $drain] {
+            net_name $command "device net" $net
+            if {$net in $nets} {
+                fail $command "net '$net' is used twice"
+            }
+            lappend nets $net
+        }
+        dict set lower $middle [count $command "units of $middle" $units]
+        dict set upper $middle $drain
+    }
+    lassign $reference reference_lower reference_upper
+    set rows [count $command -rows [dict get $o rows]]
+    set dummies [count $command -dummies [dict get $o dummies]]
+    lassign [origin_units $command [dict get $o origin]] x0 y0
+
+    # The mirror's rows, then its cascodes in the same order. Each
+    # device is named after its drain net.
+    set mirror_rows [cut_rows $command [interleave $lower] $rows $dummies]
+    set cascode_rows [lmap row $mirror_rows {
+        lmap device $row {expr {$device eq "" ? "" : [dict get $upper $device]}}
+    }]
+    set drains [dict create]
+    set gates [dict create]
+    set sources [dict create]
+    dict for {middle drain} $upper {
+        dict set drains $middle $middle
+        dict set gates $middle $reference_lower
+        dict set drains $drain $drain
+        dict set gates $drain $reference_upper
+        dict set sources $drain $middle
+    }
+    set internal [lrange [dict keys $upper] 1 end]
+    return [rows $leaf $x0 $y0 [concat $mirror_rows $cascode_rows] $drains $gates $source $sources $internal]
 }

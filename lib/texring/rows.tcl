@@ -25,23 +25,26 @@ proc texring::origin_units {command origin} {
 
 # ROW_LISTS holds a list of device names for each row, "" standing for
 # a dummy, whose gate, drain and sources go to SOURCE. DRAINS and GATES
-# map each device to its nets. X0 and Y0 are the lower left corner in
-# internal units. Returns the bounding box in microns, n-well included.
-proc texring::rows {leaf x0 y0 row_lists drains gates source} {
+# map each device to its nets. SOURCES maps a device whose sources are
+# not on SOURCE to its own source net, which runs on a track like a
+# drain. The nets in INTERNAL are labelled without being made ports. X0
+# and Y0 are the lower left corner in internal units. Returns the
+# bounding box in microns, n-well included.
+proc texring::rows {leaf x0 y0 row_lists drains gates source {sources {}} {internal {}}} {
     variable wire
     variable pitch
     set type [dict get $leaf kind]
     set rows [llength $row_lists]
 
     # Tracks and columns
-    set drain_nets {}
-    foreach net [dict values $drains] {
-        if {$net ni $drain_nets} {
-            lappend drain_nets $net
+    set below_nets {}
+    foreach net [concat [dict values $drains] [dict values $sources]] {
+        if {$net ni $below_nets} {
+            lappend below_nets $net
         }
     }
     set gate_nets [lsort -unique [dict values $gates]]
-    set columns $drain_nets
+    set columns $below_nets
     foreach net $gate_nets {
         if {$net ni $columns} {
             lappend columns $net
@@ -51,7 +54,7 @@ proc texring::rows {leaf x0 y0 row_lists drains gates source} {
 
     # Row band, relative to the leaf origin at the bottom of the diffusion.
     # Metal1 runs 0.05 um past a contact (M1.c1), the n-well 0.31 um past
-    # the diffusion (NW.c), and drain track 0 is centred 0.65 um below it.
+    # the diffusion (NW.c), and the first track is centred 0.65 um below it.
     set overhang 10
     set well 62
     lassign [dict get $leaf fixed] fx1
@@ -64,10 +67,10 @@ proc texring::rows {leaf x0 y0 row_lists drains gates source} {
     set pad_bottom [expr {$py1 - $overhang}]
     set pad_top [expr {$py2 + $overhang}]
     set half [expr {$wire / 2}]
-    set track_drain [dict create]
+    set track_below [dict create]
     set j 0
-    foreach net $drain_nets {
-        dict set track_drain $net [expr {$diff_bottom - 130 - $pitch * $j}]
+    foreach net $below_nets {
+        dict set track_below $net [expr {$diff_bottom - 130 - $pitch * $j}]
         incr j
     }
     set rail_top [expr {$diff_bottom - 130 - $pitch * ($j - 1) - $half - $wire}]
@@ -110,7 +113,9 @@ proc texring::rows {leaf x0 y0 row_lists drains gates source} {
                 lassign $strip sx1 - sx2
                 set cx [expr {$ox + ($sx1 + $sx2) / 2}]
                 if {$s == 1 && $device ne ""} {
-                    set y [expr {$base + [dict get $track_drain [dict get $drains $device]]}]
+                    set y [expr {$base + [dict get $track_below [dict get $drains $device]]}]
+                } elseif {[dict exists $sources $device]} {
+                    set y [expr {$base + [dict get $track_below [dict get $sources $device]]}]
                 } else {
                     set y [expr {$base + $rail}]
                 }
@@ -136,7 +141,7 @@ proc texring::rows {leaf x0 y0 row_lists drains gates source} {
         }
 
         # Tracks to their columns
-        foreach tracks [list $track_drain $track_gate] {
+        foreach tracks [list $track_below $track_gate] {
             dict for {net y} $tracks {
                 set xc [dict get $column_x $net]
                 paint_box metal2 $x0 [expr {$base + $y - $half}] [expr {$xc + $wire}] [expr {$base + $y + $half}]
@@ -154,10 +159,15 @@ proc texring::rows {leaf x0 y0 row_lists drains gates source} {
         incr r
     }
 
-    # Columns, each labelled as a port
+    # Columns, each labelled, as a port unless internal
     dict for {net x} $column_x {
         paint_box metal1 $x $bottom [expr {$x + $wire}] $top
-        label_units $net metal1 $x $bottom [expr {$x + $wire}] $top
+        if {$net in $internal} {
+            box ${x}i ${bottom}i [expr {$x + $wire}]i ${top}i
+            label $net c metal1
+        } else {
+            label_units $net metal1 $x $bottom [expr {$x + $wire}] $top
+        }
     }
 
     set left [expr {$type eq "pmos" ? $well_left : $x0}]

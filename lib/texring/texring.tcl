@@ -15,7 +15,7 @@ namespace eval texring {
     variable via 40
     variable via_pad 58
 
-    namespace export mirror pair guard rstring strap via1 port_box
+    namespace export mirror cascode pair guard rstring strap via1 port_box
 }
 
 # Options and values

@@ -85,6 +85,24 @@ test leaf-pmos {} -body {
     lmap key {kind w l fingers pitch island} {dict get $leaf $key}
 } -result {pmos 2.500 0.500 2 460 {0 412}}
 
+test leaf-pmos-long {} -body {
+    set leaf [texring::leaf pmos_long_unit]
+    lmap key {kind w l fingers pitch island} {dict get $leaf $key}
+} -result {pmos 7.500 1.500 2 860 {0 812}}
+
+test leaf-nmos-wide {} -body {
+    set leaf [texring::leaf nmos_wide_unit]
+    lmap key {kind w l fingers pitch island} {dict get $leaf $key}
+} -result {nmos 4.000 1.000 2 660 {0 612}}
+
+test check-leaf-pmos-long-length {one grid step shorter} -body {
+    texring::check_leaf pmos_long_unit {w 7.5 l 1.495 fingers 2}
+} -returnCodes error -result {texring::check_leaf: leaf 'pmos_long_unit' has l 1.500, the sizes say 1.495}
+
+test check-leaf-nmos-wide-width {one grid step wider} -body {
+    texring::check_leaf nmos_wide_unit {w 4.005 l 1.0 fingers 2}
+} -returnCodes error -result {texring::check_leaf: leaf 'nmos_wide_unit' has w 4.000, the sizes say 4.005}
+
 test check-leaf-equal {} -body {
     dict get [texring::check_leaf nmos_unit {w 2.0 l 1.0 fingers 2}] kind
 } -result nmos
@@ -140,6 +158,20 @@ test interleave-centroids {every device of the header mirror shares one centroid
     }
     lsort -unique $centroids
 } -result 22.0
+
+test interleave-centroids-boost {the diode, its boost copy and the headers share one centroid} -body {
+    set sequence [texring::interleave {BIAS_P 5 BOOST_D 20 VR1 8 VR2 8 VR3 8 VR4 8 VR5 8}]
+    set centroids {}
+    foreach net {BIAS_P BOOST_D VR1 VR2 VR3 VR4 VR5} {
+        set sum 0
+        set indices [lsearch -all $sequence $net]
+        foreach i $indices {
+            incr sum $i
+        }
+        lappend centroids [expr {double($sum) / [llength $indices]}]
+    }
+    lsort -unique $centroids
+} -result 32.0
 
 # A drawn mirror
 
