@@ -25,10 +25,25 @@ foreach written [lsort [glob -directory $work *.spice]] {
     } -result 1
 }
 
-test hdr-mirror-sizes {a header is 8 units of two 2.5 um fingers} -body {
-    regexp -line {^XHEADER1 VR1 BIAS_F VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=16$} \
+test hdr-mirror-sizes {a header is 8 units of two 7.5 um fingers} -body {
+    regexp -line {^XHEADER1 VR1 BIAS_F VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=16$} \
         [slurp [file join $work hdr_mirror.spice]]
 } -result 1
+
+test hdr-mirror-boost {the boost copy is 20 units on the diode's gate, BOOST_D a port after BIAS_F} -body {
+    set text [slurp [file join $work hdr_mirror.spice]]
+    list [regexp -line {^\.subckt hdr_mirror VDD BIAS_P BIAS_F BOOST_D VR1 VR2 VR3 VR4 VR5$} $text] \
+        [regexp -line {^XBOOST BOOST_D BIAS_P VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=40$} $text]
+} -result {1 1}
+
+test core-nmirror-cascode {each cascode sits on the device under it with as many units} -body {
+    set text [slurp [file join $work core_nmirror.spice]]
+    list [regexp -line {^\.subckt core_nmirror VSS NCOPY NMIR BIAS_P BOOST_N$} $text] \
+        [regexp -line {^XCASCODE_IN NCOPY NCOPY NMIR VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=4$} $text] \
+        [regexp -line {^XOUTPUT NOUT NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=20$} $text] \
+        [regexp -line {^XCASCODE_OUT BIAS_P NCOPY NOUT VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=20$} $text] \
+        [regexp -line {^XCASCODE_BOOST BOOST_N NCOPY NBOOST VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=80$} $text]
+} -result {1 1 1 1 1}
 
 test iref-pair-sizes {each input is 4 units of two 2.0 um fingers, sources on TAIL} -body {
     regexp -line {^XINPUT_B DB B TAIL VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=8$} \

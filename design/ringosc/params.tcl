@@ -1,19 +1,28 @@
 # Sizes of the ringosc cells, provisional until the sizing script writes this file
 
-# Leaf units of the mirrors, two fingers each
+# Leaf units of the mirrors, two fingers each. iref_pair uses unit(nmos),
+# hdr_mirror unit(pmos_long) and core_nmirror unit(nmos_wide).
 set unit(pmos) {w 2.5 l 0.5 fingers 2}
 set unit(nmos) {w 2.0 l 1.0 fingers 2}
+set unit(pmos_long) {w 7.5 l 1.5 fingers 2}
+set unit(nmos_wide) {w 4.0 l 1.0 fingers 2}
 
-# hdr_mirror: BIAS_P diode and five ring headers, 400 uA in all
+# hdr_mirror: BIAS_P diode, its start-up boost copy on BOOST_D and five
+# ring headers, 400 uA in all, in units of pmos_long
 set hdr_mirror(reference) 5
+set hdr_mirror(boost) 20
 set hdr_mirror(header) 8
 set hdr_mirror(headers) 5
-set hdr_mirror(rows) 3
+set hdr_mirror(rows) 2
 
-# core_nmirror: core copy current into the BIAS_P diode, 1:5
+# core_nmirror: core copy current into the BIAS_P diode, 1:5, and the
+# start-up boost on BOOST_N, 1:20, in units of nmos_wide. Each cascode
+# has the units of the device under it, and rows counts the rows of the
+# mirror, which the cascodes repeat above it.
 set core_nmirror(reference) 2
 set core_nmirror(output) 10
-set core_nmirror(rows) 1
+set core_nmirror(boost) 40
+set core_nmirror(rows) 2
 
 # iref_pair: the opamp's NMOS input pair on nodes A and B, 4 units a side in 2 rows
 set iref_pair(units) 4

@@ -8,12 +8,14 @@ if {$argc > 0} {
 }
 file mkdir $cells
 
-# One kit device: units of the leaf, two fingers each, as m parallel fingers
-proc device {name drain gate source body type units} {
+# One kit device: units of the leaf unit(KEY), two fingers each, as m
+# parallel fingers. The key's first word is the device, nmos or pmos.
+proc device {name drain gate source body key units} {
     global unit
-    set w [dict get $unit($type) w]
-    set l [dict get $unit($type) l]
-    set fingers [expr {$units * [dict get $unit($type) fingers]}]
+    set type [lindex [split $key _] 0]
+    set w [dict get $unit($key) w]
+    set l [dict get $unit($key) l]
+    set fingers [expr {$units * [dict get $unit($key) fingers]}]
     return "X$name $drain $gate $source $body sg13_lv_$type w=${w}u l=${l}u ng=1 m=$fingers"
 }
 
@@ -29,19 +31,27 @@ proc write_cell {name ports lines} {
     close $handle
 }
 
-# hdr_mirror: BIAS_P diode and the ring headers on the filtered gate BIAS_F
-set lines [list [device DIODE BIAS_P BIAS_P VDD VDD pmos $hdr_mirror(reference)]]
+# hdr_mirror: BIAS_P diode, the start-up boost on BOOST_D and the ring
+# headers on the filtered gate BIAS_F
+set lines [list [device DIODE BIAS_P BIAS_P VDD VDD pmos_long $hdr_mirror(reference)] \
+    [device BOOST BOOST_D BIAS_P VDD VDD pmos_long $hdr_mirror(boost)]]
 set headers {}
 for {set i 1} {$i <= $hdr_mirror(headers)} {incr i} {
     lappend headers VR$i
-    lappend lines [device HEADER$i VR$i BIAS_F VDD VDD pmos $hdr_mirror(header)]
+    lappend lines [device HEADER$i VR$i BIAS_F VDD VDD pmos_long $hdr_mirror(header)]
 }
-write_cell hdr_mirror "VDD BIAS_P BIAS_F $headers" $lines
+write_cell hdr_mirror "VDD BIAS_P BIAS_F BOOST_D $headers" $lines
 
-# core_nmirror: copy current in on NCOPY, BIAS_P diode current out
-write_cell core_nmirror "VSS NCOPY BIAS_P" [list \
-    [device REFERENCE NCOPY NCOPY VSS VSS nmos $core_nmirror(reference)] \
-    [device OUTPUT BIAS_P NCOPY VSS VSS nmos $core_nmirror(output)]]
+# core_nmirror: copy current in on NCOPY through the stacked diode that
+# sets the cascode gate, BIAS_P diode current and the start-up boost out;
+# NOUT and NBOOST are the nets between a device and its cascode
+write_cell core_nmirror "VSS NCOPY NMIR BIAS_P BOOST_N" [list \
+    [device REFERENCE NMIR NMIR VSS VSS nmos_wide $core_nmirror(reference)] \
+    [device CASCODE_IN NCOPY NCOPY NMIR VSS nmos_wide $core_nmirror(reference)] \
+    [device OUTPUT NOUT NMIR VSS VSS nmos_wide $core_nmirror(output)] \
+    [device CASCODE_OUT BIAS_P NCOPY NOUT VSS nmos_wide $core_nmirror(output)] \
+    [device BOOST NBOOST NMIR VSS VSS nmos_wide $core_nmirror(boost)] \
+    [device CASCODE_BOOST BOOST_N NCOPY NBOOST VSS nmos_wide $core_nmirror(boost)]]
 
 # iref_pair: opamp input pair, A and B in, DA and DB out, sources on TAIL
 write_cell iref_pair "VSS TAIL A B DA DB" [list \
