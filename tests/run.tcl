@@ -27,8 +27,8 @@ proc fresh {name} {
 
 # Ports and devices of the edit cell from Magic's flat extraction into
 # the work folder: the ports in order, each device as {DRAIN GATE SOURCE}
-# with drain and source sorted and its count of fingers, and the sizes
-# {w W l L} found
+# with drain and source sorted and its count of fingers, the body nets
+# and the sizes {w W l L} found
 proc extracted {cell} {
     save $cell
     extract do local
@@ -42,19 +42,23 @@ proc extracted {cell} {
     close $handle
     set ports {}
     set devices [dict create]
+    set bodies {}
     set sizes {}
     foreach line $lines {
         if {[regexp {^\.subckt \S+ (.*)$} $line -> names]} {
             set ports $names
-        } elseif {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sg13_lv_[np]mos .* w=(\S+) l=(\S+)$} $line -> d g s w l]} {
+        } elseif {[regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sg13_lv_[np]mos .* w=(\S+) l=(\S+)$} $line -> d g s b w l]} {
             lassign [lsort [list $d $s]] first second
             dict incr devices [list $first $g $second]
+            if {$b ni $bodies} {
+                lappend bodies $b
+            }
             if {[list w $w l $l] ni $sizes} {
                 lappend sizes [list w $w l $l]
             }
         }
     }
-    return [dict create ports $ports devices [lsort -index 0 -stride 2 $devices] sizes $sizes]
+    return [dict create ports $ports devices [lsort -index 0 -stride 2 $devices] bodies $bodies sizes $sizes]
 }
 
 # One file of tests for each part of the library

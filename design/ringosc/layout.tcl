@@ -45,7 +45,7 @@ proc hdr_mirror {} {
     }
     set mirror [texring::mirror -type pmos -leaf pmos_long_unit \
         -reference [list BIAS_P $hdr_mirror(reference)] -outputs $outputs \
-        -gate BIAS_F -reference_gate BOOST_D -source VDD -rows $hdr_mirror(rows)]
+        -gate BIAS_F -reference_gate BOOST_D -source VDD -rows $hdr_mirror(rows) -ties 1]
     ring_and_tie ntap VDD $mirror
     finish hdr_mirror
 }

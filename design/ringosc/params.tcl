@@ -13,7 +13,7 @@ set hdr_mirror(reference) 5
 set hdr_mirror(boost) 20
 set hdr_mirror(header) 8
 set hdr_mirror(headers) 5
-set hdr_mirror(rows) 2
+set hdr_mirror(rows) 5
 
 # core_nmirror: core copy current into the BIAS_P diode, 1:5, and the
 # start-up boost on BOOST_N, 1:20, in units of nmos_wide. Each cascode

@@ -38,10 +38,19 @@ proc texring::cut_rows {command sequence rows dummies} {
     return $row_lists
 }
 
+# -ties 1 draws a tie under every source rail, 0 none. The source net
+# must then be the well's or the substrate's.
+proc texring::tie_flag {command value} {
+    if {$value ni {0 1}} {
+        fail $command "-ties must be 0 or 1, got '$value'"
+    }
+    return $value
+}
+
 proc texring::mirror {args} {
     set command texring::mirror
     set o [options $command \
-        {type "" reference "" outputs "" gate "" reference_gate "" source "" rows 1 dummies 1 leaf "" origin {0 0}} \
+        {type "" reference "" outputs "" gate "" reference_gate "" source "" rows 1 dummies 1 ties 0 leaf "" origin {0 0}} \
         {type reference source} $args]
 
     # Arguments
@@ -87,6 +96,7 @@ proc texring::mirror {args} {
     }
     set rows [count $command -rows [dict get $o rows]]
     set dummies [count $command -dummies [dict get $o dummies]]
+    set ties [tie_flag $command [dict get $o ties]]
     lassign [origin_units $command [dict get $o origin]] x0 y0
     set row_lists [cut_rows $command [interleave $devices] $rows $dummies]
 
@@ -97,7 +107,7 @@ proc texring::mirror {args} {
         dict set drains $net $net
         dict set gates $net [expr {$net eq $reference_net || $net in $reference_gate ? $reference_net : $gate}]
     }
-    return [rows $leaf $x0 $y0 $row_lists $drains $gates $source]
+    return [rows $leaf $x0 $y0 $row_lists $drains $gates $source ties $ties]
 }
 
 # texring::cascode: a mirror and its cascodes, the cascode gate line
@@ -105,7 +115,7 @@ proc texring::mirror {args} {
 proc texring::cascode {args} {
     set command texring::cascode
     set o [options $command \
-        {type "" reference "" outputs "" source "" rows 1 dummies 1 leaf "" origin {0 0}} \
+        {type "" reference "" outputs "" source "" rows 1 dummies 1 ties 0 leaf "" origin {0 0}} \
         {type reference source} $args]
 
     # Arguments
@@ -139,6 +149,7 @@ proc texring::cascode {args} {
     lassign $reference reference_lower reference_upper
     set rows [count $command -rows [dict get $o rows]]
     set dummies [count $command -dummies [dict get $o dummies]]
+    set ties [tie_flag $command [dict get $o ties]]
     lassign [origin_units $command [dict get $o origin]] x0 y0
 
     # The mirror's rows, then its cascodes in the same order. Each
@@ -158,5 +169,6 @@ proc texring::cascode {args} {
         dict set sources $drain $middle
     }
     set internal [lrange [dict keys $upper] 1 end]
-    return [rows $leaf $x0 $y0 [concat $mirror_rows $cascode_rows] $drains $gates $source $sources $internal]
+    return [rows $leaf $x0 $y0 [concat $mirror_rows $cascode_rows] $drains $gates $source \
+        sources $sources internal $internal ties $ties]
 }

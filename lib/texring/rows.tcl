@@ -27,12 +27,17 @@ proc texring::origin_units {command origin} {
 # a dummy, whose gate, drain and sources go to SOURCE. DRAINS and GATES
 # map each device to its nets. SOURCES maps a device whose sources are
 # not on SOURCE to its own source net, which runs on a track like a
-# drain. The nets in INTERNAL are labelled without being made ports. X0
+# drain. The nets in INTERNAL are labelled without being made ports.
+# TIES 1 draws a well or substrate tie under each row's source rail. X0
 # and Y0 are the lower left corner in internal units. Returns the
 # bounding box in microns, n-well included.
-proc texring::rows {leaf x0 y0 row_lists drains gates source {sources {}} {internal {}}} {
+proc texring::rows {leaf x0 y0 row_lists drains gates source args} {
     variable wire
     variable pitch
+    set extra [dict merge {sources {} internal {} ties 0} $args]
+    set sources [dict get $extra sources]
+    set internal [dict get $extra internal]
+    set ties [dict get $extra ties]
     set type [dict get $leaf kind]
     set rows [llength $row_lists]
 
@@ -97,6 +102,10 @@ proc texring::rows {leaf x0 y0 row_lists drains gates source {sources {}} {inter
     lassign [dict get $leaf island] island_left island_right
     set well_left [expr {$x0 - $fx1 + $island_left - $well}]
     set well_right [expr {$row_end - $step - $fx1 + $island_right + $well}]
+    set well_bottom [expr {$diff_bottom - $well}]
+    if {$ties} {
+        set well_bottom [expr {min($well_bottom, $rail - $half - $well)}]
+    }
     set bottom $y0
     set top [expr {$y0 + $rows * $band - $wire}]
 
@@ -152,8 +161,21 @@ proc texring::rows {leaf x0 y0 row_lists drains gates source {sources {}} {inter
         paint_box metal2 $x0 [expr {$base + $rail_bottom}] [expr {$xc + $wire}] [expr {$base + $rail_top}]
         via_units [expr {$xc + $half}] [expr {$base + $rail}]
 
+        # Tie under the rail, as long as the row's diffusion, with its
+        # contact strip 0.07 um inside
+        if {$ties} {
+            set tie [expr {$type eq "pmos" ? "ntap" : "ptap"}]
+            set tie_left [expr {$x0 - $fx1 + $island_left}]
+            set tie_right [expr {$row_end - $step - $fx1 + $island_right}]
+            set tie_bottom [expr {$base + $rail - $half}]
+            set tie_top [expr {$base + $rail + $half}]
+            paint_box $tie $tie_left $tie_bottom $tie_right $tie_top
+            paint_box ${tie}c [expr {$tie_left + 14}] [expr {$tie_bottom + 14}] [expr {$tie_right - 14}] [expr {$tie_top - 14}]
+            paint_box metal1 $tie_left $tie_bottom $tie_right $tie_top
+        }
+
         if {$type eq "pmos"} {
-            paint_box nwell $well_left [expr {$base + $diff_bottom - $well}] \
+            paint_box nwell $well_left [expr {$base + $well_bottom}] \
                 $well_right [expr {$base + $diff_top + $well}]
         }
         incr r

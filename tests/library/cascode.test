@@ -116,3 +116,38 @@ test mirror-split-gate-devices {without -reference_gate every output is on -gate
     texring::mirror -type pmos -reference {BIAS_P 1} -outputs {BOOST 2 VR 2} -gate BIAS_F -source VDD
     dict get [extracted test_split_devices] devices
 } -result {{BIAS_P BIAS_P VDD} 2 {BOOST BIAS_F VDD} 4 {VDD BIAS_F VR} 4 {VDD VDD VDD} 4}
+
+# Ties under the source rails
+
+test mirror-ties-garbled {} -body {
+    texring::mirror -type pmos -reference {BIAS_P 1} -outputs {VR 2} -source VDD -ties 2
+} -returnCodes error -result {texring::mirror: -ties must be 0 or 1, got '2'}
+
+test cascode-ties-garbled {} -body {
+    texring::cascode -type nmos -reference {M C 1} -outputs {N D 1} -source VSS -ties yes
+} -returnCodes error -result {texring::cascode: -ties must be 0 or 1, got 'yes'}
+
+test mirror-ties-pmos {the ties put the n-well on the source net} -body {
+    fresh test_ties_pmos
+    texring::mirror -type pmos -reference {BIAS_P 1} -outputs {VR 2} -source VDD -rows 2 -ties 1
+    set found [extracted test_ties_pmos]
+    list [dict get $found ports] [dict get $found bodies]
+} -result {{BIAS_P VR VDD} VDD}
+
+test mirror-no-ties-pmos {without ties the n-well of each row is a net of its own} -body {
+    fresh test_no_ties_pmos
+    texring::mirror -type pmos -reference {BIAS_P 1} -outputs {VR 2} -source VDD -rows 2
+    set bodies [dict get [extracted test_no_ties_pmos] bodies]
+    list [llength $bodies] [expr {"VDD" in $bodies}]
+} -result {2 0}
+
+test cascode-ties-nmos {the ties put the substrate on the source net, one tie a row} -body {
+    fresh test_ties_nmos
+    texring::cascode -type nmos -reference {M C 1} -outputs {N D 2} -source VSS -rows 2 -ties 1
+    set found [extracted test_ties_nmos]
+    set handle [open test_ties_nmos.mag]
+    set text [read $handle]
+    close $handle
+    regexp {<< ptapdiffcont >>\n((?:rect [^\n]*\n)*)} $text -> contacts
+    list [dict get $found bodies] [llength [split [string trim $contacts] \n]]
+} -result {VSS 4}

@@ -173,6 +173,31 @@ test interleave-centroids-boost {the diode, its boost copy and the headers share
     lsort -unique $centroids
 } -result 32.0
 
+test cut-rows-centroids {five rows of 13 keep one centroid for every device of the header mirror} -body {
+    set row_lists [texring::cut_rows test [texring::interleave {BIAS_P 5 BOOST_D 20 VR1 8 VR2 8 VR3 8 VR4 8 VR5 8}] 5 1]
+    set centroids {}
+    foreach net {BIAS_P BOOST_D VR1 VR2 VR3 VR4 VR5} {
+        set x 0
+        set y 0
+        set n 0
+        set r 0
+        foreach row $row_lists {
+            foreach p [lsearch -all $row $net] {
+                incr x $p
+                incr y $r
+                incr n
+            }
+            incr r
+        }
+        lappend centroids [list [expr {double($x) / $n}] [expr {double($y) / $n}]]
+    }
+    list [llength [lindex $row_lists 0]] [lsort -unique $centroids]
+} -result {15 {{7.0 2.0}}}
+
+test cut-rows-filled {a short last row is filled with dummies} -body {
+    texring::cut_rows test {A B A B A} 2 1
+} -result {{{} A B A {}} {{} B A {} {}}}
+
 # A drawn mirror
 
 test mirror-draws {ports on metal and a box that holds them} -body {
