@@ -8,7 +8,8 @@ set unit(pmos_long) {w 7.5 l 1.5 fingers 2}
 set unit(nmos_wide) {w 4.0 l 1.0 fingers 2}
 
 # hdr_mirror: BIAS_P diode, its start-up boost copy on BOOST_D and five
-# ring headers, 400 uA in all, in units of pmos_long
+# ring headers, 400 uA in all, in units of pmos_long. The 65 units share
+# one centroid in an odd number of rows of an odd length, here 5 of 13.
 set hdr_mirror(reference) 5
 set hdr_mirror(boost) 20
 set hdr_mirror(header) 8
