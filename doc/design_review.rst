@@ -55,7 +55,7 @@ Findings of the first review
    * - DR8
      - At SS, -40 C, 1.08 V the 8/0.5 um header sits at its knee and pushes 3.1% per 100 mV.
      - medium
-     - Headers about three times wider per microampere. The provisional ``hdr_mirror`` has 40 um of width for each 80 uA header against 8 um for 45 uA in the probe.
+     - Headers about three times wider per microampere. ``hdr_mirror`` has 120 um of width at a length of 1.5 um for each 80 uA header (design review L2) against 8 um at 0.5 um for 45 uA in the probe.
      - The push bench at SS, -40 C, 1.08 V. Pending as ``build:bench:push``.
    * - DR9
      - The last cycles of a 30 ns osc run fall inside a start-up that may legally last until 21 ns.

@@ -33,18 +33,33 @@ A leaf is one MOS unit of two fingers that share a drain between two source stri
      - 2.5 / 0.5 um
      - 2
      - 2.3 um
+   * - ``nmos_wide_unit``
+     - sg13_lv_nmos
+     - 4.0 / 1.0 um
+     - 2
+     - 3.3 um
+   * - ``pmos_long_unit``
+     - sg13_lv_pmos, in its own n-well
+     - 7.5 / 1.5 um
+     - 2
+     - 4.3 um
+
+A leaf named ``KIND_unit`` holds the unit of ``unit(KIND)`` in ``params.tcl``. ``iref_pair`` uses ``nmos_unit``, ``hdr_mirror`` uses ``pmos_long_unit`` and ``core_nmirror`` uses ``nmos_wide_unit``. ``pmos_unit`` is used by no cell today, and we keep it for the library's tests.
 
 Current mirror
 --------------
 
 ``texring::mirror`` draws a reference device, diode connected, and one or more outputs, each given as a number of leaf units. For example, the header mirror of the ring is::
 
-    texring::mirror -type pmos -reference {BIAS_P 5} \
-        -outputs {VR1 8 VR2 8 VR3 8 VR4 8 VR5 8} -gate BIAS_F -source VDD -rows 3
+    texring::mirror -type pmos -leaf pmos_long_unit -reference {BIAS_P 5} \
+        -outputs {BOOST_D 20 VR1 8 VR2 8 VR3 8 VR4 8 VR5 8} \
+        -gate BIAS_F -reference_gate BOOST_D -source VDD -rows 5 -ties 1
 
-The units of all devices are spread evenly along one sequence, and devices that fall on the same place take turns in a mirrored order, so that in this example all six devices have the same centroid. The sequence is cut into rows, and each row gets a dummy unit at both ends with its gate, drain and sources tied to the source net. Drains run on Metal2 tracks below each row, gates on tracks above it, and the source on a wider Metal2 rail. At the right of the rows each net has a Metal1 column, labelled as a port. The source column is the rightmost one and spans the whole height, so that a guard ring can be strapped to it.
+The units of all devices are spread evenly along one sequence, and devices that fall on the same place take turns in a mirrored order, so the sequence reads the same backwards and every device has its centroid at the middle. The sequence is cut into rows of equal length, the last one filled up with dummies, and each row gets a dummy unit at both ends with its gate, drain and sources tied to the source net. When the rows are odd in number and in length, the middle of the sequence falls in the middle of the array, and every device keeps one centroid in both directions. The 65 units of the example fill five rows of 13 that way. In two rows of 33 and 32 the diode's units would lose the common centroid, so we choose the rows with this in mind. Drains run on Metal2 tracks below each row, gates on tracks above it, and the source on a wider Metal2 rail. At the right of the rows each net has a Metal1 column, labelled as a port. The source column is the rightmost one and spans the whole height, so that a guard ring can be strapped to it.
 
-By default the outputs share the reference's gate. ``-gate`` gives them a gate net of their own, brought out as its own port, for a filter between the two.
+By default the outputs share the reference's gate. ``-gate`` gives them a gate net of their own, brought out as its own port, for a filter between the two. ``-reference_gate`` names outputs that stay on the reference's gate all the same. In the example the boost copy BOOST_D, which the reference uses during start-up, stays on BIAS_P and the headers are on the filtered BIAS_F.
+
+``-ties 1`` draws a tie under each row's source rail, an ntap strip for PMOS and a ptap strip for NMOS, as long as the row. Its Metal1 meets the source contacts that drop to the rail, so it ties the well or the substrate to the source net, and we use it only where that net is the body's, as VDD is for the headers. The kit's latch-up rule LU.a allows at most 20 um from any P+ diffusion in an n-well to a well tie. Without ties, the sign-off's DRC passed the header mirror in two rows inside its ntap ring and failed it in five rows on LU.a, so the five rows need the ties.
 
 .. list-table::
    :header-rows: 1
@@ -70,9 +85,100 @@ By default the outputs share the reference's gate. ``-gate`` gives them a gate n
    * - ``-rows``
      - number of rows
      - 1
+   * - ``-reference_gate``
+     - outputs that stay on the reference's gate when ``-gate`` is given
+     - none
    * - ``-dummies``
      - dummy units at each end of a row
      - 1
+   * - ``-ties``
+     - ``1`` for a tie under each source rail, ``0`` for none
+     - 0
+   * - ``-leaf``
+     - leaf cell
+     - ``nmos_unit`` or ``pmos_unit``
+   * - ``-origin``
+     - lower left corner in microns
+     - ``{0 0}``
+
+Cascoded mirror
+---------------
+
+``texring::cascode`` draws a current mirror whose devices each carry a cascode of the same size on top. The cascode gate line is a second diode stacked on the reference, so it is carried by the input current itself. It rises with that current at start-up and follows the mirror's Vgs over temperature (design review L3 and L4). The BIAS_P branch of the reference uses it like this::
+
+    texring::cascode -type nmos -leaf nmos_wide_unit -reference {NMIR NCOPY 2} \
+        -outputs {NOUT BIAS_P 10 NBOOST BOOST_N 40} -source VSS -rows 2
+
+The reference is a triple of the lower diode's net, the upper diode's net and the number of units. The input current enters at the upper net (NCOPY), passes the upper diode and the lower diode, and leaves at the source. Each output is a triple of its middle net, its drain net and its number of units. In the example the devices are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Units
+   * - lower diode
+     - NMIR
+     - NMIR
+     - VSS
+     - 2
+   * - upper diode
+     - NCOPY
+     - NCOPY
+     - NMIR
+     - 2
+   * - first output
+     - NOUT
+     - NMIR
+     - VSS
+     - 10
+   * - its cascode
+     - BIAS_P
+     - NCOPY
+     - NOUT
+     - 10
+   * - second output
+     - NBOOST
+     - NMIR
+     - VSS
+     - 40
+   * - its cascode
+     - BOOST_N
+     - NCOPY
+     - NBOOST
+     - 40
+
+The lower devices are spread along one sequence as in ``texring::mirror`` and cut into ``-rows`` rows. The cascodes fill as many rows again above them, in the same order, so each cascode unit stands over the unit of its own device. Every row has its dummies at both ends on the source net. The middle nets run on Metal2 tracks below every row, with the drains, and a cascode's source strips drop to the track of its middle net. All nets have a Metal1 column at the right. The reference's two nets, the drains and the source are labelled as ports, and the outputs' middle nets are labelled without being ports, because nothing outside the mirror connects there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+     - Default
+   * - ``-type``
+     - ``nmos`` or ``pmos``
+     - required
+   * - ``-reference``
+     - ``{LOWER UPPER UNITS}`` of the two stacked diodes
+     - required
+   * - ``-outputs``
+     - ``{MIDDLE DRAIN UNITS ...}``, at least one output
+     - required
+   * - ``-source``
+     - source net of the lower devices, also the dummies' net
+     - required
+   * - ``-rows``
+     - number of rows of the lower devices, which the cascodes repeat
+     - 1
+   * - ``-dummies``
+     - dummy units at each end of a row
+     - 1
+   * - ``-ties``
+     - ``1`` for a tie under each source rail, ``0`` for none
+     - 0
    * - ``-leaf``
      - leaf cell
      - ``nmos_unit`` or ``pmos_unit``
@@ -291,12 +397,12 @@ The cells are generated by ``design/ringosc/layout.tcl`` from ``design/ringosc/p
      - Ports
      - Ring
    * - ``hdr_mirror``
-     - BIAS_P diode of 5 units and five ring headers of 8 units, PMOS, in 3 rows
-     - VDD, BIAS_P, BIAS_F, VR1 to VR5
+     - BIAS_P diode of 5 units, its boost copy on BOOST_D of 20 units and five ring headers of 8 units on BIAS_F, PMOS of the 7.5 / 1.5 um unit, in 5 rows with ntap ties
+     - VDD, BIAS_P, BIAS_F, BOOST_D, VR1 to VR5
      - ntap on VDD
    * - ``core_nmirror``
-     - NCOPY reference of 2 units and a BIAS_P output of 10 units, NMOS, in 1 row
-     - VSS, NCOPY, BIAS_P
+     - cascoded NMOS mirror of the 4.0 / 1.0 um unit, input NCOPY through the stacked diodes of 2 units, outputs BIAS_P of 10 units and BOOST_N of 40 units, each with its cascode, in 2 rows with 2 rows of cascodes above
+     - VSS, NCOPY, NMIR, BIAS_P, BOOST_N
      - ptap on VSS
    * - ``iref_pair``
      - the opamp's input pair, inputs A and B of 4 units each, NMOS, in 2 rows
@@ -321,6 +427,23 @@ The cells are generated by ``design/ringosc/layout.tcl`` from ``design/ringosc/p
 
 Every cell passes DRC, LVS and extraction in ``signoff run signoff/texring.toml``. The same run gives the area of each cell as ``CELL.area_um2`` in ``build/signoff/texring/report.json``.
 
+Design review L1 to L4 changed the two mirrors of the BIAS_P branch. The headers have 7.5 / 1.5 um fingers, long enough that the ring with an ideal BIAS_P current pushes less than the 1.5% per 100 mV that the plan leaves the header (L2). The sizing script will set that length from the push points of the specification. The NMOS mirror is cascoded, so its output no longer follows BIAS_P (L1), and its units are 4 / 1 um for saturation margin (L4). Both cells also have a boost copy, which the reference switches on during start-up to run the BIAS_P branch at five times its current for a few tens of nanoseconds, so that the header gate line settles within 10 ns. The larger units make both cells far larger than before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area before
+     - Area now
+   * - ``hdr_mirror``
+     - 1322.1 um2
+     - 5389.1 um2
+   * - ``core_nmirror``
+     - 332.4 um2
+     - 4255.8 um2
+
+The areas before come from ``signoff run signoff/texring.toml --only drc,lvs,pex`` on commit c16e23c and the areas now from ``make test`` on commit fd074ca. The boost devices and their cascodes hold 80 of the 104 units of 4 / 1 um in ``core_nmirror``, and the boost copy 20 of the 65 units in ``hdr_mirror``. ``core_nmirror`` is over the 3000 um2 that we would call reasonable for it, but we draw it with the unit counts of ``params.tcl`` until the sizing script revisits them.
+
 Figures of the primitives
 -------------------------
 
@@ -334,7 +457,7 @@ We check that each primitive behaves as its sizes and the kit's models say it sh
      - Set-up, TT and 27 C
    * - ``mirror.sp``
      - ``core_nmirror``
-     - 10 uA into NCOPY, the copy current of the plan. BIAS_P follows NCOPY's voltage through a unity buffer, and in a second copy of the cell sits at 0.6 V, its voltage at 1.2 V.
+     - 10 uA into NCOPY, the copy current of the plan. BIAS_P and BOOST_N follow NCOPY's voltage through a unity buffer. In a second copy of the cell both sit at 0.6 V, BIAS_P's voltage at 1.2 V, and in a third at 0.7 V.
    * - ``pair.sp``
      - ``iref_pair``
      - 10 uA tail, both inputs and both drains at 0.71 V, the Vbe of the reference at 27 C. The kit's mismatch models, 200 samples from seed 4, each drawn anew by ``mc_source``. B is stepped by 1 mV on either side of A, and the offset is the input difference that balances the drain currents.
@@ -351,7 +474,7 @@ We check that each primitive behaves as its sizes and the kit's models say it sh
 Results
 ~~~~~~~
 
-These figures come from ``make figures`` on commit 414a19f. They are taken at TT and 27 C only, and the npn's also at 125 C. No other corner was run.
+These figures come from ``make figures`` within ``make test`` on commit fd074ca. They are taken at TT and 27 C only, and the npn's also at 125 C. No other corner was run. Apart from the mirror's, they are the same as on commit 414a19f, where the one-off runs under Disagreements were made.
 
 .. list-table::
    :header-rows: 1
@@ -362,6 +485,14 @@ These figures come from ``make figures`` on commit 414a19f. They are taken at TT
      - Tolerance
    * - mirror ratio, equal drain voltages
      - 5.000
+     - 5
+     - 1%
+   * - boost ratio, equal drain voltages
+     - 20.00
+     - 20
+     - 1%
+   * - mirror ratio, BIAS_P at 0.6 V
+     - 5.004
      - 5
      - 1%
    * - pair input offset sigma
@@ -389,12 +520,12 @@ These figures come from ``make figures`` on commit 414a19f. They are taken at TT
      - 625.4 fF
      - 1%
 
-Every figure is inside its tolerance. The same run records, without comparing them, the mirror ratio with BIAS_P at 0.6 V (5.88, the channel-length effect of design review L1), the mirror's Vgs (316.5 mV), the mean offset of the pair samples (0.063 mV), Vbe of Q1 at 27 C (689.6 mV) and the whole capacitance on PCORE (632.0 fF, which adds 6.6 fF to VSS).
+Every figure is inside its tolerance. The mirror ratio with BIAS_P at 0.6 V is the fix of design review L1 at the cell level. The plain mirror of 2 / 1 um units that ``core_nmirror`` was on commit 414a19f gave 5.88 there, through the channel-length effect of its output, and the cascoded mirror gives 5.004. The same run records, without comparing them, the rise of the BIAS_P current from 0.6 to 0.7 V (0.30%, against the 5.2% per 100 mV that L1 found for the plain mirror), the mirror's Vgs on NMIR (271.2 mV), the input's voltage on NCOPY (574.2 mV, the two stacked diodes), the mean offset of the pair samples (0.063 mV), Vbe of Q1 at 27 C (689.6 mV) and the whole capacitance on PCORE (632.0 fF, which adds 6.6 fF to VSS).
 
 Hand values
 ~~~~~~~~~~~
 
-The mirror ratio is the output's units over the reference's units in ``params.tcl``, 10 over 2.
+The mirror ratio is the output's units over the reference's units in ``params.tcl``, 10 over 2, at equal drain voltages and with BIAS_P at 0.6 V alike. The boost ratio is the boost's units over the reference's, 40 over 2.
 
 For the pair, each side of ``iref_pair`` is n = 8 fingers of W = 2 um by L = 1 um, and the extracted netlist holds each finger as a device of its own, so the kit draws a separate threshold and current factor for each. With the kit's mismatch parameters from ``sg13g2_moslv_mismatch.lib``, Pelgrom's law for the difference of the two sides gives::
 
@@ -438,9 +569,9 @@ The capacitance of the MIM array is the area and perimeter sum of the section on
 Tolerances
 ~~~~~~~~~~
 
-Each tolerance is set by what the hand value leaves out, and each is far tighter than a factor of two. A pair of swapped nodes fails where it changes the figure: swapped NCOPY and BIAS_P give a ratio of 0.2, and swapped A and B2 a negative dVbe. Swaps that leave a figure unchanged by symmetry, such as the two ends of a string or the two inputs of the pair, are LVS's to find.
+Each tolerance is set by what the hand value leaves out, and each is far tighter than a factor of two. A pair of swapped nodes fails where it changes the figure: swapped BIAS_P and BOOST_N give mirror ratios of 20 and 5, and swapped A and B2 a negative dVbe. Swaps that leave a figure unchanged by symmetry, such as the two ends of a string or the two inputs of the pair, are LVS's to find.
 
-- The mirror's units are identical, with dummies at the row ends, and at equal drain voltages only the model's second-order effects remain, so 1% is ample.
+- The mirror's units are identical, with dummies at the row ends, and at equal drain voltages only the model's second-order effects remain, so 1% is ample. With BIAS_P at 0.6 V the output sits 26 mV above NCOPY, and the cascode lets its current rise by only 0.30% per 100 mV, so 1% is ample there too. The plain mirror's 5.88 lies 17.6% out.
 - The sigma of 200 samples has a standard error of 5% (1 / sqrt(2 N)), so 15% is three standard errors. With the fixed seed the figure repeats exactly, but another seed or sample count moves it by a few percent.
 - The dVbe formula leaves out the emitter resistance and the VBIC model's reverse Early effect. In VBIC the base-emitter depletion charge over VER (5.3 V here) lowers the collector current, and Q1, at the higher Vbe, holds more of that charge than a Q2 unit. Together these put the simulation 0.6 to 0.8% above the formula, and 1.5% leaves room for about twice that.
 - The rppd model is linear at 0.1 V and the extraction gives the wiring no resistance, so the strings match their formula to within rounding. We keep 0.5% for the model's small voltage dependence.
@@ -449,9 +580,9 @@ Each tolerance is set by what the hand value leaves out, and each is far tighter
 Disagreements
 ~~~~~~~~~~~~~
 
-The pair's sigma is 6.6% under its hand value, 1.3 standard errors. A copy of the deck on the same commit, changed to 1000 samples from seed 11 and run once outside ``make figures``, gave 1.390 mV, 0.6% over the hand value, so the difference at 200 samples is the spread of the estimate and not of the model.
+The pair's sigma is 6.6% under its hand value, 1.3 standard errors. A copy of the deck on commit 414a19f, changed to 1000 samples from seed 11 and run once outside ``make figures``, gave 1.390 mV, 0.6% over the hand value, so the difference at 200 samples is the spread of the estimate and not of the model.
 
-The npn's dVbe is 0.35 mV over its formula at 27 C and 0.59 mV at 125 C. To check the explanation under Tolerances, a one-off run of ``npn.sp`` on the same commit used uncommitted copies of the kit's HBT model files, with VER raised to 1e9 V and RE cut to a millionth. It gave 54.76 mV and 73.73 mV, within 0.05% of the formula. VER alone accounts for 0.28 mV at 27 C and 0.50 mV at 125 C, and the emitter resistance for about 0.06 mV at both.
+The npn's dVbe is 0.35 mV over its formula at 27 C and 0.59 mV at 125 C. To check the explanation under Tolerances, a one-off run of ``npn.sp`` on commit 414a19f used uncommitted copies of the kit's HBT model files, with VER raised to 1e9 V and RE cut to a millionth. It gave 54.76 mV and 73.73 mV, within 0.05% of the formula. VER alone accounts for 0.28 mV at 27 C and 0.50 mV at 125 C, and the emitter resistance for about 0.06 mV at both.
 
 The 19.0 fF of wiring between PCORE and VDD is real coupling in the layout, and it adds to the compensation capacitance. To find where it comes from, a one-off Magic script, not committed, extracted the ``iref_cc`` that commit 414a19f builds three times: as built, with the Metal3 columns erased, and with the whole Metal3 and Metal4 routing erased. About 8.9 fF lies between the PCORE and VDD Metal4 tracks, which run side by side under each row of units, together with their Metal5 stubs. About 4.6 fF lies between the two Metal3 columns at the right, and 5.5 fF at the units themselves, where each unit's TopMetal1 plate continues past the MIM over its own Metal5 plate (4.76 fF) and faces its neighbours (0.77 fF).
 
@@ -469,7 +600,7 @@ For each cell the check flattens the cell's whole tree and collects its devices.
 
 A ptap ring is Activ under pSD outside NWell, and an ntap ring is Activ in NWell without pSD. A ring counts when one merged polygon of the right kind has a hole that holds every device of the cell. A ring drawn against the kit's rings of the npn13G2 units merges with them and splits its inside into one hole per unit, so the holes of one polygon are also taken together, and their common bounding box stands for the hole. Each of its four sides must then carry contacts (Cont on the ring's diffusion, covered by Metal1), with no stretch along the hole's edge longer than ``--gap`` left uncontacted, and the hole's edge must lie at most ``--space`` from the bounding box of the devices on every side. The kit's npn13G2 cell has a closed ring of Activ under pSD round each unit, but its hole holds one unit and it has no contacts, so it never counts. A ring drawn in a parent cell lies outside the listed cell's tree and does not count for it either (design review DR3).
 
-The limits come from the cells themselves. ``make check-guard`` printed these figures for the seven cells, spacings in microns on the left, bottom, right and top.
+The limits come from the cells themselves. ``make check-guard`` printed these figures for the seven cells, spacings in microns on the left, bottom, right and top. The rows of ``hdr_mirror`` and ``core_nmirror`` come from ``make test`` on commit fd074ca.
 
 .. list-table::
    :header-rows: 1
@@ -481,14 +612,14 @@ The limits come from the cells themselves. ``make check-guard`` printed these fi
      - Longest uncontacted stretch
    * - ``hdr_mirror``
      - ntap
-     - 102
-     - 1.05 / 5.00 / 5.66 / 2.06
-     - 0.18
+     - 150
+     - 1.05 / 5.60 / 6.26 / 2.06
+     - 0.27
    * - ``core_nmirror``
      - ptap
-     - 28
-     - 0.86 / 2.60 / 2.66 / 1.46
-     - 0.23
+     - 224
+     - 0.86 / 5.00 / 5.06 / 2.06
+     - 0.21
    * - ``iref_pair``
      - ptap
      - 24
@@ -515,7 +646,7 @@ The limits come from the cells themselves. ``make check-guard`` printed these fi
      - 0.58 / 3.81 / 3.40 / 3.81
      - 0.18
 
-The largest spacing is on the right of ``hdr_mirror``, where the mirror's eight Metal1 columns stand inside the ring, so the Makefile sets ``--space`` to 6.0 um. Between two cuts of a contact strip Magic leaves 0.18 um. The longer stretches are at the corners of the hole, where the strips of ``texring::guard`` stop short of each other and the first cut of a strip falls where Magic places it. The Makefile sets ``--gap`` to 0.35 um, above those stretches and below the 0.52 um that a single missing cut would leave on the 0.34 um pitch of the cuts.
+The largest spacing is on the right of ``hdr_mirror``, where the mirror's nine Metal1 columns stand inside the ring, so the Makefile sets ``--space`` to 6.5 um. Between two cuts of a contact strip Magic leaves 0.18 um. The longer stretches are at the corners of the hole, where the strips of ``texring::guard`` stop short of each other and the first cut of a strip falls where Magic places it. The Makefile sets ``--gap`` to 0.35 um, above those stretches and below the 0.52 um that a single missing cut would leave on the 0.34 um pitch of the cuts.
 
 ``make test-guard`` tests the check. ``tests/guard_cases.tcl`` runs each Magic script in ``tests/cases/guard/``, which draws one case with the library's procedures, and writes its GDS to ``build/tests/guard/``. ``tests/guard_ring.py`` then runs the check on each case and compares every printed line, and it also feeds the check a missing, empty, garbled or repeated list, a missing GDS, a file that is not GDS, a cell that no GDS holds, copies of a case without Cont, pSD or NWell, and bad limits. The spacing and gap cases use limits of their own, 3.86 um and 0.6 um, and each is drawn at the limit and one 5 nm step past it, on the left and on the right, and past it on both sides with the larger excess first on one side and then on the other.
 

@@ -9,6 +9,7 @@ The library (`lib/texring`) draws matched devices for such blocks. Hand-drawn le
 | Procedure | Draws |
 |---|---|
 | `texring::mirror` | an NMOS or PMOS current mirror, interdigitated, with dummies, the output gate optionally split from the reference |
+| `texring::cascode` | an NMOS or PMOS current mirror with a cascode on every device, its cascode gate a diode stacked on the reference |
 | `texring::pair` | an NMOS or PMOS differential pair in ABBA rows, common centroid, with dummies |
 | `texring::npn_array` | the kit's npn13G2 units in a 1:N common centroid, 3 x 3 for 1:8, each diode connected |
 | `texring::rstring` | rppd unit resistors in series strings with taps, interleaved when there are several, with a dummy unit at each row end |
