@@ -62,7 +62,7 @@ test-extblock:
 
 # Guard rings: largest spacing from a cell's devices to its ring and
 # longest uncontacted stretch along a side, in um (doc/library.rst)
-GUARD_SPACE := 6.5
+GUARD_SPACE := 6.0
 GUARD_GAP := 0.35
 
 check-guard: layout

@@ -20,7 +20,6 @@ THERMAL_125 = 8.617333262e-5 * 398.15
 RPPD_UNIT = 250 * 10 / (2 + 0.01 + 0.01) + 2 * 40 / 2
 HAND = {
     "mirror_ratio": 8 / 2,
-    "mirror_boost_ratio": 32 / 2,
     "mirror_ratio_bias_p": 8 / 2,
     "pair_offset_sigma_mv": 1000 * math.sqrt(2 / 4) * math.hypot(
         0.004 / math.sqrt(4), 0.050 * math.sqrt(0.006 ** 2 / 4 + (0.002 / 4) ** 2 + (0.001 / 1) ** 2)),
@@ -33,7 +32,6 @@ HAND = {
 }
 TOLERANCE = {
     "mirror_ratio": 0.01,
-    "mirror_boost_ratio": 0.01,
     "mirror_ratio_bias_p": 0.01,
     "pair_offset_sigma_mv": 0.15,
     "npn_dvbe_27_mv": 0.015,
@@ -45,7 +43,6 @@ TOLERANCE = {
 }
 DECK = {
     "mirror_ratio": "mirror",
-    "mirror_boost_ratio": "mirror",
     "mirror_ratio_bias_p": "mirror",
     "pair_offset_sigma_mv": "pair",
     "pair_samples": "pair",
@@ -166,15 +163,6 @@ def test_inverted_mirror_ratio_fails():
     fails(case.run(), "figures: mirror_ratio is 0.25, 0.0625 times its hand value 4")
 
 
-def test_swapped_bias_p_and_boost_fail():
-    case = Case("swapped_boost")
-    case.set_figure("mirror_ratio", "1.600000e+01")
-    case.set_figure("mirror_boost_ratio", "4.000000e+00")
-    result = case.run()
-    fails(result, "figures: mirror_ratio is 16, 4.0000 times its hand value 4")
-    check("figures: mirror_boost_ratio is 4, 0.2500 times its hand value 16" in result.stderr, result.stderr)
-
-
 def test_plain_mirror_ratio_at_bias_p_fails():
     case = Case("plain_mirror")
     case.set_figure("mirror_ratio_bias_p", "4.704000e+00")
@@ -261,12 +249,6 @@ def test_missing_size_in_params_fails():
     case = Case("missing_size")
     case.drop_line("params.tcl", r"iref_r1\(units\)")
     fails(case.run(), "params.tcl: no iref_r1(units)")
-
-
-def test_missing_boost_in_params_fails():
-    case = Case("missing_boost")
-    case.drop_line("params.tcl", r"core_nmirror\(boost\)")
-    fails(case.run(), "params.tcl: no core_nmirror(boost)")
 
 
 def test_garbled_size_in_params_fails():

@@ -30,20 +30,22 @@ test hdr-mirror-sizes {a header is 8 units of two 7.5 um fingers} -body {
         [slurp [file join $work hdr_mirror.spice]]
 } -result 1
 
-test hdr-mirror-boost {the boost copy is 20 units on the diode's gate, BOOST_D a port after BIAS_F} -body {
+test hdr-mirror-diode {the BIAS_P diode is 10 units, and no port follows BIAS_F but the headers} -body {
     set text [slurp [file join $work hdr_mirror.spice]]
-    list [regexp -line {^\.subckt hdr_mirror VDD BIAS_P BIAS_F BOOST_D VR1 VR2 VR3 VR4 VR5$} $text] \
-        [regexp -line {^XBOOST BOOST_D BIAS_P VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=40$} $text]
-} -result {1 1}
+    list [regexp -line {^\.subckt hdr_mirror VDD BIAS_P BIAS_F VR1 VR2 VR3 VR4 VR5$} $text] \
+        [regexp -line {^XDIODE BIAS_P BIAS_P VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=20$} $text] \
+        [regexp -all -line {^X} $text]
+} -result {1 1 6}
 
 test core-nmirror-cascode {each cascode sits on the device under it with as many units} -body {
     set text [slurp [file join $work core_nmirror.spice]]
-    list [regexp -line {^\.subckt core_nmirror VSS NCOPY NMIR BIAS_P BOOST_N$} $text] \
-        [regexp -line {^XCASCODE_IN NCOPY NCOPY NMIR VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=4$} $text] \
-        [regexp -line {^XOUTPUT NOUT NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=20$} $text] \
-        [regexp -line {^XCASCODE_OUT BIAS_P NCOPY NOUT VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=20$} $text] \
-        [regexp -line {^XCASCODE_BOOST BOOST_N NCOPY NBOOST VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=80$} $text]
-} -result {1 1 1 1 1}
+    list [regexp -line {^\.subckt core_nmirror VSS NCOPY NMIR BIAS_P$} $text] \
+        [regexp -line {^XREFERENCE NMIR NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=2$} $text] \
+        [regexp -line {^XCASCODE_IN NCOPY NCOPY NMIR VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=2$} $text] \
+        [regexp -line {^XOUTPUT NOUT NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=10$} $text] \
+        [regexp -line {^XCASCODE_OUT BIAS_P NCOPY NOUT VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=10$} $text] \
+        [regexp -all -line {^X} $text]
+} -result {1 1 1 1 1 4}
 
 test iref-pair-sizes {each input is 4 units of two 2.0 um fingers, sources on TAIL} -body {
     regexp -line {^XINPUT_B DB B TAIL VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=8$} \
@@ -56,10 +58,10 @@ test iref-npn-units {Q1 on A and eight diode-connected Q2 units on B2} -body {
         [regexp -all -line {^XQ2_\d+ B2 B2 VSS VSS npn13G2 Nx=1$} $text]
 } -result {1 8}
 
-test iref-cc-units {four 10 x 10 um cap_cmim units, top plate on PCORE} -body {
-    regexp -all -line {^XC[1-4] PCORE VDD cap_cmim w=10.0u l=10.0u$} \
+test iref-cc-units {ten 10 x 10 um cap_cmim units, top plate on PCORE} -body {
+    regexp -all -line {^XC\d+ PCORE VDD cap_cmim w=10.0u l=10.0u$} \
         [slurp [file join $work iref_cc.spice]]
-} -result 4
+} -result 10
 
 test iref-r2-units {each R2 string is 30 rppd units, ending on VSS} -body {
     set text [slurp [file join $work iref_r2.spice]]

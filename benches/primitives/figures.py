@@ -12,8 +12,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Figures that each deck prints
 DECKS = {
-    "mirror": ["mirror_ratio", "mirror_boost_ratio", "mirror_ratio_bias_p", "mirror_slope_pct",
-               "mirror_vgs_mv", "mirror_ncopy_mv"],
+    "mirror": ["mirror_ratio", "mirror_ratio_bias_p", "mirror_slope_pct", "mirror_vgs_mv", "mirror_ncopy_mv"],
     "pair": ["pair_samples", "pair_offset_sigma_mv", "pair_offset_mean_mv", "pair_id_over_gm_mv"],
     "npn": ["npn_dvbe_27_mv", "npn_dvbe_125_mv", "npn_vbe_27_mv"],
     "rstring": ["r1_kohm", "r2a_kohm", "r2b_kohm"],
@@ -23,7 +22,6 @@ DECKS = {
 # Relative tolerances, whose reasons doc/library.rst gives
 TOLERANCES = {
     "mirror_ratio": 0.01,
-    "mirror_boost_ratio": 0.01,
     "mirror_ratio_bias_p": 0.01,
     "pair_offset_sigma_mv": 0.15,
     "npn_dvbe_27_mv": 0.015,
@@ -214,7 +212,6 @@ def hand_values(params, params_path, kit, wiring, pair_id_over_gm_mv):
 
     hand = {}
     hand["mirror_ratio"] = number("core_nmirror", "output") / number("core_nmirror", "reference")
-    hand["mirror_boost_ratio"] = number("core_nmirror", "boost") / number("core_nmirror", "reference")
     hand["mirror_ratio_bias_p"] = hand["mirror_ratio"]
 
     # Pelgrom's law for n fingers of W x L a side, each with its own draws

@@ -33,34 +33,31 @@ proc finish {cell} {
     gds write [file join $build gds $cell.gds]
 }
 
-# BIAS_P diode, its start-up boost copy and the five ring headers on
-# BIAS_F, in an n-well ring
+# BIAS_P diode and the five ring headers on BIAS_F, in an n-well ring
 proc hdr_mirror {} {
     global hdr_mirror unit
     texring::check_leaf pmos_long_unit $unit(pmos_long)
     load hdr_mirror
-    set outputs [list BOOST_D $hdr_mirror(boost)]
+    set outputs {}
     for {set i 1} {$i <= $hdr_mirror(headers)} {incr i} {
         lappend outputs VR$i $hdr_mirror(header)
     }
     set mirror [texring::mirror -type pmos -leaf pmos_long_unit \
         -reference [list BIAS_P $hdr_mirror(reference)] -outputs $outputs \
-        -gate BIAS_F -reference_gate BOOST_D -source VDD -rows $hdr_mirror(rows) -ties 1]
+        -gate BIAS_F -source VDD -rows $hdr_mirror(rows)]
     ring_and_tie ntap VDD $mirror
     finish hdr_mirror
 }
 
-# Core copy current into the BIAS_P diode and the start-up boost, a
-# cascoded mirror whose cascode gate is the stacked diode on NCOPY, in a
-# substrate ring
+# Core copy current into the BIAS_P diode, a cascoded mirror whose
+# cascode gate is the stacked diode on NCOPY, in a substrate ring
 proc core_nmirror {} {
     global core_nmirror unit
     texring::check_leaf nmos_wide_unit $unit(nmos_wide)
     load core_nmirror
-    set outputs [list NOUT BIAS_P $core_nmirror(output) NBOOST BOOST_N $core_nmirror(boost)]
     set mirror [texring::cascode -type nmos -leaf nmos_wide_unit \
-        -reference [list NMIR NCOPY $core_nmirror(reference)] -outputs $outputs \
-        -source VSS -rows $core_nmirror(rows)]
+        -reference [list NMIR NCOPY $core_nmirror(reference)] \
+        -outputs [list NOUT BIAS_P $core_nmirror(output)] -source VSS -rows $core_nmirror(rows)]
     ring_and_tie ptap VSS $mirror
     finish core_nmirror
 }

@@ -7,23 +7,21 @@ set unit(nmos) {w 2.0 l 1.0 fingers 2}
 set unit(pmos_long) {w 7.5 l 1.5 fingers 2}
 set unit(nmos_wide) {w 4.0 l 1.0 fingers 2}
 
-# hdr_mirror: BIAS_P diode, its start-up boost copy on BOOST_D and five
-# ring headers, 400 uA in all, in units of pmos_long. The 65 units share
-# one centroid in an odd number of rows of an odd length, here 5 of 13.
-set hdr_mirror(reference) 5
-set hdr_mirror(boost) 20
+# hdr_mirror: BIAS_P diode at 100 uA and five ring headers of 80 uA on
+# BIAS_F, in units of pmos_long. In two rows of 25 every device keeps
+# one centroid in the middle of each row.
+set hdr_mirror(reference) 10
 set hdr_mirror(header) 8
 set hdr_mirror(headers) 5
-set hdr_mirror(rows) 5
+set hdr_mirror(rows) 2
 
-# core_nmirror: core copy current into the BIAS_P diode, 1:5, and the
-# start-up boost on BOOST_N, 1:20, in units of nmos_wide. Each cascode
-# has the units of the device under it, and rows counts the rows of the
-# mirror, which the cascodes repeat above it.
-set core_nmirror(reference) 2
-set core_nmirror(output) 10
-set core_nmirror(boost) 40
-set core_nmirror(rows) 2
+# core_nmirror: the 20 uA copy on NCOPY into the BIAS_P diode, 1:5, in
+# units of nmos_wide. Each cascode has the units of the device under it,
+# and rows counts the rows of the mirror, which the cascodes repeat above
+# it.
+set core_nmirror(reference) 1
+set core_nmirror(output) 5
+set core_nmirror(rows) 1
 
 # iref_pair: the opamp's NMOS input pair on nodes A and B, 4 units a side in 2 rows
 set iref_pair(units) 4
@@ -33,12 +31,12 @@ set iref_pair(rows) 2
 set iref_npn(ratio) 8
 
 # iref_cc: the opamp's compensation capacitor from PCORE to VDD, about
-# 0.6 pF in four cap_cmim units (doc/library.rst gives the arithmetic),
+# 1.5 pF in ten cap_cmim units (doc/library.rst gives the arithmetic),
 # provisional until the sizing script sets it
 set iref_cc(w) 10.0
 set iref_cc(l) 10.0
-set iref_cc(units) 4
-set iref_cc(columns) 2
+set iref_cc(units) 10
+set iref_cc(columns) 5
 
 # rppd unit of R1 and R2, provisional like the rest of this file: the
 # architecture's probe used R1 = 21.4 kOhm and R2 = 92 kOhm. At res_typ a

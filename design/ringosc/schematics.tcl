@@ -31,27 +31,23 @@ proc write_cell {name ports lines} {
     close $handle
 }
 
-# hdr_mirror: BIAS_P diode, the start-up boost on BOOST_D and the ring
-# headers on the filtered gate BIAS_F
-set lines [list [device DIODE BIAS_P BIAS_P VDD VDD pmos_long $hdr_mirror(reference)] \
-    [device BOOST BOOST_D BIAS_P VDD VDD pmos_long $hdr_mirror(boost)]]
+# hdr_mirror: BIAS_P diode and the ring headers on the filtered gate BIAS_F
+set lines [list [device DIODE BIAS_P BIAS_P VDD VDD pmos_long $hdr_mirror(reference)]]
 set headers {}
 for {set i 1} {$i <= $hdr_mirror(headers)} {incr i} {
     lappend headers VR$i
     lappend lines [device HEADER$i VR$i BIAS_F VDD VDD pmos_long $hdr_mirror(header)]
 }
-write_cell hdr_mirror "VDD BIAS_P BIAS_F BOOST_D $headers" $lines
+write_cell hdr_mirror "VDD BIAS_P BIAS_F $headers" $lines
 
 # core_nmirror: copy current in on NCOPY through the stacked diode that
-# sets the cascode gate, BIAS_P diode current and the start-up boost out;
-# NOUT and NBOOST are the nets between a device and its cascode
-write_cell core_nmirror "VSS NCOPY NMIR BIAS_P BOOST_N" [list \
+# sets the cascode gate, BIAS_P diode current out; NOUT is the net
+# between the output and its cascode
+write_cell core_nmirror "VSS NCOPY NMIR BIAS_P" [list \
     [device REFERENCE NMIR NMIR VSS VSS nmos_wide $core_nmirror(reference)] \
     [device CASCODE_IN NCOPY NCOPY NMIR VSS nmos_wide $core_nmirror(reference)] \
     [device OUTPUT NOUT NMIR VSS VSS nmos_wide $core_nmirror(output)] \
-    [device CASCODE_OUT BIAS_P NCOPY NOUT VSS nmos_wide $core_nmirror(output)] \
-    [device BOOST NBOOST NMIR VSS VSS nmos_wide $core_nmirror(boost)] \
-    [device CASCODE_BOOST BOOST_N NCOPY NBOOST VSS nmos_wide $core_nmirror(boost)]]
+    [device CASCODE_OUT BIAS_P NCOPY NOUT VSS nmos_wide $core_nmirror(output)]]
 
 # iref_pair: opamp input pair, A and B in, DA and DB out, sources on TAIL
 write_cell iref_pair "VSS TAIL A B DA DB" [list \

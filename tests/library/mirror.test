@@ -159,10 +159,10 @@ test interleave-centroids {every device of the header mirror shares one centroid
     lsort -unique $centroids
 } -result 22.0
 
-test interleave-centroids-boost {the diode, its boost copy and the headers share one centroid} -body {
-    set sequence [texring::interleave {BIAS_P 5 BOOST_D 20 VR1 8 VR2 8 VR3 8 VR4 8 VR5 8}]
+test interleave-centroids-diode {the 100 uA diode and the headers share one centroid} -body {
+    set sequence [texring::interleave {BIAS_P 10 VR1 8 VR2 8 VR3 8 VR4 8 VR5 8}]
     set centroids {}
-    foreach net {BIAS_P BOOST_D VR1 VR2 VR3 VR4 VR5} {
+    foreach net {BIAS_P VR1 VR2 VR3 VR4 VR5} {
         set sum 0
         set indices [lsearch -all $sequence $net]
         foreach i $indices {
@@ -171,28 +171,27 @@ test interleave-centroids-boost {the diode, its boost copy and the headers share
         lappend centroids [expr {double($sum) / [llength $indices]}]
     }
     lsort -unique $centroids
-} -result 32.0
+} -result 24.5
 
-test cut-rows-centroids {five rows of 13 keep one centroid for every device of the header mirror} -body {
-    set row_lists [texring::cut_rows test [texring::interleave {BIAS_P 5 BOOST_D 20 VR1 8 VR2 8 VR3 8 VR4 8 VR5 8}] 5 1]
+test cut-rows-centroids {two rows of 25 keep every device of the header mirror on one centroid in each row} -body {
+    set row_lists [texring::cut_rows test [texring::interleave {BIAS_P 10 VR1 8 VR2 8 VR3 8 VR4 8 VR5 8}] 2 1]
     set centroids {}
-    foreach net {BIAS_P BOOST_D VR1 VR2 VR3 VR4 VR5} {
-        set x 0
-        set y 0
-        set n 0
-        set r 0
+    foreach net {BIAS_P VR1 VR2 VR3 VR4 VR5} {
         foreach row $row_lists {
-            foreach p [lsearch -all $row $net] {
+            set x 0
+            set indices [lsearch -all $row $net]
+            foreach p $indices {
                 incr x $p
-                incr y $r
-                incr n
             }
-            incr r
+            lappend centroids [expr {double($x) / [llength $indices]}]
         }
-        lappend centroids [list [expr {double($x) / $n}] [expr {double($y) / $n}]]
     }
     list [llength [lindex $row_lists 0]] [lsort -unique $centroids]
-} -result {15 {{7.0 2.0}}}
+} -result {27 13.0}
+
+test cut-rows-one-to-five {the single reference unit stands next to the middle of its row} -body {
+    texring::cut_rows test [texring::interleave {NMIR 1 NOUT 5}] 1 1
+} -result {{{} NOUT NOUT NMIR NOUT NOUT NOUT {}}}
 
 test cut-rows-filled {a short last row is filled with dummies} -body {
     texring::cut_rows test {A B A B A} 2 1
