@@ -51,15 +51,18 @@ Current mirror
 
 ``texring::mirror`` draws a reference device, diode connected, and one or more outputs, each given as a number of leaf units. For example, the header mirror of the ring is::
 
-    texring::mirror -type pmos -leaf pmos_long_unit -reference {BIAS_P 5} \
-        -outputs {BOOST_D 20 VR1 8 VR2 8 VR3 8 VR4 8 VR5 8} \
-        -gate BIAS_F -reference_gate BOOST_D -source VDD -rows 5 -ties 1
+    texring::mirror -type pmos -leaf pmos_long_unit -reference {BIAS_P 10} \
+        -outputs {VR1 8 VR2 8 VR3 8 VR4 8 VR5 8} -gate BIAS_F -source VDD -rows 2
 
-The units of all devices are spread evenly along one sequence, and devices that fall on the same place take turns in a mirrored order, so the sequence reads the same backwards and every device has its centroid at the middle. The sequence is cut into rows of equal length, the last one filled up with dummies, and each row gets a dummy unit at both ends with its gate, drain and sources tied to the source net. When the rows are odd in number and in length, the middle of the sequence falls in the middle of the array, and every device keeps one centroid in both directions. The 65 units of the example fill five rows of 13 that way. In two rows of 33 and 32 the diode's units would lose the common centroid, so we choose the rows with this in mind. Drains run on Metal2 tracks below each row, gates on tracks above it, and the source on a wider Metal2 rail. At the right of the rows each net has a Metal1 column, labelled as a port. The source column is the rightmost one and spans the whole height, so that a guard ring can be strapped to it.
+The units of all devices are spread evenly along one sequence, and devices that fall on the same place take turns in a mirrored order, so the sequence reads the same backwards and every device has its centroid at the middle. The sequence is cut into rows of equal length, the last one filled up with dummies, and each row gets a dummy unit at both ends with its gate, drain and sources tied to the source net. When the rows come out full, the array is point-symmetric about its middle and every device keeps one centroid in both directions. A short last row breaks that, so we choose the rows with this in mind. The 50 units of the example fill two rows of 25. Both rows read as below between their dummies, the same backwards, so every device, the diode included, has its centroid in the middle of each row::
 
-By default the outputs share the reference's gate. ``-gate`` gives them a gate net of their own, brought out as its own port, for a filter between the two. ``-reference_gate`` names outputs that stay on the reference's gate all the same. In the example the boost copy BOOST_D, which the reference uses during start-up, stays on BIAS_P and the headers are on the filtered BIAS_F.
+    BIAS_P VR1 VR2 VR3 VR4 VR5 BIAS_P VR5 VR4 VR3 VR2 VR1 BIAS_P VR1 ... VR1 BIAS_P
 
-``-ties 1`` draws a tie under each row's source rail, an ntap strip for PMOS and a ptap strip for NMOS, as long as the row. Its Metal1 meets the source contacts that drop to the rail, so it ties the well or the substrate to the source net, and we use it only where that net is the body's, as VDD is for the headers. The kit's latch-up rule LU.a allows at most 20 um from any P+ diffusion in an n-well to a well tie. Without ties, the sign-off's DRC passed the header mirror in two rows inside its ntap ring and failed it in five rows on LU.a, so the five rows need the ties.
+Drains run on Metal2 tracks below each row, gates on tracks above it, and the source on a wider Metal2 rail. At the right of the rows each net has a Metal1 column, labelled as a port. The source column is the rightmost one and spans the whole height, so that a guard ring can be strapped to it.
+
+By default the outputs share the reference's gate. ``-gate`` gives them a gate net of their own, brought out as its own port, for a filter between the two. ``-reference_gate`` names outputs that stay on the reference's gate all the same. In the example every header is on the filtered BIAS_F and only the diode is on BIAS_P.
+
+``-ties 1`` draws a tie under each row's source rail, an ntap strip for PMOS and a ptap strip for NMOS, as long as the row. Its Metal1 meets the source contacts that drop to the rail, so it ties the well or the substrate to the source net, and we use it only where that net is the body's, as VDD is for the headers. The kit's latch-up rule LU.a allows at most 20 um from any P+ diffusion in an n-well to a well tie. The sign-off's DRC passes the header mirror in two rows inside its ntap ring without ties. An earlier header mirror of 65 units in five rows failed LU.a without them, so a mirror of more rows may need the ties.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +109,8 @@ Cascoded mirror
 
 ``texring::cascode`` draws a current mirror whose devices each carry a cascode of the same size on top. The cascode gate line is a second diode stacked on the reference, so it is carried by the input current itself. It rises with that current at start-up and follows the mirror's Vgs over temperature (design review L3 and L4). The BIAS_P branch of the reference uses it like this::
 
-    texring::cascode -type nmos -leaf nmos_wide_unit -reference {NMIR NCOPY 2} \
-        -outputs {NOUT BIAS_P 10 NBOOST BOOST_N 40} -source VSS -rows 2
+    texring::cascode -type nmos -leaf nmos_wide_unit -reference {NMIR NCOPY 1} \
+        -outputs {NOUT BIAS_P 5} -source VSS -rows 1
 
 The reference is a triple of the lower diode's net, the upper diode's net and the number of units. The input current enters at the upper net (NCOPY), passes the upper diode and the lower diode, and leaves at the source. Each output is a triple of its middle net, its drain net and its number of units. In the example the devices are these.
 
@@ -123,34 +126,24 @@ The reference is a triple of the lower diode's net, the upper diode's net and th
      - NMIR
      - NMIR
      - VSS
-     - 2
+     - 1
    * - upper diode
      - NCOPY
      - NCOPY
      - NMIR
-     - 2
-   * - first output
+     - 1
+   * - output
      - NOUT
      - NMIR
      - VSS
-     - 10
+     - 5
    * - its cascode
      - BIAS_P
      - NCOPY
      - NOUT
-     - 10
-   * - second output
-     - NBOOST
-     - NMIR
-     - VSS
-     - 40
-   * - its cascode
-     - BOOST_N
-     - NCOPY
-     - NBOOST
-     - 40
+     - 5
 
-The lower devices are spread along one sequence as in ``texring::mirror`` and cut into ``-rows`` rows. The cascodes fill as many rows again above them, in the same order, so each cascode unit stands over the unit of its own device. Every row has its dummies at both ends on the source net. The middle nets run on Metal2 tracks below every row, with the drains, and a cascode's source strips drop to the track of its middle net. All nets have a Metal1 column at the right. The reference's two nets, the drains and the source are labelled as ports, and the outputs' middle nets are labelled without being ports, because nothing outside the mirror connects there.
+The lower devices are spread along one sequence as in ``texring::mirror`` and cut into ``-rows`` rows. The cascodes fill as many rows again above them, in the same order, so each cascode unit stands over the unit of its own device. In the example the row of lower devices reads ``NOUT NOUT NMIR NOUT NOUT NOUT`` between its dummies. Six units in a row cannot put a single reference unit on the centroid of the other five, so the reference sits 0.6 of a pitch (2.0 um) to the left of the output's centroid. A linear gradient along the row therefore moves the ratio a little. Two reference units against ten output units would share one centroid. Every row has its dummies at both ends on the source net. The middle nets run on Metal2 tracks below every row, with the drains, and a cascode's source strips drop to the track of its middle net. All nets have a Metal1 column at the right. The reference's two nets, the drains and the source are labelled as ports, and the outputs' middle nets are labelled without being ports, because nothing outside the mirror connects there.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +293,7 @@ MIM arrays
 
 ``texring::mim_array`` draws cap_cmim capacitors, the kit's MIM capacitor between Metal5 and TopMetal1, as arrays of equal units. The compensation capacitor of the reference is::
 
-    texring::mim_array -w 10 -l 10 -devices {PCORE VDD 4} -columns 2
+    texring::mim_array -w 10 -l 10 -devices {PCORE VDD 10} -columns 5
 
 Each device is a triple of its top-plate net, its bottom-plate net and its number of units. The procedure paints every unit itself, so there is no leaf cell. A unit is a MIM rectangle of ``-w`` by ``-l`` microns, covered wholly by its Vmim contact, on a Metal5 plate of its own that is 0.6 um larger on every side (MIM.c). Its TopMetal1 plate is at least 1.64 um wide (TM1.a) and reaches below the MIM to a TopVia1, which keeps 1.12 um from the Vmim. We draw no PWell block, so Magic extracts the unit as cap_cmim and not as cap_rfcmim. The units stand on one pitch, with their Metal5 plates 0.6 um apart and their TopMetal1 plates 1.64 um apart (TM1.b).
 
@@ -342,7 +335,7 @@ With ``-dummies 1`` a ring of dummy units, one unit wide, surrounds the array. B
 
 A unit must follow the kit's MIM rules. Each side is at least 1.14 um (MIM.a), and the area lies between 1.3 um2 (MIM.f) and 5625 um2 (MIM.g), so a unit of 1.14 by 1.14 um is refused and one of 1.14 by 1.145 um is drawn. A device whose top and bottom nets are the same is refused.
 
-The kit's model (``cmim_core`` in ``capacitors_mod.lib``) gives a unit 1.5 fF/um2 of area and 40 aF/um of perimeter. A unit of 10 by 10 um is therefore 1.5 x 100 + 0.04 x 2 x (10 + 10) = 151.6 fF, and the four units of ``iref_cc`` are 606.4 fF. The kit's capacitor corners scale the area term by 0.9 (bcs) and 1.1 (wcs), which gives 546.4 and 666.4 fF for the four units.
+The kit's model (``cmim_core`` in ``capacitors_mod.lib``) gives a unit 1.5 fF/um2 of area and 40 aF/um of perimeter. A unit of 10 by 10 um is therefore 1.5 x 100 + 0.04 x 2 x (10 + 10) = 151.6 fF, and the ten units of ``iref_cc`` are 1516 fF. The kit's capacitor corners scale the area term by 0.9 (bcs) and 1.1 (wcs), which gives 1366 and 1666 fF for the ten units.
 
 Resistor strings
 ----------------
@@ -397,12 +390,12 @@ The cells are generated by ``design/ringosc/layout.tcl`` from ``design/ringosc/p
      - Ports
      - Ring
    * - ``hdr_mirror``
-     - BIAS_P diode of 5 units, its boost copy on BOOST_D of 20 units and five ring headers of 8 units on BIAS_F, PMOS of the 7.5 / 1.5 um unit, in 5 rows with ntap ties
-     - VDD, BIAS_P, BIAS_F, BOOST_D, VR1 to VR5
+     - BIAS_P diode of 10 units and five ring headers of 8 units on BIAS_F, PMOS of the 7.5 / 1.5 um unit, in 2 rows
+     - VDD, BIAS_P, BIAS_F, VR1 to VR5
      - ntap on VDD
    * - ``core_nmirror``
-     - cascoded NMOS mirror of the 4.0 / 1.0 um unit, input NCOPY through the stacked diodes of 2 units, outputs BIAS_P of 10 units and BOOST_N of 40 units, each with its cascode, in 2 rows with 2 rows of cascodes above
-     - VSS, NCOPY, NMIR, BIAS_P, BOOST_N
+     - cascoded NMOS mirror of the 4.0 / 1.0 um unit, input NCOPY through the stacked diodes of 1 unit, output BIAS_P of 5 units with its cascode, in 1 row with the row of cascodes above
+     - VSS, NCOPY, NMIR, BIAS_P
      - ptap on VSS
    * - ``iref_pair``
      - the opamp's input pair, inputs A and B of 4 units each, NMOS, in 2 rows
@@ -413,7 +406,7 @@ The cells are generated by ``design/ringosc/layout.tcl`` from ``design/ringosc/p
      - A, B2, VSS
      - ptap on VSS
    * - ``iref_cc``
-     - compensation capacitor from PCORE (top plate) to VDD (bottom plate), four cap_cmim units of 10 x 10 um in 2 columns, no dummies
+     - compensation capacitor from PCORE (top plate) to VDD (bottom plate), ten cap_cmim units of 10 x 10 um in 5 columns, no dummies
      - PCORE, VDD, VSS
      - ptap on VSS
    * - ``iref_r1``
@@ -427,22 +420,29 @@ The cells are generated by ``design/ringosc/layout.tcl`` from ``design/ringosc/p
 
 Every cell passes DRC, LVS and extraction in ``signoff run signoff/texring.toml``. The same run gives the area of each cell as ``CELL.area_um2`` in ``build/signoff/texring/report.json``.
 
-Design review L1 to L4 changed the two mirrors of the BIAS_P branch. The headers have 7.5 / 1.5 um fingers, long enough that the ring with an ideal BIAS_P current pushes less than the 1.5% per 100 mV that the plan leaves the header (L2). The sizing script will set that length from the push points of the specification. The NMOS mirror is cascoded, so its output no longer follows BIAS_P (L1), and its units are 4 / 1 um for saturation margin (L4). Both cells also have a boost copy, which the reference switches on during start-up to run the BIAS_P branch at five times its current for a few tens of nanoseconds, so that the header gate line settles within 10 ns. The larger units make both cells far larger than before.
+Design review L1 to L4 changed the two mirrors of the BIAS_P branch. The headers have 7.5 / 1.5 um fingers, long enough that the ring with an ideal BIAS_P current pushes less than the 1.5% per 100 mV that the plan leaves the header (L2). The sizing script will set that length from the push points of the specification. The NMOS mirror is cascoded, so its output no longer follows BIAS_P (L1), and its units are 4 / 1 um for saturation margin (L4).
+
+The start-up has had two forms. In the first, both cells had a boost copy that ran the BIAS_P branch at five times its current while the reference started. The design dropped it, because the boost devices' gates loaded the gate lines of the NMOS mirror so much that the lines charged too slowly after EN. The branch now runs at 100 uA from a 20 uA copy, so both mirrors are small, and the start-up kicks the header gate line BIAS_F directly. The compensation capacitor ``iref_cc`` grew at the same time from four units to ten, because the reference loop needs more compensation.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Area before
-     - Area now
+     - Plain mirrors
+     - With the boost copies
+     - Now
    * - ``hdr_mirror``
      - 1322.1 um2
      - 5389.1 um2
+     - 3652.2 um2
    * - ``core_nmirror``
      - 332.4 um2
      - 4255.8 um2
+     - 613.5 um2
 
-The areas before come from ``signoff run signoff/texring.toml --only drc,lvs,pex`` on commit c16e23c and the areas now from ``make test`` on commit fd074ca. The boost devices and their cascodes hold 80 of the 104 units of 4 / 1 um in ``core_nmirror``, and the boost copy 20 of the 65 units in ``hdr_mirror``. ``core_nmirror`` is over the 3000 um2 that we would call reasonable for it, but we draw it with the unit counts of ``params.tcl`` until the sizing script revisits them.
+The areas of the plain mirrors come from ``signoff run signoff/texring.toml --only drc,lvs,pex`` on commit c16e23c, those with the boost copies from ``make test`` on commit fd074ca and those of today from ``make test`` on commit 404ee9c. The same run gives ``iref_cc`` 1788.0 um2.
+
+We chose the rows of ``hdr_mirror`` by drawing its mirror without the ring in 1, 2, 5 and 10 rows with a one-off Magic script, not committed. The boxes were 228.6 x 13.8, 121.1 x 27.8, 56.6 x 70.0 and 35.1 x 140.3 um. One row is the smallest but about 17 times as long as it is high, and every further row adds its dummies and its band of tracks, so we took two. The same script drew the ten units of ``iref_cc`` in 1, 2, 5 and 10 columns, and 2 rows of 5 gave the smallest box after the single row, so ``iref_cc`` has 5 columns.
 
 Figures of the primitives
 -------------------------
@@ -457,7 +457,7 @@ We check that each primitive behaves as its sizes and the kit's models say it sh
      - Set-up, TT and 27 C
    * - ``mirror.sp``
      - ``core_nmirror``
-     - 10 uA into NCOPY, the copy current of the plan. BIAS_P and BOOST_N follow NCOPY's voltage through a unity buffer. In a second copy of the cell both sit at 0.6 V, BIAS_P's voltage at 1.2 V, and in a third at 0.7 V.
+     - 20 uA into NCOPY, the copy current of the design. BIAS_P follows NCOPY's voltage through a unity buffer. In a second copy of the cell BIAS_P sits at 0.6 V, its voltage at 1.2 V, and in a third at 0.7 V.
    * - ``pair.sp``
      - ``iref_pair``
      - 10 uA tail, both inputs and both drains at 0.71 V, the Vbe of the reference at 27 C. The kit's mismatch models, 200 samples from seed 4, each drawn anew by ``mc_source``. B is stepped by 1 mV on either side of A, and the offset is the input difference that balances the drain currents.
@@ -474,7 +474,7 @@ We check that each primitive behaves as its sizes and the kit's models say it sh
 Results
 ~~~~~~~
 
-These figures come from ``make figures`` within ``make test`` on commit fd074ca. They are taken at TT and 27 C only, and the npn's also at 125 C. No other corner was run. Apart from the mirror's, they are the same as on commit 414a19f, where the one-off runs under Disagreements were made.
+These figures come from ``make figures`` within ``make test`` on commit 404ee9c. They are taken at TT and 27 C only, and the npn's also at 125 C. No other corner was run. Apart from the mirror's and the MIM array's, they are the same as on commit 414a19f, where the one-off runs under Disagreements were made.
 
 .. list-table::
    :header-rows: 1
@@ -487,12 +487,8 @@ These figures come from ``make figures`` within ``make test`` on commit fd074ca.
      - 5.000
      - 5
      - 1%
-   * - boost ratio, equal drain voltages
-     - 20.00
-     - 20
-     - 1%
    * - mirror ratio, BIAS_P at 0.6 V
-     - 5.004
+     - 4.986
      - 5
      - 1%
    * - pair input offset sigma
@@ -516,16 +512,16 @@ These figures come from ``make figures`` within ``make test`` on commit fd074ca.
      - 91.51 kOhm
      - 0.5%
    * - MIM array, PCORE to VDD
-     - 625.4 fF
-     - 625.4 fF
+     - 1557.2 fF
+     - 1557.2 fF
      - 1%
 
-Every figure is inside its tolerance. The mirror ratio with BIAS_P at 0.6 V is the fix of design review L1 at the cell level. The plain mirror of 2 / 1 um units that ``core_nmirror`` was on commit 414a19f gave 5.88 there, through the channel-length effect of its output, and the cascoded mirror gives 5.004. The same run records, without comparing them, the rise of the BIAS_P current from 0.6 to 0.7 V (0.30%, against the 5.2% per 100 mV that L1 found for the plain mirror), the mirror's Vgs on NMIR (271.2 mV), the input's voltage on NCOPY (574.2 mV, the two stacked diodes), the mean offset of the pair samples (0.063 mV), Vbe of Q1 at 27 C (689.6 mV) and the whole capacitance on PCORE (632.0 fF, which adds 6.6 fF to VSS).
+Every figure is inside its tolerance. The mirror ratio with BIAS_P at 0.6 V is the fix of design review L1 at the cell level. The plain mirror of 2 / 1 um units that ``core_nmirror`` was on commit 414a19f gave 5.88 there, through the channel-length effect of its output, and the cascoded mirror gives 4.986. The same run records, without comparing them, the rise of the BIAS_P current from 0.6 to 0.7 V (0.20%, against the 5.2% per 100 mV that L1 found for the plain mirror), the mirror's Vgs on NMIR (351.6 mV), the input's voltage on NCOPY (743.3 mV, the two stacked diodes), the mean offset of the pair samples (0.063 mV), Vbe of Q1 at 27 C (689.6 mV) and the whole capacitance on PCORE (1569.4 fF, which adds 12.2 fF to VSS).
 
 Hand values
 ~~~~~~~~~~~
 
-The mirror ratio is the output's units over the reference's units in ``params.tcl``, 10 over 2, at equal drain voltages and with BIAS_P at 0.6 V alike. The boost ratio is the boost's units over the reference's, 40 over 2.
+The mirror ratio is the output's units over the reference's units in ``params.tcl``, 5 over 1, at equal drain voltages and with BIAS_P at 0.6 V alike.
 
 For the pair, each side of ``iref_pair`` is n = 8 fingers of W = 2 um by L = 1 um, and the extracted netlist holds each finger as a device of its own, so the kit draws a separate threshold and current factor for each. With the kit's mismatch parameters from ``sg13g2_moslv_mismatch.lib``, Pelgrom's law for the difference of the two sides gives::
 
@@ -564,14 +560,14 @@ Each string is its number of rppd units times the resistance of one unit::
 
 where RSH = 260 ohm per square comes from ``rsh_rppd`` in the ``res_typ`` section of ``cornerRES.lib``, and the subcircuit ``rppd`` in ``resistors_mod.lib`` widens the body by dW_sub = 6 nm (``weff``), its model ``res_rppd`` by another XW = 6 nm, and puts RZ = 35 ohm um (``rzspec``) at each head. A unit of 1 by 11.6 um is 3050.2 ohm, and R1 has 7 units and each R2 string 30.
 
-The capacitance of the MIM array is the area and perimeter sum of the section on MIM arrays, with CJ read from ``cap_carea`` in the ``cap_typ`` section of ``cornerCAP.lib`` and CJSW from ``cmim_core`` in ``capacitors_mod.lib``, plus the wiring capacitance from PCORE to VDD that Magic extracted outside the units. The script reads that last term from ``build/extracted/iref_cc.spice``, where it is 19.0 fF.
+The capacitance of the MIM array is the area and perimeter sum of the section on MIM arrays, with CJ read from ``cap_carea`` in the ``cap_typ`` section of ``cornerCAP.lib`` and CJSW from ``cmim_core`` in ``capacitors_mod.lib``, plus the wiring capacitance from PCORE to VDD that Magic extracted outside the units. The script reads that last term from ``build/extracted/iref_cc.spice``, where it is 41.2 fF for the ten units.
 
 Tolerances
 ~~~~~~~~~~
 
-Each tolerance is set by what the hand value leaves out, and each is far tighter than a factor of two. A pair of swapped nodes fails where it changes the figure: swapped BIAS_P and BOOST_N give mirror ratios of 20 and 5, and swapped A and B2 a negative dVbe. Swaps that leave a figure unchanged by symmetry, such as the two ends of a string or the two inputs of the pair, are LVS's to find.
+Each tolerance is set by what the hand value leaves out, and each is far tighter than a factor of two. A pair of swapped nodes fails where it changes the figure. Swapped A and B2, for example, give a negative dVbe. Swaps that leave a figure unchanged by symmetry, such as the two ends of a string or the two inputs of the pair, are LVS's to find.
 
-- The mirror's units are identical, with dummies at the row ends, and at equal drain voltages only the model's second-order effects remain, so 1% is ample. With BIAS_P at 0.6 V the output sits 26 mV above NCOPY, and the cascode lets its current rise by only 0.30% per 100 mV, so 1% is ample there too. The plain mirror's 5.88 lies 17.6% out.
+- The mirror's units are identical, with dummies at the row ends, and at equal drain voltages only the model's second-order effects remain, so 1% is ample. With BIAS_P at 0.6 V the output sits 143 mV below NCOPY, and the cascode lets its current rise by only 0.20% per 100 mV, so 1% is ample there too. The plain mirror's 5.88 lies 17.6% out.
 - The sigma of 200 samples has a standard error of 5% (1 / sqrt(2 N)), so 15% is three standard errors. With the fixed seed the figure repeats exactly, but another seed or sample count moves it by a few percent.
 - The dVbe formula leaves out the emitter resistance and the VBIC model's reverse Early effect. In VBIC the base-emitter depletion charge over VER (5.3 V here) lowers the collector current, and Q1, at the higher Vbe, holds more of that charge than a Q2 unit. Together these put the simulation 0.6 to 0.8% above the formula, and 1.5% leaves room for about twice that.
 - The rppd model is linear at 0.1 V and the extraction gives the wiring no resistance, so the strings match their formula to within rounding. We keep 0.5% for the model's small voltage dependence.
@@ -584,7 +580,7 @@ The pair's sigma is 6.6% under its hand value, 1.3 standard errors. A copy of th
 
 The npn's dVbe is 0.35 mV over its formula at 27 C and 0.59 mV at 125 C. To check the explanation under Tolerances, a one-off run of ``npn.sp`` on commit 414a19f used uncommitted copies of the kit's HBT model files, with VER raised to 1e9 V and RE cut to a millionth. It gave 54.76 mV and 73.73 mV, within 0.05% of the formula. VER alone accounts for 0.28 mV at 27 C and 0.50 mV at 125 C, and the emitter resistance for about 0.06 mV at both.
 
-The 19.0 fF of wiring between PCORE and VDD is real coupling in the layout, and it adds to the compensation capacitance. To find where it comes from, a one-off Magic script, not committed, extracted the ``iref_cc`` that commit 414a19f builds three times: as built, with the Metal3 columns erased, and with the whole Metal3 and Metal4 routing erased. About 8.9 fF lies between the PCORE and VDD Metal4 tracks, which run side by side under each row of units, together with their Metal5 stubs. About 4.6 fF lies between the two Metal3 columns at the right, and 5.5 fF at the units themselves, where each unit's TopMetal1 plate continues past the MIM over its own Metal5 plate (4.76 fF) and faces its neighbours (0.77 fF).
+The wiring between PCORE and VDD is real coupling in the layout, and it adds to the compensation capacitance. With the four units of commit 414a19f it was 19.0 fF. To find where it came from, a one-off Magic script, not committed, extracted the ``iref_cc`` that commit 414a19f builds three times: as built, with the Metal3 columns erased, and with the whole Metal3 and Metal4 routing erased. About 8.9 fF lies between the PCORE and VDD Metal4 tracks, which run side by side under each row of units, together with their Metal5 stubs. About 4.6 fF lies between the two Metal3 columns at the right, and 5.5 fF at the units themselves, where each unit's TopMetal1 plate continues past the MIM over its own Metal5 plate (4.76 fF) and faces its neighbours (0.77 fF).
 
 Guard ring check
 ----------------
@@ -600,7 +596,7 @@ For each cell the check flattens the cell's whole tree and collects its devices.
 
 A ptap ring is Activ under pSD outside NWell, and an ntap ring is Activ in NWell without pSD. A ring counts when one merged polygon of the right kind has a hole that holds every device of the cell. A ring drawn against the kit's rings of the npn13G2 units merges with them and splits its inside into one hole per unit, so the holes of one polygon are also taken together, and their common bounding box stands for the hole. Each of its four sides must then carry contacts (Cont on the ring's diffusion, covered by Metal1), with no stretch along the hole's edge longer than ``--gap`` left uncontacted, and the hole's edge must lie at most ``--space`` from the bounding box of the devices on every side. The kit's npn13G2 cell has a closed ring of Activ under pSD round each unit, but its hole holds one unit and it has no contacts, so it never counts. A ring drawn in a parent cell lies outside the listed cell's tree and does not count for it either (design review DR3).
 
-The limits come from the cells themselves. ``make check-guard`` printed these figures for the seven cells, spacings in microns on the left, bottom, right and top. The rows of ``hdr_mirror`` and ``core_nmirror`` come from ``make test`` on commit fd074ca.
+The limits come from the cells themselves. ``make check-guard`` printed these figures for the seven cells within ``make test`` on commit 404ee9c, spacings in microns on the left, bottom, right and top.
 
 .. list-table::
    :header-rows: 1
@@ -612,14 +608,14 @@ The limits come from the cells themselves. ``make check-guard`` printed these fi
      - Longest uncontacted stretch
    * - ``hdr_mirror``
      - ntap
-     - 150
-     - 1.05 / 5.60 / 6.26 / 2.06
-     - 0.27
+     - 108
+     - 1.05 / 5.00 / 5.66 / 2.06
+     - 0.18
    * - ``core_nmirror``
      - ptap
-     - 224
-     - 0.86 / 5.00 / 5.06 / 2.06
-     - 0.21
+     - 32
+     - 0.86 / 3.80 / 3.86 / 2.06
+     - 0.18
    * - ``iref_pair``
      - ptap
      - 24
@@ -632,7 +628,7 @@ The limits come from the cells themselves. ``make check-guard`` printed these fi
      - 0.275
    * - ``iref_cc``
      - ptap
-     - 4
+     - 10
      - 1.00 / 3.34 / 2.50 / 1.00
      - 0.22
    * - ``iref_r1``
@@ -646,7 +642,7 @@ The limits come from the cells themselves. ``make check-guard`` printed these fi
      - 0.58 / 3.81 / 3.40 / 3.81
      - 0.18
 
-The largest spacing is on the right of ``hdr_mirror``, where the mirror's nine Metal1 columns stand inside the ring, so the Makefile sets ``--space`` to 6.5 um. Between two cuts of a contact strip Magic leaves 0.18 um. The longer stretches are at the corners of the hole, where the strips of ``texring::guard`` stop short of each other and the first cut of a strip falls where Magic places it. The Makefile sets ``--gap`` to 0.35 um, above those stretches and below the 0.52 um that a single missing cut would leave on the 0.34 um pitch of the cuts.
+The Makefile sets ``--space`` to 6.0 um, our own limit for how far a ring may sit from its devices. We do not raise it to let a cell pass, and a cell over it gets another layout, with fewer tracks inside the ring or another row arrangement. The largest spacing today is 5.66 um on the right of ``hdr_mirror``, where the mirror's eight Metal1 columns stand inside the ring. Between two cuts of a contact strip Magic leaves 0.18 um. The longer stretches are at the corners of the hole, where the strips of ``texring::guard`` stop short of each other and the first cut of a strip falls where Magic places it. The Makefile sets ``--gap`` to 0.35 um, above those stretches and below the 0.52 um that a single missing cut would leave on the 0.34 um pitch of the cuts.
 
 ``make test-guard`` tests the check. ``tests/guard_cases.tcl`` runs each Magic script in ``tests/cases/guard/``, which draws one case with the library's procedures, and writes its GDS to ``build/tests/guard/``. ``tests/guard_ring.py`` then runs the check on each case and compares every printed line, and it also feeds the check a missing, empty, garbled or repeated list, a missing GDS, a file that is not GDS, a cell that no GDS holds, copies of a case without Cont, pSD or NWell, and bad limits. The spacing and gap cases use limits of their own, 3.86 um and 0.6 um, and each is drawn at the limit and one 5 nm step past it, on the left and on the right, and past it on both sides with the larger excess first on one side and then on the other.
 
