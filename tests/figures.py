@@ -20,6 +20,7 @@ THERMAL_125 = 8.617333262e-5 * 398.15
 RPPD_UNIT = 250 * 10 / (2 + 0.01 + 0.01) + 2 * 40 / 2
 HAND = {
     "mirror_ratio": 8 / 2,
+    "mirror_ratio_bias_p": 8 / 2,
     "pair_offset_sigma_mv": 1000 * math.sqrt(2 / 4) * math.hypot(
         0.004 / math.sqrt(4), 0.050 * math.sqrt(0.006 ** 2 / 4 + (0.002 / 4) ** 2 + (0.001 / 1) ** 2)),
     "npn_dvbe_27_mv": 1000 * 1.02 * THERMAL_27 * math.log(24),
@@ -31,6 +32,7 @@ HAND = {
 }
 TOLERANCE = {
     "mirror_ratio": 0.01,
+    "mirror_ratio_bias_p": 0.01,
     "pair_offset_sigma_mv": 0.15,
     "npn_dvbe_27_mv": 0.015,
     "npn_dvbe_125_mv": 0.015,
@@ -41,6 +43,7 @@ TOLERANCE = {
 }
 DECK = {
     "mirror_ratio": "mirror",
+    "mirror_ratio_bias_p": "mirror",
     "pair_offset_sigma_mv": "pair",
     "pair_samples": "pair",
     "npn_dvbe_27_mv": "npn",
@@ -158,6 +161,12 @@ def test_inverted_mirror_ratio_fails():
     case = Case("inverted_mirror")
     case.set_figure("mirror_ratio", "2.500000e-01")
     fails(case.run(), "figures: mirror_ratio is 0.25, 0.0625 times its hand value 4")
+
+
+def test_plain_mirror_ratio_at_bias_p_fails():
+    case = Case("plain_mirror")
+    case.set_figure("mirror_ratio_bias_p", "4.704000e+00")
+    fails(case.run(), "figures: mirror_ratio_bias_p is 4.704, 1.1760 times its hand value 4")
 
 
 def test_doubled_capacitance_fails():

@@ -1,6 +1,7 @@
 # Sizes of the ringosc cells, written by design/ringosc/sizing.tcl (make size)
 
-# Leaf units of the mirrors, two fingers each
+# Leaf units of the mirrors, two fingers each. iref_pair uses unit(nmos),
+# hdr_mirror unit(pmos_long) and core_nmirror unit(nmos_wide).
 set unit(pmos) {w 2.5 l 0.5 fingers 2}
 set unit(nmos) {w 2.0 l 1.0 fingers 2}
 set unit(pmos_long) {w 7.5 l 1.5 fingers 2}
@@ -11,17 +12,20 @@ set unit(ring_pmos) {w 3.0 l 0.13 fingers 1}
 set unit(ring_nmos) {w 1.5 l 0.13 fingers 1}
 set ring5(fingers) 8
 
-# hdr_mirror in pmos_long units: BIAS_P diode, start-up boost and five headers
-set hdr_mirror(reference) 5
+# hdr_mirror: BIAS_P diode at 100 uA and five ring headers of 80 uA on
+# BIAS_F, in units of pmos_long. In two rows of 25 every device keeps
+# one centroid in the middle of each row.
+set hdr_mirror(reference) 10
 set hdr_mirror(header) 8
 set hdr_mirror(headers) 5
-set hdr_mirror(boost) 20
-set hdr_mirror(rows) 3
+set hdr_mirror(rows) 2
 
-# core_nmirror in nmos_wide units: copy current into the BIAS_P diode, cascoded
-set core_nmirror(reference) 2
-set core_nmirror(output) 10
-set core_nmirror(boost) 40
+# core_nmirror: the 20 uA copy on NCOPY into the BIAS_P diode, 1:5, in
+# units of nmos_wide. Each cascode has the units of the device under it,
+# and rows counts the rows of the mirror, which the cascodes repeat above
+# it.
+set core_nmirror(reference) 1
+set core_nmirror(output) 5
 set core_nmirror(rows) 1
 
 # iref_pair: the opamp's NMOS input pair on nodes A and B
@@ -31,11 +35,13 @@ set iref_pair(rows) 2
 # iref_npn: Q1 and the Q2 units of the reference core
 set iref_npn(ratio) 8
 
-# iref_cc: the opamp's compensation capacitor from PCORE to VDD
+# iref_cc: the opamp's compensation capacitor from PCORE to VDD, about
+# 1.5 pF in ten cap_cmim units (doc/library.rst gives the arithmetic),
+# provisional until the sizing script sets it
 set iref_cc(w) 10.0
 set iref_cc(l) 10.0
-set iref_cc(units) 4
-set iref_cc(columns) 2
+set iref_cc(units) 10
+set iref_cc(columns) 5
 
 # rppd unit of R1 and R2
 set unit(rppd) {w 1.0 l 11.6}
