@@ -12,15 +12,15 @@ set unit(ring_nmos) {w 1.5 l 0.13 fingers 1}
 set ring5(fingers) 8
 
 # hdr_mirror in pmos_long units: BIAS_P diode, start-up boost and five headers
-set hdr_mirror(reference) 5
+set hdr_mirror(reference) 10
 set hdr_mirror(header) 8
 set hdr_mirror(headers) 5
 set hdr_mirror(boost) 20
 set hdr_mirror(rows) 3
 
 # core_nmirror in nmos_wide units: copy current into the BIAS_P diode, cascoded
-set core_nmirror(reference) 2
-set core_nmirror(output) 10
+set core_nmirror(reference) 1
+set core_nmirror(output) 5
 set core_nmirror(boost) 40
 set core_nmirror(rows) 1
 
@@ -34,7 +34,7 @@ set iref_npn(ratio) 8
 # iref_cc: the opamp's compensation capacitor from PCORE to VDD
 set iref_cc(w) 10.0
 set iref_cc(l) 10.0
-set iref_cc(units) 4
+set iref_cc(units) 10
 set iref_cc(columns) 2
 
 # rppd unit of R1 and R2
@@ -47,3 +47,28 @@ set iref_r1(rows) 1
 # iref_r2: the two R2 strings, A and B to VSS
 set iref_r2(units) 30
 set iref_r2(rows) 2
+
+# iref: the reference's own devices, as w, l and fingers
+set iref(core_fingers) 4
+set iref(copy_fingers) 8
+set iref(kick_sense_fingers) 1
+set iref(node_a_units) 7
+set iref(filter_units) 4
+set iref(tail) {w 4.0 l 1.0 fingers 1}
+set iref(switch_p) {w 1.0 l 0.13 fingers 1}
+set iref(switch_n) {w 0.5 l 0.13 fingers 1}
+set iref(sense_a) {w 0.5 l 0.5 fingers 1}
+set iref(weak_pull_up) {w 0.15 l 10.0 fingers 1}
+set iref(store) {w 2.0 l 2.0 fingers 1}
+set iref(pull_down) {w 1.0 l 0.5 fingers 1}
+set iref(lift_a) {w 4.0 l 0.5 fingers 1}
+set iref(lift_b) {w 0.5 l 0.5 fingers 1}
+set iref(weak_pull_down) {w 0.15 l 4.0 fingers 1}
+set iref(kick_reference) {w 1.0 l 1.0 fingers 1}
+set iref(kick) {w 1.0 l 0.13 fingers 1}
+set iref(ramp) {w 0.15 l 20.0 fingers 1}
+set iref(ramp_side) 5.0
+set iref(slow_edge) {w 0.15 l 2.0 fingers 1}
+set iref(bypass) {w 40.0 l 0.13 fingers 1}
+set iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
+set iref(filter_resistor) {w 0.15 l 20.0 fingers 1}

@@ -29,19 +29,31 @@ proc write_cell {name ports lines} {
     close $handle
 }
 
+# Kit MOS devices of a leaf unit given by its params key
+proc unit_device {name drain gate source body key units} {
+    global unit
+    set type [lindex [split $key _] 0]
+    set w [dict get $unit($key) w]
+    set l [dict get $unit($key) l]
+    set fingers [expr {$units * [dict get $unit($key) fingers]}]
+    return "X$name $drain $gate $source $body sg13_lv_$type w=${w}u l=${l}u ng=1 m=$fingers"
+}
+
 # hdr_mirror: BIAS_P diode and the ring headers on the filtered gate BIAS_F
-set lines [list [device DIODE BIAS_P BIAS_P VDD VDD pmos $hdr_mirror(reference)]]
+set lines [list [unit_device DIODE BIAS_P BIAS_P VDD VDD pmos_long $hdr_mirror(reference)]]
 set headers {}
 for {set i 1} {$i <= $hdr_mirror(headers)} {incr i} {
     lappend headers VR$i
-    lappend lines [device HEADER$i VR$i BIAS_F VDD VDD pmos $hdr_mirror(header)]
+    lappend lines [unit_device HEADER$i VR$i BIAS_F VDD VDD pmos_long $hdr_mirror(header)]
 }
 write_cell hdr_mirror "VDD BIAS_P BIAS_F $headers" $lines
 
-# core_nmirror: copy current in on NCOPY, BIAS_P diode current out
-write_cell core_nmirror "VSS NCOPY BIAS_P" [list \
-    [device REFERENCE NCOPY NCOPY VSS VSS nmos $core_nmirror(reference)] \
-    [device OUTPUT BIAS_P NCOPY VSS VSS nmos $core_nmirror(output)]]
+# core_nmirror: copy current in on NCOPY through a stacked diode, cascoded output to BIAS_P
+write_cell core_nmirror "VSS NCOPY NMIR BIAS_P" [list \
+    [unit_device REFERENCE NMIR NMIR VSS VSS nmos_wide $core_nmirror(reference)] \
+    [unit_device CASCODE_IN NCOPY NCOPY NMIR VSS nmos_wide $core_nmirror(reference)] \
+    [unit_device OUTPUT NOUT NMIR VSS VSS nmos_wide $core_nmirror(output)] \
+    [unit_device CASCODE_OUT BIAS_P NCOPY NOUT VSS nmos_wide $core_nmirror(output)]]
 
 # iref_pair: opamp input pair, A and B in, DA and DB out, sources on TAIL
 write_cell iref_pair "VSS TAIL A B DA DB" [list \
@@ -86,3 +98,138 @@ write_cell iref_r1 "B B2 VSS" [rppd_string R1 B B2 $iref_r1(units)]
 # iref_r2: R2 from A and from B to VSS
 write_cell iref_r2 "A B VSS" [concat [rppd_string R2A A VSS $iref_r2(units)] \
     [rppd_string R2B B VSS $iref_r2(units)]]
+
+# One kit MOS device from a size dict with w, l and either fingers or
+# units of a leaf
+proc mos {name drain gate source body type size} {
+    set w [dict get $size w]
+    set l [dict get $size l]
+    set fingers [dict get $size fingers]
+    return "X$name $drain $gate $source $body sg13_lv_$type w=${w}u l=${l}u ng=1 m=$fingers"
+}
+
+proc size {unit fingers} {
+    return [dict replace $unit fingers $fingers]
+}
+
+# Two-input gates and inverters of the start-up and release logic, at
+# minimum length
+proc inverter {name in out} {
+    return [list \
+        "X${name}_N $out $in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" \
+        "X${name}_P $out $in VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1"]
+}
+
+proc nand {name a b out} {
+    return [list \
+        "X${name}_NA $out $a ${name}_S VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" \
+        "X${name}_NB ${name}_S $b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" \
+        "X${name}_PA $out $a VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1" \
+        "X${name}_PB $out $b VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1"]
+}
+
+proc nor {name a b out} {
+    return [list \
+        "X${name}_NA $out $a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" \
+        "X${name}_NB $out $b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" \
+        "X${name}_PA ${name}_S $a VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1" \
+        "X${name}_PB $out $b ${name}_S VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1"]
+}
+
+proc mim {name top bottom side} {
+    return "X$name $top $bottom cap_cmim w=${side}u l=${side}u"
+}
+
+# iref: the Banba core, its opamp, the BIAS_P branch's NMOS side, the
+# start-up, the kick, the filter to the headers and its release
+set core [size $unit(pmos_long) $iref(core_fingers)]
+set load [size $unit(pmos) [dict get $unit(pmos) fingers]]
+set lines [list \
+    [mos CORE_A A PCORE VDD VDD pmos $core] \
+    [mos CORE_B B PCORE VDD VDD pmos $core] \
+    [mos COPY NCOPY PCORE VDD VDD pmos [size $unit(pmos_long) $iref(copy_fingers)]] \
+    "XNPN A B2 VSS iref_npn" \
+    "XR1 B B2 VSS iref_r1" \
+    "XR2 A B VSS iref_r2" \
+    "XCC PCORE VDD VSS iref_cc"]
+for {set i 1} {$i <= $iref(node_a_units)} {incr i} {
+    lappend lines [mim CA$i A VSS $iref_cc(w)]
+}
+
+# opamp: output PCORE on the A side, mirror diode on DB
+lappend lines \
+    "XPAIR VSS TAIL A B PCORE DB iref_pair" \
+    [mos LOAD_A PCORE DB VDD VDD pmos $load] \
+    [mos LOAD_B DB DB VDD VDD pmos $load] \
+    [mos TAIL TAIL NMIR VSS VSS nmos $iref(tail)] \
+    "XMIRROR VSS NCOPY NMIR BIAS_P core_nmirror"
+
+# EN low: every gate line to its off rail
+lappend lines {*}[inverter EN EN ENB] \
+    [mos OFF_PCORE PCORE EN VDD VDD pmos $iref(switch_p)] \
+    [mos OFF_BIAS_P BIAS_P EN VDD VDD pmos $iref(switch_p)] \
+    [mos OFF_BIAS_F BIAS_F EN VDD VDD pmos $iref(switch_p)] \
+    [mos OFF_NMIR NMIR ENB VSS VSS nmos $iref(switch_n)]
+
+# strong start while node A is below an NMOS threshold: pulls PCORE down
+# and lifts A and B
+lappend lines \
+    [mos SENSE_A SENSE_A A VSS VSS nmos $iref(sense_a)] \
+    [mos HOLD_A SENSE_A ENB VDD VDD pmos $iref(weak_pull_up)] \
+    [mos PRESET_A SENSE_A EN VDD VDD pmos $iref(switch_p)] \
+    [mos STORE_A VSS SENSE_A VSS VSS nmos $iref(store)] \
+    {*}[nand STRONG SENSE_A EN STRONGB] \
+    {*}[inverter STRONG STRONGB STRONG] \
+    [mos PULL_PCORE PCORE STRONG VSS VSS nmos $iref(pull_down)] \
+    [mos LIFT_A A STRONGB VDD VDD pmos $iref(lift_a)] \
+    [mos LIFT_B B STRONGB VDD VDD pmos $iref(lift_b)]
+
+# weak start while Q1 is off: a sense npn13G2 on A against a weak pull-up
+lappend lines \
+    "XSENSE_Q SENSE_Q A VSS VSS npn13G2 Nx=1" \
+    [mos HOLD_Q SENSE_Q ENB VDD VDD pmos $iref(weak_pull_up)] \
+    [mos PRESET_Q SENSE_Q EN VDD VDD pmos $iref(switch_p)] \
+    [mos STORE_Q VSS SENSE_Q VSS VSS nmos $iref(store)] \
+    {*}[nand WEAK SENSE_Q EN WEAKB] \
+    {*}[inverter WEAK WEAKB WEAK] \
+    [mos NUDGE_PCORE PCORE WEAK VSS VSS nmos $iref(weak_pull_down)]
+
+# kick: pulls BIAS_F down while a header finger on BIAS_F carries less
+# than the share of the NMIR current set by KICK_REFERENCE
+lappend lines \
+    [mos KICK_SENSE KICK_SENSE BIAS_F VDD VDD pmos [size $unit(pmos_long) $iref(kick_sense_fingers)]] \
+    [mos KICK_REFERENCE KICK_SENSE NMIR VSS VSS nmos $iref(kick_reference)] \
+    [mos KICK_CLEAR KICK_SENSE ENB VSS VSS nmos $iref(switch_n)] \
+    {*}[nor KICK KICK_SENSE ENB KICK] \
+    [mos KICK BIAS_F KICK VSS VSS nmos $iref(kick)]
+
+# release: a ramp from the strong start's end opens the wide bypass,
+# and a second ramp from there the narrow one
+lappend lines \
+    [mos RAMP RAMP STRONG VDD VDD pmos $iref(ramp)] \
+    [mos RAMP_RESET RAMP STRONG VSS VSS nmos $iref(switch_n)] \
+    [mos RAMP_CLEAR RAMP ENB VSS VSS nmos $iref(switch_n)] \
+    [mim RAMP_C RAMP VSS $iref(ramp_side)] \
+    {*}[inverter RAMPED RAMP RAMPEDB] \
+    {*}[nand SETTLING RAMPEDB EN SETTLINGB] \
+    {*}[inverter SETTLING SETTLINGB SETTLING] \
+    "XBYPASS_PD_N BYPASSB SETTLING VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
+    [mos BYPASS_PD_P BYPASSB SETTLING VDD VDD pmos $iref(slow_edge)] \
+    "XBYPASS_PU_P BYPASS BYPASSB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1" \
+    [mos BYPASS_PU_N BYPASS BYPASSB VSS VSS nmos $iref(slow_edge)] \
+    [mos BYPASS_SWITCH_N BIAS_F BYPASS BIAS_P VSS nmos $iref(bypass)] \
+    [mos BYPASS_SWITCH_P BIAS_F BYPASSB BIAS_P BIAS_P pmos $iref(bypass)] \
+    [mos RAMP2 RAMP2 BYPASS VDD VDD pmos $iref(ramp)] \
+    [mos RAMP2_RESET RAMP2 BYPASS VSS VSS nmos $iref(switch_n)] \
+    [mim RAMP2_C RAMP2 VSS $iref(ramp_side)] \
+    {*}[inverter RAMPED2 RAMP2 NARROW] \
+    {*}[inverter NARROW NARROW NARROWB] \
+    [mos NARROW_SWITCH_N BIAS_F NARROW BIAS_P VSS nmos $iref(bypass_narrow)] \
+    [mos NARROW_SWITCH_P BIAS_F NARROWB BIAS_P BIAS_P pmos $iref(bypass_narrow)]
+
+# filter: MOS pseudo-resistor and MIM from BIAS_F to VDD
+lappend lines [mos FILTER_R BIAS_F VSS BIAS_P VDD pmos $iref(filter_resistor)]
+for {set i 1} {$i <= $iref(filter_units)} {incr i} {
+    lappend lines [mim CF$i BIAS_F VDD $iref_cc(w)]
+}
+write_cell iref "VDD VSS EN BIAS_P BIAS_F" $lines
