@@ -18,6 +18,8 @@ XPAIR VSS TAIL A B PCORE DB iref_pair
 XLOAD_A PCORE DB VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=2
 XLOAD_B DB DB VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=2
 XTAIL TAIL NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=1
+XTAIL_BOOST TAIL NMIR TAIL_SWITCH VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=3
+XTAIL_SWITCH TAIL_SWITCH BOOST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMIRROR VSS NCOPY NMIR BIAS_P core_nmirror
 XEN_N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XEN_P ENB EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
@@ -57,6 +59,18 @@ XKICK_NB KICK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_PA KICK_S KICK_SENSE VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XKICK_PB KICK ENB KICK_S VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XKICK BIAS_F KICK VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XRAMP_FAST RAMP_FAST STRONG VDD VDD sg13_lv_pmos w=0.15u l=5.0u ng=1 m=1
+XRAMP_FAST_RESET RAMP_FAST STRONG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XRAMP_FAST_CLEAR RAMP_FAST ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XRAMP_FAST_C RAMP_FAST VSS cap_cmim w=5.0u l=5.0u
+XFAST_N FASTB RAMP_FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XFAST_P FASTB RAMP_FAST VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XBOOST_NA BOOSTB FASTB BOOST_S VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XBOOST_NB BOOST_S EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XBOOST_PA BOOSTB FASTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XBOOST_PB BOOSTB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XBOOST_N BOOST BOOSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XBOOST_P BOOST BOOSTB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XRAMP RAMP STRONG VDD VDD sg13_lv_pmos w=0.15u l=20.0u ng=1 m=1
 XRAMP_RESET RAMP STRONG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XRAMP_CLEAR RAMP ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -162,6 +162,8 @@ lappend lines \
     [mos LOAD_A PCORE DB VDD VDD pmos $load] \
     [mos LOAD_B DB DB VDD VDD pmos $load] \
     [mos TAIL TAIL NMIR VSS VSS nmos $iref(tail)] \
+    [mos TAIL_BOOST TAIL NMIR TAIL_SWITCH VSS nmos $iref(tail_boost)] \
+    [mos TAIL_SWITCH TAIL_SWITCH BOOST VSS VSS nmos $iref(switch_n)] \
     "XMIRROR VSS NCOPY NMIR BIAS_P core_nmirror"
 
 # EN low: every gate line to its off rail
@@ -202,6 +204,17 @@ lappend lines \
     [mos KICK_CLEAR KICK_SENSE ENB VSS VSS nmos $iref(switch_n)] \
     {*}[nor KICK KICK_SENSE ENB KICK] \
     [mos KICK BIAS_F KICK VSS VSS nmos $iref(kick)]
+
+# tail boost: the opamp runs at several times its tail current from EN
+# until a fast ramp started at the strong start's end has crossed
+lappend lines \
+    [mos RAMP_FAST RAMP_FAST STRONG VDD VDD pmos $iref(ramp_fast)] \
+    [mos RAMP_FAST_RESET RAMP_FAST STRONG VSS VSS nmos $iref(switch_n)] \
+    [mos RAMP_FAST_CLEAR RAMP_FAST ENB VSS VSS nmos $iref(switch_n)] \
+    [mim RAMP_FAST_C RAMP_FAST VSS $iref(ramp_side)] \
+    {*}[inverter FAST RAMP_FAST FASTB] \
+    {*}[nand BOOST FASTB EN BOOSTB] \
+    {*}[inverter BOOST BOOSTB BOOST]
 
 # release: a ramp from the strong start's end opens the wide bypass,
 # and a second ramp from there the narrow one
