@@ -53,3 +53,30 @@ set iref_r1(rows) 1
 # iref_r2: the two R2 strings, A and B to VSS
 set iref_r2(units) 30
 set iref_r2(rows) 2
+
+# iref: the reference's own devices, as w, l and fingers
+set iref(core_fingers) 4
+set iref(copy_fingers) 8
+set iref(kick_sense_fingers) 1
+set iref(node_a_units) 7
+set iref(filter_units) 4
+set iref(tail) {w 4.0 l 1.0 fingers 1}
+set iref(switch_p) {w 1.0 l 0.13 fingers 1}
+set iref(switch_n) {w 0.5 l 0.13 fingers 1}
+set iref(sense_a) {w 0.5 l 0.5 fingers 1}
+set iref(weak_pull_up) {w 0.15 l 10.0 fingers 1}
+set iref(store) {w 2.0 l 2.0 fingers 1}
+set iref(pull_down) {w 1.0 l 0.5 fingers 1}
+set iref(lift_a) {w 4.0 l 0.5 fingers 1}
+set iref(lift_b) {w 0.5 l 0.5 fingers 1}
+set iref(weak_pull_down) {w 0.15 l 4.0 fingers 1}
+set iref(kick_reference) {w 1.0 l 1.0 fingers 1}
+set iref(kick) {w 1.0 l 0.13 fingers 1}
+set iref(ramp) {w 0.15 l 20.0 fingers 1}
+set iref(ramp_side) 5.0
+set iref(slow_edge) {w 0.15 l 2.0 fingers 1}
+set iref(bypass) {w 40.0 l 0.13 fingers 1}
+set iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
+set iref(filter_resistor) {w 0.15 l 20.0 fingers 1}
+set iref(tail_boost) {w 4.0 l 1.0 fingers 3}
+set iref(ramp_fast) {w 0.15 l 5.0 fingers 1}
