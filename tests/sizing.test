@@ -318,8 +318,8 @@ test run-nominal {the script on tests/cases/sizing writes the derived sizes} -bo
         [regexp -line {^set iref_r1\(units\) 8$} $params] \
         [regexp -line {^set iref_r2\(units\) 30$} $params] \
         [regexp -line {^set unit\(pmos_long\) \{w 7.5 l 1.5 fingers 2\}$} $params] \
-        [regexp -line {^set hdr_mirror\(boost\) 20$} $params] \
-        [regexp -line {^set core_nmirror\(boost\) 40$} $params]
+        [regexp -line {^set hdr_mirror\(reference\) 10$} $params] \
+        [regexp -line {^set core_nmirror\(output\) 5$} $params]
 } -result {0 1 1 1 1 1 1 1}
 
 test run-every-key {the written file keeps every key of the hand-written one and adds the agreed ones} -body {
@@ -327,8 +327,8 @@ test run-every-key {the written file keeps every key of the hand-written one and
     $sizes eval [slurp [file join $work run_nominal params.tcl]]
     set missing {}
     foreach key {unit(pmos) unit(nmos) unit(rppd) unit(pmos_long) unit(nmos_wide)
-        hdr_mirror(reference) hdr_mirror(header) hdr_mirror(headers) hdr_mirror(rows) hdr_mirror(boost)
-        core_nmirror(reference) core_nmirror(output) core_nmirror(rows) core_nmirror(boost)
+        hdr_mirror(reference) hdr_mirror(header) hdr_mirror(headers) hdr_mirror(rows)
+        core_nmirror(reference) core_nmirror(output) core_nmirror(rows) iref(core_fingers) iref(tail)
         iref_pair(units) iref_pair(rows) iref_npn(ratio) iref_cc(w) iref_cc(l) iref_cc(units)
         iref_cc(columns) iref_r1(units) iref_r1(rows) iref_r2(units) iref_r2(rows)} {
         if {![$sizes eval [list info exists $key]]} {
@@ -338,7 +338,7 @@ test run-every-key {the written file keeps every key of the hand-written one and
     list $missing [$sizes eval {set unit(nmos_wide)}] [$sizes eval {set core_nmirror(output)}]
 } -cleanup {
     interp delete $sizes
-} -result {{} {w 4.0 l 1.0 fingers 2} 10}
+} -result {{} {w 4.0 l 1.0 fingers 2} 5}
 
 test run-header-past {1.51% at 1.5 um writes 10/2 um header fingers} -body {
     set folder [copy_case sizing run_header_past]
@@ -493,7 +493,7 @@ test push-include {the decks' sizes from the committed params.tcl} -body {
     lassign [run $checker --include $path] status output
     set text [slurp $path]
     list $status [regexp -line {^\.param fingers=\d+ wp=3.0 wn=1.5$} $text] \
-        [regexp -line {^\.param header_w=7.5 header_l=1.5 diode=10 header=16 bias=50e-6$} $text] \
+        [regexp -line {^\.param header_w=7.5 header_l=1.5 diode=20 header=16 bias=100e-6$} $text] \
         [regexp -line {^set push_supplies = \( 1.08 1.14 1.26 1.32 \)$} $text]
 } -result {0 1 1 1}
 

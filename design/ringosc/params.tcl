@@ -12,7 +12,7 @@ set unit(ring_pmos) {w 3.0 l 0.13 fingers 1}
 set unit(ring_nmos) {w 1.5 l 0.13 fingers 1}
 set ring5(fingers) 8
 
-# hdr_mirror: BIAS_P diode at 100 uA and five ring headers of 80 uA on
+# hdr_mirror: BIAS_P diode at 100 uA and five ring headers on
 # BIAS_F, in units of pmos_long. In two rows of 25 every device keeps
 # one centroid in the middle of each row.
 set hdr_mirror(reference) 10
@@ -35,9 +35,7 @@ set iref_pair(rows) 2
 # iref_npn: Q1 and the Q2 units of the reference core
 set iref_npn(ratio) 8
 
-# iref_cc: the opamp's compensation capacitor from PCORE to VDD, about
-# 1.5 pF in ten cap_cmim units (doc/library.rst gives the arithmetic),
-# provisional until the sizing script sets it
+# iref_cc: the opamp's compensation capacitor from PCORE to VDD
 set iref_cc(w) 10.0
 set iref_cc(l) 10.0
 set iref_cc(units) 10
@@ -61,6 +59,7 @@ set iref(kick_sense_fingers) 1
 set iref(node_a_units) 7
 set iref(filter_units) 4
 set iref(tail) {w 4.0 l 1.0 fingers 1}
+set iref(tail_boost) {w 4.0 l 1.0 fingers 3}
 set iref(switch_p) {w 1.0 l 0.13 fingers 1}
 set iref(switch_n) {w 0.5 l 0.13 fingers 1}
 set iref(sense_a) {w 0.5 l 0.5 fingers 1}
@@ -72,11 +71,10 @@ set iref(lift_b) {w 0.5 l 0.5 fingers 1}
 set iref(weak_pull_down) {w 0.15 l 4.0 fingers 1}
 set iref(kick_reference) {w 1.0 l 1.0 fingers 1}
 set iref(kick) {w 1.0 l 0.13 fingers 1}
+set iref(ramp_fast) {w 0.15 l 5.0 fingers 1}
 set iref(ramp) {w 0.15 l 20.0 fingers 1}
 set iref(ramp_side) 5.0
 set iref(slow_edge) {w 0.15 l 2.0 fingers 1}
 set iref(bypass) {w 40.0 l 0.13 fingers 1}
 set iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
 set iref(filter_resistor) {w 0.15 l 20.0 fingers 1}
-set iref(tail_boost) {w 4.0 l 1.0 fingers 3}
-set iref(ramp_fast) {w 0.15 l 5.0 fingers 1}

@@ -6,16 +6,15 @@ namespace eval sizing {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
 
-    # Ring current and its feed, from the current budget. BIAS_P carries an
-    # eighth of the header current so that its line stays low impedance.
+    # Ring current and its feed, from the current budget. BIAS_P carries a
+    # quarter of the header current so that its line settles within the
+    # start-up, and the copy device carries twice a core branch's current.
     variable header_current 400e-6
     variable headers 5
     variable header_fingers 16
-    variable bias_current 50e-6
+    variable bias_current 100e-6
     variable branch_current 10e-6
-
-    # The start-up runs the BIAS_P branch at five times its current
-    variable boost_factor 5
+    variable copy_current 20e-6
 
     # Header fingers keep W/L at 5 and only the length is chosen. The decks
     # hold four candidate circuits, so the list has four lengths.
@@ -38,9 +37,9 @@ namespace eval sizing {
     # Q1 currents of the reference deck, in uA
     variable q1_currents {1.0 1.5 2.0 2.5 3.0 3.5 4.0 5.0 6.0}
 
-    # Cascoded NMOS mirror of the BIAS_P branch, 2 units in and 10 out
+    # Cascoded NMOS mirror of the BIAS_P branch, 1 unit in and 5 out
     variable mirror_unit {w 4.0 l 1.0 fingers 2}
-    variable mirror_input_units 2
+    variable mirror_input_units 1
 
     # L4 asks for this saturation margin on every mirror and header device
     variable headroom_margin 0.050
@@ -58,17 +57,42 @@ namespace eval sizing {
         unit(pmos) {w 2.5 l 0.5 fingers 2}
         unit(nmos) {w 2.0 l 1.0 fingers 2}
         unit(rppd) {w 1.0 l 11.6}
-        hdr_mirror(rows) 3
+        hdr_mirror(rows) 2
         core_nmirror(rows) 1
         iref_pair(units) 4
         iref_pair(rows) 2
         iref_npn(ratio) 8
         iref_cc(w) 10.0
         iref_cc(l) 10.0
-        iref_cc(units) 4
-        iref_cc(columns) 2
+        iref_cc(units) 10
+        iref_cc(columns) 5
         iref_r1(rows) 1
         iref_r2(rows) 2
+        iref(core_fingers) 4
+        iref(copy_fingers) 8
+        iref(kick_sense_fingers) 1
+        iref(node_a_units) 7
+        iref(filter_units) 4
+        iref(tail) {w 4.0 l 1.0 fingers 1}
+        iref(tail_boost) {w 4.0 l 1.0 fingers 3}
+        iref(switch_p) {w 1.0 l 0.13 fingers 1}
+        iref(switch_n) {w 0.5 l 0.13 fingers 1}
+        iref(sense_a) {w 0.5 l 0.5 fingers 1}
+        iref(weak_pull_up) {w 0.15 l 10.0 fingers 1}
+        iref(store) {w 2.0 l 2.0 fingers 1}
+        iref(pull_down) {w 1.0 l 0.5 fingers 1}
+        iref(lift_a) {w 4.0 l 0.5 fingers 1}
+        iref(lift_b) {w 0.5 l 0.5 fingers 1}
+        iref(weak_pull_down) {w 0.15 l 4.0 fingers 1}
+        iref(kick_reference) {w 1.0 l 1.0 fingers 1}
+        iref(kick) {w 1.0 l 0.13 fingers 1}
+        iref(ramp_fast) {w 0.15 l 5.0 fingers 1}
+        iref(ramp) {w 0.15 l 20.0 fingers 1}
+        iref(ramp_side) 5.0
+        iref(slow_edge) {w 0.15 l 2.0 fingers 1}
+        iref(bypass) {w 40.0 l 0.13 fingers 1}
+        iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
+        iref(filter_resistor) {w 0.15 l 20.0 fingers 1}
     }
 
     variable boltzmann_over_charge 8.617333262e-5
@@ -694,7 +718,7 @@ proc sizing::write_stage {path stage} {
     variable bias_current
     variable mirror_unit
     variable mirror_input_units
-    variable branch_current
+    variable copy_current
     set diode [diode_fingers]
     set handle [open $path w]
     puts $handle "* Stage and candidate sizes, written by design/ringosc/sizing.tcl"
@@ -706,7 +730,7 @@ proc sizing::write_stage {path stage} {
     puts $handle ".param header_ratio=$header_ratio [join $lengths]"
     puts $handle ".param diode=$diode header=$header_fingers bias=$bias_current"
     puts $handle ".param mirror_w=[dict get $mirror_unit w] mirror_l=[dict get $mirror_unit l]\
-        mirror_fingers=[expr {$mirror_input_units * [dict get $mirror_unit fingers]}] copy=$branch_current"
+        mirror_fingers=[expr {$mirror_input_units * [dict get $mirror_unit fingers]}] copy=$copy_current"
     close $handle
 }
 
@@ -728,21 +752,21 @@ proc sizing::write_params {path stage length mix} {
     variable header_ratio
     variable header_fingers
     variable headers
-    variable boost_factor
     variable mirror_unit
     variable mirror_input_units
     variable bias_current
-    variable branch_current
+    variable copy_current
     variable stage_pmos
     variable stage_nmos
     set reference [expr {[diode_fingers] / 2}]
-    set output [expr {$mirror_input_units * round($bias_current / $branch_current)}]
+    set output [expr {$mirror_input_units * round($bias_current / $copy_current)}]
     set w [format %.1f [expr {$header_ratio * $length}]]
     set l [format %.1f $length]
     set lines [list \
         "# Sizes of the ringosc cells, written by design/ringosc/sizing.tcl (make size)" \
         "" \
-        "# Leaf units of the mirrors, two fingers each" \
+        "# Leaf units of the mirrors, two fingers each. iref_pair uses unit(nmos)," \
+        "# hdr_mirror unit(pmos_long) and core_nmirror unit(nmos_wide)." \
         "set unit(pmos) [list [dict get $carried unit(pmos)]]" \
         "set unit(nmos) [list [dict get $carried unit(nmos)]]" \
         "set unit(pmos_long) {w $w l $l fingers 2}" \
@@ -753,17 +777,20 @@ proc sizing::write_params {path stage length mix} {
         "set unit(ring_nmos) {w [dict get $stage_nmos w] l [dict get $stage_nmos l] fingers 1}" \
         "set ring5(fingers) [dict get $stage fingers]" \
         "" \
-        "# hdr_mirror in pmos_long units: BIAS_P diode, start-up boost and five headers" \
+        "# hdr_mirror: BIAS_P diode at [expr {round($bias_current * 1e6)}] uA and five ring headers on" \
+        "# BIAS_F, in units of pmos_long. In two rows of 25 every device keeps" \
+        "# one centroid in the middle of each row." \
         "set hdr_mirror(reference) $reference" \
         "set hdr_mirror(header) [expr {$header_fingers / 2}]" \
         "set hdr_mirror(headers) $headers" \
-        "set hdr_mirror(boost) [expr {($boost_factor - 1) * $reference}]" \
         "set hdr_mirror(rows) [dict get $carried hdr_mirror(rows)]" \
         "" \
-        "# core_nmirror in nmos_wide units: copy current into the BIAS_P diode, cascoded" \
+        "# core_nmirror: the [expr {round($copy_current * 1e6)}] uA copy on NCOPY into the BIAS_P diode, 1:[expr {$output / $mirror_input_units}], in" \
+        "# units of nmos_wide. Each cascode has the units of the device under it," \
+        "# and rows counts the rows of the mirror, which the cascodes repeat above" \
+        "# it." \
         "set core_nmirror(reference) $mirror_input_units" \
         "set core_nmirror(output) $output" \
-        "set core_nmirror(boost) [expr {($boost_factor - 1) * $output}]" \
         "set core_nmirror(rows) [dict get $carried core_nmirror(rows)]" \
         "" \
         "# iref_pair: the opamp's NMOS input pair on nodes A and B" \
@@ -788,7 +815,14 @@ proc sizing::write_params {path stage length mix} {
         "" \
         "# iref_r2: the two R2 strings, A and B to VSS" \
         "set iref_r2(units) [dict get $mix r2_units]" \
-        "set iref_r2(rows) [dict get $carried iref_r2(rows)]"]
+        "set iref_r2(rows) [dict get $carried iref_r2(rows)]" \
+        "" \
+        "# iref: the reference's own devices, as w, l and fingers"]
+    dict for {key value} $carried {
+        if {[string match iref(*) $key]} {
+            lappend lines "set $key [list $value]"
+        }
+    }
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
