@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push clean
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean
 
 all: signoff
 
@@ -83,7 +83,7 @@ test-guard:
 SIZING := build/sizing
 SIZING_SCRIPT := design/ringosc/sizing.tcl
 SIZING_CORNERS := tt ss ff
-SIZING_RUNS := $(SIZING)/reference.txt $(SIZING_CORNERS:%=$(SIZING)/ring_%.txt)
+SIZING_RUNS := $(SIZING)/reference.txt $(SIZING_CORNERS:%=$(SIZING)/ring_%.txt) $(SIZING)/filter.txt
 
 size:
 	@mkdir -p $(SIZING)
@@ -96,6 +96,11 @@ $(SIZING)/sizes.inc: $(SIZING_SCRIPT) signoff/texring.limits.toml
 $(SIZING)/charge.txt $(SIZING)/reference.txt: $(SIZING)/%.txt: benches/sizing/%.sp benches/sizing/ring.inc $(SIZING)/sizes.inc
 	@rm -f $@
 	ngspice -b $< > $(SIZING)/$*.out 2>&1 || { tail -20 $(SIZING)/$*.out; exit 1; }
+
+# The filter's figures come from the reference itself, on the schematics
+$(SIZING)/filter.txt: benches/sizing/filter.sp benches/branch/reference.inc $(SCHEMATICS) cells/iref.spice
+	@rm -f $@
+	ngspice -b $< > $(SIZING)/filter.out 2>&1 || { tail -20 $(SIZING)/filter.out; exit 1; }
 
 $(SIZING)/stage.inc: $(SIZING)/charge.txt
 	tclsh $(SIZING_SCRIPT) --stage $@
@@ -124,11 +129,63 @@ $(RING_PUSH)/%.txt: benches/sizing/%.sp benches/sizing/ring_push.inc benches/siz
 	@rm -f $@
 	ngspice -b $< > $(RING_PUSH)/$*.out 2>&1 || { tail -20 $(RING_PUSH)/$*.out; exit 1; }
 
+# BIAS_P branch against an ideal DIODE current (doc/branch.rst) and the
+# filter's noise (doc/sizing.rst). The checker exits 2 when a figure misses
+# its limit, which is listed and lets the run go on, and 1 when a run cannot
+# be read, which stops it.
+BRANCH := build/branch
+BRANCH_DECK := benches/branch/branch.inc $(SCHEMATICS)
+SUPPLY_RUNS := $(SIZING_CORNERS:%=$(BRANCH)/supply_%.txt)
+HEADROOM_RUNS := $(foreach corner,tt ss ff sf fs,$(BRANCH)/headroom_$(corner).txt)
+NOISE_RUNS := $(BRANCH)/noise.txt $(BRANCH)/noise_unfiltered.txt
+
+$(BRANCH)/points: checks/branch.tcl $(SIZING_SCRIPT) signoff/texring.limits.toml
+	@mkdir -p $(BRANCH)
+	tclsh checks/branch.tcl --points $(BRANCH)
+	@touch $@
+
+$(BRANCH)/supply_%.txt: benches/branch/supply_%.sp benches/branch/supply.inc $(BRANCH_DECK) $(BRANCH)/points
+	@rm -f $@
+	ngspice -b $< > $(BRANCH)/supply_$*.out 2>&1 || { tail -20 $(BRANCH)/supply_$*.out; exit 1; }
+
+$(BRANCH)/headroom_%.txt: benches/branch/headroom_%.sp benches/branch/headroom.inc $(BRANCH_DECK) $(BRANCH)/points
+	@rm -f $@
+	ngspice -b $< > $(BRANCH)/headroom_$*.out 2>&1 || { tail -20 $(BRANCH)/headroom_$*.out; exit 1; }
+
+# A copy of the reference with a short in place of the pseudo-resistor
+$(BRANCH)/iref_unfiltered.spice: cells/iref.spice
+	@mkdir -p $(BRANCH)
+	sed 's/^XFILTER_R .*/VTIE BIAS_F BIAS_P 0/' $< > $@
+	@test "$$(grep -c '^VTIE ' $@)" = 1 || { echo "branch-noise: no XFILTER_R line in $<"; rm -f $@; exit 1; }
+
+$(BRANCH)/noise.txt: benches/branch/noise.sp cells/iref.spice
+$(BRANCH)/noise_unfiltered.txt: benches/branch/noise_unfiltered.sp $(BRANCH)/iref_unfiltered.spice
+$(NOISE_RUNS): $(BRANCH)/%.txt: benches/branch/reference.inc benches/branch/noise.inc $(SCHEMATICS)
+	@mkdir -p $(BRANCH)
+	@rm -f $@
+	ngspice -b benches/branch/$*.sp > $(BRANCH)/$*.out 2>&1 || { tail -20 $(BRANCH)/$*.out; exit 1; }
+
+branch-supply:
+	$(MAKE) --no-print-directory -j2 $(SUPPLY_RUNS)
+	@tclsh checks/branch.tcl --supply $(BRANCH); test $$? -ne 1
+
+branch-headroom:
+	$(MAKE) --no-print-directory -j2 $(HEADROOM_RUNS)
+	@tclsh checks/branch.tcl --headroom $(BRANCH); test $$? -ne 1
+
+branch-noise: size
+	$(MAKE) --no-print-directory -j2 $(NOISE_RUNS)
+	@tclsh checks/branch.tcl --noise $(BRANCH) --sizing $(SIZING); test $$? -ne 1
+
+test-branch:
+	@mkdir -p build/tests
+	tclsh tests/branch.test
+
 test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push signoff
+test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise signoff
 
 clean:
 	rm -rf build

@@ -72,6 +72,11 @@ namespace eval sizing {
     }
 
     variable boltzmann_over_charge 8.617333262e-5
+    variable boltzmann 1.380649e-23
+
+    # Offset of the header current noise that the filter's figure is taken
+    # at, in Hz (design review DR6)
+    variable noise_frequency 1e6
 }
 
 proc sizing::fail {message} {
@@ -642,6 +647,49 @@ proc sizing::headroom {runs spec end candidate} {
     return [dict create process $process celsius $celsius supply $supply rows $rows]
 }
 
+# g. The BIAS_P filter and the header current noise
+
+# Header current noise at the noise frequency with the filter and with
+# BIAS_F tied to BIAS_P, from the pseudo-resistor R and the capacitance on
+# BIAS_F (four MIM units and the header gates). The headers' own noise
+# passes either way. The noise on BIAS_P reaches the header current through
+# the headers' gm, low-passed by the filter, and the resistor adds its own
+# thermal noise 4kTR through the same low pass.
+proc sizing::filter {runs} {
+    variable noise_frequency
+    variable boltzmann
+    variable nominal_temperature
+    set file filter.txt
+    set path [file join $runs $file]
+    set frequency [figure $runs $file frequency_hz]
+    if {abs($frequency - $noise_frequency) > 1e-6 * $noise_frequency} {
+        fail "$path: noise at $frequency Hz, not $noise_frequency Hz"
+    }
+    set resistance [figure $runs $file filter_r_ohm]
+    set mim [figure $runs $file filter_mim_f]
+    set gates [figure $runs $file header_cgg_f]
+    set gm [figure $runs $file header_gm_s]
+    set own [expr {[figure $runs $file header_own_pa] * 1e-12}]
+    set bias_p [expr {[figure $runs $file bias_p_nv] * 1e-9}]
+    foreach {name value} [list filter_r_ohm $resistance filter_mim_f $mim header_cgg_f $gates header_gm_s $gm] {
+        if {$value <= 0} {
+            fail "$path: $name is $value, not positive"
+        }
+    }
+    set capacitance [expr {$mim + $gates}]
+    set corner [expr {1.0 / (2 * acos(-1) * $resistance * $capacitance)}]
+    set pass [expr {1.0 / (1 + pow($noise_frequency / $corner, 2))}]
+    set kelvin [expr {$nominal_temperature + 273.15}]
+    set resistor [expr {$gm * sqrt(4 * $boltzmann * $kelvin * $resistance * $pass)}]
+    set carried [expr {$gm * $bias_p}]
+    set unfiltered [expr {sqrt($own ** 2 + $carried ** 2)}]
+    set filtered [expr {sqrt($own ** 2 + $resistor ** 2 + $carried ** 2 * $pass)}]
+    return [dict create resistance $resistance capacitance $capacitance mim $mim gates $gates \
+        corner $corner gm $gm own $own resistor $resistor carried $carried \
+        passed [expr {$carried * sqrt($pass)}] unfiltered $unfiltered filtered $filtered \
+        ratio [expr {$filtered / $unfiltered}]]
+}
+
 # Output
 
 proc sizing::verdict {value low high} {
@@ -794,7 +842,7 @@ proc sizing::write_params {path stage length mix} {
     close $handle
 }
 
-proc sizing::report {spec stage current laws mix length headroom} {
+proc sizing::report {spec stage current laws mix length headroom filter} {
     variable header_current
     variable header_ratio
     variable branch_current
@@ -890,9 +938,23 @@ proc sizing::report {spec stage current laws mix length headroom} {
     }
     puts ""
 
+    puts [format "Filter and header current noise at %.0f MHz, TT, %s C (design review DR6)" \
+        [expr {$sizing::noise_frequency / 1e6}] $nominal_temperature]
+    puts [format "  pseudo-resistor %.2f MOhm, BIAS_F %.2f pF (MIM %.2f pF, header gates %.2f pF), corner %.2f kHz" \
+        [expr {[dict get $filter resistance] / 1e6}] [expr {[dict get $filter capacitance] * 1e12}] \
+        [expr {[dict get $filter mim] * 1e12}] [expr {[dict get $filter gates] * 1e12}] \
+        [expr {[dict get $filter corner] / 1e3}]]
+    puts [format "  in pA/rtHz: headers' own %.2f, from BIAS_P %.2f unfiltered and %.2f filtered, pseudo-resistor %.2f" \
+        [expr {[dict get $filter own] * 1e12}] [expr {[dict get $filter carried] * 1e12}] \
+        [expr {[dict get $filter passed] * 1e12}] [expr {[dict get $filter resistor] * 1e12}]]
+    puts [format "  header current noise %.2f pA/rtHz with the filter, %.2f without, ratio %.4f (%.1f dB)" \
+        [expr {[dict get $filter filtered] * 1e12}] [expr {[dict get $filter unfiltered] * 1e12}] \
+        [dict get $filter ratio] [expr {20 * log10([dict get $filter ratio])}]]
+    puts ""
+
     # Reference start-up, filter and loop
     puts "Reference start-up, filter and loop"
-    puts "  kick, settling, bypass, loop time constant, filter corner and charge injection:"
+    puts "  kick, settling, bypass, loop time constant and charge injection:"
     puts "  not derived by this script yet (architecture.md, Current reference)"
 }
 
@@ -936,7 +998,7 @@ proc sizing::main {arguments} {
     foreach end {slow fast} {
         dict set headroom $end [headroom $runs $spec $end [dict get $length candidate]]
     }
-    report $spec $stage $current $laws $mix $length $headroom
+    report $spec $stage $current $laws $mix $length $headroom [filter $runs]
     write_params [dict get $options --params] $stage [dict get $length length] $mix
     puts "\nwrote [dict get $options --params]"
 }

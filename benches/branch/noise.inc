@@ -1,0 +1,27 @@
+* Header current noise at 1 MHz from the DC point, into build/branch/RUN.txt
+.control
+set num_threads=1
+set out = build/branch/{$run}.txt
+
+* The noise analysis solves the DC point again without the gmin stepping
+* that op falls back on, and needs more than the default 100 iterations
+option itl1=1000
+
+op
+let header_ua = 1e6 * i(vrail)
+let bias_p_v = v(bias_p)
+let bias_f_v = v(bias_f)
+let bypass_v = v(xiref.bypass)
+let narrow_v = v(xiref.narrow)
+echo "header_ua = $&header_ua" >> $out
+echo "bias_p_v = $&bias_p_v" >> $out
+echo "bias_f_v = $&bias_f_v" >> $out
+echo "bypass_v = $&bypass_v" >> $out
+echo "narrow_v = $&narrow_v" >> $out
+
+noise v(sense) vsupply lin 1 1meg 1meg
+let frequency_hz = noise1.frequency
+let noise_pa = 1e12 * noise1.onoise_spectrum
+echo "frequency_hz = $&frequency_hz" >> $out
+echo "noise_pa = $&noise_pa" >> $out
+.endc
