@@ -317,11 +317,11 @@ proc branch::noise {runs sizing_runs} {
         set path [file join $runs $run.txt]
         set frequency [sizing::figure $runs $run.txt frequency_hz]
         if {abs($frequency - $sizing::noise_frequency) > 1e-6 * $sizing::noise_frequency} {
-            sizing::fail "$path: noise at $frequency Hz, not $sizing::noise_frequency Hz"
+            sizing::fail [format "%s: noise at %.3g Hz, not %.3g Hz" $path $frequency $sizing::noise_frequency]
         }
         set density [sizing::figure $runs $run.txt noise_pa]
         if {$density <= 0} {
-            sizing::fail "$path: noise density $density pA/rtHz"
+            sizing::fail [format "%s: noise density %g pA/rtHz" $path $density]
         }
         foreach net {bypass narrow} {
             set level [sizing::figure $runs $run.txt ${net}_v]
@@ -391,11 +391,13 @@ proc branch::main {arguments} {
     sizing::fail "give --points, --supply, --headroom or --noise"
 }
 
-if {[catch {branch::main $argv} status options]} {
-    if {[dict get $options -errorcode] eq "SIZING"} {
-        puts stderr "branch: $status"
-        exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {branch::main $argv} status options]} {
+        if {[dict get $options -errorcode] eq "SIZING"} {
+            puts stderr "branch: $status"
+            exit 1
+        }
+        return -options $options $status
     }
-    return -options $options $status
+    exit [expr {$status > 0 ? 2 : 0}]
 }
-exit [expr {$status > 0 ? 2 : 0}]

@@ -307,6 +307,46 @@ test verdict-frequency {either side of the frequency row} -body {
         [sizing::verdict 0.8999 0.9 1.1] [sizing::verdict 0.9001 0.9 1.1]
 } -result {outside within outside within}
 
+# Filter and header noise. tests/cases/sizing/filter.txt has R = 4 MOhm,
+# 0.8 pF of MIM and 7.2 pF of header gates, gm 4 mS, 10 pA/rtHz of the
+# headers' own noise and 40 nV/rtHz on BIAS_P. The corner is
+# 1 / (2 pi 4 MOhm 8 pF) = 4.974 kHz, so at 1 MHz the filter passes
+# |H|^2 = 2.4736e-5. The resistor adds 4 mS x sqrt(4kTR |H|^2) = 5.123 pA
+# at 300.15 K and BIAS_P 160 pA, so the headers carry
+# sqrt(10^2 + 160^2) = 160.31 pA without the filter and
+# sqrt(10^2 + 5.123^2 + 160^2 |H|^2) = 11.264 pA with it, a ratio of
+# 0.07026 (worked separately from the same terms).
+test filter-ratio {} -body {
+    set filter [sizing::filter $nominal]
+    list [within [dict get $filter corner] 4973.59 0.001] [within [dict get $filter resistor] 5.1227e-12 0.001] \
+        [within [dict get $filter unfiltered] 160.312e-12 0.001] [within [dict get $filter filtered] 11.2639e-12 0.001] \
+        [within [dict get $filter ratio] 0.070262 0.001]
+} -result {1 1 1 1 1}
+
+test filter-quiet-bias-p {with no noise on BIAS_P the filter only adds the resistor's: sqrt(10^2 + 5.123^2) / 10} -body {
+    set folder [copy_case sizing filter_quiet]
+    set_figure $folder filter.txt bias_p_nv 0
+    within [dict get [sizing::filter $folder] ratio] 1.12359 0.001
+} -result 1
+
+test filter-frequency {a filter run at another frequency} -body {
+    set folder [copy_case sizing filter_frequency]
+    set_figure $folder filter.txt frequency_hz 1e+05
+    sizing::filter $folder
+} -returnCodes error -match glob -result "*filter.txt: noise at 1e+05 Hz, not 1e+06 Hz"
+
+test filter-not-positive {} -body {
+    set folder [copy_case sizing filter_zero]
+    set_figure $folder filter.txt filter_r_ohm 0
+    sizing::filter $folder
+} -returnCodes error -match glob -result "*filter.txt: filter_r_ohm is 0, not positive"
+
+test filter-missing-figure {} -body {
+    set folder [copy_case sizing filter_missing]
+    set_figure $folder filter.txt header_own_pa
+    sizing::filter $folder
+} -returnCodes error -match glob -result "*filter.txt: no figure header_own_pa"
+
 # Whole runs of the script
 
 test run-nominal {the script on tests/cases/sizing writes the derived sizes} -body {
@@ -314,13 +354,14 @@ test run-nominal {the script on tests/cases/sizing writes the derived sizes} -bo
     lassign [sizing_run $folder] status output
     set params [slurp [file join $folder params.tcl]]
     list $status [regexp {fingers a stage +7 } $output] \
+        [regexp {ratio 0.0703 \(-23.1 dB\)} $output] \
         [regexp -line {^set ring5\(fingers\) 7$} $params] \
         [regexp -line {^set iref_r1\(units\) 8$} $params] \
         [regexp -line {^set iref_r2\(units\) 30$} $params] \
         [regexp -line {^set unit\(pmos_long\) \{w 7.5 l 1.5 fingers 2\}$} $params] \
         [regexp -line {^set hdr_mirror\(boost\) 20$} $params] \
         [regexp -line {^set core_nmirror\(boost\) 40$} $params]
-} -result {0 1 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1}
 
 test run-every-key {the written file keeps every key of the hand-written one and adds the agreed ones} -body {
     set sizes [interp create]

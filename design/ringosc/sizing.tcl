@@ -663,7 +663,7 @@ proc sizing::filter {runs} {
     set path [file join $runs $file]
     set frequency [figure $runs $file frequency_hz]
     if {abs($frequency - $noise_frequency) > 1e-6 * $noise_frequency} {
-        fail "$path: noise at $frequency Hz, not $noise_frequency Hz"
+        fail [format "%s: noise at %.3g Hz, not %.3g Hz" $path $frequency $noise_frequency]
     }
     set resistance [figure $runs $file filter_r_ohm]
     set mim [figure $runs $file filter_mim_f]
@@ -673,7 +673,7 @@ proc sizing::filter {runs} {
     set bias_p [expr {[figure $runs $file bias_p_nv] * 1e-9}]
     foreach {name value} [list filter_r_ohm $resistance filter_mim_f $mim header_cgg_f $gates header_gm_s $gm] {
         if {$value <= 0} {
-            fail "$path: $name is $value, not positive"
+            fail [format "%s: %s is %g, not positive" $path $name $value]
         }
     }
     set capacitance [expr {$mim + $gates}]
