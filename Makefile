@@ -144,7 +144,7 @@ $(BRANCH)/points: checks/branch.tcl $(SIZING_SCRIPT) signoff/texring.limits.toml
 	tclsh checks/branch.tcl --points $(BRANCH)
 	@touch $@
 
-$(BRANCH)/supply_%.txt: benches/branch/supply_%.sp benches/branch/supply.inc $(BRANCH_DECK) $(BRANCH)/points
+$(BRANCH)/supply_%.txt: benches/branch/supply_%.sp benches/branch/supply.inc benches/branch/first_landing.inc $(BRANCH_DECK) $(BRANCH)/points
 	@rm -f $@
 	ngspice -b $< > $(BRANCH)/supply_$*.out 2>&1 || { tail -20 $(BRANCH)/supply_$*.out; exit 1; }
 

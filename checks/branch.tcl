@@ -1,7 +1,8 @@
 # The BIAS_P branch against an ideal DIODE current, and the filter's noise (design review L1, L4, DR6)
 #
 #   tclsh checks/branch.tcl --points DIR                  writes the decks' points into DIR
-#   tclsh checks/branch.tcl --supply DIR                  supply slopes of the runs in DIR
+#   tclsh checks/branch.tcl --supply DIR                  supply slopes of the runs in DIR, and
+#                                                         those of the first landing's branch
 #   tclsh checks/branch.tcl --headroom DIR                margins and branch ratio of the runs in DIR
 #   tclsh checks/branch.tcl --noise DIR --sizing RUNS     noise with and without the filter
 #
@@ -189,7 +190,7 @@ proc branch::supply {runs spec} {
             foreach step $steps {
                 lassign $step from to
                 set slopes {}
-                foreach kind {header ideal} {
+                foreach kind {header ideal first first_ideal} {
                     set before [sizing::figure $runs $file ${kind}_ua_${corner}_${celsius}_$from]
                     set after [sizing::figure $runs $file ${kind}_ua_${corner}_${celsius}_$to]
                     set value [slope $before $after]
@@ -198,7 +199,7 @@ proc branch::supply {runs spec} {
                     }
                     lappend slopes $value
                 }
-                lassign $slopes branch ideal
+                lassign $slopes branch ideal first first_ideal
                 set added [expr {$branch - $ideal}]
                 set where "$corner, $celsius C, VR $rail V"
                 set verdict pass
@@ -212,6 +213,8 @@ proc branch::supply {runs spec} {
                 }
                 puts [format "%-22s %s to %s V   branch %+.2f%%   ideal %+.2f%%   added %+.2f%%   limit %s%%   %s%s" \
                     $where $from $to $branch $ideal $added $slope_limit $verdict [rail_note $celsius $anchor]]
+                puts [format "%-22s first landing's plain mirror   branch %+.2f%%   ideal %+.2f%%   added %+.2f%%" \
+                    "" $first $first_ideal [expr {$first - $first_ideal}]]
             }
         }
     }

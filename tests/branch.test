@@ -98,7 +98,8 @@ test rail-unknown-corner {} -body {
 
 # Supply runs. In tests/cases/branch every step raises the branch's header
 # current by 1.2% per 100 mV and the ideal one by 1.0%, except the first step
-# at ss, -40 C, where the branch rises by 1.3%.
+# at ss, -40 C, where the branch rises by 1.3%. The first landing's branch
+# rises by 6% and its ideal current by 2%.
 
 # Sets the branch current after the last step at ff, 125 C for a slope of PERCENT
 proc last_step {folder percent} {
@@ -112,6 +113,18 @@ test supply-nominal {} -body {
         [regexp {ss, -40 C, VR 0.83 V +1.08 to 1.14 V   branch \+1.30%   ideal \+1.00%   added \+0.30%   limit 0.5%   pass\n} $output] \
         [regexp {tt, 125 C, VR 0.76 V +1.26 to 1.32 V [^\n]* pass \(VR of 27 C, the nearest\)} $output]
 } -result {0 1 1 1}
+
+test supply-first-landing {the first landing's slopes beside, without a limit} -body {
+    lassign [check --supply [copy_case branch supply_first_landing]] status output
+    list $status [regexp {\n +first landing's plain mirror   branch \+6.00%   ideal \+2.00%   added \+4.00%\n} $output]
+} -result {0 1}
+
+test supply-first-landing-missing {the first landing's figure the run did not print} -body {
+    set folder [copy_case branch supply_first_missing]
+    set_figure $folder supply_ff.txt first_ideal_ua_ff_-40_1.26
+    lassign [check --supply $folder] status output
+    list $status [string match "*supply_ff.txt: no figure first_ideal_ua_ff_-40_1.26*" $output]
+} -result {1 1}
 
 test supply-just-past {0.51% per 100 mV added is a listed miss} -body {
     set folder [copy_case branch supply_past]
@@ -179,7 +192,7 @@ test supply-garbled {ngspice's empty value after a failed measure} -body {
     set path [file join $folder supply_tt.txt]
     spill $path "[slurp $path]ideal_ua_tt_125_1.4 = \n"
     lassign [check --supply $folder] status output
-    list $status [string match "*supply_tt.txt line 23: cannot parse 'ideal_ua_tt_125_1.4 = '*" $output]
+    list $status [string match "*supply_tt.txt line 43: cannot parse 'ideal_ua_tt_125_1.4 = '*" $output]
 } -result {1 1}
 
 # Headroom runs. Every NMOS keeps 180 mV, the DIODE 350 mV and the headers
