@@ -302,6 +302,14 @@ test headroom-fast {every device at the fast end} -body {
     lmap row $rows {list [lindex $row 0] [format %.3f [lindex $row 1]] [format %.3f [lindex $row 3]]}
 } -result {{HEADER 0.640 0.440} {REFERENCE 0.250 0.100} {CASCODE_IN 0.270 0.120} {OUTPUT 0.250 0.100} {CASCODE_OUT 0.670 0.520}}
 
+# At tt, 27 C, 1.2 V the case has VR 0.74 V, a header Vdsat of 0.14 V, a
+# diode Vsg of 0.52 V, Vgs 0.30 and 0.33 V and Vdsat 0.12 V, so CASCODE_OUT
+# has 1.2 - 0.52 - 0.30 = 0.38 V
+test headroom-typical {every device at the typical point} -body {
+    set rows [dict get [sizing::headroom $nominal $spec typical 3] rows]
+    lmap row $rows {list [lindex $row 0] [format %.3f [lindex $row 1]] [format %.3f [lindex $row 3]]}
+} -result {{HEADER 0.460 0.320} {REFERENCE 0.300 0.180} {CASCODE_IN 0.330 0.210} {OUTPUT 0.300 0.180} {CASCODE_OUT 0.380 0.260}}
+
 test verdict-frequency {either side of the frequency row} -body {
     list [sizing::verdict 1.1001 0.9 1.1] [sizing::verdict 1.0999 0.9 1.1] \
         [sizing::verdict 0.8999 0.9 1.1] [sizing::verdict 0.9001 0.9 1.1]
@@ -421,7 +429,7 @@ test run-sizes {the deck sizes and points need no run} -body {
     set path [file join $work sizes.inc]
     lassign [run $script --sizes $path] status output
     set text [slurp $path]
-    list $status [regexp -line {^set supplies = \( 1.08 1.14 1.26 1.32 \)$} $text] \
+    list $status [regexp -line {^set supplies = \( 1.08 1.14 1.2 1.26 1.32 \)$} $text] \
         [regexp -line {^set temperatures = \( -40 27 125 \)$} $text] [regexp -line {^\.param wp=3.0 wn=1.5$} $text]
 } -result {0 1 1 1}
 

@@ -611,9 +611,15 @@ proc sizing::header_length {runs spec} {
 
 # f. Headroom of the headers and of the BIAS_P branch's mirror
 
-# At the slow end (ss, coldest, lowest supply) or the fast end (ff, hottest, highest)
+# At the typical point (tt, 27 C, its supply), the slow end (ss, coldest,
+# lowest supply) or the fast end (ff, hottest, highest)
 proc sizing::headroom {runs spec end candidate} {
-    if {$end eq "slow"} {
+    variable nominal_temperature
+    if {$end eq "typical"} {
+        set process [dict get $spec corners tt process]
+        set celsius [name $nominal_temperature]
+        set supply [name [dict get $spec corners tt vdd]]
+    } elseif {$end eq "slow"} {
         set process [dict get $spec corners ss process]
         set celsius [name [dict get $spec temperature_low]]
         set supply [name [dict get $spec supply_low]]
@@ -715,7 +721,8 @@ proc sizing::write_sizes {path spec} {
         set supply [lindex $point 2]
         lappend supplies [format %.2f $supply] [format %.2f [expr {$supply + $push_step}]]
     }
-    lappend supplies [format %.2f [dict get $spec supply_low]] [format %.2f [dict get $spec supply_high]]
+    lappend supplies [format %.2f [dict get $spec supply_low]] [format %.2f [dict get $spec supply_high]] \
+        [name [dict get $spec corners tt vdd]]
     set temperatures [lsort -real -unique [list [dict get $spec temperature_low] \
         $nominal_temperature [dict get $spec temperature_high]]]
     set handle [open $path w]
@@ -926,7 +933,7 @@ proc sizing::report {spec stage current laws mix length headroom filter} {
     puts ""
 
     puts "Headroom, Vds - Vdsat"
-    foreach end {slow fast} {
+    foreach end {typical slow fast} {
         set point [dict get $headroom $end]
         puts [format "  %s, %s C, %s V" [dict get $point process] [dict get $point celsius] [dict get $point supply]]
         foreach row [dict get $point rows] {
@@ -995,7 +1002,7 @@ proc sizing::main {arguments} {
     set mix [mix $runs $spec [dict get $laws tt current_slope]]
     set length [header_length $runs $spec]
     set headroom {}
-    foreach end {slow fast} {
+    foreach end {typical slow fast} {
         dict set headroom $end [headroom $runs $spec $end [dict get $length candidate]]
     }
     report $spec $stage $current $laws $mix $length $headroom [filter $runs]
