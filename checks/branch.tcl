@@ -255,8 +255,9 @@ proc branch::headroom {runs spec corners} {
                 incr checked
                 if {$margin < $margin_limit} {
                     incr missed
-                    lappend misses [format "    MISS %s: Vds %.3f V, Vdsat %.3f V, margin %.0f mV, limit %.0f mV" \
-                        [string toupper $device] $vds $vdss [expr {1000 * $margin}] [expr {1000 * $margin_limit}]]
+                    lappend misses [format "    MISS %s at %s, %s C, %s V: Vds %.3f V, Vdsat %.3f V, margin %.0f mV, limit %.0f mV" \
+                        [string toupper $device] $corner $celsius $supply $vds $vdss [expr {1000 * $margin}] \
+                        [expr {1000 * $margin_limit}]]
                 }
                 if {$worst eq "" || $margin < [lindex $worst 0]} {
                     set worst [list $margin [string toupper $device] "$corner, $celsius C, $supply V"]

@@ -212,7 +212,7 @@ test margin-just-past {49 mV is a listed miss} -body {
     set folder [copy_case branch margin_past]
     set_figure $folder headroom_ss.txt vdss_cascode_out_ss_-40_1.08 0.151
     lassign [check --headroom $folder] status output
-    list $status [regexp {MISS CASCODE_OUT: Vds 0.200 V, Vdsat 0.151 V, margin 49 mV, limit 50 mV} $output] \
+    list $status [regexp {MISS CASCODE_OUT at ss, -40 C, 1.08 V: Vds 0.200 V, Vdsat 0.151 V, margin 49 mV, limit 50 mV} $output] \
         [regexp {170 margins and 5 ratios, 1 missed} $output]
 } -result {2 1 1}
 
@@ -226,7 +226,7 @@ test margin-extra-point {the headers at ff, -40 C, 1.08 V are held too} -body {
     set folder [copy_case branch margin_extra]
     set_figure $folder headroom_ff.txt vdss_header3_ff_-40_1.08 0.321
     lassign [check --headroom $folder] status output
-    list $status [regexp {MISS HEADER3: Vds 0.370 V, Vdsat 0.321 V, margin 49 mV} $output]
+    list $status [regexp {MISS HEADER3 at ff, -40 C, 1.08 V: Vds 0.370 V, Vdsat 0.321 V, margin 49 mV} $output]
 } -result {2 1}
 
 test margin-least-first {of 80 mV at ss and then 90 mV at ff, ss is the least} -body {
