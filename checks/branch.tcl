@@ -335,14 +335,15 @@ proc branch::noise {runs sizing_runs} {
         }
         dict set rows $run [dict create density $density \
             header [sizing::figure $runs $run.txt header_ua] \
+            gate [sizing::figure $runs $run.txt gate_na] \
             bias_p [sizing::figure $runs $run.txt bias_p_v] \
             bias_f [sizing::figure $runs $run.txt bias_f_v]]
     }
     foreach run {noise noise_unfiltered} label {"with the filter" "BIAS_F tied to BIAS_P"} {
         set row [dict get $rows $run]
-        puts [format "%-22s header current %.1f uA   BIAS_P %.4f V   BIAS_F %.4f V   noise at 1 MHz %.2f pA/rtHz (%.3g /rtHz of the current)" \
-            $label [dict get $row header] [dict get $row bias_p] [dict get $row bias_f] [dict get $row density] \
-            [expr {[dict get $row density] * 1e-12 / ([dict get $row header] * 1e-6)}]]
+        puts [format "%-22s header current %.1f uA   BIAS_P %.4f V   BIAS_F %.4f V   header gate current %.2f nA   noise at 1 MHz %.2f pA/rtHz (%.3g /rtHz of the current)" \
+            $label [dict get $row header] [dict get $row bias_p] [dict get $row bias_f] [dict get $row gate] \
+            [dict get $row density] [expr {[dict get $row density] * 1e-12 / ([dict get $row header] * 1e-6)}]]
     }
     set simulated [expr {[dict get $rows noise density] / [dict get $rows noise_unfiltered density]}]
     set filter [sizing::filter $sizing_runs]

@@ -320,7 +320,7 @@ test noise-nominal {} -body {
     lassign [noise_check [copy_case branch noise_nominal]] status output
     list $status \
         [regexp {ratio filtered over unfiltered   simulated 0.0703 \(-23.1 dB\)   sizing script 0.0703 \(-23.1 dB\)   [-+]0.0%   limit 20%   pass} $output] \
-        [regexp {with the filter +header current 374.0 uA   BIAS_P 0.7091 V   BIAS_F 0.7125 V   noise at 1 MHz 11.26 pA/rtHz} $output] \
+        [regexp {with the filter +header current 374.0 uA   BIAS_P 0.7091 V   BIAS_F 0.7125 V   header gate current 0.90 nA   noise at 1 MHz 11.26 pA/rtHz} $output] \
         [regexp {branch-noise: 1 ratio, 0 missed} $output]
 } -result {0 1 1 1}
 
@@ -377,7 +377,7 @@ test noise-garbled {ngspice's empty value after a failed noise analysis} -body {
     set_figure $folder noise.txt noise_pa {}
     spill [file join $folder noise.txt] "[slurp [file join $folder noise.txt]]noise_pa = \n"
     lassign [noise_check $folder] status output
-    list $status [string match "*noise.txt line 7: cannot parse 'noise_pa = '*" $output]
+    list $status [string match "*noise.txt line 8: cannot parse 'noise_pa = '*" $output]
 } -result {1 1}
 
 test noise-missing-sizing {the sizing script's filter run is missing} -body {

@@ -13,11 +13,13 @@ let bias_p_v = v(bias_p)
 let bias_f_v = v(bias_f)
 let bypass_v = v(xiref.bypass)
 let narrow_v = v(xiref.narrow)
+let gate_na = -1e9 * i(vgates)
 echo "header_ua = $&header_ua" >> $out
 echo "bias_p_v = $&bias_p_v" >> $out
 echo "bias_f_v = $&bias_f_v" >> $out
 echo "bypass_v = $&bypass_v" >> $out
 echo "narrow_v = $&narrow_v" >> $out
+echo "gate_na = $&gate_na" >> $out
 
 noise v(sense) vsupply lin 1 1meg 1meg
 let frequency_hz = noise1.frequency

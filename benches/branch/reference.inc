@@ -18,7 +18,8 @@ pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 Vsupply vdd 0 1.2 ac 1
 Ven en 0 1.2
 Xiref vdd 0 en bias_p bias_f iref
-Xheaders vdd bias_p bias_f vr vr vr vr vr hdr_mirror
+Xheaders vdd bias_p header_gates vr vr vr vr vr hdr_mirror
+Vgates bias_f header_gates 0
 Vrail vr 0 0.76
 
 * The noise output is a voltage, so a transresistance of 1 ohm carries the
