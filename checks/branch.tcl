@@ -313,9 +313,11 @@ proc branch::headroom {runs spec corners} {
     return $missed
 }
 
-proc branch::noise {runs sizing_runs} {
+proc branch::noise {runs spec sizing_runs} {
     variable prediction_limit
     variable bypass_open
+    set cold [dict get $spec temperature_low]
+    set hot [dict get $spec temperature_high]
     set rows {}
     foreach run {noise noise_unfiltered} {
         set path [file join $runs $run.txt]
@@ -345,6 +347,27 @@ proc branch::noise {runs sizing_runs} {
             $label [dict get $row header] [dict get $row bias_p] [dict get $row bias_f] [dict get $row gate] \
             [dict get $row density] [expr {[dict get $row density] * 1e-12 / ([dict get $row header] * 1e-6)}]]
     }
+
+    # DC error of the filter: the pseudo-resistor carries the header gates' current
+    set shifts {}
+    set nominal [sizing::name $sizing::nominal_temperature]
+    foreach celsius [list [sizing::name $cold] $nominal [sizing::name $hot]] {
+        if {$celsius eq $nominal} {
+            set filtered [dict get $rows noise header]
+            set tied [dict get $rows noise_unfiltered header]
+            set offset [expr {1000 * ([dict get $rows noise bias_f] - [dict get $rows noise bias_p])}]
+        } else {
+            set filtered [sizing::figure $runs noise.txt header_ua_$celsius]
+            set tied [sizing::figure $runs noise_unfiltered.txt header_ua_$celsius]
+            set offset [sizing::figure $runs noise.txt offset_mv_$celsius]
+        }
+        if {$tied <= 0} {
+            sizing::fail "[file join $runs noise_unfiltered.txt]: no header current at $celsius C"
+        }
+        lappend shifts [format "%+.2f%% at %s C (BIAS_F %+.2f mV from BIAS_P)" [expr {100 * ($filtered / $tied - 1)}] $celsius $offset]
+    }
+    puts "DC header current with the filter against BIAS_F tied: [join $shifts {, }]"
+
     set simulated [expr {[dict get $rows noise density] / [dict get $rows noise_unfiltered density]}]
     set filter [sizing::filter $sizing_runs]
     set predicted [dict get $filter ratio]
@@ -391,7 +414,7 @@ proc branch::main {arguments} {
         return [headroom [dict get $options --headroom] $spec $corners]
     }
     if {[dict get $options --noise] ne ""} {
-        return [noise [dict get $options --noise] [dict get $options --sizing]]
+        return [noise [dict get $options --noise] $spec [dict get $options --sizing]]
     }
     sizing::fail "give --points, --supply, --headroom or --noise"
 }

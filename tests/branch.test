@@ -324,6 +324,18 @@ test noise-nominal {} -body {
         [regexp {branch-noise: 1 ratio, 0 missed} $output]
 } -result {0 1 1 1}
 
+test noise-dc-error {the header current with the filter against BIAS_F tied, at each temperature} -body {
+    lassign [noise_check [copy_case branch noise_dc]] status output
+    regexp -inline {DC header current [^\n]*} $output
+} -result {{DC header current with the filter against BIAS_F tied: -2.11% at -40 C (BIAS_F +2.50 mV from BIAS_P), -3.86% at 27 C (BIAS_F +3.40 mV from BIAS_P), -5.05% at 125 C (BIAS_F +4.50 mV from BIAS_P)}}
+
+test noise-dc-missing {a temperature end the run did not print} -body {
+    set folder [copy_case branch noise_dc_missing]
+    set_figure $folder noise_unfiltered.txt header_ua_125
+    lassign [noise_check $folder] status output
+    list $status [string match "*noise_unfiltered.txt: no figure header_ua_125*" $output]
+} -result {1 1}
+
 test noise-prediction-past {a prediction 21% above the simulated ratio is a listed miss} -body {
     set folder [copy_case branch noise_past]
     filtered $folder [expr {1 / 1.21}]
@@ -377,7 +389,7 @@ test noise-garbled {ngspice's empty value after a failed noise analysis} -body {
     set_figure $folder noise.txt noise_pa {}
     spill [file join $folder noise.txt] "[slurp [file join $folder noise.txt]]noise_pa = \n"
     lassign [noise_check $folder] status output
-    list $status [string match "*noise.txt line 8: cannot parse 'noise_pa = '*" $output]
+    list $status [string match "*noise.txt line 12: cannot parse 'noise_pa = '*" $output]
 } -result {1 1}
 
 test noise-missing-sizing {the sizing script's filter run is missing} -body {

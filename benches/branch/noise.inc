@@ -1,4 +1,5 @@
-* Header current noise at 1 MHz from the DC point, into build/branch/RUN.txt
+* Header current noise at 1 MHz from the DC point, into build/branch/RUN.txt,
+* then the DC point at the temperature ends
 .control
 set num_threads=1
 set out = build/branch/{$run}.txt
@@ -26,4 +27,13 @@ let frequency_hz = noise1.frequency
 let noise_pa = 1e12 * noise1.onoise_spectrum
 echo "frequency_hz = $&frequency_hz" >> $out
 echo "noise_pa = $&noise_pa" >> $out
+
+foreach celsius -40 125
+  option temp = $celsius
+  op
+  let header_ua = 1e6 * i(vrail)
+  let offset_mv = 1000 * (v(bias_f) - v(bias_p))
+  echo "header_ua_{$celsius} = $&header_ua" >> $out
+  echo "offset_mv_{$celsius} = $&offset_mv" >> $out
+end
 .endc
