@@ -24,21 +24,22 @@ namespace eval branch {
         ff {-40 0.71 125 0.65}
     }
 
-    # Corners of the supply sweep, and the points of the headroom runs
-    # beyond each corner's own supply at both temperature ends
     variable supply_corners {tt ss ff}
+
+    # Headroom points at the other supply end than the corner's own
     variable extra_points {ss {125 high} ff {-40 low}}
 
-    # Ideal copy current into NCOPY, in uA
-    variable copy_microamps 20
-
-    # Limits: slope the branch may add to the ideal DIODE current, in % per
-    # 100 mV; margin Vds - Vdsat, in V; change of the branch ratio from 27
-    # C to the hot end, in %; distance of the sizing script's noise ratio
-    # from the simulated one, in %
+    # Slope that the branch may add to that of the ideal DIODE current, in %
+    # per 100 mV
     variable slope_limit 0.5
+
+    # Vds - Vdsat of every device, in V
     variable margin_limit 0.050
+
+    # Change of the branch ratio from 27 C to the hot end, in %
     variable ratio_limit 1.0
+
+    # Distance of the sizing script's noise ratio from the simulated one, in %
     variable prediction_limit 20
 
     # The filter is open when both bypass switches' gate nets sit below this, in V
@@ -100,7 +101,6 @@ proc branch::supplies {spec} {
 # at 27 C, for the ratio, with the hot end's VR; then the extra points
 proc branch::headroom_points {spec corners corner} {
     variable extra_points
-    variable rails
     set supply [sizing::name [dict get $corners $corner vdd]]
     set cold [sizing::name [dict get $spec temperature_low]]
     set hot [sizing::name [dict get $spec temperature_high]]
@@ -226,7 +226,6 @@ proc branch::supply {runs spec} {
 proc branch::headroom {runs spec corners} {
     variable margin_limit
     variable ratio_limit
-    variable copy_microamps
     variable nmos_devices
     variable pmos_devices
     set missed 0
@@ -237,6 +236,10 @@ proc branch::headroom {runs spec corners} {
     foreach corner [dict keys $corners] {
         set file headroom_$corner.txt
         set path [file join $runs $file]
+        set copy [sizing::figure $runs $file copy_ua]
+        if {$copy <= 0} {
+            sizing::fail [format "%s: copy current %g uA" $path $copy]
+        }
         foreach point [headroom_points $spec $corners $corner] {
             lassign $point celsius supply expected anchor
             set key ${corner}_${celsius}_$supply
@@ -270,7 +273,7 @@ proc branch::headroom {runs spec corners} {
                 set note [rail_note $celsius $anchor]
             }
             puts [format "%-18s VR %.2f V%s   header current %.1f uA, %.2f times the copy current" \
-                "$corner, $celsius C, $supply V" $rail $note $header [expr {$header / $copy_microamps}]]
+                "$corner, $celsius C, $supply V" $rail $note $header [expr {$header / $copy}]]
             puts "    margins in mV: [join $margins {, }]"
             foreach line $misses {
                 puts $line

@@ -280,6 +280,13 @@ test headroom-wrong-rail {the 27 C point at another VR than the hot end's} -body
     list $status [string match "*headroom_ff.txt: VR 0.71 V at ff, 27 C, 1.32 V, not 0.65 V*" $output]
 } -result {1 1}
 
+test headroom-no-copy-current {a zero copy current fails without dividing by zero} -body {
+    set folder [copy_case branch headroom_no_copy]
+    set_figure $folder headroom_tt.txt copy_ua 0
+    lassign [check --headroom $folder] status output
+    list $status [string match "*headroom_tt.txt: copy current 0 uA*" $output]
+} -result {1 1}
+
 test headroom-missing-file {} -body {
     set folder [copy_case branch headroom_missing]
     file delete [file join $folder headroom_fs.txt]
@@ -299,7 +306,7 @@ test headroom-garbled {} -body {
     set path [file join $folder headroom_tt.txt]
     spill $path [string map {"vds_diode_tt_27_1.2 = 0.5" "vds_diode_tt_27_1.2 = 0.5 V"} [slurp $path]]
     lassign [check --headroom $folder] status output
-    list $status [string match "*headroom_tt.txt line 35: cannot parse 'vds_diode_tt_27_1.2 = 0.5 V'*" $output]
+    list $status [string match "*headroom_tt.txt line 36: cannot parse 'vds_diode_tt_27_1.2 = 0.5 V'*" $output]
 } -result {1 1}
 
 # Noise runs. The case's densities, 11.2639 and 160.312 pA/rtHz, are those

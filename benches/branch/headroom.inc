@@ -4,6 +4,8 @@
 .control
 set num_threads=1
 set out = build/branch/headroom_{$corner}.txt
+let copy_ua = 1e6 * @icopy[dc]
+echo "copy_ua = $&copy_ua" >> $out
 foreach index $indices
   set celsius = $temperatures[$index]
   set supply = $supplies[$index]
