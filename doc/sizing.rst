@@ -27,6 +27,9 @@ The runs come from ngspice decks in ``benches/sizing/``. Each deck runs one thre
    * - ``ring_tt.sp``, ``ring_ss.sp``, ``ring_ff.sp``
      - the stand-in ring at constant current, one header of each candidate length into the ring's VR with its gate set by the 50 uA diode, and the input side of the cascoded NMOS mirror at 10 uA, at -40, 27 and 125 C
      - frequency and VR at 400 uA (and at 360 and 440 uA at 27 C), header current, Vdsat and diode Vsg at each supply, Vgs and Vdsat of the mirror's units
+   * - ``filter.sp``
+     - the reference of ``cells/iref.spice`` with EN high, its headers into a fixed VR of 0.76 V, and beside it the same headers with their gate on a quiet source at the voltage of BIAS_F, TT, 27 C, 1.2 V
+     - resistance of the pseudo-resistor FILTER_R, capacitance of the four filter MIM units and of the header gates, the headers' gm, and at 1 MHz the noise voltage on BIAS_P and the quiet headers' current noise
 
 The stand-in ring has five inverters on one shared rail VR. Each inverter is a PMOS of N fingers from VR, with its body on VR, and an NMOS of N fingers to VSS. It starts from ``.ic`` on the ring nodes without ``uic``, so the DC point sets VR and the gate lines before the nodes are released.
 
@@ -40,14 +43,16 @@ The script works in this order.
 3. The ring's temperature law at constant current at tt, ss and ff, and the slope of current that cancels it, which is the frequency slope divided by alpha with its sign turned.
 4. The R2/R1 mix of the reference at TT. The branch current is I = Vt ln 8 / R1 + Vbe(Q1) / R2 at 10 uA, with Vbe taken at Q1's own current and both resistors following the rppd unit's measured change with temperature. The script solves for R1 and R2, then keeps the whole unit counts either side whose slope comes nearest the target.
 5. The header length. For each candidate and each push point, the pushing is alpha times the change of the header current when VDD steps by 60 mV at the ring's VR, scaled to 100 mV. The script keeps the shortest length whose worst pushing is at most half the pushing row (1.5% per 100 mV), which leaves the other half to the reference (design review L2). It fails if no candidate meets that.
-6. The headroom, Vds - Vdsat, of the header and of the four devices of the BIAS_P branch's cascoded NMOS mirror at SS, -40 C, 1.08 V and at FF, 125 C, 1.32 V, beside the 50 mV margin of design review L4. Vdsat is PSP's ``vdss``. The kit's subcircuit holds one OSDI instance named ``Nsg13_lv_nmos``, and ngspice names it by the path of subcircuit instances above it, so the REFERENCE unit's figure is ``@n.xstack.xreference.nsg13_lv_nmos[vdss]``. Both sides of the mirror run at one current density, so OUTPUT sits at REFERENCE's Vgs and CASCODE_OUT takes what is left up to BIAS_P.
+6. The headroom, Vds - Vdsat, of the header and of the four devices of the BIAS_P branch's cascoded NMOS mirror at TT, 27 C, 1.2 V, at SS, -40 C, 1.08 V and at FF, 125 C, 1.32 V, beside the 50 mV margin of design review L4. Vdsat is PSP's ``vdss``. The kit's subcircuit holds one OSDI instance named ``Nsg13_lv_nmos``, and ngspice names it by the path of subcircuit instances above it, so the REFERENCE unit's figure is ``@n.xstack.xreference.nsg13_lv_nmos[vdss]``. Both sides of the mirror run at one current density, so OUTPUT sits at REFERENCE's Vgs and CASCODE_OUT takes what is left up to BIAS_P.
 
-The start-up, filter and loop of the reference (kick, settling, bypass, loop time constant, filter corner and charge injection) are not derived yet. The script keeps a section for them in its printout.
+7. The filter's corner and how far the filter lowers the header current noise at 1 MHz, as the section on the filter below describes.
+
+The rest of the reference's start-up and loop (kick, settling, bypass, loop time constant and the filter's charge injection) is not derived yet. The script keeps a section for it in its printout.
 
 Running it
 ----------
 
-``make size`` runs everything into ``build/sizing/`` in four steps, two decks at a time. The script first writes the deck sizes and points (``sizes.inc``), then the charge and reference decks run, then the script sets the stage (``stage.inc``), which the three ring decks need, and last the script derives the rest, prints ``build/sizing/report.txt`` and writes ``build/sizing/params.tcl``. On commit 580a00c the whole run took 29 s of wall time, two decks at a time.
+``make size`` runs everything into ``build/sizing/`` in four steps, two decks at a time. The script first writes the deck sizes and points (``sizes.inc``), then the charge, reference and filter decks run, then the script sets the stage (``stage.inc``), which the three ring decks need, and last the script derives the rest, prints ``build/sizing/report.txt`` and writes ``build/sizing/params.tcl``. On commit 580a00c the whole run took 29 s of wall time, two decks at a time.
 
 ``make size`` does not touch the committed file. ``make test-sizing`` holds ``design/ringosc/params.tcl`` to the file that ``make size`` wrote, as ``tests/schematics.test`` does for the schematics, so after a change of the script or the decks we copy ``build/sizing/params.tcl`` over it and commit both.
 
@@ -104,3 +109,61 @@ These figures come from ``make size`` and ``make ring-push`` on commit 580a00c. 
 The ring-push run gave 0.29 to 1.30% per 100 mV over the twelve points, all within the limit, with the worst at ss, -40 C, 1.08 V, where the script also puts it. The predicted drift of each corner's ring with the TT reference stays within 2.3%, but that uses the reference's typical HBT and resistor models at every corner.
 
 Two figures are still open. First, the rounded R1 and R2 give 9.70 uA instead of 10 uA, which moves the predicted frequency at TT to 0.930 GHz. Second, at FF, 125 C, 1.32 V the mirror's REFERENCE and OUTPUT have only 3 mV between Vgs (0.164 V) and Vdsat (0.161 V), and CASCODE_IN 25 mV, all below the 50 mV margin. At SS, -40 C, 1.08 V every device keeps at least 72 mV.
+
+The headroom that the script predicts at TT, 27 C, 1.2 V and at both ends is compared with the bench of the BIAS_P branch in ``doc/branch.rst``. The mirror's figures there differ from the script's, because the script still models the branch at 10 uA in two mirror units, as it was before the reference was designed.
+
+The filter and the header current noise
+---------------------------------------
+
+BIAS_P reaches the header gates on BIAS_F through a low-pass filter, the pseudo-resistor FILTER_R, a PMOS of 0.15/20 um with its gate on VSS, and four MIM units from BIAS_F to VDD. The header gates hang on BIAS_F as well and hold most of its capacitance. Design review DR6 asks the filter to keep the reference's noise out of the header current at 1 MHz, where it would otherwise set the ring's phase noise. The script predicts how far the filter does so, as the ratio of the header current noise at 1 MHz with the filter to the same noise with BIAS_F tied to BIAS_P.
+
+The calculation has three parts.
+
+1. The filter's corner is f_c = 1 / (2 pi R C). R is the small-signal resistance of FILTER_R at its DC point (1 / gds) and C is the four MIM units plus the gate capacitance Cgg of the five headers. At 1 MHz the filter passes the fraction |H|^2 = 1 / (1 + (f / f_c)^2) of the noise power on BIAS_P.
+2. The headers' own channel noise i_h passes either way, since it arises after the filter.
+3. The noise voltage v_p that the reference and its branch put on BIAS_P reaches the header current through the summed gm of the headers. With BIAS_F tied it arrives whole, and through the filter only the fraction |H|. The pseudo-resistor adds its own thermal noise 4kTR through the same low pass.
+
+So the header current noise is sqrt(i_h^2 + gm^2 v_p^2) with BIAS_F tied and sqrt(i_h^2 + gm^2 |H|^2 (v_p^2 + 4kTR)) with the filter. The inputs come from ``benches/sizing/filter.sp``. Its noise on BIAS_P is measured on the reference itself, so the prediction tests the filter and the headers' own floor, not the reference's noise.
+
+``make branch-noise`` runs the sizing, then the bench of the same circuit, ``benches/branch/noise.sp``, as it is and with BIAS_F tied to BIAS_P (``noise_unfiltered.sp``, on a copy of ``cells/iref.spice`` that the Makefile writes with a short in place of FILTER_R). Each deck takes the header current's noise from an ngspice ``.noise`` run at 1 MHz on the DC point with EN high, at TT, 27 C, 1.2 V and a fixed VR of 0.76 V. The checker ``checks/branch.tcl`` prints both densities and their ratio beside the script's, and holds the script within 20% of the simulated ratio. It fails when a run cannot be read, and also when the bypass switches are closed at the DC point, because the run would then measure no filter. The whole target took 36 s of wall time on commit e95e340, most of it in ``make size``.
+
+These figures come from ``make size`` and ``make branch-noise`` on commit e95e340.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sizing script (``make size``)
+     - Simulation (``make branch-noise``)
+   * - pseudo-resistor R
+     - 3.77 MOhm
+     -
+   * - capacitance on BIAS_F
+     - 7.14 pF, 0.61 pF of MIM and 6.53 pF of header gates
+     -
+   * - filter corner
+     - 5.91 kHz
+     -
+   * - headers' own noise
+     - 10.73 pA/rtHz
+     -
+   * - noise from BIAS_P, whole and through the filter
+     - 168.64 and 1.00 pA/rtHz
+     -
+   * - noise of the pseudo-resistor through the filter
+     - 6.41 pA/rtHz
+     -
+   * - header current noise with BIAS_F tied
+     - 168.98 pA/rtHz
+     - 172.77 pA/rtHz, 4.4e-7 /rtHz of the 389.0 uA
+   * - header current noise with the filter
+     - 12.54 pA/rtHz
+     - 12.81 pA/rtHz, 3.4e-8 /rtHz of the 374.1 uA
+   * - ratio with the filter over BIAS_F tied
+     - 0.0742 (-22.6 dB)
+     - 0.0742 (-22.6 dB)
+
+Both densities came out about 2% above the script's, and their ratio agrees to the digits printed. With the filter the header current noise is set by the headers themselves and by the pseudo-resistor, and the reference's share has fallen below both.
+
+The filter also has an error at DC. The pseudo-resistor carries the gate current of the headers, 0.89 nA in the same run (the bench measures it with a zero-volt source in series with the header gates), and this lifts BIAS_F 3.40 mV above BIAS_P. The header current is then 374.1 uA instead of the 389.0 uA it has with BIAS_F tied, 3.83% lower. The error grows with temperature. The same bench gives -3.04% at -40 C (BIAS_F 2.36 mV above BIAS_P) and -4.69% at 125 C (4.87 mV), so at TT the filter alone makes the header current fall by a further 1.7% from -40 to 125 C, which the R2/R1 mix does not know of.
+

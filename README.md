@@ -31,6 +31,8 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make size` runs the sizing script's characterisation decks and the script, which writes `build/sizing/params.tcl` and prints its predictions, and `make ring-push` checks the pushing of the stand-in ring at the sizes of `design/ringosc/params.tcl`. `doc/sizing.rst` describes both, and `make test` runs them too.
 
+`make branch-supply` and `make branch-headroom` run the BIAS_P branch alone against an ideal DIODE current over the supply and at its headroom, and `make branch-noise` compares the header current noise with and without the reference's filter against the sizing script's prediction. `doc/branch.rst` and `doc/sizing.rst` describe them, and `make test` runs them too.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command of the machine image, run as `signoff run signoff/texring.toml`. The project writes none of the checks that it makes (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, and the benches at the corners of the specification). Only a run whose last line is `SIGNOFF PASS` is signed off. While the block is being built the run ends in `SIGNOFF OPEN`, and every item that is still open stands in `signoff/pending` with its reason.
@@ -57,8 +59,8 @@ No Debian or Python package is installed by the project so far. `.ci/run` fails 
 | `lib/texring/` | the Tcl package and its leaf cells |
 | `design/ringosc/` | the parameter file, the sizing script that writes it, the layout script and the schematic writer |
 | `cells/` | SPICE schematics, written by `design/ringosc/schematics.tcl` and committed |
-| `checks/` | the project's own checks, the guard ring check (`make check-guard`) and the stand-in ring's pushing (`make ring-push`) |
+| `checks/` | the project's own checks, the guard ring check (`make check-guard`), the stand-in ring's pushing (`make ring-push`) and the BIAS_P branch (`make branch-supply`, `branch-headroom`, `branch-noise`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/` and those of the sizing in `benches/sizing/` |
+| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/`, those of the sizing in `benches/sizing/` and those of the BIAS_P branch in `benches/branch/` |
 | `tests/` | the own tests, with their inputs in `tests/cases/` |
 | `doc/` | documents |
