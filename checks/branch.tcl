@@ -338,11 +338,15 @@ proc branch::noise {runs spec sizing_runs} {
                 sizing::fail "$path: [string toupper $net] at $level V, so the filter is bypassed at the DC point"
             }
         }
+        set bias_p [sizing::figure $runs $run.txt bias_p_v]
+        set bias_f [sizing::figure $runs $run.txt bias_f_v]
+        if {$run eq "noise_unfiltered" && abs($bias_f - $bias_p) > 1e-6} {
+            sizing::fail [format "%s: BIAS_F %.4f V and BIAS_P %.4f V, so they are not tied" $path $bias_f $bias_p]
+        }
         dict set rows $run [dict create density $density \
             header [sizing::figure $runs $run.txt header_ua] \
             gate [sizing::figure $runs $run.txt gate_na] \
-            bias_p [sizing::figure $runs $run.txt bias_p_v] \
-            bias_f [sizing::figure $runs $run.txt bias_f_v]]
+            bias_p $bias_p bias_f $bias_f]
     }
     foreach run {noise noise_unfiltered} label {"with the filter" "BIAS_F tied to BIAS_P"} {
         set row [dict get $rows $run]

@@ -370,6 +370,13 @@ test noise-bypassed {a DC point with the bypass closed measures no filter} -body
     list $status [string match "*noise.txt: BYPASS at 1.2 V, so the filter is bypassed at the DC point*" $output]
 } -result {1 1}
 
+test noise-not-tied {a run meant to have BIAS_F tied to BIAS_P that has not} -body {
+    set folder [copy_case branch noise_not_tied]
+    set_figure $folder noise_unfiltered.txt bias_f_v 0.7125
+    lassign [noise_check $folder] status output
+    list $status [string match "*noise_unfiltered.txt: BIAS_F 0.7125 V and BIAS_P 0.7091 V, so they are not tied*" $output]
+} -result {1 1}
+
 test noise-frequency {a run at another frequency} -body {
     set folder [copy_case branch noise_frequency]
     set_figure $folder noise_unfiltered.txt frequency_hz 1e+05

@@ -4,8 +4,8 @@
 set num_threads=1
 set out = build/branch/{$run}.txt
 
-* The noise analysis solves the DC point again without the gmin stepping
-* that op falls back on, and needs more than the default 100 iterations
+* The noise analysis's own DC solve does not converge in the default 100
+* iterations, though op alone does
 option itl1=1000
 
 op

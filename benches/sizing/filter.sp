@@ -17,6 +17,9 @@ Hquiet quiet_sense 0 Vquiet_rail 1
 .control
 set num_threads=1
 set out = build/sizing/filter.txt
+
+* The noise analysis's own DC solve does not converge in the default 100
+* iterations, though op alone does
 option itl1=1000
 
 * Pseudo-resistor, filter capacitors and header gates at the DC point
