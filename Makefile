@@ -104,7 +104,18 @@ $(SIZING)/ring_%.txt: benches/sizing/ring_%.sp benches/sizing/ring_corner.inc be
 	@rm -f $@
 	ngspice -b $< > $(SIZING)/ring_$*.out 2>&1 || { tail -20 $(SIZING)/ring_$*.out; exit 1; }
 
-$(SIZING)/params.tcl: $(SIZING)/charge.txt $(SIZING_RUNS)
+# Start-up, filter and loop figures of the reference at the chosen header
+# and the rounded resistors; the script also writes predictions.txt
+SIZING_STARTUP := $(SIZING_CORNERS:%=$(SIZING)/iref_%.txt)
+
+$(SIZING_CORNERS:%=$(SIZING)/iref_%.inc) &: $(SIZING)/charge.txt $(SIZING_RUNS)
+	tclsh $(SIZING_SCRIPT) --startup $(SIZING)
+
+$(SIZING)/iref_%.txt: benches/sizing/iref_%.sp benches/sizing/iref_corner.inc $(SIZING)/iref_%.inc
+	@rm -f $@
+	ngspice -b $< > $(SIZING)/iref_$*.out 2>&1 || { tail -20 $(SIZING)/iref_$*.out; exit 1; }
+
+$(SIZING)/params.tcl: $(SIZING)/charge.txt $(SIZING_RUNS) $(SIZING_STARTUP)
 	tclsh $(SIZING_SCRIPT) --params $@ > $(SIZING)/report.txt || { cat $(SIZING)/report.txt; rm -f $@; exit 1; }
 	@cat $(SIZING)/report.txt
 

@@ -307,6 +307,161 @@ test verdict-frequency {either side of the frequency row} -body {
         [sizing::verdict 0.8999 0.9 1.1] [sizing::verdict 0.9001 0.9 1.1]
 } -result {outside within outside within}
 
+# Start-up, filter and loop of the reference from the iref files of
+# tests/cases/sizing, with R1 of 8 and R2 of 30 units of 3000 ohm at 27 C
+set case_mix [sizing::mix $nominal $spec -757.58e-6]
+
+proc startup_at {folder corner} {
+    global spec case_mix
+    return [sizing::startup_corner $folder $spec $case_mix $corner]
+}
+
+# The 9.876 uA branch doubled by the copy and multiplied by five in the
+# mirror feeds 20 diode fingers: 4.938 uA a finger, 79.01 uA a header of
+# 16 fingers, 395.05 uA for five
+test startup-currents {} -body {
+    set currents [sizing::startup_currents $nominal 27 $case_mix]
+    list [within [dict get $currents finger] 4.9382e-6 0.002] [within [dict get $currents header] 79.010e-6 0.002] \
+        [within [dict get $currents pair] [expr {9.8763e-6 / 16}] 0.002] [dict get $currents pair_fingers]
+} -result {1 1 1 8}
+
+test startup-tail-not-a-unit {a TAIL of another length than the mirror's unit} -setup {
+    set carried $sizing::carried
+    dict set sizing::carried iref(tail) {w 4.0 l 2.0 fingers 1}
+} -body {
+    sizing::startup_currents $nominal 27 $case_mix
+} -cleanup {
+    set sizing::carried $carried
+} -returnCodes error -match glob -result "iref(tail) is not a unit of the BIAS_P mirror*"
+
+# At tt BIAS_F holds 81 fingers of 25 fC and four 150 fF units at 0.5 V,
+# 2025 + 300 = 2325 fC. The kick passes 400 and 360 uA at the two ends of
+# the swing: 2.325 pC x (1/400 + 1/360) / 2 per uA = 6.135 ns.
+test startup-kick {} -body {
+    set figures [startup_at $nominal tt]
+    list [within [dict get $figures charge] 2.325e-12 0.001] [within [dict get $figures kick_time] 6.1354e-9 0.001]
+} -result {1 1}
+
+# The joined lines hold 101 fingers of 90 fF and 600 fF of MIM, 9.69 pF,
+# against 20 x 50 uS: 9.69 ns. The kick stops 50 mV short, so BIAS_P is
+# within 5 mV after another 9.69 ns x ln 10 = 22.31 ns, 28.45 ns after EN.
+test startup-settling {} -body {
+    set figures [startup_at $nominal tt]
+    list [within [dict get $figures bias_tau] 9.69e-9 0.001] [within [dict get $figures error] 0.05 0.001] \
+        [within [dict get $figures settle] 28.447e-9 0.001]
+} -result {1 1 1}
+
+test startup-half-not-below {a Vsg at half current that is not below the full one} -body {
+    set folder [copy_case sizing startup_half]
+    set_figure $folder iref_tt.txt finger_half_vsg_v_tt 0.5
+    startup_at $folder tt
+} -returnCodes error -match glob -result "*iref_tt.txt: a header finger's Vsg at half current is not below its Vsg"
+
+# At 27 C, r_e = R1 / ln 8 = 11.54 kOhm, so Z(A) = r_e || R2 = 10.23 kOhm
+# and Z(B) = (R1 + r_e) || R2 = 25.48 kOhm, 15.25 kOhm apart. 8 x 15 uS and
+# 4 x 40 uS on 10 x 150 fF + 16 x 80 fF = 2.78 pF cross at 16.76 MHz: 9.495 ns.
+test startup-loop {} -body {
+    set figures [startup_at $nominal tt]
+    list [within [expr {[dict get $figures node_b] - [dict get $figures node_a]}] 15249.8 0.001] \
+        [within [dict get $figures pcore] 2.78e-12 0.001] [within [dict get $figures crossing] 16.763e6 0.001] \
+        [within [dict get $figures loop_tau] 9.4946e-9 0.001]
+} -result {1 1 1 1}
+
+# ss gives 7.12 ns and ff 17.00 ns, so ff sets the window at 85.01 ns
+test startup-window-first {of ss 7.12 ns and ff 17.00 ns, ff is the slowest} -body {
+    set startup [sizing::startup $nominal $spec $case_mix]
+    list [dict get $startup slowest] [within [dict get $startup window] 85.009e-9 0.001]
+} -result {ff 1}
+
+# An ss pair of 5 uS a finger gives 27.07 ns, above ff's 17.00 ns
+test startup-window-second {of ss 27.07 ns and ff 17.00 ns, ss is the slowest} -body {
+    set folder [copy_case sizing startup_window]
+    set_figure $folder iref_ss.txt pair_gm_us_ss 5
+    set startup [sizing::startup $folder $spec $case_mix]
+    list [dict get $startup slowest] [within [dict get $startup window] 135.33e-9 0.001]
+} -result {ss 1}
+
+# 4 MOhm against the 7.89 pF of BIAS_F (81 fingers and four units): 5.043 kHz
+test startup-filter {} -body {
+    set figures [startup_at $nominal tt]
+    list [within [dict get $figures bias_f] 7.89e-12 0.001] [within [dict get $figures corner_frequency] 5042.9 0.001]
+} -result {1 1}
+
+test startup-filter-just-past {0.2007 MOhm puts the corner at 100.5 kHz, outside} -body {
+    set folder [copy_case sizing startup_filter]
+    set_figure $folder iref_tt.txt filter_mohm_tt 0.200714
+    set figures [startup_at $folder tt]
+    list [format %.2f [expr {[dict get $figures corner_frequency] / 1e3}]] \
+        [sizing::verdict [dict get $figures corner_frequency] {} $sizing::filter_limit]
+} -result {100.50 outside}
+
+# -30 + 25 fC over 7.89 pF is -0.634 mV, and 50 uS over 4.938 uA turns it
+# into 0.642% of the header current
+test startup-injection {} -body {
+    set figures [startup_at $nominal tt]
+    list [within [dict get $figures step] -0.63371e-3 0.001] [within [dict get $figures injection] 0.64165 0.002]
+} -result {1 1}
+
+test startup-injection-just-past {a charge that moves the header current by 1.01% is outside} -body {
+    set folder [copy_case sizing startup_injection]
+    set finger [dict get [sizing::startup_currents $folder 27 $case_mix] finger]
+    set charge [expr {0.0101 * $finger / 50e-6 * 7.89e-12 * 1e15}]
+    set_figure $folder iref_tt.txt bypass_n_fc_tt [expr {-$charge}]
+    set_figure $folder iref_tt.txt bypass_p_fc_tt 0
+    set figures [startup_at $folder tt]
+    list [format %.3f [dict get $figures injection]] \
+        [sizing::verdict [dict get $figures injection] {} $sizing::injection_limit]
+} -result {1.010 outside}
+
+# tt ramp: 40 fF x 0.6 V / 6 x (1/300 + 4/300 + 1/240) per nA = 83.33 ns.
+# ff ramp: 36 fF x 0.66 V / 330 nA = 72.0 ns, and the narrow one twice that.
+test startup-ramps {} -body {
+    set typical [startup_at $nominal tt]
+    set fast [startup_at $nominal ff]
+    list [within [dict get $typical wide] 83.333e-9 0.001] [within [dict get $fast wide] 72.0e-9 0.001] \
+        [within [dict get $fast narrow] 144.0e-9 0.001]
+} -result {1 1 1}
+
+test startup-bypass-just-past {476.15 nA of ramp current opens the wide bypass at 49.9 ns at ff} -body {
+    set folder [copy_case sizing startup_bypass]
+    foreach point {0 1 2} {
+        set_figure $folder iref_ff.txt ramp_na_${point}_ff 476.1523
+    }
+    set figures [startup_at $folder ff]
+    list [format %.2f [expr {[dict get $figures wide] * 1e9}]] \
+        [sizing::verdict [dict get $figures wide] $sizing::osc_window_end {}]
+} -result {49.90 outside}
+
+# 2.325 pC at 231.34 uA is a 10.05 ns kick
+test startup-kick-just-past {a kick of 10.05 ns is outside the 10 ns budget} -body {
+    set folder [copy_case sizing startup_kick]
+    set_figure $folder iref_tt.txt kick_top_ua_tt 231.3433
+    set_figure $folder iref_tt.txt kick_bottom_ua_tt 231.3433
+    set figures [startup_at $folder tt]
+    list [format %.2f [expr {[dict get $figures kick_time] * 1e9}]] \
+        [sizing::verdict [dict get $figures kick_time] {} $sizing::kick_budget]
+} -result {10.05 outside}
+
+# A 9.95 ns kick, and BIAS_P 5.0519 mV short when it stops: another
+# 9.69 ns x ln(5.0519 / 5) = 0.10 ns
+test startup-settling-just-past {a kick of 9.95 ns is within and 10.05 ns of settling is outside} -body {
+    set folder [copy_case sizing startup_settling]
+    set_figure $folder iref_tt.txt kick_top_ua_tt 233.6683
+    set_figure $folder iref_tt.txt kick_bottom_ua_tt 233.6683
+    set_figure $folder iref_tt.txt finger_half_vsg_v_tt 0.4949481
+    set figures [startup_at $folder tt]
+    list [format %.2f [expr {[dict get $figures kick_time] * 1e9}]] \
+        [sizing::verdict [dict get $figures kick_time] {} $sizing::kick_budget] \
+        [format %.2f [expr {[dict get $figures settle] * 1e9}]] \
+        [sizing::verdict [dict get $figures settle] {} $sizing::settle_limit]
+} -result {9.95 within 10.05 outside}
+
+test startup-not-above-zero {a kick that passes no current} -body {
+    set folder [copy_case sizing startup_zero]
+    set_figure $folder iref_tt.txt kick_bottom_ua_tt 0
+    startup_at $folder tt
+} -returnCodes error -match glob -result "*iref_tt.txt: kick_bottom_ua_tt is 0.0, not above zero"
+
 # Whole runs of the script
 
 test run-nominal {the script on tests/cases/sizing writes the derived sizes} -body {
@@ -391,6 +546,57 @@ test run-stage {the stage include of the ring decks} -body {
     list $status [regexp -line {^\.param fingers=7$} $text] \
         [regexp -line {^\.param header_ratio=5 header_l1=0.5 header_l2=1.0 header_l3=1.5 header_l4=2.0$} $text]
 } -result {0 1 1}
+
+test run-startup-missing-figure {a figure of the start-up deck that the run did not print} -body {
+    set folder [copy_case sizing run_startup_missing]
+    set_figure $folder iref_ss.txt finger_charge_fc_ss
+    lassign [sizing_run $folder] status output
+    list $status [string match "*iref_ss.txt: no figure finger_charge_fc_ss*" $output] \
+        [file exists [file join $folder params.tcl]] [file exists [file join $folder predictions.txt]]
+} -result {1 1 0 0}
+
+# A meas that failed leaves ngspice's echo with nothing after the =
+test run-startup-garbled {a start-up figure without its value} -body {
+    set folder [copy_case sizing run_startup_garbled]
+    set path [file join $folder iref_tt.txt]
+    spill $path [string map {"kick_top_ua_tt = 400" "kick_top_ua_tt = "} [slurp $path]]
+    lassign [sizing_run $folder] status output
+    list $status [string match "*iref_tt.txt line 4: cannot parse 'kick_top_ua_tt = '*" $output]
+} -result {1 1}
+
+test run-startup-missing-file {} -body {
+    set folder [copy_case sizing run_startup_no_file]
+    file delete [file join $folder iref_ff.txt]
+    lassign [sizing_run $folder] status output
+    list $status [string match "*iref_ff.txt: no such file*" $output]
+} -result {1 1}
+
+test run-predictions {the printout and predictions.txt of tests/cases/sizing} -body {
+    set folder [copy_case sizing run_predictions]
+    lassign [sizing_run $folder] status output
+    set predictions [sizing::read_figures [file join $folder predictions.txt]]
+    list $status [within [dict get $predictions header_ua_tt] 79.010 0.002] \
+        [within [dict get $predictions headers_ua_tt] 395.05 0.002] \
+        [within [dict get $predictions settling_ns_tt] 28.447 0.001] \
+        [within [dict get $predictions kick_ns_tt] 6.1354 0.001] \
+        [within [dict get $predictions window_ns] 85.009 0.001] \
+        [within [dict get $predictions bypass_ns_ff] 72.0 0.001] \
+        [regexp {kick time +6.14 ns   budget 10 ns   within} $output] \
+        [regexp {tt  4.00 MOhm, 7.89 pF on BIAS_F   corner 5.04 kHz   limit 100 kHz   within} $output] \
+        [regexp {wide   bypass opens at ff   72.0 ns after EN   after the osc window at 50 ns   within} $output]
+} -result {0 1 1 1 1 1 1 1 1 1}
+
+test run-startup-include {the start-up decks' sizes and currents} -body {
+    set folder [file join $work startup]
+    file mkdir $folder
+    lassign [run $script --runs $nominal --startup $folder] status output
+    set text [slurp [file join $folder iref_ss.inc]]
+    list $status [regexp -line {^\.param supply=1.08$} $text] [regexp -line {^option temp = -40$} $text] \
+        [regexp -line {^\.param finger_w=7.5 finger_l=1.5$} $text] \
+        [regexp -line {^\.param finger_current=[0-9.e-]+ core_current=[0-9.e-]+$} $text] \
+        [regexp -line {^\.param kick_w=1.0 kick_l=0.13 filter_w=0.15 filter_l=20.0$} $text] \
+        [lsort [glob -tails -directory $folder *.inc]]
+} -result {0 1 1 1 1 1 {iref_ff.inc iref_ss.inc iref_tt.inc}}
 
 # The committed params.tcl is what make size wrote from the simulations
 test params-committed {build/sizing/params.tcl against design/ringosc/params.tcl at HEAD} -body {

@@ -923,11 +923,310 @@ proc sizing::report {spec stage current laws mix length headroom} {
         }
     }
     puts ""
+}
 
-    # Reference start-up, filter and loop
+# g. Reference start-up, filter and loop
+
+namespace eval sizing {
+    # Corners of the start-up deck, and the band that counts as settled
+    variable startup_corners {tt ss ff}
+    variable settle_band 0.005
+
+    # DR1 gives the kick and the settling of BIAS_P 10 ns. The plan puts the
+    # loop's time constant at 3.2 ns or more (DR5) and the filter corner at
+    # or below 100 kHz, and the bypass must move the header current by well
+    # under 1%, which we hold to 1%.
+    variable kick_budget 10e-9
+    variable settle_limit 10e-9
+    variable loop_plan 3.2e-9
+    variable window_constants 5
+    variable filter_limit 100e3
+    variable injection_limit 1.0
+
+    # The osc bench averages CLK from 30 to 50 ns after EN (the frequency
+    # row of the limits file), so neither bypass may open before 50 ns
+    variable osc_window_end 50e-9
+}
+
+# Currents of the reference at one corner's temperature, with the rounded
+# R1 and R2 and the copy, mirror and tail ratios of the carried sizes
+proc sizing::startup_currents {runs celsius mix} {
+    variable carried
+    variable mirror_unit
+    variable mirror_input_units
+    variable bias_current
+    variable copy_current
+    variable header_fingers
+    set unit [dict get $mix unit]
+    lassign [branch $runs $celsius [expr {[dict get $mix r1_units] * $unit}] \
+        [expr {[dict get $mix r2_units] * $unit}]] branch q1
+    set core_fingers [dict get $carried iref(core_fingers)]
+    set copy_ratio [expr {double([dict get $carried iref(copy_fingers)]) / $core_fingers}]
+    set mirror_ratio [expr {round($bias_current / $copy_current)}]
+    set copy [expr {$branch * $copy_ratio}]
+    set finger [expr {$copy * $mirror_ratio / [diode_fingers]}]
+
+    # TAIL is a unit of the mirror's NMOS, so it takes its share of the copy
+    set tail [dict get $carried iref(tail)]
+    if {[dict get $tail w] != [dict get $mirror_unit w] || [dict get $tail l] != [dict get $mirror_unit l]} {
+        fail "iref(tail) is not a unit of the BIAS_P mirror ($tail against $mirror_unit)"
+    }
+    set tail_current [expr {$copy * [dict get $tail fingers] / ($mirror_input_units * [dict get $mirror_unit fingers])}]
+    set pair_fingers [expr {[dict get $carried iref_pair(units)] * [dict get $carried unit(nmos) fingers]}]
+    return [dict create branch $branch q1 $q1 copy_ratio $copy_ratio mirror_ratio $mirror_ratio \
+        finger $finger header [expr {$finger * $header_fingers}] \
+        core [expr {$branch / $core_fingers}] tail $tail_current \
+        pair [expr {$tail_current / 2 / $pair_fingers}] pair_fingers $pair_fingers]
+}
+
+# Writes iref_CORNER.inc for the start-up decks into FOLDER
+proc sizing::write_startup {folder runs spec mix length} {
+    variable startup_corners
+    variable header_ratio
+    variable carried
+    foreach corner $startup_corners {
+        set celsius [dict get $spec corners $corner temp]
+        set currents [startup_currents $runs $celsius $mix]
+        set kick [dict get $carried iref(kick)]
+        set filter [dict get $carried iref(filter_resistor)]
+        set bypass [dict get $carried iref(bypass)]
+        set ramp [dict get $carried iref(ramp)]
+        set handle [open [file join $folder iref_$corner.inc] w]
+        puts $handle "* Start-up deck sizes and currents at $corner, written by design/ringosc/sizing.tcl"
+        puts $handle ".param supply=[dict get $spec corners $corner vdd]"
+        puts $handle ".param finger_w=[format %.1f [expr {$header_ratio * $length}]] finger_l=[format %.1f $length]"
+        puts $handle ".param finger_current=[format %.5g [dict get $currents finger]]\
+            core_current=[format %.5g [dict get $currents core]]"
+        puts $handle ".param pair_w=[dict get $carried unit(nmos) w] pair_l=[dict get $carried unit(nmos) l]\
+            pair_current=[format %.5g [dict get $currents pair]]"
+        puts $handle ".param mim_side=[dict get $carried iref_cc(w)] ramp_side=[dict get $carried iref(ramp_side)]"
+        puts $handle ".param kick_w=[dict get $kick w] kick_l=[dict get $kick l]\
+            filter_w=[dict get $filter w] filter_l=[dict get $filter l]"
+        puts $handle ".param bypass_w=[dict get $bypass w] bypass_l=[dict get $bypass l]\
+            ramp_w=[dict get $ramp w] ramp_l=[dict get $ramp l]"
+        puts $handle ".control"
+        puts $handle "option temp = [name $celsius]"
+        puts $handle ".endc"
+        close $handle
+    }
+}
+
+# One figure of the start-up deck at CORNER, which must be above zero
+proc sizing::startup_figure {runs corner name} {
+    set value [figure $runs iref_$corner.txt ${name}_$corner]
+    if {$value <= 0} {
+        fail "[file join $runs iref_$corner.txt]: ${name}_$corner is $value, not above zero"
+    }
+    return $value
+}
+
+proc sizing::startup_corner {runs spec mix corner} {
+    variable carried
+    variable headers
+    variable header_fingers
+    variable settle_band
+    set celsius [dict get $spec corners $corner temp]
+    set supply [dict get $spec corners $corner vdd]
+    set currents [startup_currents $runs $celsius $mix]
+    foreach name {finger_vsg_v finger_half_vsg_v finger_gm_us finger_cgg_ff finger_charge_fc
+            core_gm_us core_cgg_ff pair_gm_us mim_ff ramp_mim_ff kick_top_ua kick_bottom_ua
+            filter_mohm ramp_na_0 ramp_na_1 ramp_na_2} {
+        set $name [startup_figure $runs $corner $name]
+    }
+    foreach name {bypass_n_fc bypass_p_fc} {
+        set $name [figure $runs iref_$corner.txt ${name}_$corner]
+    }
+
+    # Capacitance on BIAS_F and on the lines joined by the bypass
+    set line_fingers [expr {$headers * $header_fingers + [dict get $carried iref(kick_sense_fingers)]}]
+    set diode [diode_fingers]
+    set filter_capacitance [expr {[dict get $carried iref(filter_units)] * $mim_ff * 1e-15}]
+    set bias_f [expr {$line_fingers * $finger_cgg_ff * 1e-15 + $filter_capacitance}]
+    set joined [expr {$bias_f + $diode * $finger_cgg_ff * 1e-15}]
+
+    # 1. Kick: charge from VDD to the operating point over the kick's
+    # current, averaged as 1/I over the two ends of the swing
+    set charge [expr {$line_fingers * $finger_charge_fc * 1e-15 + $filter_capacitance * $finger_vsg_v}]
+    set kick_fingers [dict get $carried iref(kick) fingers]
+    set kick_time [expr {$charge * (1e6 / $kick_top_ua + 1e6 / $kick_bottom_ua) / 2 / $kick_fingers}]
+
+    # 2. Settling of BIAS_P after the kick, which stops at half a finger's
+    # current, so BIAS_P has the Vsg difference of full and half current left
+    set conductance [expr {$diode * $finger_gm_us * 1e-6}]
+    set bias_tau [expr {$joined / $conductance}]
+    set error [expr {$finger_vsg_v - $finger_half_vsg_v}]
+    if {$error <= 0} {
+        fail "[file join $runs iref_$corner.txt]: a header finger's Vsg at half current is not below its Vsg"
+    }
+    set square_law [expr {(1 - 1 / sqrt(2)) * 2 * [dict get $currents finger] / ($finger_gm_us * 1e-6)}]
+    set settle [expr {$kick_time + $bias_tau * max(0.0, log($error / $settle_band))}]
+
+    # 3. Reference loop: the opamp's gm into PCORE, the core devices' gm
+    # into the difference of the impedances at B and A
+    set scale [resistance_ratio $runs $celsius]
+    set unit [dict get $mix unit]
+    set r1 [expr {[dict get $mix r1_units] * $unit * $scale}]
+    set r2 [expr {[dict get $mix r2_units] * $unit * $scale}]
+    set emitter [expr {[thermal_voltage $celsius] / [dict get $currents q1]}]
+    set node_a [expr {$emitter * $r2 / ($emitter + $r2)}]
+    set node_b [expr {($r1 + $emitter) * $r2 / ($r1 + $emitter + $r2)}]
+    set core_fingers [dict get $carried iref(core_fingers)]
+    set pcore_fingers [expr {2 * $core_fingers + [dict get $carried iref(copy_fingers)]}]
+    set pcore [expr {[dict get $carried iref_cc(units)] * $mim_ff * 1e-15 + $pcore_fingers * $core_cgg_ff * 1e-15}]
+    set pair_gm [expr {[dict get $currents pair_fingers] * $pair_gm_us * 1e-6}]
+    set core_gm [expr {$core_fingers * $core_gm_us * 1e-6}]
+    set crossing [expr {$pair_gm * $core_gm * ($node_b - $node_a) / $pcore / (2 * acos(-1))}]
+
+    # 4. Filter corner
+    set resistance [expr {$filter_mohm * 1e6 / [dict get $carried iref(filter_resistor) fingers]}]
+    set corner_frequency [expr {1 / (2 * acos(-1) * $resistance * $bias_f)}]
+
+    # 5. Bypass release: each switch gives BIAS_F half its channel charge
+    # and its overlap's share, NMOS negative and PMOS positive
+    set bypass_fingers [dict get $carried iref(bypass) fingers]
+    set injected [expr {$bypass_fingers * ($bypass_n_fc + $bypass_p_fc) * 1e-15}]
+    set step [expr {$injected / $bias_f}]
+    set injection [expr {100 * $finger_gm_us * 1e-6 / [dict get $currents finger] * abs($step)}]
+
+    # Ramp to an inverter's threshold at VDD/2, Simpson's rule over the
+    # ramp device's current at 0, VDD/4 and VDD/2, from the end of the strong
+    # start, which we take at EN. The narrow bypass's ramp starts when the
+    # wide one opens and has the same device and capacitor.
+    set ramp [expr {$ramp_mim_ff * 1e-15 * $supply / 2 / 6 \
+        * (1 / $ramp_na_0 + 4 / $ramp_na_1 + 1 / $ramp_na_2) * 1e9 / [dict get $carried iref(ramp) fingers]}]
+
+    return [dict create celsius $celsius supply $supply currents $currents \
+        line_fingers $line_fingers charge $charge \
+        kick_top [expr {$kick_fingers * $kick_top_ua * 1e-6}] kick_bottom [expr {$kick_fingers * $kick_bottom_ua * 1e-6}] \
+        kick_time $kick_time joined $joined conductance $conductance bias_tau $bias_tau error $error \
+        square_law $square_law settle $settle \
+        node_a $node_a node_b $node_b pcore $pcore pair_gm $pair_gm core_gm $core_gm \
+        crossing $crossing loop_tau [expr {1 / (2 * acos(-1) * $crossing)}] \
+        resistance $resistance bias_f $bias_f corner_frequency $corner_frequency \
+        injected_n [expr {$bypass_fingers * $bypass_n_fc * 1e-15}] \
+        injected_p [expr {$bypass_fingers * $bypass_p_fc * 1e-15}] \
+        step $step injection $injection wide $ramp narrow [expr {2 * $ramp}]]
+}
+
+proc sizing::startup {runs spec mix} {
+    variable startup_corners
+    variable window_constants
+    set corners {}
+    set slowest {}
+    foreach corner $startup_corners {
+        set figures [startup_corner $runs $spec $mix $corner]
+        dict set corners $corner $figures
+        if {$slowest eq "" || [dict get $figures loop_tau] > [dict get $corners $slowest loop_tau]} {
+            set slowest $corner
+        }
+    }
+    return [dict create corners $corners slowest $slowest \
+        window [expr {$window_constants * [dict get $corners $slowest loop_tau]}]]
+}
+
+proc sizing::report_startup {startup} {
+    variable carried
+    variable kick_budget
+    variable settle_limit
+    variable settle_band
+    variable loop_plan
+    variable window_constants
+    variable filter_limit
+    variable injection_limit
+    variable osc_window_end
+    set corners [dict get $startup corners]
+
     puts "Reference start-up, filter and loop"
-    puts "  kick, settling, bypass, loop time constant, filter corner and charge injection:"
-    puts "  not derived by this script yet (architecture.md, Current reference)"
+    foreach corner {ss tt} {
+        set c [dict get $corners $corner]
+        puts [format "  %s, %s C, %s V" $corner [name [dict get $c celsius]] [dict get $c supply]]
+        puts [format "    charge on BIAS_F, %d fingers and %d MIM units   %.2f pC" \
+            [dict get $c line_fingers] [dict get $carried iref(filter_units)] [expr {[dict get $c charge] * 1e12}]]
+        puts [format "    kick current, BIAS_F at VDD and at its point   %.0f and %.0f uA" \
+            [expr {[dict get $c kick_top] * 1e6}] [expr {[dict get $c kick_bottom] * 1e6}]]
+        puts [format "    kick time                                %.2f ns   budget %.0f ns   %s" \
+            [expr {[dict get $c kick_time] * 1e9}] [expr {$kick_budget * 1e9}] \
+            [verdict [dict get $c kick_time] {} $kick_budget]]
+        puts [format "    BIAS_P time constant                     %.2f ns (%.2f pF over %.2f mS)" \
+            [expr {[dict get $c bias_tau] * 1e9}] [expr {[dict get $c joined] * 1e12}] \
+            [expr {[dict get $c conductance] * 1e3}]]
+        puts [format "    error when the kick stops                %.1f mV (square law %.1f mV)" \
+            [expr {[dict get $c error] * 1e3}] [expr {[dict get $c square_law] * 1e3}]]
+        puts [format "    BIAS_P within %.0f mV after EN             %.2f ns   limit %.0f ns   %s" \
+            [expr {$settle_band * 1e3}] [expr {[dict get $c settle] * 1e9}] [expr {$settle_limit * 1e9}] \
+            [verdict [dict get $c settle] {} $settle_limit]]
+    }
+    puts "  reference loop (opamp gm, core gm, Z(B) - Z(A), C on PCORE)"
+    foreach corner {tt ss ff} {
+        set c [dict get $corners $corner]
+        puts [format "    %s, %s C  %.1f uS, %.1f uS, %.2f kOhm, %.2f pF   crossover %.2f MHz, time constant %.2f ns (plan %.1f ns or more)" \
+            $corner [name [dict get $c celsius]] [expr {[dict get $c pair_gm] * 1e6}] \
+            [expr {[dict get $c core_gm] * 1e6}] [expr {([dict get $c node_b] - [dict get $c node_a]) / 1e3}] \
+            [expr {[dict get $c pcore] * 1e12}] [expr {[dict get $c crossing] / 1e6}] \
+            [expr {[dict get $c loop_tau] * 1e9}] [expr {$loop_plan * 1e9}]]
+    }
+    puts [format "    earliest start of the drift and push windows, %d time constants at %s   %.1f ns" \
+        $window_constants [dict get $startup slowest] [expr {[dict get $startup window] * 1e9}]]
+    puts "  filter"
+    foreach corner {tt ss ff} {
+        set c [dict get $corners $corner]
+        puts [format "    %s  %.2f MOhm, %.2f pF on BIAS_F   corner %.2f kHz   limit %.0f kHz   %s" \
+            $corner [expr {[dict get $c resistance] / 1e6}] [expr {[dict get $c bias_f] * 1e12}] \
+            [expr {[dict get $c corner_frequency] / 1e3}] [expr {$filter_limit / 1e3}] \
+            [verdict [dict get $c corner_frequency] {} $filter_limit]]
+    }
+    puts "  bypass release"
+    foreach corner {tt ss ff} {
+        set c [dict get $corners $corner]
+        puts [format "    %s  charge on BIAS_F %+.2f fC (NMOS %+.2f, PMOS %+.2f), step %+.3f mV   header current %.2f%%   limit %.0f%%   %s" \
+            $corner [expr {([dict get $c injected_n] + [dict get $c injected_p]) * 1e15}] \
+            [expr {[dict get $c injected_n] * 1e15}] [expr {[dict get $c injected_p] * 1e15}] \
+            [expr {[dict get $c step] * 1e3}] [dict get $c injection] $injection_limit \
+            [verdict [dict get $c injection] {} $injection_limit]]
+    }
+    foreach corner {ff ss} {
+        set c [dict get $corners $corner]
+        set limit [expr {$corner eq "ff" ? $osc_window_end : ""}]
+        foreach which {wide narrow} {
+            set text [format "    %-6s bypass opens at %s   %.1f ns after EN" $which $corner [expr {[dict get $c $which] * 1e9}]]
+            if {$limit ne ""} {
+                append text [format "   after the osc window at %.0f ns   %s" [expr {$limit * 1e9}] \
+                    [verdict [dict get $c $which] $limit {}]]
+            }
+            puts $text
+        }
+    }
+}
+
+# Predictions for the reference benches, NAME = VALUE a line
+proc sizing::write_predictions {path startup} {
+    variable headers
+    set corners [dict get $startup corners]
+    set typical [dict get $corners tt]
+    set lines [list \
+        [format "header_ua_tt = %.3f" [expr {[dict get $typical currents header] * 1e6}]] \
+        [format "headers_ua_tt = %.3f" [expr {$headers * [dict get $typical currents header] * 1e6}]]]
+    foreach corner {tt ss} {
+        set c [dict get $corners $corner]
+        lappend lines [format "kick_ns_$corner = %.3f" [expr {[dict get $c kick_time] * 1e9}]]
+        lappend lines [format "bias_tau_ns_$corner = %.3f" [expr {[dict get $c bias_tau] * 1e9}]]
+        lappend lines [format "settling_ns_$corner = %.3f" [expr {[dict get $c settle] * 1e9}]]
+    }
+    foreach corner {tt ss ff} {
+        set c [dict get $corners $corner]
+        lappend lines [format "loop_tau_ns_$corner = %.3f" [expr {[dict get $c loop_tau] * 1e9}]]
+        lappend lines [format "filter_khz_$corner = %.4g" [expr {[dict get $c corner_frequency] / 1e3}]]
+        lappend lines [format "injection_percent_$corner = %.4f" [dict get $c injection]]
+    }
+    lappend lines [format "window_ns = %.3f" [expr {[dict get $startup window] * 1e9}]]
+    foreach corner {ff ss} {
+        set c [dict get $corners $corner]
+        lappend lines [format "bypass_ns_$corner = %.2f" [expr {[dict get $c wide] * 1e9}]]
+        lappend lines [format "narrow_ns_$corner = %.2f" [expr {[dict get $c narrow] * 1e9}]]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
 }
 
 proc sizing::main {arguments} {
@@ -936,7 +1235,7 @@ proc sizing::main {arguments} {
         --limits [file join $root signoff texring.limits.toml] \
         --runs [file join $root build sizing] \
         --params [file join $root design ringosc params.tcl] \
-        --sizes {} --stage {}]
+        --sizes {} --stage {} --startup {} --predictions {}]
     if {[llength $arguments] % 2} {
         fail "options come in pairs, got '$arguments'"
     }
@@ -966,13 +1265,24 @@ proc sizing::main {arguments} {
     }
     set mix [mix $runs $spec [dict get $laws tt current_slope]]
     set length [header_length $runs $spec]
+    if {[dict get $options --startup] ne ""} {
+        write_startup [dict get $options --startup] $runs $spec $mix [dict get $length length]
+        return
+    }
     set headroom {}
     foreach end {slow fast} {
         dict set headroom $end [headroom $runs $spec $end [dict get $length candidate]]
     }
+    set startup [startup $runs $spec $mix]
     report $spec $stage $current $laws $mix $length $headroom
+    report_startup $startup
     write_params [dict get $options --params] $stage [dict get $length length] $mix
-    puts "\nwrote [dict get $options --params]"
+    set predictions [dict get $options --predictions]
+    if {$predictions eq ""} {
+        set predictions [file join $runs predictions.txt]
+    }
+    write_predictions $predictions $startup
+    puts "\nwrote [dict get $options --params] and $predictions"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
