@@ -27,6 +27,9 @@ The runs come from ngspice decks in ``benches/sizing/``. Each deck runs one thre
    * - ``ring_tt.sp``, ``ring_ss.sp``, ``ring_ff.sp``
      - the stand-in ring at constant current, one header of each candidate length into the ring's VR with its gate set by the 50 uA diode, and the input side of the cascoded NMOS mirror at 10 uA, at -40, 27 and 125 C
      - frequency and VR at 400 uA (and at 360 and 440 uA at 27 C), header current, Vdsat and diode Vsg at each supply, Vgs and Vdsat of the mirror's units
+   * - ``iref_tt.sp``, ``iref_ss.sp``, ``iref_ff.sp``
+     - single devices of the reference at its corner's temperature and supply (tt, 27 C, 1.2 V; ss, -40 C, 1.08 V with wcs capacitors; ff, 125 C, 1.32 V with bcs capacitors), at the currents the script derives
+     - the figures of the start-up section below
 
 The stand-in ring has five inverters on one shared rail VR. Each inverter is a PMOS of N fingers from VR, with its body on VR, and an NMOS of N fingers to VSS. It starts from ``.ic`` on the ring nodes without ``uic``, so the DC point sets VR and the gate lines before the nodes are released.
 
@@ -41,13 +44,28 @@ The script works in this order.
 4. The R2/R1 mix of the reference at TT. The branch current is I = Vt ln 8 / R1 + Vbe(Q1) / R2 at 10 uA, with Vbe taken at Q1's own current and both resistors following the rppd unit's measured change with temperature. The script solves for R1 and R2, then keeps the whole unit counts either side whose slope comes nearest the target.
 5. The header length. For each candidate and each push point, the pushing is alpha times the change of the header current when VDD steps by 60 mV at the ring's VR, scaled to 100 mV. The script keeps the shortest length whose worst pushing is at most half the pushing row (1.5% per 100 mV), which leaves the other half to the reference (design review L2). It fails if no candidate meets that.
 6. The headroom, Vds - Vdsat, of the header and of the four devices of the BIAS_P branch's cascoded NMOS mirror at SS, -40 C, 1.08 V and at FF, 125 C, 1.32 V, beside the 50 mV margin of design review L4. Vdsat is PSP's ``vdss``. The kit's subcircuit holds one OSDI instance named ``Nsg13_lv_nmos``, and ngspice names it by the path of subcircuit instances above it, so the REFERENCE unit's figure is ``@n.xstack.xreference.nsg13_lv_nmos[vdss]``. Both sides of the mirror run at one current density, so OUTPUT sits at REFERENCE's Vgs and CASCODE_OUT takes what is left up to BIAS_P.
+7. The start-up, the filter and the loop of the reference, described in the next section.
 
-The start-up, filter and loop of the reference (kick, settling, bypass, loop time constant, filter corner and charge injection) are not derived yet. The script keeps a section for them in its printout.
+Start-up, filter and loop of the reference
+------------------------------------------
+
+These hand calculations check the reference of ``cells/iref.spice`` against design review DR1, DR5 and L5. They take the chosen header finger, the rounded R1 and R2, and the branch and Q1 currents that the script derives at each corner's temperature, and they add device figures from the start-up decks. The script writes one include a corner (``build/sizing/iref_tt.inc`` and its twins) with the sizes and currents, and ``benches/sizing/iref_corner.inc`` measures one device of each kind there. A header finger is diode connected at its share of the BIAS_P current (the branch current doubled by the copy, multiplied by five in the mirror and shared by the diode's 20 fingers) and at half of it. Its gate capacitance and the MIM units come from a 1 MHz AC run, the diodes' conductances from a 1 kHz AC run, and the gate charge of a header finger from a 100 ns transient in which its gate falls from VDD.
+
+The models are these.
+
+1. The kick removes the charge of BIAS_F, that is the gate charge of the five headers and the kick sense (81 fingers) from VDD to the diode's Vsg, plus the four filter units at that voltage. Its time is this charge times the mean of 1/I of the kick device (gate on VDD) with BIAS_F at VDD and at its operating point. The diode's own 20 fingers on BIAS_P are left to the branch's mirror and not counted.
+2. After the kick, BIAS_P and BIAS_F, joined by the bypass, settle with the time constant of their capacitance (101 fingers at their operating point and the four units) over the diode's conductance. The kick stops when the kick sense, one header finger, carries the current of KICK_REFERENCE, half of a finger's share. So BIAS_P still has the difference of the diode finger's Vsg at full and at half current to go, and it comes within 5 mV of its final value after another time constant times ln of that difference over 5 mV. The square law gives (1 - 1/sqrt 2) of the overdrive 2I/gm for that difference, and the script prints it beside the measured one.
+3. The reference loop crosses over at f_c = gm_pair gm_core (Z_B - Z_A) / (2 pi C_PCORE). Here gm_pair is one side of the opamp pair at half the tail current with the boost off, gm_core is CORE_A's, Z_A is r_e1 || R2, Z_B is (R1 + r_e2) || R2 with r_e = Vt / I_Q1 for Q1 and for the whole Q2 array, and C_PCORE is iref_cc plus the 16 core and copy fingers. The capacitor on node A is not in this model. The loop's time constant is 1 / (2 pi f_c), and the drift and push windows may start five of them after the kick at the slowest corner.
+4. The filter's corner is 1 / (2 pi R C), with R the small-signal resistance of FILTER_R between two ends held at BIAS_P's operating point and C the capacitance on BIAS_F (81 fingers and four units).
+5. When the wide bypass opens, each switch gives BIAS_F the charge that flows out of its BIAS_F end while its gate swings off with both ends held at BIAS_P, which is half its channel charge and its overlap's share. The NMOS gives negative charge and the PMOS positive charge, and the script counts their sum. That charge over the capacitance on BIAS_F is the step of BIAS_F, and the step times gm/I of a header finger is the change of the header current.
+6. Each bypass opens when its ramp crosses an inverter's threshold, taken as VDD/2. The ramp device (gate low) charges a MIM unit of ``iref(ramp_side)``, and the script integrates 1/I over the ramp with Simpson's rule from the device's current at 0, VDD/4 and VDD/2. The wide bypass's ramp starts when the strong start ends, which we take at EN, and the narrow bypass's ramp starts when the wide bypass opens, so it opens after twice the ramp time.
+
+The script prints each figure beside its limit, and writes the figures the reference benches compare with simulation to ``build/sizing/predictions.txt``, one ``name = value`` a line. ``header_ua_tt`` is one header's current at TT and ``headers_ua_tt`` the sum of the five, and ``settling_ns_tt`` and ``settling_ns_ss`` are the times from EN until BIAS_P is within 5 mV.
 
 Running it
 ----------
 
-``make size`` runs everything into ``build/sizing/`` in four steps, two decks at a time. The script first writes the deck sizes and points (``sizes.inc``), then the charge and reference decks run, then the script sets the stage (``stage.inc``), which the three ring decks need, and last the script derives the rest, prints ``build/sizing/report.txt`` and writes ``build/sizing/params.tcl``. On commit 580a00c the whole run took 29 s of wall time, two decks at a time.
+``make size`` runs everything into ``build/sizing/`` in five steps, two decks at a time. The script first writes the deck sizes and points (``sizes.inc``), then the charge and reference decks run, then the script sets the stage (``stage.inc``), which the three ring decks need. After the ring decks the script writes the start-up includes, and after the start-up decks it derives the rest, prints ``build/sizing/report.txt`` and writes ``build/sizing/params.tcl`` and ``build/sizing/predictions.txt``. On commit 26b050c ``make test-sizing`` from an empty ``build/sizing/`` took 36 s of wall time, the sizing runs and the tests together. On commit 580a00c the whole run took 29 s of wall time, two decks at a time.
 
 ``make size`` does not touch the committed file. ``make test-sizing`` holds ``design/ringosc/params.tcl`` to the file that ``make size`` wrote, as ``tests/schematics.test`` does for the schematics, so after a change of the script or the decks we copy ``build/sizing/params.tcl`` over it and commit both.
 
@@ -104,3 +122,79 @@ These figures come from ``make size`` and ``make ring-push`` on commit 580a00c. 
 The ring-push run gave 0.29 to 1.30% per 100 mV over the twelve points, all within the limit, with the worst at ss, -40 C, 1.08 V, where the script also puts it. The predicted drift of each corner's ring with the TT reference stays within 2.3%, but that uses the reference's typical HBT and resistor models at every corner.
 
 Two figures are still open. First, the rounded R1 and R2 give 9.70 uA instead of 10 uA, which moves the predicted frequency at TT to 0.930 GHz. Second, at FF, 125 C, 1.32 V the mirror's REFERENCE and OUTPUT have only 3 mV between Vgs (0.164 V) and Vdsat (0.161 V), and CASCODE_IN 25 mV, all below the 50 mV margin. At SS, -40 C, 1.08 V every device keeps at least 72 mV.
+
+Start-up figures
+~~~~~~~~~~~~~~~~
+
+These figures come from ``make test-sizing`` on commit 26b050c, which ran ``make size`` from an empty ``build/sizing/``. The header current predicted at TT is 77.6 uA a header, 388.2 uA for five.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C, 1.2 V
+     - ss, -40 C, 1.08 V
+     - ff, 125 C, 1.32 V
+     - Limit
+   * - charge on BIAS_F
+     - 2.13 pC
+     - 2.28 pC
+     -
+     -
+   * - kick current, BIAS_F at VDD and at its operating point
+     - 401 and 365 uA
+     - 231 and 204 uA
+     -
+     -
+   * - kick time
+     - 5.57 ns
+     - 10.52 ns
+     -
+     - 10 ns (DR1)
+   * - BIAS_P time constant after the kick
+     - 8.58 ns (9.57 pF, 1.12 mS)
+     - 7.32 ns (9.71 pF, 1.33 mS)
+     -
+     -
+   * - distance to go when the kick stops
+     - 52.9 mV
+     - 46.4 mV
+     -
+     -
+   * - BIAS_P within 5 mV of its final value
+     - 25.79 ns after EN
+     - 26.83 ns after EN
+     -
+     - 10 ns (DR1)
+   * - loop crossover and time constant
+     - 15.42 MHz, 10.32 ns
+     - 22.37 MHz, 7.11 ns
+     - 9.70 MHz, 16.41 ns
+     - at least 3.2 ns in the plan (DR5)
+   * - filter resistance and capacitance on BIAS_F
+     - 3.76 MOhm, 7.80 pF
+     - 35.86 MOhm, 7.92 pF
+     - 2.48 MOhm, 7.57 pF
+     -
+   * - filter corner
+     - 5.42 kHz
+     - 0.56 kHz
+     - 8.49 kHz
+     - at most 100 kHz
+   * - charge the wide bypass leaves on BIAS_F (NMOS, PMOS)
+     - -4.68 fC (-29.05, +24.38)
+     - -5.73 fC (-26.20, +20.47)
+     - -0.35 fC (-31.67, +31.32)
+     -
+   * - step of BIAS_F and change of the header current
+     - -0.600 mV, 0.69%
+     - -0.723 mV, 0.94%
+     - -0.047 mV, 0.05%
+     - 1%
+   * - wide and narrow bypass open
+     -
+     - 100.4 and 200.8 ns after EN
+     - 72.7 and 145.5 ns after EN
+     - after 50 ns at ff
+
+The kick at ss just misses its budget, and BIAS_P settles well past DR1's limit at both corners, mostly in the tail of the time constant after the kick. The slowest loop, at ff, puts the earliest start of the drift and push windows five time constants, 82.0 ns, after the kick, so by this model the 35 ns transients of DR5 end before the loop has settled. The filter corner and the bypass release meet their limits. The bypass figure at ss, however, rests on the NMOS and PMOS charges cancelling down to about a fifth of either, and the NMOS charge alone would move the header current by about 4%. The simulated figures of the same reference belong to the reference benches (``benches/iref/``), which read ``predictions.txt``.
