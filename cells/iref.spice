@@ -98,7 +98,7 @@ XNARROW_N NARROWB NARROW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XNARROW_P NARROWB NARROW VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XNARROW_SWITCH_N BIAS_F NARROW BIAS_P VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XNARROW_SWITCH_P BIAS_F NARROWB BIAS_P BIAS_P sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XFILTER_R BIAS_F VSS BIAS_P VDD sg13_lv_pmos w=0.15u l=20.0u ng=1 m=1
+XFILTER_R BIAS_F VSS BIAS_P VDD sg13_lv_pmos w=0.15u l=2.0u ng=1 m=1
 XCF1 BIAS_F VDD cap_cmim w=10.0u l=10.0u
 XCF2 BIAS_F VDD cap_cmim w=10.0u l=10.0u
 XCF3 BIAS_F VDD cap_cmim w=10.0u l=10.0u

@@ -77,4 +77,4 @@ set iref(ramp_side) 5.0
 set iref(slow_edge) {w 0.15 l 2.0 fingers 1}
 set iref(bypass) {w 40.0 l 0.13 fingers 1}
 set iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
-set iref(filter_resistor) {w 0.15 l 20.0 fingers 1}
+set iref(filter_resistor) {w 0.15 l 2.0 fingers 1}

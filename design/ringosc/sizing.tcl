@@ -92,7 +92,7 @@ namespace eval sizing {
         iref(slow_edge) {w 0.15 l 2.0 fingers 1}
         iref(bypass) {w 40.0 l 0.13 fingers 1}
         iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
-        iref(filter_resistor) {w 0.15 l 20.0 fingers 1}
+        iref(filter_resistor) {w 0.15 l 2.0 fingers 1}
     }
 
     variable boltzmann_over_charge 8.617333262e-5
