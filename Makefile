@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push clean
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push iref-law iref-start iref-fault test-iref clean
 
 all: signoff
 
@@ -87,7 +87,7 @@ SIZING_RUNS := $(SIZING)/reference.txt $(SIZING_CORNERS:%=$(SIZING)/ring_%.txt)
 
 size:
 	@mkdir -p $(SIZING)
-	$(MAKE) --no-print-directory -j2 $(SIZING)/params.tcl
+	$(MAKE) --no-print-directory -j2 $(SIZING)/params.tcl $(SIZING)/law.txt
 
 $(SIZING)/sizes.inc: $(SIZING_SCRIPT) signoff/texring.limits.toml
 	@mkdir -p $(SIZING)
@@ -104,8 +104,9 @@ $(SIZING)/ring_%.txt: benches/sizing/ring_%.sp benches/sizing/ring_corner.inc be
 	@rm -f $@
 	ngspice -b $< > $(SIZING)/ring_$*.out 2>&1 || { tail -20 $(SIZING)/ring_$*.out; exit 1; }
 
-$(SIZING)/params.tcl: $(SIZING)/charge.txt $(SIZING_RUNS)
-	tclsh $(SIZING_SCRIPT) --params $@ > $(SIZING)/report.txt || { cat $(SIZING)/report.txt; rm -f $@; exit 1; }
+$(SIZING)/params.tcl $(SIZING)/law.txt &: $(SIZING)/charge.txt $(SIZING_RUNS)
+	tclsh $(SIZING_SCRIPT) --params $(SIZING)/params.tcl --law $(SIZING)/law.txt > $(SIZING)/report.txt \
+		|| { cat $(SIZING)/report.txt; rm -f $(SIZING)/params.tcl $(SIZING)/law.txt; exit 1; }
 	@cat $(SIZING)/report.txt
 
 # Stand-in ring with an ideal BIAS_P current at the sizes of params.tcl,
@@ -124,11 +125,60 @@ $(RING_PUSH)/%.txt: benches/sizing/%.sp benches/sizing/ring_push.inc benches/siz
 	@rm -f $@
 	ngspice -b $< > $(RING_PUSH)/$*.out 2>&1 || { tail -20 $(RING_PUSH)/$*.out; exit 1; }
 
+# The reference's benches on the schematics, with the ring as five headers
+# into a fixed VR (doc/iref.rst). A point outside its limit is printed as a
+# miss row and lets the target pass; a run that cannot be read fails.
+IREF := build/iref
+IREF_CHECK := $(PYTHON_EXE) benches/iref/reference.py
+IREF_CORNERS := tt ss ff sf fs
+IREF_POINTS := tt ss ff sf fs ss_high ff_cold
+IREF_LAW_RUNS := $(IREF_CORNERS:%=$(IREF)/law_%.out)
+IREF_START_RUNS := $(IREF_POINTS:%=$(IREF)/start_%.out)
+IREF_FAULT := $(IREF)/fault
+
+iref-law: size schematics
+	@mkdir -p $(IREF)
+	$(MAKE) --no-print-directory -j2 $(IREF_LAW_RUNS)
+	@status=0; $(IREF_CHECK) law --runs $(IREF) --law $(SIZING)/law.txt --misses $(IREF)/law_misses.txt \
+		|| status=$$?; test $$status = 0 -o $$status = 2
+
+iref-start: schematics
+	@mkdir -p $(IREF)
+	$(MAKE) --no-print-directory -j2 $(IREF_START_RUNS)
+	@status=0; $(IREF_CHECK) start --runs $(IREF) --misses $(IREF)/start_misses.txt \
+		|| status=$$?; test $$status = 0 -o $$status = 2
+
+# The law bench on a patched copy of benches/, cells/ and design/, never on
+# the working tree
+iref-fault: size
+	rm -rf $(IREF_FAULT)
+	@mkdir -p $(IREF_FAULT)/tree
+	cp -r benches cells design $(IREF_FAULT)/tree/
+	patch -s -p1 -d $(IREF_FAULT)/tree < tests/faults/hbt_ratio_1to1.patch
+	cd $(IREF_FAULT)/tree && tclsh design/ringosc/schematics.tcl
+	@mkdir -p $(IREF_FAULT)/tree/$(IREF)
+	$(MAKE) --no-print-directory -j2 -C $(IREF_FAULT)/tree -f $(CURDIR)/Makefile $(IREF_LAW_RUNS)
+	@status=0; $(IREF_CHECK) fault --runs $(IREF_FAULT)/tree/$(IREF) --law $(SIZING)/law.txt \
+		--npn $(IREF_FAULT)/tree/cells/iref_npn.spice --misses $(IREF)/fault_misses.txt \
+		|| status=$$?; test $$status = 0 -o $$status = 2
+
+$(IREF)/law_%.out: benches/iref/law_%.sp benches/iref/law.inc benches/iref/reference.inc $(SCHEMATICS) cells/iref.spice
+	@rm -f $@
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+$(IREF)/start_%.out: benches/iref/start_%.sp benches/iref/start.inc benches/iref/reference.inc $(SCHEMATICS) cells/iref.spice
+	@rm -f $@ $(IREF)/start_$*.wave
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+test-iref:
+	@mkdir -p build/tests
+	$(PYTHON_EXE) tests/iref.py
+
 test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push signoff
+test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-iref iref-law iref-start iref-fault signoff
 
 clean:
 	rm -rf build

@@ -49,6 +49,8 @@ Running it
 
 ``make size`` runs everything into ``build/sizing/`` in four steps, two decks at a time. The script first writes the deck sizes and points (``sizes.inc``), then the charge and reference decks run, then the script sets the stage (``stage.inc``), which the three ring decks need, and last the script derives the rest, prints ``build/sizing/report.txt`` and writes ``build/sizing/params.tcl``. On commit 580a00c the whole run took 29 s of wall time, two decks at a time.
 
+The last step also writes ``build/sizing/law.txt``, which holds the rounded design's branch current, the header current it gives and its slope, for the reference's law bench (``doc/iref.rst``).
+
 ``make size`` does not touch the committed file. ``make test-sizing`` holds ``design/ringosc/params.tcl`` to the file that ``make size`` wrote, as ``tests/schematics.test`` does for the schematics, so after a change of the script or the decks we copy ``build/sizing/params.tcl`` over it and commit both.
 
 ``make ring-push`` is the stand-in ring's own test of design review L2. It reads the stage, the header unit and the finger counts from ``params.tcl`` through ``checks/ring_push.tcl``, runs the ring fed by five headers from an ideal 50 uA BIAS_P diode at every push point and at its stepped supply (``benches/sizing/ring_push_tt.sp`` and its ss and ff twins), and at TT, 27 C, 1.2 V (``ring_nominal.sp``). The checker prints the pushing of each point and fails above 1.5% per 100 mV, on a ring that stopped at either supply, and on a missing or garbled run file. On the same commit it took 29 s. ``make test`` runs both targets.

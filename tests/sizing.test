@@ -340,6 +340,27 @@ test run-every-key {the written file keeps every key of the hand-written one and
     interp delete $sizes
 } -result {{} {w 4.0 l 1.0 fingers 2} 10}
 
+# The law of tests/cases/sizing's rounded mix (reference-mix): 9.8763 uA,
+# so 400 uA x 0.98763 = 395.05 uA of header current, -772.57 ppm/K against
+# the -757.58 ppm/K asked at TT
+test run-law {the rounded design's law for the reference's benches} -body {
+    set folder [copy_case sizing run_law]
+    lassign [run $script --runs $folder --params [file join $folder params.tcl] \
+        --law [file join $folder law.txt]] status output
+    set law [sizing::read_figures [file join $folder law.txt]]
+    list $status [dict keys $law] [within [dict get $law branch_ua] 9.8763 0.002] \
+        [within [dict get $law header_ua] 395.05 0.002] [within [dict get $law slope_ppm_k] -772.57 0.002] \
+        [within [dict get $law target_ppm_k] -757.58 0.001]
+} -result {0 {branch_ua header_ua slope_ppm_k target_ppm_k} 1 1 1 1}
+
+test run-law-not-written {a failed run writes no law} -body {
+    set folder [copy_case sizing run_law_missing]
+    file delete [file join $folder reference.txt]
+    lassign [run $script --runs $folder --params [file join $folder params.tcl] \
+        --law [file join $folder law.txt]] status output
+    list $status [string match "*reference.txt: no such file*" $output] [file exists [file join $folder law.txt]]
+} -result {1 1 0}
+
 test run-header-past {1.51% at 1.5 um writes 10/2 um header fingers} -body {
     set folder [copy_case sizing run_header_past]
     set_figure $folder ring_ss.txt header_ua_ss_-40_1.14_3 [stepped 1.51]

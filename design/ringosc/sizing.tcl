@@ -794,6 +794,20 @@ proc sizing::write_params {path stage length mix} {
     close $handle
 }
 
+# Writes the rounded design's branch current and temperature law, which the
+# reference's benches compare with simulation
+proc sizing::write_law {path mix laws} {
+    variable header_current
+    variable branch_current
+    set branch [dict get $mix branch]
+    set handle [open $path w]
+    puts $handle [format "branch_ua = %.4f" [expr {$branch * 1e6}]]
+    puts $handle [format "header_ua = %.3f" [expr {$header_current * 1e6 * $branch / $branch_current}]]
+    puts $handle [format "slope_ppm_k = %.2f" [expr {1e6 * [dict get $mix slope]}]]
+    puts $handle [format "target_ppm_k = %.2f" [expr {1e6 * [dict get [dict get $laws tt] current_slope]}]]
+    close $handle
+}
+
 proc sizing::report {spec stage current laws mix length headroom} {
     variable header_current
     variable header_ratio
@@ -902,7 +916,7 @@ proc sizing::main {arguments} {
         --limits [file join $root signoff texring.limits.toml] \
         --runs [file join $root build sizing] \
         --params [file join $root design ringosc params.tcl] \
-        --sizes {} --stage {}]
+        --sizes {} --stage {} --law {}]
     if {[llength $arguments] % 2} {
         fail "options come in pairs, got '$arguments'"
     }
@@ -939,6 +953,10 @@ proc sizing::main {arguments} {
     report $spec $stage $current $laws $mix $length $headroom
     write_params [dict get $options --params] $stage [dict get $length length] $mix
     puts "\nwrote [dict get $options --params]"
+    if {[dict get $options --law] ne ""} {
+        write_law [dict get $options --law] $mix $laws
+        puts "wrote [dict get $options --law]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,13 @@
+* Temperature law of the header current, ss MOS corner with worst-case resistors, capacitors and HBTs
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+
+.control
+set vr_cold = 0.83
+set vr_hot = 0.83
+.endc
+
+.include benches/iref/law.inc
+.end

@@ -1,0 +1,13 @@
+* Temperature law of the header current, tt MOS corner with typical passives
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+.control
+set vr_cold = 0.76
+set vr_hot = 0.76
+.endc
+
+.include benches/iref/law.inc
+.end

@@ -1,0 +1,408 @@
+"""Figures of the reference's benches against the sizing script's law and the design review's limits."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+TEMPERATURES = [-40, 27, 125]
+SUPPLIES = [1.08, 1.2, 1.32]
+NOMINAL_TEMPERATURE = 27
+NOMINAL_SUPPLY = 1.2
+
+# The ring's fixed VR at each corner, at -40 and at 125 C, linear between
+RAILS = {"tt": (0.76, 0.76), "ss": (0.83, 0.83), "ff": (0.71, 0.65), "sf": (0.76, 0.76), "fs": (0.76, 0.76)}
+RAIL_TOLERANCE_V = 0.0005
+
+# Law: a slope 150 ppm/K off the asked one moves the frequency by at most
+# 0.79 x 150 ppm/K x 98 K = 1.2% at 125 C, which the sizing script's worst
+# predicted drift (2.24% at ss, 125 C) leaves room for under the 4% row
+SLOPE_TOLERANCE_PPM_K = 150
+PREDICTED_TOLERANCE = 0.15
+
+# Start-up points: corner, temperature, supply, VR and the limits that apply
+START_POINTS = {
+    "tt": {"corner": "tt", "celsius": 27, "supply": 1.2, "rail": 0.76, "limits": ["settling", "final"]},
+    "ss": {"corner": "ss", "celsius": -40, "supply": 1.08, "rail": 0.83, "limits": ["settling", "early", "final"]},
+    "ff": {"corner": "ff", "celsius": 125, "supply": 1.32, "rail": 0.65, "limits": ["final"]},
+    "sf": {"corner": "sf", "celsius": 27, "supply": 1.2, "rail": 0.76, "limits": ["final"]},
+    "fs": {"corner": "fs", "celsius": 27, "supply": 1.2, "rail": 0.76, "limits": ["final"]},
+    "ss_high": {"corner": "ss", "celsius": -40, "supply": 1.32, "rail": 0.83, "limits": ["final"]},
+    "ff_cold": {"corner": "ff", "celsius": -40, "supply": 1.32, "rail": 0.71, "limits": ["early", "final"]},
+}
+RUN_NS = 600
+STOP_TOLERANCE_NS = 0.001
+SETTLING_BAND_V = 0.005
+SETTLING_LIMIT_NS = 10
+EARLY_NS = 30
+EARLY_LIMIT = 0.02
+FINAL_LIMIT = 0.01
+
+# The header current rings from step to step by a few tenths of a percent
+# under the trapezoidal rule, so its values are means over short windows
+EARLY_WINDOW_NS = 1
+FINAL_WINDOW_NS = 10
+WAVE_COLUMNS = ["time", "v(en)", "v(bias_p)", "header"]
+
+# Fault: a defined operating point
+LEAST_SHARE = 0.05
+MOST_SHARE = 3.0
+LEAST_NODE_A_V = 0.3
+
+
+class BenchError(Exception):
+    pass
+
+
+def name(value):
+    """A number as ngspice prints a loop value: 1.20 as 1.2, 27.0 as 27."""
+    return f"{value:g}"
+
+
+# Inputs
+
+def read_text(path, what):
+    try:
+        with open(path, errors="replace") as handle:
+            return handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {what} {path}: {error.strerror}")
+
+
+def read_figures(path, names, what):
+    """The NAME = NUMBER lines of a run's output, each printed once."""
+    lines = read_text(path, what).splitlines()
+    values = {}
+    for figure in names:
+        found = [line for line in lines if re.match(rf"{re.escape(figure)} =", line)]
+        if not found:
+            raise BenchError(f"{path}: no line '{figure} = ...'")
+        if len(found) > 1:
+            raise BenchError(f"{path}: '{figure}' is printed {len(found)} times")
+        text = found[0].split("=", 1)[1].strip()
+        if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
+            raise BenchError(f"{path}: '{found[0].strip()}' is not a number")
+        values[figure] = float(text)
+    return values
+
+
+def read_law(path):
+    return read_figures(path, ["header_ua", "slope_ppm_k"], "sizing law (make size writes it)")
+
+
+def law_figures(runs, corner):
+    """Header current, node A, VR, BIAS_F - BIAS_P and the core's copy current of one corner's law run."""
+    path = os.path.join(runs, f"law_{corner}.out")
+    names = []
+    for celsius in TEMPERATURES:
+        for supply in SUPPLIES:
+            names += [f"{figure}_{name(celsius)}_{name(supply)}" for figure in ("header_ua", "a_v", "vr_v", "filter_mv", "copy_ua")]
+    values = read_figures(path, names, "law run")
+    points = {}
+    for celsius in TEMPERATURES:
+        cold, hot = RAILS[corner]
+        rail = cold + (celsius - TEMPERATURES[0]) * (hot - cold) / (TEMPERATURES[-1] - TEMPERATURES[0])
+        for supply in SUPPLIES:
+            suffix = f"{name(celsius)}_{name(supply)}"
+            if abs(values[f"vr_v_{suffix}"] - rail) > RAIL_TOLERANCE_V:
+                raise BenchError(f"{path}: VR at {name(celsius)} C, {name(supply)} V is "
+                                 f"{values[f'vr_v_{suffix}']:g} V, not the {rail:.4f} V of the {corner} corner")
+            points[(celsius, supply)] = {figure: values[f"{figure}_{suffix}"]
+                                        for figure in ("header_ua", "a_v", "filter_mv", "copy_ua")}
+    return points
+
+
+def read_wave(path):
+    """Columns of a transient's wrdata file, with time rising."""
+    lines = read_text(path, "waveform").splitlines()
+    if not lines or lines[0].split() != WAVE_COLUMNS:
+        raise BenchError(f"{path}: the first line is not the columns {' '.join(WAVE_COLUMNS)}")
+    columns = [[] for _ in WAVE_COLUMNS]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(WAVE_COLUMNS) or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise BenchError(f"{path} line {number}: cannot read '{line.strip()}'")
+        values = [float(word) for word in words]
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path} line {number}: cannot read '{line.strip()}'")
+        if columns[0] and values[0] <= columns[0][-1]:
+            raise BenchError(f"{path} line {number}: time does not rise")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise BenchError(f"{path}: fewer than two time points")
+    return dict(zip(WAVE_COLUMNS, columns))
+
+
+# Law
+
+def slope_ppm_k(points, supply, figure="header_ua"):
+    """A current's slope from -40 to 125 C over its value at 27 C, or None without a current at 27 C."""
+    nominal = points[(NOMINAL_TEMPERATURE, supply)][figure]
+    if nominal <= 0:
+        return None
+    low, high = TEMPERATURES[0], TEMPERATURES[-1]
+    return 1e6 * (points[(high, supply)][figure] - points[(low, supply)][figure]) / (nominal * (high - low))
+
+
+def law(runs, law_path):
+    asked = read_law(law_path)
+    corners = {corner: law_figures(runs, corner) for corner in CORNERS}
+    lines = [f"asked slope {asked['slope_ppm_k']:+.0f} ppm/K (rounded design of make size), "
+             f"tolerance {SLOPE_TOLERANCE_PPM_K} ppm/K",
+             f"{'corner':<6} {'VDD':>5} {'I(-40 C)':>9} {'I(27 C)':>9} {'I(125 C)':>9} {'slope':>7} {'off':>6}  "
+             f"{'verdict':<7} {'copy':>6}  BIAS_F - BIAS_P in mV"]
+    misses = []
+    worst = None
+    for corner, points in corners.items():
+        for supply in (SUPPLIES[0], SUPPLIES[-1]):
+            currents = [points[(celsius, supply)]["header_ua"] for celsius in TEMPERATURES]
+            slope = slope_ppm_k(points, supply)
+            key = f"miss:iref_law:{corner}:{name(supply)}:slope"
+            if slope is None:
+                verdict = "MISS"
+                misses.append(f"{key}  no header current at 27 C ({currents[1]:.1f} uA)")
+                text = f"{'-':>7} {'-':>6}"
+            else:
+                off = slope - asked["slope_ppm_k"]
+                verdict = "ok" if abs(off) <= SLOPE_TOLERANCE_PPM_K else "MISS"
+                if verdict == "MISS":
+                    misses.append(f"{key}  {slope:+.0f} ppm/K, {off:+.0f} off the asked "
+                                  f"{asked['slope_ppm_k']:+.0f}, limit {SLOPE_TOLERANCE_PPM_K}")
+                if worst is None or abs(off) > abs(worst[0]):
+                    worst = (off, corner, supply)
+                text = f"{slope:+7.0f} {off:+6.0f}"
+            filters = " ".join(f"{points[(celsius, supply)]['filter_mv']:+.2f}" for celsius in TEMPERATURES)
+            copy = slope_ppm_k(points, supply, "copy_ua")
+            copy = f"{'-':>6}" if copy is None else f"{copy:+6.0f}"
+            lines.append(f"{corner:<6} {name(supply):>5} {currents[0]:9.1f} {currents[1]:9.1f} {currents[2]:9.1f} "
+                         f"{text}  {verdict:<7} {copy}  {filters}")
+    lines.append("currents in uA, slopes in ppm/K; copy is the slope of the core's copy current, recorded "
+                 "and not compared; BIAS_F - BIAS_P at -40, 27 and 125 C")
+    if worst is not None:
+        lines.append(f"largest slope error {worst[0]:+.0f} ppm/K at {worst[1]}, {name(worst[2])} V")
+
+    simulated = corners["tt"][(NOMINAL_TEMPERATURE, NOMINAL_SUPPLY)]["header_ua"]
+    ratio = simulated / asked["header_ua"]
+    verdict = "ok" if abs(ratio - 1) <= PREDICTED_TOLERANCE else "MISS"
+    lines.append(f"header current at tt, {NOMINAL_TEMPERATURE} C, {name(NOMINAL_SUPPLY)} V: {simulated:.1f} uA "
+                 f"against {asked['header_ua']:.1f} uA predicted, ratio {ratio:.3f}, "
+                 f"tolerance {100 * PREDICTED_TOLERANCE:g}%  {verdict}")
+    if verdict == "MISS":
+        misses.append(f"miss:iref_law:tt:predicted_current  {simulated:.1f} uA against {asked['header_ua']:.1f} uA "
+                      f"predicted, ratio {ratio:.3f}, limit {100 * PREDICTED_TOLERANCE:g}%")
+    return lines, misses
+
+
+# Start-up
+
+def crossing(times, values, level):
+    """First time VALUES rises through LEVEL, linear between points, or None."""
+    for i in range(1, len(times)):
+        if values[i - 1] < level <= values[i]:
+            return times[i - 1] + (times[i] - times[i - 1]) * (level - values[i - 1]) / (values[i] - values[i - 1])
+    return None
+
+
+def mean(times, values, start, end):
+    """Time average of VALUES from START to END, trapezoidal, linear between points."""
+    if start < times[0] or end > times[-1] or end <= start:
+        raise BenchError(f"no samples from {1e9 * start:g} to {1e9 * end:g} ns")
+
+    def at(t):
+        for i in range(1, len(times)):
+            if times[i] >= t:
+                return values[i - 1] + (values[i] - values[i - 1]) * (t - times[i - 1]) / (times[i] - times[i - 1])
+        return values[-1]
+
+    points = [(start, at(start))] + [(t, v) for t, v in zip(times, values) if start < t < end] + [(end, at(end))]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (end - start)
+
+
+def settling(times, values, final, band):
+    """Time after which VALUES stays within BAND of FINAL, or None if the run ends outside it."""
+    outside = [i for i, value in enumerate(values) if abs(value - final) > band]
+    if not outside:
+        return times[0]
+    last = outside[-1]
+    if last == len(values) - 1:
+        return None
+    before = abs(values[last] - final)
+    after = abs(values[last + 1] - final)
+    return times[last] + (times[last + 1] - times[last]) * (before - band) / (before - after)
+
+
+def start_point(runs, point):
+    setting = START_POINTS[point]
+    out = os.path.join(runs, f"start_{point}.out")
+    figures = read_figures(out, ["dc_header_ua", "supply_v", "vr_v", "stop_ns"], "start-up run")
+    for figure, expected in (("supply_v", setting["supply"]), ("vr_v", setting["rail"])):
+        if abs(figures[figure] - expected) > RAIL_TOLERANCE_V:
+            raise BenchError(f"{out}: {figure} is {figures[figure]:g}, not the {expected:g} of point {point}")
+    wave_path = os.path.join(runs, f"start_{point}.wave")
+    wave = read_wave(wave_path)
+    times = wave["time"]
+    stop = 1e9 * times[-1]
+    if abs(stop - RUN_NS) > STOP_TOLERANCE_NS:
+        raise BenchError(f"{wave_path}: the run stopped at {stop:g} ns, not {RUN_NS} ns")
+    if abs(figures["stop_ns"] - RUN_NS) > STOP_TOLERANCE_NS:
+        raise BenchError(f"{out}: stop_ns is {figures['stop_ns']:g}, not {RUN_NS}")
+
+    enable = crossing(times, wave["v(en)"], setting["supply"] / 2)
+    if enable is None:
+        raise BenchError(f"{wave_path}: EN never rises through VDD/2")
+    end = times[-1]
+    final_bias = mean(times, wave["v(bias_p)"], end - 1e-9 * FINAL_WINDOW_NS, end)
+    settled = settling(times, wave["v(bias_p)"], final_bias, SETTLING_BAND_V)
+    final = 1e6 * mean(times, wave["header"], end - 1e-9 * FINAL_WINDOW_NS, end)
+    early = 1e6 * mean(times, wave["header"], 1e-9 * (EARLY_NS - EARLY_WINDOW_NS / 2),
+                       1e-9 * (EARLY_NS + EARLY_WINDOW_NS / 2))
+    return {
+        "enable_ns": 1e9 * enable,
+        "settling_ns": None if settled is None else max(0.0, 1e9 * (settled - enable)),
+        "early_ua": early,
+        "final_ua": final,
+        "dc_ua": figures["dc_header_ua"],
+        "early": early / final if final > 0 else None,
+        "final": final / figures["dc_header_ua"] if final > 0 and figures["dc_header_ua"] > 0 else None,
+    }
+
+
+def start_misses(point, setting, figures):
+    misses = []
+    key = f"miss:iref_start:{point}"
+    if "settling" in setting["limits"]:
+        if figures["settling_ns"] is None:
+            misses.append(f"{key}:settling  BIAS_P is not within {1000 * SETTLING_BAND_V:g} mV of its final value "
+                          f"by {RUN_NS} ns, limit {SETTLING_LIMIT_NS} ns (DR1)")
+        elif figures["settling_ns"] > SETTLING_LIMIT_NS:
+            misses.append(f"{key}:settling  BIAS_P within {1000 * SETTLING_BAND_V:g} mV of its final value "
+                          f"{figures['settling_ns']:.2f} ns after EN, limit {SETTLING_LIMIT_NS} ns (DR1)")
+    if "early" in setting["limits"]:
+        if figures["early"] is None:
+            misses.append(f"{key}:early  no header current at {RUN_NS} ns, limit {100 * EARLY_LIMIT:g}% (L3)")
+        elif abs(figures["early"] - 1) > EARLY_LIMIT:
+            misses.append(f"{key}:early  header current at {EARLY_NS} ns {figures['early']:.4f} of its final value, "
+                          f"limit {100 * EARLY_LIMIT:g}% (L3)")
+    if "final" in setting["limits"]:
+        if figures["final"] is None:
+            misses.append(f"{key}:final  no header current at {RUN_NS} ns ({figures['final_ua']:.1f} uA) or at "
+                          f"the DC point ({figures['dc_ua']:.1f} uA), limit {100 * FINAL_LIMIT:g}% (L5)")
+        elif abs(figures["final"] - 1) > FINAL_LIMIT:
+            misses.append(f"{key}:final  header current at {RUN_NS} ns {figures['final']:.4f} of the DC point's, "
+                          f"limit {100 * FINAL_LIMIT:g}% (L5)")
+    return misses
+
+
+def start(runs):
+    lines = [f"{'point':<8} {'corner':<6} {'T':>4} {'VDD':>5} {'VR':>5} {'settled':>8} {'I30/Iend':>8} "
+             f"{'Iend':>7} {'IDC':>7} {'Iend/IDC':>8}  verdict"]
+    misses = []
+    worst = {}
+    for point, setting in START_POINTS.items():
+        figures = start_point(runs, point)
+        found = start_misses(point, setting, figures)
+        misses += found
+        settled = "none" if figures["settling_ns"] is None else f"{figures['settling_ns']:.2f}"
+        early = "-" if figures["early"] is None else f"{figures['early']:.4f}"
+        final = "-" if figures["final"] is None else f"{figures['final']:.4f}"
+        lines.append(f"{point:<8} {setting['corner']:<6} {setting['celsius']:>4} {name(setting['supply']):>5} "
+                     f"{name(setting['rail']):>5} {settled:>8} {early:>8} {figures['final_ua']:7.1f} "
+                     f"{figures['dc_ua']:7.1f} {final:>8}  {'MISS' if found else 'ok'}")
+        for figure in ("settling_ns", "early", "final"):
+            value = figures[figure]
+            error = math.inf if value is None else (value if figure == "settling_ns" else abs(value - 1))
+            if figure not in worst or error > worst[figure][0]:
+                worst[figure] = (error, point)
+    lines.append("settled: ns from EN at VDD/2 until BIAS_P stays within 5 mV of its final value; "
+                 "currents in uA, Iend the mean of the last 10 ns")
+    lines.append(f"slowest settling at {worst['settling_ns'][1]}, farthest I30/Iend from 1 at {worst['early'][1]}, "
+                 f"farthest Iend/IDC from 1 at {worst['final'][1]}")
+    return lines, misses
+
+
+# Fault
+
+def npn_ratio(path):
+    text = read_text(path, "schematic")
+    if not re.search(r"^\s*\.subckt\s+iref_npn\b", text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"{path}: no subcircuit iref_npn")
+    return len(re.findall(r"^XQ2_\d+\s", text, re.MULTILINE))
+
+
+def fault(runs, law_path, npn_path):
+    units = npn_ratio(npn_path)
+    if units != 1:
+        raise BenchError(f"{npn_path}: {units} Q2 units, not the 1 of the fault; the patch did not take")
+    asked = read_law(law_path)
+    nominal = asked["header_ua"]
+    lines = [f"iref_npn with 1 Q2 unit; defined: header current {100 * LEAST_SHARE:g}% to "
+             f"{100 * MOST_SHARE:g}% of the predicted {nominal:.1f} uA and node A above {LEAST_NODE_A_V} V",
+             f"{'corner':<6} {'T':>4} {'VDD':>5} {'I':>8} {'share':>6} {'A':>6} {'I/I(27 C)':>9}  verdict"]
+    misses = []
+    slopes = []
+    for corner in CORNERS:
+        points = law_figures(runs, corner)
+        for supply in (SUPPLIES[0], SUPPLIES[-1]):
+            reference = points[(NOMINAL_TEMPERATURE, supply)]["header_ua"]
+            for celsius in TEMPERATURES:
+                figures = points[(celsius, supply)]
+                share = figures["header_ua"] / nominal
+                defined = LEAST_SHARE <= share <= MOST_SHARE and figures["a_v"] > LEAST_NODE_A_V
+                change = f"{figures['header_ua'] / reference - 1:+9.2%}" if reference > 0 else f"{'-':>9}"
+                lines.append(f"{corner:<6} {celsius:>4} {name(supply):>5} {figures['header_ua']:8.1f} {share:6.1%} "
+                             f"{figures['a_v']:6.3f} {change}  {'defined' if defined else 'MISS'}")
+                if not defined:
+                    misses.append(f"miss:iref_fault:{corner}:{name(celsius)}:{name(supply)}:operating_point  "
+                                  f"header current {figures['header_ua']:.1f} uA ({share:.1%} of {nominal:.1f}), "
+                                  f"node A {figures['a_v']:.3f} V")
+            slope = slope_ppm_k(points, supply)
+            if slope is not None:
+                slopes.append(f"{corner} {name(supply)} V {slope:+.0f} ({slope - asked['slope_ppm_k']:+.0f})")
+            else:
+                slopes.append(f"{corner} {name(supply)} V none")
+    lines.append(f"slope in ppm/K and its distance from the asked {asked['slope_ppm_k']:+.0f}: " + ", ".join(slopes))
+    return lines, misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="reference", description=__doc__)
+    parser.add_argument("bench", choices=["law", "start", "fault"])
+    parser.add_argument("--runs", required=True, help="folder of the runs' outputs")
+    parser.add_argument("--law", help="build/sizing/law.txt, for law and fault")
+    parser.add_argument("--npn", help="the faulted iref_npn.spice, for fault")
+    parser.add_argument("--misses", help="file for the miss rows")
+    options = parser.parse_args(argv)
+
+    try:
+        if options.bench == "start":
+            lines, misses = start(options.runs)
+        elif not options.law:
+            raise BenchError(f"the {options.bench} bench needs --law")
+        elif options.bench == "law":
+            lines, misses = law(options.runs, options.law)
+        elif not options.npn:
+            raise BenchError("the fault bench needs --npn")
+        else:
+            lines, misses = fault(options.runs, options.law, options.npn)
+    except BenchError as error:
+        print(f"iref-{options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(lines))
+    print(f"iref-{options.bench}: {len(misses)} misses")
+    for miss in misses:
+        print(miss)
+    if options.misses:
+        with open(options.misses, "w") as handle:
+            handle.writelines(miss + "\n" for miss in misses)
+    return 2 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

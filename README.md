@@ -31,6 +31,8 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make size` runs the sizing script's characterisation decks and the script, which writes `build/sizing/params.tcl` and prints its predictions, and `make ring-push` checks the pushing of the stand-in ring at the sizes of `design/ringosc/params.tcl`. `doc/sizing.rst` describes both, and `make test` runs them too.
 
+`make iref-law`, `make iref-start` and `make iref-fault` run the reference's benches on the schematics. They compare its header current over temperature with the sizing script's law, measure its start-up and try the HBT 1:1 fault. `doc/iref.rst` describes them. A point outside its limit is printed as a `miss:` row and does not stop `make test`.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command of the machine image, run as `signoff run signoff/texring.toml`. The project writes none of the checks that it makes (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, and the benches at the corners of the specification). Only a run whose last line is `SIGNOFF PASS` is signed off. While the block is being built the run ends in `SIGNOFF OPEN`, and every item that is still open stands in `signoff/pending` with its reason.
@@ -59,6 +61,6 @@ No Debian or Python package is installed by the project so far. `.ci/run` fails 
 | `cells/` | SPICE schematics, written by `design/ringosc/schematics.tcl` and committed |
 | `checks/` | the project's own checks, the guard ring check (`make check-guard`) and the stand-in ring's pushing (`make ring-push`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/` and those of the sizing in `benches/sizing/` |
+| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/`, of the sizing in `benches/sizing/` and of the reference in `benches/iref/` |
 | `tests/` | the own tests, with their inputs in `tests/cases/` |
 | `doc/` | documents |
