@@ -18,9 +18,11 @@ NOMINAL_SUPPLY = 1.2
 RAILS = {"tt": (0.76, 0.76), "ss": (0.83, 0.83), "ff": (0.71, 0.65), "sf": (0.76, 0.76), "fs": (0.76, 0.76)}
 RAIL_TOLERANCE_V = 0.0005
 
-# Law: a slope 150 ppm/K off the asked one moves the frequency by at most
-# 0.79 x 150 ppm/K x 98 K = 1.2% at 125 C, which the sizing script's worst
-# predicted drift (2.24% at ss, 125 C) leaves room for under the 4% row
+# A slope 150 ppm/K off the asked one moves the frequency by at most
+# 0.79 x 150 ppm/K x 98 K = 1.2% at 125 C. Added to the sizing script's
+# worst predicted drift, 2.24% at ss, 125 C (doc/sizing.rst), that stays
+# under the 4% drift row. 15% on the current catches a mirror ratio off by
+# a factor of two.
 SLOPE_TOLERANCE_PPM_K = 150
 PREDICTED_TOLERANCE = 0.15
 
@@ -42,8 +44,8 @@ EARLY_NS = 30
 EARLY_LIMIT = 0.02
 FINAL_LIMIT = 0.01
 
-# The header current rings from step to step by a few tenths of a percent
-# under the trapezoidal rule, so its values are means over short windows
+# The header current rings from step to step by about 0.2% under the
+# trapezoidal rule, so its values are means over short windows
 EARLY_WINDOW_NS = 1
 FINAL_WINDOW_NS = 10
 WAVE_COLUMNS = ["time", "v(en)", "v(bias_p)", "header"]
