@@ -108,8 +108,9 @@ class Case:
         dc = final_ua / final if final else final_ua
         with open(os.path.join(self.runs, f"start_{point}.out"), "w") as handle:
             handle.write("Note: made up for the tests, in ngspice's form\n"
-                         f"dc_header_ua = {dc:.9g}\nsupply_v = {supply:g}\nvr_v = {rail:g}\n"
-                         f"Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nstop_ns = {stop_ns:g}\n")
+                         f"dc_header_ua = {dc:.9g}\ndc_filter_mv = 1.5\nsupply_v = {supply:g}\nvr_v = {rail:g}\n"
+                         f"Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nstop_ns = {stop_ns:g}\n"
+                         "end_filter_mv = -0.25\n")
 
     def edit(self, relative, old, new):
         path = os.path.join(self.runs, relative)
@@ -315,7 +316,7 @@ def test_start_within_every_limit_passes():
     result = Case("start_nominal").run("start")
     passes(result)
     check(line(result, "ss ").split() == ["ss", "ss", "-40", "1.08", "0.83", "5.00", "1.0100", "400.0", "398.0",
-                                          "1.0050", "ok"], line(result, "ss "))
+                                          "1.0050", "-0.25", "+1.50", "ok"], line(result, "ss "))
     check(line(result, "iref-start:") == "iref-start: 0 misses", result.stdout)
 
 
@@ -478,6 +479,12 @@ def test_start_enable_never_rising_fails():
     with open(path, "w") as handle:
         handle.write("\n".join(rows) + "\n")
     fails(case.run("start"), "start_tt.wave: EN never rises through VDD/2")
+
+
+def test_start_missing_filter_figure_fails():
+    case = Case("start_no_filter")
+    case.edit("start_ff.out", "end_filter_mv = -0.25\n", "")
+    fails(case.run("start"), "start_ff.out: no line 'end_filter_mv = ...'")
 
 
 def test_start_wrong_supply_fails():

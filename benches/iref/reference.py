@@ -242,7 +242,8 @@ def settling(times, values, final, band):
 def start_point(runs, point):
     setting = START_POINTS[point]
     out = os.path.join(runs, f"start_{point}.out")
-    figures = read_figures(out, ["dc_header_ua", "supply_v", "vr_v", "stop_ns"], "start-up run")
+    figures = read_figures(out, ["dc_header_ua", "dc_filter_mv", "supply_v", "vr_v", "stop_ns", "end_filter_mv"],
+                           "start-up run")
     for figure, expected in (("supply_v", setting["supply"]), ("vr_v", setting["rail"])):
         if abs(figures[figure] - expected) > RAIL_TOLERANCE_V:
             raise BenchError(f"{out}: {figure} is {figures[figure]:g}, not the {expected:g} of point {point}")
@@ -270,6 +271,8 @@ def start_point(runs, point):
         "early_ua": early,
         "final_ua": final,
         "dc_ua": figures["dc_header_ua"],
+        "dc_filter_mv": figures["dc_filter_mv"],
+        "end_filter_mv": figures["end_filter_mv"],
         "early": early / final if final > 0 else None,
         "final": final / figures["dc_header_ua"] if final > 0 and figures["dc_header_ua"] > 0 else None,
     }
@@ -303,7 +306,7 @@ def start_misses(point, setting, figures):
 
 def start(runs):
     lines = [f"{'point':<8} {'corner':<6} {'T':>4} {'VDD':>5} {'VR':>5} {'settled':>8} {'I30/Iend':>8} "
-             f"{'Iend':>7} {'IDC':>7} {'Iend/IDC':>8}  verdict"]
+             f"{'Iend':>7} {'IDC':>7} {'Iend/IDC':>8} {'F-P end':>7} {'F-P DC':>7}  verdict"]
     misses = []
     worst = {}
     for point, setting in START_POINTS.items():
@@ -315,14 +318,16 @@ def start(runs):
         final = "-" if figures["final"] is None else f"{figures['final']:.4f}"
         lines.append(f"{point:<8} {setting['corner']:<6} {setting['celsius']:>4} {name(setting['supply']):>5} "
                      f"{name(setting['rail']):>5} {settled:>8} {early:>8} {figures['final_ua']:7.1f} "
-                     f"{figures['dc_ua']:7.1f} {final:>8}  {'MISS' if found else 'ok'}")
+                     f"{figures['dc_ua']:7.1f} {final:>8} {figures['end_filter_mv']:+7.2f} "
+                     f"{figures['dc_filter_mv']:+7.2f}  {'MISS' if found else 'ok'}")
         for figure in ("settling_ns", "early", "final"):
             value = figures[figure]
             error = math.inf if value is None else (value if figure == "settling_ns" else abs(value - 1))
             if figure not in worst or error > worst[figure][0]:
                 worst[figure] = (error, point)
     lines.append("settled: ns from EN at VDD/2 until BIAS_P stays within 5 mV of its final value; "
-                 "currents in uA, Iend the mean of the last 10 ns")
+                 "currents in uA, Iend the mean of the last 10 ns; F-P: BIAS_F - BIAS_P in mV at 600 ns "
+                 "and at the DC point")
     lines.append(f"slowest settling at {worst['settling_ns'][1]}, farthest I30/Iend from 1 at {worst['early'][1]}, "
                  f"farthest Iend/IDC from 1 at {worst['final'][1]}")
     return lines, misses

@@ -15,7 +15,9 @@ op
 let header_ua = 1e6 * i(vr)
 let supply_v = v(vdd)
 let vr_v = v(vr)
+let dc_filter_mv = 1000 * (v(bias_f) - v(bias_p))
 echo "dc_header_ua = $&header_ua"
+echo "dc_filter_mv = $&dc_filter_mv"
 echo "supply_v = $&supply_v"
 echo "vr_v = $&vr_v"
 
@@ -23,7 +25,10 @@ echo "vr_v = $&vr_v"
 destroy all
 tran 0.1n 600n 0 0.1n
 let header = i(vr)
-let stop_ns = 1e9 * time[length(time) - 1]
+let last = length(time) - 1
+let stop_ns = 1e9 * time[last]
+let end_filter_mv = 1000 * (v(bias_f)[last] - v(bias_p)[last])
 echo "stop_ns = $&stop_ns"
+echo "end_filter_mv = $&end_filter_mv"
 wrdata build/iref/{$run}.wave v(en) v(bias_p) header
 .endc
