@@ -4,7 +4,7 @@
 .include benches/iref/reference.inc
 
 Vdd vdd 0 {supply}
-Ven en 0 dc {supply} pulse(0 {supply} 1n 100p 100p 1u 2u)
+Ven en 0 dc {supply} pulse(0 {supply} 1n 100p 100p 1 2)
 Vr vr 0 {rail}
 
 .control
