@@ -1,0 +1,161 @@
+Benches of the reference
+------------------------
+
+We test the reference on its schematics with three ngspice benches in ``benches/iref/``. Each deck includes ``cells/iref.spice`` and the cells it uses, runs one thread and drives the five headers of ``hdr_mirror`` into one fixed rail VR, which stands in for the ring until the ring is built. VR is 0.76 V at tt, sf and fs and 0.83 V at ss. At ff it is 0.71 V at -40 C and 0.65 V at 125 C, linear in between, so 0.686 V at 27 C. The corners are the five locked ones of ``signoff/texring.limits.toml``, with worst-case resistors, capacitors and HBTs at ss, best-case ones at ff and typical ones elsewhere. The checker ``benches/iref/reference.py`` reads the runs from ``build/iref/`` and prints every figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Runs
+     - Limits
+   * - ``make iref-law``
+     - The DC point with EN high at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V, at every corner (``law_*.sp``).
+     - The slope of the header current from -40 to 125 C, over its value at 27 C, within 150 ppm/K of the rounded design's slope in ``build/sizing/law.txt``, at 1.08 and 1.32 V. The header current at tt, 27 C, 1.2 V within 15% of the sizing script's prediction.
+   * - ``make iref-start``
+     - The DC point with EN high, then 600 ns with EN rising at 1 ns and a time step of at most 0.1 ns, at every corner and at ss, -40 C, 1.32 V and ff, -40 C, 1.32 V (``start_*.sp``).
+     - BIAS_P within 5 mV of its final value 10 ns after EN crosses VDD/2, at tt and ss (DR1). The header current at 30 ns within 2% of its final value at ss, -40 C, 1.08 V and ff, -40 C, 1.32 V (L3). The header current at 600 ns within 1% of the DC point's at every point (L5).
+   * - ``make iref-fault``
+     - The law decks on a copy of ``benches/``, ``cells/`` and ``design/`` in ``build/iref/fault/``, with ``tests/faults/hbt_ratio_1to1.patch`` applied and the schematics written again.
+     - A defined operating point at every point, which means a header current of 5% to 300% of the predicted one and node A above 0.3 V (DR4). The temperature law is printed beside the asked one.
+
+A slope 150 ppm/K away from the asked one moves the frequency by 0.79 x 150 ppm/K x 98 K = 1.2% at 125 C, and with the sizing script's worst predicted drift (``doc/sizing.rst``) that still stays under the 4% drift row. The 15% on the current catches a mirror ratio that is off by a factor of two. The header current rings by about 0.2% from one time step to the next, so the checker takes its final value as the mean of the last 10 ns and its value at 30 ns as the mean from 29.5 to 30.5 ns.
+
+A point outside its limit is printed as a row starting with ``miss:``, which goes into ``signoff/pending``, and the target still passes so that ``make test`` goes on. A run that cannot be read fails the target. That covers a missing or garbled output, a transient that stopped before 600 ns, a figure that a failed DC point left empty, and a VR or supply that is not the point's own. ``make test-iref`` runs the checker's tests on made-up runs.
+
+Results
+~~~~~~~
+
+These figures come from ``make iref-law``, ``make iref-start`` and ``make iref-fault`` on commit 8ffcbcd. The three targets took 8 s, 41 s and 13 s of wall time, two decks at a time, once ``make size`` had run. The sizing script asked for -814 ppm/K and predicted 388.2 uA at tt, 27 C, 1.2 V. The simulation gave 374.1 uA there, 0.964 of the prediction.
+
+The law bench gives these slopes in ppm/K. The column of the copy current is the core's own law, and the last column is the BIAS_F - BIAS_P of largest size at the DC point over the three temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - Slope of the header current
+     - Off the asked slope
+     - Slope of the copy current
+     - BIAS_F - BIAS_P
+   * - tt
+     - 1.08 V
+     - -744
+     - +70
+     - -741
+     - +7.7 mV
+   * - tt
+     - 1.32 V
+     - -770
+     - +44
+     - -745
+     - +3.3 mV
+   * - ss
+     - 1.08 V
+     - -118
+     - +696, a miss
+     - -661
+     - +8.6 mV
+   * - ss
+     - 1.32 V
+     - -663
+     - +151, a miss
+     - -706
+     - +1.7 mV
+   * - ff
+     - 1.08 V
+     - -1414
+     - -600, a miss
+     - -781
+     - +19.5 mV
+   * - ff
+     - 1.32 V
+     - -1103
+     - -289, a miss
+     - -762
+     - +10.2 mV
+   * - sf
+     - 1.08 V
+     - -1381
+     - -567, a miss
+     - -715
+     - +18.8 mV
+   * - sf
+     - 1.32 V
+     - -1189
+     - -375, a miss
+     - -737
+     - +11.2 mV
+   * - fs
+     - 1.08 V
+     - +141
+     - +955, a miss
+     - -758
+     - -5.9 mV
+   * - fs
+     - 1.32 V
+     - -320
+     - +494, a miss
+     - -749
+     - -5.0 mV
+
+The core follows the asked law to within 153 ppm/K at every point, but the header current does not. At the DC point BIAS_F is not BIAS_P. The two differ by several mV across the filter resistor, by an amount that changes with corner, temperature and supply, and the header current follows BIAS_F.
+
+The start-up bench gives the following. Settling counts from EN at VDD/2 until BIAS_P stays within 5 mV of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Settling
+     - Header current at 30 ns over its final value
+     - Header current at 600 ns
+     - At the DC point
+     - 600 ns over the DC point
+   * - tt, 27 C, 1.2 V
+     - 46.8 ns, a miss
+     - 1.249
+     - 389.4 uA
+     - 374.1 uA
+     - 1.041, a miss
+   * - ss, -40 C, 1.08 V
+     - 35.7 ns, a miss
+     - 1.069, a miss
+     - 355.6 uA
+     - 312.5 uA
+     - 1.138, a miss
+   * - ff, 125 C, 1.32 V
+     - 60.6 ns
+     - 1.307
+     - 408.6 uA
+     - 370.7 uA
+     - 1.102, a miss
+   * - sf, 27 C, 1.2 V
+     - 44.2 ns
+     - 1.149
+     - 387.9 uA
+     - 369.3 uA
+     - 1.050, a miss
+   * - fs, 27 C, 1.2 V
+     - 47.2 ns
+     - 1.317
+     - 390.7 uA
+     - 378.1 uA
+     - 1.033, a miss
+   * - ss, -40 C, 1.32 V
+     - 36.0 ns
+     - 1.179
+     - 370.0 uA
+     - 363.5 uA
+     - 1.018, a miss
+   * - ff, -40 C, 1.32 V
+     - 35.7 ns
+     - 1.175, a miss
+     - 461.0 uA
+     - 447.1 uA
+     - 1.031, a miss
+
+So every point misses L5, and the start-up misses DR1 and L3 wherever they apply. At 600 ns BIAS_F was within 0.72 mV of BIAS_P at every point, while the DC point put it 1.1 to 10.2 mV above BIAS_P. L5 here therefore compares the end of a 600 ns run with a state that the filter reaches only later, and the benches do not run long enough to show BIAS_F moving there.
+
+With the HBTs at 1:1 the reference kept a defined operating point at all 30 points. Its header current was 47.6% to 103.5% of the prediction, and node A stayed between 0.479 and 0.759 V. At 27 C the current was 63.3% to 87.3% of the prediction. Its slope was -1834 to -3058 ppm/K, which is 1020 to 2244 ppm/K steeper than the asked one, and the current moved by -32.7% to +19.5% from its 27 C value. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
