@@ -34,6 +34,8 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make branch-supply` and `make branch-headroom` run the BIAS_P branch alone against an ideal DIODE current over the supply and at its headroom, and `make branch-noise` compares the header current noise with and without the reference's filter against the sizing script's prediction. `doc/branch.rst` and `doc/sizing.rst` describe them, and `make test` runs them too.
 
+`make iref-law`, `make iref-start` and `make iref-fault` run the reference's benches on the schematics. They compare its header current over temperature with the sizing script's law, measure its start-up and try the HBT 1:1 fault. `doc/iref.rst` describes them. A point outside its limit is printed as a `miss:` row and does not stop `make test`.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command of the machine image, run as `signoff run signoff/texring.toml`. The project writes none of the checks that it makes (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, and the benches at the corners of the specification). Only a run whose last line is `SIGNOFF PASS` is signed off. While the block is being built the run ends in `SIGNOFF OPEN`, and every item that is still open stands in `signoff/pending` with its reason.
@@ -63,5 +65,7 @@ No Debian or Python package is installed by the project so far. `.ci/run` fails 
 | `checks/` | the project's own checks, the guard ring check (`make check-guard`), the stand-in ring's pushing (`make ring-push`) and the BIAS_P branch (`make branch-supply`, `branch-headroom`, `branch-noise`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/`, those of the sizing in `benches/sizing/` and those of the BIAS_P branch in `benches/branch/` |
+
+| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/`, of the sizing in `benches/sizing/` and of the reference in `benches/iref/` |
 | `tests/` | the own tests, with their inputs in `tests/cases/` |
 | `doc/` | documents |
