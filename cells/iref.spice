@@ -44,13 +44,8 @@ XSENSE_Q SENSE_Q A VSS VSS npn13G2 Nx=1
 XHOLD_Q SENSE_Q ENB VDD VDD sg13_lv_pmos w=0.15u l=10.0u ng=1 m=1
 XPRESET_Q SENSE_Q EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XSTORE_Q VSS SENSE_Q VSS VSS sg13_lv_nmos w=2.0u l=2.0u ng=1 m=1
-XWEAK_NA WEAKB SENSE_Q WEAK_S VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XWEAK_NB WEAK_S EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XWEAK_PA WEAKB SENSE_Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XWEAK_PB WEAKB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XWEAK_N WEAK WEAKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XWEAK_P WEAK WEAKB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XNUDGE_PCORE PCORE WEAK VSS VSS sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
+XNUDGE_PCORE PCORE SENSE_Q NUDGE VSS sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
+XNUDGE_ENABLE NUDGE EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_SENSE KICK_SENSE BIAS_F VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=1
 XKICK_REFERENCE KICK_SENSE NMIR VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1 m=1
 XKICK_CLEAR KICK_SENSE ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -545,6 +545,20 @@ def test_fault_dead_at_27_is_a_miss_not_a_crash():
     check("ff 1.32 V none" in result.stdout, result.stdout)
 
 
+def test_fault_point_without_dc_solution_is_a_miss():
+    case = Case("fault_no_solution")
+    case.set_law("fs", 27, "1.08", header_ua="", a_v="", vr_v="", filter_mv="", copy_ua="")
+    result = case.run("fault")
+    misses(result, "miss:iref_fault:fs:27:1.08:operating_point  ngspice found no DC point")
+    check("fs 1.08 V none" in result.stdout, result.stdout)
+
+
+def test_law_point_without_dc_solution_fails():
+    case = Case("law_no_solution")
+    case.set_law("fs", 27, "1.08", header_ua="")
+    fails(case.run("law"), "law_fs.out: 'header_ua_27_1.08 =' is not a number")
+
+
 def test_fault_patch_not_taken_fails():
     case = Case("fault_not_taken")
     shutil.copy(case.file("iref_npn_ratio8.spice"), case.file("iref_npn_ratio1.spice"))

@@ -7,10 +7,17 @@ Vdd vdd 0 1.2
 Ven en 0 1.2
 Vr vr 0 0.76
 
+* A start near node A's normal voltage helps the DC point of the 1:1 fault
+.nodeset v(xiref.a)=0.65 v(xiref.b)=0.65
+
 * Every figure comes from a fresh DC point, so a point that does not
 * converge prints an empty value instead of the one before it
 .control
 set num_threads=1
+* The 1:1 fault leaves a DC point that the default iteration limit and a
+* shunt-free netlist do not always find; 100 GOhm from each node to ground
+* moves no figure by more than a few pA
+option itl1=3000 rshunt=1e11
 foreach celsius -40 27 125
   option temp = $celsius
   foreach supply 1.08 1.2 1.32

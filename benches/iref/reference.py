@@ -75,8 +75,10 @@ def read_text(path, what):
         raise BenchError(f"cannot read {what} {path}: {error.strerror}")
 
 
-def read_figures(path, names, what):
-    """The NAME = NUMBER lines of a run's output, each printed once."""
+def read_figures(path, names, what, empty_allowed=False):
+    """The NAME = NUMBER lines of a run's output, each printed once. With
+    empty_allowed, a line left empty by a DC point that did not converge
+    gives None; anything else that is not a number still fails."""
     lines = read_text(path, what).splitlines()
     values = {}
     for figure in names:
@@ -86,6 +88,9 @@ def read_figures(path, names, what):
         if len(found) > 1:
             raise BenchError(f"{path}: '{figure}' is printed {len(found)} times")
         text = found[0].split("=", 1)[1].strip()
+        if empty_allowed and text in ("", "NAN", "nan"):
+            values[figure] = None
+            continue
         if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
             raise BenchError(f"{path}: '{found[0].strip()}' is not a number")
         values[figure] = float(text)
@@ -96,20 +101,24 @@ def read_law(path):
     return read_figures(path, ["header_ua", "slope_ppm_k"], "sizing law (make size writes it)")
 
 
-def law_figures(runs, corner):
-    """Header current, node A, VR, BIAS_F - BIAS_P and the core's copy current of one corner's law run."""
+def law_figures(runs, corner, empty_allowed=False):
+    """Header current, node A, VR, BIAS_F - BIAS_P and the core's copy current of one corner's law run.
+    With empty_allowed, a point whose DC solution was not found is None."""
     path = os.path.join(runs, f"law_{corner}.out")
     names = []
     for celsius in TEMPERATURES:
         for supply in SUPPLIES:
             names += [f"{figure}_{name(celsius)}_{name(supply)}" for figure in ("header_ua", "a_v", "vr_v", "filter_mv", "copy_ua")]
-    values = read_figures(path, names, "law run")
+    values = read_figures(path, names, "law run", empty_allowed)
     points = {}
     for celsius in TEMPERATURES:
         cold, hot = RAILS[corner]
         rail = cold + (celsius - TEMPERATURES[0]) * (hot - cold) / (TEMPERATURES[-1] - TEMPERATURES[0])
         for supply in SUPPLIES:
             suffix = f"{name(celsius)}_{name(supply)}"
+            if any(values[f"{figure}_{suffix}"] is None for figure in ("header_ua", "a_v", "vr_v", "filter_mv", "copy_ua")):
+                points[(celsius, supply)] = None
+                continue
             if abs(values[f"vr_v_{suffix}"] - rail) > RAIL_TOLERANCE_V:
                 raise BenchError(f"{path}: VR at {name(celsius)} C, {name(supply)} V is "
                                  f"{values[f'vr_v_{suffix}']:g} V, not the {rail:.4f} V of the {corner} corner")
@@ -143,7 +152,10 @@ def read_wave(path):
 # Law
 
 def slope_ppm_k(points, supply, figure="header_ua"):
-    """A current's slope from -40 to 125 C over its value at 27 C, or None without a current at 27 C."""
+    """A current's slope from -40 to 125 C over its value at 27 C, or None without a current at 27 C
+    or without a DC point at one of the three temperatures."""
+    if any(points[(celsius, supply)] is None for celsius in TEMPERATURES):
+        return None
     nominal = points[(NOMINAL_TEMPERATURE, supply)][figure]
     if nominal <= 0:
         return None
@@ -354,11 +366,16 @@ def fault(runs, law_path, npn_path):
     misses = []
     slopes = []
     for corner in CORNERS:
-        points = law_figures(runs, corner)
+        points = law_figures(runs, corner, empty_allowed=True)
         for supply in (SUPPLIES[0], SUPPLIES[-1]):
-            reference = points[(NOMINAL_TEMPERATURE, supply)]["header_ua"]
+            reference = points[(NOMINAL_TEMPERATURE, supply)]["header_ua"] if points[(NOMINAL_TEMPERATURE, supply)] else 0
             for celsius in TEMPERATURES:
                 figures = points[(celsius, supply)]
+                if figures is None:
+                    lines.append(f"{corner:<6} {celsius:>4} {name(supply):>5} {'-':>8} {'-':>6} {'-':>6} {'-':>9}  MISS, no DC point")
+                    misses.append(f"miss:iref_fault:{corner}:{name(celsius)}:{name(supply)}:operating_point  "
+                                  "ngspice found no DC point (an undecided point, not a pass)")
+                    continue
                 share = figures["header_ua"] / nominal
                 defined = LEAST_SHARE <= share <= MOST_SHARE and figures["a_v"] > LEAST_NODE_A_V
                 change = f"{figures['header_ua'] / reference - 1:+9.2%}" if reference > 0 else f"{'-':>9}"

@@ -181,14 +181,15 @@ lappend lines \
     [mos LIFT_B B STRONGB VDD VDD pmos $iref(lift_b)]
 
 # weak start while Q1 is off: a sense npn13G2 on A against a weak pull-up
+# drives the nudge directly, so that with the HBTs at 1:1 the core rests
+# at a DC point rather than in a relaxation cycle of a logic gate
 lappend lines \
     "XSENSE_Q SENSE_Q A VSS VSS npn13G2 Nx=1" \
     [mos HOLD_Q SENSE_Q ENB VDD VDD pmos $iref(weak_pull_up)] \
     [mos PRESET_Q SENSE_Q EN VDD VDD pmos $iref(switch_p)] \
     [mos STORE_Q VSS SENSE_Q VSS VSS nmos $iref(store)] \
-    {*}[nand WEAK SENSE_Q EN WEAKB] \
-    {*}[inverter WEAK WEAKB WEAK] \
-    [mos NUDGE_PCORE PCORE WEAK VSS VSS nmos $iref(weak_pull_down)]
+    [mos NUDGE_PCORE PCORE SENSE_Q NUDGE VSS nmos $iref(weak_pull_down)] \
+    [mos NUDGE_ENABLE NUDGE EN VSS VSS nmos $iref(switch_n)]
 
 # kick: pulls BIAS_F down while a header finger on BIAS_F carries less
 # than the share of the NMIR current set by KICK_REFERENCE
