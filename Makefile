@@ -210,10 +210,10 @@ iref-law: size schematics
 	@status=0; $(IREF_CHECK) law --runs $(IREF) --law $(SIZING)/law.txt --misses $(IREF)/law_misses.txt \
 		|| status=$$?; test $$status = 0 -o $$status = 2
 
-iref-start: schematics
+iref-start: size schematics
 	@mkdir -p $(IREF)
 	$(MAKE) --no-print-directory -j2 $(IREF_START_RUNS)
-	@status=0; $(IREF_CHECK) start --runs $(IREF) --misses $(IREF)/start_misses.txt \
+	@status=0; $(IREF_CHECK) start --runs $(IREF) --predictions $(SIZING)/predictions.txt --misses $(IREF)/start_misses.txt \
 		|| status=$$?; test $$status = 0 -o $$status = 2
 
 # The law bench on a patched copy of benches/, cells/ and design/, never on

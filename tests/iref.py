@@ -545,6 +545,36 @@ def test_fault_dead_at_27_is_a_miss_not_a_crash():
     check("ff 1.32 V none" in result.stdout, result.stdout)
 
 
+def write_predictions(case, tt, ss):
+    with open(case.file("predictions.txt"), "w") as handle:
+        handle.write(f"settling_ns_tt = {tt}\nsettling_ns_ss = {ss}\n")
+    return case.file("predictions.txt")
+
+
+def test_start_settling_prediction_within_a_factor_of_two():
+    case = Case("prediction_inside")
+    for point, ns in (("tt", 9.0), ("ss", 9.0)):
+        case.write_start(point, settling_ns=ns)
+    # 9.0 ns simulated against 4.51 and 17.99 ns predicted: ratios 1.996 and 0.500
+    result = case.run("start", "--predictions", write_predictions(case, 4.51, 17.99))
+    passes(result)
+    check("settling at tt: simulated 9.00 ns, sizing script 4.51 ns, ratio 2.00" in result.stdout, result.stdout)
+
+
+def test_start_settling_prediction_just_past_in_both_senses():
+    case = Case("prediction_past")
+    for point, ns in (("tt", 9.0), ("ss", 9.0)):
+        case.write_start(point, settling_ns=ns)
+    result = case.run("start", "--predictions", write_predictions(case, 4.49, 18.01))
+    misses(result, "miss:iref_start:tt:settling_prediction  simulated 9.00 ns against the sizing script's 4.49 ns",
+           "miss:iref_start:ss:settling_prediction  simulated 9.00 ns against the sizing script's 18.01 ns")
+
+
+def test_start_settling_prediction_missing_fails():
+    case = Case("prediction_missing")
+    fails(case.run("start", "--predictions", case.file("none.txt")), "cannot read sizing predictions")
+
+
 def test_fault_point_without_dc_solution_is_a_miss():
     case = Case("fault_no_solution")
     case.set_law("fs", 27, "1.08", header_ua="", a_v="", vr_v="", filter_mv="", copy_ua="")

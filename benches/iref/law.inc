@@ -7,8 +7,6 @@ Vdd vdd 0 1.2
 Ven en 0 1.2
 Vr vr 0 0.76
 
-* A start near node A's normal voltage helps the DC point of the 1:1 fault
-.nodeset v(xiref.a)=0.65 v(xiref.b)=0.65
 
 * Every figure comes from a fresh DC point, so a point that does not
 * converge prints an empty value instead of the one before it

@@ -51,6 +51,11 @@ FINAL_WINDOW_NS = 10
 WAVE_COLUMNS = ["time", "v(en)", "v(bias_p)", "header"]
 
 # Fault: a defined operating point
+# The sizing script's settling time against the simulated one at tt and
+# ss: a factor of two either way is a disagreement
+SETTLING_PREDICTION_FACTOR = 2.0
+SETTLING_PREDICTED = ("tt", "ss")
+
 LEAST_SHARE = 0.05
 MOST_SHARE = 3.0
 LEAST_NODE_A_V = 0.3
@@ -316,7 +321,12 @@ def start_misses(point, setting, figures):
     return misses
 
 
-def start(runs):
+def settling_predictions(path):
+    return read_figures(path, [f"settling_ns_{point}" for point in SETTLING_PREDICTED],
+                        "sizing predictions (make size writes them)")
+
+
+def start(runs, predictions_path=None):
     lines = [f"{'point':<8} {'corner':<6} {'T':>4} {'VDD':>5} {'VR':>5} {'settled':>8} {'I30/Iend':>8} "
              f"{'Iend':>7} {'IDC':>7} {'Iend/IDC':>8} {'F-P end':>7} {'F-P DC':>7}  verdict"]
     misses = []
@@ -342,6 +352,26 @@ def start(runs):
                  "and at the DC point")
     lines.append(f"slowest settling at {worst['settling_ns'][1]}, farthest I30/Iend from 1 at {worst['early'][1]}, "
                  f"farthest Iend/IDC from 1 at {worst['final'][1]}")
+    if predictions_path:
+        predicted = settling_predictions(predictions_path)
+        for point in SETTLING_PREDICTED:
+            simulated = start_point(runs, point)["settling_ns"]
+            expected = predicted[f"settling_ns_{point}"]
+            if simulated is None or expected <= 0:
+                ratio = None
+                agrees = False
+            else:
+                ratio = simulated / expected
+                agrees = 1 / SETTLING_PREDICTION_FACTOR <= ratio <= SETTLING_PREDICTION_FACTOR
+            shown = "none" if simulated is None else f"{simulated:.2f} ns"
+            lines.append(f"settling at {point}: simulated {shown}, sizing script {expected:.2f} ns, "
+                         f"ratio {'-' if ratio is None else f'{ratio:.2f}'}, allowed "
+                         f"{1 / SETTLING_PREDICTION_FACTOR:g} to {SETTLING_PREDICTION_FACTOR:g}  "
+                         f"{'ok' if agrees else 'MISS'}")
+            if not agrees:
+                misses.append(f"miss:iref_start:{point}:settling_prediction  simulated {shown} against "
+                              f"the sizing script's {expected:.2f} ns, more than a factor of "
+                              f"{SETTLING_PREDICTION_FACTOR:g} apart")
     return lines, misses
 
 
@@ -400,12 +430,13 @@ def main(argv=None):
     parser.add_argument("--runs", required=True, help="folder of the runs' outputs")
     parser.add_argument("--law", help="build/sizing/law.txt, for law and fault")
     parser.add_argument("--npn", help="the faulted iref_npn.spice, for fault")
+    parser.add_argument("--predictions", help="build/sizing/predictions.txt, for start")
     parser.add_argument("--misses", help="file for the miss rows")
     options = parser.parse_args(argv)
 
     try:
         if options.bench == "start":
-            lines, misses = start(options.runs)
+            lines, misses = start(options.runs, options.predictions)
         elif not options.law:
             raise BenchError(f"the {options.bench} bench needs --law")
         elif options.bench == "law":
