@@ -8,7 +8,7 @@ What the script reads
 
 From the locked limits file ``signoff/texring.limits.toml`` the script takes the centre of the frequency row (1.0 GHz), the supply ends of that row (1.08 and 1.32 V), the temperature ends of the drift row (-40 and 125 C), the corners, temperatures and supplies of the pushing row (its twelve push points), the pushing and drift limits, and the process, temperature and supply of the tt, ss and ff corners. A small parser of its own reads these keys. It fails on any line it cannot parse and names the file and the line.
 
-Its own design choices are named constants at the top of the script. The ring runs on 400 uA shared by five headers of 16 fingers each, the BIAS_P diode carries 50 uA and the reference branches 10 uA. The header fingers keep W/L at 5, and the candidate lengths are 0.5, 1.0, 1.5 and 2.0 um. One finger pair of a stage is a PMOS of 3/0.13 um and an NMOS of 1.5/0.13 um. Sizes that the script does not derive yet, such as the opamp pair and the compensation capacitor, are carried into ``params.tcl`` unchanged.
+Its own design choices are named constants at the top of the script. The ring runs on 400 uA shared by five headers of 16 fingers each, the BIAS_P diode carries 100 uA from a copy of 20 uA, and the reference branches 10 uA. The header fingers keep W/L at 5, and the candidate lengths are 0.5, 1.0, 1.5 and 2.0 um. One finger pair of a stage is a PMOS of 3/0.13 um and an NMOS of 1.5/0.13 um. Sizes that the script does not derive yet, such as the opamp pair and the compensation capacitor, are carried into ``params.tcl`` unchanged.
 
 The runs come from ngspice decks in ``benches/sizing/``. Each deck runs one thread, prints its figures as ``name = value`` into a file of its own under ``build/sizing/``, and measures a frequency by counting the rising crossings of one ring node at half the mean VR between 10 and 30 ns, so a ring that stops gives f = 0 instead of a failed measurement.
 
@@ -25,7 +25,7 @@ The runs come from ngspice decks in ``benches/sizing/``. Each deck runs one thre
      - one npn13G2 unit, diode connected, at 1 to 6 uA, and one rppd unit of ``unit(rppd)``, typical corners, -40, 27 and 125 C
      - Vbe at each current, unit resistance
    * - ``ring_tt.sp``, ``ring_ss.sp``, ``ring_ff.sp``
-     - the stand-in ring at constant current, one header of each candidate length into the ring's VR with its gate set by the 50 uA diode, and the input side of the cascoded NMOS mirror at 10 uA, at -40, 27 and 125 C
+     - the stand-in ring at constant current, one header of each candidate length into the ring's VR with its gate set by the 100 uA diode, and the input side of the cascoded NMOS mirror at the 20 uA copy, at -40, 27 and 125 C
      - frequency and VR at 400 uA (and at 360 and 440 uA at 27 C), header current, Vdsat and diode Vsg at each supply, Vgs and Vdsat of the mirror's units
    * - ``filter.sp``
      - the reference of ``cells/iref.spice`` with EN high, its headers into a fixed VR of 0.76 V, and beside it the same headers with their gate on a quiet source at the voltage of BIAS_F, TT, 27 C, 1.2 V
@@ -129,14 +129,12 @@ These figures come from ``make size`` and ``make ring-push`` on commit 580a00c. 
 
 The ring-push run gave 0.29 to 1.30% per 100 mV over the twelve points, all within the limit, with the worst at ss, -40 C, 1.08 V, where the script also puts it. The predicted drift of each corner's ring with the TT reference stays within 2.3%, but that uses the reference's typical HBT and resistor models at every corner.
 
-Two figures are still open. First, the rounded R1 and R2 give 9.70 uA instead of 10 uA, which moves the predicted frequency at TT to 0.930 GHz. Second, at FF, 125 C, 1.32 V the mirror's REFERENCE and OUTPUT have only 3 mV between Vgs (0.164 V) and Vdsat (0.161 V), and CASCODE_IN 25 mV, all below the 50 mV margin. At SS, -40 C, 1.08 V every device keeps at least 72 mV.
-
-The headroom that the script predicts at TT, 27 C, 1.2 V and at both ends is compared with the bench of the BIAS_P branch in ``doc/branch.rst``. The mirror's figures there differ from the script's, because the script still models the branch at 10 uA in two mirror units, as it was before the reference was designed.
+Two figures are still open. First, the rounded R1 and R2 give 9.70 uA instead of 10 uA, which moves the predicted frequency at TT to 0.930 GHz. Second, the mirror's headroom. The table above came from the branch as it was before the reference was designed, at 10 uA into two mirror units. At the designed branch, 20 uA into one unit, ``make size`` on commit b3ff40c gives CASCODE_OUT at SS, -40 C, 1.08 V a margin of -21 mV, against the 50 mV of L4, and every other device at that end and at FF, 125 C, 1.32 V at least 67 mV. The bench of the branch (``doc/branch.rst``) gives -14 mV for the same device and point, so the script's same-density model is 7 mV pessimistic there.
 
 The filter and the header current noise
 ---------------------------------------
 
-BIAS_P reaches the header gates on BIAS_F through a low-pass filter, the pseudo-resistor FILTER_R, a PMOS of 0.15/20 um with its gate on VSS, and four MIM units from BIAS_F to VDD. The header gates hang on BIAS_F as well and hold most of its capacitance. Design review DR6 asks the filter to keep the reference's noise out of the header current at 1 MHz, where it would otherwise set the ring's phase noise. The script predicts how far the filter does so, as the ratio of the header current noise at 1 MHz with the filter to the same noise with BIAS_F tied to BIAS_P.
+BIAS_P reaches the header gates on BIAS_F through a low-pass filter, the pseudo-resistor FILTER_R, a PMOS of 0.15/2 um with its gate on VSS, and four MIM units from BIAS_F to VDD. The header gates hang on BIAS_F as well and hold most of its capacitance. Design review DR6 asks the filter to keep the reference's noise out of the header current at 1 MHz, where it would otherwise set the ring's phase noise. The script predicts how far the filter does so, as the ratio of the header current noise at 1 MHz with the filter to the same noise with BIAS_F tied to BIAS_P.
 
 The calculation has three parts.
 
@@ -148,7 +146,9 @@ So the header current noise is sqrt(i_h^2 + gm^2 v_p^2) with BIAS_F tied and sqr
 
 ``make branch-noise`` runs the sizing, then the bench of the same circuit, ``benches/branch/noise.sp``, as it is and with BIAS_F tied to BIAS_P (``noise_unfiltered.sp``, on a copy of ``cells/iref.spice`` that the Makefile writes with a short in place of FILTER_R). Each deck takes the header current's noise from an ngspice ``.noise`` run at 1 MHz on the DC point with EN high, at TT, 27 C, 1.2 V and a fixed VR of 0.76 V. The checker ``checks/branch.tcl`` prints both densities and their ratio beside the script's, and holds the script within 20% of the simulated ratio. It fails when a run cannot be read, when the bypass switches are closed at the DC point, because the run would then measure no filter, and when BIAS_F and BIAS_P differ in the tied run. The whole target took 36 s of wall time on commit e95e340, most of it in ``make size``.
 
-These figures come from ``make size`` and ``make branch-noise`` on commit e95e340.
+We first drew FILTER_R as a PMOS of 0.15/20 um. The benches then showed an error at DC. The pseudo-resistor carries the gate current of the headers, 0.89 nA at TT, and ``make branch-noise`` on commit e95e340 found BIAS_F 3.40 mV above BIAS_P and the header current 3.83% low. The law bench of the reference (``doc/iref.rst``) found the same offset at up to 19.5 mV over the corners, where it bent the header current's temperature law away from the core's. The error is the gate current times R, and at a given corner frequency R falls only as the capacitance grows, so we shortened FILTER_R to 0.15/2 um, which keeps the corner under 100 kHz at every corner (the start-up section below gives it at tt, ss and ff). The price is noise. The pseudo-resistor's own noise through the filter grows as R falls, and it now sets the floor.
+
+These figures come from ``make size`` and ``make branch-noise`` on commit b3ff40c, with FILTER_R at 0.15/2 um.
 
 .. list-table::
    :header-rows: 1
@@ -157,36 +157,34 @@ These figures come from ``make size`` and ``make branch-noise`` on commit e95e34
      - Sizing script (``make size``)
      - Simulation (``make branch-noise``)
    * - pseudo-resistor R
-     - 3.77 MOhm
+     - 0.39 MOhm
      -
    * - capacitance on BIAS_F
-     - 7.14 pF, 0.61 pF of MIM and 6.53 pF of header gates
+     - 7.16 pF, 0.61 pF of MIM and 6.56 pF of header gates
      -
    * - filter corner
-     - 5.91 kHz
+     - 57.35 kHz
      -
    * - headers' own noise
-     - 10.73 pA/rtHz
+     - 10.87 pA/rtHz
      -
    * - noise from BIAS_P, whole and through the filter
-     - 168.64 and 1.00 pA/rtHz
+     - 171.85 and 9.84 pA/rtHz
      -
    * - noise of the pseudo-resistor through the filter
-     - 6.41 pA/rtHz
+     - 20.31 pA/rtHz
      -
    * - header current noise with BIAS_F tied
-     - 168.98 pA/rtHz
-     - 172.77 pA/rtHz, 4.4e-7 /rtHz of the 389.0 uA
+     - 172.19 pA/rtHz
+     - 172.77 pA/rtHz, 4.44e-7 /rtHz of the 389.0 uA
    * - header current noise with the filter
-     - 12.54 pA/rtHz
-     - 12.81 pA/rtHz, 3.4e-8 /rtHz of the 374.1 uA
+     - 25.05 pA/rtHz
+     - 28.41 pA/rtHz, 7.33e-8 /rtHz of the 387.4 uA
    * - ratio with the filter over BIAS_F tied
-     - 0.0742 (-22.6 dB)
-     - 0.0742 (-22.6 dB)
+     - 0.1455 (-16.7 dB)
+     - 0.1645 (-15.7 dB)
 
-Both densities came out about 2% above the script's, and their ratio agrees to the digits printed. With the filter the header current noise is set by the headers themselves and by the pseudo-resistor, and the reference's share has fallen below both.
-
-The filter also has an error at DC. The pseudo-resistor carries the gate current of the headers, 0.89 nA in the same run (the bench measures it with a zero-volt source in series with the header gates), and this lifts BIAS_F 3.40 mV above BIAS_P. The header current is then 374.1 uA instead of the 389.0 uA it has with BIAS_F tied, 3.83% lower. The error grows with temperature. The same bench gives -3.04% at -40 C (BIAS_F 2.36 mV above BIAS_P) and -4.69% at 125 C (4.87 mV), so at TT the filter alone makes the header current fall by a further 1.7% from -40 to 125 C, which the R2/R1 mix does not know of.
+The script's ratio is 11.6% below the simulated one, inside the checker's 20%. With the filter the pseudo-resistor's noise is the largest part, then the headers' own noise and what is left of the reference's. In the same run BIAS_F sat 0.3 mV above BIAS_P, and the header current was 0.41% below its value with BIAS_F tied.
 
 
 Start-up figures

@@ -664,7 +664,7 @@ test run-startup-include {the start-up decks' sizes and currents} -body {
     list $status [regexp -line {^\.param supply=1.08$} $text] [regexp -line {^option temp = -40$} $text] \
         [regexp -line {^\.param finger_w=7.5 finger_l=1.5$} $text] \
         [regexp -line {^\.param finger_current=[0-9.e-]+ core_current=[0-9.e-]+$} $text] \
-        [regexp -line {^\.param kick_w=1.0 kick_l=0.13 filter_w=0.15 filter_l=20.0$} $text] \
+        [regexp -line {^\.param kick_w=1.0 kick_l=0.13 filter_w=0.15 filter_l=2.0$} $text] \
         [lsort [glob -tails -directory $folder *.inc]]
 } -result {0 1 1 1 1 1 {iref_ff.inc iref_ss.inc iref_tt.inc}}
 
