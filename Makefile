@@ -199,7 +199,7 @@ test-branch:
 IREF := build/iref
 IREF_CHECK := $(PYTHON_EXE) benches/iref/reference.py
 IREF_CORNERS := tt ss ff sf fs
-IREF_POINTS := tt ss ff sf fs ss_high ff_cold
+IREF_POINTS := tt ss ff sf fs ss_high ff_cold ramp_ss ramp_tt ramp_ff
 IREF_LAW_RUNS := $(IREF_CORNERS:%=$(IREF)/law_%.out)
 IREF_START_RUNS := $(IREF_POINTS:%=$(IREF)/start_%.out)
 IREF_FAULT := $(IREF)/fault
@@ -234,7 +234,7 @@ $(IREF)/law_%.out: benches/iref/law_%.sp benches/iref/law.inc benches/iref/refer
 	@rm -f $@
 	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
 
-$(IREF)/start_%.out: benches/iref/start_%.sp benches/iref/start.inc benches/iref/reference.inc $(SCHEMATICS) cells/iref.spice
+$(IREF)/start_%.out: benches/iref/start_%.sp benches/iref/start.inc benches/iref/ramp.inc benches/iref/reference.inc $(SCHEMATICS) cells/iref.spice
 	@rm -f $@ $(IREF)/start_$*.wave
 	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
 

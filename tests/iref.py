@@ -19,7 +19,9 @@ RAILS = {"tt": (0.76, 0.76), "ss": (0.83, 0.83), "ff": (0.71, 0.65), "sf": (0.76
 POINTS = {
     "tt": (1.2, 0.76), "ss": (1.08, 0.83), "ff": (1.32, 0.65), "sf": (1.2, 0.76), "fs": (1.2, 0.76),
     "ss_high": (1.32, 0.83), "ff_cold": (1.32, 0.71),
+    "ramp_ss": (1.08, 0.83), "ramp_tt": (1.08, 0.76), "ramp_ff": (1.08, 0.71),
 }
+RAMP_POINTS = ("ramp_ss", "ramp_tt", "ramp_ff")
 
 # tests/cases/iref/law.txt asks for 400 uA and -800 ppm/K
 ASKED_UA = 400.0
@@ -81,13 +83,15 @@ class Case:
         with open(os.path.join(self.runs, f"law_{corner}.out"), "w") as handle:
             handle.write("\n".join(lines) + "\n")
 
-    def write_start(self, point, settling_ns=5.0, early=1.01, final_ua=400.0, final=1.005, stop_ns=600.0,
+    def write_start(self, point, settling_ns=5.0, early=1.01, final_ua=400.0, final=1.005, stop_ns=None,
                     columns="time v(en) v(bias_p) header", extra=None):
         """A start-up run from breakpoints. EN crosses VDD/2 at 1.05 ns; BIAS_P
         falls from 10 mV above its final value to it over the nanosecond
         around the settling time, so it enters the 5 mV band exactly then;
         the header current is early x final from 29 to 31 ns and final from
         40 ns on."""
+        if stop_ns is None:
+            stop_ns = 15000.0 if point in RAMP_POINTS else 600.0
         supply, rail = POINTS[point]
         bias = supply - 0.5
         settled = 1.05 + settling_ns
@@ -378,7 +382,8 @@ def test_start_final_current_just_past_both_sides():
         for final in (1.0101, 0.9899):
             case = Case(f"start_final_past_{point}_{final}")
             case.write_start(point, final=final)
-            misses(case.run("start"), f"miss:iref_start:{point}:final  header current at 600 ns {final:.4f} "
+            stop = 15000 if point in RAMP_POINTS else 600
+            misses(case.run("start"), f"miss:iref_start:{point}:final  header current at {stop} ns {final:.4f} "
                                       "of the DC point's, limit 1% (L5)")
 
 
@@ -573,6 +578,21 @@ def test_start_settling_prediction_just_past_in_both_senses():
 def test_start_settling_prediction_missing_fails():
     case = Case("prediction_missing")
     fails(case.run("start", "--predictions", case.file("none.txt")), "cannot read sizing predictions")
+
+
+def test_start_ramp_just_past_and_inside():
+    case = Case("ramp_final")
+    case.write_start("ramp_tt", final=1.0101, stop_ns=15000.0)
+    case.write_start("ramp_ff", final=0.9901, stop_ns=15000.0)
+    misses(case.run("start"), "miss:iref_start:ramp_tt:final  header current at 15000 ns 1.0101 of the DC point's")
+    case.write_start("ramp_tt", final=1.0099, stop_ns=15000.0)
+    passes(case.run("start"))
+
+
+def test_start_ramp_cut_short_fails():
+    case = Case("ramp_short")
+    case.write_start("ramp_ss", stop_ns=600.0)
+    fails(case.run("start"), "start_ramp_ss.wave: the run stopped at 600 ns, not 15000 ns")
 
 
 def test_fault_point_without_dc_solution_is_a_miss():

@@ -35,6 +35,11 @@ START_POINTS = {
     "fs": {"corner": "fs", "celsius": 27, "supply": 1.2, "rail": 0.76, "limits": ["final"]},
     "ss_high": {"corner": "ss", "celsius": -40, "supply": 1.32, "rail": 0.83, "limits": ["final"]},
     "ff_cold": {"corner": "ff", "celsius": -40, "supply": 1.32, "rail": 0.71, "limits": ["early", "final"]},
+    # The supply ramps from 0 in 10 us with EN tied to it (the second
+    # review's case 2), and the run ends 5 us after the ramp
+    "ramp_ss": {"corner": "ss", "celsius": -40, "supply": 1.08, "rail": 0.83, "limits": ["final"], "run_ns": 15000},
+    "ramp_tt": {"corner": "tt", "celsius": -40, "supply": 1.08, "rail": 0.76, "limits": ["final"], "run_ns": 15000},
+    "ramp_ff": {"corner": "ff", "celsius": -40, "supply": 1.08, "rail": 0.71, "limits": ["final"], "run_ns": 15000},
 }
 RUN_NS = 600
 STOP_TOLERANCE_NS = 0.001
@@ -268,10 +273,11 @@ def start_point(runs, point):
     wave = read_wave(wave_path)
     times = wave["time"]
     stop = 1e9 * times[-1]
-    if abs(stop - RUN_NS) > STOP_TOLERANCE_NS:
-        raise BenchError(f"{wave_path}: the run stopped at {stop:g} ns, not {RUN_NS} ns")
-    if abs(figures["stop_ns"] - RUN_NS) > STOP_TOLERANCE_NS:
-        raise BenchError(f"{out}: stop_ns is {figures['stop_ns']:g}, not {RUN_NS}")
+    run_ns = setting.get("run_ns", RUN_NS)
+    if abs(stop - run_ns) > STOP_TOLERANCE_NS:
+        raise BenchError(f"{wave_path}: the run stopped at {stop:g} ns, not {run_ns} ns")
+    if abs(figures["stop_ns"] - run_ns) > STOP_TOLERANCE_NS:
+        raise BenchError(f"{out}: stop_ns is {figures['stop_ns']:g}, not {run_ns}")
 
     enable = crossing(times, wave["v(en)"], setting["supply"] / 2)
     if enable is None:
@@ -298,25 +304,26 @@ def start_point(runs, point):
 def start_misses(point, setting, figures):
     misses = []
     key = f"miss:iref_start:{point}"
+    run_ns = setting.get("run_ns", RUN_NS)
     if "settling" in setting["limits"]:
         if figures["settling_ns"] is None:
             misses.append(f"{key}:settling  BIAS_P is not within {1000 * SETTLING_BAND_V:g} mV of its final value "
-                          f"by {RUN_NS} ns, limit {SETTLING_LIMIT_NS} ns (DR1)")
+                          f"by {run_ns} ns, limit {SETTLING_LIMIT_NS} ns (DR1)")
         elif figures["settling_ns"] > SETTLING_LIMIT_NS:
             misses.append(f"{key}:settling  BIAS_P within {1000 * SETTLING_BAND_V:g} mV of its final value "
                           f"{figures['settling_ns']:.2f} ns after EN, limit {SETTLING_LIMIT_NS} ns (DR1)")
     if "early" in setting["limits"]:
         if figures["early"] is None:
-            misses.append(f"{key}:early  no header current at {RUN_NS} ns, limit {100 * EARLY_LIMIT:g}% (L3)")
+            misses.append(f"{key}:early  no header current at {run_ns} ns, limit {100 * EARLY_LIMIT:g}% (L3)")
         elif abs(figures["early"] - 1) > EARLY_LIMIT:
             misses.append(f"{key}:early  header current at {EARLY_NS} ns {figures['early']:.4f} of its final value, "
                           f"limit {100 * EARLY_LIMIT:g}% (L3)")
     if "final" in setting["limits"]:
         if figures["final"] is None:
-            misses.append(f"{key}:final  no header current at {RUN_NS} ns ({figures['final_ua']:.1f} uA) or at "
+            misses.append(f"{key}:final  no header current at {run_ns} ns ({figures['final_ua']:.1f} uA) or at "
                           f"the DC point ({figures['dc_ua']:.1f} uA), limit {100 * FINAL_LIMIT:g}% (L5)")
         elif abs(figures["final"] - 1) > FINAL_LIMIT:
-            misses.append(f"{key}:final  header current at {RUN_NS} ns {figures['final']:.4f} of the DC point's, "
+            misses.append(f"{key}:final  header current at {run_ns} ns {figures['final']:.4f} of the DC point's, "
                           f"limit {100 * FINAL_LIMIT:g}% (L5)")
     return misses
 
