@@ -3,7 +3,7 @@ Design review
 
 The design review of the plan found nine faults before any circuit was drawn. It worked by reading and hand calculation, with short ngspice probes on the kit's models, and each finding came with a fix that is now part of the design. This page keeps the project's own table of those findings. For each one it names the test or run that must show the fix at work, and where that test is not built yet, the row of ``signoff/pending`` that holds it open.
 
-A second review read the plan and the specification again and raised two more cases. Nothing was simulated for them, and both concern the reference, which is not built yet. They are at the end of the page.
+A second review read the plan and the specification again and raised two more cases, both about the reference. A third review simulated the first signed-off cells and the plan's fix for the first of its findings, and raised five cases (L1 to L5). Both are at the end of the page, with the figures of the runs that now cover them.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - At SS, -40 C and 1.08 V the opamp's tail alone must charge the header gate line from VDD, which takes 14 to 60 ns against a start-up limit of 20 ns.
      - high
      - BIAS_P is a diode-connected PMOS fed through a copy device and ``core_nmirror``, not the opamp output. The start-up pulls it down with a kick sized for its charge, and the compensation MIM sits on the core's own line.
-     - The osc bench at SS, -40 C, 1.08 V and at TT, printing tstart_ns and the settling time of BIAS_P beside the sizing script's figure. Pending as ``build:bench:osc``, ``build:block:reference`` and ``build:tool:sizing``.
+     - ``make iref-start`` prints the settling of BIAS_P at TT and at SS, -40 C, 1.08 V beside the sizing script's figure (``doc/iref.rst``). It settles within 5 mV 36.5 ns and 23.3 ns after EN, against 10 ns, and the script predicted 25.8 and 26.8 ns. Both are listed misses on ``signoff/pending``. The osc bench's tstart_ns is pending as ``build:bench:osc``.
    * - DR2
      - A PMOS slicer pair at the VR/2 threshold keeps about 0.06 V for its tail at SS, -40 C, 1.08 V, and CLK stops toggling.
      - high
@@ -36,7 +36,7 @@ Findings of the first review
      - With the HBT ratio at 1:1 the core has no operating point, and a dead ring would void the drift run instead of failing it.
      - medium
      - A start-up without hysteresis holds the core at its threshold current, and every bench counts crossings in a fixed window, so a stopped ring prints f = 0.
-     - The drift bench on schematic with the 1:1 patch at every drift point. Pending as ``build:fault:hbt_ratio_1to1``.
+     - ``make iref-fault`` applies ``tests/faults/hbt_ratio_1to1.patch`` to a copy and takes the DC point at every drift point. The reference has a defined point at 29 of 30, with slopes of -2338 to -2552 ppm/K against the asked -814 ppm/K, and at fs, -40 C, 1.08 V ngspice finds none, a listed miss (``doc/iref.rst``). The drift bench with the patch is pending as ``build:fault:hbt_ratio_1to1``.
    * - DR5
      - A 12 ns drift or push run ends before the reference loop settles and carries about 1.8% of error.
      - medium
@@ -46,7 +46,7 @@ Findings of the first review
      - Reference noise reaches the headers inside the 20 MHz loop and sets the phase noise near -80 dBc/Hz, which neither planned estimate sees.
      - medium
      - BIAS_P reaches the headers through a low-pass filter at or below 100 kHz. ``hdr_mirror`` therefore has the diode gate BIAS_P and the header gate BIAS_F as separate ports.
-     - The pn bench with the reference's noise sources on and off, and the long characterisation run. Pending as ``build:bench:phase_noise`` and ``build:bench:isf``.
+     - ``make branch-noise`` gives the header current noise at 1 MHz as 0.1645 of its value with BIAS_F tied to BIAS_P, against 0.1455 from the sizing script (``doc/sizing.rst``). The pn bench and the long characterisation run are pending as ``build:bench:phase_noise`` and ``build:bench:isf``.
    * - DR7
      - The first CI budget assumed twice the simulation rate that a probe of the block's size reached.
      - medium
@@ -66,7 +66,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-Both cases hold for the plan as it is written. Neither has been simulated, because the reference and the benches that would show them are not built. We carry each as a rule for the reference and its benches, stated in the pending rows ``build:block:reference`` and ``build:bench:osc``.
+Both cases held for the plan as it was written, and the reference now follows both rules (``doc/iref.rst``). For R2.1 the bypass stays closed until a ramp after the strong start has run, and ``make iref-start`` compares the header current after start-up with its DC value (L5 below). For R2.2 the weak start senses Q1's conduction. One-off runs of a slow supply ramp at -40 C with both signs of an 8.3 mV offset left the core in its right state at ss, tt and ff, but the same ramps leave the filter wrong (the last case at the end of this page). The osc bench's form of both tests is pending as ``build:bench:osc``.
 
 .. list-table::
    :header-rows: 1
@@ -81,3 +81,61 @@ Both cases hold for the plan as it is written. Neither has been simulated, becau
    * - R2.2
      - While both HBTs are off, VA equals VB at any current, so the opamp's offset decides where the loop settles. With R2 at 92 kOhm, -40 C and 3 mV of adverse offset the loop pulls up only from about 69% of the nominal current, so a start-up threshold at 50% meets the plan and still lets the core rest there after a slow supply ramp, with CLK near 0.6 GHz.
      - The start-up senses HBT conduction, or its threshold lies above 75% of the nominal current at -40 C. A bench ramps the supply slowly at -40 C with both signs of a 3-sigma offset.
+
+Cases of the review of the first cells
+--------------------------------------
+
+These cases came from simulations of the extracted ``core_nmirror`` and ``hdr_mirror`` of the first landing and of the plan's fix for L1. We fixed each at its cause and kept its bench as an own test. The figures after the fix come from the runs on commit b3ff40c (``make branch-supply``, ``make branch-headroom``, ``make iref-law``) and 61d90c1 (``make iref-start``), and ``make ring-push`` on commit 580a00c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 26 22 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Figures before and after
+     - Covered by
+   * - L1
+     - The plain 1:5 NMOS mirror's input sits near 0.32 V while its drain BIAS_P follows VDD, so the header current follows the supply by 4 to 6% per 100 mV more than with an ideal BIAS_P current.
+     - ``core_nmirror`` is a cascoded mirror whose cascode gate comes from a diode stacked on its input diode.
+     - The first landing's mirror adds 3.06 to 5.76% per 100 mV at tt, ss and ff, -40 and 125 C, on both supply steps. The cascoded branch adds 0.15 to 0.31%, within 0.5% at all twelve steps. Its ratio with BIAS_P at 0.6 V is 4.986 against 5.88 before (``make figures``).
+     - ``make branch-supply`` (``doc/branch.rst``)
+   * - L2
+     - With an ideal BIAS_P current, headers of 2.5/0.5 um fingers push a shared-rail ring by about 3% per 100 mV at SS, -40 C, 1.08 V, the whole pushing row.
+     - The sizing script picks the shortest header length whose predicted pushing stays at 1.5% per 100 mV, 7.5/1.5 um fingers at the same W/L.
+     - The script predicts 2.68, 1.74, 1.34 and 1.11% per 100 mV at L = 0.5, 1.0, 1.5 and 2.0 um. The stand-in ring at 1.5 um pushes 0.29 to 1.30% per 100 mV at the twelve push points.
+     - ``make ring-push`` (``doc/sizing.rst``)
+   * - L3
+     - A cascode gate from a separate 2 uA diode rises some 65 ns after EN, and the header current is 26% of final at 20 ns and 178% at 50 ns.
+     - The cascode gate comes from the stacked diode carried by the copy current. The start-up was redesigned around it (``doc/iref.rst``).
+     - At 30 ns the header current is 0.913 of its final value at SS, -40 C, 1.08 V and 0.919 at FF, -40 C, 1.32 V, against 2%. Both are listed misses.
+     - ``make iref-start``
+   * - L4
+     - A fixed cascode bias leaves the input cascode with 45 mV at FF, 125 C, and the branch ratio rises 4.3% from 27 to 125 C there.
+     - The stacked-diode cascode follows the mirror's Vgs over temperature.
+     - The branch ratio changes by +0.33 to +0.69% from 27 to 125 C at the five corners, within 1%. CASCODE_OUT keeps -14, -4 and 30 mV at SS, 1.08 V and -40, 27 and 125 C, and the headers 41 mV at SS, 125 C, 1.08 V, all short of 50 mV and listed as misses. The mirror runs 10 uA a finger, four times L4's density, so that its gate lines charge within the start-up.
+     - ``make branch-headroom`` (``doc/branch.rst``)
+   * - L5
+     - While the bypass is closed the kick must also charge the filter capacitor, and a bypass that opens at the start-up trip leaves the header current at 64 to 142% of final for microseconds.
+     - The kick pulls BIAS_F, whose charge it is, until a header-sized sense reaches half its current, and the bypass stays closed until a ramp after the strong start has run, 73 to 100 ns after EN in the sizing script's figures.
+     - At 600 ns the header current is within 1% of its DC value at six of the seven points, and 1.027 of it at SS, -40 C, 1.08 V, a listed miss.
+     - ``make iref-start``. The osc bench's comparison with the DC point is pending as ``build:bench:osc``.
+
+Further cases found while building the reference
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - What we did
+     - Covered by
+   * - The pseudo-resistor carries the headers' gate current, about 1 nA. At 0.15/20 um it put BIAS_F up to 19.5 mV off BIAS_P at the DC point, and the law bench then missed the asked slope by up to 955 ppm/K.
+     - FILTER_R is 0.15/2 um. BIAS_F is now within 2.3 mV of BIAS_P at every law point, and the filter's noise ratio at 1 MHz rose from 0.074 to 0.16.
+     - ``make iref-law``, ``make branch-noise``
+   * - With the supply ramping slowly in 10 us at -40 C, the filter's release runs before the supply is up, and 5 us after the ramp the header current is 0.536, 0.814 and 0.976 of its DC value at ss, tt and ff.
+     - Not mended. The release needs a condition on the supply.
+     - The ramp points of ``make iref-start``, listed as misses on ``signoff/pending``.
+

@@ -47,7 +47,7 @@ The BIAS_P branch
 
 COPY feeds ``core_nmirror``, a 1:5 NMOS mirror whose cascode gate comes from a diode stacked on the mirror's input diode. The cascode gate therefore rises with the copy current at start-up and follows the mirror's Vgs over temperature (design review L3 and L4), and the output's drain voltage BIAS_P no longer moves its current (L1). The output sinks 100 uA from the BIAS_P diode in ``hdr_mirror``, twenty 7.5/1.5 um fingers, and each of the five headers has sixteen such fingers and carries 80 uA. The diode carries a quarter of the header current, not the plan's eighth, because a smaller diode current left the line too slow after start-up.
 
-BIAS_P reaches the headers' gates BIAS_F through a low-pass filter, a PMOS pseudo-resistor (0.15/20 um, gate on VSS) and four cap_cmim units from BIAS_F to VDD. The header gates add to that capacitance.
+BIAS_P reaches the headers' gates BIAS_F through a low-pass filter, a PMOS pseudo-resistor (0.15/2 um, gate on VSS) and four cap_cmim units from BIAS_F to VDD. The header gates add to that capacitance and bring the corner to about 57 kHz at TT. The pseudo-resistor also carries the headers' gate current, about 1 nA, so its resistance sets an error of BIAS_F at DC. A first choice of 0.15/20 um put BIAS_F up to 19.5 mV off BIAS_P. ``doc/sizing.rst`` gives the trade between this error and the filter's noise.
 
 Start-up
 --------
@@ -65,7 +65,7 @@ The start-up has no hysteresis. Each of its parts acts while a sense says the re
      - pulls PCORE down and lifts A and B with PMOS current sources
    * - weak start
      - a sense npn13G2 on node A carries less than a weak pull-up, that is while Q1 does not conduct
-     - pulls PCORE down through a long, weak NMOS
+     - pulls PCORE down through a long, weak NMOS whose gate is the sense node itself
    * - kick
      - a one-finger copy of a header on BIAS_F carries less than about half the current that NMIR sets for it
      - pulls BIAS_F down hard
@@ -73,7 +73,7 @@ The start-up has no hysteresis. Each of its parts acts while a sense says the re
      - a fast ramp started when the strong start ends is below an inverter's threshold
      - adds three times the opamp's tail current
 
-The strong start brings the core into the opamp's input range within a few nanoseconds. The weak start is what the second review asked for (case 2). While both HBTs are off, nodes A and B are equal at any current and the opamp cannot tell the false state from the right one, so the weak start keeps pulling until Q1 conducts. With the HBT ratio at 1:1 the core has no operating point of its own, and the weak start holds it where Q1 just conducts against the opamp, which is a defined point.
+The strong start brings the core into the opamp's input range within a few nanoseconds. The weak start is what the second review asked for (case 2). While both HBTs are off, nodes A and B are equal at any current and the opamp cannot tell the false state from the right one, so the weak start keeps pulling until Q1 conducts. With the HBT ratio at 1:1 the core has no operating point of its own, and the weak start holds it where Q1 just conducts against the opamp. The sense node drives the weak pull-down without a logic gate between them, so that this point is a DC point. A first version through a NAND gate made the weak start switch fully on and off, and with the 1:1 fault the header current then rippled by up to 2.5% in a relaxation cycle (a 3 us transient at tt, 27 C, not committed).
 
 The kick compares the header line with the mirror line, so its stopping point follows the corner. It acts on BIAS_F rather than BIAS_P because the header gates hold most of the line's charge, and the bypass switch, a transmission gate near mid-rail, conducts poorly at ss, -40 C, 1.08 V. The tail boost lets the opamp slew PCORE at four times its normal current while the core settles, and it ends a few tens of nanoseconds after EN.
 
@@ -125,9 +125,9 @@ A point outside its limit is printed as a row starting with ``miss:``, which goe
 Results
 ~~~~~~~
 
-These figures come from ``make iref-law``, ``make iref-start`` and ``make iref-fault`` on commit 8ffcbcd. The three targets took 8 s, 41 s and 13 s of wall time, two decks at a time, once ``make size`` had run. The sizing script asked for -814 ppm/K and predicted 388.2 uA at tt, 27 C, 1.2 V. The simulation gave 374.1 uA there, 0.964 of the prediction.
+These figures come from ``make iref-law`` and ``make iref-fault`` on commit b3ff40c and from ``make iref-start`` on commit 61d90c1, with the filter resistor at 0.15/2 um. The sizing script asked for -814 ppm/K and predicted 388.2 uA at tt, 27 C, 1.2 V. The simulation gave 387.6 uA there, 0.998 of the prediction.
 
-The law bench gives these slopes in ppm/K. The column of the copy current is the core's own law, and the last column is the BIAS_F - BIAS_P of largest size at the DC point over the three temperatures.
+The law bench gives these slopes in ppm/K. The column of the copy current is the core's own law, and the last column is BIAS_F - BIAS_P at -40, 27 and 125 C at the DC point.
 
 .. list-table::
    :header-rows: 1
@@ -137,69 +137,69 @@ The law bench gives these slopes in ppm/K. The column of the copy current is the
      - Slope of the header current
      - Off the asked slope
      - Slope of the copy current
-     - BIAS_F - BIAS_P
+     - BIAS_F - BIAS_P in mV
    * - tt
      - 1.08 V
-     - -744
-     - +70
+     - -665
+     - +149
      - -741
-     - +7.7 mV
+     - 0.49, 0.61, 0.83
    * - tt
      - 1.32 V
-     - -770
-     - +44
+     - -707
+     - +107
      - -745
-     - +3.3 mV
+     - 0.15, 0.22, 0.33
    * - ss
      - 1.08 V
-     - -118
-     - +696, a miss
+     - -502
+     - +312, a miss
      - -661
-     - +8.6 mV
+     - 1.05, 0.63, 0.45
    * - ss
      - 1.32 V
-     - -663
-     - +151, a miss
+     - -649
+     - +165, a miss
      - -706
-     - +1.7 mV
+     - 0.09, 0.12, 0.15
    * - ff
      - 1.08 V
-     - -1414
-     - -600, a miss
-     - -781
-     - +19.5 mV
+     - -768
+     - +46
+     - -780
+     - 0.52, 0.87, 2.28
    * - ff
      - 1.32 V
-     - -1103
-     - -289, a miss
-     - -762
-     - +10.2 mV
+     - -753
+     - +61
+     - -761
+     - 0.24, 0.43, 1.12
    * - sf
      - 1.08 V
-     - -1381
-     - -567, a miss
+     - -717
+     - +97
      - -715
-     - +18.8 mV
+     - 0.44, 0.68, 2.12
    * - sf
      - 1.32 V
-     - -1189
-     - -375, a miss
+     - -748
+     - +66
      - -737
-     - +11.2 mV
+     - 0.18, 0.31, 1.19
    * - fs
      - 1.08 V
-     - +141
-     - +955, a miss
+     - -581
+     - +233, a miss
      - -758
-     - -5.9 mV
+     - 0.66, 0.58, -0.70
    * - fs
      - 1.32 V
-     - -320
-     - +494, a miss
-     - -749
-     - -5.0 mV
+     - -662
+     - +152, a miss
+     - -748
+     - 0.12, 0.15, -0.55
 
-The core follows the asked law to within 153 ppm/K at every point, but the header current does not. At the DC point BIAS_F is not BIAS_P. The two differ by several mV across the filter resistor, by an amount that changes with corner, temperature and supply, and the header current follows BIAS_F.
+The core follows the asked law to within 153 ppm/K everywhere. The header current is flatter than the core at ss and fs, most at 1.08 V. There the header current falls less at 125 C than the copy current, so the branch between them adds a positive slope at the low supply. At ss, 1.08 V the branch bench's ratio rises by 0.69% from 27 to 125 C (``doc/branch.rst``), about 70 ppm/K of the 159 ppm/K between the two slopes there. We have not located the rest. With 0.15/20 um in the filter the same bench missed at eight of the ten points, by up to 955 ppm/K (commit 8ffcbcd).
 
 The start-up bench gives the following. Settling counts from EN at VDD/2 until BIAS_P stays within 5 mV of its final value.
 
@@ -213,48 +213,53 @@ The start-up bench gives the following. Settling counts from EN at VDD/2 until B
      - At the DC point
      - 600 ns over the DC point
    * - tt, 27 C, 1.2 V
-     - 46.8 ns, a miss
-     - 1.249
-     - 389.4 uA
-     - 374.1 uA
-     - 1.041, a miss
+     - 36.5 ns, a miss
+     - 1.053
+     - 389.3 uA
+     - 387.4 uA
+     - 1.005
    * - ss, -40 C, 1.08 V
-     - 35.7 ns, a miss
-     - 1.069, a miss
-     - 355.6 uA
-     - 312.5 uA
-     - 1.138, a miss
+     - 23.3 ns, a miss
+     - 0.913, a miss
+     - 355.5 uA
+     - 346.2 uA
+     - 1.027, a miss
    * - ff, 125 C, 1.32 V
-     - 60.6 ns
-     - 1.307
-     - 408.6 uA
-     - 370.7 uA
-     - 1.102, a miss
+     - 42.7 ns
+     - 1.126
+     - 408.7 uA
+     - 404.9 uA
+     - 1.009
    * - sf, 27 C, 1.2 V
-     - 44.2 ns
-     - 1.149
+     - 17.7 ns
+     - 1.026
      - 387.9 uA
-     - 369.3 uA
-     - 1.050, a miss
+     - 385.8 uA
+     - 1.005
    * - fs, 27 C, 1.2 V
-     - 47.2 ns
-     - 1.317
+     - 38.8 ns
+     - 1.055
      - 390.7 uA
-     - 378.1 uA
-     - 1.033, a miss
+     - 388.8 uA
+     - 1.005
    * - ss, -40 C, 1.32 V
-     - 36.0 ns
-     - 1.179
-     - 370.0 uA
-     - 363.5 uA
-     - 1.018, a miss
+     - 22.2 ns
+     - 1.038
+     - 369.8 uA
+     - 368.4 uA
+     - 1.004
    * - ff, -40 C, 1.32 V
-     - 35.7 ns
-     - 1.175, a miss
-     - 461.0 uA
-     - 447.1 uA
-     - 1.031, a miss
+     - 30.9 ns
+     - 0.919, a miss
+     - 460.7 uA
+     - 459.4 uA
+     - 1.003
 
-So every point misses L5, and the start-up misses DR1 and L3 wherever they apply. At 600 ns BIAS_F was within 0.72 mV of BIAS_P at every point, while the DC point put it 1.1 to 10.2 mV above BIAS_P. L5 here therefore compares the end of a 600 ns run with a state that the filter reaches only later, and the benches do not run long enough to show BIAS_F moving there.
+The settling limits of DR1 (tt and ss) and L3 (ss, -40 C, 1.08 V and ff, -40 C, 1.32 V) are missed, and L5 is met everywhere but at ss, -40 C, 1.08 V. The sizing script predicted 25.8 ns of settling at tt and 26.8 ns at ss, against the simulated 36.5 and 23.3 ns, ratios of 1.41 and 0.87, which the bench holds within a factor of two. At 600 ns both bypasses are open, and BIAS_F - BIAS_P is still 1.96 mV away from its DC value at ss, where the filter's time constant is longest. That is why L5 misses there.
 
-With the HBTs at 1:1 the reference kept a defined operating point at all 30 points. Its header current was 47.6% to 103.5% of the prediction, and node A stayed between 0.479 and 0.759 V. At 27 C the current was 63.3% to 87.3% of the prediction. Its slope was -1834 to -3058 ppm/K, which is 1020 to 2244 ppm/K steeper than the asked one, and the current moved by -32.7% to +19.5% from its 27 C value. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
+With the HBTs at 1:1 the reference has a defined operating point at 29 of the 30 points. Its header current is 50.5% to 106.3% of the prediction, and node A stays between 0.480 and 0.758 V. At fs, -40 C, 1.08 V ngspice finds no DC point, which the bench lists as a miss rather than a pass. The slopes are -2338 to -2552 ppm/K, 1524 to 1738 ppm/K steeper than the asked one, and the current moves by -25.3% to +16.9% from its 27 C value. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
+
+Special cases
+~~~~~~~~~~~~~
+
+A supply that ramps slowly with EN tied to it does not leave the filter right. ``make iref-start`` runs three such points (``start_ramp_*.sp``): VDD, EN and the stand-in VR rise from 0 in 10 us at -40 C, and the run ends 5 us later. On commit 7d95349 the header current at 15 us was 0.536, 0.814 and 0.976 of its DC value at ss, tt and ff, with BIAS_F 41.6, 15.6 and 2.5 mV above BIAS_P, all three listed misses. The release ramps run while the supply is still low. In one-off runs with VR held at its final value instead (not committed) the wide bypass opened at VDD = 0.70, 0.62 and 0.52 V. In those runs an offset of -8.3, 0 or +8.3 mV in series with the opamp's B input left node A at 0.759 to 0.778 V each time, so the weak start brought the core out of its false state, as the second review's case 2 asks. The filter recovers only through FILTER_R, over its time constant of a few microseconds at tt and tens at ss. The release needs a condition on the supply, which the design does not have yet.
