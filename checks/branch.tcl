@@ -1,13 +1,4 @@
-# The BIAS_P branch against an ideal DIODE current, and the filter's noise (design review L1, L4, DR6)
-#
-#   tclsh checks/branch.tcl --points DIR                  writes the decks' points into DIR
-#   tclsh checks/branch.tcl --supply DIR                  supply slopes of the runs in DIR, and
-#                                                         those of the first landing's branch
-#   tclsh checks/branch.tcl --headroom DIR                margins and branch ratio of the runs in DIR
-#   tclsh checks/branch.tcl --noise DIR --sizing RUNS     noise with and without the filter
-#
-# Exit status 0 when every figure is within its limit, 2 when the runs were
-# read and some figure misses, 1 when a run cannot be read.
+# The BIAS_P branch against an ideal DIODE current, and the filter's noise (doc/branch.rst)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root design ringosc sizing.tcl]

@@ -1,7 +1,4 @@
-# Pushing of the stand-in ring with an ideal BIAS_P current at every push point (design review L2)
-#
-#   tclsh checks/ring_push.tcl --include FILE   writes the decks' sizes from params.tcl
-#   tclsh checks/ring_push.tcl --runs DIR       checks the runs' frequencies in DIR
+# Pushing of the stand-in ring with an ideal BIAS_P current at every push point (doc/sizing.rst)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root design ringosc sizing.tcl]

@@ -29,7 +29,7 @@ The corners are those of ``signoff/texring.limits.toml``. The branch holds only 
 Running the benches
 -------------------
 
-``make branch-supply`` runs the supply sweep and ``make branch-headroom`` the headroom runs, two decks at a time, and each took under one second of wall time on commit e95e340. Each deck prints its figures as ``name = value`` into ``build/branch/``, and the checker prints every figure beside its limit. A figure outside its limit is printed as ``MISS`` and the checker exits with status 2, which the Makefile lets pass so that CI goes on and the miss can be listed in ``signoff/pending``. A run file that is missing, holds a line that is not a figure, or lacks a figure the checker needs makes it exit with status 1, and the target fails. ``make test`` runs both targets, and ``make test-branch`` runs the checker's own tests (``tests/branch.test``).
+The checker takes ``--points DIR`` (write the decks' points), ``--supply DIR``, ``--headroom DIR`` or ``--noise DIR --sizing RUNS``, each naming the folder of the runs. ``make branch-supply`` runs the supply sweep and ``make branch-headroom`` the headroom runs, two decks at a time, and each took under one second of wall time on commit e95e340. Each deck prints its figures as ``name = value`` into ``build/branch/``, and the checker prints every figure beside its limit. A figure outside its limit is printed as ``MISS`` and the checker exits with status 2, which the Makefile lets pass so that CI goes on and the miss can be listed in ``signoff/pending``. A run file that is missing, holds a line that is not a figure, or lacks a figure the checker needs makes it exit with status 1, and the target fails. ``make test`` runs both targets, and ``make test-branch`` runs the checker's own tests (``tests/branch.test``).
 
 Supply sensitivity (L1)
 -----------------------

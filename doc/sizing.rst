@@ -77,7 +77,7 @@ The last step also writes ``build/sizing/law.txt``, which holds the rounded desi
 
 ``make size`` does not touch the committed file. ``make test-sizing`` holds ``design/ringosc/params.tcl`` to the file that ``make size`` wrote, as ``tests/schematics.test`` does for the schematics, so after a change of the script or the decks we copy ``build/sizing/params.tcl`` over it and commit both.
 
-``make ring-push`` is the stand-in ring's own test of design review L2. It reads the stage, the header unit and the finger counts from ``params.tcl`` through ``checks/ring_push.tcl``, runs the ring fed by five headers from an ideal 50 uA BIAS_P diode at every push point and at its stepped supply (``benches/sizing/ring_push_tt.sp`` and its ss and ff twins), and at TT, 27 C, 1.2 V (``ring_nominal.sp``). The checker prints the pushing of each point and fails above 1.5% per 100 mV, on a ring that stopped at either supply, and on a missing or garbled run file. On the same commit it took 29 s. ``make test`` runs both targets.
+``make ring-push`` is the stand-in ring's own test of design review L2. It reads the stage, the header unit and the finger counts from ``params.tcl`` through ``checks/ring_push.tcl``, runs the ring fed by five headers whose diode takes an ideal BIAS_P current at the headers' current density, at every push point and at its stepped supply (``benches/sizing/ring_push_tt.sp`` and its ss and ff twins), and at TT, 27 C, 1.2 V (``ring_nominal.sp``). The checker prints the pushing of each point and fails above 1.5% per 100 mV, on a ring that stopped at either supply, and on a missing or garbled run file. On the same commit it took 29 s. ``make test`` runs both targets.
 
 Results
 -------

@@ -17,7 +17,7 @@ The library (`lib/texring`) draws matched devices for such blocks. Hand-drawn le
 | `texring::guard` | a closed ptap ring in the substrate or ntap ring in an n-well around a box, contacted on Metal1 |
 | `texring::strap`, `texring::via1`, `texring::port_box` | routing helpers |
 
-`doc/library.rst` describes the procedures and the cells built so far, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
+`doc/library.rst` describes the procedures and the cells built so far, `doc/iref.rst` the reference on schematic, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
 
 ## Commands
 
@@ -64,8 +64,6 @@ No Debian or Python package is installed by the project so far. `.ci/run` fails 
 | `cells/` | SPICE schematics, written by `design/ringosc/schematics.tcl` and committed |
 | `checks/` | the project's own checks, the guard ring check (`make check-guard`), the stand-in ring's pushing (`make ring-push`) and the BIAS_P branch (`make branch-supply`, `branch-headroom`, `branch-noise`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/`, those of the sizing in `benches/sizing/` and those of the BIAS_P branch in `benches/branch/` |
-
-| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/`, of the sizing in `benches/sizing/` and of the reference in `benches/iref/` |
+| `benches/` | ngspice decks, those of the primitives' figures in `benches/primitives/`, of the sizing in `benches/sizing/`, of the BIAS_P branch in `benches/branch/` and of the reference in `benches/iref/` |
 | `tests/` | the own tests, with their inputs in `tests/cases/` |
 | `doc/` | documents |
