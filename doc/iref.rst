@@ -1,6 +1,5 @@
 Current reference
-==========
-
+=================
 
 The reference (``iref``) gives the ring its header current. Its current follows a law set by the mix of a PTAT and a CTAT part, and the sizing script chooses that mix so that the ring's own rise of frequency with temperature is cancelled (``doc/sizing.rst``). This page describes the circuit as drawn on schematic in ``cells/iref.spice``, how it starts and settles, and what its benches measured. The schematic is written by ``design/ringosc/schematics.tcl`` from the ``iref(...)`` keys of ``design/ringosc/params.tcl``, so every size below is typed once. The reference is not laid out yet.
 
@@ -96,7 +95,7 @@ The plan in the architecture describes the reference in outline. We changed it i
 * The kick acts on BIAS_F and stops by a ratiometric sense, not at the core-current trip.
 * The start-up has a strong and a weak part, and the opamp has a tail boost during start-up.
 * The filter is released in two steps, and node A carries a capacitor for the loop's phase margin.
-=======
+
 Benches of the reference
 ------------------------
 

@@ -138,11 +138,11 @@ BIAS_P reaches the header gates on BIAS_F through a low-pass filter, the pseudo-
 
 The calculation has three parts.
 
-1. The filter's corner is f_c = 1 / (2 pi R C). R is the small-signal resistance of FILTER_R at its DC point (1 / gds) and C is the four MIM units plus the gate capacitance Cgg of the five headers. At 1 MHz the filter passes the fraction |H|^2 = 1 / (1 + (f / f_c)^2) of the noise power on BIAS_P.
+1. The filter's corner is f_c = 1 / (2 pi R C). R is the small-signal resistance of FILTER_R at its DC point (1 / gds) and C is the four MIM units plus the gate capacitance Cgg of the five headers. At 1 MHz the filter passes the fraction ``|H|^2 = 1 / (1 + (f / f_c)^2)`` of the noise power on BIAS_P.
 2. The headers' own channel noise i_h passes either way, since it arises after the filter.
-3. The noise voltage v_p that the reference and its branch put on BIAS_P reaches the header current through the summed gm of the headers. With BIAS_F tied it arrives whole, and through the filter only the fraction |H|. The pseudo-resistor adds its own thermal noise 4kTR through the same low pass.
+3. The noise voltage v_p that the reference and its branch put on BIAS_P reaches the header current through the summed gm of the headers. With BIAS_F tied it arrives whole, and through the filter only the fraction ``|H|``. The pseudo-resistor adds its own thermal noise 4kTR through the same low pass.
 
-So the header current noise is sqrt(i_h^2 + gm^2 v_p^2) with BIAS_F tied and sqrt(i_h^2 + gm^2 |H|^2 (v_p^2 + 4kTR)) with the filter. The inputs come from ``benches/sizing/filter.sp``. Its noise on BIAS_P is measured on the reference itself, so the prediction tests the filter and the headers' own floor, not the reference's noise.
+So the header current noise is sqrt(i_h^2 + gm^2 v_p^2) with BIAS_F tied and ``sqrt(i_h^2 + gm^2 |H|^2 (v_p^2 + 4kTR))`` with the filter. The inputs come from ``benches/sizing/filter.sp``. Its noise on BIAS_P is measured on the reference itself, so the prediction tests the filter and the headers' own floor, not the reference's noise.
 
 ``make branch-noise`` runs the sizing, then the bench of the same circuit, ``benches/branch/noise.sp``, as it is and with BIAS_F tied to BIAS_P (``noise_unfiltered.sp``, on a copy of ``cells/iref.spice`` that the Makefile writes with a short in place of FILTER_R). Each deck takes the header current's noise from an ngspice ``.noise`` run at 1 MHz on the DC point with EN high, at TT, 27 C, 1.2 V and a fixed VR of 0.76 V. The checker ``checks/branch.tcl`` prints both densities and their ratio beside the script's, and holds the script within 20% of the simulated ratio. It fails when a run cannot be read, when the bypass switches are closed at the DC point, because the run would then measure no filter, and when BIAS_F and BIAS_P differ in the tied run. The whole target took 36 s of wall time on commit e95e340, most of it in ``make size``.
 
