@@ -181,9 +181,9 @@ branch-supply:
 	$(MAKE) --no-print-directory -j2 $(SUPPLY_RUNS)
 	@tclsh checks/branch.tcl --supply $(BRANCH); test $$? -ne 1
 
-branch-headroom:
+branch-headroom: size
 	$(MAKE) --no-print-directory -j2 $(HEADROOM_RUNS)
-	@tclsh checks/branch.tcl --headroom $(BRANCH); test $$? -ne 1
+	@tclsh checks/branch.tcl --headroom $(BRANCH) --sizing $(SIZING); test $$? -ne 1
 
 branch-noise: size
 	$(MAKE) --no-print-directory -j2 $(NOISE_RUNS)

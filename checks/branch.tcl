@@ -33,6 +33,10 @@ namespace eval branch {
     # Distance of the sizing script's noise ratio from the simulated one, in %
     variable prediction_limit 20
 
+    # The sizing script's margins at TT against the bench's: a factor of
+    # two either way is a disagreement
+    variable margin_factor 2.0
+
     # The filter is open when both bypass switches' gate nets sit below this, in V
     variable bypass_open 0.2
 
@@ -214,9 +218,10 @@ proc branch::supply {runs spec} {
     return $missed
 }
 
-proc branch::headroom {runs spec corners} {
+proc branch::headroom {runs spec corners sizing} {
     variable margin_limit
     variable ratio_limit
+    variable margin_factor
     variable nmos_devices
     variable pmos_devices
     set missed 0
@@ -303,7 +308,25 @@ proc branch::headroom {runs spec corners} {
             $hot $nominal $corner $supply $change $ideal $ratio_limit $verdict]
     }
     puts [format "widest change of the branch ratio %+.2f%% at %s" {*}$widest]
-    puts "branch-headroom: $checked margins and $ratios ratios, $missed missed"
+
+    # The sizing script's margins at TT, 27 C and the corner's supply
+    set predictions [file join $sizing predictions.txt]
+    set supply [sizing::name [dict get $corners tt vdd]]
+    set compared 0
+    foreach {device bench} {reference reference cascode_in cascode_in output output cascode_out cascode_out header header1} {
+        set predicted [expr {[sizing::figure $sizing predictions.txt margin_mv_tt_$device] / 1000.0}]
+        set key tt_${nominal}_$supply
+        set simulated [expr {[sizing::figure $runs headroom_tt.txt vds_${bench}_$key] - [sizing::figure $runs headroom_tt.txt vdss_${bench}_$key]}]
+        set verdict pass
+        if {$predicted <= 0 || $simulated <= 0 || $simulated / $predicted > $margin_factor || $predicted / $simulated > $margin_factor} {
+            set verdict MISS
+            incr missed
+        }
+        incr compared
+        puts [format "margin of %s at tt, %s C, %s V   bench %.0f mV   sizing script %.0f mV   allowed a factor of %g   %s" \
+            [string toupper $device] $nominal $supply [expr {1000 * $simulated}] [expr {1000 * $predicted}] $margin_factor $verdict]
+    }
+    puts "branch-headroom: $checked margins, $ratios ratios and $compared predictions, $missed missed"
     return $missed
 }
 
@@ -409,7 +432,7 @@ proc branch::main {arguments} {
         return [supply [dict get $options --supply] $spec]
     }
     if {[dict get $options --headroom] ne ""} {
-        return [headroom [dict get $options --headroom] $spec $corners]
+        return [headroom [dict get $options --headroom] $spec $corners [dict get $options --sizing]]
     }
     if {[dict get $options --noise] ne ""} {
         return [noise [dict get $options --noise] $spec [dict get $options --sizing]]

@@ -62,6 +62,12 @@ proc set_figure {folder file name {value {}}} {
 # Exit status and output of the checker
 proc check {args} {
     global checker
+    # The headroom runs of a case come with the sizing predictions of the
+    # same folder unless a test names others
+    set at [lsearch -exact $args --headroom]
+    if {$at >= 0 && [lsearch -exact $args --sizing] < 0} {
+        lappend args --sizing [lindex $args [expr {$at + 1}]]
+    }
     set status [catch {exec tclsh $checker {*}$args 2>@1} output options]
     if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
         return [list crash $output]
@@ -202,18 +208,54 @@ test supply-garbled {ngspice's empty value after a failed measure} -body {
 
 test headroom-nominal {} -body {
     lassign [check --headroom [copy_case branch headroom_nominal]] status output
-    list $status [regexp {branch-headroom: 170 margins and 5 ratios, 0 missed} $output] \
+    list $status [regexp {branch-headroom: 170 margins, 5 ratios and 5 predictions, 0 missed} $output] \
         [regexp {least margin 80 mV on CASCODE_OUT at ss, -40 C, 1.08 V   limit 50 mV} $output] \
         [regexp {branch ratio 125 C over 27 C at ss, 1.08 V   \+0.70%   ideal DIODE current \+0.30%   limit 1.0%   pass} $output] \
         [regexp {ff, 27 C, 1.32 V +VR 0.65 V \(VR of the hot end, for the ratio\)} $output]
 } -result {0 1 1 1 1}
+
+
+# The case's margins at tt, 27 C, 1.2 V are 180 mV on the mirror and 290 mV
+# on the headers, and tests/cases/branch/predictions.txt predicts the same
+proc predict {folder device millivolts} {
+    set path [file join $folder predictions.txt]
+    set text [slurp $path]
+    regsub -line "^margin_mv_tt_$device = .*$" $text "margin_mv_tt_$device = $millivolts" text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+test headroom-prediction-just-past {a factor of 2.002 either way misses, once for each device} -body {
+    set folder [copy_case branch headroom_prediction_past]
+    predict $folder reference 89.9
+    predict $folder cascode_out 360.1
+    lassign [check --headroom $folder] status output
+    list $status [regexp {margin of REFERENCE at tt, 27 C, 1.2 V   bench 180 mV   sizing script 90 mV   allowed a factor of 2   MISS} $output] \
+        [regexp {margin of CASCODE_OUT at tt, 27 C, 1.2 V   bench 180 mV   sizing script 360 mV   allowed a factor of 2   MISS} $output] \
+        [regexp {and 5 predictions, 2 missed} $output]
+} -result {2 1 1 1}
+
+test headroom-prediction-just-inside {a factor of 1.998 either way passes} -body {
+    set folder [copy_case branch headroom_prediction_inside]
+    predict $folder reference 90.1
+    predict $folder cascode_out 359.9
+    lindex [check --headroom $folder] 0
+} -result 0
+
+test headroom-prediction-missing {} -body {
+    set folder [copy_case branch headroom_prediction_missing]
+    file delete [file join $folder predictions.txt]
+    lassign [check --headroom $folder] status output
+    list $status [string match "*predictions.txt*" $output]
+} -result {1 1}
 
 test margin-just-past {49 mV is a listed miss} -body {
     set folder [copy_case branch margin_past]
     set_figure $folder headroom_ss.txt vdss_cascode_out_ss_-40_1.08 0.151
     lassign [check --headroom $folder] status output
     list $status [regexp {MISS CASCODE_OUT at ss, -40 C, 1.08 V: Vds 0.200 V, Vdsat 0.151 V, margin 49 mV, limit 50 mV} $output] \
-        [regexp {170 margins and 5 ratios, 1 missed} $output]
+        [regexp {170 margins, 5 ratios and 5 predictions, 1 missed} $output]
 } -result {2 1 1}
 
 test margin-just-inside {51 mV passes} -body {

@@ -1281,7 +1281,7 @@ proc sizing::report_startup {startup} {
 }
 
 # Predictions for the reference benches, NAME = VALUE a line
-proc sizing::write_predictions {path startup} {
+proc sizing::write_predictions {path startup headroom} {
     variable headers
     set corners [dict get $startup corners]
     set typical [dict get $corners tt]
@@ -1305,6 +1305,10 @@ proc sizing::write_predictions {path startup} {
         set c [dict get $corners $corner]
         lappend lines [format "bypass_ns_$corner = %.2f" [expr {[dict get $c wide] * 1e9}]]
         lappend lines [format "narrow_ns_$corner = %.2f" [expr {[dict get $c narrow] * 1e9}]]
+    }
+    foreach row [dict get $headroom typical rows] {
+        lassign $row device vds vdsat margin
+        lappend lines [format "margin_mv_tt_%s = %.1f" [string tolower $device] [expr {1000 * $margin}]]
     }
     set handle [open $path w]
     puts $handle [join $lines \n]
@@ -1363,7 +1367,7 @@ proc sizing::main {arguments} {
     if {$predictions eq ""} {
         set predictions [file join $runs predictions.txt]
     }
-    write_predictions $predictions $startup
+    write_predictions $predictions $startup $headroom
     puts "\nwrote [dict get $options --params] and $predictions"
     if {[dict get $options --law] ne ""} {
         write_law [dict get $options --law] $mix $laws
