@@ -31,7 +31,7 @@ Running the benches
 
 The checker takes ``--points DIR`` (write the decks' points), ``--supply DIR``, ``--headroom DIR`` or ``--noise DIR --sizing RUNS``, each naming the folder of the runs. ``make branch-supply`` runs the supply sweep and ``make branch-headroom`` the headroom runs, two decks at a time, and each took under one second of wall time on commit e95e340. Each deck prints its figures as ``name = value`` into ``build/branch/``, and the checker prints every figure beside its limit. A figure outside its limit is printed as ``MISS`` and the checker exits with status 2, which the Makefile lets pass so that CI goes on and the miss can be listed in ``signoff/pending``. A run file that is missing, holds a line that is not a figure, or lacks a figure the checker needs makes it exit with status 1, and the target fails. ``make test`` runs both targets, and ``make test-branch`` runs the checker's own tests (``tests/branch.test``).
 
-The headroom target also compares the margins at TT, 27 C, 1.2 V with those the sizing script writes into ``build/sizing/predictions.txt``, and lists a device whose two margins are more than a factor of two apart. On commit 61d90c1 with this comparison added, the bench gave 198, 238, 196 and 202 mV on REFERENCE, CASCODE_IN, OUTPUT and CASCODE_OUT and 271 mV on the headers, against 198, 238, 198, 202 and 293 mV from the script.
+The headroom target also compares the margins at TT, 27 C, 1.2 V with those the sizing script writes into ``build/sizing/predictions.txt``, and lists a device whose two margins are more than a factor of two apart. On commit 6aaf9cb the bench gave 198, 238, 196 and 202 mV on REFERENCE, CASCODE_IN, OUTPUT and CASCODE_OUT and 271 mV on the headers, against 198, 238, 198, 202 and 293 mV from the script.
 
 Supply sensitivity (L1)
 -----------------------
