@@ -198,7 +198,7 @@ The law bench gives these slopes in ppm/K. The column of the copy current is the
      - -748
      - 0.12, 0.15, -0.55
 
-The core follows the asked law to within 153 ppm/K everywhere. The header current is flatter than the core at ss and fs, most at 1.08 V. There the header current falls less at 125 C than the copy current, so the branch between them adds a positive slope at the low supply. At ss, 1.08 V the branch bench's ratio rises by 0.69% from 27 to 125 C (``doc/branch.rst``), about 70 ppm/K of the 159 ppm/K between the two slopes there. We have not located the rest. With 0.15/20 um in the filter the same bench missed at eight of the ten points, by up to 955 ppm/K (commit 8ffcbcd).
+The core follows the asked law to within 153 ppm/K everywhere. The header current is flatter than the core at ss and fs, most at 1.08 V. There the header current falls less at 125 C than the copy current, so the branch between them adds a positive slope at the low supply. At ss, 1.08 V the branch bench's ratio rises by 0.69% from 27 to 125 C (``doc/branch.rst``), about 70 ppm/K of the 159 ppm/K between the two slopes there. By our estimate the filter's DC error gives most of the rest. BIAS_F - BIAS_P falls from 1.05 to 0.45 mV between -40 and 125 C there, and at a header gm over current near 20 /V that raises the header current by about 1.2% over the range, another 70 ppm/K. We have not simulated the two apart. With 0.15/20 um in the filter the same bench missed at eight of the ten points, by up to 955 ppm/K (commit 8ffcbcd).
 
 The start-up bench gives the following. Settling counts from EN at VDD/2 until BIAS_P stays within 5 mV of its final value.
 
