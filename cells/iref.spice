@@ -54,7 +54,11 @@ XKICK_NB KICK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_PA KICK_S KICK_SENSE VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XKICK_PB KICK ENB KICK_S VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XKICK BIAS_F KICK VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XRAMP_FAST RAMP_FAST STRONG VDD VDD sg13_lv_pmos w=0.15u l=5.0u ng=1 m=1
+XCHARGE_NA CHARGEB EN CHARGE_S VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XCHARGE_NB CHARGE_S STRONGB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XCHARGE_PA CHARGEB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XCHARGE_PB CHARGEB STRONGB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XRAMP_FAST RAMP_FAST CHARGEB VDD VDD sg13_lv_pmos w=0.15u l=5.0u ng=1 m=1
 XRAMP_FAST_RESET RAMP_FAST STRONG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XRAMP_FAST_CLEAR RAMP_FAST ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XRAMP_FAST_C RAMP_FAST VSS cap_cmim w=5.0u l=5.0u
@@ -66,7 +70,7 @@ XBOOST_PA BOOSTB FASTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XBOOST_PB BOOSTB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XBOOST_N BOOST BOOSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XBOOST_P BOOST BOOSTB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XRAMP RAMP STRONG VDD VDD sg13_lv_pmos w=0.15u l=20.0u ng=1 m=1
+XRAMP RAMP CHARGEB VDD VDD sg13_lv_pmos w=0.15u l=20.0u ng=1 m=1
 XRAMP_RESET RAMP STRONG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XRAMP_CLEAR RAMP ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XRAMP_C RAMP VSS cap_cmim w=5.0u l=5.0u

@@ -200,10 +200,15 @@ lappend lines \
     {*}[nor KICK KICK_SENSE ENB KICK] \
     [mos KICK BIAS_F KICK VSS VSS nmos $iref(kick)]
 
+# The ramps charge only while EN is high and the strong start has ended;
+# with EN low their clearing devices are on, and a charging device on as
+# well would draw current from VDD
+lappend lines {*}[nand CHARGE EN STRONGB CHARGEB]
+
 # tail boost: the opamp runs at several times its tail current from EN
 # until a fast ramp started at the strong start's end has crossed
 lappend lines \
-    [mos RAMP_FAST RAMP_FAST STRONG VDD VDD pmos $iref(ramp_fast)] \
+    [mos RAMP_FAST RAMP_FAST CHARGEB VDD VDD pmos $iref(ramp_fast)] \
     [mos RAMP_FAST_RESET RAMP_FAST STRONG VSS VSS nmos $iref(switch_n)] \
     [mos RAMP_FAST_CLEAR RAMP_FAST ENB VSS VSS nmos $iref(switch_n)] \
     [mim RAMP_FAST_C RAMP_FAST VSS $iref(ramp_side)] \
@@ -214,7 +219,7 @@ lappend lines \
 # release: a ramp from the strong start's end opens the wide bypass,
 # and a second ramp from there the narrow one
 lappend lines \
-    [mos RAMP RAMP STRONG VDD VDD pmos $iref(ramp)] \
+    [mos RAMP RAMP CHARGEB VDD VDD pmos $iref(ramp)] \
     [mos RAMP_RESET RAMP STRONG VSS VSS nmos $iref(switch_n)] \
     [mos RAMP_CLEAR RAMP ENB VSS VSS nmos $iref(switch_n)] \
     [mim RAMP_C RAMP VSS $iref(ramp_side)] \
