@@ -21,7 +21,7 @@ Findings of the first review
      - At SS, -40 C and 1.08 V the opamp's tail alone must charge the header gate line from VDD, which takes 14 to 60 ns against a start-up limit of 20 ns.
      - high
      - BIAS_P is a diode-connected PMOS fed through a copy device and ``core_nmirror``, not the opamp output. The start-up pulls it down with a kick sized for its charge, and the compensation MIM sits on the core's own line.
-     - ``make iref-start`` prints the settling of BIAS_P at TT and at SS, -40 C, 1.08 V beside the sizing script's figure (``doc/iref.rst``). It settles within 5 mV 36.5 ns and 23.3 ns after EN, against 10 ns, and the script predicted 25.8 and 26.8 ns. Both are listed misses on ``signoff/pending``. The osc bench's tstart_ns is pending as ``build:bench:osc``.
+     - ``make iref-start`` prints the settling of BIAS_P at TT and at SS, -40 C, 1.08 V beside the sizing script's figure (``doc/iref.rst``). It settles within 5 mV 38.4 ns and 19.3 ns after EN, against 10 ns, and the script predicted 25.8 and 26.8 ns. Both are listed misses on ``signoff/pending``. The osc bench's tstart_ns is pending as ``build:bench:osc``.
    * - DR2
      - A PMOS slicer pair at the VR/2 threshold keeps about 0.06 V for its tail at SS, -40 C, 1.08 V, and CLK stops toggling.
      - high
@@ -36,7 +36,7 @@ Findings of the first review
      - With the HBT ratio at 1:1 the core has no operating point, and a dead ring would void the drift run instead of failing it.
      - medium
      - A start-up without hysteresis holds the core at its threshold current, and every bench counts crossings in a fixed window, so a stopped ring prints f = 0.
-     - ``make iref-fault`` applies ``tests/faults/hbt_ratio_1to1.patch`` to a copy and takes the DC point at every drift point. The reference has a defined point at 29 of 30, with slopes of -2338 to -2552 ppm/K against the asked -814 ppm/K, and at fs, -40 C, 1.08 V ngspice finds none, a listed miss (``doc/iref.rst``). The drift bench with the patch is pending as ``build:fault:hbt_ratio_1to1``.
+     - ``make iref-fault`` applies ``tests/faults/hbt_ratio_1to1.patch`` to a copy and takes the DC point at every drift point. The reference has a defined point at all 30, with slopes of -2338 to -2657 ppm/K against the asked -814 ppm/K (``doc/iref.rst``). The drift bench with the patch is pending as ``build:fault:hbt_ratio_1to1``.
    * - DR5
      - A 12 ns drift or push run ends before the reference loop settles and carries about 1.8% of error.
      - medium
@@ -85,7 +85,7 @@ Both cases held for the plan as it was written, and the reference now follows bo
 Cases of the review of the first cells
 --------------------------------------
 
-These cases came from simulations of the extracted ``core_nmirror`` and ``hdr_mirror`` of the first landing and of the plan's fix for L1. We fixed each at its cause and kept its bench as an own test. The figures after the fix come from the runs on commit b3ff40c (``make branch-supply``, ``make branch-headroom``, ``make iref-law``) and 61d90c1 (``make iref-start``), and ``make ring-push`` on commit 580a00c.
+These cases came from simulations of the extracted ``core_nmirror`` and ``hdr_mirror`` of the first landing and of the plan's fix for L1. We fixed each at its cause and kept its bench as an own test. The figures after the fix come from the runs on commit b3ff40c (``make branch-supply``, ``make branch-headroom``), 4c76c77 (``make iref-law``, ``make iref-start``) and 580a00c (``make ring-push``).
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ These cases came from simulations of the extracted ``core_nmirror`` and ``hdr_mi
    * - L3
      - A cascode gate from a separate 2 uA diode rises some 65 ns after EN, and the header current is 26% of final at 20 ns and 178% at 50 ns.
      - The cascode gate comes from the stacked diode carried by the copy current. The start-up was redesigned around it (``doc/iref.rst``).
-     - At 30 ns the header current is 0.913 of its final value at SS, -40 C, 1.08 V and 0.919 at FF, -40 C, 1.32 V, against 2%. Both are listed misses.
+     - At 30 ns the header current is 0.990 of its final value at SS, -40 C, 1.08 V, within 2%, and 0.866 at FF, -40 C, 1.32 V, a listed miss.
      - ``make iref-start``
    * - L4
      - A fixed cascode bias leaves the input cascode with 45 mV at FF, 125 C, and the branch ratio rises 4.3% from 27 to 125 C there.

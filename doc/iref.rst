@@ -84,7 +84,7 @@ The filter's bypass stays closed from EN until the line has settled, as design r
 EN low
 ------
 
-EN low pulls PCORE, BIAS_P and BIAS_F to VDD and NMIR to VSS, opens both bypasses, resets the ramps and turns every sense off. Every path from VDD to VSS then holds an off device.
+EN low pulls PCORE, BIAS_P and BIAS_F to VDD and NMIR to VSS, opens both bypasses, resets the ramps and turns every sense off. Every path from VDD to VSS then holds an off device. One-off DC points on commit 4c76c77 (not committed) gave a VDD current of 13 nA at tt, 27 C, 1.2 V, 0.5 nA at ss, -40 C, 1.08 V, 19 nA at ff, -40 C, 1.32 V and 1.44 uA at ff, 125 C, 1.32 V for the reference with ``hdr_mirror`` and VR at 0 V. The last is over the 1 uA of the stretch row for the whole block. Before that commit the ramps' charging devices were on with EN low and drew 1.1 to 3.0 uA.
 
 Departures from the plan
 ------------------------
@@ -124,7 +124,7 @@ A point outside its limit is printed as a row starting with ``miss:``, which goe
 Results
 ~~~~~~~
 
-These figures come from ``make iref-law`` and ``make iref-fault`` on commit b3ff40c and from ``make iref-start`` on commit 61d90c1, with the filter resistor at 0.15/2 um. The sizing script asked for -814 ppm/K and predicted 388.2 uA at tt, 27 C, 1.2 V. The simulation gave 387.6 uA there, 0.998 of the prediction.
+These figures come from ``make iref-law``, ``make iref-start`` and ``make iref-fault`` on commit 4c76c77, with the filter resistor at 0.15/2 um. The sizing script asked for -814 ppm/K and predicted 388.2 uA at tt, 27 C, 1.2 V. The simulation gave 387.6 uA there, 0.998 of the prediction.
 
 The law bench gives these slopes in ppm/K. The column of the copy current is the core's own law, and the last column is BIAS_F - BIAS_P at -40, 27 and 125 C at the DC point.
 
@@ -212,51 +212,51 @@ The start-up bench gives the following. Settling counts from EN at VDD/2 until B
      - At the DC point
      - 600 ns over the DC point
    * - tt, 27 C, 1.2 V
-     - 36.5 ns, a miss
-     - 1.053
+     - 38.4 ns, a miss
+     - 1.063
      - 389.3 uA
      - 387.4 uA
      - 1.005
    * - ss, -40 C, 1.08 V
-     - 23.3 ns, a miss
-     - 0.913, a miss
+     - 19.3 ns, a miss
+     - 0.990
      - 355.5 uA
      - 346.2 uA
      - 1.027, a miss
    * - ff, 125 C, 1.32 V
-     - 42.7 ns
-     - 1.126
+     - 43.3 ns
+     - 1.136
      - 408.7 uA
      - 404.9 uA
      - 1.009
    * - sf, 27 C, 1.2 V
-     - 17.7 ns
-     - 1.026
+     - 24.5 ns
+     - 1.046
      - 387.9 uA
      - 385.8 uA
      - 1.005
    * - fs, 27 C, 1.2 V
-     - 38.8 ns
-     - 1.055
+     - 37.7 ns
+     - 1.062
      - 390.7 uA
      - 388.8 uA
      - 1.005
    * - ss, -40 C, 1.32 V
-     - 22.2 ns
-     - 1.038
+     - 22.9 ns
+     - 1.048
      - 369.8 uA
      - 368.4 uA
      - 1.004
    * - ff, -40 C, 1.32 V
-     - 30.9 ns
-     - 0.919, a miss
-     - 460.7 uA
+     - 35.2 ns
+     - 0.866, a miss
+     - 460.5 uA
      - 459.4 uA
-     - 1.003
+     - 1.002
 
-The settling limits of DR1 (tt and ss) and L3 (ss, -40 C, 1.08 V and ff, -40 C, 1.32 V) are missed, and L5 is met everywhere but at ss, -40 C, 1.08 V. The sizing script predicted 25.8 ns of settling at tt and 26.8 ns at ss, against the simulated 36.5 and 23.3 ns, ratios of 1.41 and 0.87, which the bench holds within a factor of two. At 600 ns both bypasses are open, and BIAS_F - BIAS_P is still 1.96 mV away from its DC value at ss, where the filter's time constant is longest. That is why L5 misses there.
+DR1's settling is missed at tt and ss, L3 is met at ss, -40 C, 1.08 V and missed at ff, -40 C, 1.32 V, and L5 is met everywhere but at ss, -40 C, 1.08 V. The sizing script predicted 25.8 ns of settling at tt and 26.8 ns at ss, against the simulated 38.4 and 19.3 ns, ratios of 1.49 and 0.72, which the bench holds within a factor of two. The start-up is sensitive to small changes. One gate's delay more in the ramps' enable, the last change before this run, moved the header current at 30 ns from 0.913 to 0.990 at ss and from 0.919 to 0.866 at ff, -40 C, 1.32 V. At 600 ns both bypasses are open, and BIAS_F - BIAS_P is still 1.96 mV away from its DC value at ss, where the filter's time constant is longest. That is why L5 misses there.
 
-With the HBTs at 1:1 the reference has a defined operating point at 29 of the 30 points. Its header current is 50.5% to 106.3% of the prediction, and node A stays between 0.480 and 0.758 V. At fs, -40 C, 1.08 V ngspice finds no DC point, which the bench lists as a miss rather than a pass. The slopes are -2338 to -2552 ppm/K, 1524 to 1738 ppm/K steeper than the asked one, and the current moves by -25.3% to +16.9% from its 27 C value. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
+With the HBTs at 1:1 the reference has a defined operating point at all 30 points. Its header current is 50.5% to 106.3% of the prediction, and node A stays between 0.480 and 0.758 V. The slopes are -2338 to -2657 ppm/K, 1524 to 1843 ppm/K steeper than the asked one, and the current moves by -25.3% to +18.6% from its 27 C value. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. The DC point of the fault is delicate to find. On commit b3ff40c ngspice found none at fs, -40 C, 1.08 V, which the bench then listed as a miss, and the law decks run with a raised iteration limit and 100 GOhm from every node to ground for it. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
 
 Special cases
 ~~~~~~~~~~~~~
