@@ -412,15 +412,7 @@ proc branch::main {arguments} {
         --limits [file join $root signoff texring.limits.toml] \
         --points {} --supply {} --headroom {} --noise {} \
         --sizing [file join $root build sizing]]
-    if {[llength $arguments] % 2} {
-        sizing::fail "options come in pairs, got '$arguments'"
-    }
-    foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
-            sizing::fail "unknown option '$name' (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $name $value
-    }
+    set options [sizing::options $options $arguments]
     set limits [dict get $options --limits]
     set spec [sizing::specification $limits]
     set corners [corners $limits]

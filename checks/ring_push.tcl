@@ -99,15 +99,7 @@ proc ring_push::main {arguments} {
         --limits [file join $root signoff texring.limits.toml] \
         --params [file join $root design ringosc params.tcl] \
         --include {} --runs {}]
-    if {[llength $arguments] % 2} {
-        sizing::fail "options come in pairs, got '$arguments'"
-    }
-    foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
-            sizing::fail "unknown option '$name' (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $name $value
-    }
+    set options [sizing::options $options $arguments]
     set spec [sizing::specification [dict get $options --limits]]
     if {[dict get $options --include] ne ""} {
         write_include [dict get $options --include] [dict get $options --params] $spec

@@ -1315,13 +1315,9 @@ proc sizing::write_predictions {path startup headroom} {
     close $handle
 }
 
-proc sizing::main {arguments} {
-    variable root
-    set options [dict create \
-        --limits [file join $root signoff texring.limits.toml] \
-        --runs [file join $root build sizing] \
-        --params [file join $root design ringosc params.tcl] \
-        --sizes {} --stage {} --startup {} --predictions {} --law {}]
+# OPTIONS, a dict of each option's default, with the NAME VALUE pairs of
+# ARGUMENTS set over it
+proc sizing::options {options arguments} {
     if {[llength $arguments] % 2} {
         fail "options come in pairs, got '$arguments'"
     }
@@ -1331,6 +1327,17 @@ proc sizing::main {arguments} {
         }
         dict set options $name $value
     }
+    return $options
+}
+
+proc sizing::main {arguments} {
+    variable root
+    set options [dict create \
+        --limits [file join $root signoff texring.limits.toml] \
+        --runs [file join $root build sizing] \
+        --params [file join $root design ringosc params.tcl] \
+        --sizes {} --stage {} --startup {} --predictions {} --law {}]
+    set options [options $options $arguments]
     set runs [dict get $options --runs]
     set spec [specification [dict get $options --limits]]
 
