@@ -200,6 +200,20 @@ lappend lines \
     {*}[nor KICK KICK_SENSE ENB KICK] \
     [mos KICK BIAS_F KICK VSS VSS nmos $iref(kick)]
 
+# A ramp: a long PMOS charges the MIM node NAME while CHARGE is low, and
+# an NMOS resets it while RESET is high (and another while CLEAR is high)
+proc ramp {name charge reset size {clear ""}} {
+    global iref
+    set lines [list \
+        [mos $name $name $charge VDD VDD pmos $size] \
+        [mos ${name}_RESET $name $reset VSS VSS nmos $iref(switch_n)]]
+    if {$clear ne ""} {
+        lappend lines [mos ${name}_CLEAR $name $clear VSS VSS nmos $iref(switch_n)]
+    }
+    lappend lines [mim ${name}_C $name VSS $iref(ramp_side)]
+    return $lines
+}
+
 # The ramps charge only while EN is high and the strong start has ended;
 # with EN low their clearing devices are on, and a charging device on as
 # well would draw current from VDD
@@ -208,10 +222,7 @@ lappend lines {*}[nand CHARGE EN STRONGB CHARGEB]
 # tail boost: the opamp runs at several times its tail current from EN
 # until a fast ramp started at the strong start's end has crossed
 lappend lines \
-    [mos RAMP_FAST RAMP_FAST CHARGEB VDD VDD pmos $iref(ramp_fast)] \
-    [mos RAMP_FAST_RESET RAMP_FAST STRONG VSS VSS nmos $iref(switch_n)] \
-    [mos RAMP_FAST_CLEAR RAMP_FAST ENB VSS VSS nmos $iref(switch_n)] \
-    [mim RAMP_FAST_C RAMP_FAST VSS $iref(ramp_side)] \
+    {*}[ramp RAMP_FAST CHARGEB STRONG $iref(ramp_fast) ENB] \
     {*}[inverter FAST RAMP_FAST FASTB] \
     {*}[nand BOOST FASTB EN BOOSTB] \
     {*}[inverter BOOST BOOSTB BOOST]
@@ -219,10 +230,7 @@ lappend lines \
 # release: a ramp from the strong start's end opens the wide bypass,
 # and a second ramp from there the narrow one
 lappend lines \
-    [mos RAMP RAMP CHARGEB VDD VDD pmos $iref(ramp)] \
-    [mos RAMP_RESET RAMP STRONG VSS VSS nmos $iref(switch_n)] \
-    [mos RAMP_CLEAR RAMP ENB VSS VSS nmos $iref(switch_n)] \
-    [mim RAMP_C RAMP VSS $iref(ramp_side)] \
+    {*}[ramp RAMP CHARGEB STRONG $iref(ramp) ENB] \
     {*}[inverter RAMPED RAMP RAMPEDB] \
     {*}[nand SETTLING RAMPEDB EN SETTLINGB] \
     {*}[inverter SETTLING SETTLINGB SETTLING] \
@@ -232,9 +240,7 @@ lappend lines \
     [mos BYPASS_PU_N BYPASS BYPASSB VSS VSS nmos $iref(slow_edge)] \
     [mos BYPASS_SWITCH_N BIAS_F BYPASS BIAS_P VSS nmos $iref(bypass)] \
     [mos BYPASS_SWITCH_P BIAS_F BYPASSB BIAS_P BIAS_P pmos $iref(bypass)] \
-    [mos RAMP2 RAMP2 BYPASS VDD VDD pmos $iref(ramp)] \
-    [mos RAMP2_RESET RAMP2 BYPASS VSS VSS nmos $iref(switch_n)] \
-    [mim RAMP2_C RAMP2 VSS $iref(ramp_side)] \
+    {*}[ramp RAMP2 BYPASS BYPASS $iref(ramp)] \
     {*}[inverter RAMPED2 RAMP2 NARROW] \
     {*}[inverter NARROW NARROW NARROWB] \
     [mos NARROW_SWITCH_N BIAS_F NARROW BIAS_P VSS nmos $iref(bypass_narrow)] \
