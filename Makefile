@@ -8,6 +8,8 @@ PYTHON_EXE ?= python3
 CELLS := hdr_mirror core_nmirror iref_pair iref_npn iref_cc iref_r1 iref_r2
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/%.spice)
+BLOCKS := iref ring5
+BLOCK_SCHEMATICS := $(BLOCKS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
 .PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref
@@ -22,9 +24,9 @@ $(GDS) &: design/ringosc/layout.tcl design/ringosc/params.tcl $(LIBRARY)
 	@for gds in $(GDS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
 	$(PYTHON_EXE) lib/texring/extblock.py $(GDS) || { rm -f $(GDS); exit 1; }
 
-schematics: $(SCHEMATICS)
+schematics: $(SCHEMATICS) $(BLOCK_SCHEMATICS)
 
-$(SCHEMATICS) &: design/ringosc/schematics.tcl design/ringosc/params.tcl
+$(SCHEMATICS) $(BLOCK_SCHEMATICS) &: design/ringosc/schematics.tcl design/ringosc/params.tcl
 	tclsh design/ringosc/schematics.tcl
 
 # Primitives' figures on the extracted netlists against hand values

@@ -70,6 +70,15 @@ test iref-r2-units {each R2 string is 30 rppd units, ending on VSS} -body {
         [regexp -line {^XR2B_30 R2B_29 VSS VSS } $text]
 } -result {30 30 1}
 
+test ring5-stages {five inverters of eight fingers, each output the next input, round to N1} -body {
+    set text [slurp [file join $work ring5.spice]]
+    list [regexp -line {^\.subckt ring5 VR VSS N1 N2 N3 N4 N5$} $text] \
+        [regexp -line {^XP5 N1 N5 VR VR sg13_lv_pmos w=3.0u l=0.13u ng=1 m=8$} $text] \
+        [regexp -line {^XN5 N1 N5 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=8$} $text] \
+        [regexp -all -line {^XP(\d) N(\d) N\d VR VR } $text] \
+        [regexp -all -line {^XN\d N\d N\d VSS VSS } $text]
+} -result {1 1 1 5 5}
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 set handle [open [file join $root build tests schematics.txt] w]

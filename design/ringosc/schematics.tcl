@@ -106,6 +106,19 @@ proc size {unit fingers} {
     return [dict replace $unit fingers $fingers]
 }
 
+# ring5: five inverters on the shared rail VR, node N1 to N2 and so on
+# round to N1; the PMOS bodies sit on VR, the rail of the ring's own
+# n-well
+set lines {}
+for {set i 1} {$i <= 5} {incr i} {
+    set in N$i
+    set out N[expr {$i % 5 + 1}]
+    lappend lines \
+        [mos P$i $out $in VR VR pmos [size $unit(ring_pmos) $ring5(fingers)]] \
+        [mos N$i $out $in VSS VSS nmos [size $unit(ring_nmos) $ring5(fingers)]]
+}
+write_cell ring5 "VR VSS N1 N2 N3 N4 N5" $lines
+
 # Two-input gates and inverters of the start-up and release logic, at
 # minimum length
 proc inverter {name in out} {
