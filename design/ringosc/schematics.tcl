@@ -265,3 +265,11 @@ for {set i 1} {$i <= $iref(filter_units)} {incr i} {
     lappend lines [mim CF$i BIAS_F VDD $iref_cc(w)]
 }
 write_cell iref "VDD VSS EN BIAS_P BIAS_F" $lines
+
+# ringosc: the reference, its headers on the shared rail, the ring and
+# the slicer on node N1
+write_cell ringosc "VDD VSS EN CLK" [list \
+    "XIREF VDD VSS EN BIAS_P BIAS_F iref" \
+    "XHEADERS VDD BIAS_P BIAS_F VR VR VR VR VR hdr_mirror" \
+    "XRING VR VSS N1 N2 N3 N4 N5 ring5" \
+    "XSLICER VDD VSS EN VR N1 CLK slicer"]

@@ -1,0 +1,290 @@
+"""Tests of benches/block/measure.py; writes build/tests/block.txt."""
+
+import os
+import subprocess
+import sys
+
+import suite
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "benches", "block", "measure.py")
+CASES = os.path.join(ROOT, "tests", "cases", "block")
+WORK = os.path.join(ROOT, "build", "tests", "block")
+
+sys.path.insert(0, os.path.dirname(SCRIPT))
+import measure  # noqa: E402
+
+STEP = 5e-12
+SUPPLY = 1.2
+
+
+def clock(time, period, high, delay, edge=50e-12, stop=None, low_level=0.0, high_level=SUPPLY):
+    """A trapezoidal clock from DELAY: EDGE-long ramps, HIGH from mid-rise to mid-fall."""
+    if time < delay or (stop is not None and time >= stop):
+        return low_level
+    phase = (time - delay) % period
+    span = high_level - low_level
+    if phase < edge:
+        return low_level + span * phase / edge
+    if phase < high:
+        return high_level
+    if phase < high + edge:
+        return high_level - span * (phase - high) / edge
+    return low_level
+
+
+def write(folder, name, columns, end):
+    """A wrdata file: time and value of each column function, at STEP."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, name), "w") as handle:
+        count = int(round(end / STEP))
+        for index in range(count + 1):
+            time = index * STEP
+            fields = []
+            for column in columns:
+                fields += [f"{time:.12e}", f"{column(time):.12e}"]
+            print(" ".join(fields), file=handle)
+
+
+def folder(name):
+    path = os.path.join(WORK, name)
+    os.makedirs(path, exist_ok=True)
+    return path
+
+
+def run(bench, path):
+    return subprocess.run([sys.executable, SCRIPT, bench, "--dir", path], capture_output=True, text=True)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def enable(time):
+    return 0.0 if time < 1e-9 else (SUPPLY if time >= 1.1e-9 else SUPPLY * (time - 1e-9) / 0.1e-9)
+
+
+def osc_case(name, clock_of, current_of=lambda time: -0.8e-3):
+    path = folder(name)
+    write(path, "osc.txt", [clock_of, enable, current_of], 50e-9)
+    return run("osc", path)
+
+
+def close(value, expected, tolerance):
+    assert abs(value - expected) <= tolerance, f"{value} against {expected}"
+
+
+# osc: figures against hand values
+
+def test_osc_hand_values():
+    # 1.05 ns period; with 50 ps edges the mid-rise is 25 ps after the
+    # cycle's start and the mid-fall 25 ps after HIGH, so the high time
+    # at VDD/2 is HIGH itself: 0.65 ns, a duty of 61.905%
+    result = osc_case("hand", lambda time: clock(time, 1.05e-9, 0.65e-9, 5e-9))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    close(values["f_ghz"], 1 / 1.05, 1e-5)
+    close(values["duty_pct"], 100 * 0.65 / 1.05, 1e-3)
+    close(values["idd_ma"], 0.8, 1e-6)
+    # first cycle at 5 ns plus 25 ps, EN at VDD/2 at 1.05 ns
+    close(values["tstart_ns"], 5.025 - 1.05, 1e-4)
+    assert 30 <= values["window_start_ns"] <= 30 + 1.05
+
+
+def test_osc_current_mean_of_a_ramp():
+    # VDD current falling linearly from 1.0 to 0.6 mA over 50 ns: the mean
+    # over the window is the value at its middle
+    result = osc_case("ramp_current", lambda time: clock(time, 1.0e-9, 0.5e-9, 5e-9),
+                      lambda time: -(1.0e-3 - 0.4e-3 * time / 50e-9))
+    values = figures(result.stdout)
+    start = values["window_start_ns"]
+    cycles = int((50 - start) / 1.0)
+    middle = start + cycles / 2
+    close(values["idd_ma"], 1.0 - 0.4 * middle / 50, 1e-5)
+
+
+def test_osc_duty_both_senses():
+    low = figures(osc_case("duty_low", lambda time: clock(time, 1e-9, 0.3e-9, 5e-9)).stdout)
+    high = figures(osc_case("duty_high", lambda time: clock(time, 1e-9, 0.7e-9, 5e-9)).stdout)
+    close(low["duty_pct"], 30, 1e-3)
+    close(high["duty_pct"], 70, 1e-3)
+
+
+def test_osc_stopped_clock_gives_zero():
+    values = figures(osc_case("stopped", lambda time: 0.0).stdout)
+    assert values["f_ghz"] == 0 and values["duty_pct"] == 0
+    close(values["tstart_ns"], 50 - 1.05, 1e-6)
+
+
+def test_osc_stop_just_inside_two_periods():
+    # the last rising crossing 1.9 periods before the window's end still counts
+    stop = 50e-9 - 1.9e-9 + 25e-12
+    values = figures(osc_case("stop_inside", lambda time: clock(time, 1e-9, 0.5e-9, 5e-9, stop=stop)).stdout)
+    assert values["f_ghz"] > 0
+
+
+def test_osc_stop_just_past_two_periods():
+    stop = 50e-9 - 2.1e-9 + 25e-12
+    values = figures(osc_case("stop_past", lambda time: clock(time, 1e-9, 0.5e-9, 5e-9, stop=stop)).stdout)
+    assert values["f_ghz"] == 0 and values["duty_pct"] == 0
+
+
+def test_osc_late_start_gives_zero():
+    values = figures(osc_case("late", lambda time: clock(time, 1e-9, 0.5e-9, 33e-9)).stdout)
+    assert values["f_ghz"] == 0
+
+
+# A rise from 11% of VDD crosses VDD/2 this far into its 50 ps edge
+PARTIAL_MID_RISE_NS = 0.05 * (0.5 - 0.11) / (1 - 0.11)
+
+
+def test_osc_start_needs_full_swing():
+    # the cycles before 12 ns swing only down to 11% of VDD, just past the
+    # specification's 10%; those from 12 ns reach 9%
+    def partial(time):
+        if time < 12.3e-9:
+            return clock(time, 1e-9, 0.5e-9, 5e-9, low_level=0.11 * SUPPLY)
+        return clock(time, 1e-9, 0.5e-9, 5e-9, low_level=0.09 * SUPPLY)
+    values = figures(osc_case("partial", partial).stdout)
+    close(values["tstart_ns"], 12 + PARTIAL_MID_RISE_NS - 1.05, 1e-4)
+
+
+def test_osc_start_needs_every_later_cycle():
+    # a full swing at first, then 11% from 20 ns on: start at the first cycle
+    # after which every cycle swings, which is none before 20 ns
+    def sagging(time):
+        if time < 20.3e-9:
+            return clock(time, 1e-9, 0.5e-9, 5e-9)
+        if time < 25.3e-9:
+            return clock(time, 1e-9, 0.5e-9, 5e-9, low_level=0.11 * SUPPLY)
+        return clock(time, 1e-9, 0.5e-9, 5e-9)
+    values = figures(osc_case("sagging", sagging).stdout)
+    close(values["tstart_ns"], 25 + PARTIAL_MID_RISE_NS - 1.05, 1e-4)
+
+
+def test_osc_missing_file_fails():
+    result = run("osc", folder("empty"))
+    assert result.returncode == 1 and "no such file" in result.stderr
+
+
+def test_osc_garbled_line_fails():
+    path = folder("garbled")
+    write(path, "osc.txt", [lambda time: clock(time, 1e-9, 0.5e-9, 5e-9), enable, lambda time: -1e-3], 50e-9)
+    with open(os.path.join(path, "osc.txt"), "a") as handle:
+        print("5.0e-08 0.6 5.0e-08 nan-ish 5.0e-08 -1e-3", file=handle)
+    result = run("osc", path)
+    assert result.returncode == 1 and "not a number" in result.stderr
+
+
+def test_osc_short_run_fails():
+    path = folder("short")
+    write(path, "osc.txt", [lambda time: clock(time, 1e-9, 0.5e-9, 5e-9), enable, lambda time: -1e-3], 40e-9)
+    result = run("osc", path)
+    assert result.returncode == 1 and "before 50" in result.stderr
+
+
+def test_osc_wrong_columns_fails():
+    path = folder("columns")
+    write(path, "osc.txt", [lambda time: clock(time, 1e-9, 0.5e-9, 5e-9), enable], 50e-9)
+    result = run("osc", path)
+    assert result.returncode == 1 and "expected 6" in result.stderr
+
+
+def test_osc_no_enable_edge_fails():
+    path = folder("no_enable")
+    write(path, "osc.txt", [lambda time: clock(time, 1e-9, 0.5e-9, 5e-9), lambda time: SUPPLY,
+                            lambda time: -1e-3], 50e-9)
+    result = run("osc", path)
+    assert result.returncode == 1 and "EN never" in result.stderr
+
+
+def test_no_folder_fails():
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    result = subprocess.run([sys.executable, SCRIPT, "osc"], capture_output=True, text=True, env=environment)
+    assert result.returncode == 1 and "no run folder" in result.stderr
+
+
+# drift and push
+
+def held_case(name, files, periods):
+    path = folder(name)
+    for file, period in zip(files, periods):
+        if period is None:
+            write(path, file, [lambda time: 0.0, lambda time: SUPPLY], 35e-9)
+        else:
+            write(path, file, [lambda time, period=period: clock(time, period, period / 2, 0.2e-9),
+                               lambda time: SUPPLY], 35e-9)
+    return path
+
+
+def test_drift_both_orders():
+    fast_hot = figures(run("drift", held_case("drift_up", ["drift_corner.txt", "drift_nominal.txt"],
+                                              [1e-9 / 1.03, 1e-9])).stdout)
+    slow_hot = figures(run("drift", held_case("drift_down", ["drift_corner.txt", "drift_nominal.txt"],
+                                              [1e-9 / 0.97, 1e-9])).stdout)
+    close(fast_hot["drift_pct"], 3.0, 1e-3)
+    close(slow_hot["drift_pct"], 3.0, 1e-3)
+
+
+def test_drift_stopped_ring_is_hundred():
+    values = figures(run("drift", held_case("drift_dead", ["drift_corner.txt", "drift_nominal.txt"],
+                                            [None, 1e-9])).stdout)
+    assert values["drift_pct"] == 100 and values["f_corner_ghz"] == 0
+
+
+def test_push_hand_value():
+    # 0.6% over 60 mV is 1.0% per 100 mV
+    values = figures(run("push", held_case("push", ["push_low.txt", "push_high.txt"],
+                                           [1e-9, 1e-9 / 1.006])).stdout)
+    close(values["push_pct"], 1.0, 1e-3)
+    close(values["f_high_ghz"], 1.006, 1e-5)
+
+
+def test_push_falling_frequency_counts():
+    values = figures(run("push", held_case("push_down", ["push_low.txt", "push_high.txt"],
+                                           [1e-9, 1e-9 / 0.994])).stdout)
+    close(values["push_pct"], 1.0, 1e-3)
+
+
+def test_push_missing_run_fails():
+    path = held_case("push_missing", ["push_low.txt"], [1e-9])
+    result = run("push", path)
+    assert result.returncode == 1 and "push_high.txt: no such file" in result.stderr
+
+
+def test_drift_short_run_fails():
+    path = folder("drift_short")
+    write(path, "drift_corner.txt", [lambda time: clock(time, 1e-9, 0.5e-9, 0.2e-9), lambda time: SUPPLY], 30e-9)
+    write(path, "drift_nominal.txt", [lambda time: clock(time, 1e-9, 0.5e-9, 0.2e-9), lambda time: SUPPLY], 35e-9)
+    result = run("drift", path)
+    assert result.returncode == 1 and "before 35" in result.stderr
+
+
+# the wrdata format as ngspice writes it, against ngspice's own measure
+
+def test_ngspice_wrdata_and_measure():
+    path = folder("ngspice")
+    deck = os.path.join(CASES, "pulse.sp")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    period = None
+    for line in result.stdout.splitlines():
+        if line.startswith("period"):
+            period = float(line.split("=")[1].split()[0])
+    assert period is not None, "ngspice printed no period"
+    values = figures(run("drift", path).stdout)
+    close(values["f_corner_ghz"], 1e-9 / period, 1e-4)
+    close(values["f_nominal_ghz"], 1 / 1.25, 1e-5)
+
+
+def main():
+    return suite.run("block", globals(), WORK)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
