@@ -310,6 +310,20 @@ test headroom-typical {every device at the typical point} -body {
     lmap row $rows {list [lindex $row 0] [format %.3f [lindex $row 1]] [format %.3f [lindex $row 3]]}
 } -result {{HEADER 0.460 0.320} {REFERENCE 0.300 0.180} {CASCODE_IN 0.330 0.210} {OUTPUT 0.300 0.180} {CASCODE_OUT 0.380 0.260}}
 
+# The case's header overdrive is 0.13, 0.11 and 0.16 V at tt, ss and ff,
+# 0.01 V more at -40 C and 2 mV less for each candidate
+test header-overdrive {Vgs - Vth of the chosen header at the three ends} -body {
+    lmap end {typical slow fast} {
+        format %.3f [dict get [sizing::headroom $nominal $spec $end 3] overdrive]
+    }
+} -result {0.124 0.114 0.154}
+
+test header-overdrive-missing {a ring run without the header's Vgs - Vth} -body {
+    set folder [copy_case sizing overdrive_missing]
+    set_figure $folder ring_ss.txt header_vgt_ss_-40_1.08_3
+    sizing::headroom $folder $spec slow 3
+} -returnCodes error -match glob -result "*ring_ss.txt: no figure header_vgt_ss_-40_1.08_3"
+
 test verdict-frequency {either side of the frequency row} -body {
     list [sizing::verdict 1.1001 0.9 1.1] [sizing::verdict 1.0999 0.9 1.1] \
         [sizing::verdict 0.8999 0.9 1.1] [sizing::verdict 0.9001 0.9 1.1]
@@ -518,13 +532,14 @@ test run-nominal {the script on tests/cases/sizing writes the derived sizes} -bo
     set params [slurp [file join $folder params.tcl]]
     list $status [regexp {fingers a stage +7 } $output] \
         [regexp {ratio 0.0703 \(-23.1 dB\)} $output] \
+        [regexp {ss, -40 C, 1.08 V   0.114 V   plan near 0.1 V} $output] \
         [regexp -line {^set ring5\(fingers\) 7$} $params] \
         [regexp -line {^set iref_r1\(units\) 8$} $params] \
         [regexp -line {^set iref_r2\(units\) 30$} $params] \
         [regexp -line {^set unit\(pmos_long\) \{w 7.5 l 1.5 fingers 2\}$} $params] \
         [regexp -line {^set hdr_mirror\(reference\) 10$} $params] \
         [regexp -line {^set core_nmirror\(output\) 5$} $params]
-} -result {0 1 1 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1 1}
 
 test run-every-key {the written file keeps every key of the hand-written one and adds the agreed ones} -body {
     set sizes [interp create]

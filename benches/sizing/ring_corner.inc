@@ -79,9 +79,11 @@ foreach celsius $temperatures
     foreach candidate 1 2 3 4
       let header_ua = 1e6 * abs(@n.xheader{$candidate}.xheader.nsg13_lv_pmos[ids])
       let header_vdss = abs(@n.xheader{$candidate}.xheader.nsg13_lv_pmos[vdss])
+      let header_vgt = @n.xheader{$candidate}.xheader.nsg13_lv_pmos[vgt]
       let diode_vsg = $supply - v(xheader{$candidate}.bias_p)
       echo "header_ua_{$corner}_{$celsius}_{$supply}_{$candidate} = $&header_ua" >> $out
       echo "header_vdss_{$corner}_{$celsius}_{$supply}_{$candidate} = $&header_vdss" >> $out
+      echo "header_vgt_{$corner}_{$celsius}_{$supply}_{$candidate} = $&header_vgt" >> $out
       echo "diode_vsg_{$corner}_{$celsius}_{$supply}_{$candidate} = $&diode_vsg" >> $out
     end
   end

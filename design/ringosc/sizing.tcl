@@ -44,6 +44,10 @@ namespace eval sizing {
     # L4 asks for this saturation margin on every mirror and header device
     variable headroom_margin 0.050
 
+    # DR8 widens the headers until their overdrive is near this at the
+    # slow end, which the script prints beside PSP's Vgs - Vth
+    variable overdrive_plan 0.1
+
     # The header takes half of the pushing row and leaves the other half
     # to the reference (design review L2)
     variable header_push_share 0.5
@@ -655,6 +659,7 @@ proc sizing::headroom {runs spec end candidate} {
     set file ring_$process.txt
     set rail [ring_rail $runs $process $celsius]
     set header_vdss [figure $runs $file header_vdss_${process}_${celsius}_${supply}_$candidate]
+    set overdrive [figure $runs $file header_vgt_${process}_${celsius}_${supply}_$candidate]
     set diode_vsg [figure $runs $file diode_vsg_${process}_${celsius}_${supply}_$candidate]
     set reference_vgs [figure $runs $file reference_vgs_${process}_$celsius]
     set reference_vdss [figure $runs $file reference_vdss_${process}_$celsius]
@@ -674,7 +679,7 @@ proc sizing::headroom {runs spec end candidate} {
     foreach {device vds vdsat} $devices {
         lappend rows [list $device $vds $vdsat [expr {$vds - $vdsat}]]
     }
-    return [dict create process $process celsius $celsius supply $supply rows $rows]
+    return [dict create process $process celsius $celsius supply $supply rows $rows overdrive $overdrive]
 }
 
 # g. The BIAS_P filter and the header current noise
@@ -990,6 +995,18 @@ proc sizing::report {spec stage current laws mix length headroom filter} {
                 $device $vds $vdsat [expr {1000 * $margin}] [expr {1000 * $headroom_margin}] \
                 [verdict $margin $headroom_margin {}]]
         }
+    }
+    puts ""
+
+    puts "Header overdrive, Vgs - Vth from PSP's operating point (design review DR8)"
+    foreach end {typical slow fast} {
+        set point [dict get $headroom $end]
+        set text [format "  %s, %s C, %s V   %.3f V" [dict get $point process] [dict get $point celsius] \
+            [dict get $point supply] [dict get $point overdrive]]
+        if {$end eq "slow"} {
+            append text [format "   plan near %.1f V" $sizing::overdrive_plan]
+        }
+        puts $text
     }
     puts ""
     puts [format "Filter and header current noise at %.0f MHz, TT, %s C (design review DR6)" \
