@@ -12,7 +12,7 @@ BLOCKS := iref ring5
 BLOCK_SCHEMATICS := $(BLOCKS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check
 
 all: signoff
 
@@ -240,6 +240,47 @@ $(IREF)/start_%.out: benches/iref/start_%.sp benches/iref/start.inc benches/iref
 	@rm -f $@ $(IREF)/start_$*.wave
 	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
 
+# Settling of the reference loop against the sizing script's time constant
+# (doc/sizing.rst), on a copy of the reference with a sense source on
+# CORE_A's drain and a current pulse into PCORE
+IREF_LOOP_RUNS := $(SIZING_CORNERS:%=$(IREF)/loop_%.out)
+
+$(IREF)/iref_loop.spice: cells/iref.spice
+	@mkdir -p $(IREF)
+	sed -e 's/^\.subckt iref VDD VSS EN BIAS_P BIAS_F$$/.subckt iref_loop VDD VSS EN BIAS_P BIAS_F inject=0/' \
+		-e 's/^\.ends iref$$/.ends iref_loop/' -e 's/^XCORE_A A PCORE /XCORE_A CORE_A_SENSE PCORE /' \
+		-e '/^XCC /a VCORE_A CORE_A_SENSE A 0\nIINJECT VDD PCORE pulse(0 {inject} 20n 0.1n 0.1n 1n 1)' $< > $@
+	@for line in '^\.subckt iref_loop ' '^\.ends iref_loop$$' '^XCORE_A CORE_A_SENSE ' '^VCORE_A ' '^IINJECT '; do \
+		test "$$(grep -c "$$line" $@)" = 1 || { echo "iref-loop: $$line not once in $@"; rm -f $@; exit 1; }; done
+
+$(IREF)/loop_%.out: benches/iref/loop_%.sp benches/iref/loop.inc $(IREF)/iref_loop.spice $(SCHEMATICS)
+	@rm -f $@ $(IREF)/loop_$*.wave
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+iref-loop: size schematics
+	@mkdir -p $(IREF)
+	$(MAKE) --no-print-directory -j2 $(IREF_LOOP_RUNS)
+	@status=0; $(PYTHON_EXE) checks/cross_check.py loop --runs $(IREF) --predictions $(SIZING)/predictions.txt \
+		--misses $(IREF)/loop_misses.txt || status=$$?; test $$status = 0 -o $$status = 2
+
+# The chain at TT from its DC point against the sizing script's ring
+RING_CHECK := build/ring_check
+
+$(RING_CHECK)/ring_check.txt: benches/sizing/ring_check.sp $(SCHEMATICS) $(BLOCK_SCHEMATICS)
+	@mkdir -p $(RING_CHECK)
+	@rm -f $@
+	ngspice -b $< > $(RING_CHECK)/ring_check.out 2>&1 || { tail -20 $(RING_CHECK)/ring_check.out; exit 1; }
+
+ring-check: size schematics
+	$(MAKE) --no-print-directory $(RING_CHECK)/ring_check.txt
+	@status=0; $(PYTHON_EXE) checks/cross_check.py ring --run $(RING_CHECK)/ring_check.txt \
+		--predictions $(SIZING)/predictions.txt --misses $(RING_CHECK)/misses.txt || status=$$?; \
+		test $$status = 0 -o $$status = 2
+
+test-cross-check:
+	@mkdir -p build/tests
+	$(PYTHON_EXE) tests/cross_check.py
+
 test-iref:
 	@mkdir -p build/tests
 	$(PYTHON_EXE) tests/iref.py
@@ -248,7 +289,7 @@ test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault signoff
+test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop signoff
 
 clean:
 	rm -rf build

@@ -421,26 +421,42 @@ test startup-half-not-below {a Vsg at half current that is not below the full on
 
 # At 27 C, r_e = R1 / ln 8 = 11.54 kOhm, so Z(A) = r_e || R2 = 10.23 kOhm
 # and Z(B) = (R1 + r_e) || R2 = 25.48 kOhm, 15.25 kOhm apart. 8 x 15 uS and
-# 4 x 40 uS on 10 x 150 fF + 16 x 80 fF = 2.78 pF cross at 16.76 MHz: 9.495 ns.
+# 4 x 40 uS on 10 x 150 fF + 16 x 80 fF = 2.78 pF cross at 16.76 MHz, 9.495
+# ns without node A. Node A's seven units of 150 fF on 10.23 kOhm give
+# tau_A = 10.74 ns, and the quadratic's poles are 23.01 and 4.432 ns
+# (worked separately from the same terms).
 test startup-loop {} -body {
     set figures [startup_at $nominal tt]
     list [within [expr {[dict get $figures node_b] - [dict get $figures node_a]}] 15249.8 0.001] \
         [within [dict get $figures pcore] 2.78e-12 0.001] [within [dict get $figures crossing] 16.763e6 0.001] \
-        [within [dict get $figures loop_tau] 9.4946e-9 0.001]
-} -result {1 1 1 1}
+        [within [dict get $figures single_tau] 9.4946e-9 0.001] [within [dict get $figures node_a_tau] 10.741e-9 0.001] \
+        [within [dict get $figures loop_tau] 23.009e-9 0.001] [within [dict get $figures fast_tau] 4.4324e-9 0.001]
+} -result {1 1 1 1 1 1 1}
 
-# ss gives 7.12 ns and ff 17.00 ns, so ff sets the window at 85.01 ns
-test startup-window-first {of ss 7.12 ns and ff 17.00 ns, ff is the slowest} -body {
+test loop-poles-without-node-a {no capacitor on node A leaves the single pole C / (G (Z(B) - Z(A)))} -body {
+    lmap tau [sizing::loop_poles 2.78e-12 19.2e-9 10230.0 25480.0 0.0] {format %.4g $tau}
+} -result {9.495e-09 0}
+
+test loop-poles-no-gain {Z(B) equal to Z(A) leaves the loop without a restoring gain} -body {
+    sizing::loop_poles 2.78e-12 19.2e-9 25480.0 25480.0 10e-9
+} -returnCodes error -match glob -result "the reference loop has no restoring gain*"
+
+test loop-poles-complex {a negative Z(A) gives complex poles, which the model does not cover} -body {
+    sizing::loop_poles 1.0 1.0 -1.5 0.5 1.0
+} -returnCodes error -match glob -result "the reference loop's poles are complex*"
+
+# ss gives 23.18 ns and ff 27.30 ns, so ff sets the window at 136.51 ns
+test startup-window-first {of ss 23.18 ns and ff 27.30 ns, ff is the slowest} -body {
     set startup [sizing::startup $nominal $spec $case_mix]
-    list [dict get $startup slowest] [within [dict get $startup window] 85.009e-9 0.001]
+    list [dict get $startup slowest] [within [dict get $startup window] 136.513e-9 0.001]
 } -result {ff 1}
 
-# An ss pair of 5 uS a finger gives 27.07 ns, above ff's 17.00 ns
-test startup-window-second {of ss 27.07 ns and ff 17.00 ns, ss is the slowest} -body {
+# An ss pair of 5 uS a finger gives 38.45 ns, above ff's 27.30 ns
+test startup-window-second {of ss 38.45 ns and ff 27.30 ns, ss is the slowest} -body {
     set folder [copy_case sizing startup_window]
     set_figure $folder iref_ss.txt pair_gm_us_ss 5
     set startup [sizing::startup $folder $spec $case_mix]
-    list [dict get $startup slowest] [within [dict get $startup window] 135.33e-9 0.001]
+    list [dict get $startup slowest] [within [dict get $startup window] 192.266e-9 0.001]
 } -result {ss 1}
 
 # 4 MOhm against the 7.89 pF of BIAS_F (81 fingers and four units): 5.043 kHz
@@ -656,20 +672,25 @@ test run-startup-missing-file {} -body {
     list $status [string match "*iref_ff.txt: no such file*" $output]
 } -result {1 1}
 
+# The ring at the rounded 395.05 uA: 1.0390 GHz x 0.98763^0.8 = 1.0287 GHz,
+# and a finger pair at 56.44 uA sits at VR = 0.5 + 56.44 / 220 = 0.7565 V
 test run-predictions {the printout and predictions.txt of tests/cases/sizing} -body {
     set folder [copy_case sizing run_predictions]
     lassign [sizing_run $folder] status output
     set predictions [sizing::read_figures [file join $folder predictions.txt]]
     list $status [within [dict get $predictions header_ua_tt] 79.010 0.002] \
         [within [dict get $predictions headers_ua_tt] 395.05 0.002] \
+        [within [dict get $predictions ring_ghz_tt] 1.02867 0.002] \
+        [within [dict get $predictions ring_vr_tt] 0.75653 0.001] \
+        [regexp {predicted header current and VR at TT +395.\d uA, VR 0.757 V} $output] \
         [within [dict get $predictions settling_ns_tt] 28.447 0.001] \
         [within [dict get $predictions kick_ns_tt] 6.1354 0.001] \
-        [within [dict get $predictions window_ns] 85.009 0.001] \
+        [within [dict get $predictions window_ns] 136.513 0.001] \
         [within [dict get $predictions bypass_ns_ff] 72.0 0.001] \
         [regexp {kick time +6.14 ns   budget 10 ns   within} $output] \
         [regexp {tt  4.00 MOhm, 7.89 pF on BIAS_F   corner 5.04 kHz   limit 100 kHz   within} $output] \
         [regexp {wide   bypass opens at ff   72.0 ns after EN   after the osc window at 50 ns   within} $output]
-} -result {0 1 1 1 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test run-startup-include {the start-up decks' sizes and currents} -body {
     set folder [file join $work startup]

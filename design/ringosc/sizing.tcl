@@ -472,6 +472,20 @@ proc sizing::current {runs spec} {
     return [dict create alpha $alpha frequency $f rail [ring_rail $runs tt $nominal_temperature] current $needed]
 }
 
+# The ring at TT with the rounded design's header current: the frequency
+# scaled from the stage's by f ~ I^alpha, and VR where a finger pair of the
+# charge deck draws its share of that current
+proc sizing::ring_prediction {runs stage current mix} {
+    variable header_current
+    variable branch_current
+    set header [expr {$header_current * [dict get $mix branch] / $branch_current}]
+    set frequency [expr {[dict get $stage frequency] * pow([dict get $mix branch] / $branch_current, [dict get $current alpha])}]
+    lassign [charge_table $runs] rails frequencies currents
+    set share [expr {$header * 1e6 / [dict get $stage fingers]}]
+    set rail [interpolate $currents $rails $share "[file join $runs charge.txt], the rail at $share uA a pair"]
+    return [dict create header $header frequency $frequency rail $rail]
+}
+
 # c. Temperature law of the ring at constant current
 
 proc sizing::temperature_law {runs spec corner} {
@@ -902,7 +916,7 @@ proc sizing::write_law {path mix laws} {
     close $handle
 }
 
-proc sizing::report {spec stage current laws mix length headroom filter} {
+proc sizing::report {spec stage current laws mix length headroom filter ring} {
     variable header_current
     variable header_ratio
     variable branch_current
@@ -955,9 +969,11 @@ proc sizing::report {spec stage current laws mix length headroom filter} {
     puts [format "  rounded design: branch %.2f uA at %s C (design %.1f uA), slope %+.0f ppm/K (target %+.0f)" \
         [expr {[dict get $mix branch] * 1e6}] $nominal_temperature [expr {$branch_current * 1e6}] \
         [expr {1e6 * [dict get $mix slope]}] [expr {1e6 * [dict get [dict get $laws tt] current_slope]}]]
-    set with_reference [expr {[dict get $stage frequency] * pow([dict get $mix branch] / $branch_current, [dict get $current alpha])}]
+    set with_reference [dict get $ring frequency]
     puts [format "  predicted frequency at TT with this branch current   %.3f GHz   limit %s to %s GHz   %s" \
         $with_reference $fmin $fmax [verdict $with_reference $fmin $fmax]]
+    puts [format "  predicted header current and VR at TT                 %.1f uA, VR %.3f V" \
+        [expr {[dict get $ring header] * 1e6}] [dict get $ring rail]]
     set currents [dict get $mix currents]
     foreach corner {tt ss ff} {
         set law [dict get $laws $corner]
@@ -1176,6 +1192,15 @@ proc sizing::startup_corner {runs spec mix corner} {
     set core_gm [expr {$core_fingers * $core_gm_us * 1e-6}]
     set crossing [expr {$pair_gm * $core_gm * ($node_b - $node_a) / $pcore / (2 * acos(-1))}]
 
+    # Node A's capacitor delays the core's positive feedback through Z(A),
+    # which puts a slow pole below the crossover. The closed loop's poles
+    # solve s^2 C tau_A + s (C + G Z(B) tau_A) + G (Z(B) - Z(A)) = 0 with
+    # G = gm_pair gm_core and tau_A = Z(A) C_A, and the slower one is the
+    # loop's time constant.
+    set node_a_capacitance [expr {[dict get $carried iref(node_a_units)] * $mim_ff * 1e-15}]
+    set node_a_tau [expr {$node_a * $node_a_capacitance}]
+    set loop_poles [loop_poles $pcore [expr {$pair_gm * $core_gm}] $node_a $node_b $node_a_tau]
+
     # 4. Filter corner
     set resistance [expr {$filter_mohm * 1e6 / [dict get $carried iref(filter_resistor) fingers]}]
     set corner_frequency [expr {1 / (2 * acos(-1) * $resistance * $bias_f)}]
@@ -1200,11 +1225,33 @@ proc sizing::startup_corner {runs spec mix corner} {
         kick_time $kick_time joined $joined conductance $conductance bias_tau $bias_tau error $error \
         square_law $square_law settle $settle \
         node_a $node_a node_b $node_b pcore $pcore pair_gm $pair_gm core_gm $core_gm \
-        crossing $crossing loop_tau [expr {1 / (2 * acos(-1) * $crossing)}] \
+        crossing $crossing single_tau [expr {1 / (2 * acos(-1) * $crossing)}] \
+        node_a_capacitance $node_a_capacitance node_a_tau $node_a_tau \
+        loop_tau [lindex $loop_poles 0] fast_tau [lindex $loop_poles 1] \
         resistance $resistance bias_f $bias_f corner_frequency $corner_frequency \
         injected_n [expr {$bypass_fingers * $bypass_n_fc * 1e-15}] \
         injected_p [expr {$bypass_fingers * $bypass_p_fc * 1e-15}] \
         step $step injection $injection wide $ramp narrow [expr {2 * $ramp}]]
+}
+
+# Time constants of the reference loop's two closed-loop poles, slow first
+proc sizing::loop_poles {capacitance gain node_a node_b node_a_tau} {
+    set a [expr {$capacitance * $node_a_tau}]
+    set b [expr {$capacitance + $gain * $node_b * $node_a_tau}]
+    set c [expr {$gain * ($node_b - $node_a)}]
+    if {$c <= 0} {
+        fail "the reference loop has no restoring gain: Z(B) - Z(A) is [format %.4g [expr {$node_b - $node_a}]] ohm"
+    }
+    if {$a == 0} {
+        return [list [expr {$b / $c}] 0.0]
+    }
+    # With Z(A) at or above zero the poles are real: b^2 >= 4 C tau_A G Z(B) >= 4 a c
+    set discriminant [expr {$b * $b - 4 * $a * $c}]
+    if {$discriminant < 0} {
+        fail "the reference loop's poles are complex with Z(A) of [format %.4g $node_a] ohm"
+    }
+    set root [expr {sqrt($discriminant)}]
+    return [list [expr {2 * $a / ($b - $root)}] [expr {2 * $a / ($b + $root)}]]
 }
 
 proc sizing::startup {runs spec mix} {
@@ -1258,11 +1305,15 @@ proc sizing::report_startup {startup} {
     puts "  reference loop (opamp gm, core gm, Z(B) - Z(A), C on PCORE)"
     foreach corner {tt ss ff} {
         set c [dict get $corners $corner]
-        puts [format "    %s, %s C  %.1f uS, %.1f uS, %.2f kOhm, %.2f pF   crossover %.2f MHz, time constant %.2f ns (plan %.1f ns or more)" \
+        puts [format "    %s, %s C  %.1f uS, %.1f uS, %.2f kOhm, %.2f pF   crossover %.2f MHz, %.2f ns without node A" \
             $corner [name [dict get $c celsius]] [expr {[dict get $c pair_gm] * 1e6}] \
             [expr {[dict get $c core_gm] * 1e6}] [expr {([dict get $c node_b] - [dict get $c node_a]) / 1e3}] \
             [expr {[dict get $c pcore] * 1e12}] [expr {[dict get $c crossing] / 1e6}] \
-            [expr {[dict get $c loop_tau] * 1e9}] [expr {$loop_plan * 1e9}]]
+            [expr {[dict get $c single_tau] * 1e9}]]
+        puts [format "          node A %.2f pF on %.2f kOhm (%.2f ns)   poles %.2f and %.2f ns, time constant %.2f ns (plan %.1f ns or more)" \
+            [expr {[dict get $c node_a_capacitance] * 1e12}] [expr {[dict get $c node_a] / 1e3}] \
+            [expr {[dict get $c node_a_tau] * 1e9}] [expr {[dict get $c loop_tau] * 1e9}] \
+            [expr {[dict get $c fast_tau] * 1e9}] [expr {[dict get $c loop_tau] * 1e9}] [expr {$loop_plan * 1e9}]]
     }
     puts [format "    earliest start of the drift and push windows, %d time constants at %s   %.1f ns" \
         $window_constants [dict get $startup slowest] [expr {[dict get $startup window] * 1e9}]]
@@ -1298,13 +1349,15 @@ proc sizing::report_startup {startup} {
 }
 
 # Predictions for the reference benches, NAME = VALUE a line
-proc sizing::write_predictions {path startup headroom} {
+proc sizing::write_predictions {path startup headroom ring} {
     variable headers
     set corners [dict get $startup corners]
     set typical [dict get $corners tt]
     set lines [list \
         [format "header_ua_tt = %.3f" [expr {[dict get $typical currents header] * 1e6}]] \
-        [format "headers_ua_tt = %.3f" [expr {$headers * [dict get $typical currents header] * 1e6}]]]
+        [format "headers_ua_tt = %.3f" [expr {$headers * [dict get $typical currents header] * 1e6}]] \
+        [format "ring_ghz_tt = %.4f" [dict get $ring frequency]] \
+        [format "ring_vr_tt = %.4f" [dict get $ring rail]]]
     foreach corner {tt ss} {
         set c [dict get $corners $corner]
         lappend lines [format "kick_ns_$corner = %.3f" [expr {[dict get $c kick_time] * 1e9}]]
@@ -1384,14 +1437,15 @@ proc sizing::main {arguments} {
         dict set headroom $end [headroom $runs $spec $end [dict get $length candidate]]
     }
     set startup [startup $runs $spec $mix]
-    report $spec $stage $current $laws $mix $length $headroom [filter $runs]
+    set ring [ring_prediction $runs $stage $current $mix]
+    report $spec $stage $current $laws $mix $length $headroom [filter $runs] $ring
     report_startup $startup
     write_params [dict get $options --params] $stage [dict get $length length] $mix
     set predictions [dict get $options --predictions]
     if {$predictions eq ""} {
         set predictions [file join $runs predictions.txt]
     }
-    write_predictions $predictions $startup $headroom
+    write_predictions $predictions $startup $headroom $ring
     puts "\nwrote [dict get $options --params] and $predictions"
     if {[dict get $options --law] ne ""} {
         write_law [dict get $options --law] $mix $laws
