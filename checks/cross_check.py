@@ -126,23 +126,26 @@ def settling(times, response):
     from its last fall through TAIL_START of the peak to the next fall through
     TAIL_END. The fast pole may ring through both before the slow one takes
     over, so the span starts at the last fall. The tail is None when the
-    response does not fall to TAIL_END or changes its sign in the span."""
+    response does not fall to TAIL_END, or when it changes its sign after
+    the span's start by more than TAIL_END, as a ringing loop does."""
     peak_index = max(range(len(response)), key=lambda i: abs(response[i]))
     peak = response[peak_index]
     if peak == 0:
         return {"peak": 0.0, "one_over_e": None, "tail": None, "reason": "no response to the pulse"}
     ratio = [value / peak for value in response]
-    one_over_e = next((times[i] - times[peak_index] for i in range(peak_index, len(ratio))
-                       if ratio[i] <= math.exp(-1)), None)
+    level = math.exp(-1)
+    one_over_e = next((times[i - 1] + (times[i] - times[i - 1]) * (ratio[i - 1] - level) / (ratio[i - 1] - ratio[i])
+                       - times[peak_index] for i in range(peak_index + 1, len(ratio)) if ratio[i] <= level), None)
     start = next(i + 1 for i in range(len(ratio) - 1, peak_index - 1, -1) if abs(ratio[i]) > TAIL_START)
     end = next((i for i in range(start, len(ratio)) if ratio[i] <= TAIL_END), None)
     if end is None:
         return {"peak": peak, "one_over_e": one_over_e, "tail": None,
                 "reason": f"the response does not fall to {100 * TAIL_END:g}% of its peak in the run"}
     span = range(start, end)
-    if any(ratio[i] <= 0 for i in span) or end - start < 3:
+    if any(ratio[i] < -TAIL_END for i in range(start, len(ratio))) or any(ratio[i] <= 0 for i in span) \
+            or end - start < 3:
         return {"peak": peak, "one_over_e": one_over_e, "tail": None,
-                "reason": f"the response changes its sign between {100 * TAIL_START:g}% and {100 * TAIL_END:g}%"}
+                "reason": f"the response changes its sign after its last fall through {100 * TAIL_START:g}%"}
     xs = [times[i] for i in span]
     ys = [math.log(ratio[i]) for i in span]
     x_mean = sum(xs) / len(xs)
