@@ -46,7 +46,7 @@ The script works in this order.
 3. The ring's temperature law at constant current at tt, ss and ff, and the slope of current that cancels it, which is the frequency slope divided by alpha with its sign turned.
 4. The R2/R1 mix of the reference at TT. The branch current is I = Vt ln 8 / R1 + Vbe(Q1) / R2 at 10 uA, with Vbe taken at Q1's own current and both resistors following the rppd unit's measured change with temperature. The script solves for R1 and R2, then keeps the whole unit counts either side whose slope comes nearest the target.
 5. The header length. For each candidate and each push point, the pushing is alpha times the change of the header current when VDD steps by 60 mV at the ring's VR, scaled to 100 mV. The script keeps the shortest length whose worst pushing is at most half the pushing row (1.5% per 100 mV), which leaves the other half to the reference (design review L2). It fails if no candidate meets that.
-6. The headroom, Vds - Vdsat, of the header and of the four devices of the BIAS_P branch's cascoded NMOS mirror at TT, 27 C, 1.2 V, at SS, -40 C, 1.08 V and at FF, 125 C, 1.32 V, beside the 50 mV margin of design review L4. Vdsat is PSP's ``vdss``. The kit's subcircuit holds one OSDI instance named ``Nsg13_lv_nmos``, and ngspice names it by the path of subcircuit instances above it, so the REFERENCE unit's figure is ``@n.xstack.xreference.nsg13_lv_nmos[vdss]``. Both sides of the mirror run at one current density, so OUTPUT sits at REFERENCE's Vgs and CASCODE_OUT takes what is left up to BIAS_P.
+6. The headroom, Vds - Vdsat, of the header and of the four devices of the BIAS_P branch's cascoded NMOS mirror at TT, 27 C, 1.2 V, at SS, -40 C, 1.08 V and at FF, 125 C, 1.32 V, beside the 50 mV margin of design review L4. Vdsat is PSP's ``vdss``. The kit's subcircuit holds one OSDI instance named ``Nsg13_lv_nmos``, and ngspice names it by the path of subcircuit instances above it, so the REFERENCE unit's figure is ``@n.xstack.xreference.nsg13_lv_nmos[vdss]``. Both sides of the mirror run at one current density, so OUTPUT sits at REFERENCE's Vgs and CASCODE_OUT takes what is left up to BIAS_P. At the same three points the script prints the header's overdrive, Vgs - Vth, which PSP gives as ``vgt``, beside the plan's "near 0.1 V" at SS, -40 C, 1.08 V (design review DR8).
 
 7. The filter's corner and how far the filter lowers the header current noise at 1 MHz, as the section on the filter below describes.
 
@@ -61,7 +61,7 @@ The models are these.
 
 1. The kick removes the charge of BIAS_F, that is the gate charge of the five headers and the kick sense (81 fingers) from VDD to the diode's Vsg, plus the four filter units at that voltage. Its time is this charge times the mean of 1/I of the kick device (gate on VDD) with BIAS_F at VDD and at its operating point. The diode's own 20 fingers on BIAS_P are left to the branch's mirror and not counted.
 2. After the kick, BIAS_P and BIAS_F, joined by the bypass, settle with the time constant of their capacitance (101 fingers at their operating point and the four units) over the diode's conductance. The kick stops when the kick sense, one header finger, carries the current of KICK_REFERENCE, half of a finger's share. So BIAS_P still has the difference of the diode finger's Vsg at full and at half current to go, and it comes within 5 mV of its final value after another time constant times ln of that difference over 5 mV. The square law gives (1 - 1/sqrt 2) of the overdrive 2I/gm for that difference, and the script prints it beside the measured one.
-3. The reference loop crosses over at f_c = gm_pair gm_core (Z_B - Z_A) / (2 pi C_PCORE). Here gm_pair is one side of the opamp pair at half the tail current with the boost off, gm_core is CORE_A's, Z_A is r_e1 || R2, Z_B is (R1 + r_e2) || R2 with r_e = Vt / I_Q1 for Q1 and for the whole Q2 array, and C_PCORE is iref_cc plus the 16 core and copy fingers. The capacitor on node A is not in this model. The loop's time constant is 1 / (2 pi f_c), and the drift and push windows may start five of them after the kick at the slowest corner.
+3. Without node A's capacitor, the reference loop crosses over at f_c = gm_pair gm_core (Z_B - Z_A) / (2 pi C_PCORE). Here gm_pair is one side of the opamp pair at half the tail current with the boost off, gm_core is CORE_A's, Z_A is r_e1 || R2, Z_B is (R1 + r_e2) || R2 with r_e = Vt / I_Q1 for Q1 and for the whole Q2 array, and C_PCORE is iref_cc plus the 16 core and copy fingers. The seven MIM units on node A delay the core's positive feedback through Z_A by tau_A = Z_A C_A, and this puts a slow pole below the crossover. With G = gm_pair gm_core the closed loop's poles solve ``s^2 C_PCORE tau_A + s (C_PCORE + G Z_B tau_A) + G (Z_B - Z_A) = 0``. The slower pole's time constant is the loop's, and the drift and push windows may start five of them after the kick at the slowest corner. C_A counts only the MIM units, not the pair's gates or Q1.
 4. The filter's corner is 1 / (2 pi R C), with R the small-signal resistance of FILTER_R between two ends held at BIAS_P's operating point and C the capacitance on BIAS_F (81 fingers and four units).
 5. When the wide bypass opens, each switch gives BIAS_F the charge that flows out of its BIAS_F end while its gate swings off with both ends held at BIAS_P, which is half its channel charge and its overlap's share. The NMOS gives negative charge and the PMOS positive charge, and the script counts their sum. That charge over the capacitance on BIAS_F is the step of BIAS_F, and the step times gm/I of a header finger is the change of the header current.
 6. Each bypass opens when its ramp crosses an inverter's threshold, taken as VDD/2. The ramp device (gate low) charges a MIM unit of ``iref(ramp_side)``, and the script integrates 1/I over the ramp with Simpson's rule from the device's current at 0, VDD/4 and VDD/2. The wide bypass's ramp starts when the strong start ends, which we take at EN, and the narrow bypass's ramp starts when the wide bypass opens, so it opens after twice the ramp time.
@@ -82,7 +82,7 @@ The last step also writes ``build/sizing/law.txt``, which holds the rounded desi
 Results
 -------
 
-These figures come from ``make size`` and ``make ring-push`` on commit 580a00c. The script chose 8 fingers a stage and header fingers of 7.5/1.5 um.
+These figures come from ``make size`` and ``make ring-push`` on commit 580a00c, except the last two rows, which come from ``make size`` and ``make ring-check`` on commit 111fa23. The script chose 8 fingers a stage and header fingers of 7.5/1.5 um.
 
 .. list-table::
    :header-rows: 1
@@ -126,10 +126,51 @@ These figures come from ``make size`` and ``make ring-push`` on commit 580a00c. 
    * - worst pushing with an ideal BIAS_P current, ss, -40 C, 1.08 V
      - 2.68, 1.74, 1.34 and 1.11% per 100 mV at L = 0.5, 1.0, 1.5 and 2.0 um
      - 1.30% per 100 mV at L = 1.5 um (``make ring-push``)
+   * - header overdrive Vgs - Vth at tt, 27 C, 1.2 V, ss, -40 C, 1.08 V and ff, 125 C, 1.32 V
+     - 0.143, 0.131 and 0.154 V (plan near 0.1 V at ss)
+     -
+   * - the chain at TT, 27 C, 1.2 V with the rounded R1 and R2
+     - 0.930 GHz, 388.2 uA, VR 0.732 V
+     - 0.937 GHz, 390.8 uA, VR 0.734 V (``make ring-check``)
 
 The ring-push run gave 0.29 to 1.30% per 100 mV over the twelve points, all within the limit, with the worst at ss, -40 C, 1.08 V, where the script also puts it. The predicted drift of each corner's ring with the TT reference stays within 2.3%, but that uses the reference's typical HBT and resistor models at every corner.
 
-Two figures are still open. First, the rounded R1 and R2 give 9.70 uA instead of 10 uA, which moves the predicted frequency at TT to 0.930 GHz. Second, the mirror's headroom. The table above came from the branch as it was before the reference was designed, at 10 uA into two mirror units. At the designed branch, 20 uA into one unit, ``make size`` on commit b3ff40c gives CASCODE_OUT at SS, -40 C, 1.08 V a margin of -21 mV, against the 50 mV of L4, and every other device at that end and at FF, 125 C, 1.32 V at least 67 mV. The bench of the branch (``doc/branch.rst``) gives -14 mV for the same device and point, so the script's same-density model is 7 mV pessimistic there.
+Two figures are still open. First, the rounded R1 and R2 give 9.70 uA instead of 10 uA, which moves the predicted frequency at TT to 0.930 GHz. The chain on the schematics agrees with that prediction, as the next section shows. Second, the mirror's headroom. The table above came from the branch as it was before the reference was designed, at 10 uA into two mirror units. At the designed branch, 20 uA into one unit, ``make size`` on commit b3ff40c gives CASCODE_OUT at SS, -40 C, 1.08 V a margin of -21 mV, against the 50 mV of L4, and every other device at that end and at FF, 125 C, 1.32 V at least 67 mV. The bench of the branch (``doc/branch.rst``) gives -14 mV for the same device and point, so the script's same-density model is 7 mV pessimistic there.
+
+The chain against the script
+----------------------------
+
+``make ring-check`` runs the whole chain on the schematics and holds the script's ring to it. The bench ``benches/sizing/ring_check.sp`` joins ``cells/iref.spice``, ``cells/hdr_mirror.spice`` with all five VR pins on one rail, and ``cells/ring5.spice``, at TT with typical passives, 27 C and 1.2 V. It starts from the DC point with EN high and the ring nodes held by ``.ic``, then counts the rising crossings of N1 at half the mean VR from 20 to 60 ns. A zero-volt source between the headers and the rail gives their summed current. The loop settles well before 20 ns from this start, and the filter's offset moves by under 0.1 mV over the window, so we read no start-up tail.
+
+The script writes the ring it expects into ``predictions.txt``. ``ring_ghz_tt`` is the stage's frequency scaled by f ~ I^alpha to the rounded branch current, ``headers_ua_tt`` the header current of that branch through the copy and the mirror, and ``ring_vr_tt`` the rail at which one finger pair of the charge deck draws its share of that current. The checker ``checks/cross_check.py`` prints each pair. It lists a frequency more than 3% off, a header current more than 2% off or a VR more than 20 mV off as a miss (exit 2), so a mirror ratio off by two or a law with its sense turned cannot pass. A run that cannot be read, or a ring that stopped, fails (exit 1).
+
+On commit 111fa23 the target gave these figures in 27 s of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sizing script
+     - Chain on schematics
+     - Difference
+     - Tolerance
+   * - frequency
+     - 0.9299 GHz
+     - 0.9374 GHz
+     - +0.81%
+     - 3%
+   * - summed header current
+     - 388.2 uA
+     - 390.8 uA
+     - +0.69%
+     - 2%
+   * - mean VR
+     - 0.7318 V
+     - 0.7339 V
+     - +2.1 mV
+     - 20 mV
+
+BIAS_F sat 0.33 mV below BIAS_P over the window. The probe of the same chain that gave 0.950 GHz had an inverter on N1 and read the start-up from EN at 1 ns, so it is not the same case.
 
 The filter and the header current noise
 ---------------------------------------
@@ -190,7 +231,7 @@ The script's ratio is 11.6% below the simulated one, inside the checker's 20%. W
 Start-up figures
 ~~~~~~~~~~~~~~~~
 
-These figures come from ``make test-sizing`` on commit 26b050c, which ran ``make size`` from an empty ``build/sizing/``. The header current predicted at TT is 77.6 uA a header, 388.2 uA for five.
+These figures come from ``make test-sizing`` on commit 26b050c, which ran ``make size`` from an empty ``build/sizing/``, except the four loop rows, which come from ``make size`` and ``make iref-loop`` on commit 111fa23. The header current predicted at TT is 77.6 uA a header, 388.2 uA for five.
 
 .. list-table::
    :header-rows: 1
@@ -230,11 +271,26 @@ These figures come from ``make test-sizing`` on commit 26b050c, which ran ``make
      - 26.83 ns after EN
      -
      - 10 ns (DR1)
-   * - loop crossover and time constant
+   * - loop crossover and time constant without node A
      - 15.42 MHz, 10.32 ns
      - 22.37 MHz, 7.11 ns
      - 9.70 MHz, 16.41 ns
+     -
+   * - node A's capacitance and tau_A
+     - 1.06 pF, 11.04 ns
+     - 1.17 pF, 12.03 ns
+     - 0.96 pF, 10.13 ns
+     -
+   * - loop poles with node A, the slower one the loop's time constant
+     - 24.02 and 4.74 ns
+     - 23.59 and 3.63 ns
+     - 27.22 and 6.10 ns
      - at least 3.2 ns in the plan (DR5)
+   * - loop time constant simulated (``make iref-loop``)
+     - 22.75 ns
+     - 25.52 ns
+     - 22.74 ns
+     - script within 30%
    * - filter resistance and capacitance on BIAS_F
      - 3.76 MOhm, 7.80 pF
      - 35.86 MOhm, 7.92 pF
@@ -261,4 +317,45 @@ These figures come from ``make test-sizing`` on commit 26b050c, which ran ``make
      - 72.7 and 145.5 ns after EN
      - after 50 ns at ff
 
-The kick at ss just misses its budget, and BIAS_P settles well past DR1's limit at both corners, mostly in the tail of the time constant after the kick. The slowest loop, at ff, puts the earliest start of the drift and push windows five time constants, 82.0 ns, after the kick, so by this model the 35 ns transients of DR5 end before the loop has settled. The filter corner and the bypass release meet their limits. The bypass figure at ss, however, rests on the NMOS and PMOS charges cancelling down to about a fifth of either, and the NMOS charge alone would move the header current by about 4%. The simulated figures of the same reference belong to the reference benches (``benches/iref/``), which read ``predictions.txt``.
+The kick at ss just misses its budget, and BIAS_P settles well past DR1's limit at both corners, mostly in the tail of the time constant after the kick. The slowest loop, at ff, puts the earliest start of the drift and push windows five time constants, 136.1 ns, after the kick, so the 35 ns transients of DR5 end long before the loop has settled. The filter corner and the bypass release meet their limits. The bypass figure at ss, however, rests on the NMOS and PMOS charges cancelling down to about a fifth of either, and the NMOS charge alone would move the header current by about 4%. The simulated figures of the same reference belong to the reference benches (``benches/iref/``), which read ``predictions.txt``.
+
+Settling of the reference loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make iref-loop`` measures the loop on the reference itself at tt (27 C, 1.2 V, typical passives), ss (-40 C, 1.08 V, worst-case passives) and ff (125 C, 1.32 V, best-case passives), with the headers into the fixed VR of the reference benches. The Makefile writes a copy of ``cells/iref.spice`` with a zero-volt source on CORE_A's drain and a current source into PCORE. The deck ``benches/iref/loop.inc`` runs two such copies side by side from the DC point with EN high, and gives one of them 1 uA for 1 ns into PCORE at 20 ns, about 1 fC. The difference of the two copies' CORE_A currents is the loop's response. A single copy is not enough. In a probe at tt outside the make targets, the transient of one copy drifted by about 40 uV on nodes A and B over its first 100 ns from the DC point, and that drift would enter the fit.
+
+We disturb PCORE because it is the node where the opamp integrates. Only the loop pulls PCORE back, through the core devices, nodes A and B and the opamp, so the core current's return after the charge is the closed loop's response and nothing else. The pulse moves the core current by 51 to 59 nA of its 9.4 to 10.0 uA, small enough to stay linear.
+
+The response has two parts. The fast one falls to 1/e in 8.3 to 14.1 ns, and at ss it rings through zero near 15 ns. The slow one decays with 23 to 26 ns and still holds 3% of the peak 43 to 65 ns after the pulse. In a probe outside the make targets, a copy without node A's seven MIM units showed no slow part at tt and ff, so it belongs to node A. The checker fits a straight line to the logarithm of the response from its last fall through 3% of the peak to its next fall through 0.3%, where only the slow pole is left, and holds the script's time constant within 30% of that fit. It lists a response that does not fall to 0.3% within the 320 ns run, or that changes its sign after its last fall through 3%, as a miss. A missing or garbled run fails.
+
+On commit 111fa23 the three runs and the check took 28 s of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1/e time from the peak
+     - Slow pole, fitted
+     - Fit span after the pulse
+     - Script with node A
+     - Script without node A
+   * - tt, 27 C, 1.2 V
+     - 9.94 ns
+     - 22.75 ns
+     - 49.8 to 101.9 ns
+     - 24.02 ns (+5.6%)
+     - 10.32 ns (-55%)
+   * - ss, -40 C, 1.08 V
+     - 8.29 ns
+     - 25.52 ns
+     - 42.6 to 99.6 ns
+     - 23.59 ns (-7.6%)
+     - 7.11 ns (-72%)
+   * - ff, 125 C, 1.32 V
+     - 14.07 ns
+     - 22.74 ns
+     - 64.7 to 117.1 ns
+     - 27.22 ns (+19.7%)
+     - 16.41 ns (-28%)
+
+The model without node A's capacitor was off by more than 30% at tt and ss. It describes the fast part well, since its 10.32, 7.11 and 16.41 ns lie near the 1/e times. The drift and push windows, however, must wait for the slow part, and the model with node A puts five time constants at 136.1 ns after the kick, set by ff.
