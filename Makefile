@@ -8,11 +8,11 @@ PYTHON_EXE ?= python3
 CELLS := hdr_mirror core_nmirror iref_pair iref_npn iref_cc iref_r1 iref_r2
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/%.spice)
-BLOCKS := iref ring5
+BLOCKS := iref ring5 ringosc
 BLOCK_SCHEMATICS := $(BLOCKS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window
 
 all: signoff
 
@@ -277,6 +277,29 @@ ring-check: size schematics
 		--predictions $(SIZING)/predictions.txt --misses $(RING_CHECK)/misses.txt || status=$$?; \
 		test $$status = 0 -o $$status = 2
 
+# Drift window study of design review DR5, at FF, 125 C, 1.32 V and SS,
+# -40 C, 1.08 V: the drift bench's runs stretched to 150 ns
+BLOCK := build/block
+WINDOW_CORNERS := ff ss
+WINDOW_RUNS := $(WINDOW_CORNERS:%=$(BLOCK)/window/%.out)
+
+$(BLOCK)/window/%.out: benches/block/window_%.sp benches/block/window.inc benches/block/cells.inc $(SCHEMATICS) $(BLOCK_SCHEMATICS)
+	@mkdir -p $(BLOCK)/window/$*
+	@rm -f $@ $(BLOCK)/window/$*/*.txt
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+drift-window: schematics
+	$(MAKE) --no-print-directory -j2 $(WINDOW_RUNS)
+	@status=0; for corner in $(WINDOW_CORNERS); do \
+		echo "drift-window: $$corner"; \
+		$(PYTHON_EXE) benches/block/measure.py window --dir $(BLOCK)/window/$$corner || status=$$?; \
+		test $$status = 0 -o $$status = 2 || exit 1; \
+	done
+
+test-block:
+	@mkdir -p build/tests
+	$(PYTHON_EXE) tests/block.py
+
 test-cross-check:
 	@mkdir -p build/tests
 	$(PYTHON_EXE) tests/cross_check.py
@@ -289,7 +312,7 @@ test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop signoff
+test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window signoff
 
 clean:
 	rm -rf build

@@ -59,6 +59,8 @@ def run(bench, path):
 def figures(output):
     values = {}
     for line in output.splitlines():
+        if line.startswith("miss:"):
+            continue
         name, _, value = line.partition(" = ")
         values[name] = float(value)
     return values
@@ -263,6 +265,41 @@ def test_drift_short_run_fails():
     write(path, "drift_nominal.txt", [lambda time: clock(time, 1e-9, 0.5e-9, 0.2e-9), lambda time: SUPPLY], 35e-9)
     result = run("drift", path)
     assert result.returncode == 1 and "before 35" in result.stderr
+
+
+# window study: the bench's window against a settled one of a 150 ns run
+
+def window_case(name, late_corner_period):
+    """Corner runs at 1 ns, except from 100 ns on, where the period is LATE_CORNER_PERIOD."""
+    path = folder(name)
+
+    def corner(time):
+        if time < 100e-9:
+            return clock(time, 1e-9, 0.5e-9, 0.2e-9)
+        return clock(time - 100e-9, late_corner_period, late_corner_period / 2, 0.2e-9)
+    write(path, "drift_corner.txt", [corner, lambda time: SUPPLY], 150e-9)
+    write(path, "drift_nominal.txt", [lambda time: clock(time, 1.02e-9, 0.51e-9, 0.2e-9), lambda time: SUPPLY],
+          150e-9)
+    return run("window", path)
+
+
+def test_window_error_inside_limit():
+    # the settled corner runs 0.19% slower than in the bench's window
+    result = window_case("window_inside", 1e-9 * 1.0019)
+    assert result.returncode == 0, result.stdout
+    values = figures(result.stdout)
+    close(values["drift_bench_pct"], 2.0, 1e-3)
+    close(values["error_bench_pct"], 0.19 * 1.02 / 1.0019, 2e-3)
+
+
+def test_window_error_past_limit():
+    result = window_case("window_past", 1e-9 * 1.0021)
+    assert result.returncode == 2 and "miss:" in result.stdout
+
+
+def test_window_error_past_limit_other_sense():
+    result = window_case("window_past_faster", 1e-9 / 1.0021)
+    assert result.returncode == 2 and "miss:" in result.stdout
 
 
 # the wrdata format as ngspice writes it, against ngspice's own measure

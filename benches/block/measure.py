@@ -18,6 +18,7 @@ PUSH_STEP_MV = 60.0
 # bench's window, and a settled one of the same run stretched to 150 ns
 SHORT_WINDOW_NS = (6.0, 12.0)
 SETTLED_WINDOW_NS = (120.0, 150.0)
+WINDOW_ERROR_LIMIT_PCT = 0.2
 
 # A ring that stopped, or a figure that follows from one
 STOPPED_PCT = 100.0
@@ -222,6 +223,10 @@ def main(arguments):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if options.bench == "window" and figures["error_bench_pct"] > WINDOW_ERROR_LIMIT_PCT:
+        print(f"miss: the bench's window reads the drift {figures['error_bench_pct']:.4f}% off the settled "
+              f"window, limit {WINDOW_ERROR_LIMIT_PCT}% (design review DR5)")
+        return 2
     return 0
 
 
