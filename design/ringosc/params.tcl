@@ -78,3 +78,25 @@ set iref(slow_edge) {w 0.15 l 2.0 fingers 1}
 set iref(bypass) {w 40.0 l 0.13 fingers 1}
 set iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
 set iref(filter_resistor) {w 0.15 l 2.0 fingers 1}
+
+# slicer: the VR inverter, the drivers of D and DB, the pass gate, the
+# level shifter with its delay inverters, keepers and reset
+set slicer(slice_p) {w 1.5 l 0.13 fingers 1}
+set slicer(slice_n) {w 0.75 l 0.13 fingers 1}
+set slicer(drive_p) {w 2.0 l 0.13 fingers 1}
+set slicer(drive_n) {w 1.0 l 0.13 fingers 1}
+set slicer(pass_p) {w 0.8 l 0.13 fingers 1}
+set slicer(pass_n) {w 0.4 l 0.13 fingers 1}
+set slicer(shift_p) {w 2.0 l 0.13 fingers 1}
+set slicer(shift_n) {w 2.0 l 0.13 fingers 1}
+set slicer(keeper) {w 0.15 l 1.0 fingers 1}
+set slicer(delay_p) {w 1.0 l 0.13 fingers 1}
+set slicer(delay_n) {w 0.5 l 0.13 fingers 1}
+set slicer(reset) {w 0.3 l 0.13 fingers 1}
+
+# clk_buffer: the NAND with EN, and the fingers of each inverter after it
+set clk_buffer(gate_p) {w 1.0 l 0.13 fingers 1}
+set clk_buffer(gate_n) {w 1.0 l 0.13 fingers 1}
+set clk_buffer(stage_p) {w 2.5 l 0.13 fingers 1}
+set clk_buffer(stage_n) {w 1.25 l 0.13 fingers 1}
+set clk_buffer(fingers) {1 2 6}

@@ -265,3 +265,77 @@ for {set i 1} {$i <= $iref(filter_units)} {incr i} {
     lappend lines [mim CF$i BIAS_F VDD $iref_cc(w)]
 }
 write_cell iref "VDD VSS EN BIAS_P BIAS_F" $lines
+
+# slicer: the ring node IN sliced by an inverter on VR, split into D and
+# DB with equal delay, shifted to VDD and buffered onto CLK. Each edge of
+# D and DB passes one NMOS and one PMOS transition, the pass gate's fall
+# being the NMOS one, so skewed corners move both alike.
+set lines [list \
+    [mos SLICE_P T1 IN VR VR pmos $slicer(slice_p)] \
+    [mos SLICE_N T1 IN VSS VSS nmos $slicer(slice_n)] \
+    [mos TRUE_P D T1 VR VR pmos $slicer(drive_p)] \
+    [mos TRUE_N D T1 VSS VSS nmos $slicer(drive_n)] \
+    [mos PASS_N C1 VR IN VSS nmos $slicer(pass_n)] \
+    [mos PASS_P C1 VSS IN VR pmos $slicer(pass_p)] \
+    [mos COMPLEMENT_P DB C1 VR VR pmos $slicer(drive_p)] \
+    [mos COMPLEMENT_N DB C1 VSS VSS nmos $slicer(drive_n)]]
+
+# level shifter: each pull-up is cut two gate delays after its node has
+# risen, so a pull-down never fights it, and a weak keeper holds the node
+lappend lines \
+    [mos SHIFT_N XB D VSS VSS nmos $slicer(shift_n)] \
+    [mos SHIFT_NB X DB VSS VSS nmos $slicer(shift_n)] \
+    [mos SHIFT_P XB X SB VDD pmos $slicer(shift_p)] \
+    [mos CUT_P SB XBD VDD VDD pmos $slicer(shift_p)] \
+    [mos SHIFT_PB X XB S VDD pmos $slicer(shift_p)] \
+    [mos CUT_PB S XD VDD VDD pmos $slicer(shift_p)] \
+    [mos KEEP XB X VDD VDD pmos $slicer(keeper)] \
+    [mos KEEP_B X XB VDD VDD pmos $slicer(keeper)]
+foreach {node delayed} {X XD XB XBD} {
+    lappend lines \
+        [mos ${node}_DELAY_P ${node}1 $node VDD VDD pmos $slicer(delay_p)] \
+        [mos ${node}_DELAY_N ${node}1 $node VSS VSS nmos $slicer(delay_n)] \
+        [mos ${delayed}_P $delayed ${node}1 VDD VDD pmos $slicer(delay_p)] \
+        [mos ${delayed}_N $delayed ${node}1 VSS VSS nmos $slicer(delay_n)]
+}
+
+# EN low holds X low
+lappend lines {*}[inverter EN EN ENB] \
+    [mos RESET X ENB VSS VSS nmos $slicer(reset)]
+set core [list slicer_core "VDD VSS EN VR IN X" $lines]
+
+# CLK buffer: a NAND with EN, then inverters of growing fingers
+set lines [list \
+    [mos GATE_NA B0 IN GATE_S VSS nmos $clk_buffer(gate_n)] \
+    [mos GATE_NB GATE_S EN VSS VSS nmos $clk_buffer(gate_n)] \
+    [mos GATE_PA B0 IN VDD VDD pmos $clk_buffer(gate_p)] \
+    [mos GATE_PB B0 EN VDD VDD pmos $clk_buffer(gate_p)]]
+set stages [llength $clk_buffer(fingers)]
+set from B0
+set stage 0
+foreach fingers $clk_buffer(fingers) {
+    incr stage
+    set to [expr {$stage == $stages ? "CLK" : "B$stage"}]
+    lappend lines \
+        [mos STAGE${stage}_P $to $from VDD VDD pmos [size $clk_buffer(stage_p) $fingers]] \
+        [mos STAGE${stage}_N $to $from VSS VSS nmos [size $clk_buffer(stage_n) $fingers]]
+    set from $to
+}
+set buffer [list clk_buffer "VDD VSS EN IN CLK" $lines]
+
+set top [list slicer "VDD VSS EN VR IN CLK" [list \
+    "XCORE VDD VSS EN VR IN X slicer_core" \
+    "XBUFFER VDD VSS EN X CLK clk_buffer"]]
+
+# The three cells share one file, so that the top cell brings its parts
+set handle [open [file join $cells slicer.spice] w]
+puts $handle "* slicer: written by design/ringosc/schematics.tcl from params.tcl"
+foreach cell [list $core $buffer $top] {
+    lassign $cell name ports body
+    puts $handle ".subckt $name $ports"
+    foreach line $body {
+        puts $handle $line
+    }
+    puts $handle ".ends $name"
+}
+close $handle
