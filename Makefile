@@ -8,11 +8,11 @@ PYTHON_EXE ?= python3
 CELLS := hdr_mirror core_nmirror iref_pair iref_npn iref_cc iref_r1 iref_r2
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/%.spice)
-BLOCKS := iref ring5
+BLOCKS := iref ring5 slicer
 BLOCK_SCHEMATICS := $(BLOCKS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref slicer-compare test-slicer
 
 all: signoff
 
@@ -243,6 +243,28 @@ $(IREF)/start_%.out: benches/iref/start_%.sp benches/iref/start.inc benches/iref
 test-iref:
 	@mkdir -p build/tests
 	$(PYTHON_EXE) tests/iref.py
+
+# The two slicer candidates in the chain of reference, headers and ring5
+# (doc/slicer.rst), outside make test. The checker exits 2 when a figure
+# misses its limit, which is listed and lets the run go on, and 1 when a
+# run cannot be read, which stops it.
+SLICER := build/slicer
+SLICER_CANDIDATES := inverter pair
+SLICER_POINTS := mismatch tt ss sf fs
+SLICER_RUNS := $(foreach point,$(SLICER_POINTS),$(SLICER_CANDIDATES:%=$(SLICER)/%_$(point).out))
+
+slicer-compare: schematics
+	@mkdir -p $(SLICER)
+	$(MAKE) --no-print-directory -j2 $(SLICER_RUNS)
+	@status=0; $(PYTHON_EXE) benches/slicer/compare.py --runs $(SLICER) || status=$$?; test $$status = 0 -o $$status = 2
+
+$(SLICER)/%.out: benches/slicer/%.sp $(wildcard benches/slicer/*.inc) benches/iref/reference.inc $(SCHEMATICS) $(BLOCK_SCHEMATICS)
+	@rm -f $@ $(SLICER)/$*.txt $(SLICER)/$*.wave $(SLICER)/$*_*.wave
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+test-slicer:
+	@mkdir -p build/tests
+	$(PYTHON_EXE) tests/slicer.py
 
 test-sizing: size
 	@mkdir -p build/tests

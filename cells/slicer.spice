@@ -35,10 +35,10 @@ XGATE_PA B0 IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XGATE_PB B0 EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XSTAGE1_P B1 B0 VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
 XSTAGE1_N B1 B0 VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
-XSTAGE2_P B2 B1 VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 m=2
-XSTAGE2_N B2 B1 VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 m=2
-XSTAGE3_P CLK B2 VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 m=6
-XSTAGE3_N CLK B2 VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 m=6
+XSTAGE2_P B2 B1 VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
+XSTAGE2_N B2 B1 VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+XSTAGE3_P CLK B2 VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 m=4
+XSTAGE3_N CLK B2 VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 m=4
 .ends clk_buffer
 .subckt slicer VDD VSS EN VR IN CLK
 XCORE VDD VSS EN VR IN X slicer_core

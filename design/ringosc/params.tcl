@@ -99,4 +99,4 @@ set clk_buffer(gate_p) {w 1.0 l 0.13 fingers 1}
 set clk_buffer(gate_n) {w 1.0 l 0.13 fingers 1}
 set clk_buffer(stage_p) {w 2.5 l 0.13 fingers 1}
 set clk_buffer(stage_n) {w 1.25 l 0.13 fingers 1}
-set clk_buffer(fingers) {1 2 6}
+set clk_buffer(fingers) {1 1 4}
