@@ -85,7 +85,7 @@ test-guard:
 SIZING := build/sizing
 SIZING_SCRIPT := design/ringosc/sizing.tcl
 SIZING_CORNERS := tt ss ff
-SIZING_RUNS := $(SIZING)/reference.txt $(SIZING_CORNERS:%=$(SIZING)/ring_%.txt) $(SIZING)/filter.txt
+SIZING_RUNS := $(SIZING)/reference.txt $(SIZING_CORNERS:%=$(SIZING)/ring_%.txt) $(SIZING)/filter.txt $(SIZING)/slicer.txt
 
 size:
 	@mkdir -p $(SIZING)
@@ -95,7 +95,7 @@ $(SIZING)/sizes.inc: $(SIZING_SCRIPT) signoff/texring.limits.toml
 	@mkdir -p $(SIZING)
 	tclsh $(SIZING_SCRIPT) --sizes $@
 
-$(SIZING)/charge.txt $(SIZING)/reference.txt: $(SIZING)/%.txt: benches/sizing/%.sp benches/sizing/ring.inc $(SIZING)/sizes.inc
+$(SIZING)/charge.txt $(SIZING)/reference.txt $(SIZING)/slicer.txt: $(SIZING)/%.txt: benches/sizing/%.sp benches/sizing/ring.inc $(SIZING)/sizes.inc
 	@rm -f $@
 	ngspice -b $< > $(SIZING)/$*.out 2>&1 || { tail -20 $(SIZING)/$*.out; exit 1; }
 

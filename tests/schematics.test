@@ -86,3 +86,25 @@ puts $handle "schematics: $passed passed, $failed failed"
 close $handle
 puts "schematics: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
+
+test slicer-cells {the top cell holds the slicer core and the CLK buffer, on the ports the top cell instantiates} -body {
+    set text [slurp [file join $work slicer.spice]]
+    list [regexp -line {^\.subckt slicer VDD VSS EN VR IN CLK$} $text] \
+        [regexp -line {^XCORE VDD VSS EN VR IN X slicer_core$} $text] \
+        [regexp -line {^XBUFFER VDD VSS EN X CLK clk_buffer$} $text] \
+        [regexp -all -line {^\.subckt } $text] [regexp -all -line {^\.ends } $text]
+} -result {1 1 1 3 3}
+
+test slicer-rail-devices {the inverter, drivers and pass gate sit on VR, the level shifter's pull-ups on VDD} -body {
+    set text [slurp [file join $work slicer.spice]]
+    list [regexp -line {^XSLICE_P T1 IN VR VR sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1$} $text] \
+        [regexp -line {^XPASS_P C1 VSS IN VR sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1$} $text] \
+        [regexp -line {^XCUT_PB S XD VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1$} $text] \
+        [regexp -all -line {^X\S+ \S+ \S+ VR VR sg13_lv_pmos } $text]
+} -result {1 1 1 3}
+
+test slicer-buffer-fingers {the CLK buffer's inverters have 1, 1 and 4 fingers, the last driving CLK} -body {
+    set text [slurp [file join $work slicer.spice]]
+    list [regexp -line {^XSTAGE3_P CLK B2 VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 m=4$} $text] \
+        [regexp -line {^XSTAGE1_N B1 B0 VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1$} $text]
+} -result {1 1}

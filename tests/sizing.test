@@ -310,6 +310,44 @@ test headroom-typical {every device at the typical point} -body {
     lmap row $rows {list [lindex $row 0] [format %.3f [lindex $row 1]] [format %.3f [lindex $row 3]]}
 } -result {{HEADER 0.460 0.320} {REFERENCE 0.300 0.180} {CASCODE_IN 0.330 0.210} {OUTPUT 0.300 0.180} {CASCODE_OUT 0.380 0.260}}
 
+# Slicer gate drive at ss, -40 C, 1.08 V: the case's VR there is 0.84 V
+proc slicer_margin {key threshold} {
+    global spec
+    set folder [copy_case sizing slicer_$threshold]
+    set_figure $folder slicer.txt vth_[sizing::device_name $key] $threshold
+    set rows [dict get [sizing::slicer_headroom $folder $spec] rows]
+    set row [lsearch -index 0 -inline $rows $key]
+    return [list [lindex $row 1] [format %.3f [lindex $row 4]] [sizing::verdict [lindex $row 4] $sizing::headroom_margin {}]]
+}
+
+test slicer-margin-just-past {a VR device with 49 mV over its threshold is outside the 50 mV} -body {
+    slicer_margin slicer(shift_n) 0.791
+} -result {VR 0.049 outside}
+
+test slicer-margin-just-inside {51 mV is within} -body {
+    slicer_margin slicer(shift_n) 0.789
+} -result {VR 0.051 within}
+
+test slicer-margin-supply {a device whose gate swings to VDD counts from 1.08 V, a PMOS threshold by its size} -body {
+    slicer_margin slicer(keeper) -0.5
+} -result {VDD 0.580 within}
+
+test slicer-margin-every-device {one row for every slicer and buffer device with a size} -body {
+    llength [dict get [sizing::slicer_headroom $nominal $spec] rows]
+} -result 16
+
+test slicer-margin-missing {a slicer run without one device's threshold fails} -body {
+    set folder [copy_case sizing slicer_missing]
+    set_figure $folder slicer.txt vth_clk_buffer_stage_n
+    list [catch {sizing::slicer_headroom $folder $spec} message] [string match "*slicer.txt: no figure vth_clk_buffer_stage_n" $message]
+} -result {1 1}
+
+test slicer-margin-no-run {} -body {
+    set folder [copy_case sizing slicer_no_run]
+    file delete [file join $folder slicer.txt]
+    list [catch {sizing::slicer_headroom $folder $spec} message] [string match "*slicer.txt: no such file*" $message]
+} -result {1 1}
+
 test verdict-frequency {either side of the frequency row} -body {
     list [sizing::verdict 1.1001 0.9 1.1] [sizing::verdict 1.0999 0.9 1.1] \
         [sizing::verdict 0.8999 0.9 1.1] [sizing::verdict 0.9001 0.9 1.1]

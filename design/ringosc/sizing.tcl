@@ -93,7 +93,28 @@ namespace eval sizing {
         iref(bypass) {w 40.0 l 0.13 fingers 1}
         iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
         iref(filter_resistor) {w 0.15 l 2.0 fingers 1}
+        slicer(slice_p) {w 1.5 l 0.13 fingers 1}
+        slicer(slice_n) {w 0.75 l 0.13 fingers 1}
+        slicer(drive_p) {w 2.0 l 0.13 fingers 1}
+        slicer(drive_n) {w 1.0 l 0.13 fingers 1}
+        slicer(pass_p) {w 0.8 l 0.13 fingers 1}
+        slicer(pass_n) {w 0.4 l 0.13 fingers 1}
+        slicer(shift_p) {w 2.0 l 0.13 fingers 1}
+        slicer(shift_n) {w 2.0 l 0.13 fingers 1}
+        slicer(keeper) {w 0.15 l 1.0 fingers 1}
+        slicer(delay_p) {w 1.0 l 0.13 fingers 1}
+        slicer(delay_n) {w 0.5 l 0.13 fingers 1}
+        slicer(reset) {w 0.3 l 0.13 fingers 1}
+        clk_buffer(gate_p) {w 1.0 l 0.13 fingers 1}
+        clk_buffer(gate_n) {w 1.0 l 0.13 fingers 1}
+        clk_buffer(stage_p) {w 2.5 l 0.13 fingers 1}
+        clk_buffer(stage_n) {w 1.25 l 0.13 fingers 1}
+        clk_buffer(fingers) {1 1 4}
     }
+
+    # Slicer devices whose gates swing to VR; every other one swings to VDD
+    variable slicer_rail_devices {slicer(slice_p) slicer(slice_n) slicer(drive_p) slicer(drive_n)
+        slicer(pass_p) slicer(pass_n) slicer(shift_n)}
 
     variable boltzmann_over_charge 8.617333262e-5
     variable boltzmann 1.380649e-23
@@ -677,6 +698,41 @@ proc sizing::headroom {runs spec end candidate} {
     return [dict create process $process celsius $celsius supply $supply rows $rows]
 }
 
+# Slicer devices of the carried sizes, KEY SIZE pairs, and their deck names
+proc sizing::slicer_devices {} {
+    variable carried
+    set devices {}
+    dict for {key value} $carried {
+        if {[regexp {^(slicer|clk_buffer)\(} $key] && [dict exists $value w]} {
+            lappend devices $key $value
+        }
+    }
+    return $devices
+}
+
+proc sizing::device_name {key} {
+    return [string map {( _ ) {}} $key]
+}
+
+# Gate drive left over each slicer device at the slow end (design review
+# DR2): VR or VDD, whichever its gate swings to, less the device's
+# threshold from the slicer deck
+proc sizing::slicer_headroom {runs spec} {
+    variable slicer_rail_devices
+    set process [dict get $spec corners ss process]
+    set celsius [name [dict get $spec temperature_low]]
+    set supply [dict get $spec supply_low]
+    set rail [ring_rail $runs $process $celsius]
+    set rows {}
+    foreach {key size} [slicer_devices] {
+        set threshold [figure $runs slicer.txt vth_[device_name $key]]
+        set drive [expr {$key in $slicer_rail_devices ? $rail : $supply}]
+        set gate [expr {$key in $slicer_rail_devices ? "VR" : "VDD"}]
+        lappend rows [list $key $gate $drive [expr {abs($threshold)}] [expr {$drive - abs($threshold)}]]
+    }
+    return [dict create process $process celsius $celsius supply $supply rail $rail rows $rows]
+}
+
 # g. The BIAS_P filter and the header current noise
 
 # Header current noise at the noise frequency with the filter and with
@@ -753,6 +809,9 @@ proc sizing::write_sizes {path spec} {
     puts $handle "* Deck sizes and points, written by design/ringosc/sizing.tcl"
     puts $handle ".param wp=[dict get $stage_pmos w] wn=[dict get $stage_nmos w]"
     puts $handle ".param rppd_w=[dict get [dict get $carried unit(rppd)] w] rppd_l=[dict get [dict get $carried unit(rppd)] l]"
+    foreach {key size} [slicer_devices] {
+        puts $handle ".param [device_name $key]_w=[dict get $size w] [device_name $key]_l=[dict get $size l]"
+    }
     puts $handle ".control"
     puts $handle "set rails = ( $charge_rails )"
     puts $handle "set probe_currents = ( $probe_currents )"
@@ -878,6 +937,20 @@ proc sizing::write_params {path stage length mix} {
             lappend lines "set $key [list $value]"
         }
     }
+    lappend lines "" \
+        "# slicer: the VR inverter, the drivers of D and DB, the pass gate, the" \
+        "# level shifter with its delay inverters, keepers and reset"
+    dict for {key value} $carried {
+        if {[string match slicer(*) $key]} {
+            lappend lines "set $key [list $value]"
+        }
+    }
+    lappend lines "" "# clk_buffer: the NAND with EN, and the fingers of each inverter after it"
+    dict for {key value} $carried {
+        if {[string match clk_buffer(*) $key]} {
+            lappend lines "set $key [list $value]"
+        }
+    }
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
@@ -897,7 +970,7 @@ proc sizing::write_law {path mix laws} {
     close $handle
 }
 
-proc sizing::report {spec stage current laws mix length headroom filter} {
+proc sizing::report {spec stage current laws mix length headroom filter slicer} {
     variable header_current
     variable header_ratio
     variable branch_current
@@ -990,6 +1063,15 @@ proc sizing::report {spec stage current laws mix length headroom filter} {
                 $device $vds $vdsat [expr {1000 * $margin}] [expr {1000 * $headroom_margin}] \
                 [verdict $margin $headroom_margin {}]]
         }
+    }
+    puts ""
+    puts [format "Slicer gate drive over threshold at %s, %s C, %s V, VR %.3f V (design review DR2)" \
+        [dict get $slicer process] [dict get $slicer celsius] [dict get $slicer supply] [dict get $slicer rail]]
+    foreach row [dict get $slicer rows] {
+        lassign $row key gate drive threshold margin
+        puts [format "  %-20s gate to %-3s %.3f V  Vth %.3f V  margin %3.0f mV   limit %.0f mV   %s" \
+            $key $gate $drive $threshold [expr {1000 * $margin}] [expr {1000 * $headroom_margin}] \
+            [verdict $margin $headroom_margin {}]]
     }
     puts ""
     puts [format "Filter and header current noise at %.0f MHz, TT, %s C (design review DR6)" \
@@ -1367,7 +1449,7 @@ proc sizing::main {arguments} {
         dict set headroom $end [headroom $runs $spec $end [dict get $length candidate]]
     }
     set startup [startup $runs $spec $mix]
-    report $spec $stage $current $laws $mix $length $headroom [filter $runs]
+    report $spec $stage $current $laws $mix $length $headroom [filter $runs] [slicer_headroom $runs $spec]
     report_startup $startup
     write_params [dict get $options --params] $stage [dict get $length length] $mix
     set predictions [dict get $options --predictions]
