@@ -270,7 +270,7 @@ test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault signoff
+test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault signoff
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ The library (`lib/texring`) draws matched devices for such blocks. Hand-drawn le
 | `texring::guard` | a closed ptap ring in the substrate or ntap ring in an n-well around a box, contacted on Metal1 |
 | `texring::strap`, `texring::via1`, `texring::port_box` | routing helpers |
 
-`doc/library.rst` describes the procedures and the cells built so far, `doc/iref.rst` the reference on schematic, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
+`doc/library.rst` describes the procedures and the cells built so far, `doc/iref.rst` the reference on schematic, `doc/slicer.rst` the slicer and its comparison, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
 
 ## Commands
 
@@ -35,6 +35,8 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 `make branch-supply` and `make branch-headroom` run the BIAS_P branch alone against an ideal DIODE current over the supply and at its headroom, and `make branch-noise` compares the header current noise with and without the reference's filter against the sizing script's prediction. `doc/branch.rst` and `doc/sizing.rst` describe them, and `make test` runs them too.
 
 `make iref-law`, `make iref-start` and `make iref-fault` run the reference's benches on the schematics. They compare its header current over temperature with the sizing script's law, measure its start-up and try the HBT 1:1 fault. `doc/iref.rst` describes them. A point outside its limit is printed as a `miss:` row and does not stop `make test`.
+
+`make slicer-compare` runs the two slicer candidates in the chain of reference, headers and ring5 and prints their comparison, and `make test-slicer` tests its checker. `doc/slicer.rst` describes the kept slicer and the comparison. The comparison takes about 8 minutes on two jobs and stays outside `make test`, and `make test` runs `test-slicer`.
 
 ## Sign-off
 
