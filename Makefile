@@ -8,11 +8,11 @@ PYTHON_EXE ?= python3
 CELLS := hdr_mirror core_nmirror iref_pair iref_npn iref_cc iref_r1 iref_r2
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/%.spice)
-BLOCKS := iref ring5 ringosc
+BLOCKS := iref ring5 slicer ringosc
 BLOCK_SCHEMATICS := $(BLOCKS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window slicer-compare test-slicer
 
 all: signoff
 
@@ -85,7 +85,7 @@ test-guard:
 SIZING := build/sizing
 SIZING_SCRIPT := design/ringosc/sizing.tcl
 SIZING_CORNERS := tt ss ff
-SIZING_RUNS := $(SIZING)/reference.txt $(SIZING_CORNERS:%=$(SIZING)/ring_%.txt) $(SIZING)/filter.txt
+SIZING_RUNS := $(SIZING)/reference.txt $(SIZING_CORNERS:%=$(SIZING)/ring_%.txt) $(SIZING)/filter.txt $(SIZING)/slicer.txt
 
 size:
 	@mkdir -p $(SIZING)
@@ -95,7 +95,7 @@ $(SIZING)/sizes.inc: $(SIZING_SCRIPT) signoff/texring.limits.toml
 	@mkdir -p $(SIZING)
 	tclsh $(SIZING_SCRIPT) --sizes $@
 
-$(SIZING)/charge.txt $(SIZING)/reference.txt: $(SIZING)/%.txt: benches/sizing/%.sp benches/sizing/ring.inc $(SIZING)/sizes.inc
+$(SIZING)/charge.txt $(SIZING)/reference.txt $(SIZING)/slicer.txt: $(SIZING)/%.txt: benches/sizing/%.sp benches/sizing/ring.inc $(SIZING)/sizes.inc
 	@rm -f $@
 	ngspice -b $< > $(SIZING)/$*.out 2>&1 || { tail -20 $(SIZING)/$*.out; exit 1; }
 
@@ -308,11 +308,33 @@ test-iref:
 	@mkdir -p build/tests
 	$(PYTHON_EXE) tests/iref.py
 
+# The two slicer candidates in the chain of reference, headers and ring5
+# (doc/slicer.rst), outside make test. The checker exits 2 when a figure
+# misses its limit, which is listed and lets the run go on, and 1 when a
+# run cannot be read, which stops it.
+SLICER := build/slicer
+SLICER_CANDIDATES := inverter pair
+SLICER_POINTS := mismatch tt ss sf fs
+SLICER_RUNS := $(foreach point,$(SLICER_POINTS),$(SLICER_CANDIDATES:%=$(SLICER)/%_$(point).out))
+
+slicer-compare: schematics
+	@mkdir -p $(SLICER)
+	$(MAKE) --no-print-directory -j2 $(SLICER_RUNS)
+	@status=0; $(PYTHON_EXE) benches/slicer/compare.py --runs $(SLICER) || status=$$?; test $$status = 0 -o $$status = 2
+
+$(SLICER)/%.out: benches/slicer/%.sp $(wildcard benches/slicer/*.inc) benches/iref/reference.inc $(SCHEMATICS) $(BLOCK_SCHEMATICS)
+	@rm -f $@ $(SLICER)/$*.txt $(SLICER)/$*.wave $(SLICER)/$*_*.wave
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+test-slicer:
+	@mkdir -p build/tests
+	$(PYTHON_EXE) tests/slicer.py
+
 test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window signoff
+test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window signoff
 
 clean:
 	rm -rf build
