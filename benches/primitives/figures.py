@@ -54,7 +54,8 @@ def read_text(path, what):
 
 
 def read_params(path):
-    """The set NAME(KEY) VALUE lines of params.tcl, a braced value as a dict."""
+    """The set NAME(KEY) VALUE lines of params.tcl, a braced value as a dict,
+    or as a list where it holds only numbers."""
     params = {}
     for line in read_text(path, "parameter file").splitlines():
         match = re.match(r"\s*set\s+(\w+)\((\w+)\)\s+(\{[^}]*\}|\S+)\s*$", line)
@@ -63,6 +64,9 @@ def read_params(path):
         name, key, value = match.groups()
         if value.startswith("{"):
             words = value[1:-1].split()
+            if all(re.fullmatch(r"[-+.\de]+", word) for word in words):
+                params[(name, key)] = words
+                continue
             if len(words) % 2:
                 raise FigureError(f"{path}: {name}({key}) is not a list of keys and values")
             value = dict(zip(words[0::2], words[1::2]))

@@ -1,0 +1,126 @@
+The oscillator on schematic
+===========================
+
+``cells/ringosc.spice`` is the whole oscillator on schematic. It joins the reference ``iref``, the headers of ``hdr_mirror`` on the shared rail VR, the ring ``ring5`` and the slicer, and the schematic writer writes it with the other cells. None of the four new cells is laid out yet, so signoff holds the schematic to the specification and lists every row as open for the layout. This page describes the ring, the benches that signoff runs, and the figures of the first run.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+   * - VSS
+     - ground
+     - ground and substrate
+   * - EN
+     - input
+     - high runs the oscillator, low powers it down and holds CLK low
+   * - CLK
+     - output
+     - rail-to-rail clock, specified into 100 fF
+
+The ring
+--------
+
+``ring5`` has five inverters on VR, node N1 driving N2 and so on round to N1. Each inverter has the sizing script's stage, eight fingers of a 3/0.13 um PMOS and a 1.5/0.13 um NMOS, and the PMOS bodies sit on VR. The five headers of ``hdr_mirror`` all feed VR, and the slicer reads N1. The slicer's load on N1 is the only asymmetry of the ring, and it is enough. In every run of the first sign-off the ring started from the all-equal state after EN. ``doc/slicer.rst`` describes the slicer and why it was kept.
+
+The headers have an overdrive of 0.131 V at SS, -40 C, 1.08 V, where design review DR8 asks for about 0.1 V (``make size``, ``doc/sizing.rst``).
+
+Benches
+-------
+
+The three decks are in ``benches/block/`` and listed in ``signoff/texring.toml``. Each writes its waveforms with ``wrdata`` into its run folder, and ``benches/block/measure.py`` reads them there and prints the figures. The script counts rising crossings of CLK at VDD/2 in a fixed window and interpolates each one. If CLK runs fewer than three whole cycles in the window, or its first or last crossing is more than two periods from the window's edge, the frequency is 0 and the drift or pushing that follows is 100%. A missing, short or garbled waveform file fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Figures
+   * - osc
+     - The DC point with EN low, then 50 ns with EN rising at 1 ns
+     - ``idd_off_ua`` from the DC point. ``f_ghz``, ``duty_pct`` and ``idd_ma`` over the whole cycles from the first rising crossing after 30 ns. ``tstart_ns`` from EN at VDD/2 to the first rising crossing after which every cycle swings below 10% and above 90% of VDD. ``window_start_ns`` beside it (DR9)
+   * - drift
+     - Two pairs of runs with EN high, at the corner's temperature and at 27 C
+     - ``drift_pct`` and both frequencies, from the window of 20 to 35 ns
+   * - push
+     - The same pairs at the supply and 60 mV above it
+     - ``push_pct``, scaled to 100 mV, and both frequencies
+
+Each drift and push run starts from a DC point in which ``.ic`` holds VR at the ring's oscillating mean and the ring nodes at alternate rails, and ngspice releases them at t = 0 (design review R3.2). A first 15 ns run from a guess of 0.75 V measures the mean of VR from 7 to 15 ns, and the 35 ns run then starts from it. The hold value is a parameter, so the deck changes it with ``alterparam`` and ``reset``. A ``reset`` returns the run to the deck's own temperature, which is the corner's, so the 27 C runs set ``option temp`` after it. The reference's DC point failed to converge at FF, -40 C, 1.08 V and at FS, 27 C, 1.08 V with the default options, so the drift and push decks run with ``itl1=3000`` and a 100 GOhm shunt on every node, as the reference's law benches do.
+
+Window of the drift and push runs
+---------------------------------
+
+Design review DR5 asks for 35 ns runs whose window starts five loop time constants after the kick. The sizing script now puts the reference loop's slow pole at 24 to 27 ns (``doc/sizing.rst``), so five of them are 136 ns, and a 35 ns run cannot hold such a window. Because each run starts from the held DC point, the loop hardly moves. ``make drift-window`` runs the drift bench's two runs stretched to 150 ns at FF, 125 C, 1.32 V and SS, -40 C, 1.08 V, and compares the drift in the window of a 12 ns run (6 to 12 ns) and in the bench's window with the drift from 120 to 150 ns. On commit 78d7bc2 both errors were 0.002% or less at both points, against DR5's 0.2%. The rule of five time constants is still not met and is listed as ``miss:drift_window:five_time_constants``.
+
+Results of the first sign-off run
+---------------------------------
+
+These figures come from ``signoff run signoff/texring.toml`` on commit 9b46970, on the schematic, with 20 mismatch samples for the frequency and duty rows and 10 for drift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - frequency
+     - 0.9 to 1.1 GHz
+     - 0.8886 GHz, a miss
+     - tt, 1.08 V
+   * - frequency under mismatch
+     - 0.9 to 1.1 GHz
+     - 0.8837 GHz, 4 of 20 samples below 0.9 GHz
+     - tt, 1.2 V
+   * - drift
+     - at most 4%
+     - 2.32%
+     - fs, 125 C, 1.08 V
+   * - drift under mismatch
+     - at most 4%
+     - 2.17%
+     - tt, 125 C, 1.2 V
+   * - pushing
+     - at most 3% per 100 mV
+     - 3.33%, a miss (the next worst is 1.56%)
+     - ss, -40 C, 1.08 V
+   * - current
+     - at most 1.2 mA
+     - 1.499 mA, a miss (the next worst is 0.976 mA at ff, 125 C, 1.32 V)
+     - fs, -40 C, 1.08 V
+   * - start-up
+     - at most 20 ns
+     - 14.48 ns
+     - ss, -40 C, 1.08 V
+   * - duty
+     - 45 to 55%
+     - 35.43% and 44.77%, misses, and 55.22% at most
+     - fs, -40 C and 125 C, 1.08 V, and sf, -40 C, 1.32 V
+   * - duty under mismatch
+     - 45 to 55%
+     - 55.79% in one sample, a miss
+     - tt, 1.2 V
+   * - shutdown current (stretch)
+     - at most 1 uA
+     - 1.74 uA, a miss
+     - ff, 125 C, 1.32 V
+
+The frequency misses come from the centre of L7, which the reference's repair (issue 3c) moves. The pushing miss at SS, -40 C is L6's filter resistor. The current and duty misses at FS, -40 C, 1.08 V come from the reference's start-up. There BIAS_P fell to 0.47 V after the kick and was still rising at 50 ns, the ring ran at 1.55 GHz in the window, and the VDD current peaked at 1.67 mA near 30 ns. The same point started from its DC point (the drift bench) runs normally. ``signoff/pending`` lists each miss with its figure.
+
+The HBT 1:1 fault
+-----------------
+
+We ran the same sign-off with ``tests/faults/hbt_ratio_1to1.patch`` applied to a copy through a ``[[fault]]`` entry on the drift row. The drift read 7.3 to 8.7% at -40 C and 12.0 to 13.8% at 125 C at 18 of the 20 points, all over the 4% row. At FF and FS, -40 C, 1.08 V the patched reference had no DC point that ngspice could find, so those runs failed and signoff counted the fault as not caught. The entry is therefore not in ``signoff/texring.toml``, and ``build:fault:hbt_ratio_1to1`` stays on the pending list.
+
+Run time
+--------
+
+On this 8-core machine the spec check of that run took 559 s of wall time for 43 osc, 40 drift and 12 push runs, and the fault took 893 s. A 50 ns osc run took about 27 CPU s, and a drift or push run, with its four transients of 100 ns in all, about 45 to 60 CPU s (from the ngspice logs of the runs in ``build/signoff/texring/spec``).
