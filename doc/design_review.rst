@@ -26,7 +26,7 @@ Findings of the first review
      - A PMOS slicer pair at the VR/2 threshold keeps about 0.06 V for its tail at SS, -40 C, 1.08 V, and CLK stops toggling.
      - high
      - Two slicers are built on schematic and compared, a VR-powered inverter with a level shifter and an AC-coupled PMOS pair biased near 0.2 V.
-     - The osc bench at SS, -40 C, 1.08 V for both candidates with their margins. Pending as ``build:block:output``.
+     - ``make slicer-compare`` ran both candidates in the chain at SS, -40 C, 1.08 V, sf, fs, tt and 20 mismatch samples, and the VR inverter was kept (``doc/slicer.rst``). The sizing script prints every slicer device's gate drive at SS, -40 C, 1.08 V. The slicer is not laid out (``build:block:output``).
    * - DR3
      - The kit's npn13G2 cell has its own closed ring and the block ring encloses everything, so a check that each device lies in some ring cannot see a removed array ring.
      - high
@@ -36,12 +36,12 @@ Findings of the first review
      - With the HBT ratio at 1:1 the core has no operating point, and a dead ring would void the drift run instead of failing it.
      - medium
      - A start-up without hysteresis holds the core at its threshold current, and every bench counts crossings in a fixed window, so a stopped ring prints f = 0.
-     - ``make iref-fault`` applies ``tests/faults/hbt_ratio_1to1.patch`` to a copy and takes the DC point at every drift point. The reference has a defined point at all 30, with slopes of -2338 to -2657 ppm/K against the asked -814 ppm/K (``doc/iref.rst``). The drift bench with the patch is pending as ``build:fault:hbt_ratio_1to1``.
+     - ``make iref-fault`` applies ``tests/faults/hbt_ratio_1to1.patch`` to a copy and takes the DC point at every drift point. The reference has a defined point at all 30, with slopes of -2338 to -2657 ppm/K against the asked -814 ppm/K (``doc/iref.rst``). With the patch applied through a ``[[fault]]`` entry on commit 9b46970, the drift bench read 7.3 to 13.8% at 18 of the 20 drift points, over the 4% row, but the patched reference had no DC point at FF and FS, -40 C, 1.08 V, so the fault was not caught and stays pending as ``build:fault:hbt_ratio_1to1`` (``doc/ringosc.rst``).
    * - DR5
      - A 12 ns drift or push run ends before the reference loop settles and carries about 1.8% of error.
      - medium
      - Each transient runs 35 ns and the window starts five loop time constants after the kick.
-     - Drift at FF, 125 C, 1.32 V and SS, -40 C, 1.08 V in both lengths, with the difference under 0.2%. Pending as ``build:bench:drift`` and ``build:bench:push``.
+     - ``make drift-window`` compares the drift in the window of a 12 ns run and in the bench's 20 to 35 ns window with a window at 120 to 150 ns, at FF, 125 C, 1.32 V and SS, -40 C, 1.08 V. Both errors were 0.002% or less on commit 78d7bc2. The window starts 20 ns after the kick, not five loop time constants (136 ns), which is listed as ``miss:drift_window:five_time_constants`` (``doc/ringosc.rst``).
    * - DR6
      - Reference noise reaches the headers inside the 20 MHz loop and sets the phase noise near -80 dBc/Hz, which neither planned estimate sees.
      - medium
@@ -56,12 +56,12 @@ Findings of the first review
      - At SS, -40 C, 1.08 V the 8/0.5 um header sits at its knee and pushes 3.1% per 100 mV.
      - medium
      - Headers about three times wider per microampere. ``hdr_mirror`` has 120 um of width at a length of 1.5 um for each 80 uA header (design review L2) against 8 um at 0.5 um for 45 uA in the probe.
-     - The push bench at SS, -40 C, 1.08 V. Pending as ``build:bench:push``.
+     - The headers' overdrive is 0.131 V at SS, -40 C, 1.08 V (``make size``). The push bench on the schematic gave 3.33% per 100 mV there on commit 9b46970, a miss listed on ``signoff/pending`` and the subject of L6.
    * - DR9
      - The last cycles of a 30 ns osc run fall inside a start-up that may legally last until 21 ns.
      - low
      - The osc run lasts 50 ns and its figures come from the cycles after 30 ns.
-     - The osc bench printing the start of its window beside tstart_ns. Pending as ``build:bench:osc``.
+     - The osc bench prints ``window_start_ns`` beside ``tstart_ns``. At SS, -40 C, 1.08 V on commit 9b46970 the start-up took 14.48 ns and the window started at the first rising crossing after 30 ns (``doc/ringosc.rst``).
 
 Cases of the second review
 --------------------------
