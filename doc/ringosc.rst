@@ -123,4 +123,4 @@ We ran the same sign-off with ``tests/faults/hbt_ratio_1to1.patch`` applied to a
 Run time
 --------
 
-On this 8-core machine the spec check of that run took 559 s of wall time for 43 osc, 40 drift and 12 push runs, and the fault took 893 s. Signoff's run logs hold no CPU times, so the figures per run come from ``time`` around ``signoff sim`` on commit edb100e with a provisional slicer. The osc bench at tt, 27 runs, used 725 CPU s, 27 s a run. The drift bench at ff, 4 runs of four transients and 100 ns in all each, one of which stopped at its DC point, used 162 CPU s, about 50 s for each run that finished. DR7's budget asks for the timed first extracted run, which is not made yet.
+On this 8-core machine the spec check of that run took 559 s of wall time for 43 osc, 40 drift and 12 push runs, and the fault took 893 s. Signoff's run logs hold no CPU times, so the figures per run come from ``time`` around ``signoff sim`` on the working tree of commit edb100e, with a provisional slicer that was never committed. The osc bench at tt, 27 runs, used 725 CPU s, 27 s a run. The drift bench at ff, 4 runs of four transients and 100 ns in all each, one of which stopped at its DC point, used 162 CPU s, about 50 s for each run that finished. DR7's budget asks for the timed first extracted run, which is not made yet.
