@@ -53,7 +53,7 @@ The three decks are in ``benches/block/`` and listed in ``signoff/texring.toml``
      - The same pairs at the supply and 60 mV above it
      - ``push_pct``, scaled to 100 mV, and both frequencies
 
-Each drift and push run starts from a DC point in which ``.ic`` holds VR at the ring's oscillating mean and the ring nodes at alternate rails, and ngspice releases them at t = 0 (design review R3.2). A first 15 ns run from a guess of 0.75 V measures the mean of VR from 7 to 15 ns, and the 35 ns run then starts from it. The hold value is a parameter, so the deck changes it with ``alterparam`` and ``reset``. A ``reset`` returns the run to the deck's own temperature, which is the corner's, so the 27 C runs set ``option temp`` after it. The reference's DC point failed to converge at FF, -40 C, 1.08 V and at FS, 27 C, 1.08 V with the default options, so the drift and push decks run with ``itl1=3000`` and a 100 GOhm shunt on every node, as the reference's law benches do.
+Each drift and push run starts from a DC point in which ``.ic`` holds VR at the ring's oscillating mean and the ring nodes at alternate rails, and ngspice releases them at t = 0 (design review R3.2). A first 15 ns run from a guess of 0.75 V measures the mean of VR from 7 to 15 ns, and the 35 ns run then starts from it. The hold value is a parameter, so the deck changes it with ``alterparam`` and ``reset``. A ``reset`` returns the run to the deck's own temperature, which is the corner's, so the 27 C runs set ``option temp`` after it. The reference's DC point failed to converge at FF, -40 C, 1.08 V and at FS, 27 C, 1.08 V with the default options, so the drift and push decks run with ``itl1=3000`` and a 100 GOhm shunt on every node, as the reference's law benches do. They also switch off ngspice's transient fallback for the DC point (``optran 1 1 1 0 0 0``). Where the other methods failed, that fallback ran for minutes and then stopped with a time step too small, and where it did finish, in a probe with a 1 ns step, it left BIAS_F 20 mV off BIAS_P, which is no DC point.
 
 Window of the drift and push runs
 ---------------------------------
@@ -120,7 +120,52 @@ The HBT 1:1 fault
 
 We ran the same sign-off with ``tests/faults/hbt_ratio_1to1.patch`` applied to a copy through a ``[[fault]]`` entry on the drift row. The drift read 7.3 to 8.7% at -40 C and 12.0 to 13.8% at 125 C at 18 of the 20 points, all over the 4% row. At FF and FS, -40 C, 1.08 V the patched reference had no DC point that ngspice could find, so those runs failed and signoff counted the fault as not caught. The entry is therefore not in ``signoff/texring.toml``, and ``build:fault:hbt_ratio_1to1`` stays on the pending list.
 
+We then tried to give the bench a DC point at those two points without moving any figure. ``signoff sim`` of the drift bench on the patched copy and of the drift and push benches (with the 20 drift samples) on the block gave these results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the drift and push decks
+     - Patched copy
+     - Block
+   * - None
+     - fails at ff and fs, -40 C, 1.08 V
+     - every point runs
+   * - KLU in place of the sparse solver
+     - fails at ff, -40 C, 1.08 V and fs, 125 C, 1.08 V
+     - drift fails at ff, -40 C, 1.08 V and ss, 125 C, 1.08 V, push at ff, -40 C, 1.08 V
+   * - gmin 1e-13 S
+     - fails at fs, -40 C, 1.08 V, reads 7.48% at ff
+     - push fails at ss, -40 C, 1.26 V
+   * - gmin 1e-11 S
+     - every point runs, 7.48% at ff and 8.20% at fs
+     - drift fails at ss, -40 C, 1.08 V, push at ss, -40 C, 1.08 V and 1.26 V
+
+So every point of the patched copy misses the row by a measured figure in one of these runs, but no single setting serves both circuits. A deck that retries with another gmin after a failed DC point found the points, but signoff counts any ngspice error in a run's log as a failed run, so the retry cannot stand in a signed-off bench. Nodesets of the reference's 38 nodes from an earlier converged point also found the failing DC point in a probe, but a guess for the first run of each point made the first run fail at FS, -40 C. We think the patched point is this fragile because the 1:1 core has no operating point of its own and only the start-up holds one. Replacing the filter's MOS resistor alone does not help, since a probe with a linear 220 kOhm resistor in its place failed at the same two points. The fault therefore waits for the reference's repair (issue 3c), whose drift must also miss by a measured figure with the same patch.
+
 Run time
 --------
 
-On this 8-core machine the spec check of that run took 559 s of wall time for 43 osc, 40 drift and 12 push runs, and the fault took 893 s. Signoff's run logs hold no CPU times, so the figures per run come from ``time`` around ``signoff sim`` on the working tree of commit edb100e, with a provisional slicer that was never committed. The osc bench at tt, 27 runs, used 725 CPU s, 27 s a run. The drift bench at ff, 4 runs of four transients and 100 ns in all each, one of which stopped at its DC point, used 162 CPU s, about 50 s for each run that finished. DR7's budget asks for the timed first extracted run, which is not made yet.
+Each bench deck ends with ngspice's ``rusage``, so every run's log gives its elapsed time. Each run uses one thread and signoff runs no more of them than there are cores, so the elapsed time is the run's CPU time. In a probe that shared one core with a busy loop, ngspice's analysis time rose with the wall time, so ngspice itself reports no CPU time. In the signoff run made with these decks as committed, the logs' elapsed times add up to 3605 s, and ``time`` measured 3607 s of user CPU time for the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Elapsed time of a run (median, least to greatest)
+     - All runs
+   * - osc
+     - 43
+     - 21.0 s, 19.8 to 23.2 s
+     - 903 s
+   * - drift
+     - 40
+     - 51.3 s, 49.6 to 63.5 s
+     - 2073 s
+   * - push
+     - 12
+     - 52.1 s, 49.8 to 54.6 s
+     - 629 s
+
+The spec check took 467 s of wall time on this 8-core machine. DR7's budget asks for the timed first extracted run, which is not made yet.

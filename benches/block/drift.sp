@@ -18,30 +18,32 @@ Cload clk 0 100f
 + v(xdut.n4)={vr_hold} v(xdut.n5)=0
 
 * reset returns the run to the deck's own temperature, the corner's, so
-* the 27 C runs set option temp after it
+* the 27 C pass sets option temp after it. The transient fallback of the
+* DC point is off, because where the other methods failed it took minutes
+* and then stopped with a time step too small.
 .control
 set num_threads=1
+optran 1 1 1 0 0 0
+let room = 0
 
-* corner's temperature
-alterparam vr_hold = 0.75
-reset
-tran 5p 15n
-meas tran vr_mean avg v(xdut.vr) from=7n to=15n
-alterparam vr_hold = $&vr_mean
-reset
-tran 5p 35n
-wrdata drift_corner.txt v(clk) v(vdd)
+foreach pass corner nominal
+  alterparam vr_hold = 0.75
+  foreach stop 15 35
+    reset
+    if room = 1
+      option temp = 27
+    end
+    tran 5p {$stop}n
 
-* 27 C
-alterparam vr_hold = 0.75
-reset
-option temp = 27
-tran 5p 15n
-meas tran vr_mean avg v(xdut.vr) from=7n to=15n
-alterparam vr_hold = $&vr_mean
-reset
-option temp = 27
-tran 5p 35n
-wrdata drift_nominal.txt v(clk) v(vdd)
+    * VR's mean from the short run
+    if $stop = 15
+      meas tran vr_mean avg v(xdut.vr) from=7n to=15n
+      alterparam vr_hold = $&vr_mean
+    end
+  end
+  wrdata drift_{$pass}.txt v(clk) v(vdd)
+  let room = 1
+end
+rusage
 .endc
 .end

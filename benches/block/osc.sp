@@ -13,5 +13,6 @@ let off_current = -i(vdd) * 1e6
 echo "idd_off_ua = $&off_current"
 tran 5p 50n
 wrdata osc.txt v(clk) v(en) i(vdd)
+rusage
 .endc
 .end
