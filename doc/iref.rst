@@ -81,6 +81,41 @@ Release of the filter
 
 The filter's bypass stays closed from EN until the line has settled, as design review L5 and the second review (case 1) ask. A slow ramp started when the strong start ends opens a wide bypass (40 um NMOS and PMOS) with gates that move slowly, so most of the channel charge leaves towards the low-impedance BIAS_P. A second ramp then opens a narrow bypass (1 um), whose own charge is forty times smaller. Both openings come after the osc bench's window of 30 to 50 ns.
 
+Leakage on BIAS_F, a first trial
+--------------------------------
+
+Design review R3.1 found that the EN-low pull-up and the kick, both minimum-length devices on BIAS_F, leak several nanoamperes through the filter's resistor at FF, 125 C, and the plan moves both to BIAS_P. We tried that on a branch of commit 5d1d4ab, not merged. The trial removed ``OFF_BIAS_F``, put the kick's drain on BIAS_P, and made EN low close both bypasses (``SETTLING`` from a NOR of ``RAMPEDB`` and ``ENB``), so that one pull-up parks both lines. ``make iref-law`` and ``make iref-start`` then gave these figures beside the same targets on that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Commit 5d1d4ab
+     - Kick on BIAS_P, sense on BIAS_F
+     - Kick and sense on BIAS_P
+   * - BIAS_F - BIAS_P at ff, 125 C, 1.08, 1.2 and 1.32 V
+     - 2.28, 1.56 and 1.12 mV
+     - 1.04, 0.73 and 0.56 mV
+     - not run
+   * - BIAS_F - BIAS_P at fs, 125 C, 1.08 V
+     - -0.70 mV
+     - +0.46 mV
+     - not run
+   * - BIAS_P settled after EN at ss, -40 C, 1.08 V
+     - 19.3 ns
+     - 29.2 ns
+     - 51.6 ns
+   * - header current at 30 ns over its final value there
+     - 0.990
+     - 1.090
+     - 0.379
+   * - header current 10 us after the 10 us ramp at ss, -40 C
+     - 0.536 of its DC value
+     - 0.410
+     - 0.390
+
+The leakage goes as R3.1 predicted, and what is left at FF, 125 C is the header gates' current through the MOS resistor, which still moves with the supply (L6). The start-up at SS, -40 C, 1.08 V got worse, because there the bypass joins the two lines less well than the plan assumes. BIAS_P sits at 0.53 V at the DC point there (the drift bench's log), so both 40 um switches have about 0.53 V of gate drive against thresholds near 0.5 V, and the kick no longer acts on the headers' gates directly. We did not merge the trial. It goes with the start-up work of issue 3d, which must either strengthen the bypass at SS, -40 C or keep the kick on the headers' gates with a device that leaks less there. ``build:fix:bias_f_leakage`` on ``signoff/pending`` holds it open.
+
 EN low
 ------
 
