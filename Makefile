@@ -12,7 +12,7 @@ BLOCKS := iref ring5 slicer ringosc
 BLOCK_SCHEMATICS := $(BLOCKS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window slicer-compare test-slicer
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window slicer-compare test-slicer chain-push test-chain
 
 all: signoff
 
@@ -330,11 +330,33 @@ test-slicer:
 	@mkdir -p build/tests
 	$(PYTHON_EXE) tests/slicer.py
 
+# The chain's pushing against the same headers and ring with an ideal BIAS_P
+# current, at the push points (doc/chain.rst). The checker exits 2 when a
+# figure misses its limit, which is listed and lets the run go on, and 1
+# when a run cannot be read, which stops it.
+CHAIN := build/chain
+CHAIN_CORNERS := tt ss ff
+CHAIN_RUNS := $(CHAIN_CORNERS:%=$(CHAIN)/push_%.out)
+
+$(CHAIN)/push_%.out: benches/chain/push_%.sp benches/chain/push.inc $(SCHEMATICS) $(BLOCK_SCHEMATICS)
+	@mkdir -p $(CHAIN)
+	@rm -f $@ $(CHAIN)/$*.txt $(CHAIN)/$*_*.txt
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+chain-push: schematics
+	$(MAKE) --no-print-directory -j2 $(CHAIN_RUNS)
+	@status=0; $(PYTHON_EXE) checks/chain_push.py --runs $(CHAIN) --table $(CHAIN)/table.txt || status=$$?; \
+		test $$status = 0 -o $$status = 2
+
+test-chain:
+	@mkdir -p build/tests
+	$(PYTHON_EXE) tests/chain_push.py
+
 test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window signoff
+test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window test-chain chain-push signoff
 
 clean:
 	rm -rf build
