@@ -65,7 +65,7 @@ The limits are these.
      - Figure
      - Limit
    * - push
-     - the chain's pushing at SS, -40 C, 1.08 V, where L6 found the chain over the row
+     - the chain's pushing at SS, -40 C, 1.08 V, where L6 found the chain over the row, so issue 3c keeps a margin under it there
      - at most 2.5% per 100 mV
    * - push
      - the chain's pushing at every other point

@@ -38,6 +38,8 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make slicer-compare` runs the two slicer candidates in the chain of reference, headers and ring5 and prints their comparison, and `make test-slicer` tests its checker. `doc/slicer.rst` describes the kept slicer and the comparison. The comparison takes about 8 minutes on two jobs and stays outside `make test`, and `make test` runs `test-slicer`.
 
+`make chain-push` runs the reference, headers and ring5 at the push points beside the same headers and ring on an ideal BIAS_P current, and prints the reference's share of the pushing and the filter's error at both supplies. `doc/chain.rst` describes it, and `make test` runs it and `make test-chain`.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command of the machine image, run as `signoff run signoff/texring.toml`. The project writes none of the checks that it makes (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, and the benches at the corners of the specification). Only a run whose last line is `SIGNOFF PASS` is signed off. While the block is being built the run ends in `SIGNOFF OPEN`, and every item that is still open stands in `signoff/pending` with its reason.
