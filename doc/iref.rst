@@ -114,7 +114,7 @@ Design review R3.1 found that the EN-low pull-up and the kick, both minimum-leng
      - 0.410
      - 0.390
 
-The leakage goes as R3.1 predicted, and what is left at FF, 125 C is the header gates' current through the MOS resistor, which still moves with the supply (L6). The start-up at SS, -40 C, 1.08 V got worse, because there the bypass joins the two lines less well than the plan assumes. BIAS_P sits at 0.53 V at the DC point there (the drift bench's log), so both 40 um switches have about 0.53 V of gate drive against thresholds near 0.5 V, and the kick no longer acts on the headers' gates directly. We did not merge the trial. It goes with the start-up work of issue 3d, which must either strengthen the bypass at SS, -40 C or keep the kick on the headers' gates with a device that leaks less there. ``build:fix:bias_f_leakage`` on ``signoff/pending`` holds it open.
+The leakage goes as R3.1 predicted, and what is left at FF, 125 C is the header gates' current through the MOS resistor, which still moves with the supply (L6). The start-up at SS, -40 C, 1.08 V got worse, because there the bypass joins the two lines less well than the plan assumes. BIAS_P sits at 0.53 V at the DC point there (the drift bench's log), so both 40 um switches have about 0.53 V of gate drive against thresholds near 0.5 V, and the kick no longer acts on the headers' gates directly. We did not merge the trial. It goes with the start-up work of issue 3d, which must either strengthen the bypass at SS, -40 C or keep the kick on the headers' gates with a device that leaks less there. The row ``build:block:reference`` on ``signoff/pending`` holds it open.
 
 EN low
 ------
