@@ -166,11 +166,11 @@ $(BRANCH)/headroom_%.txt: benches/branch/headroom_%.sp benches/branch/headroom.i
 	@rm -f $@
 	ngspice -b $< > $(BRANCH)/headroom_$*.out 2>&1 || { tail -20 $(BRANCH)/headroom_$*.out; exit 1; }
 
-# A copy of the reference with a short in place of the pseudo-resistor
+# A copy of the reference with a short in place of the filter's resistor
 $(BRANCH)/iref_unfiltered.spice: cells/iref.spice
 	@mkdir -p $(BRANCH)
-	sed 's/^XFILTER_R .*/VTIE BIAS_F BIAS_P 0/' $< > $@
-	@test "$$(grep -c '^VTIE ' $@)" = 1 || { echo "branch-noise: no XFILTER_R line in $<"; rm -f $@; exit 1; }
+	sed -e 's/^XFILTER_R_1 .*/VTIE BIAS_F BIAS_P 0/' -e '/^XFILTER_R_[0-9]* /d' $< > $@
+	@test "$$(grep -c '^VTIE ' $@)" = 1 || { echo "branch-noise: no XFILTER_R_1 line in $<"; rm -f $@; exit 1; }
 
 $(BRANCH)/noise.txt: benches/branch/noise.sp cells/iref.spice
 $(BRANCH)/noise_unfiltered.txt: benches/branch/noise_unfiltered.sp $(BRANCH)/iref_unfiltered.spice
@@ -343,9 +343,10 @@ $(CHAIN)/push_%.out: benches/chain/push_%.sp benches/chain/push.inc $(SCHEMATICS
 	@rm -f $@ $(CHAIN)/$*.txt $(CHAIN)/$*_*.txt
 	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
 
-chain-push: schematics
+chain-push: size schematics
 	$(MAKE) --no-print-directory -j2 $(CHAIN_RUNS)
-	@status=0; $(PYTHON_EXE) checks/chain_push.py --runs $(CHAIN) --table $(CHAIN)/table.txt || status=$$?; \
+	@status=0; $(PYTHON_EXE) checks/chain_push.py --runs $(CHAIN) --predictions $(SIZING)/predictions.txt \
+		--table $(CHAIN)/table.txt || status=$$?; \
 		test $$status = 0 -o $$status = 2
 
 test-chain:

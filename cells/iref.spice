@@ -25,7 +25,6 @@ XEN_N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XEN_P ENB EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XOFF_PCORE PCORE EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XOFF_BIAS_P BIAS_P EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XOFF_BIAS_F BIAS_F EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XOFF_NMIR NMIR ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSENSE_A SENSE_A A VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XHOLD_A SENSE_A ENB VDD VDD sg13_lv_pmos w=0.15u l=10.0u ng=1 m=1
@@ -53,7 +52,9 @@ XKICK_NA KICK KICK_SENSE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_NB KICK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_PA KICK_S KICK_SENSE VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XKICK_PB KICK ENB KICK_S VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XKICK BIAS_F KICK VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XKICK BIAS_F KICK KICK_SOURCE VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+XKICK_SOURCE_N KICK_SOURCE KICK VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+XKICK_SOURCE_P KICK_SOURCE KICK VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XCHARGE_NA CHARGEB EN CHARGE_S VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XCHARGE_NB CHARGE_S STRONGB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XCHARGE_PA CHARGEB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
@@ -76,10 +77,10 @@ XRAMP_CLEAR RAMP ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XRAMP_C RAMP VSS cap_cmim w=5.0u l=5.0u
 XRAMPED_N RAMPEDB RAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XRAMPED_P RAMPEDB RAMP VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XSETTLING_NA SETTLINGB RAMPEDB SETTLING_S VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XSETTLING_NB SETTLING_S EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XSETTLING_PA SETTLINGB RAMPEDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XSETTLING_PB SETTLINGB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XSETTLING_NA SETTLINGB RAMPEDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XSETTLING_NB SETTLINGB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XSETTLING_PA SETTLING_S RAMPEDB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XSETTLING_PB SETTLINGB ENB SETTLING_S VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XSETTLING_N SETTLING SETTLINGB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSETTLING_P SETTLING SETTLINGB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XBYPASS_PD_N BYPASSB SETTLING VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -97,7 +98,12 @@ XNARROW_N NARROWB NARROW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XNARROW_P NARROWB NARROW VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XNARROW_SWITCH_N BIAS_F NARROW BIAS_P VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XNARROW_SWITCH_P BIAS_F NARROWB BIAS_P BIAS_P sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XFILTER_R BIAS_F VSS BIAS_P VDD sg13_lv_pmos w=0.15u l=2.0u ng=1 m=1
+XFILTER_R_1 BIAS_P FILTER_R_1 VSS rhigh w=0.5u l=20.0u b=0
+XFILTER_R_2 FILTER_R_1 FILTER_R_2 VSS rhigh w=0.5u l=20.0u b=0
+XFILTER_R_3 FILTER_R_2 FILTER_R_3 VSS rhigh w=0.5u l=20.0u b=0
+XFILTER_R_4 FILTER_R_3 FILTER_R_4 VSS rhigh w=0.5u l=20.0u b=0
+XFILTER_R_5 FILTER_R_4 FILTER_R_5 VSS rhigh w=0.5u l=20.0u b=0
+XFILTER_R_6 FILTER_R_5 BIAS_F VSS rhigh w=0.5u l=20.0u b=0
 XCF1 BIAS_F VDD cap_cmim w=10.0u l=10.0u
 XCF2 BIAS_F VDD cap_cmim w=10.0u l=10.0u
 XCF3 BIAS_F VDD cap_cmim w=10.0u l=10.0u

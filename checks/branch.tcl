@@ -369,7 +369,7 @@ proc branch::noise {runs spec sizing_runs} {
             [dict get $row density] [expr {[dict get $row density] * 1e-12 / ([dict get $row header] * 1e-6)}]]
     }
 
-    # DC error of the filter: the pseudo-resistor carries the header gates' current
+    # DC error of the filter: its resistor carries the header gates' current
     set shifts {}
     set nominal [sizing::name $sizing::nominal_temperature]
     foreach celsius [list [sizing::name $cold] $nominal [sizing::name $hot]] {
@@ -390,7 +390,8 @@ proc branch::noise {runs spec sizing_runs} {
     puts "DC header current with the filter against BIAS_F tied: [join $shifts {, }]"
 
     set simulated [expr {[dict get $rows noise density] / [dict get $rows noise_unfiltered density]}]
-    set filter [sizing::filter $sizing_runs]
+    set resistance [expr {[sizing::figure $sizing_runs predictions.txt filter_kohm_tt] * 1e3}]
+    set filter [sizing::filter $sizing_runs $resistance]
     set predicted [dict get $filter ratio]
     set distance [expr {100 * ($predicted / $simulated - 1)}]
     set verdict pass

@@ -18,6 +18,13 @@ PUSH_LIMIT_PCT = 3.0
 PUSH_LIMIT_AT = {"ss_-40_1.08": 2.5}
 SHARE_LIMIT_PCT = 1.0
 FILTER_CHANGE_LIMIT_MV = 0.05
+FILTER_ERROR_LIMIT_MV = 1.0
+
+# The sizing script predicts BIAS_F - BIAS_P at ff, 125 C, 1.32 V, which is
+# the high run of this point; the two must agree within this ratio
+PREDICTED_POINT = "ff_125_1.26"
+PREDICTED_NAME = "filter_mv_ff"
+PREDICTION_RATIO = 1.25
 
 # The ideal source takes the chain's BIAS_P current from a DC point with VR
 # held at a first guess. A larger difference from the measured run's DC
@@ -97,6 +104,7 @@ def figures(folder, point, dc):
     row["filter_low_mv"] = value["filter_low_mv"]
     row["filter_high_mv"] = value["filter_high_mv"]
     row["filter_change_mv"] = value["filter_high_mv"] - value["filter_low_mv"]
+    row["filter_error_mv"] = max(value["filter_low_mv"], value["filter_high_mv"], key=abs)
     return row
 
 
@@ -111,6 +119,9 @@ def judge(row):
     if abs(row["share_pct"]) > SHARE_LIMIT_PCT:
         misses.append(f"miss:chain_push:share:{point}: the reference's share {row['share_pct']:+.3f}% "
                       f"per 100 mV, limit {SHARE_LIMIT_PCT}%")
+    if abs(row["filter_error_mv"]) > FILTER_ERROR_LIMIT_MV:
+        misses.append(f"miss:chain_push:error:{point}: BIAS_F - BIAS_P {row['filter_low_mv']:+.4f} mV at V "
+                      f"and {row['filter_high_mv']:+.4f} mV at V + 60 mV, limit {FILTER_ERROR_LIMIT_MV} mV")
     if abs(row["filter_change_mv"]) >= FILTER_CHANGE_LIMIT_MV:
         misses.append(f"miss:chain_push:filter:{point}: the filter error moves {row['filter_change_mv']:+.4f} mV "
                       f"from {row['filter_low_mv']:.4f} to {row['filter_high_mv']:.4f} mV, "
@@ -139,10 +150,45 @@ def table(rows):
                      f"{row['current_change_pct']:<+8.3f} {row['filter_low_mv']:<9.4f} {row['filter_high_mv']:<10.4f} {row['filter_change_mv']:+.4f}")
     for key, name, unit in (("chain_push_pct", "chain pushing", "% per 100 mV"),
                             ("share_pct", "reference's share", "% per 100 mV"),
+                            ("filter_error_mv", "filter error", "mV"),
                             ("filter_change_mv", "filter error change", "mV")):
         row = worst(rows, key)
         lines.append(f"worst {name}: {row[key]:+.4f} {unit} at {row['point']}")
     return lines
+
+
+def read_prediction(path):
+    """The sizing script's BIAS_F - BIAS_P at ff, 125 C, 1.32 V, in mV."""
+    if not os.path.isfile(path):
+        raise ChainError(f"{path}: no such file")
+    found = None
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            match = LINE.match(line.strip())
+            if not match:
+                raise ChainError(f"{path}:{number}: not NAME = VALUE: {line.strip()}")
+            if match.group(1) == PREDICTED_NAME:
+                try:
+                    found = float(match.group(2))
+                except ValueError:
+                    raise ChainError(f"{path}:{number}: not a number: {line.strip()}")
+    if found is None:
+        raise ChainError(f"{path}: no {PREDICTED_NAME}")
+    return found
+
+
+def compare(rows, predicted):
+    """A line comparing the prediction with the simulated error, and whether they agree."""
+    row = next(row for row in rows if row["point"] == PREDICTED_POINT)
+    simulated = row["filter_high_mv"]
+    ratio = simulated / predicted if predicted else float("inf")
+    agrees = 1 / PREDICTION_RATIO <= ratio <= PREDICTION_RATIO
+    line = (f"BIAS_F - BIAS_P at ff, 125 C, 1.32 V: simulated {simulated:+.4f} mV, sizing script "
+            f"{predicted:+.4f} mV, ratio {ratio:.3f}, allowed {1 / PREDICTION_RATIO:.2f} to {PREDICTION_RATIO}  "
+            f"{'ok' if agrees else 'MISS'}")
+    return line, agrees
 
 
 def check(folder):
@@ -156,14 +202,18 @@ def check(folder):
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", required=True, help="the folder of the chain push runs")
+    parser.add_argument("--predictions", required=True, help="predictions.txt of the sizing script")
     parser.add_argument("--table", help="a file for the table as printed")
     options = parser.parse_args(arguments)
     try:
         rows, misses = check(options.runs)
+        comparison, agrees = compare(rows, read_prediction(options.predictions))
     except (ChainError, measure.MeasureError) as error:
         print(f"chain_push: {error}", file=sys.stderr)
         return 1
-    lines = table(rows) + misses
+    if not agrees:
+        misses.append(f"miss:chain_push:prediction:{PREDICTED_POINT}: {comparison}")
+    lines = table(rows) + [comparison] + misses
     for line in lines:
         print(line)
     if options.table:

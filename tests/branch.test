@@ -352,7 +352,7 @@ test headroom-garbled {} -body {
 } -result {1 1}
 
 # Noise runs. The case's densities, 11.2639 and 160.312 pA/rtHz, are those
-# that tests/cases/sizing/filter.txt predicts (see tests/sizing.test), so the
+# that tests/cases/sizing/filter.txt and 4 MOhm predict (see tests/sizing.test), so the
 # simulated ratio equals the predicted 0.070262.
 
 # Sets the filtered density for a simulated ratio FACTOR times the predicted one
@@ -360,9 +360,16 @@ proc filtered {folder factor} {
     set_figure $folder noise.txt noise_pa [expr {160.312 * 0.0702621 * $factor}]
 }
 
+# The sizing runs of tests/cases/sizing with the filter's 4 MOhm at TT in
+# their predictions
 proc noise_check {folder} {
     global tests
-    return [check --noise $folder --sizing [file join $tests cases sizing]]
+    set sizing [file join $folder sizing]
+    file copy [file join $tests cases sizing] $sizing
+    set handle [open [file join $sizing predictions.txt] w]
+    puts $handle "filter_kohm_tt = 4000"
+    close $handle
+    return [check --noise $folder --sizing $sizing]
 }
 
 test noise-nominal {} -body {
@@ -450,7 +457,7 @@ test noise-garbled {ngspice's empty value after a failed noise analysis} -body {
 
 test noise-missing-sizing {the sizing script's filter run is missing} -body {
     lassign [check --noise [copy_case branch noise_no_sizing] --sizing [file join $work nokit]] status output
-    list $status [string match "*nokit/filter.txt: no such file*" $output]
+    list $status [string match "*nokit/predictions.txt: no such file*" $output]
 } -result {1 1}
 
 test options-none {} -body {

@@ -110,8 +110,21 @@ def pushed(point, chain_pct, ideal_pct=None):
     return change
 
 
-def run(folder):
-    return subprocess.run([sys.executable, SCRIPT, "--runs", folder], capture_output=True, text=True)
+PREDICTIONS = os.path.join(CASES, "predictions.txt")
+
+
+def run(folder, predictions=PREDICTIONS):
+    return subprocess.run([sys.executable, SCRIPT, "--runs", folder, "--predictions", predictions],
+                          capture_output=True, text=True)
+
+
+def predicted(name, value):
+    """A predictions file of the case NAME with filter_mv_ff at VALUE."""
+    os.makedirs(WORK, exist_ok=True)
+    path = os.path.join(WORK, f"{name}_predictions.txt")
+    with open(path, "w") as handle:
+        print(f"filter_mv_ff = {value}", file=handle)
+    return path
 
 
 def misses(result):
@@ -219,6 +232,33 @@ def test_filter_past_rising():
                   ["miss:chain_push:filter:ss_125_1.26"])
 
 
+def test_error_inside():
+    expect_misses(run(case("error_inside", {"tt_125_1.08": {"filter_low": 1.0, "filter_high": 0.99}})), [])
+
+
+def test_error_past():
+    expect_misses(run(case("error_past", {"tt_125_1.08": {"filter_low": 1.001, "filter_high": 0.991}})),
+                  ["miss:chain_push:error:tt_125_1.08"])
+
+
+def test_error_past_below_at_the_high_supply():
+    expect_misses(run(case("error_past_below", {"ss_-40_1.26": {"filter_low": -0.991, "filter_high": -1.001}})),
+                  ["miss:chain_push:error:ss_-40_1.26"])
+
+
+def test_prediction_inside():
+    # The base's 0.29 mV over 0.2323 is 1.248, and over 0.3622 is 0.8007
+    for name, value in (("prediction_low_inside", 0.2323), ("prediction_high_inside", 0.3622)):
+        result = run(case(name), predicted(name, value))
+        expect_misses(result, [])
+
+
+def test_prediction_past():
+    for name, value in (("prediction_low_past", 0.2319), ("prediction_high_past", 0.3626),
+                        ("prediction_sign", -0.29)):
+        expect_misses(run(case(name), predicted(name, value)), ["miss:chain_push:prediction:ff_125_1.26"])
+
+
 def test_stopped_ring_is_a_miss():
     result = run(case("stopped_ring", {"ff_-40_1.26": {"chain_high": 0.0}}))
     expect_misses(result, ["miss:chain_push:push:ff_-40_1.26", "miss:chain_push:share:ff_-40_1.26"])
@@ -261,6 +301,16 @@ def test_worst_filter_first():
     assert worst_line(result, "filter error change").endswith("+0.0300 mV at tt_-40_1.08"), result.stdout
 
 
+def test_worst_error_second():
+    result = worst_case("worst_error_second", {"filter_low": -0.6}, {"filter_high": 0.7})
+    assert worst_line(result, "filter error").endswith("+0.7000 mV at ff_125_1.08"), result.stdout
+
+
+def test_worst_error_first():
+    result = worst_case("worst_error_first", {"filter_low": -0.7}, {"filter_high": 0.6})
+    assert worst_line(result, "filter error").endswith("-0.7000 mV at tt_-40_1.08"), result.stdout
+
+
 # Runs that cannot be read
 
 def test_missing_waveform():
@@ -301,6 +351,23 @@ def test_garbled_dc_file():
     folder = case("garbled_dc_file")
     shutil.copy(os.path.join(CASES, "garbled_dc.txt"), os.path.join(folder, "tt.txt"))
     expect_failure(run(folder), "not NAME = VALUE")
+
+
+def test_missing_predictions():
+    expect_failure(run(case("missing_predictions"), os.path.join(WORK, "no_predictions.txt")), "no such file")
+
+
+def test_predictions_without_the_figure():
+    path = os.path.join(WORK, "predictions_without.txt")
+    os.makedirs(WORK, exist_ok=True)
+    with open(path, "w") as handle:
+        print("filter_mv_tt = 0.29", file=handle)
+    expect_failure(run(case("predictions_without"), path), "no filter_mv_ff")
+
+
+def test_garbled_predictions():
+    expect_failure(run(case("garbled_predictions"), os.path.join(CASES, "garbled_predictions.txt")),
+                   "not NAME = VALUE")
 
 
 def test_ideal_current_not_the_chains():

@@ -367,7 +367,7 @@ test verdict-frequency {either side of the frequency row} -body {
         [sizing::verdict 0.8999 0.9 1.1] [sizing::verdict 0.9001 0.9 1.1]
 } -result {outside within outside within}
 
-# Filter and header noise. tests/cases/sizing/filter.txt has R = 4 MOhm,
+# Filter and header noise, with R = 4 MOhm and tests/cases/sizing/filter.txt:
 # 0.8 pF of MIM and 7.2 pF of header gates, gm 4 mS, 10 pA/rtHz of the
 # headers' own noise and 40 nV/rtHz on BIAS_P. The corner is
 # 1 / (2 pi 4 MOhm 8 pF) = 4.974 kHz, so at 1 MHz the filter passes
@@ -377,7 +377,7 @@ test verdict-frequency {either side of the frequency row} -body {
 # sqrt(10^2 + 5.123^2 + 160^2 |H|^2) = 11.264 pA with it, a ratio of
 # 0.07026 (worked separately from the same terms).
 test filter-ratio {} -body {
-    set filter [sizing::filter $nominal]
+    set filter [sizing::filter $nominal 4e6]
     list [within [dict get $filter corner] 4973.59 0.001] [within [dict get $filter resistor] 5.1227e-12 0.001] \
         [within [dict get $filter unfiltered] 160.312e-12 0.001] [within [dict get $filter filtered] 11.2639e-12 0.001] \
         [within [dict get $filter ratio] 0.070262 0.001]
@@ -386,25 +386,29 @@ test filter-ratio {} -body {
 test filter-quiet-bias-p {with no noise on BIAS_P the filter only adds the resistor's: sqrt(10^2 + 5.123^2) / 10} -body {
     set folder [copy_case sizing filter_quiet]
     set_figure $folder filter.txt bias_p_nv 0
-    within [dict get [sizing::filter $folder] ratio] 1.12359 0.001
+    within [dict get [sizing::filter $folder 4e6] ratio] 1.12359 0.001
 } -result 1
 
 test filter-frequency {a filter run at another frequency} -body {
     set folder [copy_case sizing filter_frequency]
     set_figure $folder filter.txt frequency_hz 1e+05
-    sizing::filter $folder
+    sizing::filter $folder 4e6
 } -returnCodes error -match glob -result "*filter.txt: noise at 1e+05 Hz, not 1e+06 Hz"
 
 test filter-not-positive {} -body {
     set folder [copy_case sizing filter_zero]
-    set_figure $folder filter.txt filter_r_ohm 0
-    sizing::filter $folder
-} -returnCodes error -match glob -result "*filter.txt: filter_r_ohm is 0, not positive"
+    set_figure $folder filter.txt header_cgg_f 0
+    sizing::filter $folder 4e6
+} -returnCodes error -match glob -result "*filter.txt: header_cgg_f is 0, not positive"
+
+test filter-resistance-not-positive {} -body {
+    sizing::filter $nominal 0
+} -returnCodes error -result "the filter's resistance is 0 ohm, not positive"
 
 test filter-missing-figure {} -body {
     set folder [copy_case sizing filter_missing]
     set_figure $folder filter.txt header_own_pa
-    sizing::filter $folder
+    sizing::filter $folder 4e6
 } -returnCodes error -match glob -result "*filter.txt: no figure header_own_pa"
 
 # Start-up, filter and loop of the reference from the iref files of
@@ -497,19 +501,44 @@ test startup-window-second {of ss 38.45 ns and ff 27.30 ns, ss is the slowest} -
     list [dict get $startup slowest] [within [dict get $startup window] 192.266e-9 0.001]
 } -result {ss 1}
 
-# 4 MOhm against the 7.89 pF of BIAS_F (81 fingers and four units): 5.043 kHz
+# One rhigh unit is 60, 90 and 35 kOhm at tt, ss and ff, against 7.89,
+# 7.95 and 7.587 pF on BIAS_F (81 fingers and four units). For a corner of
+# 100 kHz ff needs 1 / (2 pi 100 kHz 7.587 pF 35 kOhm) = 5.99 units, tt
+# 3.36 and ss 2.22, so the filter takes 6: 360 kOhm and 56.03 kHz at tt,
+# 210 kOhm and 99.89 kHz at ff. The 81 fingers' gate current of 11 pA
+# each at tt puts BIAS_F 0.891 nA x 360 kOhm = 0.3208 mV above BIAS_P.
 test startup-filter {} -body {
-    set figures [startup_at $nominal tt]
-    list [within [dict get $figures bias_f] 7.89e-12 0.001] [within [dict get $figures corner_frequency] 5042.9 0.001]
-} -result {1 1}
+    set startup [sizing::startup $nominal $spec $case_mix]
+    set tt [dict get $startup corners tt]
+    set ff [dict get $startup corners ff]
+    list [dict get $startup filter_units] [within [dict get $tt bias_f] 7.89e-12 0.001] \
+        [within [dict get $tt resistance] 360e3 0.001] [within [dict get $tt corner_frequency] 56032.6 0.001] \
+        [within [dict get $tt filter_error] 0.32076e-3 0.001] [within [dict get $ff corner_frequency] 99892.0 0.001]
+} -result {6 1 1 1 1 1}
 
-test startup-filter-just-past {0.2007 MOhm puts the corner at 100.5 kHz, outside} -body {
+test startup-filter-just-past {34.9 kOhm at ff needs 6.01 units, so the filter takes 7} -body {
     set folder [copy_case sizing startup_filter]
-    set_figure $folder iref_tt.txt filter_mohm_tt 0.200714
-    set figures [startup_at $folder tt]
-    list [format %.2f [expr {[dict get $figures corner_frequency] / 1e3}]] \
-        [sizing::verdict [dict get $figures corner_frequency] {} $sizing::filter_limit]
-} -result {100.50 outside}
+    set_figure $folder iref_ff.txt filter_unit_kohm_ff 34.9
+    dict get [sizing::startup $folder $spec $case_mix] filter_units
+} -result 7
+
+test filter-units-largest-need {the corner that needs most units sets them, in either order} -body {
+    set ff {bias_f 7.587e-12 unit_resistance 35e3}
+    set tt {bias_f 7.89e-12 unit_resistance 20e3}
+    list [sizing::filter_units [dict create tt $tt ff $ff]] [sizing::filter_units [dict create ff $ff tt $tt]]
+} -result {11 11}
+
+# 58.8 pA a finger at ff is 81 x 58.8 pA x 210 kOhm = 1.0002 mV, and 58.7 pA 0.9985 mV
+test startup-filter-error-limit {an error of BIAS_F just past 1 mV either way is outside} -body {
+    set verdicts {}
+    foreach gate {58.7 58.8 -58.8} {
+        set folder [copy_case sizing startup_error_[string map {- minus} $gate]]
+        set_figure $folder iref_ff.txt finger_gate_pa_ff $gate
+        set error [dict get [sizing::startup $folder $spec $case_mix] corners ff filter_error]
+        lappend verdicts [sizing::verdict [expr {abs($error)}] {} $sizing::filter_error_limit]
+    }
+    set verdicts
+} -result {within outside outside}
 
 # -30 + 25 fC over 7.89 pF is -0.634 mV, and 50 uS over 4.938 uA turns it
 # into 0.642% of the header current
@@ -585,7 +614,7 @@ test run-nominal {the script on tests/cases/sizing writes the derived sizes} -bo
     lassign [sizing_run $folder] status output
     set params [slurp [file join $folder params.tcl]]
     list $status [regexp {fingers a stage +7 } $output] \
-        [regexp {ratio 0.0703 \(-23.1 dB\)} $output] \
+        [regexp {ratio 0.1350 \(-17.4 dB\)} $output] \
         [regexp {ss, -40 C, 1.08 V   0.114 V   plan near 0.1 V} $output] \
         [regexp -line {^set ring5\(fingers\) 7$} $params] \
         [regexp -line {^set iref_r1\(units\) 8$} $params] \
@@ -726,19 +755,22 @@ test run-predictions {the printout and predictions.txt of tests/cases/sizing} -b
         [within [dict get $predictions window_ns] 136.513 0.001] \
         [within [dict get $predictions bypass_ns_ff] 72.0 0.001] \
         [regexp {kick time +6.14 ns   budget 10 ns   within} $output] \
-        [regexp {tt  4.00 MOhm, 7.89 pF on BIAS_F   corner 5.04 kHz   limit 100 kHz   within} $output] \
+        [regexp {tt  360.0 kOhm, 7.89 pF on BIAS_F   corner 56.03 kHz   limit 100 kHz   within} $output] \
+        [regexp {gate current \+2.106 nA, BIAS_F - BIAS_P \+0.442 mV   limit 1 mV   within} $output] \
+        [within [dict get $predictions filter_kohm_tt] 360.0 0.001] \
+        [within [dict get $predictions filter_mv_ff] 0.44226 0.001] \
         [regexp {wide   bypass opens at ff   72.0 ns after EN   after the osc window at 50 ns   within} $output]
-} -result {0 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test run-startup-include {the start-up decks' sizes and currents} -body {
     set folder [file join $work startup]
     file mkdir $folder
     lassign [run $script --runs $nominal --startup $folder] status output
     set text [slurp [file join $folder iref_ss.inc]]
-    list $status [regexp -line {^\.param supply=1.08$} $text] [regexp -line {^option temp = -40$} $text] \
+    list $status [regexp -line {^\.param supply=1.08 rail=0.8400$} $text] [regexp -line {^option temp = -40$} $text] \
         [regexp -line {^\.param finger_w=7.5 finger_l=1.5$} $text] \
         [regexp -line {^\.param finger_current=[0-9.e-]+ core_current=[0-9.e-]+$} $text] \
-        [regexp -line {^\.param kick_w=1.0 kick_l=0.13 filter_w=0.15 filter_l=2.0$} $text] \
+        [regexp -line {^\.param kick_w=2.0 kick_l=0.13 filter_w=0.5 filter_l=20.0$} $text] \
         [lsort [glob -tails -directory $folder *.inc]]
 } -result {0 1 1 1 1 1 {iref_ff.inc iref_ss.inc iref_tt.inc}}
 

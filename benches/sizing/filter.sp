@@ -22,9 +22,8 @@ set out = build/sizing/filter.txt
 * iterations, though op alone does
 option itl1=1000
 
-* Pseudo-resistor, filter capacitors and header gates at the DC point
+* Filter capacitors and header gates at the DC point
 op
-let filter_r_ohm = 1 / @n.xiref.xfilter_r.nsg13_lv_pmos[gds]
 let filter_mim_f = @c.xiref.xcf1.c1[capacitance] + @c.xiref.xcf2.c1[capacitance] + @c.xiref.xcf3.c1[capacitance] + @c.xiref.xcf4.c1[capacitance]
 let header_cgg_f = 0
 let header_gm_s = 0
@@ -32,7 +31,6 @@ foreach header 1 2 3 4 5
   let header_cgg_f = header_cgg_f + @n.xheaders.xheader{$header}.nsg13_lv_pmos[cgg]
   let header_gm_s = header_gm_s + @n.xheaders.xheader{$header}.nsg13_lv_pmos[gm]
 end
-echo "filter_r_ohm = $&filter_r_ohm" >> $out
 echo "filter_mim_f = $&filter_mim_f" >> $out
 echo "header_cgg_f = $&header_cgg_f" >> $out
 echo "header_gm_s = $&header_gm_s" >> $out

@@ -3,6 +3,7 @@
 .control
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 .endc
 
 Vsupply vdd 0 {supply}
@@ -39,16 +40,25 @@ Vmim mim 0 dc 0 ac 1
 Xramp_mim ramp_mim 0 cap_cmim w={ramp_side*1e-6} l={ramp_side*1e-6}
 Vramp_mim ramp_mim 0 dc 0 ac 1
 
-* Kick device with its gate on VDD, drain at VDD and at BIAS_P's operating point
-Xkick_top kick_top vdd 0 0 sg13_lv_nmos w={kick_w*1e-6} l={kick_l*1e-6} ng=1 m=1
+* Kick device on its source driver's NMOS, both gates on VDD, drain at VDD
+* and at BIAS_P's operating point
+Xkick_top kick_top vdd kick_top_source 0 sg13_lv_nmos w={kick_w*1e-6} l={kick_l*1e-6} ng=1 m=1
+Xkick_top_source kick_top_source vdd 0 0 sg13_lv_nmos w={kick_w*1e-6} l={kick_l*1e-6} ng=1 m=1
 Vkick_top kick_top 0 {supply}
-Xkick_bottom kick_bottom vdd 0 0 sg13_lv_nmos w={kick_w*1e-6} l={kick_l*1e-6} ng=1 m=1
+Xkick_bottom kick_bottom vdd kick_bottom_source 0 sg13_lv_nmos w={kick_w*1e-6} l={kick_l*1e-6} ng=1 m=1
+Xkick_bottom_source kick_bottom_source vdd 0 0 sg13_lv_nmos w={kick_w*1e-6} l={kick_l*1e-6} ng=1 m=1
 Vkick_bottom kick_bottom 0 0
 
-* Filter pseudo-resistor, gate on VSS, both ends at BIAS_P's operating point
-Xfilter filter_f 0 filter_p vdd sg13_lv_pmos w={filter_w*1e-6} l={filter_l*1e-6} ng=1 m=1
+* One rhigh unit of the filter, both ends at BIAS_P's operating point
+Xfilter filter_f filter_p 0 rhigh w={filter_w*1e-6} l={filter_l*1e-6} b=0
 Vfilter_p filter_p 0 0
 Vfilter_f filter_f 0 dc 0 ac 1
+
+* Gate current of a header finger with its gate at BIAS_P's operating point
+* and its drain on the ring's rail, which flows through the filter
+Xleak leak_rail leak_gate vdd vdd sg13_lv_pmos w={finger_w*1e-6} l={finger_l*1e-6} ng=1 m=1
+Vleak_gate leak_gate 0 0
+Vleak_rail leak_rail 0 {rail}
 
 * Wide bypass switches, both ends held at BIAS_P's operating point while
 * each gate swings off in 100 ns
@@ -94,6 +104,7 @@ alter vcore_gate dc = $&core_gate
 alter vkick_bottom dc = $&bias_p
 alter vfilter_p dc = $&bias_p
 alter vfilter_f dc = $&bias_p
+alter vleak_gate dc = $&bias_p
 alter vbypass_n_p dc = $&bias_p
 alter vbypass_n_f dc = $&bias_p
 alter vbypass_p_p dc = $&bias_p
@@ -106,6 +117,8 @@ let ramp_1 = 1e9 * i(vramp_1)
 let ramp_2 = 1e9 * i(vramp_2)
 echo "kick_top_ua_{$corner} = $&kick_top" >> $out
 echo "kick_bottom_ua_{$corner} = $&kick_bottom" >> $out
+let finger_gate = 1e12 * i(vleak_gate)
+echo "finger_gate_pa_{$corner} = $&finger_gate" >> $out
 echo "ramp_na_0_{$corner} = $&ramp_0" >> $out
 echo "ramp_na_1_{$corner} = $&ramp_1" >> $out
 echo "ramp_na_2_{$corner} = $&ramp_2" >> $out
@@ -115,11 +128,11 @@ ac lin 1 1k 1k
 let finger_g = 1e6 * abs(real(1 / v(finger)))
 let core_g = 1e6 * abs(real(1 / v(core)))
 let pair_g = 1e6 * abs(real(1 / v(pair)))
-let filter_r = 1e-6 / abs(real(i(vfilter_f)))
+let filter_r = 1e-3 / abs(real(i(vfilter_f)))
 echo "finger_gm_us_{$corner} = $&finger_g" >> $out
 echo "core_gm_us_{$corner} = $&core_g" >> $out
 echo "pair_gm_us_{$corner} = $&pair_g" >> $out
-echo "filter_mohm_{$corner} = $&filter_r" >> $out
+echo "filter_unit_kohm_{$corner} = $&filter_r" >> $out
 
 * Capacitances at 1 MHz
 ac lin 1 1meg 1meg

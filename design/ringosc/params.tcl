@@ -70,14 +70,14 @@ set iref(lift_a) {w 4.0 l 0.5 fingers 1}
 set iref(lift_b) {w 0.5 l 0.5 fingers 1}
 set iref(weak_pull_down) {w 0.15 l 4.0 fingers 1}
 set iref(kick_reference) {w 1.0 l 1.0 fingers 1}
-set iref(kick) {w 1.0 l 0.13 fingers 1}
+set iref(kick) {w 2.0 l 0.13 fingers 1}
 set iref(ramp_fast) {w 0.15 l 5.0 fingers 1}
 set iref(ramp) {w 0.15 l 20.0 fingers 1}
 set iref(ramp_side) 5.0
 set iref(slow_edge) {w 0.15 l 2.0 fingers 1}
 set iref(bypass) {w 40.0 l 0.13 fingers 1}
 set iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
-set iref(filter_resistor) {w 0.15 l 2.0 fingers 1}
+set iref(filter_resistor) {w 0.5 l 20.0 units 6}
 
 # slicer: the VR inverter, the drivers of D and DB, the pass gate, the
 # level shifter with its delay inverters, keepers and reset

@@ -70,20 +70,25 @@ for {set i 1} {$i <= $iref_cc(units)} {incr i} {
 }
 write_cell iref_cc "PCORE VDD VSS" $lines
 
-# A string of kit rppd units in series from FIRST to LAST, one instance
-# a unit with the body on VSS, which LVS merges into one resistor
-proc rppd_string {name first last units} {
-    global unit
-    set w [dict get $unit(rppd) w]
-    set l [dict get $unit(rppd) l]
+# A string of kit poly resistor units of DEVICE (rppd or rhigh) in series
+# from FIRST to LAST, one instance a unit with the body on VSS, which LVS
+# merges into one resistor
+proc resistor_string {name first last units device size} {
+    set w [dict get $size w]
+    set l [dict get $size l]
     set lines {}
     set from $first
     for {set i 1} {$i <= $units} {incr i} {
         set to [expr {$i == $units ? $last : "${name}_$i"}]
-        lappend lines "X${name}_$i $from $to VSS rppd w=${w}u l=${l}u b=0"
+        lappend lines "X${name}_$i $from $to VSS $device w=${w}u l=${l}u b=0"
         set from $to
     }
     return $lines
+}
+
+proc rppd_string {name first last units} {
+    global unit
+    return [resistor_string $name $first $last $units rppd $unit(rppd)]
 }
 
 # iref_r1: R1 from B to B2
@@ -173,11 +178,12 @@ lappend lines \
     [mos TAIL_SWITCH TAIL_SWITCH BOOST VSS VSS nmos $iref(switch_n)] \
     "XMIRROR VSS NCOPY NMIR BIAS_P core_nmirror"
 
-# EN low: every gate line to its off rail
+# EN low: every gate line to its off rail. BIAS_F has no pull-up of its
+# own, because EN low closes the bypass and OFF_BIAS_P parks both lines;
+# a minimum-length device on BIAS_F would leak through the filter.
 lappend lines {*}[inverter EN EN ENB] \
     [mos OFF_PCORE PCORE EN VDD VDD pmos $iref(switch_p)] \
     [mos OFF_BIAS_P BIAS_P EN VDD VDD pmos $iref(switch_p)] \
-    [mos OFF_BIAS_F BIAS_F EN VDD VDD pmos $iref(switch_p)] \
     [mos OFF_NMIR NMIR ENB VSS VSS nmos $iref(switch_n)]
 
 # strong start while node A is below an NMOS threshold: pulls PCORE down
@@ -205,13 +211,18 @@ lappend lines \
     [mos NUDGE_ENABLE NUDGE EN VSS VSS nmos $iref(switch_n)]
 
 # kick: pulls BIAS_F down while a header finger on BIAS_F carries less
-# than the share of the NMIR current set by KICK_REFERENCE
+# than the share of the NMIR current set by KICK_REFERENCE. Between kicks
+# the kick's source is lifted to VDD, which turns it off with its gate
+# below both ends; at VSS it would leak nanoamperes into BIAS_F at FF,
+# 125 C, and the filter resistor turns that into an error of BIAS_F.
 lappend lines \
     [mos KICK_SENSE KICK_SENSE BIAS_F VDD VDD pmos [size $unit(pmos_long) $iref(kick_sense_fingers)]] \
     [mos KICK_REFERENCE KICK_SENSE NMIR VSS VSS nmos $iref(kick_reference)] \
     [mos KICK_CLEAR KICK_SENSE ENB VSS VSS nmos $iref(switch_n)] \
     {*}[nor KICK KICK_SENSE ENB KICK] \
-    [mos KICK BIAS_F KICK VSS VSS nmos $iref(kick)]
+    [mos KICK BIAS_F KICK KICK_SOURCE VSS nmos $iref(kick)] \
+    [mos KICK_SOURCE_N KICK_SOURCE KICK VSS VSS nmos $iref(kick)] \
+    [mos KICK_SOURCE_P KICK_SOURCE KICK VDD VDD pmos $iref(switch_p)]
 
 # A ramp: a long PMOS charges the MIM node NAME while CHARGE is low, and
 # an NMOS resets it while RESET is high (and another while CLEAR is high)
@@ -241,11 +252,11 @@ lappend lines \
     {*}[inverter BOOST BOOSTB BOOST]
 
 # release: a ramp from the strong start's end opens the wide bypass,
-# and a second ramp from there the narrow one
+# and a second ramp from there the narrow one. EN low closes both.
 lappend lines \
     {*}[ramp RAMP CHARGEB STRONG $iref(ramp) ENB] \
     {*}[inverter RAMPED RAMP RAMPEDB] \
-    {*}[nand SETTLING RAMPEDB EN SETTLINGB] \
+    {*}[nor SETTLING RAMPEDB ENB SETTLINGB] \
     {*}[inverter SETTLING SETTLINGB SETTLING] \
     "XBYPASS_PD_N BYPASSB SETTLING VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
     [mos BYPASS_PD_P BYPASSB SETTLING VDD VDD pmos $iref(slow_edge)] \
@@ -259,8 +270,9 @@ lappend lines \
     [mos NARROW_SWITCH_N BIAS_F NARROW BIAS_P VSS nmos $iref(bypass_narrow)] \
     [mos NARROW_SWITCH_P BIAS_F NARROWB BIAS_P BIAS_P pmos $iref(bypass_narrow)]
 
-# filter: MOS pseudo-resistor and MIM from BIAS_F to VDD
-lappend lines [mos FILTER_R BIAS_F VSS BIAS_P VDD pmos $iref(filter_resistor)]
+# filter: rhigh string from BIAS_P to BIAS_F and MIM from BIAS_F to VDD
+lappend lines {*}[resistor_string FILTER_R BIAS_P BIAS_F [dict get $iref(filter_resistor) units] \
+    rhigh $iref(filter_resistor)]
 for {set i 1} {$i <= $iref(filter_units)} {incr i} {
     lappend lines [mim CF$i BIAS_F VDD $iref_cc(w)]
 }

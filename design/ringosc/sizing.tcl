@@ -89,14 +89,14 @@ namespace eval sizing {
         iref(lift_b) {w 0.5 l 0.5 fingers 1}
         iref(weak_pull_down) {w 0.15 l 4.0 fingers 1}
         iref(kick_reference) {w 1.0 l 1.0 fingers 1}
-        iref(kick) {w 1.0 l 0.13 fingers 1}
+        iref(kick) {w 2.0 l 0.13 fingers 1}
         iref(ramp_fast) {w 0.15 l 5.0 fingers 1}
         iref(ramp) {w 0.15 l 20.0 fingers 1}
         iref(ramp_side) 5.0
         iref(slow_edge) {w 0.15 l 2.0 fingers 1}
         iref(bypass) {w 40.0 l 0.13 fingers 1}
         iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
-        iref(filter_resistor) {w 0.15 l 2.0 fingers 1}
+        iref(filter_resistor) {w 0.5 l 20.0}
         slicer(slice_p) {w 1.5 l 0.13 fingers 1}
         slicer(slice_n) {w 0.75 l 0.13 fingers 1}
         slicer(drive_p) {w 2.0 l 0.13 fingers 1}
@@ -755,12 +755,12 @@ proc sizing::slicer_headroom {runs spec} {
 # g. The BIAS_P filter and the header current noise
 
 # Header current noise at the noise frequency with the filter and with
-# BIAS_F tied to BIAS_P, from the pseudo-resistor R and the capacitance on
-# BIAS_F (four MIM units and the header gates). The headers' own noise
+# BIAS_F tied to BIAS_P, from the filter's RESISTANCE at TT and the
+# capacitance on BIAS_F (the MIM units and the header gates). The headers' own noise
 # passes either way. The noise on BIAS_P reaches the header current through
 # the headers' gm, low-passed by the filter, and the resistor adds its own
 # thermal noise 4kTR through the same low pass.
-proc sizing::filter {runs} {
+proc sizing::filter {runs resistance} {
     variable noise_frequency
     variable boltzmann
     variable nominal_temperature
@@ -770,16 +770,18 @@ proc sizing::filter {runs} {
     if {abs($frequency - $noise_frequency) > 1e-6 * $noise_frequency} {
         fail [format "%s: noise at %.3g Hz, not %.3g Hz" $path $frequency $noise_frequency]
     }
-    set resistance [figure $runs $file filter_r_ohm]
     set mim [figure $runs $file filter_mim_f]
     set gates [figure $runs $file header_cgg_f]
     set gm [figure $runs $file header_gm_s]
     set own [expr {[figure $runs $file header_own_pa] * 1e-12}]
     set bias_p [expr {[figure $runs $file bias_p_nv] * 1e-9}]
-    foreach {name value} [list filter_r_ohm $resistance filter_mim_f $mim header_cgg_f $gates header_gm_s $gm] {
+    foreach {name value} [list filter_mim_f $mim header_cgg_f $gates header_gm_s $gm] {
         if {$value <= 0} {
             fail [format "%s: %s is %g, not positive" $path $name $value]
         }
+    }
+    if {$resistance <= 0} {
+        fail [format "the filter's resistance is %g ohm, not positive" $resistance]
     }
     set capacitance [expr {$mim + $gates}]
     set corner [expr {1.0 / (2 * acos(-1) * $resistance * $capacitance)}]
@@ -880,7 +882,7 @@ proc sizing::diode_fingers {} {
     return [expr {int(round($exact))}]
 }
 
-proc sizing::write_params {path stage length mix} {
+proc sizing::write_params {path stage length mix filter_units} {
     variable carried
     variable header_ratio
     variable header_fingers
@@ -952,6 +954,9 @@ proc sizing::write_params {path stage length mix} {
         "" \
         "# iref: the reference's own devices, as w, l and fingers"]
     dict for {key value} $carried {
+        if {$key eq "iref(filter_resistor)"} {
+            dict set value units $filter_units
+        }
         if {[string match iref(*) $key]} {
             lappend lines "set $key [list $value]"
         }
@@ -1109,11 +1114,11 @@ proc sizing::report {spec stage current laws mix length headroom filter ring sli
     puts ""
     puts [format "Filter and header current noise at %.0f MHz, TT, %s C (design review DR6)" \
         [expr {$sizing::noise_frequency / 1e6}] $nominal_temperature]
-    puts [format "  pseudo-resistor %.2f MOhm, BIAS_F %.2f pF (MIM %.2f pF, header gates %.2f pF), corner %.2f kHz" \
+    puts [format "  filter resistor %.3f MOhm, BIAS_F %.2f pF (MIM %.2f pF, header gates %.2f pF), corner %.2f kHz" \
         [expr {[dict get $filter resistance] / 1e6}] [expr {[dict get $filter capacitance] * 1e12}] \
         [expr {[dict get $filter mim] * 1e12}] [expr {[dict get $filter gates] * 1e12}] \
         [expr {[dict get $filter corner] / 1e3}]]
-    puts [format "  in pA/rtHz: headers' own %.2f, from BIAS_P %.2f unfiltered and %.2f filtered, pseudo-resistor %.2f" \
+    puts [format "  in pA/rtHz: headers' own %.2f, from BIAS_P %.2f unfiltered and %.2f filtered, filter resistor %.2f" \
         [expr {[dict get $filter own] * 1e12}] [expr {[dict get $filter carried] * 1e12}] \
         [expr {[dict get $filter passed] * 1e12}] [expr {[dict get $filter resistor] * 1e12}]]
     puts [format "  header current noise %.2f pA/rtHz with the filter, %.2f without, ratio %.4f (%.1f dB)" \
@@ -1138,6 +1143,9 @@ namespace eval sizing {
     variable loop_plan 3.2e-9
     variable window_constants 5
     variable filter_limit 100e3
+
+    # BIAS_F may sit at most this far from BIAS_P (design review L6)
+    variable filter_error_limit 1e-3
     variable injection_limit 1.0
 
     # The osc bench averages CLK from 30 to 50 ns after EN (the frequency
@@ -1188,9 +1196,10 @@ proc sizing::write_startup {folder runs spec mix length} {
         set filter [dict get $carried iref(filter_resistor)]
         set bypass [dict get $carried iref(bypass)]
         set ramp [dict get $carried iref(ramp)]
+        set rail [ring_rail $runs $corner [name $celsius]]
         set handle [open [file join $folder iref_$corner.inc] w]
         puts $handle "* Start-up deck sizes and currents at $corner, written by design/ringosc/sizing.tcl"
-        puts $handle ".param supply=[dict get $spec corners $corner vdd]"
+        puts $handle ".param supply=[dict get $spec corners $corner vdd] rail=[format %.4f $rail]"
         puts $handle ".param finger_w=[format %.1f [expr {$header_ratio * $length}]] finger_l=[format %.1f $length]"
         puts $handle ".param finger_current=[format %.5g [dict get $currents finger]]\
             core_current=[format %.5g [dict get $currents core]]"
@@ -1227,10 +1236,10 @@ proc sizing::startup_corner {runs spec mix corner} {
     set currents [startup_currents $runs $celsius $mix]
     foreach name {finger_vsg_v finger_half_vsg_v finger_gm_us finger_cgg_ff finger_charge_fc
             core_gm_us core_cgg_ff pair_gm_us mim_ff ramp_mim_ff kick_top_ua kick_bottom_ua
-            filter_mohm ramp_na_0 ramp_na_1 ramp_na_2} {
+            filter_unit_kohm ramp_na_0 ramp_na_1 ramp_na_2} {
         set $name [startup_figure $runs $corner $name]
     }
-    foreach name {bypass_n_fc bypass_p_fc} {
+    foreach name {bypass_n_fc bypass_p_fc finger_gate_pa} {
         set $name [figure $runs iref_$corner.txt ${name}_$corner]
     }
 
@@ -1283,9 +1292,10 @@ proc sizing::startup_corner {runs spec mix corner} {
     set node_a_tau [expr {$node_a * $node_a_capacitance}]
     set loop_poles [loop_poles $pcore [expr {$pair_gm * $core_gm}] $node_a $node_b $node_a_tau]
 
-    # 4. Filter corner
-    set resistance [expr {$filter_mohm * 1e6 / [dict get $carried iref(filter_resistor) fingers]}]
-    set corner_frequency [expr {1 / (2 * acos(-1) * $resistance * $bias_f)}]
+    # 4. Filter: one rhigh unit, and the gate current of the lines on
+    # BIAS_F, which flows through the resistor (sized in sizing::startup)
+    set unit_resistance [expr {$filter_unit_kohm * 1e3}]
+    set gate_current [expr {$line_fingers * $finger_gate_pa * 1e-12}]
 
     # 5. Bypass release: each switch gives BIAS_F half its channel charge
     # and its overlap's share, NMOS negative and PMOS positive
@@ -1310,7 +1320,7 @@ proc sizing::startup_corner {runs spec mix corner} {
         crossing $crossing single_tau [expr {1 / (2 * acos(-1) * $crossing)}] \
         node_a_capacitance $node_a_capacitance node_a_tau $node_a_tau \
         loop_tau [lindex $loop_poles 0] fast_tau [lindex $loop_poles 1] \
-        resistance $resistance bias_f $bias_f corner_frequency $corner_frequency \
+        unit_resistance $unit_resistance gate_current $gate_current bias_f $bias_f \
         injected_n [expr {$bypass_fingers * $bypass_n_fc * 1e-15}] \
         injected_p [expr {$bypass_fingers * $bypass_p_fc * 1e-15}] \
         step $step injection $injection wide $ramp narrow [expr {2 * $ramp}]]
@@ -1348,8 +1358,28 @@ proc sizing::startup {runs spec mix} {
             set slowest $corner
         }
     }
-    return [dict create corners $corners slowest $slowest \
+    set units [filter_units $corners]
+    dict for {corner figures} $corners {
+        set resistance [expr {$units * [dict get $figures unit_resistance]}]
+        dict set corners $corner resistance $resistance
+        dict set corners $corner corner_frequency [expr {1 / (2 * acos(-1) * $resistance * [dict get $figures bias_f])}]
+        dict set corners $corner filter_error [expr {$resistance * [dict get $figures gate_current]}]
+    }
+    return [dict create corners $corners slowest $slowest filter_units $units \
         window [expr {$window_constants * [dict get $corners $slowest loop_tau]}]]
+}
+
+# Fewest rhigh units of the filter that keep its corner at or below the
+# limit at every start-up corner. The fewest serve best, because the
+# error of BIAS_F and the time a stored value lasts both grow with R.
+proc sizing::filter_units {corners} {
+    variable filter_limit
+    set units 1
+    dict for {corner figures} $corners {
+        set needed [expr {1 / (2 * acos(-1) * $filter_limit * [dict get $figures bias_f] * [dict get $figures unit_resistance])}]
+        set units [expr {max($units, int(ceil($needed)))}]
+    }
+    return $units
 }
 
 proc sizing::report_startup {startup} {
@@ -1360,6 +1390,7 @@ proc sizing::report_startup {startup} {
     variable loop_plan
     variable window_constants
     variable filter_limit
+    variable filter_error_limit
     variable injection_limit
     variable osc_window_end
     set corners [dict get $startup corners]
@@ -1399,13 +1430,18 @@ proc sizing::report_startup {startup} {
     }
     puts [format "    earliest start of the drift and push windows, %d time constants at %s   %.1f ns" \
         $window_constants [dict get $startup slowest] [expr {[dict get $startup window] * 1e9}]]
-    puts "  filter"
+    set filter [dict get $carried iref(filter_resistor)]
+    puts [format "  filter, %d rhigh units of %s by %s um" [dict get $startup filter_units] \
+        [dict get $filter w] [dict get $filter l]]
     foreach corner {tt ss ff} {
         set c [dict get $corners $corner]
-        puts [format "    %s  %.2f MOhm, %.2f pF on BIAS_F   corner %.2f kHz   limit %.0f kHz   %s" \
-            $corner [expr {[dict get $c resistance] / 1e6}] [expr {[dict get $c bias_f] * 1e12}] \
+        puts [format "    %s  %.1f kOhm, %.2f pF on BIAS_F   corner %.2f kHz   limit %.0f kHz   %s" \
+            $corner [expr {[dict get $c resistance] / 1e3}] [expr {[dict get $c bias_f] * 1e12}] \
             [expr {[dict get $c corner_frequency] / 1e3}] [expr {$filter_limit / 1e3}] \
             [verdict [dict get $c corner_frequency] {} $filter_limit]]
+        puts [format "        gate current %+.3f nA, BIAS_F - BIAS_P %+.3f mV   limit %.0f mV   %s" \
+            [expr {[dict get $c gate_current] * 1e9}] [expr {[dict get $c filter_error] * 1e3}] \
+            [expr {$filter_error_limit * 1e3}] [verdict [expr {abs([dict get $c filter_error])}] {} $filter_error_limit]]
     }
     puts "  bypass release"
     foreach corner {tt ss ff} {
@@ -1450,6 +1486,8 @@ proc sizing::write_predictions {path startup headroom ring} {
         set c [dict get $corners $corner]
         lappend lines [format "loop_tau_ns_$corner = %.3f" [expr {[dict get $c loop_tau] * 1e9}]]
         lappend lines [format "filter_khz_$corner = %.4g" [expr {[dict get $c corner_frequency] / 1e3}]]
+        lappend lines [format "filter_kohm_$corner = %.4f" [expr {[dict get $c resistance] / 1e3}]]
+        lappend lines [format "filter_mv_$corner = %.4f" [expr {[dict get $c filter_error] * 1e3}]]
         lappend lines [format "injection_percent_$corner = %.4f" [dict get $c injection]]
     }
     lappend lines [format "window_ns = %.3f" [expr {[dict get $startup window] * 1e9}]]
@@ -1520,9 +1558,10 @@ proc sizing::main {arguments} {
     }
     set startup [startup $runs $spec $mix]
     set ring [ring_prediction $runs $stage $current $mix]
-    report $spec $stage $current $laws $mix $length $headroom [filter $runs] $ring [slicer_headroom $runs $spec]
+    set filter [filter $runs [dict get $startup corners tt resistance]]
+    report $spec $stage $current $laws $mix $length $headroom $filter $ring [slicer_headroom $runs $spec]
     report_startup $startup
-    write_params [dict get $options --params] $stage [dict get $length length] $mix
+    write_params [dict get $options --params] $stage [dict get $length length] $mix [dict get $startup filter_units]
     set predictions [dict get $options --predictions]
     if {$predictions eq ""} {
         set predictions [file join $runs predictions.txt]
