@@ -52,7 +52,7 @@ The points are those of the specification's pushing row. Each corner takes its o
 Running it
 ----------
 
-``make chain-push`` runs the three decks ``benches/chain/push_tt.sp``, ``push_ss.sp`` and ``push_ff.sp``, two at a time, and then the checker ``checks/chain_push.py``. The decks share ``benches/chain/push.inc`` and write into ``build/chain/`` the waveforms of N1 and VR and one file of DC figures for each corner. The checker prints a row for each point, the worst point of each judged figure, and a line ``miss:chain_push:<item>:<point>`` with the figure for each point outside its limit. The items are ``push``, ``share`` and ``filter``. A miss makes the checker exit with status 2, which the target lets pass. A run that is missing, ends before 35 ns, holds a line the checker cannot read, or lacks a figure makes it exit with status 1, and the target fails. The checker also refuses a run whose ideal current differs from the chain's BIAS_P current at the measured DC point by more than 0.1%, since the two circuits would then not be fed alike.
+``make chain-push`` runs the three decks ``benches/chain/push_tt.sp``, ``push_ss.sp`` and ``push_ff.sp``, two at a time, and then the checker ``checks/chain_push.py``. The decks share ``benches/chain/push.inc`` and write into ``build/chain/`` the waveforms of N1 and VR and one file of DC figures for each corner. The checker prints a row for each point, the worst point of each judged figure, and a line ``miss:chain_push:<item>:<point>`` with the figure for each point outside its limit. The items are ``push``, ``share``, ``filter``, ``error`` and ``prediction``. A miss makes the checker exit with status 2, which the target lets pass. A run that is missing, ends before 35 ns, holds a line the checker cannot read, or lacks a figure makes it exit with status 1, and the target fails. The checker also refuses a run whose ideal current differs from the chain's BIAS_P current at the measured DC point by more than 0.1%, since the two circuits would then not be fed alike. The target runs ``make size`` first, because the checker reads the script's ``build/sizing/predictions.txt``, and a missing or garbled predictions file fails it too.
 
 ``make test-chain`` runs the checker's own tests (``tests/chain_push.py``) on made-up runs built from ``tests/cases/chain/``.
 
@@ -65,7 +65,7 @@ The limits are these.
      - Figure
      - Limit
    * - push
-     - the chain's pushing at SS, -40 C, 1.08 V, where L6 found the chain over the row, so issue 3c keeps a margin under it there
+     - the chain's pushing at SS, -40 C, 1.08 V, where L6 found the chain over the row, so we keep a margin under it there
      - at most 2.5% per 100 mV
    * - push
      - the chain's pushing at every other point
@@ -76,11 +76,17 @@ The limits are these.
    * - filter
      - the change of the filter's error between the two supplies
      - under 0.05 mV
+   * - error
+     - the filter's error, BIAS_F - BIAS_P, at either supply
+     - at most 1 mV
+   * - prediction
+     - the simulated error at FF, 125 C, 1.32 V over the sizing script's
+     - 0.8 to 1.25
 
 Results
 -------
 
-The table gives the figures of ``make schematics`` and ``make chain-push`` on commit 7197617, whose decks are those of commit d2f57fc. Pushing, share and the BIAS_P current's change are in % per 100 mV, and the filter's error is in mV.
+The table gives the figures of ``make chain-push`` on commit 2584fe1, with the repaired filter of six rhigh units and no leaking device on BIAS_F (``doc/iref.rst``). Pushing, share and the BIAS_P current's change are in % per 100 mV, and the filter's error is in mV.
 
 .. list-table::
    :header-rows: 1
@@ -94,123 +100,108 @@ The table gives the figures of ``make schematics`` and ``make chain-push`` on co
      - Filter error at V
      - Its change
    * - tt, -40 C, 1.08 V
-     - 0.9108
-     - +1.610
+     - 0.9126
+     - +1.320
      - +1.025
-     - +0.585
+     - +0.295
      - +0.356
-     - 0.4929
-     - -0.1762
+     - 0.2970
+     - -0.0089
    * - tt, -40 C, 1.26 V
-     - 0.9318
-     - +0.836
+     - 0.9309
+     - +0.795
      - +0.622
-     - +0.214
-     - +0.199
-     - 0.1790
-     - -0.0332
+     - +0.173
+     - +0.201
+     - 0.2702
+     - -0.0090
    * - tt, 125 C, 1.08 V
-     - 0.9318
-     - +0.963
+     - 0.9353
+     - +0.749
      - +0.539
-     - +0.424
+     - +0.210
      - +0.271
-     - 0.8072
-     - -0.1882
+     - 0.2883
+     - -0.0130
    * - tt, 125 C, 1.26 V
-     - 0.9453
-     - +0.571
+     - 0.9463
+     - +0.498
      - +0.347
-     - +0.224
+     - +0.150
      - +0.189
-     - 0.3902
-     - -0.0711
+     - 0.2483
+     - -0.0110
    * - ss, -40 C, 1.08 V
-     - 0.7732
-     - +3.400
+     - 0.7808
+     - +2.137
      - +1.248
-     - +2.152
+     - +0.889
      - +1.079
-     - 1.0426
-     - -0.6876
+     - 0.1453
+     - -0.0073
    * - ss, -40 C, 1.26 V
      - 0.8044
-     - +1.109
+     - +1.061
      - +0.709
-     - +0.400
-     - +0.417
-     - 0.1229
-     - -0.0335
+     - +0.352
+     - +0.416
+     - 0.1232
+     - -0.0074
    * - ss, 125 C, 1.08 V
-     - 0.7940
-     - +1.168
+     - 0.7960
+     - +1.015
      - +0.670
-     - +0.498
+     - +0.345
      - +0.441
-     - 0.4358
-     - -0.1278
+     - 0.1069
+     - -0.0074
    * - ss, 125 C, 1.26 V
-     - 0.8076
-     - +0.650
+     - 0.8082
+     - +0.614
      - +0.399
-     - +0.251
+     - +0.215
      - +0.269
-     - 0.1797
-     - -0.0362
+     - 0.0840
+     - -0.0083
    * - ff, -40 C, 1.08 V
-     - 1.0763
-     - +1.029
+     - 1.0764
+     - +0.872
      - +0.855
-     - +0.174
+     - +0.017
      - -0.001
-     - 0.5167
-     - -0.1124
+     - 0.5046
+     - -0.0160
    * - ff, -40 C, 1.26 V
-     - 1.0933
-     - +0.645
+     - 1.0914
+     - +0.607
      - +0.547
-     - +0.098
+     - +0.060
      - +0.051
-     - 0.2776
-     - -0.0378
+     - 0.4546
+     - -0.0148
    * - ff, 125 C, 1.08 V
-     - 1.0945
-     - +1.040
+     - 1.1072
+     - +0.606
      - +0.453
-     - +0.588
-     - +0.176
-     - 2.2642
-     - -0.4073
+     - +0.154
+     - +0.174
+     - 0.6010
+     - -0.0337
    * - ff, 125 C, 1.26 V
-     - 1.1117
-     - +0.630
+     - 1.1178
+     - +0.432
      - +0.307
-     - +0.323
-     - +0.141
-     - 1.3168
-     - -0.1972
+     - +0.125
+     - +0.139
+     - 0.5202
+     - -0.0265
 
-The BIAS_P current column is the change of the chain's branch current over the step, printed beside the share and held to no limit. The ideal circuit stays inside the ring's part of the budget at every point, and the chain inside the row everywhere except SS, -40 C, 1.08 V.
+The BIAS_P current column is the change of the chain's branch current over the step, printed beside the share and held to no limit. Every point meets every limit. The worst pushing is 2.137% per 100 mV at SS, -40 C, 1.08 V, under its 2.5%, and the worst share 0.889% per 100 mV at the same point. There the BIAS_P current itself still rises by about 1.1% per 100 mV, so most of the share is the branch's, not the filter's. The filter's error is at most 0.601 mV, at FF, 125 C, 1.08 V, and moves by at most 0.034 mV on a step.
 
-The three decks took 712 s of user CPU time in all, measured with ``/usr/bin/time`` around ``make chain-push``, against a budget of about 12 minutes. Each deck's ``rusage`` gave an elapsed time near 240 s.
+The checker also compares the sizing script's prediction of the filter's error at FF, 125 C, 1.32 V, the higher supply of the point ff, 125 C, 1.26 V, with the simulated one, and lists a ratio outside 0.8 to 1.25 as a miss. The script predicted +0.4937 mV from the gate current of one header finger and the resistor's value, and the chain gave +0.4937 mV.
 
-What is missed
---------------
+Before the repair, on commit 7197617 with the MOS resistor of 0.15/2 um and the EN-low pull-up and the kick leaking into BIAS_F, the same bench gave 3.400% per 100 mV at SS, -40 C, 1.08 V with a share of 2.152%, and the filter's error moved by more than 0.05 mV at eight of the twelve points. It was 2.26 mV at FF, 125 C, 1.08 V, and it fell from 1.04 to 0.36 mV on the step at SS, -40 C, 1.08 V. Those ten misses are gone.
 
-Ten miss lines came out of this run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Item
-     - Points
-   * - push
-     - ss, -40 C, 1.08 V
-   * - share
-     - ss, -40 C, 1.08 V
-   * - filter
-     - tt, -40 C, 1.08 V and tt, 125 C at both supplies, ss at 1.08 V at both temperatures, ff at all four points except -40 C, 1.26 V
-
-The point of L6 misses all three. There the filter's error falls from 1.04 to 0.36 mV on the step, as L6 found with the first schematic, and the BIAS_P current itself rises by about 1.1% per 100 mV. The filter's error moves with the supply by more than 0.05 mV at eight of the twelve points, and at FF, 125 C it is 2.3 mV at 1.08 V, above the 1 mV that R3.1's fix names, which this bench reports and does not judge. The reference's filter is the one in the cells today, with its MOS resistor. When the repaired filter reaches the cells, ``make schematics`` and ``make chain-push`` rerun the same decks on it.
+The three decks took 712 s of user CPU time in all on commit 7197617, measured with ``/usr/bin/time`` around ``make chain-push``. Each deck's ``rusage`` gave an elapsed time near 240 s.
 
 The chain here has no slicer on N1, so N1 carries less load than in the whole block. We did not run the whole block's push bench beside it.

@@ -3,7 +3,7 @@ Design review
 
 The design review of the plan found nine faults before any circuit was drawn. It worked by reading and hand calculation, with short ngspice probes on the kit's models, and each finding came with a fix that is now part of the design. This page keeps the project's own table of those findings. For each one it names the test or run that must show the fix at work, and where that test is not built yet, the row of ``signoff/pending`` that holds it open.
 
-A second review read the plan and the specification again and raised two more cases, both about the reference. A third review simulated the first signed-off cells and the plan's fix for the first of its findings, and raised five cases (L1 to L5). Both are at the end of the page, with the figures of the runs that now cover them.
+A second review read the plan and the specification again and raised two more cases, both about the reference. A third review simulated the first signed-off cells and the plan's fix for the first of its findings, and raised five cases (L1 to L5). A fourth read the first schematic of the reference and raised L6 to L8, and a review of those fixes raised R3.1 to R3.4. All are at the end of the page, with the figures of the runs that now cover them.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - At SS, -40 C and 1.08 V the opamp's tail alone must charge the header gate line from VDD, which takes 14 to 60 ns against a start-up limit of 20 ns.
      - high
      - BIAS_P is a diode-connected PMOS fed through a copy device and ``core_nmirror``, not the opamp output. The start-up pulls it down with a kick sized for its charge, and the compensation MIM sits on the core's own line.
-     - ``make iref-start`` prints the settling of BIAS_P at TT and at SS, -40 C, 1.08 V beside the sizing script's figure (``doc/iref.rst``). It settles within 5 mV 38.4 ns and 19.3 ns after EN, against 10 ns, and the script predicted 25.8 and 26.8 ns. Both are listed misses on ``signoff/pending``. The osc bench's tstart_ns is pending as ``build:bench:osc``.
+     - ``make iref-start`` prints the settling of BIAS_P at TT and at SS, -40 C, 1.08 V beside the sizing script's figure (``doc/iref.rst``). It settles within 5 mV 39.3 ns and 19.0 ns after EN on commit 2584fe1, against 10 ns, and the script predicted 25.0 and 25.2 ns. Both are listed misses on ``signoff/pending``. The osc bench's tstart_ns is pending as ``build:bench:osc``.
    * - DR2
      - A PMOS slicer pair at the VR/2 threshold keeps about 0.06 V for its tail at SS, -40 C, 1.08 V, and CLK stops toggling.
      - high
@@ -36,7 +36,7 @@ Findings of the first review
      - With the HBT ratio at 1:1 the core has no operating point, and a dead ring would void the drift run instead of failing it.
      - medium
      - A start-up without hysteresis holds the core at its threshold current, and every bench counts crossings in a fixed window, so a stopped ring prints f = 0.
-     - ``make iref-fault`` applies ``tests/faults/hbt_ratio_1to1.patch`` to a copy and takes the DC point at every drift point. The reference has a defined point at all 30, with slopes of -2338 to -2657 ppm/K against the asked -814 ppm/K (``doc/iref.rst``). With the patch applied through a ``[[fault]]`` entry on commit 9b46970, the drift bench read 7.3 to 13.8% at 18 of the 20 drift points, over the 4% row, but the patched reference had no DC point at FF and FS, -40 C, 1.08 V, so the fault was not caught and stays pending as ``build:fault:hbt_ratio_1to1``. One-off runs with gmin at 1e-13 and 1e-11 S read 7.48% and 8.20% at those two points, but each of these settings lost a DC point of the unpatched block at SS, -40 C, so the entry waits for the reference's repair (``doc/ringosc.rst``).
+     - ``make iref-fault`` applies ``tests/faults/hbt_ratio_1to1.patch`` to a copy and takes the DC point at every drift point. The reference has a defined point at all 30, with slopes of -2363 to -2620 ppm/K against the asked -814 ppm/K on commit 2584fe1 (``doc/iref.rst``). With the patch applied through a ``[[fault]]`` entry on commit 9b46970, the drift bench read 7.3 to 13.8% at 18 of the 20 drift points, over the 4% row, but the patched reference had no DC point at FF and FS, -40 C, 1.08 V, so the fault was not caught and stays pending as ``build:fault:hbt_ratio_1to1``. One-off runs with gmin at 1e-13 and 1e-11 S read 7.48% and 8.20% at those two points, but each of these settings lost a DC point of the unpatched block at SS, -40 C, so the entry waits for the reference's repair (``doc/ringosc.rst``).
    * - DR5
      - A 12 ns drift or push run ends before the reference loop settles and carries about 1.8% of error.
      - medium
@@ -46,7 +46,7 @@ Findings of the first review
      - Reference noise reaches the headers inside the 20 MHz loop and sets the phase noise near -80 dBc/Hz, which neither planned estimate sees.
      - medium
      - BIAS_P reaches the headers through a low-pass filter at or below 100 kHz. ``hdr_mirror`` therefore has the diode gate BIAS_P and the header gate BIAS_F as separate ports.
-     - ``make branch-noise`` gives the header current noise at 1 MHz as 0.1645 of its value with BIAS_F tied to BIAS_P, against 0.1455 from the sizing script (``doc/sizing.rst``). The pn bench and the long characterisation run are pending as ``build:bench:phase_noise`` and ``build:bench:isf``.
+     - ``make branch-noise`` gives the header current noise at 1 MHz as 0.1304 of its value with BIAS_F tied to BIAS_P, against 0.1449 from the sizing script, with the filter of six rhigh units on commit 2584fe1 (``doc/sizing.rst``). With the MOS resistor it was 0.1645. The pn bench and the long characterisation run are pending as ``build:bench:phase_noise`` and ``build:bench:isf``.
    * - DR7
      - The first CI budget assumed twice the simulation rate that a probe of the block's size reached.
      - medium
@@ -56,7 +56,7 @@ Findings of the first review
      - At SS, -40 C, 1.08 V the 8/0.5 um header sits at its knee and pushes 3.1% per 100 mV.
      - medium
      - Headers about three times wider per microampere. ``hdr_mirror`` has 120 um of width at a length of 1.5 um for each 80 uA header (design review L2) against 8 um at 0.5 um for 45 uA in the probe.
-     - The headers' overdrive is 0.131 V at SS, -40 C, 1.08 V (``make size``). The push bench on the schematic gave 3.33% per 100 mV there on commit 9b46970, a miss listed on ``signoff/pending`` and the subject of L6.
+     - The headers' overdrive is 0.131 V at SS, -40 C, 1.08 V (``make size``). The push bench on the schematic gave 3.33% per 100 mV there on commit 9b46970, a miss and the subject of L6, and 2.065% on commit 2584fe1 after L6's repair, inside the 3% row.
    * - DR9
      - The last cycles of a 30 ns osc run fall inside a start-up that may legally last until 21 ns.
      - low
@@ -122,6 +122,31 @@ These cases came from simulations of the extracted ``core_nmirror`` and ``hdr_mi
      - At 600 ns the header current is within 1% of its DC value at six of the seven points, and 1.027 of it at SS, -40 C, 1.08 V, a listed miss.
      - ``make iref-start``. The osc bench's comparison with the DC point is pending as ``build:bench:osc``.
 
+Cases of the reviews of the reference's schematic
+-------------------------------------------------
+
+These cases came from the first schematic of the reference with ``hdr_mirror`` and the sizing script's stand-in ring. We list here those that are repaired, with the figures before the repair (commits 4c76c77, 7197617 and 9b46970) and after it (commit 2584fe1). L7, L8 and R3.2 to R3.4 are still open and keep their rows on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 26 22 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Figures before and after
+     - Covered by
+   * - L6
+     - The filter's PMOS resistor, 0.15/2 um with its gate on VSS, is in weak inversion at SS, -40 C, 1.08 V. Its resistance follows BIAS_P and so the supply, the error of BIAS_F moves on a push step, and the chain pushes over the row there although each part met its own budget.
+     - FILTER_R is a string of rhigh units of 0.5 by 20 um. The sizing script takes the fewest units that keep the corner at or below 100 kHz at every corner, six, and prints the error of BIAS_F at each corner beside 1 mV.
+     - The chain's pushing at SS, -40 C, 1.08 V fell from 3.400 to 2.137% per 100 mV and the reference's share from 2.152 to 0.889%. The error's largest change on a step fell from 0.688 to 0.034 mV. The block's push bench on the schematic fell from 3.33 to 2.065% per 100 mV there. The script predicted +0.494 mV of error at FF, 125 C, 1.32 V and the chain gave +0.494 mV.
+     - ``make chain-push`` (``doc/chain.rst``) and the pushing row of ``signoff run``
+   * - R3.1
+     - At FF, 125 C the minimum-length EN-low pull-up and the kick on BIAS_F leak about 6 nA through the filter's resistor, several times the header gates' current, and the error of BIAS_F reaches 2.3 mV.
+     - BIAS_F has no pull-up of its own, since EN low now closes the bypass and BIAS_P's pull-up parks both lines. The kick stays on BIAS_F, where it acts on the header gates directly, but its source is lifted to VDD between kicks so that it carries no channel current.
+     - BIAS_F - BIAS_P at FF, 125 C, 1.08 V fell from 2.28 to 0.61 mV at the DC point and from 2.26 to 0.60 mV in the chain. The largest error in the chain is 0.601 mV, inside 1 mV. BIAS_P still settles at SS, -40 C, 1.08 V in 19.0 ns, against 19.3 ns before, where the plan's own fix (the kick on BIAS_P) took 29.2 ns (``doc/iref.rst``).
+     - ``make iref-law``, ``make chain-push``
+
 Further cases found while building the reference
 -------------------------------------------------
 
@@ -133,9 +158,9 @@ Further cases found while building the reference
      - What we did
      - Covered by
    * - The pseudo-resistor carries the headers' gate current, about 1 nA. At 0.15/20 um it put BIAS_F up to 19.5 mV off BIAS_P at the DC point, and the law bench then missed the asked slope by up to 955 ppm/K.
-     - FILTER_R is 0.15/2 um. BIAS_F is now within 2.3 mV of BIAS_P at every law point, and the filter's noise ratio at 1 MHz rose from 0.074 to 0.16.
+     - FILTER_R became 0.15/2 um, which held BIAS_F within 2.3 mV of BIAS_P at every law point. It is now six rhigh units (L6 below), and BIAS_F is within 0.63 mV.
      - ``make iref-law``, ``make branch-noise``
-   * - With the supply ramping slowly in 10 us at -40 C, the filter's release runs before the supply is up, and 5 us after the ramp the header current is 0.536, 0.814 and 0.976 of its DC value at ss, tt and ff.
-     - Not mended. The release needs a condition on the supply.
+   * - With the supply ramping slowly in 10 us at -40 C, the filter's release runs before the supply is up, and 5 us after the ramp the header current was 0.536, 0.814 and 0.976 of its DC value at ss, tt and ff.
+     - Not mended. The rhigh filter's shorter time constant brings these to 0.807, 0.904 and 0.985 on commit 2584fe1. The release needs a condition on the supply (L8 and R3.4 of the review of the fixes).
      - The ramp points of ``make iref-start``, listed as misses on ``signoff/pending``.
 

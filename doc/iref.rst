@@ -46,7 +46,7 @@ The BIAS_P branch
 
 COPY feeds ``core_nmirror``, a 1:5 NMOS mirror whose cascode gate comes from a diode stacked on the mirror's input diode. The cascode gate therefore rises with the copy current at start-up and follows the mirror's Vgs over temperature (design review L3 and L4), and the output's drain voltage BIAS_P no longer moves its current (L1). The output sinks 100 uA from the BIAS_P diode in ``hdr_mirror``, twenty 7.5/1.5 um fingers, and each of the five headers has sixteen such fingers and carries 80 uA. The diode carries a quarter of the header current, not the plan's eighth, because a smaller diode current left the line too slow after start-up.
 
-BIAS_P reaches the headers' gates BIAS_F through a low-pass filter, a PMOS pseudo-resistor (0.15/2 um, gate on VSS) and four cap_cmim units from BIAS_F to VDD. The header gates add to that capacitance and bring the corner to about 57 kHz at TT. The pseudo-resistor also carries the headers' gate current, about 1 nA, so its resistance sets an error of BIAS_F at DC. A first choice of 0.15/20 um put BIAS_F up to 19.5 mV off BIAS_P. ``doc/sizing.rst`` gives the trade between this error and the filter's noise.
+BIAS_P reaches the headers' gates BIAS_F through a low-pass filter, a string of six rhigh units of 0.5 by 20 um (FILTER_R) and four cap_cmim units from BIAS_F to VDD. The header gates add most of the capacitance on BIAS_F, 7.2 to 7.9 pF in all. The resistor carries the headers' gate current, 0.4 to 2.1 nA over the corners, so its value sets an error of BIAS_F at DC. A poly resistor's value does not depend on where BIAS_P sits, so this error hardly moves with the supply and adds little to the pushing (design review L6). The sizing script takes the fewest units that keep the corner at or below 100 kHz at every corner, which is six, 233 kOhm at ff, 125 C and 567 kOhm at ss, -40 C (``doc/sizing.rst``). Nothing else on BIAS_F leaks into the resistor. The EN-low pull-up acts on BIAS_P alone, and the kick's source is lifted to VDD between kicks, as the section on leakage below describes.
 
 Start-up
 --------
@@ -81,10 +81,17 @@ Release of the filter
 
 The filter's bypass stays closed from EN until the line has settled, as design review L5 and the second review (case 1) ask. A slow ramp started when the strong start ends opens a wide bypass (40 um NMOS and PMOS) with gates that move slowly, so most of the channel charge leaves towards the low-impedance BIAS_P. A second ramp then opens a narrow bypass (1 um), whose own charge is forty times smaller. Both openings come after the osc bench's window of 30 to 50 ns.
 
-Leakage on BIAS_F, a first trial
---------------------------------
+Leakage on BIAS_F
+-----------------
 
-Design review R3.1 found that the EN-low pull-up and the kick, both minimum-length devices on BIAS_F, leak several nanoamperes through the filter's resistor at FF, 125 C, and the plan moves both to BIAS_P. We tried that on a branch of commit 5d1d4ab, not merged. The trial removed ``OFF_BIAS_F``, put the kick's drain on BIAS_P, and made EN low close both bypasses (``SETTLING`` from a NOR of ``RAMPEDB`` and ``ENB``), so that one pull-up parks both lines. ``make iref-law`` and ``make iref-start`` then gave these figures beside the same targets on that commit.
+Design review R3.1 found that the EN-low pull-up and the kick, both minimum-length devices on BIAS_F, leak several nanoamperes through the filter's resistor at FF, 125 C, far more than the header gates' current. A probe of a 1/0.13 um NMOS with its gate and source on VSS and its drain at 0.65 V (ff, 125 C, not committed) gave 4.5 nA, all of it channel current, and a 1/0.13 um PMOS pull-up with its gate on VDD gave 9.5 nA. Longer channels leak more in this kit, because the halo implant raises the threshold of the shortest devices most. A 4/0.5 um NMOS gave 162 nA. Stacking two 2/0.13 um NMOS devices gave 3.0 nA, so a stack alone does not help enough.
+
+We removed the leakage in two steps.
+
+1. ``OFF_BIAS_F`` is gone. EN low now closes both bypasses (``SETTLING`` comes from a NOR of ``RAMPEDB`` and ``ENB``), so ``OFF_BIAS_P`` parks BIAS_P and BIAS_F together.
+2. The kick (``KICK``, 2/0.13 um) stays on BIAS_F, but its source is ``KICK_SOURCE``, the output of an inverter of the kick signal whose NMOS has the kick's size. During a kick the source sits at VSS. Between kicks it sits at VDD, so the kick's gate is below both of its ends and it carries no channel current into BIAS_F.
+
+The plan moved the kick to BIAS_P instead. We tried that on commit 5d1d4ab, with the pull-up change above, and did not keep it. BIAS_P sits near 0.53 V at ss, -40 C, 1.08 V, so both 40 um bypass switches then have about 0.53 V of gate drive against thresholds near 0.5 V, and the kick acts on the header gates only through them. These are the figures of that trial beside the same bench on its own commit.
 
 .. list-table::
    :header-rows: 1
@@ -97,10 +104,6 @@ Design review R3.1 found that the EN-low pull-up and the kick, both minimum-leng
      - 2.28, 1.56 and 1.12 mV
      - 1.04, 0.73 and 0.56 mV
      - not run
-   * - BIAS_F - BIAS_P at fs, 125 C, 1.08 V
-     - -0.70 mV
-     - +0.46 mV
-     - not run
    * - BIAS_P settled after EN at ss, -40 C, 1.08 V
      - 19.3 ns
      - 29.2 ns
@@ -109,17 +112,13 @@ Design review R3.1 found that the EN-low pull-up and the kick, both minimum-leng
      - 0.990
      - 1.090
      - 0.379
-   * - header current 10 us after the 10 us ramp at ss, -40 C
-     - 0.536 of its DC value
-     - 0.410
-     - 0.390
 
-The leakage goes as R3.1 predicted, and what is left at FF, 125 C is the header gates' current through the MOS resistor, which still moves with the supply (L6). The start-up at SS, -40 C, 1.08 V got worse, because there the bypass joins the two lines less well than the plan assumes. BIAS_P sits at 0.53 V at the DC point there (the drift bench's log), so both 40 um switches have about 0.53 V of gate drive against thresholds near 0.5 V, and the kick no longer acts on the headers' gates directly. We did not merge the trial. It goes with the start-up work of issue 3d, which must either strengthen the bypass at SS, -40 C or keep the kick on the headers' gates with a device that leaks less there. The row ``build:block:reference`` on ``signoff/pending`` holds it open.
+With the kick on BIAS_F and its source lifted, BIAS_P settles at ss, -40 C, 1.08 V in 18.95 ns, as fast as before, and BIAS_F - BIAS_P at ff, 125 C is 0.61 mV at 1.08 V and 0.50 mV at 1.32 V (``make iref-law`` on commit 2584fe1, with the rhigh filter). The kick is twice as wide as before, because it now has the inverter's NMOS in series.
 
 EN low
 ------
 
-EN low pulls PCORE, BIAS_P and BIAS_F to VDD and NMIR to VSS, opens both bypasses, resets the ramps and turns every sense off. Every path from VDD to VSS then holds an off device. One-off DC points on commit 4c76c77 (not committed) gave a VDD current of 13 nA at tt, 27 C, 1.2 V, 0.5 nA at ss, -40 C, 1.08 V, 19 nA at ff, -40 C, 1.32 V and 1.44 uA at ff, 125 C, 1.32 V for the reference with ``hdr_mirror`` and VR at 0 V. The last is over the 1 uA of the stretch row for the whole block. Before that commit the ramps' charging devices were on with EN low and drew 1.1 to 3.0 uA.
+EN low pulls PCORE and BIAS_P to VDD and NMIR to VSS, closes both bypasses so that BIAS_F follows BIAS_P, resets the ramps and turns every sense off. Every path from VDD to VSS then holds an off device. The kick's source inverter is one of them, its 2/0.13 um NMOS off with the full supply across it. One-off DC points on commit 2584fe1 (decks not committed) gave a VDD current of 15 nA at tt, 27 C, 1.2 V, 1.7 nA at ss, -40 C, 1.08 V, 21 nA at ff, -40 C, 1.32 V and 1.42 uA at ff, 125 C, 1.32 V for the reference with ``hdr_mirror`` and VR at 0 V. The last is over the 1 uA of the stretch row for the whole block, and close to the 1.44 uA of commit 4c76c77 before the leakage repair. Before that commit the ramps' charging devices were on with EN low and drew 1.1 to 3.0 uA.
 
 Departures from the plan
 ------------------------
@@ -127,7 +126,7 @@ Departures from the plan
 The plan in the architecture describes the reference in outline. We changed it in these points, each for a reason found in simulation.
 
 * The BIAS_P diode carries 100 uA, a quarter of the header current, from a 20 uA copy.
-* The kick acts on BIAS_F and stops by a ratiometric sense, not at the core-current trip.
+* The kick acts on BIAS_F and stops by a ratiometric sense, not at the core-current trip. Its source is lifted to VDD between kicks, so that it does not leak into the filter.
 * The start-up has a strong and a weak part, and the opamp has a tail boost during start-up.
 * The filter is released in two steps, and node A carries a capacitor for the loop's phase margin.
 
@@ -159,7 +158,7 @@ A point outside its limit is printed as a row starting with ``miss:``, which goe
 Results
 ~~~~~~~
 
-These figures come from ``make iref-law``, ``make iref-start`` and ``make iref-fault`` on commit 4c76c77, with the filter resistor at 0.15/2 um. The sizing script asked for -814 ppm/K and predicted 388.2 uA at tt, 27 C, 1.2 V. The simulation gave 387.6 uA there, 0.998 of the prediction.
+These figures come from ``make iref-law``, ``make iref-start`` and ``make iref-fault`` on commit 2584fe1, with the rhigh filter and the leakage repair. The sizing script asked for -814 ppm/K and predicted 388.2 uA at tt, 27 C, 1.2 V. The simulation gave 387.7 uA there, 0.999 of the prediction.
 
 The law bench gives these slopes in ppm/K. The column of the copy current is the core's own law, and the last column is BIAS_F - BIAS_P at -40, 27 and 125 C at the DC point.
 
@@ -174,66 +173,66 @@ The law bench gives these slopes in ppm/K. The column of the copy current is the
      - BIAS_F - BIAS_P in mV
    * - tt
      - 1.08 V
-     - -665
-     - +149
+     - -650
+     - +165, a miss
      - -741
-     - 0.49, 0.61, 0.83
+     - 0.30, 0.33, 0.30
    * - tt
      - 1.32 V
-     - -707
-     - +107
+     - -693
+     - +121
      - -745
-     - 0.15, 0.22, 0.33
+     - 0.26, 0.29, 0.24
    * - ss
      - 1.08 V
-     - -502
-     - +312, a miss
+     - -556
+     - +258, a miss
      - -661
-     - 1.05, 0.63, 0.45
+     - 0.15, 0.15, 0.11
    * - ss
      - 1.32 V
-     - -649
-     - +165, a miss
+     - -643
+     - +171, a miss
      - -706
-     - 0.09, 0.12, 0.15
+     - 0.12, 0.12, 0.08
    * - ff
      - 1.08 V
-     - -768
-     - +46
+     - -677
+     - +137
      - -780
-     - 0.52, 0.87, 2.28
+     - 0.50, 0.63, 0.61
    * - ff
      - 1.32 V
-     - -753
-     - +61
+     - -705
+     - +109
      - -761
-     - 0.24, 0.43, 1.12
+     - 0.44, 0.54, 0.50
    * - sf
      - 1.08 V
-     - -717
-     - +97
+     - -626
+     - +188, a miss
      - -715
-     - 0.44, 0.68, 2.12
+     - 0.43, 0.51, 0.50
    * - sf
      - 1.32 V
-     - -748
-     - +66
+     - -689
+     - +125
      - -737
-     - 0.18, 0.31, 1.19
+     - 0.38, 0.45, 0.41
    * - fs
      - 1.08 V
-     - -581
-     - +233, a miss
+     - -665
+     - +149
      - -758
-     - 0.66, 0.58, -0.70
+     - 0.20, 0.21, 0.17
    * - fs
      - 1.32 V
-     - -662
-     - +152, a miss
+     - -696
+     - +119
      - -748
-     - 0.12, 0.15, -0.55
+     - 0.17, 0.17, 0.13
 
-The core follows the asked law to within 153 ppm/K everywhere. The header current is flatter than the core at ss and fs, most at 1.08 V. There the header current falls less at 125 C than the copy current, so the branch between them adds a positive slope at the low supply. At ss, 1.08 V the branch bench's ratio rises by 0.69% from 27 to 125 C (``doc/branch.rst``), about 70 ppm/K of the 159 ppm/K between the two slopes there. By our estimate the filter's DC error gives most of the rest. BIAS_F - BIAS_P falls from 1.05 to 0.45 mV between -40 and 125 C there, and at a header gm over current near 20 /V that raises the header current by about 1.2% over the range, another 70 ppm/K. We have not simulated the two apart. With 0.15/20 um in the filter the same bench missed at eight of the ten points, by up to 955 ppm/K (commit 8ffcbcd).
+The core follows the asked law to within 153 ppm/K everywhere. The header current is flatter than the core at every point, by 48 to 63 ppm/K at 1.32 V and by 89 to 105 ppm/K at 1.08 V, because the BIAS_P branch adds a positive slope where its cascode has little headroom (L4, ``doc/branch.rst``). At ss, 1.08 V the branch bench's ratio rises by 0.69% from 27 to 125 C, about 70 ppm/K of the 105 ppm/K between the two slopes there. The filter's DC error is now at most 0.63 mV and moves by at most 0.13 mV over temperature, so it no longer bends the law. On commit 4c76c77, with the MOS filter resistor and the leakage on BIAS_F, BIAS_F rose by up to 2.28 mV at 125 C, which lowered the header current there and made the law steeper at ff, sf and tt. The misses at ss (+312 and +165 ppm/K then) and fs (+233 and +152) became misses at tt, ss and sf at 1.08 V and at ss at 1.32 V, by up to 258 ppm/K. With 0.15/20 um in the filter the same bench had missed at eight of the ten points, by up to 955 ppm/K (commit 8ffcbcd).
 
 The start-up bench gives the following. Settling counts from EN at VDD/2 until BIAS_P stays within 5 mV of its final value.
 
@@ -247,53 +246,53 @@ The start-up bench gives the following. Settling counts from EN at VDD/2 until B
      - At the DC point
      - 600 ns over the DC point
    * - tt, 27 C, 1.2 V
-     - 38.4 ns, a miss
-     - 1.063
+     - 39.3 ns, a miss
+     - 1.076
      - 389.3 uA
      - 387.4 uA
      - 1.005
    * - ss, -40 C, 1.08 V
-     - 19.3 ns, a miss
-     - 0.990
-     - 355.5 uA
-     - 346.2 uA
-     - 1.027, a miss
+     - 19.0 ns, a miss
+     - 1.007
+     - 355.3 uA
+     - 351.2 uA
+     - 1.012, a miss
    * - ff, 125 C, 1.32 V
-     - 43.3 ns
-     - 1.136
-     - 408.7 uA
-     - 404.9 uA
-     - 1.009
-   * - sf, 27 C, 1.2 V
-     - 24.5 ns
-     - 1.046
-     - 387.9 uA
-     - 385.8 uA
-     - 1.005
-   * - fs, 27 C, 1.2 V
-     - 37.7 ns
-     - 1.062
-     - 390.7 uA
-     - 388.8 uA
-     - 1.005
-   * - ss, -40 C, 1.32 V
-     - 22.9 ns
-     - 1.048
-     - 369.8 uA
-     - 368.4 uA
+     - 43.8 ns
+     - 1.145
+     - 409.0 uA
+     - 407.3 uA
      - 1.004
+   * - sf, 27 C, 1.2 V
+     - 35.8 ns
+     - 1.062
+     - 387.9 uA
+     - 385.4 uA
+     - 1.006
+   * - fs, 27 C, 1.2 V
+     - 39.5 ns
+     - 1.072
+     - 390.7 uA
+     - 389.0 uA
+     - 1.004
+   * - ss, -40 C, 1.32 V
+     - 23.6 ns
+     - 1.060
+     - 369.9 uA
+     - 368.0 uA
+     - 1.005
    * - ff, -40 C, 1.32 V
-     - 35.2 ns
-     - 0.866, a miss
-     - 460.5 uA
-     - 459.4 uA
-     - 1.002
+     - 35.3 ns
+     - 0.867, a miss
+     - 460.4 uA
+     - 458.0 uA
+     - 1.005
 
-DR1's settling is missed at tt and ss, L3 is met at ss, -40 C, 1.08 V and missed at ff, -40 C, 1.32 V, and L5 is met everywhere but at ss, -40 C, 1.08 V. The sizing script predicted 25.8 ns of settling at tt and 26.8 ns at ss, against the simulated 38.4 and 19.3 ns, ratios of 1.49 and 0.72, which the bench holds within a factor of two. The start-up is sensitive to small changes. One gate's delay more in the ramps' enable, the last change before this run, moved the header current at 30 ns from 0.913 to 0.990 at ss and from 0.919 to 0.866 at ff, -40 C, 1.32 V. At 600 ns both bypasses are open, and BIAS_F - BIAS_P is still 1.96 mV away from its DC value at ss, where the filter's time constant is longest. That is why L5 misses there.
+DR1's settling is missed at tt and ss, L3 is met at ss, -40 C, 1.08 V and missed at ff, -40 C, 1.32 V, and L5 is met everywhere but at ss, -40 C, 1.08 V. The sizing script predicted 25.0 ns of settling at tt and 25.2 ns at ss, against the simulated 39.3 and 19.0 ns, ratios of 1.57 and 0.75, which the bench holds within a factor of two. At 600 ns both bypasses are open, and at ss, where the filter's time constant is longest, BIAS_F - BIAS_P is still -0.66 mV against +0.20 mV at the DC point. That is why L5 misses there, by less than before (1.027 on commit 4c76c77). The start-up is sensitive to small changes. One gate's delay more in the ramps' enable moved the header current at 30 ns from 0.913 to 0.990 at ss and from 0.919 to 0.866 at ff, -40 C, 1.32 V (commit 4c76c77).
 
-With the HBTs at 1:1 the reference has a defined operating point at all 30 points. Its header current is 50.5% to 106.3% of the prediction, and node A stays between 0.480 and 0.758 V. The slopes are -2338 to -2657 ppm/K, 1524 to 1843 ppm/K steeper than the asked one, and the current moves by -25.3% to +18.6% from its 27 C value. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. The DC point of the fault is delicate to find. On commit b3ff40c ngspice found none at fs, -40 C, 1.08 V, which the bench then listed as a miss, and the law decks run with a raised iteration limit and 100 GOhm from every node to ground for it. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
+With the HBTs at 1:1 the reference has a defined operating point at all 30 points (``make iref-fault`` on commit 2584fe1). Its header current is 50.6% to 106.0% of the prediction, and node A stays between 0.480 and 0.758 V. The slopes are -2363 to -2620 ppm/K, 1549 to 1806 ppm/K steeper than the asked one, and the current moves by -25.0% to +18.8% from its 27 C value. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. The DC point of the fault is delicate to find. On commit b3ff40c ngspice found none at fs, -40 C, 1.08 V, which the bench then listed as a miss, and the law decks run with a raised iteration limit and 100 GOhm from every node to ground for it. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
 
 Special cases
 ~~~~~~~~~~~~~
 
-A supply that ramps slowly with EN tied to it does not leave the filter right. ``make iref-start`` runs three such points (``start_ramp_*.sp``): VDD, EN and the stand-in VR rise from 0 in 10 us at -40 C, and the run ends 5 us later. On commit 7d95349 the header current at 15 us was 0.536, 0.814 and 0.976 of its DC value at ss, tt and ff, with BIAS_F 41.6, 15.6 and 2.5 mV above BIAS_P, all three listed misses. The release ramps run while the supply is still low. In one-off runs with VR held at its final value instead (not committed) the wide bypass opened at VDD = 0.70, 0.62 and 0.52 V. In those runs an offset of -8.3, 0 or +8.3 mV in series with the opamp's B input left node A at 0.759 to 0.778 V each time, so the weak start brought the core out of its false state, as the second review's case 2 asks. The filter recovers only through FILTER_R, over its time constant of a few microseconds at tt and tens at ss. The release needs a condition on the supply, which the design does not have yet.
+A supply that ramps slowly with EN tied to it does not leave the filter right. ``make iref-start`` runs three such points (``start_ramp_*.sp``): VDD, EN and the stand-in VR rise from 0 in 10 us at -40 C, and the run ends 5 us later. On commit 2584fe1 the header current at 15 us was 0.807, 0.904 and 0.985 of its DC value at ss, tt and ff, with BIAS_F 15.3, 7.9 and 1.8 mV above BIAS_P, all three listed misses. With the MOS filter resistor (commit 7d95349) they were 0.536, 0.814 and 0.976. The release ramps run while the supply is still low. In one-off runs with VR held at its final value instead (not committed) the wide bypass opened at VDD = 0.70, 0.62 and 0.52 V. In those runs an offset of -8.3, 0 or +8.3 mV in series with the opamp's B input left node A at 0.759 to 0.778 V each time, so the weak start brought the core out of its false state, as the second review's case 2 asks. The filter recovers only through FILTER_R, whose time constant at -40 C is now about 3.5 us at tt and 4.5 us at ss, down from several microseconds and tens of microseconds with the MOS resistor. Five microseconds after the ramp is not enough for it at ss. The release needs a condition on the supply or a shorter path, which the design does not have yet.

@@ -60,10 +60,10 @@ Window of the drift and push runs
 
 Design review DR5 asks for 35 ns runs whose window starts five loop time constants after the kick. The sizing script now puts the reference loop's slow pole at 24 to 27 ns (``doc/sizing.rst``), so five of them are 136 ns, and a 35 ns run cannot hold such a window. Because each run starts from the held DC point, the loop hardly moves. ``make drift-window`` runs the drift bench's two runs stretched to 150 ns at FF, 125 C, 1.32 V and SS, -40 C, 1.08 V, and compares the drift in the window of a 12 ns run (6 to 12 ns) and in the bench's window with the drift from 120 to 150 ns. On commit 78d7bc2 both errors were 0.002% or less at both points, against DR5's 0.2%. The rule of five time constants is still not met and is listed as ``miss:drift_window:five_time_constants``.
 
-Results of the first sign-off run
----------------------------------
+Results of the sign-off run
+---------------------------
 
-These figures come from ``signoff run signoff/texring.toml`` on commit 9b46970, on the schematic, with 20 mismatch samples for the frequency and duty rows and 10 for drift.
+These figures come from ``signoff run signoff/texring.toml --only spec`` on commit 2584fe1, on the schematic, with 20 mismatch samples for the frequency and duty rows and 10 for drift. That commit has the reference's repaired filter (design review L6 and R3.1).
 
 .. list-table::
    :header-rows: 1
@@ -74,46 +74,46 @@ These figures come from ``signoff run signoff/texring.toml`` on commit 9b46970, 
      - Where
    * - frequency
      - 0.9 to 1.1 GHz
-     - 0.8886 GHz, a miss
+     - 0.8948 GHz, a miss
      - tt, 1.08 V
    * - frequency under mismatch
      - 0.9 to 1.1 GHz
-     - 0.8837 GHz, 4 of 20 samples below 0.9 GHz
+     - 0.8915 GHz, 3 of 20 samples below 0.9 GHz
      - tt, 1.2 V
    * - drift
      - at most 4%
-     - 2.32%
-     - fs, 125 C, 1.08 V
+     - 1.90%
+     - ff, 125 C, 1.08 V
    * - drift under mismatch
      - at most 4%
-     - 2.17%
+     - 2.28%
      - tt, 125 C, 1.2 V
    * - pushing
      - at most 3% per 100 mV
-     - 3.33%, a miss (the next worst is 1.56%)
+     - 2.065%
      - ss, -40 C, 1.08 V
    * - current
      - at most 1.2 mA
-     - 1.499 mA, a miss (the next worst is 0.976 mA at ff, 125 C, 1.32 V)
+     - 1.506 mA, a miss (the next worst is 0.979 mA at ff, 125 C, 1.32 V)
      - fs, -40 C, 1.08 V
    * - start-up
      - at most 20 ns
-     - 14.48 ns
+     - 13.16 ns
      - ss, -40 C, 1.08 V
    * - duty
      - 45 to 55%
-     - 35.43% and 44.77%, misses, and 55.22% at most
+     - 35.36%, 44.65% and 55.18%, misses
      - fs, -40 C and 125 C, 1.08 V, and sf, -40 C, 1.32 V
    * - duty under mismatch
      - 45 to 55%
-     - 55.79% in one sample, a miss
+     - 44.24%, 44.74% and 44.75% in three samples, misses
      - tt, 1.2 V
    * - shutdown current (stretch)
      - at most 1 uA
-     - 1.74 uA, a miss
+     - 1.72 uA, a miss
      - ff, 125 C, 1.32 V
 
-The frequency misses come from the centre of L7, which the reference's repair (issue 3c) moves. The pushing miss at SS, -40 C is L6's filter resistor. The current and duty misses at FS, -40 C, 1.08 V come from the reference's start-up. There BIAS_P fell to 0.47 V after the kick and was still rising at 50 ns, the ring ran at 1.55 GHz in the window, and the VDD current peaked at 1.67 mA near 30 ns. The same point started from its DC point (the drift bench) runs normally. ``signoff/pending`` lists each miss with its figure.
+The first sign-off run, on commit 9b46970 with the MOS filter resistor, gave 3.33% per 100 mV of pushing at SS, -40 C, 1.08 V, a miss, and 2.32% of drift at FS, 125 C, 1.08 V. The repair brought the pushing inside the row and moved no other row by much. The frequency misses come from the centre of L7, which is still to be moved. The current and duty misses at FS, -40 C, 1.08 V come from the reference's start-up. There BIAS_P fell to 0.47 V after the kick and was still rising at 50 ns on commit 9b46970, the ring ran at 1.55 GHz in the window, and the VDD current peaked at 1.67 mA near 30 ns. The same point started from its DC point (the drift bench) runs normally. ``signoff/pending`` lists each miss with its figure.
 
 The HBT 1:1 fault
 -----------------

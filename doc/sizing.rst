@@ -29,9 +29,9 @@ The runs come from ngspice decks in ``benches/sizing/``. Each deck runs one thre
      - frequency and VR at 400 uA (and at 360 and 440 uA at 27 C), header current, Vdsat and diode Vsg at each supply, Vgs and Vdsat of the mirror's units
    * - ``filter.sp``
      - the reference of ``cells/iref.spice`` with EN high, its headers into a fixed VR of 0.76 V, and beside it the same headers with their gate on a quiet source at the voltage of BIAS_F, TT, 27 C, 1.2 V
-     - resistance of the pseudo-resistor FILTER_R, capacitance of the four filter MIM units and of the header gates, the headers' gm, and at 1 MHz the noise voltage on BIAS_P and the quiet headers' current noise
+     - capacitance of the four filter MIM units and of the header gates, the headers' gm, and at 1 MHz the noise voltage on BIAS_P and the quiet headers' current noise
    * - ``iref_tt.sp``, ``iref_ss.sp``, ``iref_ff.sp``
-     - single devices of the reference at its corner's temperature and supply (tt, 27 C, 1.2 V; ss, -40 C, 1.08 V with wcs capacitors; ff, 125 C, 1.32 V with bcs capacitors), at the currents the script derives
+     - single devices of the reference at its corner's temperature and supply (tt, 27 C, 1.2 V; ss, -40 C, 1.08 V with wcs capacitors and resistors; ff, 125 C, 1.32 V with bcs ones), at the currents the script derives
      - the figures of the start-up section below
 
 The stand-in ring has five inverters on one shared rail VR. Each inverter is a PMOS of N fingers from VR, with its body on VR, and an NMOS of N fingers to VSS. It starts from ``.ic`` on the ring nodes without ``uic``, so the DC point sets VR and the gate lines before the nodes are released.
@@ -175,21 +175,21 @@ BIAS_F sat 0.33 mV below BIAS_P over the window. The probe of the same chain tha
 The filter and the header current noise
 ---------------------------------------
 
-BIAS_P reaches the header gates on BIAS_F through a low-pass filter, the pseudo-resistor FILTER_R, a PMOS of 0.15/2 um with its gate on VSS, and four MIM units from BIAS_F to VDD. The header gates hang on BIAS_F as well and hold most of its capacitance. Design review DR6 asks the filter to keep the reference's noise out of the header current at 1 MHz, where it would otherwise set the ring's phase noise. The script predicts how far the filter does so, as the ratio of the header current noise at 1 MHz with the filter to the same noise with BIAS_F tied to BIAS_P.
+BIAS_P reaches the header gates on BIAS_F through a low-pass filter, the resistor FILTER_R, a string of rhigh units of 0.5 by 20 um, and four MIM units from BIAS_F to VDD. The header gates hang on BIAS_F as well and hold most of its capacitance. Design review DR6 asks the filter to keep the reference's noise out of the header current at 1 MHz, where it would otherwise set the ring's phase noise. The script predicts how far the filter does so, as the ratio of the header current noise at 1 MHz with the filter to the same noise with BIAS_F tied to BIAS_P.
 
 The calculation has three parts.
 
-1. The filter's corner is f_c = 1 / (2 pi R C). R is the small-signal resistance of FILTER_R at its DC point (1 / gds) and C is the four MIM units plus the gate capacitance Cgg of the five headers. At 1 MHz the filter passes the fraction ``|H|^2 = 1 / (1 + (f / f_c)^2)`` of the noise power on BIAS_P.
+1. The filter's corner is f_c = 1 / (2 pi R C). R is FILTER_R at TT, 27 C, as the start-up section below sizes it, and C is the four MIM units plus the gate capacitance Cgg of the five headers. At 1 MHz the filter passes the fraction ``|H|^2 = 1 / (1 + (f / f_c)^2)`` of the noise power on BIAS_P.
 2. The headers' own channel noise i_h passes either way, since it arises after the filter.
-3. The noise voltage v_p that the reference and its branch put on BIAS_P reaches the header current through the summed gm of the headers. With BIAS_F tied it arrives whole, and through the filter only the fraction ``|H|``. The pseudo-resistor adds its own thermal noise 4kTR through the same low pass.
+3. The noise voltage v_p that the reference and its branch put on BIAS_P reaches the header current through the summed gm of the headers. With BIAS_F tied it arrives whole, and through the filter only the fraction ``|H|``. The resistor adds its own thermal noise 4kTR through the same low pass.
 
 So the header current noise is sqrt(i_h^2 + gm^2 v_p^2) with BIAS_F tied and ``sqrt(i_h^2 + gm^2 |H|^2 (v_p^2 + 4kTR))`` with the filter. The inputs come from ``benches/sizing/filter.sp``. Its noise on BIAS_P is measured on the reference itself, so the prediction tests the filter and the headers' own floor, not the reference's noise.
 
 ``make branch-noise`` runs the sizing, then the bench of the same circuit, ``benches/branch/noise.sp``, as it is and with BIAS_F tied to BIAS_P (``noise_unfiltered.sp``, on a copy of ``cells/iref.spice`` that the Makefile writes with a short in place of FILTER_R). Each deck takes the header current's noise from an ngspice ``.noise`` run at 1 MHz on the DC point with EN high, at TT, 27 C, 1.2 V and a fixed VR of 0.76 V. The checker ``checks/branch.tcl`` prints both densities and their ratio beside the script's, and holds the script within 20% of the simulated ratio. It fails when a run cannot be read, when the bypass switches are closed at the DC point, because the run would then measure no filter, and when BIAS_F and BIAS_P differ in the tied run. The whole target took 36 s of wall time on commit e95e340, most of it in ``make size``.
 
-We first drew FILTER_R as a PMOS of 0.15/20 um. The benches then showed an error at DC. The pseudo-resistor carries the gate current of the headers, 0.89 nA at TT, and ``make branch-noise`` on commit e95e340 found BIAS_F 3.40 mV above BIAS_P and the header current 3.83% low. The law bench of the reference (``doc/iref.rst``) found the same offset at up to 19.5 mV over the corners, where it bent the header current's temperature law away from the core's. The error is the gate current times R, and at a given corner frequency R falls only as the capacitance grows, so we shortened FILTER_R to 0.15/2 um, which keeps the corner under 100 kHz at every corner (the start-up section below gives it at tt, ss and ff). The price is noise. The pseudo-resistor's own noise through the filter grows as R falls, and it now sets the floor.
+We first drew FILTER_R as a PMOS of 0.15/20 um with its gate on VSS. It carries the gate current of the headers, 0.89 nA at TT, and ``make branch-noise`` on commit e95e340 found BIAS_F 3.40 mV above BIAS_P and the header current 3.83% low. The law bench of the reference found the same offset at up to 19.5 mV over the corners. A PMOS of 0.15/2 um held the error to 2.3 mV, but its resistance followed the supply through BIAS_P, and at SS, -40 C, 1.08 V it was in weak inversion. Its error then moved by 0.69 mV on the push bench's 60 mV step, and the chain pushed 3.40% per 100 mV there (design review L6, ``doc/chain.rst``). A poly resistor has no such dependence. The error is the gate current times R, and R is bounded from below by the corner, so the script takes the fewest rhigh units that keep the corner at or below 100 kHz at every corner, and prints the error beside its 1 mV limit.
 
-These figures come from ``make size`` and ``make branch-noise`` on commit b3ff40c, with FILTER_R at 0.15/2 um.
+These figures come from ``make size`` and ``make branch-noise`` on commit 2584fe1, with six rhigh units in FILTER_R.
 
 .. list-table::
    :header-rows: 1
@@ -197,41 +197,41 @@ These figures come from ``make size`` and ``make branch-noise`` on commit b3ff40
    * - Figure
      - Sizing script (``make size``)
      - Simulation (``make branch-noise``)
-   * - pseudo-resistor R
-     - 0.39 MOhm
+   * - filter resistor R at TT, 27 C
+     - 0.390 MOhm
      -
    * - capacitance on BIAS_F
      - 7.16 pF, 0.61 pF of MIM and 6.56 pF of header gates
      -
    * - filter corner
-     - 57.35 kHz
+     - 56.90 kHz
      -
    * - headers' own noise
      - 10.87 pA/rtHz
      -
    * - noise from BIAS_P, whole and through the filter
-     - 171.85 and 9.84 pA/rtHz
+     - 171.85 and 9.76 pA/rtHz
      -
-   * - noise of the pseudo-resistor through the filter
-     - 20.31 pA/rtHz
+   * - noise of the resistor through the filter
+     - 20.23 pA/rtHz
      -
    * - header current noise with BIAS_F tied
      - 172.19 pA/rtHz
      - 172.77 pA/rtHz, 4.44e-7 /rtHz of the 389.0 uA
    * - header current noise with the filter
-     - 25.05 pA/rtHz
-     - 28.41 pA/rtHz, 7.33e-8 /rtHz of the 387.4 uA
+     - 24.95 pA/rtHz
+     - 22.53 pA/rtHz, 5.81e-8 /rtHz of the 387.4 uA
    * - ratio with the filter over BIAS_F tied
-     - 0.1455 (-16.7 dB)
-     - 0.1645 (-15.7 dB)
+     - 0.1449 (-16.8 dB)
+     - 0.1304 (-17.7 dB)
 
-The script's ratio is 11.6% below the simulated one, inside the checker's 20%. With the filter the pseudo-resistor's noise is the largest part, then the headers' own noise and what is left of the reference's. In the same run BIAS_F sat 0.3 mV above BIAS_P, and the header current was 0.41% below its value with BIAS_F tied.
+The script's ratio is 11.1% above the simulated one, inside the checker's 20%. With the filter the resistor's noise is the largest part, then the headers' own noise and what is left of the reference's. With the MOS resistor of 0.15/2 um (commit b3ff40c) the simulated ratio was 0.1645. In the same run BIAS_F sat 0.3 mV above BIAS_P, and the header current was 0.42% below its value with BIAS_F tied.
 
 
 Start-up figures
 ~~~~~~~~~~~~~~~~
 
-These figures come from ``make test-sizing`` on commit 26b050c, which ran ``make size`` from an empty ``build/sizing/``, except the four loop rows, which come from ``make size`` and ``make iref-loop`` on commit 111fa23. The header current predicted at TT is 77.6 uA a header, 388.2 uA for five.
+These figures come from ``make size`` on commit 2584fe1, except the simulated loop time constant, which comes from ``make iref-loop`` on commit 111fa23. The header current predicted at TT is 77.6 uA a header, 388.2 uA for five.
 
 .. list-table::
    :header-rows: 1
@@ -247,13 +247,13 @@ These figures come from ``make test-sizing`` on commit 26b050c, which ran ``make
      -
      -
    * - kick current, BIAS_F at VDD and at its operating point
-     - 401 and 365 uA
-     - 231 and 204 uA
+     - 458 and 432 uA
+     - 267 and 247 uA
      -
      -
    * - kick time
-     - 5.57 ns
-     - 10.52 ns
+     - 4.79 ns
+     - 8.89 ns
      -
      - 10 ns (DR1)
    * - BIAS_P time constant after the kick
@@ -267,8 +267,8 @@ These figures come from ``make test-sizing`` on commit 26b050c, which ran ``make
      -
      -
    * - BIAS_P within 5 mV of its final value
-     - 25.79 ns after EN
-     - 26.83 ns after EN
+     - 25.01 ns after EN
+     - 25.20 ns after EN
      -
      - 10 ns (DR1)
    * - loop crossover and time constant without node A
@@ -291,16 +291,21 @@ These figures come from ``make test-sizing`` on commit 26b050c, which ran ``make
      - 25.52 ns
      - 22.74 ns
      - script within 30%
-   * - filter resistance and capacitance on BIAS_F
-     - 3.76 MOhm, 7.80 pF
-     - 35.86 MOhm, 7.92 pF
-     - 2.48 MOhm, 7.57 pF
+   * - filter resistance (six rhigh units) and capacitance on BIAS_F
+     - 390.5 kOhm, 7.80 pF
+     - 567.4 kOhm, 7.92 pF
+     - 233.1 kOhm, 7.57 pF
      -
    * - filter corner
-     - 5.42 kHz
-     - 0.56 kHz
-     - 8.49 kHz
+     - 52.27 kHz
+     - 35.41 kHz
+     - 90.12 kHz
      - at most 100 kHz
+   * - gate current on BIAS_F and BIAS_F - BIAS_P
+     - 0.923 nA, +0.360 mV
+     - 0.387 nA, +0.220 mV
+     - 2.118 nA, +0.494 mV
+     - 1 mV
    * - charge the wide bypass leaves on BIAS_F (NMOS, PMOS)
      - -4.68 fC (-29.05, +24.38)
      - -5.73 fC (-26.20, +20.47)
@@ -317,7 +322,7 @@ These figures come from ``make test-sizing`` on commit 26b050c, which ran ``make
      - 72.7 and 145.5 ns after EN
      - after 50 ns at ff
 
-The kick at ss just misses its budget, and BIAS_P settles well past DR1's limit at both corners, mostly in the tail of the time constant after the kick. The slowest loop, at ff, puts the earliest start of the drift and push windows five time constants, 136.1 ns, after the kick, so the 35 ns transients of DR5 end long before the loop has settled. The filter corner and the bypass release meet their limits. The bypass figure at ss, however, rests on the NMOS and PMOS charges cancelling down to about a fifth of either, and the NMOS charge alone would move the header current by about 4%. The simulated figures of the same reference belong to the reference benches (``benches/iref/``), which read ``predictions.txt``.
+The kick meets its budget at both corners, and BIAS_P settles well past DR1's limit at both corners, mostly in the tail of the time constant after the kick. The slowest loop, at ff, puts the earliest start of the drift and push windows five time constants, 136.1 ns, after the kick, so the 35 ns transients of DR5 end long before the loop has settled. The filter corner, its DC error and the bypass release meet their limits. The ff corner sets the filter at six units, since 1 / (2 pi 100 kHz 7.57 pF) is 210 kOhm and one unit is 38.9 kOhm there. The chain push bench measured +0.494 mV at the same point, ff, 125 C, 1.32 V, and holds the script within 25% of it (``doc/chain.rst``). The bypass figure at ss, however, rests on the NMOS and PMOS charges cancelling down to about a fifth of either, and the NMOS charge alone would move the header current by about 4%. The simulated figures of the same reference belong to the reference benches (``benches/iref/``), which read ``predictions.txt``.
 
 Settling of the reference loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
