@@ -1,8 +1,8 @@
 * iref: written by design/ringosc/schematics.tcl from params.tcl
 .subckt iref VDD VSS EN BIAS_P BIAS_F
-XCORE_A A PCORE VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=4
-XCORE_B B PCORE VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=4
-XCOPY NCOPY PCORE VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=8
+XCORE_A A PCORE VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=4
+XCORE_B B PCORE VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=4
+XCOPY NCOPY PCORE VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=8
 XNPN A B2 VSS iref_npn
 XR1 B B2 VSS iref_r1
 XR2 A B VSS iref_r2
@@ -17,8 +17,8 @@ XCA7 A VSS cap_cmim w=10.0u l=10.0u
 XPAIR VSS TAIL A B PCORE DB iref_pair
 XLOAD_A PCORE DB VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=2
 XLOAD_B DB DB VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=2
-XTAIL TAIL NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=1
-XTAIL_BOOST TAIL NMIR TAIL_SWITCH VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=3
+XTAIL TAIL NMIR VSS VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=1
+XTAIL_BOOST TAIL NMIR TAIL_SWITCH VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=3
 XTAIL_SWITCH TAIL_SWITCH BOOST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMIRROR VSS NCOPY NMIR BIAS_P core_nmirror
 XEN_N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -45,15 +45,15 @@ XPRESET_Q SENSE_Q EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XSTORE_Q VSS SENSE_Q VSS VSS sg13_lv_nmos w=2.0u l=2.0u ng=1 m=1
 XNUDGE_PCORE PCORE SENSE_Q NUDGE VSS sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
 XNUDGE_ENABLE NUDGE EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XKICK_SENSE KICK_SENSE BIAS_F VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=1
-XKICK_REFERENCE KICK_SENSE NMIR VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1 m=1
+XKICK_SENSE KICK_SENSE BIAS_F VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=1
+XKICK_REFERENCE KICK_SENSE NMIR VSS VSS sg13_lv_nmos w=1.25u l=1.0u ng=1 m=1
 XKICK_CLEAR KICK_SENSE ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_NA KICK KICK_SENSE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_NB KICK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_PA KICK_S KICK_SENSE VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XKICK_PB KICK ENB KICK_S VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XKICK BIAS_F KICK KICK_SOURCE VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
-XKICK_SOURCE_N KICK_SOURCE KICK VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+XKICK BIAS_F KICK KICK_SOURCE VSS sg13_lv_nmos w=3.0u l=0.13u ng=1 m=1
+XKICK_SOURCE_N KICK_SOURCE KICK VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=1 m=1
 XKICK_SOURCE_P KICK_SOURCE KICK VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XCHARGE_NA CHARGEB EN CHARGE_S VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XCHARGE_NB CHARGE_S STRONGB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -101,9 +101,7 @@ XNARROW_SWITCH_P BIAS_F NARROWB BIAS_P BIAS_P sg13_lv_pmos w=1.0u l=0.13u ng=1 m
 XFILTER_R_1 BIAS_P FILTER_R_1 VSS rhigh w=0.5u l=20.0u b=0
 XFILTER_R_2 FILTER_R_1 FILTER_R_2 VSS rhigh w=0.5u l=20.0u b=0
 XFILTER_R_3 FILTER_R_2 FILTER_R_3 VSS rhigh w=0.5u l=20.0u b=0
-XFILTER_R_4 FILTER_R_3 FILTER_R_4 VSS rhigh w=0.5u l=20.0u b=0
-XFILTER_R_5 FILTER_R_4 FILTER_R_5 VSS rhigh w=0.5u l=20.0u b=0
-XFILTER_R_6 FILTER_R_5 BIAS_F VSS rhigh w=0.5u l=20.0u b=0
+XFILTER_R_4 FILTER_R_3 BIAS_F VSS rhigh w=0.5u l=20.0u b=0
 XCF1 BIAS_F VDD cap_cmim w=10.0u l=10.0u
 XCF2 BIAS_F VDD cap_cmim w=10.0u l=10.0u
 XCF3 BIAS_F VDD cap_cmim w=10.0u l=10.0u

@@ -6,6 +6,5 @@ XR1_3 R1_2 R1_3 VSS rppd w=1.0u l=11.6u b=0
 XR1_4 R1_3 R1_4 VSS rppd w=1.0u l=11.6u b=0
 XR1_5 R1_4 R1_5 VSS rppd w=1.0u l=11.6u b=0
 XR1_6 R1_5 R1_6 VSS rppd w=1.0u l=11.6u b=0
-XR1_7 R1_6 R1_7 VSS rppd w=1.0u l=11.6u b=0
-XR1_8 R1_7 B2 VSS rppd w=1.0u l=11.6u b=0
+XR1_7 R1_6 B2 VSS rppd w=1.0u l=11.6u b=0
 .ends iref_r1

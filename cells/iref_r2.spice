@@ -26,10 +26,7 @@ XR2A_23 R2A_22 R2A_23 VSS rppd w=1.0u l=11.6u b=0
 XR2A_24 R2A_23 R2A_24 VSS rppd w=1.0u l=11.6u b=0
 XR2A_25 R2A_24 R2A_25 VSS rppd w=1.0u l=11.6u b=0
 XR2A_26 R2A_25 R2A_26 VSS rppd w=1.0u l=11.6u b=0
-XR2A_27 R2A_26 R2A_27 VSS rppd w=1.0u l=11.6u b=0
-XR2A_28 R2A_27 R2A_28 VSS rppd w=1.0u l=11.6u b=0
-XR2A_29 R2A_28 R2A_29 VSS rppd w=1.0u l=11.6u b=0
-XR2A_30 R2A_29 VSS VSS rppd w=1.0u l=11.6u b=0
+XR2A_27 R2A_26 VSS VSS rppd w=1.0u l=11.6u b=0
 XR2B_1 B R2B_1 VSS rppd w=1.0u l=11.6u b=0
 XR2B_2 R2B_1 R2B_2 VSS rppd w=1.0u l=11.6u b=0
 XR2B_3 R2B_2 R2B_3 VSS rppd w=1.0u l=11.6u b=0
@@ -56,8 +53,5 @@ XR2B_23 R2B_22 R2B_23 VSS rppd w=1.0u l=11.6u b=0
 XR2B_24 R2B_23 R2B_24 VSS rppd w=1.0u l=11.6u b=0
 XR2B_25 R2B_24 R2B_25 VSS rppd w=1.0u l=11.6u b=0
 XR2B_26 R2B_25 R2B_26 VSS rppd w=1.0u l=11.6u b=0
-XR2B_27 R2B_26 R2B_27 VSS rppd w=1.0u l=11.6u b=0
-XR2B_28 R2B_27 R2B_28 VSS rppd w=1.0u l=11.6u b=0
-XR2B_29 R2B_28 R2B_29 VSS rppd w=1.0u l=11.6u b=0
-XR2B_30 R2B_29 VSS VSS rppd w=1.0u l=11.6u b=0
+XR2B_27 R2B_26 VSS VSS rppd w=1.0u l=11.6u b=0
 .ends iref_r2

@@ -25,25 +25,25 @@ foreach written [lsort [glob -directory $work *.spice]] {
     } -result 1
 }
 
-test hdr-mirror-sizes {a header is 8 units of two 7.5 um fingers} -body {
-    regexp -line {^XHEADER1 VR1 BIAS_F VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=16$} \
+test hdr-mirror-sizes {a header is 8 units of two 12 um fingers} -body {
+    regexp -line {^XHEADER1 VR1 BIAS_F VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=16$} \
         [slurp [file join $work hdr_mirror.spice]]
 } -result 1
 
 test hdr-mirror-diode {the BIAS_P diode is 10 units, and no port follows BIAS_F but the headers} -body {
     set text [slurp [file join $work hdr_mirror.spice]]
     list [regexp -line {^\.subckt hdr_mirror VDD BIAS_P BIAS_F VR1 VR2 VR3 VR4 VR5$} $text] \
-        [regexp -line {^XDIODE BIAS_P BIAS_P VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=20$} $text] \
+        [regexp -line {^XDIODE BIAS_P BIAS_P VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=20$} $text] \
         [regexp -all -line {^X} $text]
 } -result {1 1 6}
 
 test core-nmirror-cascode {each cascode sits on the device under it with as many units} -body {
     set text [slurp [file join $work core_nmirror.spice]]
     list [regexp -line {^\.subckt core_nmirror VSS NCOPY NMIR BIAS_P$} $text] \
-        [regexp -line {^XREFERENCE NMIR NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=2$} $text] \
-        [regexp -line {^XCASCODE_IN NCOPY NCOPY NMIR VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=2$} $text] \
-        [regexp -line {^XOUTPUT NOUT NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=10$} $text] \
-        [regexp -line {^XCASCODE_OUT BIAS_P NCOPY NOUT VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=10$} $text] \
+        [regexp -line {^XREFERENCE NMIR NMIR VSS VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=2$} $text] \
+        [regexp -line {^XCASCODE_IN NCOPY NCOPY NMIR VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=2$} $text] \
+        [regexp -line {^XOUTPUT NOUT NMIR VSS VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=10$} $text] \
+        [regexp -line {^XCASCODE_OUT BIAS_P NCOPY NOUT VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=10$} $text] \
         [regexp -all -line {^X} $text]
 } -result {1 1 1 1 1 4}
 

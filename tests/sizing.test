@@ -187,11 +187,15 @@ test stage-outside-rails {a centre frequency beyond the rails swept fails} -body
 } -returnCodes error -match glob -result "*charge.txt, the rail for 1.0 GHz: 1 lies outside 0.12 to 0.19"
 
 # The ring files hold f ~ I^0.8 at every corner and 0.95 GHz at 400 uA at
-# TT, so 1.0 GHz needs 400 uA x (1 / 0.95)^(1 / 0.8) = 426.49 uA
+# TT, so 1.0 GHz needs 400 uA x (1 / 0.95)^(1 / 0.8) = 426.49 uA, and
+# 1.03 GHz with the wiring allowance 400 uA x (1.03 / 0.95)^1.25 = 442.54 uA,
+# a branch of 11.064 uA
 test header-current {} -body {
     set current [sizing::current $nominal $spec]
-    list [within [dict get $current alpha] 0.8 0.0001] [within [dict get $current current] 426.49e-6 0.001]
-} -result {1 1}
+    list [within [dict get $current alpha] 0.8 0.0001] [within [dict get $current current] 426.49e-6 0.001] \
+        [within [dict get $current target] 1.03 1e-9] [within [dict get $current target_current] 442.54e-6 0.001] \
+        [within [dict get $current branch] 11.064e-6 0.001]
+} -result {1 1 1 1 1}
 
 # TT moves by -4% and +6% from -40 to 125 C: 0.10 / 165 K = +606.1 ppm/K,
 # and the current must fall by 606.1 / 0.8 = 757.6 ppm/K
@@ -204,28 +208,45 @@ test temperature-law {} -body {
 # and 125 C, and rppd 2990, 3000 and 3050 ohm, 10 uA at 27 C and -757.6 ppm/K
 # need R1 = 23.47 kOhm and R2 = 89.22 kOhm (7.82 and 29.74 units, worked
 # with a separate Newton solve of the same two equations). Of 7 or 8 and
-# 29 or 30 units, 8 and 30 give -772.6 ppm/K at 9.876 uA.
+# 29 or 30 units, 8 and 30 give -772.6 ppm/K at 9.876 uA, which at
+# alpha 0.8 puts the frequency 0.98763^0.8 - 1 = -0.99% off.
 test reference-mix {} -body {
-    set mix [sizing::mix $nominal $spec -757.58e-6]
+    set mix [sizing::mix $nominal $spec -757.58e-6 10e-6 0.8]
     list [within [dict get $mix r1] 23467 0.002] [within [dict get $mix r2] 89225 0.002] \
         [dict get $mix r1_units] [dict get $mix r2_units] \
-        [within [dict get $mix slope] -772.57e-6 0.002] [within [dict get $mix branch] 9.8763e-6 0.002]
-} -result {1 1 8 30 1 1}
+        [within [dict get $mix slope] -772.57e-6 0.002] [within [dict get $mix branch] 9.8763e-6 0.002] \
+        [within [dict get $mix frequency_error] -0.0099 0.01]
+} -result {1 1 8 30 1 1 1}
 
-# At -650 ppm/K the exact counts are 7.23 and 30.58 units. Of the four
-# pairs, 7 and 30 give -634.0 ppm/K, nearest the target, and 8 and 30 the
-# farthest (-772.6).
-test reference-units-nearest-first {} -body {
-    set mix [sizing::mix $nominal $spec -650e-6]
-    list [dict get $mix r1_units] [dict get $mix r2_units]
-} -result {7 30}
+# At -650 ppm/K the exact counts are 7.23 and 30.58 units. 7 and 30 give
+# -634.0 ppm/K at 10.235 uA (score 1.87 / 2 = 0.94), 7 and 31 -602.4 ppm/K
+# at 9.987 uA (score 47.6 / 50 = 0.95): the slope decides against the
+# nearer current.
+test reference-units-slope-decides {} -body {
+    set mix [sizing::mix $nominal $spec -650e-6 10e-6 0.8]
+    list [dict get $mix r1_units] [dict get $mix r2_units] [within [dict get $mix score] 0.937 0.002]
+} -result {7 30 1}
 
-# At -700 ppm/K the exact counts are 7.49 and 30.18, which round to 7 and
-# 30 (-634.0 ppm/K), but 8 and 31 (-742.9 ppm/K) come nearer
-test reference-units-nearest-last {} -body {
-    set mix [sizing::mix $nominal $spec -700e-6]
-    list [dict get $mix r1_units] [dict get $mix r2_units] [within [dict get $mix slope] -742.9e-6 0.002]
-} -result {8 31 1}
+# At -700 ppm/K the exact counts are 7.49 and 30.18. 8 and 31 come nearest
+# the slope (-742.9 ppm/K, score 0.86) but 9.630 uA puts the frequency
+# 2.97% low (score 1.49), so 7 and 30 (-634.0 ppm/K, score 1.32) win: the
+# current decides against the nearer slope.
+test reference-units-current-decides {} -body {
+    set mix [sizing::mix $nominal $spec -700e-6 10e-6 0.8]
+    list [dict get $mix r1_units] [dict get $mix r2_units] [within [dict get $mix slope] -633.98e-6 0.002]
+} -result {7 30 1}
+
+# Asked for 11 uA at -757.58 ppm/K, the counts fall to 7.11 and 27.04, and
+# 7 and 27 give 11.087 uA and -732.0 ppm/K
+test reference-units-follow-current {} -body {
+    set mix [sizing::mix $nominal $spec -757.58e-6 11e-6 0.8]
+    list [dict get $mix r1_units] [dict get $mix r2_units] [within [dict get $mix branch] 11.087e-6 0.002] \
+        [within [dict get $mix asked] 11e-6 1e-9]
+} -result {7 27 1 1}
+
+test centre-verdict-just-past {a rounding 2.01% off the target in either sense is outside} -body {
+    lmap error {0.0199 0.0201 -0.0199 -0.0201} {sizing::centre_verdict [dict create frequency_error $error]}
+} -result {within outside within outside}
 
 test reference-q1-outside {a Q1 current beyond the deck's currents fails} -body {
     sizing::vbe $nominal 27 20e-6
@@ -413,7 +434,7 @@ test filter-missing-figure {} -body {
 
 # Start-up, filter and loop of the reference from the iref files of
 # tests/cases/sizing, with R1 of 8 and R2 of 30 units of 3000 ohm at 27 C
-set case_mix [sizing::mix $nominal $spec -757.58e-6]
+set case_mix [sizing::mix $nominal $spec -757.58e-6 10e-6 0.8]
 
 proc startup_at {folder corner} {
     global spec case_mix
@@ -617,9 +638,9 @@ test run-nominal {the script on tests/cases/sizing writes the derived sizes} -bo
         [regexp {ratio 0.1350 \(-17.4 dB\)} $output] \
         [regexp {ss, -40 C, 1.08 V   0.114 V   plan near 0.1 V} $output] \
         [regexp -line {^set ring5\(fingers\) 7$} $params] \
-        [regexp -line {^set iref_r1\(units\) 8$} $params] \
-        [regexp -line {^set iref_r2\(units\) 30$} $params] \
-        [regexp -line {^set unit\(pmos_long\) \{w 7.5 l 1.5 fingers 2\}$} $params] \
+        [regexp -line {^set iref_r1\(units\) 7$} $params] \
+        [regexp -line {^set iref_r2\(units\) 27$} $params] \
+        [regexp -line {^set unit\(pmos_long\) \{w 12.0 l 1.5 fingers 2\}$} $params] \
         [regexp -line {^set hdr_mirror\(reference\) 10$} $params] \
         [regexp -line {^set core_nmirror\(output\) 5$} $params]
 } -result {0 1 1 1 1 1 1 1 1 1}
@@ -640,18 +661,19 @@ test run-every-key {the written file keeps every key of the hand-written one and
     list $missing [$sizes eval {set unit(nmos_wide)}] [$sizes eval {set core_nmirror(output)}]
 } -cleanup {
     interp delete $sizes
-} -result {{} {w 4.0 l 1.0 fingers 2} 5}
+} -result {{} {w 5.0 l 1.0 fingers 2} 5}
 
-# The law of tests/cases/sizing's rounded mix (reference-mix): 9.8763 uA,
-# so 400 uA x 0.98763 = 395.05 uA of header current, -772.57 ppm/K against
-# the -757.58 ppm/K asked at TT
+# The law of tests/cases/sizing's rounded mix for the 11.064 uA that the
+# wiring allowance asks. Of 7 or 8 and 26 or 27 units, 7 and 27 score
+# 0.51 (the next, 7 and 26, 1.27): 11.087 uA, so 400 uA x 1.1087 = 443.50 uA
+# of header current, -731.97 ppm/K against the -757.58 ppm/K asked at TT
 test run-law {the rounded design's law for the reference's benches} -body {
     set folder [copy_case sizing run_law]
     lassign [run $script --runs $folder --params [file join $folder params.tcl] \
         --law [file join $folder law.txt]] status output
     set law [sizing::read_figures [file join $folder law.txt]]
-    list $status [dict keys $law] [within [dict get $law branch_ua] 9.8763 0.002] \
-        [within [dict get $law header_ua] 395.05 0.002] [within [dict get $law slope_ppm_k] -772.57 0.002] \
+    list $status [dict keys $law] [within [dict get $law branch_ua] 11.087 0.002] \
+        [within [dict get $law header_ua] 443.50 0.002] [within [dict get $law slope_ppm_k] -731.97 0.002] \
         [within [dict get $law target_ppm_k] -757.58 0.001]
 } -result {0 {branch_ua header_ua slope_ppm_k target_ppm_k} 1 1 1 1}
 
@@ -663,11 +685,11 @@ test run-law-not-written {a failed run writes no law} -body {
     list $status [string match "*reference.txt: no such file*" $output] [file exists [file join $folder law.txt]]
 } -result {1 1 0}
 
-test run-header-past {1.51% at 1.5 um writes 10/2 um header fingers} -body {
+test run-header-past {1.51% at 1.5 um writes 16/2 um header fingers} -body {
     set folder [copy_case sizing run_header_past]
     set_figure $folder ring_ss.txt header_ua_ss_-40_1.14_3 [stepped 1.51]
     lassign [sizing_run $folder] status output
-    list $status [regexp -line {^set unit\(pmos_long\) \{w 10.0 l 2.0 fingers 2\}$} [slurp [file join $folder params.tcl]]]
+    list $status [regexp -line {^set unit\(pmos_long\) \{w 16.0 l 2.0 fingers 2\}$} [slurp [file join $folder params.tcl]]]
 } -result {0 1}
 
 test run-missing-file {a missing run file is named and nothing is written} -body {
@@ -712,7 +734,7 @@ test run-stage {the stage include of the ring decks} -body {
     lassign [run $script --runs $nominal --stage $path] status output
     set text [slurp $path]
     list $status [regexp -line {^\.param fingers=7$} $text] \
-        [regexp -line {^\.param header_ratio=5 header_l1=0.5 header_l2=1.0 header_l3=1.5 header_l4=2.0$} $text]
+        [regexp -line {^\.param header_ratio=8 header_l1=0.5 header_l2=1.0 header_l3=1.5 header_l4=2.0$} $text]
 } -result {0 1 1}
 
 test run-startup-missing-figure {a figure of the start-up deck that the run did not print} -body {
@@ -739,20 +761,22 @@ test run-startup-missing-file {} -body {
     list $status [string match "*iref_ff.txt: no such file*" $output]
 } -result {1 1}
 
-# The ring at the rounded 395.05 uA: 1.0390 GHz x 0.98763^0.8 = 1.0287 GHz,
-# and a finger pair at 56.44 uA sits at VR = 0.5 + 56.44 / 220 = 0.7565 V
+# The ring at the rounded 443.50 uA: 1.0390 GHz x 1.1087^0.8 = 1.1284 GHz,
+# and a finger pair at 63.36 uA sits at VR = 0.5 + 63.36 / 220 = 0.7880 V.
+# The smaller R1 and R2 move the loop's time constant, and the window
+# with it, from 136.51 ns to 137.86 ns.
 test run-predictions {the printout and predictions.txt of tests/cases/sizing} -body {
     set folder [copy_case sizing run_predictions]
     lassign [sizing_run $folder] status output
     set predictions [sizing::read_figures [file join $folder predictions.txt]]
-    list $status [within [dict get $predictions header_ua_tt] 79.010 0.002] \
-        [within [dict get $predictions headers_ua_tt] 395.05 0.002] \
-        [within [dict get $predictions ring_ghz_tt] 1.02867 0.002] \
-        [within [dict get $predictions ring_vr_tt] 0.75653 0.001] \
-        [regexp {predicted header current and VR at TT +395.\d uA, VR 0.757 V} $output] \
+    list $status [within [dict get $predictions header_ua_tt] 88.699 0.002] \
+        [within [dict get $predictions headers_ua_tt] 443.50 0.002] \
+        [within [dict get $predictions ring_ghz_tt] 1.1284 0.002] \
+        [within [dict get $predictions ring_vr_tt] 0.7880 0.001] \
+        [regexp {predicted header current and VR at TT +443.\d uA, VR 0.788 V} $output] \
         [within [dict get $predictions settling_ns_tt] 28.447 0.001] \
         [within [dict get $predictions kick_ns_tt] 6.1354 0.001] \
-        [within [dict get $predictions window_ns] 136.513 0.001] \
+        [within [dict get $predictions window_ns] 137.864 0.001] \
         [within [dict get $predictions bypass_ns_ff] 72.0 0.001] \
         [regexp {kick time +6.14 ns   budget 10 ns   within} $output] \
         [regexp {tt  360.0 kOhm, 7.89 pF on BIAS_F   corner 56.03 kHz   limit 100 kHz   within} $output] \
@@ -768,9 +792,9 @@ test run-startup-include {the start-up decks' sizes and currents} -body {
     lassign [run $script --runs $nominal --startup $folder] status output
     set text [slurp [file join $folder iref_ss.inc]]
     list $status [regexp -line {^\.param supply=1.08 rail=0.8400$} $text] [regexp -line {^option temp = -40$} $text] \
-        [regexp -line {^\.param finger_w=7.5 finger_l=1.5$} $text] \
+        [regexp -line {^\.param finger_w=12.0 finger_l=1.5$} $text] \
         [regexp -line {^\.param finger_current=[0-9.e-]+ core_current=[0-9.e-]+$} $text] \
-        [regexp -line {^\.param kick_w=2.0 kick_l=0.13 filter_w=0.5 filter_l=20.0$} $text] \
+        [regexp -line {^\.param kick_w=3.0 kick_l=0.13 filter_w=0.5 filter_l=20.0$} $text] \
         [lsort [glob -tails -directory $folder *.inc]]
 } -result {0 1 1 1 1 1 {iref_ff.inc iref_ss.inc iref_tt.inc}}
 
@@ -875,7 +899,7 @@ test push-include {the decks' sizes from the committed params.tcl} -body {
     lassign [run $checker --include $path] status output
     set text [slurp $path]
     list $status [regexp -line {^\.param fingers=\d+ wp=3.0 wn=1.5$} $text] \
-        [regexp -line {^\.param header_w=7.5 header_l=1.5 diode=20 header=16 bias=100e-6$} $text] \
+        [regexp -line {^\.param header_w=12.0 header_l=1.5 diode=20 header=16 bias=100e-6$} $text] \
         [regexp -line {^set push_supplies = \( 1.08 1.14 1.26 1.32 \)$} $text]
 } -result {0 1 1 1}
 

@@ -4,8 +4,8 @@
 # hdr_mirror unit(pmos_long) and core_nmirror unit(nmos_wide).
 set unit(pmos) {w 2.5 l 0.5 fingers 2}
 set unit(nmos) {w 2.0 l 1.0 fingers 2}
-set unit(pmos_long) {w 7.5 l 1.5 fingers 2}
-set unit(nmos_wide) {w 4.0 l 1.0 fingers 2}
+set unit(pmos_long) {w 12.0 l 1.5 fingers 2}
+set unit(nmos_wide) {w 5.0 l 1.0 fingers 2}
 
 # Stand-in ring: one finger pair of each stage's inverter, and the fingers a stage
 set unit(ring_pmos) {w 3.0 l 0.13 fingers 1}
@@ -45,11 +45,11 @@ set iref_cc(columns) 5
 set unit(rppd) {w 1.0 l 11.6}
 
 # iref_r1: R1 from B to B2
-set iref_r1(units) 8
+set iref_r1(units) 7
 set iref_r1(rows) 1
 
 # iref_r2: the two R2 strings, A and B to VSS
-set iref_r2(units) 30
+set iref_r2(units) 27
 set iref_r2(rows) 2
 
 # iref: the reference's own devices, as w, l and fingers
@@ -58,8 +58,8 @@ set iref(copy_fingers) 8
 set iref(kick_sense_fingers) 1
 set iref(node_a_units) 7
 set iref(filter_units) 4
-set iref(tail) {w 4.0 l 1.0 fingers 1}
-set iref(tail_boost) {w 4.0 l 1.0 fingers 3}
+set iref(tail) {w 5.0 l 1.0 fingers 1}
+set iref(tail_boost) {w 5.0 l 1.0 fingers 3}
 set iref(switch_p) {w 1.0 l 0.13 fingers 1}
 set iref(switch_n) {w 0.5 l 0.13 fingers 1}
 set iref(sense_a) {w 0.5 l 0.5 fingers 1}
@@ -69,15 +69,15 @@ set iref(pull_down) {w 1.0 l 0.5 fingers 1}
 set iref(lift_a) {w 4.0 l 0.5 fingers 1}
 set iref(lift_b) {w 0.5 l 0.5 fingers 1}
 set iref(weak_pull_down) {w 0.15 l 4.0 fingers 1}
-set iref(kick_reference) {w 1.0 l 1.0 fingers 1}
-set iref(kick) {w 2.0 l 0.13 fingers 1}
+set iref(kick_reference) {w 1.25 l 1.0 fingers 1}
+set iref(kick) {w 3.0 l 0.13 fingers 1}
 set iref(ramp_fast) {w 0.15 l 5.0 fingers 1}
 set iref(ramp) {w 0.15 l 20.0 fingers 1}
 set iref(ramp_side) 5.0
 set iref(slow_edge) {w 0.15 l 2.0 fingers 1}
 set iref(bypass) {w 40.0 l 0.13 fingers 1}
 set iref(bypass_narrow) {w 1.0 l 0.13 fingers 1}
-set iref(filter_resistor) {w 0.5 l 20.0 units 6}
+set iref(filter_resistor) {w 0.5 l 20.0 units 4}
 
 # slicer: the VR inverter, the drivers of D and DB, the pass gate, the
 # level shifter with its delay inverters, keepers and reset

@@ -16,9 +16,11 @@ namespace eval sizing {
     variable branch_current 10e-6
     variable copy_current 20e-6
 
-    # Header fingers keep W/L at 5 and only the length is chosen. The decks
-    # hold four candidate circuits, so the list has four lengths.
-    variable header_ratio 5
+    # Header fingers keep W/L at 8 and only the length is chosen. At W/L 5
+    # the overdrive was 0.131 V at ss, -40 C, and W/L 8 brings it near DR8's
+    # 0.1 V and lifts BIAS_P for the BIAS_P branch's cascode. The decks hold
+    # four candidate circuits, so the list has four lengths.
+    variable header_ratio 8
     variable header_lengths {0.5 1.0 1.5 2.0}
 
     # Stand-in ring stage per finger pair, W and L in um
@@ -37,8 +39,10 @@ namespace eval sizing {
     # Q1 currents of the reference deck, in uA
     variable q1_currents {1.0 1.5 2.0 2.5 3.0 3.5 4.0 5.0 6.0}
 
-    # Cascoded NMOS mirror of the BIAS_P branch, 1 unit in and 5 out
-    variable mirror_unit {w 4.0 l 1.0 fingers 2}
+    # Cascoded NMOS mirror of the BIAS_P branch, 1 unit in and 5 out. A
+    # wider unit gives CASCODE_OUT more headroom at ss, 1.08 V and REFERENCE
+    # less at ff, 125 C, and 5 um keeps both (doc/branch.rst).
+    variable mirror_unit {w 5.0 l 1.0 fingers 2}
     variable mirror_input_units 1
 
     # L4 asks for this saturation margin on every mirror and header device
@@ -47,6 +51,18 @@ namespace eval sizing {
     # DR8 widens the headers until their overdrive is near this at the
     # slow end, which the script prints beside PSP's Vgs - Vth
     variable overdrive_plan 0.1
+
+    # The schematic is centred this far above the specification's centre
+    # frequency, for the wiring on the ring nodes and the slicer's input
+    # that it lacks: about 3 fF a node against the stage's 107 fF. It
+    # stands until ring5's extraction measures it (design review L7).
+    variable wiring_allowance 0.03
+
+    # R1 and R2 are rounded to whole rppd units for the law and the centre
+    # together. A pair's score is the larger of its slope error over the
+    # first and its frequency error over the second.
+    variable slope_tolerance 50e-6
+    variable centre_tolerance 0.02
 
     # The header takes half of the pushing row and leaves the other half
     # to the reference (design review L2)
@@ -77,8 +93,8 @@ namespace eval sizing {
         iref(kick_sense_fingers) 1
         iref(node_a_units) 7
         iref(filter_units) 4
-        iref(tail) {w 4.0 l 1.0 fingers 1}
-        iref(tail_boost) {w 4.0 l 1.0 fingers 3}
+        iref(tail) {w 5.0 l 1.0 fingers 1}
+        iref(tail_boost) {w 5.0 l 1.0 fingers 3}
         iref(switch_p) {w 1.0 l 0.13 fingers 1}
         iref(switch_n) {w 0.5 l 0.13 fingers 1}
         iref(sense_a) {w 0.5 l 0.5 fingers 1}
@@ -88,8 +104,8 @@ namespace eval sizing {
         iref(lift_a) {w 4.0 l 0.5 fingers 1}
         iref(lift_b) {w 0.5 l 0.5 fingers 1}
         iref(weak_pull_down) {w 0.15 l 4.0 fingers 1}
-        iref(kick_reference) {w 1.0 l 1.0 fingers 1}
-        iref(kick) {w 2.0 l 0.13 fingers 1}
+        iref(kick_reference) {w 1.25 l 1.0 fingers 1}
+        iref(kick) {w 3.0 l 0.13 fingers 1}
         iref(ramp_fast) {w 0.15 l 5.0 fingers 1}
         iref(ramp) {w 0.15 l 20.0 fingers 1}
         iref(ramp_side) 5.0
@@ -486,11 +502,16 @@ proc sizing::ring_rail {runs corner celsius} {
 
 proc sizing::current {runs spec} {
     variable header_current
+    variable branch_current
     variable nominal_temperature
+    variable wiring_allowance
     set alpha [alpha $runs tt]
     set f [ring_frequency $runs tt $nominal_temperature]
     set needed [expr {$header_current * pow([dict get $spec centre] / $f, 1.0 / $alpha)}]
-    return [dict create alpha $alpha frequency $f rail [ring_rail $runs tt $nominal_temperature] current $needed]
+    set target [expr {[dict get $spec centre] * (1 + $wiring_allowance)}]
+    set allowed [expr {$header_current * pow($target / $f, 1.0 / $alpha)}]
+    return [dict create alpha $alpha frequency $f rail [ring_rail $runs tt $nominal_temperature] current $needed \
+        target $target target_current $allowed branch [expr {$allowed * $branch_current / $header_current}]]
 }
 
 # The ring at TT with the rounded design's header current: the frequency
@@ -563,10 +584,11 @@ proc sizing::branch {runs celsius r1 r2} {
     return [list $current $q1]
 }
 
-proc sizing::mix {runs spec slope} {
-    variable branch_current
+proc sizing::mix {runs spec slope branch_current alpha} {
     variable carried
     variable nominal_temperature
+    variable slope_tolerance
+    variable centre_tolerance
     set ratio [dict get $carried iref_npn(ratio)]
     set low [dict get $spec temperature_low]
     set high [dict get $spec temperature_high]
@@ -599,8 +621,8 @@ proc sizing::mix {runs spec slope} {
     set r1 [expr {1.0 / $x}]
     set r2 [expr {1.0 / $y}]
 
-    # Of the whole rppd unit counts either side of R1 and R2, the pair whose
-    # slope comes nearest the target
+    # Of the whole rppd unit counts either side of R1 and R2, the pair of
+    # the least score, the first of equals
     set unit [figure $runs reference.txt rppd_ohm_$nominal_temperature]
     set best {}
     foreach r1_units [whole_either_side [expr {$r1 / $unit}]] {
@@ -612,15 +634,24 @@ proc sizing::mix {runs spec slope} {
             }
             set nominal [dict get $rounded $nominal_temperature]
             set rounded_slope [expr {([dict get $rounded $high] - [dict get $rounded $low]) / ($nominal * ($high - $low))}]
-            if {$best eq "" || abs($rounded_slope - $slope) < abs([dict get $best slope] - $slope)} {
-                set best [dict create r1_units $r1_units r2_units $r2_units \
-                    branch $nominal currents $rounded slope $rounded_slope]
+            set frequency_error [expr {pow($nominal / $branch_current, $alpha) - 1}]
+            set score [expr {max(abs($rounded_slope - $slope) / $slope_tolerance,
+                abs($frequency_error) / $centre_tolerance)}]
+            if {$best eq "" || $score < [dict get $best score]} {
+                set best [dict create r1_units $r1_units r2_units $r2_units branch $nominal \
+                    currents $rounded slope $rounded_slope frequency_error $frequency_error score $score]
             }
         }
     }
-    return [dict merge $best [dict create r1 $r1 r2 $r2 unit $unit \
+    return [dict merge $best [dict create r1 $r1 r2 $r2 unit $unit asked $branch_current \
         ptat_share [expr {$ptat($nominal_temperature) * $x / $branch_current}] \
         q1 [dict get $q1 $nominal_temperature]]]
+}
+
+# Whether the rounded R1 and R2 keep the frequency within the centre tolerance
+proc sizing::centre_verdict {mix} {
+    variable centre_tolerance
+    return [verdict [expr {abs([dict get $mix frequency_error])}] {} $centre_tolerance]
 }
 
 proc sizing::whole_either_side {value} {
@@ -997,7 +1028,8 @@ proc sizing::write_law {path mix laws} {
 proc sizing::report {spec stage current laws mix length headroom filter ring slicer} {
     variable header_current
     variable header_ratio
-    variable branch_current
+    variable wiring_allowance
+    variable centre_tolerance
     variable nominal_temperature
     variable headroom_margin
     set low [dict get $spec temperature_low]
@@ -1025,6 +1057,9 @@ proc sizing::report {spec stage current laws mix length headroom filter ring sli
     puts [format "  exponent alpha of f ~ I^alpha at TT        %.3f" [dict get $current alpha]]
     puts [format "  header current for %.2f GHz                %.1f uA (design %.0f uA)" \
         $centre [expr {[dict get $current current] * 1e6}] [expr {$header_current * 1e6}]]
+    puts [format "  wiring allowance %.0f%%, header current for %.3f GHz   %.1f uA, branch %.2f uA" \
+        [expr {100 * $wiring_allowance}] [dict get $current target] \
+        [expr {[dict get $current target_current] * 1e6}] [expr {[dict get $current branch] * 1e6}]]
     puts ""
 
     puts "Temperature law of the ring at constant current"
@@ -1044,9 +1079,12 @@ proc sizing::report {spec stage current laws mix length headroom filter ring sli
         [expr {[dict get $mix q1] * 1e6}]]
     puts [format "  rppd unit %.1f ohm: R1 %d units, R2 %d units" \
         [dict get $mix unit] [dict get $mix r1_units] [dict get $mix r2_units]]
-    puts [format "  rounded design: branch %.2f uA at %s C (design %.1f uA), slope %+.0f ppm/K (target %+.0f)" \
-        [expr {[dict get $mix branch] * 1e6}] $nominal_temperature [expr {$branch_current * 1e6}] \
+    puts [format "  rounded design: branch %.2f uA at %s C (asked %.2f uA), slope %+.0f ppm/K (target %+.0f)" \
+        [expr {[dict get $mix branch] * 1e6}] $nominal_temperature [expr {[dict get $mix asked] * 1e6}] \
         [expr {1e6 * [dict get $mix slope]}] [expr {1e6 * [dict get [dict get $laws tt] current_slope]}]]
+    set error [dict get $mix frequency_error]
+    puts [format "  frequency against %.3f GHz from the rounding      %+.2f%%   limit %.0f%%   %s" \
+        [dict get $current target] [expr {100 * $error}] [expr {100 * $centre_tolerance}] [centre_verdict $mix]]
     set with_reference [dict get $ring frequency]
     puts [format "  predicted frequency at TT with this branch current   %.3f GHz   limit %s to %s GHz   %s" \
         $with_reference $fmin $fmax [verdict $with_reference $fmin $fmax]]
@@ -1546,7 +1584,7 @@ proc sizing::main {arguments} {
     foreach corner {tt ss ff} {
         dict set laws $corner [temperature_law $runs $spec $corner]
     }
-    set mix [mix $runs $spec [dict get $laws tt current_slope]]
+    set mix [mix $runs $spec [dict get $laws tt current_slope] [dict get $current branch] [dict get $current alpha]]
     set length [header_length $runs $spec]
     if {[dict get $options --startup] ne ""} {
         write_startup [dict get $options --startup] $runs $spec $mix [dict get $length length]

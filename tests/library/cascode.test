@@ -77,7 +77,7 @@ test cascode-rows {two rows of the mirror and two of its cascodes, each with its
         -outputs {N D 2 P E 1} -source VSS -rows 2]
     set found [extracted test_cascode_rows]
     list [dict get $found devices] [dict get $found sizes]
-} -result {{{C C M} 2 {D C N} 4 {E C P} 2 {M M VSS} 2 {N M VSS} 4 {P M VSS} 2 {VSS VSS VSS} 16} {{w 4u l 1u}}}
+} -result {{{C C M} 2 {D C N} 4 {E C P} 2 {M M VSS} 2 {N M VSS} 4 {P M VSS} 2 {VSS VSS VSS} 16} {{w 5u l 1u}}}
 
 test cascode-box {the box holds every port} -body {
     fresh test_cascode_box
@@ -109,7 +109,7 @@ test mirror-reference-gate {the boost output on BIAS_P, the header on BIAS_F} -b
         -gate BIAS_F -reference_gate BOOST -source VDD
     set found [extracted test_reference_gate]
     list [dict get $found ports] [dict get $found devices] [dict get $found sizes]
-} -result {{BIAS_P BOOST VR BIAS_F VDD} {{BIAS_P BIAS_P VDD} 2 {BOOST BIAS_P VDD} 4 {VDD BIAS_F VR} 4 {VDD VDD VDD} 4} {{w 7.5u l 1.5u}}}
+} -result {{BIAS_P BOOST VR BIAS_F VDD} {{BIAS_P BIAS_P VDD} 2 {BOOST BIAS_P VDD} 4 {VDD BIAS_F VR} 4 {VDD VDD VDD} 4} {{w 12u l 1.5u}}}
 
 test mirror-split-gate-devices {without -reference_gate every output is on -gate} -body {
     fresh test_split_devices
