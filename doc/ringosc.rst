@@ -118,9 +118,11 @@ The first sign-off run, on commit 9b46970 with the MOS filter resistor, gave 3.3
 The HBT 1:1 fault
 -----------------
 
-We ran the same sign-off with ``tests/faults/hbt_ratio_1to1.patch`` applied to a copy through a ``[[fault]]`` entry on the drift row. The drift read 7.3 to 8.7% at -40 C and 12.0 to 13.8% at 125 C at 18 of the 20 points, all over the 4% row. At FF and FS, -40 C, 1.08 V the patched reference had no DC point that ngspice could find, so those runs failed and signoff counted the fault as not caught. The entry is therefore not in ``signoff/texring.toml``, and ``build:fault:hbt_ratio_1to1`` stays on the pending list.
+Design review DR4 asks that the drift row fail by a measured figure when the reference's HBT ratio is 1:1. We apply ``tests/faults/hbt_ratio_1to1.patch`` to a copy, rebuild its schematics and run the drift bench on it with ``signoff sim signoff/texring.toml drift --schematic --samples 0``. On commit 2584fe1, the first with the repaired filter, all 20 drift points ran and every one missed the 4% row. The drift read 7.24% at the least (FF, -40 C) and 13.92% at the most (SS, 125 C, 1.08 V). The 20 runs took 1109 s of ngspice time in all.
 
-We then tried to give the bench a DC point at those two points without moving any figure. ``signoff sim`` of the drift bench on the patched copy and of the drift and push benches (with the 20 drift samples) on the block gave these results.
+The fault is not a ``[[fault]]`` entry of ``signoff/texring.toml``, because those 18.5 CPU minutes do not fit into what CI's 60 minutes on two cores leave. ``build:fault:hbt_ratio_1to1`` stays on the pending list with this figure.
+
+The first sign-off with the fault, on commit 9b46970 with the MOS filter resistor, read 7.3 to 13.8% at 18 of the 20 points. At FF and FS, -40 C, 1.08 V the patched reference had no DC point that ngspice could find, so those runs failed and signoff counted the fault as not caught. We then tried to give the bench a DC point at those two points without moving any figure. ``signoff sim`` of the drift bench on the patched copy and of the drift and push benches (with the 20 drift samples) on the block gave these results.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +143,7 @@ We then tried to give the bench a DC point at those two points without moving an
      - every point runs, 7.48% at ff and 8.20% at fs
      - drift fails at ss, -40 C, 1.08 V, push at ss, -40 C, 1.08 V and 1.26 V
 
-So every point of the patched copy misses the row by a measured figure in one of these runs, but no single setting serves both circuits. A deck that retries with another gmin after a failed DC point found the points, but signoff counts any ngspice error in a run's log as a failed run, so the retry cannot stand in a signed-off bench. Nodesets of the reference's 38 nodes from an earlier converged point also found the failing DC point in a probe, but a guess for the first run of each point made the first run fail at FS, -40 C. We think the patched point is this fragile because the 1:1 core has no operating point of its own and only the start-up holds one. Replacing the filter's MOS resistor alone does not help, since a probe with a linear 220 kOhm resistor in its place failed at the same two points. The fault therefore waits for the reference's repair (issue 3c), whose drift must also miss by a measured figure with the same patch.
+No single setting served both circuits, and a probe with a linear 220 kOhm resistor in place of the MOS filter resistor failed at the same two points. Commit 2584fe1 brought the rhigh filter resistor, the EN-low pull-up and the kick on BIAS_P and the source-lifted kick together, and with them the patched copy found its DC point everywhere with the bench's own options. We did not run these changes one at a time, so we do not know which of them made the difference.
 
 Run time
 --------
