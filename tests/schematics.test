@@ -63,12 +63,12 @@ test iref-cc-units {ten 10 x 10 um cap_cmim units, top plate on PCORE} -body {
         [slurp [file join $work iref_cc.spice]]
 } -result 10
 
-test iref-r2-units {each R2 string is 30 rppd units, ending on VSS} -body {
+test iref-r2-units {each R2 string is 27 rppd units, ending on VSS} -body {
     set text [slurp [file join $work iref_r2.spice]]
     list [regexp -all -line {^XR2A_\d+ \S+ \S+ VSS rppd w=1.0u l=11.6u b=0$} $text] \
         [regexp -all -line {^XR2B_\d+ \S+ \S+ VSS rppd w=1.0u l=11.6u b=0$} $text] \
-        [regexp -line {^XR2B_30 R2B_29 VSS VSS } $text]
-} -result {30 30 1}
+        [regexp -line {^XR2B_27 R2B_26 VSS VSS } $text]
+} -result {27 27 1}
 
 test ring5-stages {five inverters of eight fingers, each output the next input, round to N1} -body {
     set text [slurp [file join $work ring5.spice]]
