@@ -1,8 +1,8 @@
 * iref: written by design/ringosc/schematics.tcl from params.tcl
 .subckt iref VDD VSS EN BIAS_P BIAS_F
-XCORE_A A PCORE VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=4
-XCORE_B B PCORE VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=4
-XCOPY NCOPY PCORE VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=8
+XCORE_A A PCORE VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=4
+XCORE_B B PCORE VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=4
+XCOPY NCOPY PCORE VDD VDD sg13_lv_pmos w=7.5u l=1.5u ng=1 m=8
 XNPN A B2 VSS iref_npn
 XR1 B B2 VSS iref_r1
 XR2 A B VSS iref_r2

@@ -792,11 +792,11 @@ test run-startup-include {the start-up decks' sizes and currents} -body {
     lassign [run $script --runs $nominal --startup $folder] status output
     set text [slurp [file join $folder iref_ss.inc]]
     list $status [regexp -line {^\.param supply=1.08 rail=0.8400$} $text] [regexp -line {^option temp = -40$} $text] \
-        [regexp -line {^\.param finger_w=12.0 finger_l=1.5$} $text] \
+        [regexp -line {^\.param finger_w=12.0 finger_l=1.5$} $text] [regexp -line {^\.param core_w=7.5 core_l=1.5$} $text] \
         [regexp -line {^\.param finger_current=[0-9.e-]+ core_current=[0-9.e-]+$} $text] \
         [regexp -line {^\.param kick_w=3.0 kick_l=0.13 filter_w=0.5 filter_l=20.0$} $text] \
         [lsort [glob -tails -directory $folder *.inc]]
-} -result {0 1 1 1 1 1 {iref_ff.inc iref_ss.inc iref_tt.inc}}
+} -result {0 1 1 1 1 1 1 {iref_ff.inc iref_ss.inc iref_tt.inc}}
 
 # The committed params.tcl is what make size wrote from the simulations
 test params-committed {build/sizing/params.tcl against design/ringosc/params.tcl at HEAD} -body {

@@ -16,6 +16,11 @@ set num_threads=1
 * shunt-free netlist do not always find; 100 GOhm from each node to ground
 * moves no figure by more than a few pA
 option itl1=3000 rshunt=1e11
+
+* At fs, -40 C the direct Newton iteration of the first DC point fails on
+* some sizes and ngspice's fallbacks after it do not recover, so the deck
+* starts from gmin stepping
+option noopiter
 foreach celsius -40 27 125
   option temp = $celsius
   foreach supply 1.08 1.2 1.32

@@ -16,7 +16,7 @@ Xhalf half half vdd vdd sg13_lv_pmos w={finger_w*1e-6} l={finger_l*1e-6} ng=1 m=
 Ihalf half 0 {finger_current/2}
 
 * Core finger on PCORE, diode connected at its share of the branch current
-Xcore core core vdd vdd sg13_lv_pmos w={finger_w*1e-6} l={finger_l*1e-6} ng=1 m=1
+Xcore core core vdd vdd sg13_lv_pmos w={core_w*1e-6} l={core_l*1e-6} ng=1 m=1
 Icore core 0 dc {core_current} ac 1
 
 * Opamp pair finger, diode connected at its share of the tail current
@@ -27,7 +27,7 @@ Ipair vdd pair dc {pair_current} ac 1
 * points, drains on VSS as at start-up
 Xfinger_cgg 0 finger_gate vdd vdd sg13_lv_pmos w={finger_w*1e-6} l={finger_l*1e-6} ng=1 m=1
 Vfinger_gate finger_gate 0 dc 0 ac 1
-Xcore_cgg 0 core_gate vdd vdd sg13_lv_pmos w={finger_w*1e-6} l={finger_l*1e-6} ng=1 m=1
+Xcore_cgg 0 core_gate vdd vdd sg13_lv_pmos w={core_w*1e-6} l={core_l*1e-6} ng=1 m=1
 Vcore_gate core_gate 0 dc 0 ac 1
 
 * Gate charge of a header finger as its gate falls from VDD to VSS in 100 ns

@@ -54,6 +54,7 @@ set iref_r2(rows) 2
 
 # iref: the reference's own devices, as w, l and fingers
 set iref(core_fingers) 4
+set iref(core_unit) {w 7.5 l 1.5 fingers 1}
 set iref(copy_fingers) 8
 set iref(kick_sense_fingers) 1
 set iref(node_a_units) 7

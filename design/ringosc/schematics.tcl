@@ -154,12 +154,12 @@ proc mim {name top bottom side} {
 
 # iref: the Banba core, its opamp, the BIAS_P branch's NMOS side, the
 # start-up, the kick, the filter to the headers and its release
-set core [size $unit(pmos_long) $iref(core_fingers)]
+set core [size $iref(core_unit) $iref(core_fingers)]
 set load [size $unit(pmos) [dict get $unit(pmos) fingers]]
 set lines [list \
     [mos CORE_A A PCORE VDD VDD pmos $core] \
     [mos CORE_B B PCORE VDD VDD pmos $core] \
-    [mos COPY NCOPY PCORE VDD VDD pmos [size $unit(pmos_long) $iref(copy_fingers)]] \
+    [mos COPY NCOPY PCORE VDD VDD pmos [size $iref(core_unit) $iref(copy_fingers)]] \
     "XNPN A B2 VSS iref_npn" \
     "XR1 B B2 VSS iref_r1" \
     "XR2 A B VSS iref_r2" \

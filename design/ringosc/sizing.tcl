@@ -89,6 +89,7 @@ namespace eval sizing {
         iref_r1(rows) 1
         iref_r2(rows) 2
         iref(core_fingers) 4
+        iref(core_unit) {w 7.5 l 1.5 fingers 1}
         iref(copy_fingers) 8
         iref(kick_sense_fingers) 1
         iref(node_a_units) 7
@@ -1239,6 +1240,7 @@ proc sizing::write_startup {folder runs spec mix length} {
         puts $handle "* Start-up deck sizes and currents at $corner, written by design/ringosc/sizing.tcl"
         puts $handle ".param supply=[dict get $spec corners $corner vdd] rail=[format %.4f $rail]"
         puts $handle ".param finger_w=[format %.1f [expr {$header_ratio * $length}]] finger_l=[format %.1f $length]"
+        puts $handle ".param core_w=[dict get $carried iref(core_unit) w] core_l=[dict get $carried iref(core_unit) l]"
         puts $handle ".param finger_current=[format %.5g [dict get $currents finger]]\
             core_current=[format %.5g [dict get $currents core]]"
         puts $handle ".param pair_w=[dict get $carried unit(nmos) w] pair_l=[dict get $carried unit(nmos) l]\
