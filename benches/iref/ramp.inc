@@ -12,6 +12,10 @@ Vr vr 0 dc {rail} pwl(0 0 10u {rail})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* The direct Newton iteration of this DC point fails on some sizes, so
+* the deck starts from gmin stepping, as the law deck does
+option noopiter
 op
 let header_ua = 1e6 * i(vr)
 let supply_v = v(vdd)
