@@ -17,8 +17,8 @@ XCA7 A VSS cap_cmim w=10.0u l=10.0u
 XPAIR VSS TAIL A B PCORE DB iref_pair
 XLOAD_A PCORE DB VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=2
 XLOAD_B DB DB VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=2
-XTAIL TAIL NMIR VSS VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=1
-XTAIL_BOOST TAIL NMIR TAIL_SWITCH VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=3
+XTAIL TAIL NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=1
+XTAIL_BOOST TAIL NMIR TAIL_SWITCH VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=3
 XTAIL_SWITCH TAIL_SWITCH BOOST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMIRROR VSS NCOPY NMIR BIAS_P core_nmirror
 XEN_N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -46,7 +46,7 @@ XSTORE_Q VSS SENSE_Q VSS VSS sg13_lv_nmos w=2.0u l=2.0u ng=1 m=1
 XNUDGE_PCORE PCORE SENSE_Q NUDGE VSS sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
 XNUDGE_ENABLE NUDGE EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_SENSE KICK_SENSE BIAS_F VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=1
-XKICK_REFERENCE KICK_SENSE NMIR VSS VSS sg13_lv_nmos w=1.25u l=1.0u ng=1 m=1
+XKICK_REFERENCE KICK_SENSE NMIR VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1 m=1
 XKICK_CLEAR KICK_SENSE ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_NA KICK KICK_SENSE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_NB KICK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

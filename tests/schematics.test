@@ -40,10 +40,10 @@ test hdr-mirror-diode {the BIAS_P diode is 10 units, and no port follows BIAS_F 
 test core-nmirror-cascode {each cascode sits on the device under it with as many units} -body {
     set text [slurp [file join $work core_nmirror.spice]]
     list [regexp -line {^\.subckt core_nmirror VSS NCOPY NMIR BIAS_P$} $text] \
-        [regexp -line {^XREFERENCE NMIR NMIR VSS VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=2$} $text] \
-        [regexp -line {^XCASCODE_IN NCOPY NCOPY NMIR VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=2$} $text] \
-        [regexp -line {^XOUTPUT NOUT NMIR VSS VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=10$} $text] \
-        [regexp -line {^XCASCODE_OUT BIAS_P NCOPY NOUT VSS sg13_lv_nmos w=5.0u l=1.0u ng=1 m=10$} $text] \
+        [regexp -line {^XREFERENCE NMIR NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=2$} $text] \
+        [regexp -line {^XCASCODE_IN NCOPY NCOPY NMIR VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=2$} $text] \
+        [regexp -line {^XOUTPUT NOUT NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=10$} $text] \
+        [regexp -line {^XCASCODE_OUT BIAS_P NCOPY NOUT VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=10$} $text] \
         [regexp -all -line {^X} $text]
 } -result {1 1 1 1 1 4}
 

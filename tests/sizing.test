@@ -661,7 +661,7 @@ test run-every-key {the written file keeps every key of the hand-written one and
     list $missing [$sizes eval {set unit(nmos_wide)}] [$sizes eval {set core_nmirror(output)}]
 } -cleanup {
     interp delete $sizes
-} -result {{} {w 5.0 l 1.0 fingers 2} 5}
+} -result {{} {w 4.0 l 1.0 fingers 2} 5}
 
 # The law of tests/cases/sizing's rounded mix for the 11.064 uA that the
 # wiring allowance asks. Of 7 or 8 and 26 or 27 units, 7 and 27 score

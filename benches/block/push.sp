@@ -10,9 +10,7 @@ Cload clk 0 100f
 * 100 GOhm shunt on every node at some corners (FF, -40 C, 1.08 V and FS,
 * 27 C, 1.08 V), as in the reference's law benches. The transient
 * fallback of the DC point is off, as in the drift bench.
-* With the SPARSE solver the Newton iteration of that DC point loses Q1's
-* self-heating node at FF, -40 C, 1.08 V on some sizes, and KLU finds it
-.option itl1=3000 rshunt=1e11 klu
+.option itl1=3000 rshunt=1e11
 
 .param vr_hold=0.75
 .ic v(xdut.vr)={vr_hold} v(xdut.n1)=0 v(xdut.n2)={vr_hold} v(xdut.n3)=0

@@ -12,9 +12,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Cload clk 0 100f
 
-* With the SPARSE solver the Newton iteration of that DC point loses Q1's
-* self-heating node at FF, -40 C, 1.08 V on some sizes, and KLU finds it
-.option itl1=3000 rshunt=1e11 klu
+.option itl1=3000 rshunt=1e11
 .param vr_hold=0.75
 .ic v(xdut.vr)={vr_hold} v(xdut.n1)=0 v(xdut.n2)={vr_hold} v(xdut.n3)=0
 + v(xdut.n4)={vr_hold} v(xdut.n5)=0

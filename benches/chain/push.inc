@@ -35,9 +35,7 @@ Xideal_ring ideal_vr 0 ideal_n1 ideal_n2 ideal_n3 ideal_n4 ideal_n5 ring5
 
 * The reference's DC point needs more iterations than the default and a
 * 100 GOhm shunt on every node at some corners, as in the block's push bench
-* With the SPARSE solver the Newton iteration of that DC point loses Q1's
-* self-heating node at FF, -40 C, 1.08 V on some sizes, and KLU finds it
-.option itl1=3000 rshunt=1e11 klu
+.option itl1=3000 rshunt=1e11
 
 * Every figure comes from a fresh plot, so a run that stops leaves its
 * figure empty or its waveform missing instead of the one before it

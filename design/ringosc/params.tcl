@@ -5,7 +5,7 @@
 set unit(pmos) {w 2.5 l 0.5 fingers 2}
 set unit(nmos) {w 2.0 l 1.0 fingers 2}
 set unit(pmos_long) {w 12.0 l 1.5 fingers 2}
-set unit(nmos_wide) {w 5.0 l 1.0 fingers 2}
+set unit(nmos_wide) {w 4.0 l 1.0 fingers 2}
 
 # Stand-in ring: one finger pair of each stage's inverter, and the fingers a stage
 set unit(ring_pmos) {w 3.0 l 0.13 fingers 1}
@@ -59,8 +59,8 @@ set iref(copy_fingers) 8
 set iref(kick_sense_fingers) 1
 set iref(node_a_units) 7
 set iref(filter_units) 4
-set iref(tail) {w 5.0 l 1.0 fingers 1}
-set iref(tail_boost) {w 5.0 l 1.0 fingers 3}
+set iref(tail) {w 4.0 l 1.0 fingers 1}
+set iref(tail_boost) {w 4.0 l 1.0 fingers 3}
 set iref(switch_p) {w 1.0 l 0.13 fingers 1}
 set iref(switch_n) {w 0.5 l 0.13 fingers 1}
 set iref(sense_a) {w 0.5 l 0.5 fingers 1}
@@ -70,7 +70,7 @@ set iref(pull_down) {w 1.0 l 0.5 fingers 1}
 set iref(lift_a) {w 4.0 l 0.5 fingers 1}
 set iref(lift_b) {w 0.5 l 0.5 fingers 1}
 set iref(weak_pull_down) {w 0.15 l 4.0 fingers 1}
-set iref(kick_reference) {w 1.25 l 1.0 fingers 1}
+set iref(kick_reference) {w 1.0 l 1.0 fingers 1}
 set iref(kick) {w 3.0 l 0.13 fingers 1}
 set iref(ramp_fast) {w 0.15 l 5.0 fingers 1}
 set iref(ramp) {w 0.15 l 20.0 fingers 1}

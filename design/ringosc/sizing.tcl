@@ -39,10 +39,8 @@ namespace eval sizing {
     # Q1 currents of the reference deck, in uA
     variable q1_currents {1.0 1.5 2.0 2.5 3.0 3.5 4.0 5.0 6.0}
 
-    # Cascoded NMOS mirror of the BIAS_P branch, 1 unit in and 5 out. A
-    # wider unit gives CASCODE_OUT more headroom at ss, 1.08 V and REFERENCE
-    # less at ff, 125 C, and 5 um keeps both (doc/branch.rst).
-    variable mirror_unit {w 5.0 l 1.0 fingers 2}
+    # Cascoded NMOS mirror of the BIAS_P branch, 1 unit in and 5 out
+    variable mirror_unit {w 4.0 l 1.0 fingers 2}
     variable mirror_input_units 1
 
     # L4 asks for this saturation margin on every mirror and header device
@@ -94,8 +92,8 @@ namespace eval sizing {
         iref(kick_sense_fingers) 1
         iref(node_a_units) 7
         iref(filter_units) 4
-        iref(tail) {w 5.0 l 1.0 fingers 1}
-        iref(tail_boost) {w 5.0 l 1.0 fingers 3}
+        iref(tail) {w 4.0 l 1.0 fingers 1}
+        iref(tail_boost) {w 4.0 l 1.0 fingers 3}
         iref(switch_p) {w 1.0 l 0.13 fingers 1}
         iref(switch_n) {w 0.5 l 0.13 fingers 1}
         iref(sense_a) {w 0.5 l 0.5 fingers 1}
@@ -105,7 +103,7 @@ namespace eval sizing {
         iref(lift_a) {w 4.0 l 0.5 fingers 1}
         iref(lift_b) {w 0.5 l 0.5 fingers 1}
         iref(weak_pull_down) {w 0.15 l 4.0 fingers 1}
-        iref(kick_reference) {w 1.25 l 1.0 fingers 1}
+        iref(kick_reference) {w 1.0 l 1.0 fingers 1}
         iref(kick) {w 3.0 l 0.13 fingers 1}
         iref(ramp_fast) {w 0.15 l 5.0 fingers 1}
         iref(ramp) {w 0.15 l 20.0 fingers 1}

@@ -77,7 +77,7 @@ test cascode-rows {two rows of the mirror and two of its cascodes, each with its
         -outputs {N D 2 P E 1} -source VSS -rows 2]
     set found [extracted test_cascode_rows]
     list [dict get $found devices] [dict get $found sizes]
-} -result {{{C C M} 2 {D C N} 4 {E C P} 2 {M M VSS} 2 {N M VSS} 4 {P M VSS} 2 {VSS VSS VSS} 16} {{w 5u l 1u}}}
+} -result {{{C C M} 2 {D C N} 4 {E C P} 2 {M M VSS} 2 {N M VSS} 4 {P M VSS} 2 {VSS VSS VSS} 16} {{w 4u l 1u}}}
 
 test cascode-box {the box holds every port} -body {
     fresh test_cascode_box

@@ -93,15 +93,15 @@ test leaf-pmos-long {} -body {
 test leaf-nmos-wide {} -body {
     set leaf [texring::leaf nmos_wide_unit]
     lmap key {kind w l fingers pitch island} {dict get $leaf $key}
-} -result {nmos 5.000 1.000 2 660 {0 612}}
+} -result {nmos 4.000 1.000 2 660 {0 612}}
 
 test check-leaf-pmos-long-length {one grid step shorter} -body {
     texring::check_leaf pmos_long_unit {w 12.0 l 1.495 fingers 2}
 } -returnCodes error -result {texring::check_leaf: leaf 'pmos_long_unit' has l 1.500, the sizes say 1.495}
 
 test check-leaf-nmos-wide-width {one grid step wider} -body {
-    texring::check_leaf nmos_wide_unit {w 5.005 l 1.0 fingers 2}
-} -returnCodes error -result {texring::check_leaf: leaf 'nmos_wide_unit' has w 5.000, the sizes say 5.005}
+    texring::check_leaf nmos_wide_unit {w 4.005 l 1.0 fingers 2}
+} -returnCodes error -result {texring::check_leaf: leaf 'nmos_wide_unit' has w 4.000, the sizes say 4.005}
 
 test check-leaf-equal {} -body {
     dict get [texring::check_leaf nmos_unit {w 2.0 l 1.0 fingers 2}] kind
