@@ -40,7 +40,7 @@ Supply sensitivity (L1)
 
 The same decks also run the branch of the first landing, a plain 1:5 mirror of 2/1 um units at 10 uA into a 50 uA DIODE and headers of 2.5/0.5 um fingers, copied from commit d907c61 into ``benches/branch/first_landing.inc``. It is printed beside the cascoded branch for the history of L1 and held to no limit.
 
-The table gives the slopes from ``make branch-supply`` on commit e95e340, in % per 100 mV.
+The table gives the slopes from ``make branch-supply`` on commit d245d92, in % per 100 mV.
 
 .. list-table::
    :header-rows: 1
@@ -54,90 +54,90 @@ The table gives the slopes from ``make branch-supply`` on commit e95e340, in % p
      - Added by its mirror
    * - tt, -40 C, 0.76 V
      - 1.08 to 1.14 V
-     - +1.51
-     - +1.29
-     - +0.22
+     - +1.53
+     - +1.31
+     - +0.21
      - +7.96
      - +5.33
    * - tt, -40 C, 0.76 V
      - 1.26 to 1.32 V
-     - +0.95
-     - +0.77
-     - +0.18
+     - +0.99
+     - +0.81
+     - +0.17
      - +6.00
      - +4.37
    * - tt, 125 C, 0.76 V
      - 1.08 to 1.14 V
-     - +1.21
-     - +1.01
+     - +1.11
+     - +0.92
      - +0.19
      - +5.98
      - +3.97
    * - tt, 125 C, 0.76 V
      - 1.26 to 1.32 V
-     - +0.70
+     - +0.69
      - +0.54
-     - +0.16
+     - +0.15
      - +4.44
      - +3.29
    * - ss, -40 C, 0.83 V
      - 1.08 to 1.14 V
-     - +2.07
-     - +1.77
-     - +0.31
+     - +1.98
+     - +1.74
+     - +0.24
      - +9.28
      - +5.76
    * - ss, -40 C, 0.83 V
      - 1.26 to 1.32 V
-     - +1.11
-     - +0.91
+     - +1.14
+     - +0.95
      - +0.19
      - +6.59
      - +4.67
    * - ss, 125 C, 0.83 V
      - 1.08 to 1.14 V
-     - +1.99
-     - +1.77
-     - +0.22
+     - +1.63
+     - +1.42
+     - +0.20
      - +7.52
      - +4.38
    * - ss, 125 C, 0.83 V
      - 1.26 to 1.32 V
-     - +0.83
-     - +0.66
-     - +0.17
+     - +0.80
+     - +0.64
+     - +0.16
      - +4.91
      - +3.53
    * - ff, -40 C, 0.71 V
      - 1.08 to 1.14 V
-     - +1.29
-     - +1.09
+     - +1.32
+     - +1.12
      - +0.20
      - +7.17
      - +4.93
    * - ff, -40 C, 0.71 V
      - 1.26 to 1.32 V
-     - +0.87
-     - +0.70
-     - +0.17
+     - +0.90
+     - +0.74
+     - +0.16
      - +5.56
      - +4.08
    * - ff, 125 C, 0.65 V
      - 1.08 to 1.14 V
-     - +0.84
-     - +0.65
-     - +0.18
+     - +0.81
+     - +0.63
+     - +0.17
      - +4.98
      - +3.62
    * - ff, 125 C, 0.65 V
      - 1.26 to 1.32 V
-     - +0.59
+     - +0.58
      - +0.43
      - +0.15
      - +3.99
      - +3.06
 
-The cascoded branch adds 0.15 to 0.31% per 100 mV to the ideal slope, the most at ss, -40 C on the first step, so all twelve steps are within the limit. The first landing's mirror added 3.1 to 5.8% at the same points, which is the fault that L1 describes. What remains of the header current's slope is the headers' own, 0.4 to 1.8% per 100 mV at a fixed VR, which the ring's feedback on VR changes and the push row decides.
+The cascoded branch adds 0.15 to 0.24% per 100 mV to the ideal slope, the most at ss, -40 C on the first step, so all twelve steps are within the limit. With the 4/1 um unit and headers at W/L 5 (commit e95e340) it added 0.15 to 0.31%. The first landing's mirror added 3.1 to 5.8% at the same points, which is the fault that L1 describes. What remains of the header current's slope is the headers' own, 0.4 to 1.8% per 100 mV at a fixed VR, which the ring's feedback on VR changes and the push row decides.
 
 Headroom and branch ratio (L4)
 ------------------------------
@@ -146,7 +146,7 @@ Headroom and branch ratio (L4)
 
 The branch ratio is the summed header current over the 20 uA copy current. The checker compares it at 125 C with its value at 27 C, holding the change within 1%, and prints the ideal twin's change beside it. The 27 C point uses the supply and VR of the 125 C point, so that only the temperature changes between the two.
 
-The margins from ``make branch-headroom`` on commit e95e340, in mV, are these. The five headers had the same margin at every point, so the table gives it once. Points marked with an asterisk use the VR of the nearest temperature of their corner, or at 27 C that of 125 C.
+The margins from ``make branch-headroom`` on commit d245d92, in mV, are these. The five headers had the same margin at every point, so the table gives it once. Points marked with an asterisk use the VR of the nearest temperature of their corner, or at 27 C that of 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -161,126 +161,126 @@ The margins from ``make branch-headroom`` on commit e95e340, in mV, are these. T
    * - tt, -40 C, 1.2 V *
      - 251
      - 293
-     - 248
-     - 191
-     - 367
-     - 298
+     - 249
+     - 222
+     - 353
+     - 315
    * - tt, 27 C, 1.2 V *
      - 198
      - 238
-     - 196
-     - 202
-     - 323
-     - 271
+     - 198
+     - 238
+     - 306
+     - 290
    * - tt, 125 C, 1.2 V *
      - 110
      - 149
-     - 113
-     - 238
-     - 241
-     - 232
+     - 115
+     - 282
+     - 218
+     - 253
    * - ss, -40 C, 1.08 V
      - 297
      - 342
-     - 283
-     - **-14**
-     - 413
-     - 108
+     - 285
+     - **16**
+     - 399
+     - 125
    * - ss, 27 C, 1.08 V *
      - 243
      - 288
-     - 231
-     - **-4**
-     - 370
-     - 80
+     - 233
+     - **32**
+     - 352
+     - 99
    * - ss, 125 C, 1.08 V *
      - 155
      - 200
-     - 148
-     - **30**
-     - 289
-     - **41**
+     - 150
+     - 73
+     - 265
+     - 62
    * - ss, 125 C, 1.32 V *
      - 155
      - 200
-     - 158
+     - 159
+     - 309
      - 265
-     - 289
-     - 281
+     - 302
    * - ff, -40 C, 1.32 V
      - 209
      - 245
-     - 213
-     - 398
-     - 319
-     - 468
+     - 214
+     - 429
+     - 305
+     - 485
    * - ff, 27 C, 1.32 V *
      - 155
      - 191
-     - 162
-     - 410
-     - 275
-     - 502
+     - 163
+     - 446
+     - 258
+     - 520
    * - ff, 125 C, 1.32 V
      - 67
      - 101
-     - 79
-     - 448
-     - 192
-     - 464
+     - 81
+     - 491
+     - 169
+     - 485
    * - ff, -40 C, 1.08 V
      - 209
      - 245
-     - 206
-     - 162
-     - 319
-     - 228
+     - 207
+     - 192
+     - 305
+     - 246
    * - sf, -40 C, 1.2 V *
      - 274
      - 318
-     - 270
-     - 194
-     - 343
-     - 298
+     - 271
+     - 224
+     - 329
+     - 315
    * - sf, 27 C, 1.2 V *
      - 220
      - 263
-     - 218
-     - 206
-     - 299
-     - 271
+     - 219
+     - 241
+     - 282
+     - 290
    * - sf, 125 C, 1.2 V *
      - 132
      - 174
-     - 135
-     - 242
-     - 217
-     - 233
+     - 137
+     - 285
+     - 193
+     - 254
    * - fs, -40 C, 1.2 V *
      - 230
      - 269
-     - 228
-     - 188
-     - 390
-     - 298
+     - 229
+     - 219
+     - 376
+     - 315
    * - fs, 27 C, 1.2 V *
      - 176
      - 214
-     - 176
-     - 199
-     - 347
-     - 270
+     - 177
+     - 235
+     - 329
+     - 289
    * - fs, 125 C, 1.2 V *
      - 88
      - 125
-     - 93
-     - 235
-     - 265
-     - 231
+     - 94
+     - 278
+     - 242
+     - 253
 
-Eight of the 170 margins miss, all at ss and 1.08 V. CASCODE_OUT is out of saturation at -40 and 27 C (Vds 0.117 V against a Vdsat of 0.132 V at -40 C) and keeps 30 mV at 125 C. At -40 C its drain BIAS_P sits 0.556 V below the supply, and its source NOUT sits at the Vgs of OUTPUT, 0.407 V above ground, which leaves 0.117 V. The five headers keep 41 mV at ss, 125 C, 1.08 V, but that point uses the VR of -40 C, 0.83 V, and the ring's rail is lower when hot, as it is at ff. It is a miss of the bench as it stands and may not be one of the ring.
+Two of the 170 margins miss. CASCODE_OUT keeps 16 mV at ss, -40 C, 1.08 V (Vds 0.147 V against a Vdsat of 0.131 V) and 32 mV at 27 C, where its drain BIAS_P sits a PMOS Vsg below the supply and its source NOUT at the Vgs of OUTPUT. On commit e95e340, with headers at W/L 5, eight margins missed at ss and 1.08 V. CASCODE_OUT had -14, -4 and 30 mV at -40, 27 and 125 C and the headers 41 mV at 125 C. ``doc/sizing.rst`` gives the sizes we tried and why the headers became W/L 8 while the mirror unit stayed 4/1 um. The headers' point at ss, 125 C uses the VR of -40 C, 0.83 V, while the ring's rail is lower when hot, so the bench there is harsher than the ring.
 
-The branch ratio changes by less than 1% from 27 to 125 C at every corner.
+The branch ratio changes by less than 1% from 27 to 125 C at every corner, on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -289,27 +289,27 @@ The branch ratio changes by less than 1% from 27 to 125 C at every corner.
      - Branch ratio at 125 C over 27 C
      - Ideal DIODE current
    * - tt, 1.2 V
-     - +0.58%
-     - +0.35%
+     - +0.63%
+     - +0.38%
    * - ss, 1.08 V
-     - +0.69%
-     - +0.41%
+     - +0.93%
+     - +0.66%
    * - ff, 1.32 V
      - +0.33%
-     - +0.09%
+     - +0.08%
    * - sf, 1.2 V
-     - +0.57%
-     - +0.34%
+     - +0.62%
+     - +0.38%
    * - fs, 1.2 V
-     - +0.59%
-     - +0.35%
+     - +0.64%
+     - +0.39%
 
-The branch itself adds 0.23 to 0.28% of this, and the rest is the headers' own change at a fixed VR.
+The branch itself adds 0.24 to 0.27% of this, and the rest is the headers' own change at a fixed VR.
 
 Against the sizing script
 -------------------------
 
-The sizing script predicts the same margins from its characterisation decks (``doc/sizing.rst``). The table sets its figures from ``make size`` beside the bench's, at TT, 27 C, 1.2 V and at the two ends that the script covers, in mV.
+The sizing script predicts the same margins from its characterisation decks (``doc/sizing.rst``). The table sets its figures from ``make size`` beside the bench's, at TT, 27 C, 1.2 V and at the two ends that the script covers, in mV, both on commit d245d92.
 
 .. list-table::
    :header-rows: 1
@@ -322,39 +322,39 @@ The sizing script predicts the same margins from its characterisation decks (``d
      - ff, 125 C, 1.32 V, script
      - bench
    * - HEADER
-     - 293
-     - 271
-     - 118
-     - 108
-     - 483
-     - 464
+     - 312
+     - 290
+     - 136
+     - 125
+     - 503
+     - 485
    * - REFERENCE
-     - 148
      - 198
-     - 257
+     - 198
      - 297
-     - 3
+     - 297
+     - 67
      - 67
    * - CASCODE_IN
-     - 180
      - 238
-     - 296
+     - 238
      - 342
-     - 25
+     - 342
+     - 101
      - 101
    * - OUTPUT
-     - 148
-     - 196
-     - 257
-     - 283
-     - 3
-     - 79
+     - 198
+     - 198
+     - 297
+     - 285
+     - 67
+     - 81
    * - CASCODE_OUT
-     - 313
-     - 202
-     - 72
-     - -14
-     - 598
-     - 448
+     - 238
+     - 238
+     - 11
+     - 16
+     - 498
+     - 491
 
-The headers agree within 22 mV, and the difference is mostly VR, which the script takes from its stand-in ring (0.737 V at TT) and the bench fixes (0.76 V). The mirror does not agree, because the script models a different branch from the one on the schematic. Its characterisation deck runs 10 uA into two units of two fingers, 2.5 uA a finger, as the branch had before the reference was designed, while ``core_nmirror`` now takes 20 uA into one unit, 10 uA a finger. At four times the current density REFERENCE's Vgs at ss, -40 C is 0.421 V in the bench against 0.355 V in the script, so the script overstates CASCODE_OUT's room by 86 mV there and understates REFERENCE's at the hot end. The script's constants for the branch current and the mirror's input units have to follow the schematic before its margins can be trusted.
+The mirror agrees within 14 mV. The script runs the mirror at the schematic's density and takes OUTPUT's drain at REFERENCE's Vgs, so OUTPUT and CASCODE_OUT differ from the bench by the few millivolts by which the cascode does not copy that Vgs. The headers differ by up to 22 mV, mostly through VR, which the script takes from its stand-in ring (0.737 V at TT) and the bench fixes (0.76 V). On commit e95e340 the script still ran the mirror at a quarter of the schematic's density and overstated CASCODE_OUT's room at ss, -40 C by 86 mV.

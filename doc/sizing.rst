@@ -8,7 +8,7 @@ What the script reads
 
 From the locked limits file ``signoff/texring.limits.toml`` the script takes the centre of the frequency row (1.0 GHz), the supply ends of that row (1.08 and 1.32 V), the temperature ends of the drift row (-40 and 125 C), the corners, temperatures and supplies of the pushing row (its twelve push points), the pushing and drift limits, and the process, temperature and supply of the tt, ss and ff corners. A small parser of its own reads these keys. It fails on any line it cannot parse and names the file and the line.
 
-Its own design choices are named constants at the top of the script. The ring runs on 400 uA shared by five headers of 16 fingers each, the BIAS_P diode carries 100 uA from a copy of 20 uA, and the reference branches 10 uA. The header fingers keep W/L at 5, and the candidate lengths are 0.5, 1.0, 1.5 and 2.0 um. One finger pair of a stage is a PMOS of 3/0.13 um and an NMOS of 1.5/0.13 um. Sizes that the script does not derive yet, such as the opamp pair and the compensation capacitor, are carried into ``params.tcl`` unchanged.
+Its own design choices are named constants at the top of the script. The ring runs on 400 uA shared by five headers of 16 fingers each, the BIAS_P diode carries 100 uA from a copy of 20 uA, and the reference branches 10 uA. These are the design's round figures, and the script then scales the branch for the frequency centre as step 4 describes. The header fingers keep W/L at 8, and the candidate lengths are 0.5, 1.0, 1.5 and 2.0 um. The BIAS_P branch's NMOS mirror is built of units of two 4/1 um fingers. The schematic is centred 3% above the row's 1.0 GHz, a wiring allowance for the ring nodes and the slicer's input that the schematic lacks. One finger pair of a stage is a PMOS of 3/0.13 um and an NMOS of 1.5/0.13 um. Sizes that the script does not derive yet, such as the opamp pair and the compensation capacitor, are carried into ``params.tcl`` unchanged.
 
 The runs come from ngspice decks in ``benches/sizing/``. Each deck runs one thread, prints its figures as ``name = value`` into a file of its own under ``build/sizing/``, and measures a frequency by counting the rising crossings of one ring node at half the mean VR between 10 and 30 ns, so a ring that stops gives f = 0 instead of a failed measurement.
 
@@ -42,9 +42,9 @@ What the script derives
 The script works in this order.
 
 1. The stage. Each of the five nodes is charged once a period, so a stage needs C = I / (5 VR f). The charge deck gives the rail at which one finger pair runs at 1.0 GHz and the charge it switches there, and the ratio of the two capacitances is the number of fingers a stage needs. Of the two whole counts either side, the script keeps the one whose predicted frequency is nearer the centre.
-2. The header current for 1.0 GHz, from the constant-current ring at 360 and 440 uA and the exponent alpha of f ~ I^alpha.
+2. The header current for 1.0 GHz, from the constant-current ring at 360 and 440 uA and the exponent alpha of f ~ I^alpha, and the header current and branch current for 1.0 GHz plus the wiring allowance.
 3. The ring's temperature law at constant current at tt, ss and ff, and the slope of current that cancels it, which is the frequency slope divided by alpha with its sign turned.
-4. The R2/R1 mix of the reference at TT. The branch current is I = Vt ln 8 / R1 + Vbe(Q1) / R2 at 10 uA, with Vbe taken at Q1's own current and both resistors following the rppd unit's measured change with temperature. The script solves for R1 and R2, then keeps the whole unit counts either side whose slope comes nearest the target.
+4. The R2/R1 mix of the reference at TT. The branch current is I = Vt ln 8 / R1 + Vbe(Q1) / R2 at the branch current of step 2, with Vbe taken at Q1's own current and both resistors following the rppd unit's measured change with temperature. The script solves for R1 and R2 and then rounds them to whole rppd units. Of the four pairs either side, it keeps the one of the least score, where a pair's score is the larger of its slope error over 50 ppm/K and its frequency error over 2%. The frequency error is (I / I_asked)^alpha - 1. In the tests' made-up runs, for example, a pair 43 ppm/K off the slope and 3.0% off in frequency loses to one 66 ppm/K and 1.9% off, and at another target a pair 16 ppm/K and 1.9% off beats one 48 ppm/K and 0.1% off.
 5. The header length. For each candidate and each push point, the pushing is alpha times the change of the header current when VDD steps by 60 mV at the ring's VR, scaled to 100 mV. The script keeps the shortest length whose worst pushing is at most half the pushing row (1.5% per 100 mV), which leaves the other half to the reference (design review L2). It fails if no candidate meets that.
 6. The headroom, Vds - Vdsat, of the header and of the four devices of the BIAS_P branch's cascoded NMOS mirror at TT, 27 C, 1.2 V, at SS, -40 C, 1.08 V and at FF, 125 C, 1.32 V, beside the 50 mV margin of design review L4. Vdsat is PSP's ``vdss``. The kit's subcircuit holds one OSDI instance named ``Nsg13_lv_nmos``, and ngspice names it by the path of subcircuit instances above it, so the REFERENCE unit's figure is ``@n.xstack.xreference.nsg13_lv_nmos[vdss]``. Both sides of the mirror run at one current density, so OUTPUT sits at REFERENCE's Vgs and CASCODE_OUT takes what is left up to BIAS_P. At the same three points the script prints the header's overdrive, Vgs - Vth, which PSP gives as ``vgt``, beside the plan's "near 0.1 V" at SS, -40 C, 1.08 V (design review DR8).
 
@@ -82,7 +82,7 @@ The last step also writes ``build/sizing/law.txt``, which holds the rounded desi
 Results
 -------
 
-These figures come from ``make size`` and ``make ring-push`` on commit 580a00c, except the last two rows, which come from ``make size`` and ``make ring-check`` on commit 111fa23. The script chose 8 fingers a stage and header fingers of 7.5/1.5 um.
+These figures come from ``make size``, ``make ring-push`` and ``make ring-check`` on commit d245d92. The script chose 8 fingers a stage and header fingers of 12/1.5 um.
 
 .. list-table::
    :header-rows: 1
@@ -101,15 +101,15 @@ These figures come from ``make size`` and ``make ring-push`` on commit 580a00c, 
      -
    * - frequency at TT, 27 C, 400 uA
      - 0.952 GHz
-     - 0.955 GHz at constant current (``ring_tt.sp`` in ``make size``), 0.954 GHz with ideal-bias headers at 1.2 V (``ring_nominal.sp`` in ``make ring-push``)
-   * - VR at TT, 27 C
+     - 0.955 GHz at constant current (``ring_tt.sp`` in ``make size``)
+   * - VR at TT, 27 C, 400 uA
      - 0.736 V
-     - 0.737 V at constant current, 0.737 V with ideal-bias headers, from the same runs
+     - 0.737 V at constant current
    * - exponent alpha at TT
      - 0.789
      -
-   * - header current for 1.0 GHz
-     - 424.1 uA
+   * - header current for 1.0 GHz, and for 1.03 GHz with the wiring allowance
+     - 424.1 and 440.2 uA, a branch of 11.01 uA
      -
    * - temperature law at constant current, tt
      - -3.80% at -40 C, +6.22% at 125 C, +607 ppm/K
@@ -117,25 +117,78 @@ These figures come from ``make size`` and ``make ring-push`` on commit 580a00c, 
    * - current slope that cancels it, tt, ss, ff
      - -769, -591, -915 ppm/K
      -
-   * - R1 and R2 at 10 uA
-     - 22.98 and 89.81 kOhm, 23% PTAT
+   * - R1 and R2 at 11.01 uA
+     - 21.11 and 81.59 kOhm, 23% PTAT
      -
    * - rppd units of R1 and R2
-     - 8 and 30, giving 9.70 uA and -814 ppm/K
+     - 7 and 27, giving 10.90 uA and -772 ppm/K, 0.80% below 1.03 GHz
      -
    * - worst pushing with an ideal BIAS_P current, ss, -40 C, 1.08 V
-     - 2.68, 1.74, 1.34 and 1.11% per 100 mV at L = 0.5, 1.0, 1.5 and 2.0 um
+     - 2.72, 1.73, 1.33 and 1.10% per 100 mV at L = 0.5, 1.0, 1.5 and 2.0 um
      - 1.30% per 100 mV at L = 1.5 um (``make ring-push``)
    * - header overdrive Vgs - Vth at tt, 27 C, 1.2 V, ss, -40 C, 1.08 V and ff, 125 C, 1.32 V
-     - 0.143, 0.131 and 0.154 V (plan near 0.1 V at ss)
+     - 0.106, 0.099 and 0.110 V (plan near 0.1 V at ss)
      -
+   * - least margin of the BIAS_P branch, CASCODE_OUT at ss, -40 C, 1.08 V
+     - 11 mV
+     - 16 mV (``make branch-headroom``)
    * - the chain at TT, 27 C, 1.2 V with the rounded R1 and R2
-     - 0.930 GHz, 388.2 uA, VR 0.732 V
-     - 0.937 GHz, 390.8 uA, VR 0.734 V (``make ring-check``)
+     - 1.019 GHz, 435.8 uA, VR 0.750 V
+     - 1.023 GHz, 436.6 uA, VR 0.750 V (``make ring-check``)
 
-The ring-push run gave 0.29 to 1.30% per 100 mV over the twelve points, all within the limit, with the worst at ss, -40 C, 1.08 V, where the script also puts it. The predicted drift of each corner's ring with the TT reference stays within 2.3%, but that uses the reference's typical HBT and resistor models at every corner.
+The ring-push run at 400 uA of ideal bias gave 0.27 to 1.30% per 100 mV over the twelve points, all within the limit, with the worst at ss, -40 C, 1.08 V, where the script also puts it. The predicted drift of each corner's ring with the TT reference stays within 1.9%, but that uses the reference's typical HBT and resistor models at every corner.
 
-Two figures are still open. First, the rounded R1 and R2 give 9.70 uA instead of 10 uA, which moves the predicted frequency at TT to 0.930 GHz. The chain on the schematics agrees with that prediction, as the next section shows. Second, the mirror's headroom. The table above came from the branch as it was before the reference was designed, at 10 uA into two mirror units. At the designed branch, 20 uA into one unit, ``make size`` on commit b3ff40c gives CASCODE_OUT at SS, -40 C, 1.08 V a margin of -21 mV, against the 50 mV of L4, and every other device at that end and at FF, 125 C, 1.32 V at least 67 mV. The bench of the branch (``doc/branch.rst``) gives -14 mV for the same device and point, so the script's same-density model is 7 mV pessimistic there.
+Frequency centre and the BIAS_P branch
+--------------------------------------
+
+Design review L7 found the chain 3% above the row's floor. The rounded R1 and R2 of 8 and 30 units gave 9.70 uA of branch current and 388 uA of header current, where the stage needs 424 uA for 1.0 GHz. We now ask the reference for the current of 1.0 GHz plus a wiring allowance of 3%, about 3 fF on each ring node against the stage's 107 fF. ``make ring-check`` on commit 111fa23 read 0.937 GHz from the chain before this change, and 1.023 GHz on commit d245d92, 0.7% below the 1.03 GHz asked. The allowance stands until ring5's extraction measures it.
+
+The larger current made the BIAS_P branch's headroom worse, and that showed in the chain's pushing. With only R1 and R2 changed, in a working tree before commit 7a3eca3, ``make chain-push`` found that the reference's share of the pushing at SS, -40 C, 1.08 V rose from 0.889 to 1.097% per 100 mV, over its 1% budget. At that point BIAS_P is only 0.52 V, and CASCODE_OUT, which sits one NMOS Vgs above VSS under the stacked-diode cascode bias, was in its linear region. We tried four sizes of the branch, each with the decks of ``make branch-headroom`` on a copy of the cells, which feed the branch an ideal 20 uA copy current. The table ends with the sizes we kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the branch
+     - CASCODE_OUT at ss, 1.08 V, -40, 27 and 125 C
+     - Headers at ss, 125 C, 1.08 V
+     - REFERENCE at ff, 125 C, 1.32 V
+     - Branch ratio, 27 to 125 C
+   * - none (4/1 um mirror unit, headers at W/L 5)
+     - -14, -4 and 30 mV
+     - 41 mV
+     - 67 mV
+     - +0.69%
+   * - mirror unit 8/1 um
+     - 53, 74 and 126 mV
+     - 41 mV
+     - 20 mV
+     - +0.81%
+   * - mirror unit 6/1 um
+     - 27, 44 and 89 mV
+     - 41 mV
+     - 40 mV
+     - +0.75%
+   * - mirror unit 6/1 um, headers at W/L 8.5
+     - 61, 84 and 138 mV
+     - 64 mV
+     - 40 mV
+     - +1.03%
+   * - mirror unit 5/1 um, headers at W/L 8.5
+     - 43, 63 and 112 mV
+     - 64 mV
+     - 52 mV
+     - +0.99%
+   * - kept: mirror unit 4/1 um, headers at W/L 8 (commit d245d92)
+     - 16, 32 and 73 mV
+     - 62 mV
+     - 67 mV
+     - +0.93%
+
+A wider mirror lowers the NMOS Vgs and lifts CASCODE_OUT's drain room at the cold end, but at FF, 125 C the diode-connected REFERENCE then sits too near its saturation voltage. Wider headers lower the PMOS diode's Vsg, which lifts BIAS_P itself. We first built the last row's neighbour, a 5/1 um unit with headers at W/L 8 (commit e718805). It gave CASCODE_OUT 40 mV at SS, -40 C, 1.08 V and cut the reference's share of the chain's pushing there to 0.685% per 100 mV in a probe. With it, however, ngspice found no DC point of the block at FF, -40 C, 1.08 V, nor of the chain push bench beside its ideal twin there, with the bench's SPARSE solver. KLU found those points but lost three others of the drift bench (FF, -40 C and FS, -40 and 125 C, all at 1.08 V). Each run of the spec stops on such a point, so we went back to the 4/1 um unit and kept the headers at W/L 8 (commit d245d92), which find their DC points at the same places. The headers' W/L of 8 also brings their overdrive to DR8's 0.1 V at SS, -40 C.
+
+The reference's core PMOS devices kept their 7.5/1.5 um fingers in a unit of their own, ``iref(core_unit)``, so that the reference's operating point, loop and law stay the ones we had characterised. With 12 um core fingers the law bench found no DC point at FS, -40 C. The law and ramp benches now start their DC points from gmin stepping (``option noopiter``). The kick grew to 3/0.13 um so that it still charges the heavier BIAS_F within 10 ns. The headers' leaf cell grew from 7.5 to 12 um, and hdr_mirror's area grew to 4759 um^2 (``signoff run --only drc,lvs`` on commit 7a3eca3, both clean).
+
+CASCODE_OUT keeps 16 mV at SS, -40 C and 32 mV at 27 C, both at 1.08 V, on the bench of the branch, short of L4's 50 mV, and both stay listed. A cascode bias that does not stack a full Vgs under the output would remove the misses, but the wide-swing forms we worked through need the input cascode's drain to sit at least its saturation voltage above the mirror's Vds. At FF, 125 C REFERENCE's Vgs is only 0.27 V, so that condition fails there. We have not drawn such a bias.
 
 The chain against the script
 ----------------------------
@@ -144,7 +197,7 @@ The chain against the script
 
 The script writes the ring it expects into ``predictions.txt``. ``ring_ghz_tt`` is the stage's frequency scaled by f ~ I^alpha to the rounded branch current, ``headers_ua_tt`` the header current of that branch through the copy and the mirror, and ``ring_vr_tt`` the rail at which one finger pair of the charge deck draws its share of that current. The checker ``checks/cross_check.py`` prints each pair. It lists a frequency more than 3% off, a header current more than 2% off or a VR more than 20 mV off as a miss (exit 2), so a mirror ratio off by two or a law with its sense turned cannot pass. A run that cannot be read, or a ring that stopped, fails (exit 1).
 
-On commit 111fa23 the target gave these figures in 27 s of wall time.
+On commit d245d92 the target gave these figures in 37 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -155,22 +208,22 @@ On commit 111fa23 the target gave these figures in 27 s of wall time.
      - Difference
      - Tolerance
    * - frequency
-     - 0.9299 GHz
-     - 0.9374 GHz
-     - +0.81%
+     - 1.0189 GHz
+     - 1.0226 GHz
+     - +0.36%
      - 3%
    * - summed header current
-     - 388.2 uA
-     - 390.8 uA
-     - +0.69%
+     - 435.8 uA
+     - 436.6 uA
+     - +0.17%
      - 2%
    * - mean VR
-     - 0.7318 V
-     - 0.7339 V
-     - +2.1 mV
+     - 0.7501 V
+     - 0.7504 V
+     - +0.3 mV
      - 20 mV
 
-BIAS_F sat 0.33 mV below BIAS_P over the window. The probe of the same chain that gave 0.950 GHz had an inverter on N1 and read the start-up from EN at 1 ns, so it is not the same case.
+BIAS_F sat 0.10 mV above BIAS_P over the window. Before the frequency centre moved, on commit 111fa23, the chain read 0.937 GHz against the script's 0.930 GHz. The probe of the same chain that gave 0.950 GHz had an inverter on N1 and read the start-up from EN at 1 ns, so it is not the same case.
 
 The filter and the header current noise
 ---------------------------------------
@@ -189,7 +242,7 @@ So the header current noise is sqrt(i_h^2 + gm^2 v_p^2) with BIAS_F tied and ``s
 
 We first drew FILTER_R as a PMOS of 0.15/20 um with its gate on VSS. It carries the gate current of the headers, 0.89 nA at TT, and ``make branch-noise`` on commit e95e340 found BIAS_F 3.40 mV above BIAS_P and the header current 3.83% low. The law bench of the reference found the same offset at up to 19.5 mV over the corners. A PMOS of 0.15/2 um held the error to 2.3 mV, but its resistance followed the supply through BIAS_P, and at SS, -40 C, 1.08 V it was in weak inversion. Its error then moved by 0.69 mV on the push bench's 60 mV step, and the chain pushed 3.40% per 100 mV there (design review L6, ``doc/chain.rst``). A poly resistor has no such dependence. The error is the gate current times R, and R is bounded from below by the corner, so the script takes the fewest rhigh units that keep the corner at or below 100 kHz at every corner, and prints the error beside its 1 mV limit.
 
-These figures come from ``make size`` and ``make branch-noise`` on commit 2584fe1, with six rhigh units in FILTER_R.
+These figures come from ``make size`` and ``make branch-noise`` on commit d245d92, with four rhigh units in FILTER_R.
 
 .. list-table::
    :header-rows: 1
@@ -198,40 +251,40 @@ These figures come from ``make size`` and ``make branch-noise`` on commit 2584fe
      - Sizing script (``make size``)
      - Simulation (``make branch-noise``)
    * - filter resistor R at TT, 27 C
-     - 0.390 MOhm
+     - 0.260 MOhm
      -
    * - capacitance on BIAS_F
-     - 7.16 pF, 0.61 pF of MIM and 6.56 pF of header gates
+     - 10.67 pF, 0.61 pF of MIM and 10.06 pF of header gates
      -
    * - filter corner
-     - 56.90 kHz
+     - 57.32 kHz
      -
    * - headers' own noise
-     - 10.87 pA/rtHz
+     - 12.06 pA/rtHz
      -
    * - noise from BIAS_P, whole and through the filter
-     - 171.85 and 9.76 pA/rtHz
+     - 181.20 and 10.37 pA/rtHz
      -
    * - noise of the resistor through the filter
-     - 20.23 pA/rtHz
+     - 21.39 pA/rtHz
      -
    * - header current noise with BIAS_F tied
-     - 172.19 pA/rtHz
-     - 172.77 pA/rtHz, 4.44e-7 /rtHz of the 389.0 uA
+     - 181.60 pA/rtHz
+     - 182.18 pA/rtHz, 4.17e-7 /rtHz of the 437.3 uA
    * - header current noise with the filter
-     - 24.95 pA/rtHz
-     - 22.53 pA/rtHz, 5.81e-8 /rtHz of the 387.4 uA
+     - 26.66 pA/rtHz
+     - 23.96 pA/rtHz, 5.5e-8 /rtHz of the 435.6 uA
    * - ratio with the filter over BIAS_F tied
-     - 0.1449 (-16.8 dB)
-     - 0.1304 (-17.7 dB)
+     - 0.1468 (-16.7 dB)
+     - 0.1315 (-17.6 dB)
 
-The script's ratio is 11.1% above the simulated one, inside the checker's 20%. With the filter the resistor's noise is the largest part, then the headers' own noise and what is left of the reference's. With the MOS resistor of 0.15/2 um (commit b3ff40c) the simulated ratio was 0.1645. In the same run BIAS_F sat 0.3 mV above BIAS_P, and the header current was 0.42% below its value with BIAS_F tied.
+The script's ratio is 11.6% above the simulated one, inside the checker's 20%. With six rhigh units and headers at W/L 5 (commit 2584fe1) the two ratios were 0.1449 and 0.1304. With the filter the resistor's noise is the largest part, then the headers' own noise and what is left of the reference's. With the MOS resistor of 0.15/2 um (commit b3ff40c) the simulated ratio was 0.1645. In the same run BIAS_F sat 0.3 mV above BIAS_P, and the header current was 0.42% below its value with BIAS_F tied.
 
 
 Start-up figures
 ~~~~~~~~~~~~~~~~
 
-These figures come from ``make size`` on commit 2584fe1, except the simulated loop time constant, which comes from ``make iref-loop`` on commit 111fa23. The header current predicted at TT is 77.6 uA a header, 388.2 uA for five.
+These figures come from ``make size`` and ``make iref-loop`` on commit d245d92. The header current predicted at TT is 87.2 uA a header, 435.8 uA for five.
 
 .. list-table::
    :header-rows: 1
@@ -242,79 +295,79 @@ These figures come from ``make size`` on commit 2584fe1, except the simulated lo
      - ff, 125 C, 1.32 V
      - Limit
    * - charge on BIAS_F
-     - 2.13 pC
-     - 2.28 pC
+     - 2.90 pC
+     - 3.13 pC
      -
      -
    * - kick current, BIAS_F at VDD and at its operating point
-     - 458 and 432 uA
-     - 267 and 247 uA
+     - 714 and 677 uA
+     - 421 and 394 uA
      -
      -
    * - kick time
-     - 4.79 ns
-     - 8.89 ns
+     - 4.18 ns
+     - 7.69 ns
      -
      - 10 ns (DR1)
    * - BIAS_P time constant after the kick
-     - 8.58 ns (9.57 pF, 1.12 mS)
-     - 7.32 ns (9.71 pF, 1.33 mS)
+     - 10.06 ns (14.41 pF, 1.43 mS)
+     - 8.58 ns (14.67 pF, 1.71 mS)
      -
      -
    * - distance to go when the kick stops
-     - 52.9 mV
-     - 46.4 mV
+     - 46.6 mV
+     - 40.5 mV
      -
      -
    * - BIAS_P within 5 mV of its final value
-     - 25.01 ns after EN
-     - 25.20 ns after EN
+     - 26.63 ns after EN
+     - 25.64 ns after EN
      -
      - 10 ns (DR1)
    * - loop crossover and time constant without node A
-     - 15.42 MHz, 10.32 ns
-     - 22.37 MHz, 7.11 ns
-     - 9.70 MHz, 16.41 ns
+     - 16.00 MHz, 9.95 ns
+     - 23.03 MHz, 6.91 ns
+     - 10.12 MHz, 15.73 ns
      -
    * - node A's capacitance and tau_A
-     - 1.06 pF, 11.04 ns
-     - 1.17 pF, 12.03 ns
-     - 0.96 pF, 10.13 ns
+     - 1.06 pF, 9.69 ns
+     - 1.17 pF, 10.56 ns
+     - 0.96 pF, 8.89 ns
      -
    * - loop poles with node A, the slower one the loop's time constant
-     - 24.02 and 4.74 ns
-     - 23.59 and 3.63 ns
-     - 27.22 and 6.10 ns
+     - 21.63 and 4.46 ns
+     - 21.03 and 3.47 ns
+     - 24.93 and 5.61 ns
      - at least 3.2 ns in the plan (DR5)
    * - loop time constant simulated (``make iref-loop``)
-     - 22.75 ns
-     - 25.52 ns
-     - 22.74 ns
+     - 20.48 ns
+     - 22.64 ns
+     - 20.98 ns
      - script within 30%
-   * - filter resistance (six rhigh units) and capacitance on BIAS_F
-     - 390.5 kOhm, 7.80 pF
-     - 567.4 kOhm, 7.92 pF
-     - 233.1 kOhm, 7.57 pF
+   * - filter resistance (four rhigh units) and capacitance on BIAS_F
+     - 260.3 kOhm, 11.68 pF
+     - 378.3 kOhm, 11.90 pF
+     - 155.4 kOhm, 11.28 pF
      -
    * - filter corner
-     - 52.27 kHz
-     - 35.41 kHz
-     - 90.12 kHz
+     - 52.36 kHz
+     - 35.37 kHz
+     - 90.79 kHz
      - at most 100 kHz
    * - gate current on BIAS_F and BIAS_F - BIAS_P
-     - 0.923 nA, +0.360 mV
-     - 0.387 nA, +0.220 mV
-     - 2.118 nA, +0.494 mV
+     - 1.138 nA, +0.296 mV
+     - 0.485 nA, +0.184 mV
+     - 2.420 nA, +0.376 mV
      - 1 mV
    * - charge the wide bypass leaves on BIAS_F (NMOS, PMOS)
-     - -4.68 fC (-29.05, +24.38)
-     - -5.73 fC (-26.20, +20.47)
-     - -0.35 fC (-31.67, +31.32)
+     - -4.11 fC (-28.81, +24.70)
+     - -5.40 fC (-25.95, +20.55)
+     - +0.33 fC (-31.43, +31.76)
      -
    * - step of BIAS_F and change of the header current
-     - -0.600 mV, 0.69%
-     - -0.723 mV, 0.94%
-     - -0.047 mV, 0.05%
+     - -0.352 mV, 0.46%
+     - -0.454 mV, 0.68%
+     - +0.030 mV, 0.03%
      - 1%
    * - wide and narrow bypass open
      -
@@ -322,18 +375,18 @@ These figures come from ``make size`` on commit 2584fe1, except the simulated lo
      - 72.7 and 145.5 ns after EN
      - after 50 ns at ff
 
-The kick meets its budget at both corners, and BIAS_P settles well past DR1's limit at both corners, mostly in the tail of the time constant after the kick. The slowest loop, at ff, puts the earliest start of the drift and push windows five time constants, 136.1 ns, after the kick, so the 35 ns transients of DR5 end long before the loop has settled. The filter corner, its DC error and the bypass release meet their limits. The ff corner sets the filter at six units, since 1 / (2 pi 100 kHz 7.57 pF) is 210 kOhm and one unit is 38.9 kOhm there. The chain push bench measured +0.494 mV at the same point, ff, 125 C, 1.32 V, and holds the script within 25% of it (``doc/chain.rst``). The bypass figure at ss, however, rests on the NMOS and PMOS charges cancelling down to about a fifth of either, and the NMOS charge alone would move the header current by about 4%. The simulated figures of the same reference belong to the reference benches (``benches/iref/``), which read ``predictions.txt``.
+The kick meets its budget at both corners, and BIAS_P settles well past DR1's limit at both corners, mostly in the tail of the time constant after the kick. The slowest loop, at ff, puts the earliest start of the drift and push windows five time constants, 124.6 ns, after the kick, so the 35 ns transients of DR5 end long before the loop has settled. The filter corner, its DC error and the bypass release meet their limits. The ff corner sets the filter at four units, since 1 / (2 pi 100 kHz 11.28 pF) is 141 kOhm and one unit is 38.9 kOhm there. The chain push bench holds the script's BIAS_F - BIAS_P at ff, 125 C, 1.32 V within 25% of its own (``doc/chain.rst``). The bypass figure at ss, however, rests on the NMOS and PMOS charges cancelling down to about a fifth of either, and the NMOS charge alone would move the header current by about 4%. The simulated figures of the same reference belong to the reference benches (``benches/iref/``), which read ``predictions.txt``.
 
 Settling of the reference loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make iref-loop`` measures the loop on the reference itself at tt (27 C, 1.2 V, typical passives), ss (-40 C, 1.08 V, worst-case passives) and ff (125 C, 1.32 V, best-case passives), with the headers into the fixed VR of the reference benches. The Makefile writes a copy of ``cells/iref.spice`` with a zero-volt source on CORE_A's drain and a current source into PCORE. The deck ``benches/iref/loop.inc`` runs two such copies side by side from the DC point with EN high, and gives one of them 1 uA for 1 ns into PCORE at 20 ns, about 1 fC. The difference of the two copies' CORE_A currents is the loop's response. A single copy is not enough. In a probe at tt outside the make targets, the transient of one copy drifted by about 40 uV on nodes A and B over its first 100 ns from the DC point, and that drift would enter the fit.
 
-We disturb PCORE because it is the node where the opamp integrates. Only the loop pulls PCORE back, through the core devices, nodes A and B and the opamp, so the core current's return after the charge is the closed loop's response and nothing else. The pulse moves the core current by 51 to 59 nA of its 9.4 to 10.0 uA, small enough to stay linear.
+We disturb PCORE because it is the node where the opamp integrates. Only the loop pulls PCORE back, through the core devices, nodes A and B and the opamp, so the core current's return after the charge is the closed loop's response and nothing else. The pulse moves the core current by 54 to 63 nA of its 10.5 to 11.3 uA, small enough to stay linear.
 
-The response has two parts. The fast one falls to 1/e in 8.3 to 14.1 ns, and at ss it rings through zero near 15 ns. The slow one decays with 23 to 26 ns and still holds 3% of the peak 43 to 65 ns after the pulse. In a probe outside the make targets, a copy without node A's seven MIM units showed no slow part at tt and ff, so it belongs to node A. The checker fits a straight line to the logarithm of the response from its last fall through 3% of the peak to its next fall through 0.3%, where only the slow pole is left, and holds the script's time constant within 30% of that fit. It lists a response that does not fall to 0.3% within the 320 ns run, or that changes its sign after its last fall through 3%, as a miss. A missing or garbled run fails.
+The response has two parts. The fast one falls to 1/e in 7.9 to 13.6 ns. The slow one decays with 20 to 23 ns and still holds 3% of the peak 41 to 62 ns after the pulse. In a probe outside the make targets, a copy without node A's seven MIM units showed no slow part at tt and ff, so it belongs to node A. The checker fits a straight line to the logarithm of the response from its last fall through 3% of the peak to its next fall through 0.3%, where only the slow pole is left, and holds the script's time constant within 30% of that fit. It lists a response that does not fall to 0.3% within the 320 ns run, or that changes its sign after its last fall through 3%, as a miss. A missing or garbled run fails.
 
-On commit 111fa23 the three runs and the check took 28 s of wall time.
+These figures come from ``make iref-loop`` on commit d245d92.
 
 .. list-table::
    :header-rows: 1
@@ -345,22 +398,22 @@ On commit 111fa23 the three runs and the check took 28 s of wall time.
      - Script with node A
      - Script without node A
    * - tt, 27 C, 1.2 V
-     - 9.94 ns
-     - 22.75 ns
-     - 49.8 to 101.9 ns
-     - 24.02 ns (+5.6%)
-     - 10.32 ns (-55%)
+     - 9.49 ns
+     - 20.48 ns
+     - 47.4 to 94.4 ns
+     - 21.63 ns (+5.6%)
+     - 9.95 ns (-51%)
    * - ss, -40 C, 1.08 V
-     - 8.29 ns
-     - 25.52 ns
-     - 42.6 to 99.6 ns
-     - 23.59 ns (-7.6%)
-     - 7.11 ns (-72%)
+     - 7.86 ns
+     - 22.64 ns
+     - 40.6 to 91.9 ns
+     - 21.03 ns (-7.1%)
+     - 6.91 ns (-69%)
    * - ff, 125 C, 1.32 V
-     - 14.07 ns
-     - 22.74 ns
-     - 64.7 to 117.1 ns
-     - 27.22 ns (+19.7%)
-     - 16.41 ns (-28%)
+     - 13.64 ns
+     - 20.98 ns
+     - 61.7 to 110.0 ns
+     - 24.93 ns (+18.8%)
+     - 15.73 ns (-25%)
 
-The model without node A's capacitor was off by more than 30% at tt and ss. It describes the fast part well, since its 10.32, 7.11 and 16.41 ns lie near the 1/e times. The drift and push windows, however, must wait for the slow part, and the model with node A puts five time constants at 136.1 ns after the kick, set by ff.
+The model without node A's capacitor was off by more than 30% at tt and ss. It describes the fast part well, since its 9.95, 6.91 and 15.73 ns lie near the 1/e times. The drift and push windows, however, must wait for the slow part, and the model with node A puts five time constants at 124.6 ns after the kick, set by ff.
