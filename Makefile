@@ -353,6 +353,27 @@ test-chain:
 	@mkdir -p build/tests
 	$(PYTHON_EXE) tests/chain_push.py
 
+# Which devices set the frequency's mismatch sigma (doc/chain_sigma.rst),
+# outside make test: the chain at tt, 27 C, 1.2 V under seeds 1 to 20 with
+# the mismatch of one group of devices at a time. The script writes a copy
+# of the cells and a deck for each run, rewriting only those that change,
+# and each deck names a digest of its copies.
+CHAIN_SIGMA := build/chain_sigma
+CHAIN_SIGMA_SCRIPT := $(PYTHON_EXE) benches/chain/sigma.py
+
+.PHONY: chain-sigma
+
+$(CHAIN_SIGMA)/%.out: $(CHAIN_SIGMA)/decks/%.sp benches/chain/sigma.inc
+	@rm -f $@ $(CHAIN_SIGMA)/$*.txt $(CHAIN_SIGMA)/$*_dc.txt
+	ngspice -b $< > $(CHAIN_SIGMA)/$*.log 2>&1 || { tail -20 $(CHAIN_SIGMA)/$*.log; exit 1; }
+	@mv $(CHAIN_SIGMA)/$*.log $@
+
+chain-sigma: schematics
+	@mkdir -p $(CHAIN_SIGMA)
+	$(CHAIN_SIGMA_SCRIPT) decks --out $(CHAIN_SIGMA)
+	$(MAKE) --no-print-directory -j2 $$($(CHAIN_SIGMA_SCRIPT) runs --out $(CHAIN_SIGMA))
+	$(CHAIN_SIGMA_SCRIPT) table --out $(CHAIN_SIGMA) --table $(CHAIN_SIGMA)/table.txt
+
 test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
