@@ -12,7 +12,7 @@ BLOCKS := iref ring5 slicer ringosc
 BLOCK_SCHEMATICS := $(BLOCKS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window slicer-compare test-slicer chain-push test-chain
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window slicer-compare test-slicer chain-push test-chain chain-sigma test-chain-sigma
 
 all: signoff
 
@@ -361,8 +361,6 @@ test-chain:
 CHAIN_SIGMA := build/chain_sigma
 CHAIN_SIGMA_SCRIPT := $(PYTHON_EXE) benches/chain/sigma.py
 
-.PHONY: chain-sigma
-
 $(CHAIN_SIGMA)/%.out: $(CHAIN_SIGMA)/decks/%.sp benches/chain/sigma.inc
 	@rm -f $@ $(CHAIN_SIGMA)/$*.txt $(CHAIN_SIGMA)/$*_dc.txt
 	ngspice -b $< > $(CHAIN_SIGMA)/$*.log 2>&1 || { tail -20 $(CHAIN_SIGMA)/$*.log; exit 1; }
@@ -374,11 +372,15 @@ chain-sigma: schematics
 	$(MAKE) --no-print-directory -j2 $$($(CHAIN_SIGMA_SCRIPT) runs --out $(CHAIN_SIGMA))
 	$(CHAIN_SIGMA_SCRIPT) table --out $(CHAIN_SIGMA) --table $(CHAIN_SIGMA)/table.txt
 
+test-chain-sigma:
+	@mkdir -p build/tests
+	$(PYTHON_EXE) tests/chain_sigma.py
+
 test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window test-chain chain-push signoff
+test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window test-chain chain-push test-chain-sigma signoff
 
 clean:
 	rm -rf build

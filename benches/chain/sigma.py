@@ -365,7 +365,7 @@ def table(rows, checks):
     lines += cross_checks(rows, checks)
     typical_ghz, typical_ua = checks[TYPICAL]
     none_ghz = rows["none"]["mean_ghz"]
-    lines.append(f"typical libraries: {typical_ghz:.5f} GHz, BIAS_P {typical_ua:.3f} uA; "
+    lines.append(f"typical libraries: {typical_ghz:.5f} GHz, BIAS_P {typical_ua:.3f} uA, "
                  f"none {100 * (none_ghz / typical_ghz - 1):+.3f}% from it")
     return lines
 
