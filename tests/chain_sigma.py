@@ -192,11 +192,14 @@ def test_hand_sums_and_scaling():
         "to 1.493% (scaled, not run)"), result.stdout
     # The reference's parts: 0.09 + 0.36 + 0 + 0.04 + 0.04 + 0.09 + 0.01 +
     # 0.0225 = 0.6525 against 0.64. Fourfold area on iref_npn leaves
-    # 1 - 0.75 * 0.36 / 0.6525 = 0.58621 of it, 1.64157% * 0.76564 = 1.25685%.
+    # 1 - 0.75 * 0.36 / 1.02 = 0.73529 of everything's variance,
+    # 2.05196% * 0.85749 = 1.75954%.
     assert "sum 0.652 against 0.640 for iref" in line(result, "shares of iref_pair"), result.stdout
     assert line(result, "largest share of iref:") == (
-        "largest share of iref: iref_npn 0.360, 4x its area would take iref from 1.642% "
-        "to 1.257% (scaled, not run)"), result.stdout
+        "largest share of iref: iref_npn 0.360, 4x its area would take everything from 2.052% "
+        "to 1.760% (scaled, not run)"), result.stdout
+    assert line(result, "iref_npn ").split()[4] == "1.760", result.stdout
+    assert line(result, "everything ").split()[4] == "-", result.stdout
 
 
 def test_hand_areas():

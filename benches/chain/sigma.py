@@ -335,22 +335,24 @@ def largest(rows, parts):
     return max(parts, key=lambda part: (rows[part]["share"], -parts.index(part)))
 
 
-def scaled_sigma_pct(rows, parts, group, whole):
-    """WHOLE's sigma with GROUP's area fourfold, by Pelgrom scaling of the parts' variances."""
-    total = sum(rows[part]["share"] for part in parts)
+def scaled_sigma_pct(rows, group):
+    """Everything's sigma with GROUP's area fourfold, by Pelgrom scaling of
+    GROUP's share against the sum of everything's parts."""
+    total = sum(rows[part]["share"] for part in PARTS["everything"])
     if total <= 0:
-        return rows[whole]["sigma_pct"]
+        return rows["everything"]["sigma_pct"]
     kept = 1 - (1 - 1 / AREA_FACTOR) * rows[group]["share"] / total
-    return rows[whole]["sigma_pct"] * math.sqrt(kept)
+    return rows["everything"]["sigma_pct"] * math.sqrt(max(kept, 0.0))
 
 
 def table(rows, checks):
-    lines = ["group          mean GHz  sigma %  share   least GHz  most GHz  BIAS_P uA  its sigma %  "
+    lines = ["group          mean GHz  sigma %  share   4x area %  least GHz  most GHz  BIAS_P uA  its sigma %  "
              "MOS um2   R um2    C um2    npn"]
     for group, row in rows.items():
         area = row["area"]
+        scaled = "-" if group in ("everything", "none") else f"{scaled_sigma_pct(rows, group):.3f}"
         lines.append(f"{group:<14} {row['mean_ghz']:<9.5f} {row['sigma_pct']:<8.3f} {row['share']:<7.3f} "
-                     f"{row['least_ghz']:<10.5f} {row['most_ghz']:<9.5f} {row['bias_ua']:<10.3f} "
+                     f"{scaled:<10} {row['least_ghz']:<10.5f} {row['most_ghz']:<9.5f} {row['bias_ua']:<10.3f} "
                      f"{row['bias_sigma_pct']:<12.3f} {area['mos']:<9.1f} {area['resistor']:<8.1f} "
                      f"{area['capacitor']:<8.1f} {area['npn']}")
     for whole, parts in PARTS.items():
@@ -360,8 +362,8 @@ def table(rows, checks):
                      f"for {whole}, standard error {error * rows[whole]['share']:.3f}")
         group = largest(rows, parts)
         lines.append(f"largest share of {whole}: {group} {rows[group]['share']:.3f}, "
-                     f"{AREA_FACTOR}x its area would take {whole} from {rows[whole]['sigma_pct']:.3f}% "
-                     f"to {scaled_sigma_pct(rows, parts, group, whole):.3f}% (scaled, not run)")
+                     f"{AREA_FACTOR}x its area would take everything from {rows['everything']['sigma_pct']:.3f}% "
+                     f"to {scaled_sigma_pct(rows, group):.3f}% (scaled, not run)")
     lines += cross_checks(rows, checks)
     typical_ghz, typical_ua = checks[TYPICAL]
     none_ghz = rows["none"]["mean_ghz"]
