@@ -199,6 +199,14 @@ def test_hand_sums_and_scaling():
         "largest share of iref: iref_npn 0.360, 4x its area would take everything from 2.052% "
         "to 1.760% (scaled, not run)"), result.stdout
     assert line(result, "iref_npn ").split()[4] == "1.760", result.stdout
+    # The mirror's devices: 0.030625 + 0.005625 + 0.000625 = 0.036875
+    # against 0.04, and the npn's: 0.3025 + 0.050625 = 0.353125 against 0.36
+    assert "sum 0.037 against 0.040 for core_nmirror" in line(result, "shares of nmirror_reference"), result.stdout
+    assert line(result, "largest share of core_nmirror:").startswith(
+        "largest share of core_nmirror: nmirror_reference 0.031,"), result.stdout
+    assert "sum 0.353 against 0.360 for iref_npn" in line(result, "shares of iref_npn_q1"), result.stdout
+    assert line(result, "largest share of iref_npn:").startswith("largest share of iref_npn: iref_npn_q1 0.30"), \
+        result.stdout
     assert line(result, "everything ").split()[4] == "-", result.stdout
 
 

@@ -40,6 +40,7 @@ def others(names):
 # The reference's own devices outside its sub-cells
 IREF_MIRROR = ["XCORE_A", "XCORE_B", "XCOPY"]
 IREF_LOAD = ["XLOAD_A", "XLOAD_B"]
+NMIRROR_CASCODES = ["XCASCODE_IN", "XCASCODE_OUT"]
 
 # Each group keeps the mismatch of the devices it names, as a cell and a
 # pattern of instance names, and every other kit device gets mm_ok=0
@@ -55,12 +56,19 @@ GROUPS = {
     "iref_mirror": [("iref", named(IREF_MIRROR))],
     "iref_load": [("iref", named(IREF_LOAD))],
     "iref_rest": [("iref", others(IREF_MIRROR + IREF_LOAD))],
+    "nmirror_reference": [("core_nmirror", "XREFERENCE")],
+    "nmirror_output": [("core_nmirror", "XOUTPUT")],
+    "nmirror_cascodes": [("core_nmirror", named(NMIRROR_CASCODES))],
+    "iref_npn_q1": [("iref_npn", "XQ1")],
+    "iref_npn_q2": [("iref_npn", "XQ2_.*")],
 }
 
 # The groups that split a larger one, whose variances should add up to its own
 PARTS = {
     "everything": ["iref", "core_nmirror", "hdr_mirror", "ring5"],
     "iref": IREF_PARTS + ["iref_mirror", "iref_load", "iref_rest"],
+    "core_nmirror": ["nmirror_reference", "nmirror_output", "nmirror_cascodes"],
+    "iref_npn": ["iref_npn_q1", "iref_npn_q2"],
 }
 
 # Runs beside the groups: the typical libraries for the nominal frequency,
