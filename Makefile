@@ -357,7 +357,8 @@ test-chain:
 # outside make test: the chain at tt, 27 C, 1.2 V under seeds 1 to 20 with
 # the mismatch of one group of devices at a time. The script writes a copy
 # of the cells and a deck for each run, rewriting only those that change,
-# and each deck names a digest of its copies.
+# and each deck names a digest of its copies. The 382 runs take about 140
+# CPU minutes, 70 minutes on two jobs.
 CHAIN_SIGMA := build/chain_sigma
 CHAIN_SIGMA_SCRIPT := $(PYTHON_EXE) benches/chain/sigma.py
 

@@ -354,12 +354,12 @@ def scaled_sigma_pct(rows, group):
 
 
 def table(rows, checks):
-    lines = ["group          mean GHz  sigma %  share   4x area %  least GHz  most GHz  BIAS_P uA  its sigma %  "
+    lines = ["group              mean GHz  sigma %  share   4x area %  least GHz  most GHz  BIAS_P uA  its sigma %  "
              "MOS um2   R um2    C um2    npn"]
     for group, row in rows.items():
         area = row["area"]
         scaled = "-" if group in ("everything", "none") else f"{scaled_sigma_pct(rows, group):.3f}"
-        lines.append(f"{group:<14} {row['mean_ghz']:<9.5f} {row['sigma_pct']:<8.3f} {row['share']:<7.3f} "
+        lines.append(f"{group:<18} {row['mean_ghz']:<9.5f} {row['sigma_pct']:<8.3f} {row['share']:<7.3f} "
                      f"{scaled:<10} {row['least_ghz']:<10.5f} {row['most_ghz']:<9.5f} {row['bias_ua']:<10.3f} "
                      f"{row['bias_sigma_pct']:<12.3f} {area['mos']:<9.1f} {area['resistor']:<8.1f} "
                      f"{area['capacitor']:<8.1f} {area['npn']}")

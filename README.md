@@ -40,6 +40,8 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make chain-push` runs the reference, headers and ring5 at the push points beside the same headers and ring on an ideal BIAS_P current, and prints the reference's share of the pushing and the filter's error at both supplies. `doc/chain.rst` describes it, and `make test` runs it and `make test-chain`.
 
+`make chain-sigma` runs the same chain at tt, 27 C, 1.2 V under the mismatch seeds 1 to 20, with the mismatch of one group of devices at a time, and prints each group's mean frequency, sigma and share of the variance. `doc/chain_sigma.rst` describes it. It takes about 140 CPU minutes, 70 minutes on two jobs, and stays outside `make test`, and `make test` runs `make test-chain-sigma`, the tests of its table.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command of the machine image, run as `signoff run signoff/texring.toml`. The project writes none of the checks that it makes (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, and the benches at the corners of the specification). Only a run whose last line is `SIGNOFF PASS` is signed off. While the block is being built the run ends in `SIGNOFF OPEN`, and every item that is still open stands in `signoff/pending` with its reason.
