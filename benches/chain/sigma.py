@@ -43,7 +43,11 @@ IREF_LOAD = ["XLOAD_A", "XLOAD_B"]
 NMIRROR_CASCODES = ["XCASCODE_IN", "XCASCODE_OUT"]
 
 # Each group keeps the mismatch of the devices it names, as a cell and a
-# pattern of instance names, and every other kit device gets mm_ok=0
+# pattern of instance names, and every other kit device gets mm_ok=0.
+# A device with mm_ok=0 draws no random number, so the devices kept take
+# other draws than under everything and the groups' samples are not paired.
+# It leaves rppd and rhigh one of their sigmas above typical, which is
+# also their mean under the mismatch library.
 ALL = ".*"
 GROUPS = {
     "everything": [(cell, ALL) for cell in CELLS],
@@ -78,8 +82,8 @@ PLAIN = "plain"
 PLAIN_SEED = 1
 
 # Cross-checks of the method. Under "none" every seed runs the same circuit,
-# and "everything" runs the plain cells, so both must agree to within the
-# window's counting error.
+# and "everything" runs the plain cells, so both must agree well under the
+# smallest sigma of a group.
 CROSS_CHECK_PCT = 0.01
 
 # Pelgrom: fourfold area halves a group's sigma and quarters its variance
