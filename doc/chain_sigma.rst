@@ -38,7 +38,7 @@ Every one of these draws takes ``(mm_ok != 1 ? 0 : 1)`` as its sigma, and each s
 
 First, the devices that keep their mismatch do not get the draws they get when every device keeps it, because the devices switched off before them no longer use up their numbers. Each group's 20 samples are therefore a fresh draw of that group alone, and the groups' variances add up to the whole only within the sampling error of 20 samples. The table gives that error with each sum.
 
-Second, the resistors are not at their typical value with ``mm_ok=0``. The number of standard deviations is ``gauss(1, 1, 1)``, whose mean is 1, so the mismatch library moves each resistor by one of its standard deviations on average, and ``mm_ok=0`` leaves it at exactly that offset. One-off decks outside the make target, on one 1.0/11.6 um rppd unit, read 3057.3 Ohm with ``mm_ok=0`` and 3050.3 Ohm with the typical library, and 200 seeds of the mismatch library had a mean of 3057.1 Ohm. The same decks found the MOS, npn and MIM devices with ``mm_ok=0`` equal to the typical library. Switching a group off with ``mm_ok=0`` thus keeps every resistor at the mean of its own distribution, which is what a split of the variance needs. The typical library would instead move the resistors' mean between groups.
+Second, the resistors are not at their typical value with ``mm_ok=0``. The number of standard deviations is ``gauss(1, 1, 1)``, whose mean is 1, so the mismatch library moves each of a resistor's three terms by one standard deviation on average, and ``mm_ok=0`` leaves them at exactly that offset. One-off decks outside the make target, on one 1.0/11.6 um rppd unit, read 3057.3 Ohm with ``mm_ok=0`` and 3050.3 Ohm with the typical library, and 200 seeds of the mismatch library had a mean of 3057.1 Ohm. The same decks found the MOS, npn and MIM devices with ``mm_ok=0`` equal to the typical library. Switching a group off with ``mm_ok=0`` thus keeps every resistor at the mean of its own distribution, which is what a split of the variance needs. The typical library would instead move the resistors' mean between groups.
 
 The groups
 ----------

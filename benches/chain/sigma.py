@@ -46,8 +46,8 @@ NMIRROR_CASCODES = ["XCASCODE_IN", "XCASCODE_OUT"]
 # pattern of instance names, and every other kit device gets mm_ok=0.
 # A device with mm_ok=0 draws no random number, so the devices kept take
 # other draws than under everything and the groups' samples are not paired.
-# It leaves rppd and rhigh one of their sigmas above typical, which is
-# also their mean under the mismatch library.
+# It leaves each mismatch term of rppd and rhigh one sigma off typical,
+# which is also the term's mean under the mismatch library.
 ALL = ".*"
 GROUPS = {
     "everything": [(cell, ALL) for cell in CELLS],
