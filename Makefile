@@ -12,7 +12,7 @@ BLOCKS := iref ring5 slicer ringosc
 BLOCK_SCHEMATICS := $(BLOCKS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window slicer-compare test-slicer chain-push test-chain
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window slicer-compare test-slicer chain-push test-chain chain-sigma test-chain-sigma
 
 all: signoff
 
@@ -353,11 +353,35 @@ test-chain:
 	@mkdir -p build/tests
 	$(PYTHON_EXE) tests/chain_push.py
 
+# Which devices set the frequency's mismatch sigma (doc/chain_sigma.rst),
+# outside make test: the chain at tt, 27 C, 1.2 V under seeds 1 to 20 with
+# the mismatch of one group of devices at a time. The script writes a copy
+# of the cells and a deck for each run, rewriting only those that change,
+# and each deck names a digest of its copies. The 382 runs take about 140
+# CPU minutes, 70 minutes on two jobs.
+CHAIN_SIGMA := build/chain_sigma
+CHAIN_SIGMA_SCRIPT := $(PYTHON_EXE) benches/chain/sigma.py
+
+$(CHAIN_SIGMA)/%.out: $(CHAIN_SIGMA)/decks/%.sp benches/chain/sigma.inc
+	@rm -f $@ $(CHAIN_SIGMA)/$*.txt $(CHAIN_SIGMA)/$*_dc.txt
+	ngspice -b $< > $(CHAIN_SIGMA)/$*.log 2>&1 || { tail -20 $(CHAIN_SIGMA)/$*.log; exit 1; }
+	@mv $(CHAIN_SIGMA)/$*.log $@
+
+chain-sigma: schematics
+	@mkdir -p $(CHAIN_SIGMA)
+	$(CHAIN_SIGMA_SCRIPT) decks --out $(CHAIN_SIGMA)
+	$(MAKE) --no-print-directory -j2 $$($(CHAIN_SIGMA_SCRIPT) runs --out $(CHAIN_SIGMA))
+	$(CHAIN_SIGMA_SCRIPT) table --out $(CHAIN_SIGMA) --table $(CHAIN_SIGMA)/table.txt
+
+test-chain-sigma:
+	@mkdir -p build/tests
+	$(PYTHON_EXE) tests/chain_sigma.py
+
 test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window test-chain chain-push signoff
+test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window test-chain chain-push test-chain-sigma signoff
 
 clean:
 	rm -rf build
