@@ -86,7 +86,7 @@ The limits are these.
 Results
 -------
 
-The table gives the figures of ``make chain-push`` on commit 2584fe1, with the repaired filter of six rhigh units and no leaking device on BIAS_F (``doc/iref.rst``). Pushing, share and the BIAS_P current's change are in % per 100 mV, and the filter's error is in mV.
+The table gives the figures of ``make chain-push`` on commit d245d92, with the repaired filter, no leaking device on BIAS_F (``doc/iref.rst``), the frequency centred 3% above 1.0 GHz and the headers at W/L 8 (``doc/sizing.rst``). Pushing, share and the BIAS_P current's change are in % per 100 mV, and the filter's error is in mV.
 
 .. list-table::
    :header-rows: 1
@@ -100,105 +100,107 @@ The table gives the figures of ``make chain-push`` on commit 2584fe1, with the r
      - Filter error at V
      - Its change
    * - tt, -40 C, 1.08 V
-     - 0.9126
-     - +1.320
-     - +1.025
-     - +0.295
-     - +0.356
-     - 0.2970
-     - -0.0089
+     - 0.9971
+     - +1.434
+     - +1.092
+     - +0.342
+     - +0.425
+     - 0.2612
+     - -0.0069
    * - tt, -40 C, 1.26 V
-     - 0.9309
-     - +0.795
-     - +0.622
-     - +0.173
-     - +0.201
-     - 0.2702
-     - -0.0090
-   * - tt, 125 C, 1.08 V
-     - 0.9353
-     - +0.749
-     - +0.539
-     - +0.210
-     - +0.271
-     - 0.2883
-     - -0.0130
-   * - tt, 125 C, 1.26 V
-     - 0.9463
-     - +0.498
-     - +0.347
-     - +0.150
-     - +0.189
-     - 0.2483
-     - -0.0110
-   * - ss, -40 C, 1.08 V
-     - 0.7808
-     - +2.137
-     - +1.248
-     - +0.889
-     - +1.079
-     - 0.1453
+     - 1.0187
+     - +0.848
+     - +0.665
+     - +0.183
+     - +0.214
+     - 0.2409
      - -0.0073
+   * - tt, 125 C, 1.08 V
+     - 1.0238
+     - +0.780
+     - +0.552
+     - +0.228
+     - +0.295
+     - 0.2449
+     - -0.0119
+   * - tt, 125 C, 1.26 V
+     - 1.0363
+     - +0.509
+     - +0.357
+     - +0.152
+     - +0.194
+     - 0.2096
+     - -0.0091
+   * - ss, -40 C, 1.08 V
+     - 0.8528
+     - +2.344
+     - +1.322
+     - +1.023
+     - +1.265
+     - 0.1359
+     - -0.0045
    * - ss, -40 C, 1.26 V
-     - 0.8044
-     - +1.061
-     - +0.709
-     - +0.352
-     - +0.416
-     - 0.1232
-     - -0.0074
+     - 0.8808
+     - +1.125
+     - +0.755
+     - +0.369
+     - +0.448
+     - 0.1222
+     - -0.0047
    * - ss, 125 C, 1.08 V
-     - 0.7960
-     - +1.015
-     - +0.670
-     - +0.345
-     - +0.441
-     - 0.1069
-     - -0.0074
+     - 0.8729
+     - +1.063
+     - +0.683
+     - +0.379
+     - +0.493
+     - 0.0983
+     - -0.0056
    * - ss, 125 C, 1.26 V
-     - 0.8082
-     - +0.614
-     - +0.399
-     - +0.215
-     - +0.269
-     - 0.0840
-     - -0.0083
+     - 0.8868
+     - +0.629
+     - +0.409
+     - +0.220
+     - +0.280
+     - 0.0811
+     - -0.0058
    * - ff, -40 C, 1.08 V
-     - 1.0764
-     - +0.872
-     - +0.855
-     - +0.017
-     - -0.001
-     - 0.5046
-     - -0.0160
+     - 1.1756
+     - +0.955
+     - +0.914
+     - +0.041
+     - +0.029
+     - 0.4378
+     - -0.0146
    * - ff, -40 C, 1.26 V
-     - 1.0914
-     - +0.607
-     - +0.547
-     - +0.060
-     - +0.051
-     - 0.4546
-     - -0.0148
+     - 1.1934
+     - +0.652
+     - +0.587
+     - +0.065
+     - +0.061
+     - 0.3917
+     - -0.0124
    * - ff, 125 C, 1.08 V
-     - 1.1072
-     - +0.606
-     - +0.453
-     - +0.154
-     - +0.174
-     - 0.6010
-     - -0.0337
+     - 1.2096
+     - +0.627
+     - +0.465
+     - +0.162
+     - +0.187
+     - 0.4923
+     - -0.0304
    * - ff, 125 C, 1.26 V
-     - 1.1178
-     - +0.432
-     - +0.307
-     - +0.125
-     - +0.139
-     - 0.5202
-     - -0.0265
+     - 1.2216
+     - +0.443
+     - +0.316
+     - +0.126
+     - +0.140
+     - 0.4178
+     - -0.0251
 
-The BIAS_P current column is the change of the chain's branch current over the step, printed beside the share and held to no limit. Every point meets every limit. The worst pushing is 2.137% per 100 mV at SS, -40 C, 1.08 V, under its 2.5%, and the worst share 0.889% per 100 mV at the same point. There the BIAS_P current itself still rises by about 1.1% per 100 mV, so most of the share is the branch's, not the filter's. The filter's error is at most 0.601 mV, at FF, 125 C, 1.08 V, and moves by at most 0.034 mV on a step.
+The BIAS_P current column is the change of the chain's branch current over the step, printed beside the share and held to no limit. The worst pushing is 2.344% per 100 mV at SS, -40 C, 1.08 V, under its 2.5%. The worst share is 1.023% per 100 mV at the same point, 0.023% over its 1%, and it is listed as ``miss:chain_push:share:ss_-40_1.08``. There the BIAS_P current itself rises by 1.27% per 100 mV, because CASCODE_OUT keeps only 16 mV of margin (``doc/branch.rst``), so most of the share is the branch's, not the filter's. Every other point meets every limit. The filter's error is at most 0.492 mV, at FF, 125 C, 1.08 V, and moves by at most 0.030 mV on a step.
 
-The checker also compares the sizing script's prediction of the filter's error at FF, 125 C, 1.32 V, the higher supply of the point ff, 125 C, 1.26 V, with the simulated one, and lists a ratio outside 0.8 to 1.25 as a miss. The script predicted +0.4937 mV from the gate current of one header finger and the resistor's value, and the chain gave +0.4937 mV.
+On commit 2584fe1, before the frequency centre moved, the worst pushing was 2.137% and the worst share 0.889% at the same point. The larger header and branch currents of the centred design cost 0.2% of pushing there. With the centre moved but the headers still at W/L 5, in a working tree before commit 7a3eca3, the share was 1.097%.
+
+The checker also compares the sizing script's prediction of the filter's error at FF, 125 C, 1.32 V, the higher supply of the point ff, 125 C, 1.26 V, with the simulated one, and lists a ratio outside 0.8 to 1.25 as a miss. On commit d245d92 the script predicted +0.3762 mV from the gate current of one header finger and the resistor's value, and the chain gave +0.3927 mV, a ratio of 1.044.
 
 Before the repair, on commit 7197617 with the MOS resistor of 0.15/2 um and the EN-low pull-up and the kick leaking into BIAS_F, the same bench gave 3.400% per 100 mV at SS, -40 C, 1.08 V with a share of 2.152%, and the filter's error moved by more than 0.05 mV at eight of the twelve points. It was 2.26 mV at FF, 125 C, 1.08 V, and it fell from 1.04 to 0.36 mV on the step at SS, -40 C, 1.08 V. Those ten misses are gone.
 

@@ -242,6 +242,11 @@ By Pelgrom's law the sigma of a mismatch parameter goes as one over the square r
 
 The kit's models bound how the area can grow. For a MOS device, growing m shrinks only the threshold and mobility terms, since W and L are drawn once for the instance, while doubling W and L shrinks all four. The mirror's 4/1 um fingers make the W and L terms small, so m serves there. For the npn, fourfold area means four times the instances, because the kit draws once for each instance whatever its Nx, so Q1 would become four units and Q2 thirty-two to keep the ratio of 8.
 
+The centred design
+------------------
+
+The study ran before the frequency centre moved (design review L7, ``doc/sizing.rst``). On commit d245d92, with R1 and R2 of 7 and 27 units and the headers at W/L 8, we ran only the everything group and the typical run of the same decks (``make`` of those 21 targets after ``sigma.py decks``, 8 CPU minutes). The 20 frequencies had a mean of 1.0213 GHz, 0.85% below the 1.03 GHz that the sizing script asks, and a sigma of 2.278%, from 0.9789 to 1.0699 GHz. All 20 lie inside the row's 0.9 to 1.1 GHz, and the typical run gave 1.0218 GHz. We did not run the groups again, so the shares above belong to commit 6cfa107. Growing the mirror fourfold without changing its current density means fingers of 8/2 um, which we have not tried.
+
 What was not run
 ----------------
 

@@ -46,7 +46,7 @@ The BIAS_P branch
 
 COPY feeds ``core_nmirror``, a 1:5 NMOS mirror whose cascode gate comes from a diode stacked on the mirror's input diode. The cascode gate therefore rises with the copy current at start-up and follows the mirror's Vgs over temperature (design review L3 and L4), and the output's drain voltage BIAS_P no longer moves its current (L1). The output sinks 100 uA from the BIAS_P diode in ``hdr_mirror``, twenty 7.5/1.5 um fingers, and each of the five headers has sixteen such fingers and carries 80 uA. The diode carries a quarter of the header current, not the plan's eighth, because a smaller diode current left the line too slow after start-up.
 
-BIAS_P reaches the headers' gates BIAS_F through a low-pass filter, a string of six rhigh units of 0.5 by 20 um (FILTER_R) and four cap_cmim units from BIAS_F to VDD. The header gates add most of the capacitance on BIAS_F, 7.2 to 7.9 pF in all. The resistor carries the headers' gate current, 0.4 to 2.1 nA over the corners, so its value sets an error of BIAS_F at DC. A poly resistor's value does not depend on where BIAS_P sits, so this error hardly moves with the supply and adds little to the pushing (design review L6). The sizing script takes the fewest units that keep the corner at or below 100 kHz at every corner, which is six, 233 kOhm at ff, 125 C and 567 kOhm at ss, -40 C (``doc/sizing.rst``). Nothing else on BIAS_F leaks into the resistor. The EN-low pull-up acts on BIAS_P alone, and the kick's source is lifted to VDD between kicks, as the section on leakage below describes.
+BIAS_P reaches the headers' gates BIAS_F through a low-pass filter, a string of four rhigh units of 0.5 by 20 um (FILTER_R) and four cap_cmim units from BIAS_F to VDD. The header gates add most of the capacitance on BIAS_F, 11.3 to 11.9 pF in all. The resistor carries the headers' gate current, 0.5 to 2.4 nA over the corners, so its value sets an error of BIAS_F at DC. A poly resistor's value does not depend on where BIAS_P sits, so this error hardly moves with the supply and adds little to the pushing (design review L6). The sizing script takes the fewest units that keep the corner at or below 100 kHz at every corner, which is four, 155 kOhm at ff, 125 C and 378 kOhm at ss, -40 C (``doc/sizing.rst``). Before the headers went to W/L 8 (commit 7a3eca3) it was six. Nothing else on BIAS_F leaks into the resistor. The EN-low pull-up acts on BIAS_P alone, and the kick's source is lifted to VDD between kicks, as the section on leakage below describes.
 
 Start-up
 --------
@@ -89,7 +89,7 @@ Design review R3.1 found that the EN-low pull-up and the kick, both minimum-leng
 We removed the leakage in two steps.
 
 1. ``OFF_BIAS_F`` is gone. EN low now closes both bypasses (``SETTLING`` comes from a NOR of ``RAMPEDB`` and ``ENB``), so ``OFF_BIAS_P`` parks BIAS_P and BIAS_F together.
-2. The kick (``KICK``, 2/0.13 um) stays on BIAS_F, but its source is ``KICK_SOURCE``, the output of an inverter of the kick signal whose NMOS has the kick's size. During a kick the source sits at VSS. Between kicks it sits at VDD, so the kick's gate is below both of its ends and it carries no channel current into BIAS_F.
+2. The kick (``KICK``, 3/0.13 um since the headers went to W/L 8, 2/0.13 um before) stays on BIAS_F, but its source is ``KICK_SOURCE``, the output of an inverter of the kick signal whose NMOS has the kick's size. During a kick the source sits at VSS. Between kicks it sits at VDD, so the kick's gate is below both of its ends and it carries no channel current into BIAS_F.
 
 The plan moved the kick to BIAS_P instead. We tried that on commit 5d1d4ab, with the pull-up change above, and did not keep it. BIAS_P sits near 0.53 V at ss, -40 C, 1.08 V, so both 40 um bypass switches then have about 0.53 V of gate drive against thresholds near 0.5 V, and the kick acts on the header gates only through them. These are the figures of that trial beside the same bench on its own commit.
 
@@ -158,7 +158,7 @@ A point outside its limit is printed as a row starting with ``miss:``, which goe
 Results
 ~~~~~~~
 
-These figures come from ``make iref-law``, ``make iref-start`` and ``make iref-fault`` on commit 2584fe1, with the rhigh filter and the leakage repair. The sizing script asked for -814 ppm/K and predicted 388.2 uA at tt, 27 C, 1.2 V. The simulation gave 387.7 uA there, 0.999 of the prediction.
+These figures come from ``make iref-law``, ``make iref-start`` and ``make iref-fault`` on commit d245d92, with the rhigh filter, the leakage repair, the frequency centred 3% above 1.0 GHz (R1 and R2 of 7 and 27 units) and the headers at W/L 8 (``doc/sizing.rst``). The sizing script asked for -772 ppm/K and predicted 435.8 uA at tt, 27 C, 1.2 V. The simulation gave 435.8 uA there, 1.000 of the prediction.
 
 The law bench gives these slopes in ppm/K. The column of the copy current is the core's own law, and the last column is BIAS_F - BIAS_P at -40, 27 and 125 C at the DC point.
 
@@ -173,66 +173,66 @@ The law bench gives these slopes in ppm/K. The column of the copy current is the
      - BIAS_F - BIAS_P in mV
    * - tt
      - 1.08 V
-     - -650
-     - +165, a miss
-     - -741
-     - 0.30, 0.33, 0.30
+     - -597
+     - +175, a miss
+     - -695
+     - 0.26, 0.29, 0.25
    * - tt
      - 1.32 V
-     - -693
-     - +121
-     - -745
-     - 0.26, 0.29, 0.24
+     - -652
+     - +120
+     - -702
+     - 0.23, 0.25, 0.21
    * - ss
      - 1.08 V
-     - -556
-     - +258, a miss
-     - -661
-     - 0.15, 0.15, 0.11
+     - -491
+     - +281, a miss
+     - -609
+     - 0.14, 0.13, 0.10
    * - ss
      - 1.32 V
-     - -643
-     - +171, a miss
-     - -706
-     - 0.12, 0.12, 0.08
+     - -599
+     - +173, a miss
+     - -663
+     - 0.12, 0.11, 0.08
    * - ff
      - 1.08 V
-     - -677
-     - +137
-     - -780
-     - 0.50, 0.63, 0.61
-   * - ff
-     - 1.32 V
-     - -705
-     - +109
-     - -761
-     - 0.44, 0.54, 0.50
-   * - sf
-     - 1.08 V
-     - -626
-     - +188, a miss
-     - -715
-     - 0.43, 0.51, 0.50
-   * - sf
-     - 1.32 V
-     - -689
-     - +125
+     - -629
+     - +143
      - -737
-     - 0.38, 0.45, 0.41
+     - 0.43, 0.53, 0.49
+   * - ff
+     - 1.32 V
+     - -664
+     - +108
+     - -719
+     - 0.38, 0.45, 0.39
+   * - sf
+     - 1.08 V
+     - -571
+     - +201, a miss
+     - -666
+     - 0.37, 0.44, 0.42
+   * - sf
+     - 1.32 V
+     - -647
+     - +126
+     - -694
+     - 0.33, 0.38, 0.34
    * - fs
      - 1.08 V
-     - -665
-     - +149
-     - -758
-     - 0.20, 0.21, 0.17
+     - -614
+     - +158, a miss
+     - -714
+     - 0.18, 0.18, 0.15
    * - fs
      - 1.32 V
-     - -696
-     - +119
-     - -748
-     - 0.17, 0.17, 0.13
+     - -654
+     - +118
+     - -706
+     - 0.16, 0.16, 0.11
 
-The core follows the asked law to within 153 ppm/K everywhere. The header current is flatter than the core at every point, by 48 to 63 ppm/K at 1.32 V and by 89 to 105 ppm/K at 1.08 V, because the BIAS_P branch adds a positive slope where its cascode has little headroom (L4, ``doc/branch.rst``). At ss, 1.08 V the branch bench's ratio rises by 0.69% from 27 to 125 C, about 70 ppm/K of the 105 ppm/K between the two slopes there. The filter's DC error is now at most 0.63 mV and moves by at most 0.13 mV over temperature, so it no longer bends the law. On commit 4c76c77, with the MOS filter resistor and the leakage on BIAS_F, BIAS_F rose by up to 2.28 mV at 125 C, which lowered the header current there and made the law steeper at ff, sf and tt. The misses at ss (+312 and +165 ppm/K then) and fs (+233 and +152) became misses at tt, ss and sf at 1.08 V and at ss at 1.32 V, by up to 258 ppm/K. With 0.15/20 um in the filter the same bench had missed at eight of the ten points, by up to 955 ppm/K (commit 8ffcbcd).
+The core's copy current follows the asked law to within 163 ppm/K everywhere. The header current is flatter than the core at every point, by 47 to 64 ppm/K at 1.32 V and by 95 to 118 ppm/K at 1.08 V, because the BIAS_P branch adds a positive slope where its cascode has little headroom (L4, ``doc/branch.rst``). At ss, 1.08 V the branch bench's ratio rises by 0.93% from 27 to 125 C, about 95 ppm/K of the 118 ppm/K between the two slopes there. The filter's DC error is at most 0.53 mV and moves by at most 0.10 mV over temperature, so it does not bend the law. On commit 2584fe1, with R1 and R2 of 8 and 30 units and the headers at W/L 5, the misses were at the same points but fs (-814 ppm/K asked, up to +258 off), and on commit 4c76c77, with the MOS filter resistor and the leakage on BIAS_F, BIAS_F rose by up to 2.28 mV at 125 C and made the law steeper at ff, sf and tt. With 0.15/20 um in the filter the same bench had missed at eight of the ten points, by up to 955 ppm/K (commit 8ffcbcd).
 
 The start-up bench gives the following. Settling counts from EN at VDD/2 until BIAS_P stays within 5 mV of its final value.
 
@@ -246,53 +246,53 @@ The start-up bench gives the following. Settling counts from EN at VDD/2 until B
      - At the DC point
      - 600 ns over the DC point
    * - tt, 27 C, 1.2 V
-     - 39.3 ns, a miss
-     - 1.076
-     - 389.3 uA
-     - 387.4 uA
+     - 40.8 ns, a miss
+     - 1.158
+     - 437.6 uA
+     - 435.6 uA
      - 1.005
    * - ss, -40 C, 1.08 V
-     - 19.0 ns, a miss
-     - 1.007
-     - 355.3 uA
-     - 351.2 uA
-     - 1.012, a miss
+     - 42.5 ns, a miss
+     - 1.114, a miss
+     - 395.8 uA
+     - 392.6 uA
+     - 1.008
    * - ff, 125 C, 1.32 V
-     - 43.8 ns
-     - 1.145
-     - 409.0 uA
-     - 407.3 uA
+     - 46.2 ns
+     - 1.193
+     - 462.1 uA
+     - 460.2 uA
      - 1.004
    * - sf, 27 C, 1.2 V
-     - 35.8 ns
-     - 1.062
-     - 387.9 uA
-     - 385.4 uA
+     - 38.6 ns
+     - 1.130
+     - 436.0 uA
+     - 433.4 uA
      - 1.006
    * - fs, 27 C, 1.2 V
-     - 39.5 ns
-     - 1.072
-     - 390.7 uA
-     - 389.0 uA
+     - 41.5 ns
+     - 1.154
+     - 439.2 uA
+     - 437.3 uA
      - 1.004
    * - ss, -40 C, 1.32 V
-     - 23.6 ns
-     - 1.060
-     - 369.9 uA
-     - 368.0 uA
+     - 36.1 ns
+     - 1.202
+     - 414.5 uA
+     - 412.5 uA
      - 1.005
    * - ff, -40 C, 1.32 V
-     - 35.3 ns
-     - 0.867, a miss
-     - 460.4 uA
-     - 458.0 uA
-     - 1.005
+     - 23.1 ns
+     - 1.044, a miss
+     - 517.0 uA
+     - 514.1 uA
+     - 1.006
 
-DR1's settling is missed at tt and ss, L3 is met at ss, -40 C, 1.08 V and missed at ff, -40 C, 1.32 V, and L5 is met everywhere but at ss, -40 C, 1.08 V. The sizing script predicted 25.0 ns of settling at tt and 25.2 ns at ss, against the simulated 39.3 and 19.0 ns, ratios of 1.57 and 0.75, which the bench holds within a factor of two. At 600 ns both bypasses are open, and at ss, where the filter's time constant is longest, BIAS_F - BIAS_P is still -0.66 mV against +0.20 mV at the DC point. That is why L5 misses there, by less than before (1.027 on commit 4c76c77). The start-up is sensitive to small changes. One gate's delay more in the ramps' enable moved the header current at 30 ns from 0.913 to 0.990 at ss and from 0.919 to 0.866 at ff, -40 C, 1.32 V (commit 4c76c77).
+DR1's settling is missed at tt and ss, L3 is missed at both of its points, and L5 is met everywhere. The sizing script predicted 26.6 ns of settling at tt and 25.6 ns at ss, against the simulated 40.8 and 42.5 ns, ratios of 1.53 and 1.66, which the bench holds within a factor of two. On commit 2584fe1, with headers at W/L 5, the same points gave 39.3 and 19.0 ns, 1.007 and 0.867 at 30 ns, and 1.012 at 600 ns at ss. The wider headers put half again as much gate capacitance on BIAS_F, and the kick, which stops at half a finger's current, leaves BIAS_P farther from its point, so BIAS_P now overshoots at ss and the header current is 11% high at 30 ns. The start-up is sensitive to small changes. One gate's delay more in the ramps' enable moved the header current at 30 ns from 0.913 to 0.990 at ss and from 0.919 to 0.866 at ff, -40 C, 1.32 V (commit 4c76c77).
 
-With the HBTs at 1:1 the reference has a defined operating point at all 30 points (``make iref-fault`` on commit 2584fe1). Its header current is 50.6% to 106.0% of the prediction, and node A stays between 0.480 and 0.758 V. The slopes are -2363 to -2620 ppm/K, 1549 to 1806 ppm/K steeper than the asked one, and the current moves by -25.0% to +18.8% from its 27 C value. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. The DC point of the fault is delicate to find. On commit b3ff40c ngspice found none at fs, -40 C, 1.08 V, which the bench then listed as a miss, and the law decks run with a raised iteration limit and 100 GOhm from every node to ground for it. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
+With the HBTs at 1:1 the reference has a defined operating point at 29 of the 30 points (``make iref-fault`` on commit d245d92). At fs, -40 C, 1.08 V ngspice found no DC point, which the bench lists as ``miss:iref_fault:fs:-40:1.08:operating_point``. The slopes are -2359 to -2482 ppm/K, 1587 to 1710 ppm/K steeper than the asked one. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. On commit 2584fe1 all 30 points had a DC point, with slopes of -2363 to -2620 ppm/K. The DC point of the fault is delicate to find, and on commit b3ff40c ngspice had also found none at fs, -40 C, 1.08 V. The law decks run with a raised iteration limit, 100 GOhm from every node to ground and, since commit e718805, DC points that start from gmin stepping. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
 
 Special cases
 ~~~~~~~~~~~~~
 
-A supply that ramps slowly with EN tied to it does not leave the filter right. ``make iref-start`` runs three such points (``start_ramp_*.sp``): VDD, EN and the stand-in VR rise from 0 in 10 us at -40 C, and the run ends 5 us later. On commit 2584fe1 the header current at 15 us was 0.807, 0.904 and 0.985 of its DC value at ss, tt and ff, with BIAS_F 15.3, 7.9 and 1.8 mV above BIAS_P, all three listed misses. With the MOS filter resistor (commit 7d95349) they were 0.536, 0.814 and 0.976. The release ramps run while the supply is still low. In one-off runs with VR held at its final value instead (not committed) the wide bypass opened at VDD = 0.70, 0.62 and 0.52 V. In those runs an offset of -8.3, 0 or +8.3 mV in series with the opamp's B input left node A at 0.759 to 0.778 V each time, so the weak start brought the core out of its false state, as the second review's case 2 asks. The filter recovers only through FILTER_R, whose time constant at -40 C is now about 3.5 us at tt and 4.5 us at ss, down from several microseconds and tens of microseconds with the MOS resistor. Five microseconds after the ramp is not enough for it at ss. The release needs a condition on the supply or a shorter path, which the design does not have yet.
+A supply that ramps slowly with EN tied to it does not leave the filter right. ``make iref-start`` runs three such points (``start_ramp_*.sp``): VDD, EN and the stand-in VR rise from 0 in 10 us at -40 C, and the run ends 5 us later. On commit d245d92 the header current at 15 us was 0.813, 0.900 and 0.975 of its DC value at ss, tt and ff, with BIAS_F 12.9, 7.2 and 2.2 mV above BIAS_P, all three listed misses. On commit 2584fe1 they were 0.807, 0.904 and 0.985. With the MOS filter resistor (commit 7d95349) they were 0.536, 0.814 and 0.976. The release ramps run while the supply is still low. In one-off runs with VR held at its final value instead (not committed) the wide bypass opened at VDD = 0.70, 0.62 and 0.52 V. In those runs an offset of -8.3, 0 or +8.3 mV in series with the opamp's B input left node A at 0.759 to 0.778 V each time, so the weak start brought the core out of its false state, as the second review's case 2 asks. The filter recovers only through FILTER_R, whose time constant at ss, -40 C is now about 4.5 us, down from several microseconds and tens of microseconds with the MOS resistor. Five microseconds after the ramp is not enough for it at ss. The release needs a condition on the supply or a shorter path, which the design does not have yet.

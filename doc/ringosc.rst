@@ -63,7 +63,7 @@ Design review DR5 asks for 35 ns runs whose window starts five loop time constan
 Results of the sign-off run
 ---------------------------
 
-These figures come from ``signoff run signoff/texring.toml --only spec`` on commit 2584fe1, on the schematic, with 20 mismatch samples for the frequency and duty rows and 10 for drift. That commit has the reference's repaired filter (design review L6 and R3.1).
+These figures come from ``signoff run signoff/texring.toml --only spec`` on commit d245d92, on the schematic, with 20 mismatch samples for the frequency and duty rows and 10 for drift. That commit has the reference's repaired filter (design review L6 and R3.1), the frequency centred 3% above 1.0 GHz (L7) and the headers at W/L 8 (``doc/sizing.rst``). The run took 1278 s on three jobs, 63 minutes of user CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -74,46 +74,48 @@ These figures come from ``signoff run signoff/texring.toml --only spec`` on comm
      - Where
    * - frequency
      - 0.9 to 1.1 GHz
-     - 0.8948 GHz, a miss
-     - tt, 1.08 V
+     - 0.9890 to 1.0485 GHz over the three supplies
+     - tt, 1.08 and 1.32 V
    * - frequency under mismatch
      - 0.9 to 1.1 GHz
-     - 0.8915 GHz, 3 of 20 samples below 0.9 GHz
+     - 0.9943 to 1.0710 GHz over 20 samples
      - tt, 1.2 V
    * - drift
      - at most 4%
-     - 1.90%
+     - 1.84%
      - ff, 125 C, 1.08 V
    * - drift under mismatch
      - at most 4%
-     - 2.28%
+     - 1.94%
      - tt, 125 C, 1.2 V
    * - pushing
      - at most 3% per 100 mV
-     - 2.065%
+     - 2.268%
      - ss, -40 C, 1.08 V
    * - current
      - at most 1.2 mA
-     - 1.506 mA, a miss (the next worst is 0.979 mA at ff, 125 C, 1.32 V)
+     - 1.588 mA, a miss (the next worst is 1.109 mA at ff, 125 C, 1.32 V)
      - fs, -40 C, 1.08 V
    * - start-up
      - at most 20 ns
-     - 13.16 ns
+     - 12.45 ns
      - ss, -40 C, 1.08 V
    * - duty
      - 45 to 55%
-     - 35.36%, 44.65% and 55.18%, misses
-     - fs, -40 C and 125 C, 1.08 V, and sf, -40 C, 1.32 V
+     - 33.95% and 43.65%, misses
+     - fs, -40 C and 125 C, 1.08 V
    * - duty under mismatch
      - 45 to 55%
-     - 44.24%, 44.74% and 44.75% in three samples, misses
+     - 43.24% at the least, 4 of 20 samples under 45%
      - tt, 1.2 V
    * - shutdown current (stretch)
      - at most 1 uA
-     - 1.72 uA, a miss
+     - 1.95 uA, a miss
      - ff, 125 C, 1.32 V
 
-The first sign-off run, on commit 9b46970 with the MOS filter resistor, gave 3.33% per 100 mV of pushing at SS, -40 C, 1.08 V, a miss, and 2.32% of drift at FS, 125 C, 1.08 V. The repair brought the pushing inside the row and moved no other row by much. The frequency misses come from the centre of L7, which is still to be moved. The current and duty misses at FS, -40 C, 1.08 V come from the reference's start-up. There BIAS_P fell to 0.47 V after the kick and was still rising at 50 ns on commit 9b46970, the ring ran at 1.55 GHz in the window, and the VDD current peaked at 1.67 mA near 30 ns. The same point started from its DC point (the drift bench) runs normally. ``signoff/pending`` lists each miss with its figure.
+The frequency rows are met on the schematic now. On commit 2584fe1, before the centre moved, the block gave 0.8948 GHz at tt, 1.08 V and 3 of 20 mismatch samples under 0.9 GHz, the least at 0.8915 GHz. The larger current costs 0.2% of pushing at SS, -40 C, 1.08 V (2.065% before) and 0.13 mA of supply current at the worst point but one (0.979 mA before). The first sign-off run, on commit 9b46970 with the MOS filter resistor, gave 3.33% per 100 mV of pushing there, a miss, and 2.32% of drift at FS, 125 C, 1.08 V.
+
+The current and duty misses at FS, -40 C, 1.08 V come from the reference's start-up. There BIAS_P fell to 0.47 V after the kick and was still rising at 50 ns on commit 9b46970, the ring ran at 1.55 GHz in the window, and the VDD current peaked at 1.67 mA near 30 ns. The same point started from its DC point (the drift bench) runs normally. ``signoff/pending`` lists each miss with its figure.
 
 The HBT 1:1 fault
 -----------------
