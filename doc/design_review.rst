@@ -21,7 +21,7 @@ Findings of the first review
      - At SS, -40 C and 1.08 V the opamp's tail alone must charge the header gate line from VDD, which takes 14 to 60 ns against a start-up limit of 20 ns.
      - high
      - BIAS_P is a diode-connected PMOS fed through a copy device and ``core_nmirror``, not the opamp output. The start-up pulls it down with a kick sized for its charge, and the compensation MIM sits on the core's own line.
-     - ``make iref-start`` prints the settling of BIAS_P at TT and at SS, -40 C, 1.08 V beside the sizing script's figure (``doc/iref.rst``). It settles within 5 mV 39.3 ns and 19.0 ns after EN on commit 2584fe1, against 10 ns, and the script predicted 25.0 and 25.2 ns. Both are listed misses on ``signoff/pending``. The osc bench's tstart_ns is pending as ``build:bench:osc``.
+     - ``make iref-start`` prints the settling of BIAS_P at TT and at SS, -40 C, 1.08 V beside the sizing script's figure (``doc/iref.rst``). It settles within 5 mV 40.8 ns and 42.5 ns after EN on commit d245d92, against 10 ns, and the script predicted 26.6 and 25.6 ns. With the headers at W/L 5 (commit 2584fe1) it took 39.3 and 19.0 ns. Both are listed misses on ``signoff/pending``. The osc bench's tstart_ns is pending as ``build:bench:osc``.
    * - DR2
      - A PMOS slicer pair at the VR/2 threshold keeps about 0.06 V for its tail at SS, -40 C, 1.08 V, and CLK stops toggling.
      - high
@@ -56,7 +56,7 @@ Findings of the first review
      - At SS, -40 C, 1.08 V the 8/0.5 um header sits at its knee and pushes 3.1% per 100 mV.
      - medium
      - Headers about three times wider per microampere. ``hdr_mirror`` has 120 um of width at a length of 1.5 um for each 80 uA header (design review L2) against 8 um at 0.5 um for 45 uA in the probe.
-     - The headers' overdrive is 0.131 V at SS, -40 C, 1.08 V (``make size``). The push bench on the schematic gave 3.33% per 100 mV there on commit 9b46970, a miss and the subject of L6, and 2.065% on commit 2584fe1 after L6's repair, inside the 3% row.
+     - The headers' overdrive is 0.099 V at SS, -40 C, 1.08 V with fingers of 12/1.5 um (``make size`` on commit d245d92), against 0.131 V at 7.5/1.5 um. The push bench on the schematic gave 3.33% per 100 mV there on commit 9b46970, a miss and the subject of L6, 2.065% on commit 2584fe1 after L6's repair and 2.268% on commit d245d92 with the larger current of L7, inside the 3% row.
    * - DR9
      - The last cycles of a 30 ns osc run fall inside a start-up that may legally last until 21 ns.
      - low
@@ -109,23 +109,23 @@ These cases came from simulations of the extracted ``core_nmirror`` and ``hdr_mi
    * - L3
      - A cascode gate from a separate 2 uA diode rises some 65 ns after EN, and the header current is 26% of final at 20 ns and 178% at 50 ns.
      - The cascode gate comes from the stacked diode carried by the copy current. The start-up was redesigned around it (``doc/iref.rst``).
-     - At 30 ns the header current is 0.990 of its final value at SS, -40 C, 1.08 V, within 2%, and 0.866 at FF, -40 C, 1.32 V, a listed miss.
+     - At 30 ns the header current is 1.114 of its final value at SS, -40 C, 1.08 V and 1.044 at FF, -40 C, 1.32 V on commit d245d92, both listed misses. With the headers at W/L 5 (commit 2584fe1) they were 1.007 and 0.867.
      - ``make iref-start``
    * - L4
      - A fixed cascode bias leaves the input cascode with 45 mV at FF, 125 C, and the branch ratio rises 4.3% from 27 to 125 C there.
      - The stacked-diode cascode follows the mirror's Vgs over temperature.
-     - The branch ratio changes by +0.33 to +0.69% from 27 to 125 C at the five corners, within 1%. CASCODE_OUT keeps -14, -4 and 30 mV at SS, 1.08 V and -40, 27 and 125 C, and the headers 41 mV at SS, 125 C, 1.08 V, all short of 50 mV and listed as misses. The mirror runs 10 uA a finger, four times L4's density, so that its gate lines charge within the start-up.
+     - The branch ratio changes by +0.33 to +0.93% from 27 to 125 C at the five corners, within 1%. With the headers at W/L 8 (commit d245d92) CASCODE_OUT keeps 16, 32 and 73 mV at SS, 1.08 V and -40, 27 and 125 C, and the headers 62 mV at SS, 125 C, 1.08 V. The first two are listed misses. At W/L 5 the four figures were -14, -4, 30 and 41 mV. ``doc/sizing.rst`` records four sizes tried, and why a wider mirror was not kept. The mirror runs 10 uA a finger, four times L4's density, so that its gate lines charge within the start-up.
      - ``make branch-headroom`` (``doc/branch.rst``)
    * - L5
      - While the bypass is closed the kick must also charge the filter capacitor, and a bypass that opens at the start-up trip leaves the header current at 64 to 142% of final for microseconds.
      - The kick pulls BIAS_F, whose charge it is, until a header-sized sense reaches half its current, and the bypass stays closed until a ramp after the strong start has run, 73 to 100 ns after EN in the sizing script's figures.
-     - At 600 ns the header current is within 1% of its DC value at six of the seven points, and 1.027 of it at SS, -40 C, 1.08 V, a listed miss.
+     - At 600 ns the header current is within 1% of its DC value at all seven points on commit d245d92, the most 1.008 at SS, -40 C, 1.08 V (1.012 on commit 2584fe1, 1.027 on commit 4c76c77).
      - ``make iref-start``. The osc bench's comparison with the DC point is pending as ``build:bench:osc``.
 
 Cases of the reviews of the reference's schematic
 -------------------------------------------------
 
-These cases came from the first schematic of the reference with ``hdr_mirror`` and the sizing script's stand-in ring. We list here those that are repaired, with the figures before the repair (commits 4c76c77, 7197617 and 9b46970) and after it (commit 2584fe1). L7, L8 and R3.2 to R3.4 are still open and keep their rows on ``signoff/pending``.
+These cases came from the first schematic of the reference with ``hdr_mirror`` and the sizing script's stand-in ring. We list here those that are repaired, with the figures before the repair (commits 4c76c77, 7197617 and 9b46970) and after it (commits 2584fe1 and d245d92). L8, R3.3 and R3.4 are still open and keep their rows on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -139,13 +139,18 @@ These cases came from the first schematic of the reference with ``hdr_mirror`` a
    * - L6
      - The filter's PMOS resistor, 0.15/2 um with its gate on VSS, is in weak inversion at SS, -40 C, 1.08 V. Its resistance follows BIAS_P and so the supply, the error of BIAS_F moves on a push step, and the chain pushes over the row there although each part met its own budget.
      - FILTER_R is a string of rhigh units of 0.5 by 20 um. The sizing script takes the fewest units that keep the corner at or below 100 kHz at every corner, six, and prints the error of BIAS_F at each corner beside 1 mV.
-     - The chain's pushing at SS, -40 C, 1.08 V fell from 3.400 to 2.137% per 100 mV and the reference's share from 2.152 to 0.889%. The error's largest change on a step fell from 0.688 to 0.034 mV. The block's push bench on the schematic fell from 3.33 to 2.065% per 100 mV there. The script predicted +0.494 mV of error at FF, 125 C, 1.32 V and the chain gave +0.494 mV.
+     - The chain's pushing at SS, -40 C, 1.08 V fell from 3.400 to 2.137% per 100 mV and the reference's share from 2.152 to 0.889%. The error's largest change on a step fell from 0.688 to 0.034 mV. The block's push bench on the schematic fell from 3.33 to 2.065% per 100 mV there. The script predicted +0.494 mV of error at FF, 125 C, 1.32 V and the chain gave +0.494 mV. On commit d245d92, with the larger current of L7, the chain pushes 2.344% there with a share of 1.023%, 0.023% over its budget and a listed miss, because CASCODE_OUT keeps only 16 mV (L4).
      - ``make chain-push`` (``doc/chain.rst``) and the pushing row of ``signoff run``
    * - R3.1
      - At FF, 125 C the minimum-length EN-low pull-up and the kick on BIAS_F leak about 6 nA through the filter's resistor, several times the header gates' current, and the error of BIAS_F reaches 2.3 mV.
      - BIAS_F has no pull-up of its own, since EN low now closes the bypass and BIAS_P's pull-up parks both lines. The kick stays on BIAS_F, where it acts on the header gates directly, but its source is lifted to VDD between kicks so that it carries no channel current.
      - BIAS_F - BIAS_P at FF, 125 C, 1.08 V fell from 2.28 to 0.61 mV at the DC point and from 2.26 to 0.60 mV in the chain. The largest error in the chain is 0.601 mV, inside 1 mV. BIAS_P still settles at SS, -40 C, 1.08 V in 19.0 ns, against 19.3 ns before, where the plan's own fix (the kick on BIAS_P) took 29.2 ns (``doc/iref.rst``).
      - ``make iref-law``, ``make chain-push``
+   * - L7
+     - The chain sits 3% above the frequency row's floor on the schematic, before wiring, the slicer's load and mismatch, because the rounded R1 and R2 give 388 uA of header current where the stage needs 424 uA for 1.0 GHz.
+     - The sizing script asks the reference for the current of 1.0 GHz plus a stated wiring allowance of 3%, and rounds R1 and R2 by the larger of their slope error over 50 ppm/K and their frequency error over 2%. It chose 7 and 27 rppd units (10.90 uA, -772 ppm/K). The allowance stands until ring5's extraction measures it.
+     - The chain at TT, 27 C, 1.2 V went from 0.937 GHz (commit 111fa23) to 1.023 GHz (commit d245d92). Under 20 mismatch samples it went from a mean of 0.934 GHz with a sigma of 2.10% (commit 6cfa107) to 1.0213 GHz, 0.85% below the 1.03 GHz asked, with a sigma of 2.28% and every sample from 0.979 to 1.070 GHz. On the block the frequency row went from 0.8948 GHz at 1.08 V, a miss, to 0.989 to 1.049 GHz, and the mismatch row from 3 of 20 samples under 0.9 GHz to 0.994 to 1.071 GHz. XREFERENCE of ``core_nmirror`` and Q1 set most of the sigma.
+     - ``make ring-check``, ``make chain-sigma`` (``doc/chain_sigma.rst``) and the frequency rows of ``signoff run``
 
 Further cases found while building the reference
 -------------------------------------------------
@@ -158,9 +163,9 @@ Further cases found while building the reference
      - What we did
      - Covered by
    * - The pseudo-resistor carries the headers' gate current, about 1 nA. At 0.15/20 um it put BIAS_F up to 19.5 mV off BIAS_P at the DC point, and the law bench then missed the asked slope by up to 955 ppm/K.
-     - FILTER_R became 0.15/2 um, which held BIAS_F within 2.3 mV of BIAS_P at every law point. It is now six rhigh units (L6 below), and BIAS_F is within 0.63 mV.
+     - FILTER_R became 0.15/2 um, which held BIAS_F within 2.3 mV of BIAS_P at every law point. It is now four rhigh units (L6 below), and BIAS_F is within 0.53 mV at every law point on commit d245d92.
      - ``make iref-law``, ``make branch-noise``
    * - With the supply ramping slowly in 10 us at -40 C, the filter's release runs before the supply is up, and 5 us after the ramp the header current was 0.536, 0.814 and 0.976 of its DC value at ss, tt and ff.
-     - Not mended. The rhigh filter's shorter time constant brings these to 0.807, 0.904 and 0.985 on commit 2584fe1. The release needs a condition on the supply (L8 and R3.4 of the review of the fixes).
+     - Not mended. The rhigh filter's shorter time constant brings these to 0.807, 0.904 and 0.985 on commit 2584fe1 and 0.813, 0.900 and 0.975 on commit d245d92. The release needs a condition on the supply (L8 and R3.4 of the review of the fixes).
      - The ramp points of ``make iref-start``, listed as misses on ``signoff/pending``.
 
