@@ -36,7 +36,7 @@ Findings of the first review
      - With the HBT ratio at 1:1 the core has no operating point, and a dead ring would void the drift run instead of failing it.
      - medium
      - A start-up without hysteresis holds the core at its threshold current, and every bench counts crossings in a fixed window, so a stopped ring prints f = 0.
-     - ``make iref-fault`` applies ``tests/faults/hbt_ratio_1to1.patch`` to a copy and takes the DC point at every drift point. The reference has a defined point at all 30, with slopes of -2363 to -2620 ppm/K against the asked -814 ppm/K on commit 2584fe1 (``doc/iref.rst``). On commit 2584fe1, with the repaired filter, ``signoff sim`` of the drift bench on a patched copy ran all 20 drift points and read 7.24 to 13.92%, every one over the 4% row. The first try, through a ``[[fault]]`` entry on commit 9b46970, found no DC point at FF and FS, -40 C, 1.08 V. The entry is not in ``signoff/texring.toml`` because its 18.5 CPU minutes do not fit into CI, so ``build:fault:hbt_ratio_1to1`` stays pending with this figure (``doc/ringosc.rst``).
+     - ``make iref-fault`` applies ``tests/faults/hbt_ratio_1to1.patch`` to a copy and takes the DC point at every drift point. The reference has a defined point at all 30, with slopes of -2363 to -2620 ppm/K against the asked -814 ppm/K on commit 2584fe1 (``doc/iref.rst``). On commit 7967555 ``signoff sim`` of the drift bench on a patched copy ran all 20 drift points and read 7.22 to 13.99%, every one over the 4% row (7.24 to 13.92% on commit 2584fe1, the first with the repaired filter). The first try, through a ``[[fault]]`` entry on commit 9b46970, found no DC point at FF and FS, -40 C, 1.08 V. The entry is not in ``signoff/texring.toml`` because its 17 CPU minutes do not fit into CI, so ``build:fault:hbt_ratio_1to1`` stays pending with this figure (``doc/ringosc.rst``).
    * - DR5
      - A 12 ns drift or push run ends before the reference loop settles and carries about 1.8% of error.
      - medium

@@ -120,9 +120,9 @@ The current and duty misses at FS, -40 C, 1.08 V come from the reference's start
 The HBT 1:1 fault
 -----------------
 
-Design review DR4 asks that the drift row fail by a measured figure when the reference's HBT ratio is 1:1. We apply ``tests/faults/hbt_ratio_1to1.patch`` to a copy, rebuild its schematics and run the drift bench on it with ``signoff sim signoff/texring.toml drift --schematic --samples 0``. On commit 2584fe1, the first with the repaired filter, all 20 drift points ran and every one missed the 4% row. The drift read 7.24% at the least (FF, -40 C) and 13.92% at the most (SS, 125 C, 1.08 V). The 20 runs took 1109 s of ngspice time in all.
+Design review DR4 asks that the drift row fail by a measured figure when the reference's HBT ratio is 1:1. We apply ``tests/faults/hbt_ratio_1to1.patch`` to a copy, rebuild its schematics and run the drift bench on it with ``signoff sim signoff/texring.toml drift --schematic --samples 0``. On commit 7967555, with the frequency centred and the headers at W/L 8, all 20 drift points ran and every one missed the 4% row. The drift read 7.22% at the least and 13.99% at the most (SS, 125 C, 1.08 V). The 20 runs took 1036 s of ngspice time in all. On commit 2584fe1, the first with the repaired filter, the same run had read 7.24 to 13.92% in 1109 s.
 
-The fault is not a ``[[fault]]`` entry of ``signoff/texring.toml``, because those 18.5 CPU minutes do not fit into what CI's 60 minutes on two cores leave. ``build:fault:hbt_ratio_1to1`` stays on the pending list with this figure.
+The fault is not a ``[[fault]]`` entry of ``signoff/texring.toml``, because those 17 CPU minutes do not fit into what CI's 60 minutes on two cores leave. ``build:fault:hbt_ratio_1to1`` stays on the pending list with this figure.
 
 The first sign-off with the fault, on commit 9b46970 with the MOS filter resistor, read 7.3 to 13.8% at 18 of the 20 points. At FF and FS, -40 C, 1.08 V the patched reference had no DC point that ngspice could find, so those runs failed and signoff counted the fault as not caught. We then tried to give the bench a DC point at those two points without moving any figure. ``signoff sim`` of the drift bench on the patched copy and of the drift and push benches (with the 20 drift samples) on the block gave these results.
 
