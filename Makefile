@@ -12,7 +12,7 @@ BLOCKS := iref ring5 slicer ringosc
 BLOCK_SCHEMATICS := $(BLOCKS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window slicer-compare test-slicer chain-push test-chain
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window slicer-compare test-slicer chain-push test-chain chain-drift chain-drift-fault chain-drift-long test-chain-drift
 
 all: signoff
 
@@ -352,6 +352,58 @@ chain-push: size schematics
 test-chain:
 	@mkdir -p build/tests
 	$(PYTHON_EXE) tests/chain_push.py
+
+# The chain's drift against 27 C at every corner (doc/chain_drift.rst). The
+# checker exits 2 when a point misses the row, which is listed and lets the
+# run go on, and 1 when a run cannot be read, which stops it.
+CHAIN_DRIFT := $(CHAIN)/drift
+CHAIN_DRIFT_CORNERS := tt ss ff sf fs
+CHAIN_DRIFT_RUNS := $(CHAIN_DRIFT_CORNERS:%=$(CHAIN_DRIFT)/%.out)
+CHAIN_DRIFT_CHECK := $(PYTHON_EXE) checks/chain_drift.py
+
+$(CHAIN_DRIFT)/%.out: benches/chain/drift_%.sp benches/chain/drift.inc benches/chain/circuit.inc $(SCHEMATICS) $(BLOCK_SCHEMATICS)
+	@mkdir -p $(CHAIN_DRIFT)
+	@rm -f $@ $(CHAIN_DRIFT)/$*.txt $(CHAIN_DRIFT)/$*_*.txt
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+chain-drift: schematics
+	$(MAKE) --no-print-directory -j2 $(CHAIN_DRIFT_RUNS)
+	@status=0; $(CHAIN_DRIFT_CHECK) --runs $(CHAIN_DRIFT) --table $(CHAIN_DRIFT)/table.txt || status=$$?; \
+		test $$status = 0 -o $$status = 2
+
+# The tt deck on a patched copy of benches/, cells/ and design/ with the
+# HBTs at 1:1 (design review DR4). The target passes only when the drift
+# misses the row at some point.
+CHAIN_FAULT := $(CHAIN)/fault
+
+chain-drift-fault:
+	rm -rf $(CHAIN_FAULT)
+	@mkdir -p $(CHAIN_FAULT)/tree
+	cp -r benches cells design $(CHAIN_FAULT)/tree/
+	patch -s -p1 -d $(CHAIN_FAULT)/tree < tests/faults/hbt_ratio_1to1.patch
+	cd $(CHAIN_FAULT)/tree && tclsh design/ringosc/schematics.tcl
+	@test "$$(grep -c '^XQ2_' $(CHAIN_FAULT)/tree/cells/iref_npn.spice)" = 1 \
+		|| { echo "chain-drift-fault: the faulted iref_npn has more than one Q2 unit"; exit 1; }
+	$(MAKE) --no-print-directory -C $(CHAIN_FAULT)/tree -f $(CURDIR)/Makefile $(CHAIN_DRIFT)/tt.out
+	$(CHAIN_DRIFT_CHECK) --fault --runs $(CHAIN_FAULT)/tree/$(CHAIN_DRIFT) --table $(CHAIN_FAULT)/table.txt
+
+# The long start check of design review R3.2 at ff, 125 C, 1.32 V, outside
+# make test: about an hour of one core
+CHAIN_LONG := $(CHAIN)/drift_long
+
+$(CHAIN_LONG)/long.out: benches/chain/drift_long.sp benches/chain/circuit.inc $(SCHEMATICS) $(BLOCK_SCHEMATICS)
+	@mkdir -p $(CHAIN_LONG)
+	@rm -f $@ $(CHAIN_LONG)/*.txt
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+chain-drift-long: schematics
+	$(MAKE) --no-print-directory $(CHAIN_LONG)/long.out
+	@status=0; $(CHAIN_DRIFT_CHECK) --long --runs $(CHAIN_LONG) --table $(CHAIN_LONG)/table.txt || status=$$?; \
+		test $$status = 0 -o $$status = 2
+
+test-chain-drift:
+	@mkdir -p build/tests
+	$(PYTHON_EXE) tests/chain_drift.py
 
 test-sizing: size
 	@mkdir -p build/tests

@@ -1,0 +1,175 @@
+"""Chain drift figures and their limit, from the runs of benches/chain/drift_*.sp."""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "block"))
+import measure  # noqa: E402
+from chain_push import ChainError, read_dc  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = ("-40", "125")
+ROOM = "27"
+SUPPLIES = ("1.08", "1.32")
+
+DRIFT_LIMIT_PCT = 4.0
+
+DC_NAMES = ("filter_mv", "bias_ua", "supply_v", "temperature_c")
+
+# The long start check of the design review, R3.2: the bench's 35 ns run
+# against the last 15 ns of a 9 us run at one point. The two may differ by
+# what the window study of DR5 allows the bench's window.
+LONG_POINT = "ff_125_1.32"
+LONG_WINDOW_NS = (8985.0, 9000.0)
+LONG_LIMIT_PCT = measure.WINDOW_ERROR_LIMIT_PCT
+
+# Exit status of --fault when no point misses the limit
+NOT_CAUGHT = 3
+
+
+def run(folder, corner, temperature, supply, dc):
+    """Frequency and DC figures of one run, refused if it ran elsewhere than its name says."""
+    point = f"{corner}_{temperature}_{supply}"
+    missing = [f"{name}_{point}" for name in DC_NAMES if f"{name}_{point}" not in dc]
+    if missing:
+        raise ChainError(f"{point}: no {', '.join(missing)}")
+    value = {name: dc[f"{name}_{point}"] for name in DC_NAMES}
+    if abs(value["supply_v"] - float(supply)) > 1e-6:
+        raise ChainError(f"{point}: the run was at {value['supply_v']} V")
+    if abs(value["temperature_c"] - float(temperature)) > 1e-6:
+        raise ChainError(f"{point}: the run was at {value['temperature_c']} C")
+    value["f_ghz"] = measure.held_frequency(os.path.join(folder, f"{point}.txt"))
+    return value
+
+
+def drift_pct(frequency, room):
+    """Signed change from ROOM to FREQUENCY in %, or the stopped figure."""
+    if frequency <= 0 or room <= 0:
+        return measure.STOPPED_PCT
+    return (frequency / room - 1) * 100
+
+
+def corner_rows(folder, corner):
+    dc = read_dc(folder, corner)
+    rows = []
+    for supply in SUPPLIES:
+        room = run(folder, corner, ROOM, supply, dc)
+        for temperature in TEMPERATURES:
+            other = run(folder, corner, temperature, supply, dc)
+            rows.append({
+                "point": f"{corner}_{temperature}_{supply}",
+                "f_ghz": other["f_ghz"],
+                "room_ghz": room["f_ghz"],
+                "drift_pct": drift_pct(other["f_ghz"], room["f_ghz"]),
+                "bias_ua": other["bias_ua"],
+                "room_bias_ua": room["bias_ua"],
+                "filter_mv": other["filter_mv"],
+            })
+    return rows
+
+
+def judge(row):
+    if abs(row["drift_pct"]) > DRIFT_LIMIT_PCT:
+        return [f"miss:chain_drift:drift:{row['point']}: drift {row['drift_pct']:+.3f}% against 27 C, "
+                f"limit {DRIFT_LIMIT_PCT:g}%"]
+    return []
+
+
+def worst(rows):
+    """The row of the largest drift in size, the first of equals."""
+    found = rows[0]
+    for row in rows[1:]:
+        if abs(row["drift_pct"]) > abs(found["drift_pct"]):
+            found = row
+    return found
+
+
+def table(rows):
+    lines = ["point         f        f 27 C   drift    BIAS_P    BIAS_P 27 C  filter",
+             "              GHz      GHz      %        uA        uA           mV"]
+    for row in rows:
+        lines.append(f"{row['point']:<13} {row['f_ghz']:<8.5f} {row['room_ghz']:<8.5f} {row['drift_pct']:<+8.3f} "
+                     f"{row['bias_ua']:<9.3f} {row['room_bias_ua']:<12.3f} {row['filter_mv']:+.4f}")
+    row = worst(rows)
+    lines.append(f"worst drift: {row['drift_pct']:+.4f} % at {row['point']}")
+    return lines
+
+
+def check(folder, corners=CORNERS):
+    """Rows of every point and their miss lines; ChainError or MeasureError if a run cannot be read."""
+    rows = [row for corner in corners for row in corner_rows(folder, corner)]
+    misses = [miss for row in rows for miss in judge(row)]
+    return rows, misses
+
+
+def long_check(folder):
+    """Lines comparing the 35 ns and the 9 us run at LONG_POINT, and their miss lines."""
+    dc = read_dc(folder, "dc")
+    temperature, supply = LONG_POINT.split("_")[1:]
+    for name, unit, asked in (("supply_v", "V", supply), ("temperature_c", "C", temperature)):
+        if name not in dc:
+            raise ChainError(f"{folder}: no {name}")
+        if abs(dc[name] - float(asked)) > 1e-6:
+            raise ChainError(f"{folder}: the run was at {dc[name]} {unit}")
+    short = measure.held_frequency(os.path.join(folder, "short.txt"))
+
+    # held_frequency allows a run to end 0.1% early, which is 9 ns of the
+    # long run and more than half its window, so its end is checked here
+    path = os.path.join(folder, "long.txt")
+    times = measure.read_waveforms(path, 2)[0]
+    if times[-1] < LONG_WINDOW_NS[1] * 1e-9 - 1e-12:
+        raise ChainError(f"{path}: the run ends at {times[-1] * 1e9:.3f} ns, before {LONG_WINDOW_NS[1]} ns")
+    settled = measure.held_frequency(path, LONG_WINDOW_NS)
+    difference = drift_pct(short, settled)
+    lines = [f"{LONG_POINT}: 35 ns run {short:.5f} GHz from {measure.HELD_WINDOW_NS[0]:g} to "
+             f"{measure.HELD_WINDOW_NS[1]:g} ns, 9 us run {settled:.5f} GHz from {LONG_WINDOW_NS[0]:g} to "
+             f"{LONG_WINDOW_NS[1]:g} ns, difference {difference:+.4f}%"]
+    misses = []
+    if abs(difference) > LONG_LIMIT_PCT:
+        misses.append(f"miss:chain_drift:long:{LONG_POINT}: the 35 ns run reads {difference:+.4f}% off the "
+                      f"9 us run, limit {LONG_LIMIT_PCT:g}%")
+    return lines, misses
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", required=True, help="the folder of the drift runs, or of the long run with --long")
+    parser.add_argument("--table", help="a file for the lines as printed")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--fault", action="store_true",
+                      help="runs of the tt deck on the HBT 1:1 fault; passes only when some point misses")
+    mode.add_argument("--long", action="store_true", help="the long start check at ff, 125 C, 1.32 V")
+    options = parser.parse_args(arguments)
+    try:
+        if options.long:
+            lines, misses = long_check(options.runs)
+        else:
+            rows, misses = check(options.runs, ("tt",) if options.fault else CORNERS)
+            lines = table(rows)
+    except (ChainError, measure.MeasureError) as error:
+        print(f"chain_drift: {error}", file=sys.stderr)
+        return 1
+
+    # A miss on the fault is the catch the design review asks for, not a
+    # miss of the design, so it is printed without the miss prefix
+    if options.fault:
+        lines += [miss.replace("miss:chain_drift:", "caught:chain_drift_fault:", 1) for miss in misses]
+        if misses:
+            lines.append(f"chain_drift: the fault is caught at {len(misses)} of {len(rows)} points")
+        else:
+            lines.append(f"chain_drift: the fault is not caught, every point is inside {DRIFT_LIMIT_PCT:g}%")
+    else:
+        lines += misses
+    for line in lines:
+        print(line)
+    if options.table:
+        with open(options.table, "w") as handle:
+            print("\n".join(lines), file=handle)
+    if options.fault:
+        return 0 if misses else NOT_CAUGHT
+    return 2 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
