@@ -1,6 +1,7 @@
 """Chain drift figures and their limit, from the runs of benches/chain/drift_*.sp."""
 
 import argparse
+import math
 import os
 import sys
 
@@ -15,7 +16,11 @@ SUPPLIES = ("1.08", "1.32")
 
 DRIFT_LIMIT_PCT = 4.0
 
-DC_NAMES = ("filter_mv", "bias_ua", "supply_v", "temperature_c")
+DC_NAMES = ("filter_mv", "bias_ua", "supply_v", "temperature_c", "meas_ghz")
+
+# The deck's own count of the window's cycles with ngspice's meas must agree
+# with measure.held_frequency within this, or the run is refused
+MEAS_MATCH_PCT = 0.05
 
 # The long start check of the design review, R3.2: the bench's 35 ns run
 # against the last 15 ns of a 9 us run at one point. The two may differ by
@@ -35,12 +40,32 @@ def run(folder, corner, temperature, supply, dc):
     if missing:
         raise ChainError(f"{point}: no {', '.join(missing)}")
     value = {name: dc[f"{name}_{point}"] for name in DC_NAMES}
+    unfinished = [name for name in DC_NAMES if not math.isfinite(value[name])]
+    if unfinished:
+        raise ChainError(f"{point}: {', '.join(unfinished)} not a finite number")
     if abs(value["supply_v"] - float(supply)) > 1e-6:
         raise ChainError(f"{point}: the run was at {value['supply_v']} V")
     if abs(value["temperature_c"] - float(temperature)) > 1e-6:
         raise ChainError(f"{point}: the run was at {value['temperature_c']} C")
     value["f_ghz"] = measure.held_frequency(os.path.join(folder, f"{point}.txt"))
+    value["meas_pct"] = meas_difference_pct(point, value["f_ghz"], value["meas_ghz"])
     return value
+
+
+def meas_difference_pct(point, frequency, counted):
+    """Signed difference of ngspice's count from the checker's in %, 0 for a stopped ring.
+
+    A ring that the checker reads as stopped may still have run some cycles
+    in the window, so ngspice's count is not held against it."""
+    if frequency <= 0:
+        return 0.0
+    if counted <= 0:
+        raise ChainError(f"{point}: ngspice's meas found no cycles where the checker reads {frequency:.5f} GHz")
+    difference = (counted / frequency - 1) * 100
+    if abs(difference) > MEAS_MATCH_PCT:
+        raise ChainError(f"{point}: ngspice's meas reads {counted:.5f} GHz against the checker's "
+                         f"{frequency:.5f} GHz, {difference:+.4f}%, limit {MEAS_MATCH_PCT:g}%")
+    return difference
 
 
 def drift_pct(frequency, room):
@@ -60,11 +85,14 @@ def corner_rows(folder, corner):
             rows.append({
                 "point": f"{corner}_{temperature}_{supply}",
                 "f_ghz": other["f_ghz"],
+                "room_point": f"{corner}_{ROOM}_{supply}",
                 "room_ghz": room["f_ghz"],
                 "drift_pct": drift_pct(other["f_ghz"], room["f_ghz"]),
                 "bias_ua": other["bias_ua"],
                 "room_bias_ua": room["bias_ua"],
                 "filter_mv": other["filter_mv"],
+                "meas_pct": other["meas_pct"],
+                "room_meas_pct": room["meas_pct"],
             })
     return rows
 
@@ -91,9 +119,25 @@ def table(rows):
     for row in rows:
         lines.append(f"{row['point']:<13} {row['f_ghz']:<8.5f} {row['room_ghz']:<8.5f} {row['drift_pct']:<+8.3f} "
                      f"{row['bias_ua']:<9.3f} {row['room_bias_ua']:<12.3f} {row['filter_mv']:+.4f}")
+    for corner in dict.fromkeys(row["point"].split("_")[0] for row in rows):
+        row = worst([row for row in rows if row["point"].startswith(corner + "_")])
+        lines.append(f"worst drift at {corner}: {row['drift_pct']:+.4f} % at {row['point']}")
     row = worst(rows)
     lines.append(f"worst drift: {row['drift_pct']:+.4f} % at {row['point']}")
+    point, difference = largest_meas_difference(rows)
+    lines.append(f"ngspice's meas against the checker's count: largest difference {difference:+.5f}% at {point}, "
+                 f"limit {MEAS_MATCH_PCT:g}%")
     return lines
+
+
+def largest_meas_difference(rows):
+    """The run whose two counts differ most, 27 C runs included, the first of equals."""
+    found = None
+    for row in rows:
+        for point, difference in ((row["room_point"], row["room_meas_pct"]), (row["point"], row["meas_pct"])):
+            if found is None or abs(difference) > abs(found[1]):
+                found = (point, difference)
+    return found
 
 
 def check(folder, corners=CORNERS):

@@ -58,7 +58,8 @@ def dc_lines(name, figures):
     return [f"filter_mv_{name} = {figures['filter_mv']}",
             f"bias_ua_{name} = {figures['bias_ua']}",
             f"supply_v_{name} = {supply}",
-            f"temperature_c_{name} = {temperature}"]
+            f"temperature_c_{name} = {temperature}",
+            f"meas_ghz_{name} = {figures.get('meas', figures['f'])}"]
 
 
 def write_runs(folder, base):
@@ -199,6 +200,79 @@ def test_worst_first():
     changes = {**drifted("tt_-40_1.08", -3.0), **drifted("ff_125_1.32", 2.5)}
     result = run(case("worst_first", changes))
     assert worst_line(result).endswith("-3.0000 % at tt_-40_1.08"), result.stdout
+
+
+def test_worst_of_each_corner():
+    changes = {**drifted("sf_-40_1.32", -3.5), **drifted("sf_125_1.08", 2.0), **drifted("fs_125_1.08", 1.75),
+               **drifted("fs_-40_1.32", -2.25)}
+    result = run(case("worst_of_each_corner", changes))
+    found = lines_with(result, "worst drift at ")
+    assert len(found) == 5, result.stdout
+    assert "worst drift at sf: -3.5000 % at sf_-40_1.32" in found, result.stdout
+    assert "worst drift at fs: -2.2500 % at fs_-40_1.32" in found, result.stdout
+
+
+# ngspice's count against the checker's
+
+def meas_line(result):
+    found = lines_with(result, "ngspice's meas")
+    assert len(found) == 1, result.stdout
+    return found[0]
+
+
+def measured(point, pct):
+    """ngspice's count at POINT PCT off the base frequency there."""
+    return {point: {"meas": BASE[point]["f"] * (1 + pct / 100)}}
+
+
+def test_meas_hand_difference():
+    # 0.92000 GHz counted by the checker and 0.92023 GHz by ngspice is +0.025%
+    result = run(case("meas_hand", {"tt_27_1.08": {"meas": 0.92023}}))
+    expect_misses(result, [])
+    assert "largest difference +0.02500% at tt_27_1.08" in meas_line(result), result.stdout
+
+
+def test_meas_inside():
+    for name, pct in (("meas_inside_rising", 0.049), ("meas_inside_falling", -0.049)):
+        expect_misses(run(case(name, measured("ss_-40_1.08", pct))), [])
+
+
+def test_meas_past():
+    for name, pct in (("meas_past_rising", 0.051), ("meas_past_falling", -0.051)):
+        expect_failure(run(case(name, measured("ss_-40_1.08", pct))), "ss_-40_1.08: ngspice's meas reads")
+
+
+def test_meas_half():
+    expect_failure(run(case("meas_half", measured("ff_27_1.32", -50.0))), "ff_27_1.32: ngspice's meas reads")
+
+
+def test_meas_found_nothing():
+    expect_failure(run(case("meas_found_nothing", {"tt_125_1.32": {"meas": 0.0}})),
+                   "tt_125_1.32: ngspice's meas found no cycles")
+
+
+def test_meas_not_a_number():
+    expect_failure(run(case("meas_not_a_number", {"fs_125_1.08": {"meas": float("nan")}})),
+                   "fs_125_1.08: meas_ghz not a finite number")
+
+
+def test_meas_largest_second():
+    changes = {**measured("tt_-40_1.08", 0.02), **measured("fs_27_1.32", -0.03)}
+    result = run(case("meas_largest_second", changes))
+    assert "largest difference -0.03000% at fs_27_1.32" in meas_line(result), result.stdout
+
+
+def test_meas_largest_first():
+    changes = {**measured("tt_27_1.08", -0.03), **measured("fs_125_1.32", 0.02)}
+    result = run(case("meas_largest_first", changes))
+    assert "largest difference -0.03000% at tt_27_1.08" in meas_line(result), result.stdout
+
+
+def test_meas_of_a_stopped_ring():
+    # The checker reads the ring as stopped, which is a miss, whatever
+    # ngspice counted before it stopped
+    result = run(case("meas_of_a_stopped_ring", {"sf_125_1.08": {"f": 0.0, "meas": 0.85}}))
+    expect_misses(result, ["miss:chain_drift:drift:sf_125_1.08"])
 
 
 # Runs that cannot be read

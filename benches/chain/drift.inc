@@ -26,6 +26,22 @@ foreach supply 1.08 1.32
     end
 
     wrdata build/chain/drift/{$point}.txt v(n1) v(vr)
+
+    * ngspice's own count of the window's cycles, which the checker holds
+    * against its own. A stopped ring leaves the rises at 0 and reads 0 GHz.
+    let level = v(vr)[0] / 2
+    let first_rise = 0
+    let second_rise = 0
+    let last_rise = 0
+    meas tran first_rise when v(n1)=$&level rise=1 td=20n
+    meas tran second_rise when v(n1)=$&level rise=2 td=20n
+    meas tran last_rise when v(n1)=$&level rise=last td=20n
+    let meas_ghz = 0
+    if second_rise > first_rise
+      let periods = floor((last_rise - first_rise) / (second_rise - first_rise) + 0.5)
+      let meas_ghz = periods / (last_rise - first_rise) / 1e9
+    end
+
     let filter_mv = 1000 * (v(bias_f)[0] - v(bias_p)[0])
     let branch_ua = 1e6 * i(vsense)[0]
     let supply_v = v(vdd)[0]
@@ -34,6 +50,7 @@ foreach supply 1.08 1.32
     echo "bias_ua_{$point} = $&branch_ua" >> $out
     echo "supply_v_{$point} = $&supply_v" >> $out
     echo "temperature_c_{$point} = $&temperature_c" >> $out
+    echo "meas_ghz_{$point} = $&meas_ghz" >> $out
   end
 end
 rusage
