@@ -372,7 +372,8 @@ chain-drift: schematics
 		test $$status = 0 -o $$status = 2
 
 # The tt deck on a patched copy of benches/, cells/ and design/ with the
-# HBTs at 1:1 (design review DR4). The target passes only when the drift
+# HBTs at 1:1 (design review DR4), outside make test, whose CI budget the
+# five drift decks nearly fill. The target passes only when the drift
 # misses the row at some point.
 CHAIN_FAULT := $(CHAIN)/fault
 
@@ -409,7 +410,7 @@ test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window test-chain chain-push signoff
+test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window test-chain chain-push test-chain-drift chain-drift signoff
 
 clean:
 	rm -rf build
