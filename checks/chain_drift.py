@@ -40,9 +40,9 @@ def run(folder, corner, temperature, supply, dc):
     if missing:
         raise ChainError(f"{point}: no {', '.join(missing)}")
     value = {name: dc[f"{name}_{point}"] for name in DC_NAMES}
-    unfinished = [name for name in DC_NAMES if not math.isfinite(value[name])]
-    if unfinished:
-        raise ChainError(f"{point}: {', '.join(unfinished)} not a finite number")
+    not_finite = [name for name in DC_NAMES if not math.isfinite(value[name])]
+    if not_finite:
+        raise ChainError(f"{point}: {', '.join(not_finite)} not a finite number")
     if abs(value["supply_v"] - float(supply)) > 1e-6:
         raise ChainError(f"{point}: the run was at {value['supply_v']} V")
     if abs(value["temperature_c"] - float(temperature)) > 1e-6:
