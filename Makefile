@@ -388,17 +388,19 @@ chain-drift-fault:
 	$(MAKE) --no-print-directory -C $(CHAIN_FAULT)/tree -f $(CURDIR)/Makefile $(CHAIN_DRIFT)/tt.out
 	$(CHAIN_DRIFT_CHECK) --fault --runs $(CHAIN_FAULT)/tree/$(CHAIN_DRIFT) --table $(CHAIN_FAULT)/table.txt
 
-# The long start check of design review R3.2 at ff, 125 C, 1.32 V, outside
-# make test: about an hour of one core
+# The long start check of design review R3.2 at ff, 1.32 V, at 125 and
+# 27 C, outside make test: about 70 minutes on two cores
 CHAIN_LONG := $(CHAIN)/drift_long
+CHAIN_LONG_TEMPERATURES := 125 27
+CHAIN_LONG_RUNS := $(CHAIN_LONG_TEMPERATURES:%=$(CHAIN_LONG)/%.out)
 
-$(CHAIN_LONG)/long.out: benches/chain/drift_long.sp benches/chain/circuit.inc $(SCHEMATICS) $(BLOCK_SCHEMATICS)
-	@mkdir -p $(CHAIN_LONG)
-	@rm -f $@ $(CHAIN_LONG)/*.txt
+$(CHAIN_LONG)/%.out: benches/chain/drift_long_%.sp benches/chain/drift_long.inc benches/chain/circuit.inc $(SCHEMATICS) $(BLOCK_SCHEMATICS)
+	@rm -rf $@ $(CHAIN_LONG)/$*
+	@mkdir -p $(CHAIN_LONG)/$*
 	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
 
 chain-drift-long: schematics
-	$(MAKE) --no-print-directory $(CHAIN_LONG)/long.out
+	$(MAKE) --no-print-directory -j2 $(CHAIN_LONG_RUNS)
 	@status=0; $(CHAIN_DRIFT_CHECK) --long --runs $(CHAIN_LONG) --table $(CHAIN_LONG)/table.txt || status=$$?; \
 		test $$status = 0 -o $$status = 2
 
