@@ -23,10 +23,13 @@ DC_NAMES = ("filter_mv", "bias_ua", "supply_v", "temperature_c", "meas_ghz")
 MEAS_MATCH_PCT = 0.05
 
 # The long start check of the design review, R3.2: the bench's 35 ns run
-# against the last 15 ns of a 9 us run at one point. The two may differ by
-# what the window study of DR5 allows the bench's window.
-LONG_POINT = "ff_125_1.32"
-LONG_WINDOW_NS = (8985.0, 9000.0)
+# against the last 15 ns of a run longer than five RC of the filter, at ff,
+# 1.32 V, at 125 and 27 C. Each frequency, and the drift between the two,
+# may differ by what the window study of DR5 allows the bench's window.
+LONG_CORNER = "ff"
+LONG_SUPPLY = "1.32"
+LONG_RUNS_NS = {"125": 9000.0, ROOM: 12000.0}
+LONG_WINDOW_NS = 15.0
 LONG_LIMIT_PCT = measure.WINDOW_ERROR_LIMIT_PCT
 
 # Exit status of --fault when no point misses the limit
@@ -147,43 +150,68 @@ def check(folder, corners=CORNERS):
     return rows, misses
 
 
-def long_check(folder):
-    """Lines comparing the 35 ns and the 9 us run at LONG_POINT, and their miss lines."""
+def long_run(folder, temperature, end_ns):
+    """Frequencies of the 35 ns and the long run at TEMPERATURE, refused if they ran elsewhere."""
     dc = read_dc(folder, "dc")
-    temperature, supply = LONG_POINT.split("_")[1:]
-    for name, unit, asked in (("supply_v", "V", supply), ("temperature_c", "C", temperature)):
+    for name, unit, asked in (("supply_v", "V", LONG_SUPPLY), ("temperature_c", "C", temperature),
+                              ("long_ns", "ns", end_ns)):
         if name not in dc:
             raise ChainError(f"{folder}: no {name}")
         if abs(dc[name] - float(asked)) > 1e-6:
-            raise ChainError(f"{folder}: the run was at {dc[name]} {unit}")
+            raise ChainError(f"{folder}: the run was at {dc[name]:g} {unit}")
     short = measure.held_frequency(os.path.join(folder, "short.txt"))
 
-    # held_frequency allows a run to end 0.1% early, which is 9 ns of the
-    # long run and more than half its window, so its end is checked here
+    # held_frequency allows a run to end 0.1% early, which is 9 ns of a 9 us
+    # run and more than half its window, so the end is checked here
     path = os.path.join(folder, "long.txt")
     times = measure.read_waveforms(path, 2)[0]
-    if times[-1] < LONG_WINDOW_NS[1] * 1e-9 - 1e-12:
-        raise ChainError(f"{path}: the run ends at {times[-1] * 1e9:.3f} ns, before {LONG_WINDOW_NS[1]} ns")
-    settled = measure.held_frequency(path, LONG_WINDOW_NS)
-    difference = drift_pct(short, settled)
-    lines = [f"{LONG_POINT}: 35 ns run {short:.5f} GHz from {measure.HELD_WINDOW_NS[0]:g} to "
-             f"{measure.HELD_WINDOW_NS[1]:g} ns, 9 us run {settled:.5f} GHz from {LONG_WINDOW_NS[0]:g} to "
-             f"{LONG_WINDOW_NS[1]:g} ns, difference {difference:+.4f}%"]
+    if times[-1] < end_ns * 1e-9 - 1e-12:
+        raise ChainError(f"{path}: the run ends at {times[-1] * 1e9:.3f} ns, before {end_ns} ns")
+    settled = measure.held_frequency(path, (end_ns - LONG_WINDOW_NS, end_ns))
+    return short, settled
+
+
+def long_check(folder):
+    """Lines comparing the 35 ns and the long runs in their frequency and drift, and their miss lines."""
+    lines = []
     misses = []
-    if abs(difference) > LONG_LIMIT_PCT:
-        misses.append(f"miss:chain_drift:long:{LONG_POINT}: the 35 ns run reads {difference:+.4f}% off the "
-                      f"9 us run, limit {LONG_LIMIT_PCT:g}%")
+    frequencies = {}
+    for temperature, end_ns in LONG_RUNS_NS.items():
+        point = f"{LONG_CORNER}_{temperature}_{LONG_SUPPLY}"
+        short, settled = long_run(os.path.join(folder, temperature), temperature, end_ns)
+        frequencies[temperature] = (short, settled)
+        difference = drift_pct(short, settled)
+        lines.append(f"{point}: 35 ns run {short:.5f} GHz from {measure.HELD_WINDOW_NS[0]:g} to "
+                     f"{measure.HELD_WINDOW_NS[1]:g} ns, {end_ns / 1000:g} us run {settled:.5f} GHz from "
+                     f"{end_ns - LONG_WINDOW_NS:g} to {end_ns:g} ns, difference {difference:+.4f}%")
+        if abs(difference) > LONG_LIMIT_PCT:
+            misses.append(f"miss:chain_drift:long:{point}: the 35 ns run reads {difference:+.4f}% off the "
+                          f"{end_ns / 1000:g} us run, limit {LONG_LIMIT_PCT:g}%")
+
+    hot, room = LONG_RUNS_NS
+    point = f"{LONG_CORNER}_{hot}_{LONG_SUPPLY}"
+    bench = drift_pct(frequencies[hot][0], frequencies[room][0])
+    settled = drift_pct(frequencies[hot][1], frequencies[room][1])
+    if measure.STOPPED_PCT in (bench, settled):
+        error = measure.STOPPED_PCT
+    else:
+        error = bench - settled
+    lines.append(f"{point}: drift against {room} C {bench:+.4f}% from the 35 ns runs, {settled:+.4f}% from the "
+                 f"long runs, difference {error:+.4f}%")
+    if abs(error) > LONG_LIMIT_PCT:
+        misses.append(f"miss:chain_drift:long_drift:{point}: the 35 ns runs read the drift {error:+.4f}% off "
+                      f"the long runs, limit {LONG_LIMIT_PCT:g}%")
     return lines, misses
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", required=True, help="the folder of the drift runs, or of the long run with --long")
+    parser.add_argument("--runs", required=True, help="the folder of the drift runs, or of the long runs with --long")
     parser.add_argument("--table", help="a file for the lines as printed")
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--fault", action="store_true",
                       help="runs of the tt deck on the HBT 1:1 fault; passes only when some point misses")
-    mode.add_argument("--long", action="store_true", help="the long start check at ff, 125 C, 1.32 V")
+    mode.add_argument("--long", action="store_true", help="the long start check at ff, 1.32 V, 125 and 27 C")
     options = parser.parse_args(arguments)
     try:
         if options.long:

@@ -1,6 +1,7 @@
 """Tests of checks/chain_drift.py; writes build/tests/chain_drift.txt."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -18,9 +19,6 @@ import chain_drift  # noqa: E402
 STEP = 10e-12
 END = 35e-9
 EDGE = 50e-12
-
-LONG_START = 8980e-9
-LONG_END = 9000e-9
 
 
 def read_base():
@@ -367,57 +365,123 @@ def test_fault_unreadable():
 
 # The long start check
 
-LONG_F = 1.12
+LONG_F = {"125": 1.12, "27": 1.10}
+LONG_KEPT = 20e-9
 
 
-def long_case(name, short=LONG_F, settled=LONG_F, settled_end=LONG_END, temperature=125):
+def long_case(name, changes=None):
+    """Long runs at both temperatures, with CHANGES (temperature to short, settled,
+    end_ns, temperature_c or long_ns) written over them."""
     folder = os.path.join(WORK, name)
-    os.makedirs(folder)
-    with open(os.path.join(folder, "dc.txt"), "w") as handle:
-        print(f"supply_v = 1.32\ntemperature_c = {temperature}", file=handle)
-    wave(os.path.join(folder, "short.txt"), short, 0.64)
-    wave(os.path.join(folder, "long.txt"), settled, 0.64, start=LONG_START, end=settled_end)
+    for temperature, end_ns in chain_drift.LONG_RUNS_NS.items():
+        figures = {"short": LONG_F[temperature], "settled": LONG_F[temperature], "end_ns": end_ns,
+                   "temperature_c": temperature, "long_ns": end_ns}
+        figures.update((changes or {}).get(temperature, {}))
+        run_folder = os.path.join(folder, temperature)
+        os.makedirs(run_folder)
+        with open(os.path.join(run_folder, "dc.txt"), "w") as handle:
+            print(f"supply_v = 1.32\ntemperature_c = {figures['temperature_c']}\nlong_ns = {figures['long_ns']}",
+                  file=handle)
+        wave(os.path.join(run_folder, "short.txt"), figures["short"], 0.64)
+        wave(os.path.join(run_folder, "long.txt"), figures["settled"], 0.64, start=end_ns * 1e-9 - LONG_KEPT,
+             end=figures["end_ns"] * 1e-9)
     return folder
+
+
+def off(temperature, pct, name="short"):
+    """The run at TEMPERATURE with its NAME frequency PCT off the base."""
+    return {temperature: {name: LONG_F[temperature] * (1 + pct / 100)}}
+
+
+def long_misses(result):
+    return [line.split(": ")[0] for line in lines_with(result, "miss:")]
 
 
 def test_long_passes():
     result = run(long_case("long_passes"), "--long")
     expect_misses(result, [])
-    assert "difference +0.0000%" in result.stdout, result.stdout
+    assert len(re.findall(r"difference [+-]0\.0000%", result.stdout)) == 3, result.stdout
 
 
 def test_long_hand_difference():
-    # 1.12 GHz in the short run against 1.10 GHz in the long one is +1.8182%
-    result = run(long_case("long_hand", 1.12, 1.10), "--long")
-    assert "35 ns run 1.12000 GHz" in result.stdout and "9 us run 1.10000 GHz" in result.stdout, result.stdout
-    assert "difference +1.8182%" in result.stdout, result.stdout
+    # At 125 C 1.12 GHz in the short run against 1.11 GHz in the long one is
+    # +0.9009%, at 27 C 1.10 against 1.095 GHz is +0.4566%. The drift is then
+    # 1.12 / 1.10 - 1 = +1.8182% from the short runs and 1.11 / 1.095 - 1 =
+    # +1.3699% from the long ones, +0.4483% apart.
+    result = run(long_case("long_hand", {"125": {"short": 1.12, "settled": 1.11},
+                                         "27": {"short": 1.10, "settled": 1.095}}), "--long")
+    lines = result.stdout.splitlines()
+    assert "35 ns run 1.12000 GHz" in lines[0] and "9 us run 1.11000 GHz" in lines[0], result.stdout
+    assert "difference +0.9009%" in lines[0], result.stdout
+    assert "12 us run 1.09500 GHz" in lines[1] and "difference +0.4566%" in lines[1], result.stdout
+    assert "+1.8182% from the 35 ns runs, +1.3699% from the long runs, difference +0.4483%" in lines[2], \
+        result.stdout
+    assert long_misses(result) == ["miss:chain_drift:long:ff_125_1.32", "miss:chain_drift:long:ff_27_1.32",
+                                   "miss:chain_drift:long_drift:ff_125_1.32"], result.stdout
 
 
 def test_long_inside():
     for name, pct in (("long_inside_rising", 0.19), ("long_inside_falling", -0.19)):
-        expect_misses(run(long_case(name, LONG_F * (1 + pct / 100)), "--long"), [])
+        expect_misses(run(long_case(name, off("125", pct)), "--long"), [])
 
 
 def test_long_past():
+    # Only the 125 C run is off, so the drift is off by nearly as much
     for name, pct in (("long_past_rising", 0.21), ("long_past_falling", -0.21)):
-        expect_misses(run(long_case(name, LONG_F * (1 + pct / 100)), "--long"), ["miss:chain_drift:long:ff_125_1.32"])
+        expect_misses(run(long_case(name, off("125", pct)), "--long"),
+                      ["miss:chain_drift:long:ff_125_1.32", "miss:chain_drift:long_drift:ff_125_1.32"])
+
+
+def test_long_past_at_27_c():
+    expect_misses(run(long_case("long_past_at_27_c", off("27", 0.21, "settled")), "--long"),
+                  ["miss:chain_drift:long:ff_27_1.32", "miss:chain_drift:long_drift:ff_125_1.32"])
+
+
+def test_long_frequencies_off_alike():
+    # Both short runs read 0.3% high, so the drift between them holds
+    result = run(long_case("long_off_alike", {**off("125", 0.3), **off("27", 0.3)}), "--long")
+    expect_misses(result, ["miss:chain_drift:long:ff_125_1.32", "miss:chain_drift:long:ff_27_1.32"])
+
+
+def test_long_drift_inside():
+    for name, hot, room in (("long_drift_inside_rising", 0.1, -0.09), ("long_drift_inside_falling", -0.1, 0.09)):
+        expect_misses(run(long_case(name, {**off("125", hot), **off("27", room)}), "--long"), [])
+
+
+def test_long_drift_past():
+    for name, hot, room in (("long_drift_past_rising", 0.11, -0.1), ("long_drift_past_falling", -0.11, 0.1)):
+        expect_misses(run(long_case(name, {**off("125", hot), **off("27", room)}), "--long"),
+                      ["miss:chain_drift:long_drift:ff_125_1.32"])
 
 
 def test_long_stopped():
-    expect_misses(run(long_case("long_stopped", settled=0.0), "--long"), ["miss:chain_drift:long:ff_125_1.32"])
+    expect_misses(run(long_case("long_stopped", {"125": {"settled": 0.0}}), "--long"),
+                  ["miss:chain_drift:long:ff_125_1.32", "miss:chain_drift:long_drift:ff_125_1.32"])
 
 
 def test_long_short_run():
-    expect_failure(run(long_case("long_short_run", settled_end=8995e-9), "--long"), "before 9000.0 ns")
+    expect_failure(run(long_case("long_short_run", {"27": {"end_ns": 11995.0}}), "--long"), "before 12000.0 ns")
 
 
 def test_long_wrong_temperature():
-    expect_failure(run(long_case("long_wrong_temperature", temperature=27), "--long"), "the run was at 27.0 C")
+    expect_failure(run(long_case("long_wrong_temperature", {"27": {"temperature_c": 125}}), "--long"),
+                   "the run was at 125 C")
+
+
+def test_long_wrong_length():
+    expect_failure(run(long_case("long_wrong_length", {"125": {"long_ns": 900}}), "--long"),
+                   "the run was at 900 ns")
 
 
 def test_long_missing():
     folder = long_case("long_missing")
-    os.remove(os.path.join(folder, "long.txt"))
+    os.remove(os.path.join(folder, "125", "long.txt"))
+    expect_failure(run(folder, "--long"), "no such file")
+
+
+def test_long_missing_temperature():
+    folder = long_case("long_missing_temperature")
+    shutil.rmtree(os.path.join(folder, "27"))
     expect_failure(run(folder, "--long"), "no such file")
 
 
