@@ -40,6 +40,8 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make chain-push` runs the reference, headers and ring5 at the push points beside the same headers and ring on an ideal BIAS_P current, and prints the reference's share of the pushing and the filter's error at both supplies. `doc/chain.rst` describes it, and `make test` runs it and `make test-chain`.
 
+`make chain-drift` runs the same chain at every point of the drift row and prints each point's drift against 27 C. `doc/chain_drift.rst` describes it, and `make test` runs it and `make test-chain-drift`. The HBT 1:1 fault on the chain (`make chain-drift-fault`, about 2 CPU minutes) and the long start check (`make chain-drift-long`, about 70 minutes on two cores) stay outside `make test`.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command of the machine image, run as `signoff run signoff/texring.toml`. The project writes none of the checks that it makes (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, and the benches at the corners of the specification). Only a run whose last line is `SIGNOFF PASS` is signed off. While the block is being built the run ends in `SIGNOFF OPEN`, and every item that is still open stands in `signoff/pending` with its reason.
