@@ -42,6 +42,8 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make chain-sigma` runs the same chain at tt, 27 C, 1.2 V under the mismatch seeds 1 to 20, with the mismatch of one group of devices at a time, and prints each group's mean frequency, sigma and share of the variance. `doc/chain_sigma.rst` describes it. It takes about 140 CPU minutes, 70 minutes on two jobs, and stays outside `make test`, and `make test` runs `make test-chain-sigma`, the tests of its table.
 
+`make chain-drift` runs the same chain at every point of the drift row and prints each point's drift against 27 C. `doc/chain_drift.rst` describes it, and `make test` runs it and `make test-chain-drift`. The HBT 1:1 fault on the chain (`make chain-drift-fault`, about 2 CPU minutes) and the long start check (`make chain-drift-long`, about 70 minutes on two cores) stay outside `make test`.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command of the machine image, run as `signoff run signoff/texring.toml`. The project writes none of the checks that it makes (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, and the benches at the corners of the specification). Only a run whose last line is `SIGNOFF PASS` is signed off. While the block is being built the run ends in `SIGNOFF OPEN`, and every item that is still open stands in `signoff/pending` with its reason.
