@@ -42,7 +42,7 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make chain-sigma` runs the same chain at tt, 27 C, 1.2 V under the mismatch seeds 1 to 20, with the mismatch of one group of devices at a time, and prints each group's mean frequency, sigma and share of the variance. `doc/chain_sigma.rst` describes it. It takes about 140 CPU minutes, 70 minutes on two jobs, and stays outside `make test`, and `make test` runs `make test-chain-sigma`, the tests of its table.
 
-`make chain-drift` runs the same chain at every point of the drift row and prints each point's drift against 27 C. `doc/chain_drift.rst` describes it, and `make test` runs it and `make test-chain-drift`. The HBT 1:1 fault on the chain (`make chain-drift-fault`, about 2 CPU minutes) and the long start check (`make chain-drift-long`, about 70 minutes on two cores) stay outside `make test`.
+`make chain-drift` runs the same chain at every point of the drift row and prints each point's drift against 27 C. `doc/chain_drift.rst` describes it. It takes about 10 CPU minutes and stays outside `make test`, as do the HBT 1:1 fault on the chain (`make chain-drift-fault`, about 2 CPU minutes) and the long start check (`make chain-drift-long`, about 70 minutes on two cores). `make test` runs `make test-chain-drift`, the tests of its checker.
 
 ## Sign-off
 
