@@ -152,7 +152,7 @@ These cases came from the first schematic of the reference with ``hdr_mirror`` a
      - The chain at TT, 27 C, 1.2 V went from 0.937 GHz (commit 111fa23) to 1.023 GHz (commit d245d92). Under 20 mismatch samples it went from a mean of 0.934 GHz with a sigma of 2.10% (commit 6cfa107) to 1.0213 GHz, 0.85% below the 1.03 GHz asked, with a sigma of 2.28% and every sample from 0.979 to 1.070 GHz. On the block the frequency row went from 0.8948 GHz at 1.08 V, a miss, to 0.989 to 1.049 GHz, and the mismatch row from 3 of 20 samples under 0.9 GHz to 0.994 to 1.071 GHz. XREFERENCE of ``core_nmirror`` and Q1 set most of the sigma.
      - ``make ring-check``, ``make chain-sigma`` (``doc/chain_sigma.rst``) and the frequency rows of ``signoff run``
    * - R3.2
-     - A drift or push run from the DC point with the ring kicked starts with VR at its DC value. When VR falls to the ring's oscillating mean, the step couples through the headers' Cgd into BIAS_F, and the filter holds that offset for its RC, so the run reads the drift several tenths of a percent off.
+     - A drift or push run from the DC point with the ring kicked starts with VR at its DC value. When VR falls to the ring's oscillating mean, the step couples through the headers' Cgd into BIAS_F, and the filter holds that offset for its RC. In the review's case at FF, 1.08 V the runs read -2.5% of drift against +0.96% with the offset settled.
      - Each run of the chain drift and push benches and of the block's drift and push benches starts from a DC point in which ``.ic`` holds VR at the ring's oscillating mean, found by a first 15 ns run, and the ring nodes at alternate rails. ngspice releases them at t = 0.
      - The chain's drift is within 1.697% at every corner, temperature end and supply on commit f4723af (1.750% on commit f14f357). Against runs of 9 and 12 us at ff, 1.32 V, more than five RC of the filter, the 35 ns runs read the frequency 0.249% high at 125 C and 0.182% at 27 C, and the drift 0.068% high (commit 80c4fe7). The frequency at 125 C is over DR5's 0.2% and listed. With the HBTs at 1:1 the chain's drift reads +7.70 to -13.22% at tt, and the block's 7.22 to 13.99% at all 20 points.
      - ``make chain-drift``, ``make chain-drift-long`` and ``make chain-drift-fault`` (``doc/chain_drift.rst``)
