@@ -39,21 +39,7 @@ def read_base():
 
 
 def wave(path, f_ghz, vr, end=END):
-    """A wrdata file of N1 and VR: a trapezoidal clock from 0 to VR at F_GHZ, or flat at 0."""
-    period = 1 / (f_ghz * 1e9) if f_ghz > 0 else None
-    with open(path, "w") as handle:
-        for index in range(int(round(end / STEP)) + 1):
-            time = index * STEP
-            level = 0.0
-            if period:
-                phase = (time - 0.2e-9) % period
-                if phase < EDGE:
-                    level = vr * phase / EDGE
-                elif phase < period / 2:
-                    level = vr
-                elif phase < period / 2 + EDGE:
-                    level = vr * (1 - (phase - period / 2) / EDGE)
-            print(f"{time:.12e} {level:.12e} {time:.12e} {vr:.12e}", file=handle)
+    suite.clock_wave(path, f_ghz, vr, STEP, EDGE, 0.2e-9, end)
 
 
 def dc_lines(point, figures):
@@ -137,9 +123,7 @@ def expect_misses(result, expected):
     assert result.returncode == (2 if expected else 0), result.returncode
 
 
-def expect_failure(result, words):
-    assert result.returncode == 1, f"exit {result.returncode}\n{result.stdout}"
-    assert words in result.stderr, result.stderr
+expect_failure = suite.expect_failure
 
 
 def worst_line(result, name):

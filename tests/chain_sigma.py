@@ -59,23 +59,9 @@ def samples(base):
 
 
 def wave(path, f_ghz, end=END):
-    """A wrdata file of N1 and VR: a trapezoidal clock from 0 to HOLD at F_GHZ, or flat at 0."""
-    period = 1 / (f_ghz * 1e9) if f_ghz > 0 else None
     if os.path.exists(path):
         os.remove(path)
-    with open(path, "w") as handle:
-        for index in range(int(round(end / STEP)) + 1):
-            time = index * STEP
-            level = 0.0
-            if period:
-                phase = (time - 0.13e-9) % period
-                if phase < EDGE:
-                    level = HOLD * phase / EDGE
-                elif phase < period / 2:
-                    level = HOLD
-                elif phase < period / 2 + EDGE:
-                    level = HOLD * (1 - (phase - period / 2) / EDGE)
-            print(f"{time:.12e} {level:.12e} {time:.12e} {HOLD:.12e}", file=handle)
+    suite.clock_wave(path, f_ghz, HOLD, STEP, EDGE, 0.13e-9, end)
 
 
 def write_dc(path, bias_ua):
@@ -135,9 +121,7 @@ def line(result, start):
     raise AssertionError(f"no line {start!r}\n{result.stdout}{result.stderr}")
 
 
-def expect_failure(result, words):
-    assert result.returncode == 1, f"exit {result.returncode}\n{result.stdout}"
-    assert words in result.stderr, result.stderr
+expect_failure = suite.expect_failure
 
 
 def close(value, expected, tolerance=1e-6):

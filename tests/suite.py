@@ -32,3 +32,27 @@ def run(name, cases, work):
         else:
             passed += 1
     return summarise(name, passed, failed)
+
+
+def clock_wave(path, f_ghz, vr, step, edge, delay, end, start=0.0):
+    """A wrdata file of N1 and VR: a trapezoidal clock from 0 to VR at F_GHZ after DELAY, or flat at 0."""
+    period = 1 / (f_ghz * 1e9) if f_ghz > 0 else None
+    with open(path, "w") as handle:
+        for index in range(int(round((end - start) / step)) + 1):
+            time = start + index * step
+            level = 0.0
+            if period:
+                phase = (time - delay) % period
+                if phase < edge:
+                    level = vr * phase / edge
+                elif phase < period / 2:
+                    level = vr
+                elif phase < period / 2 + edge:
+                    level = vr * (1 - (phase - period / 2) / edge)
+            print(f"{time:.12e} {level:.12e} {time:.12e} {vr:.12e}", file=handle)
+
+
+def expect_failure(result, words):
+    """The checker exited 1 and said WORDS on stderr."""
+    assert result.returncode == 1, f"exit {result.returncode}\n{result.stdout}"
+    assert words in result.stderr, result.stderr
