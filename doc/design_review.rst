@@ -41,7 +41,7 @@ Findings of the first review
      - A 12 ns drift or push run ends before the reference loop settles and carries about 1.8% of error.
      - medium
      - Each transient runs 35 ns and the window starts five loop time constants after the kick.
-     - ``make drift-window`` compares the drift in the window of a 12 ns run and in the bench's 20 to 35 ns window with a window at 120 to 150 ns, at FF, 125 C, 1.32 V and SS, -40 C, 1.08 V. Both errors were 0.002% or less on commit 78d7bc2. The window starts 20 ns after the kick, not five loop time constants (136 ns), which is listed as ``miss:drift_window:five_time_constants`` (``doc/ringosc.rst``).
+     - ``make drift-window`` compares the drift in the window of a 12 ns run and in the bench's 20 to 35 ns window with a window at 120 to 150 ns, at FF, 125 C, 1.32 V and SS, -40 C, 1.08 V. Both errors were 0.002% or less on commit 78d7bc2 and at most 0.008% on commit d245d92. The window starts 20 ns after the kick, not five loop time constants (125 ns on commit d245d92), which is listed as ``miss:drift_window:five_time_constants`` (``doc/ringosc.rst``).
    * - DR6
      - Reference noise reaches the headers inside the 20 MHz loop and sets the phase noise near -80 dBc/Hz, which neither planned estimate sees.
      - medium

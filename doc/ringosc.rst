@@ -58,7 +58,7 @@ Each drift and push run starts from a DC point in which ``.ic`` holds VR at the 
 Window of the drift and push runs
 ---------------------------------
 
-Design review DR5 asks for 35 ns runs whose window starts five loop time constants after the kick. The sizing script now puts the reference loop's slow pole at 24 to 27 ns (``doc/sizing.rst``), so five of them are 136 ns, and a 35 ns run cannot hold such a window. Because each run starts from the held DC point, the loop hardly moves. ``make drift-window`` runs the drift bench's two runs stretched to 150 ns at FF, 125 C, 1.32 V and SS, -40 C, 1.08 V, and compares the drift in the window of a 12 ns run (6 to 12 ns) and in the bench's window with the drift from 120 to 150 ns. On commit 78d7bc2 both errors were 0.002% or less at both points, against DR5's 0.2%. The rule of five time constants is still not met and is listed as ``miss:drift_window:five_time_constants``.
+Design review DR5 asks for 35 ns runs whose window starts five loop time constants after the kick. The sizing script now puts the reference loop's slow pole at 21 to 25 ns (``doc/sizing.rst``), so five of them are 125 ns, and a 35 ns run cannot hold such a window. Because each run starts from the held DC point, the loop hardly moves. ``make drift-window`` runs the drift bench's two runs stretched to 150 ns at FF, 125 C, 1.32 V and SS, -40 C, 1.08 V, and compares the drift in the window of a 12 ns run (6 to 12 ns) and in the bench's window with the drift from 120 to 150 ns. On commit 78d7bc2 both errors were 0.002% or less at both points, and on commit d245d92, with the frequency centred and the headers at W/L 8, at most 0.008% (ff) and 0.004% (ss), against DR5's 0.2%. The rule of five time constants is still not met and is listed as ``miss:drift_window:five_time_constants``.
 
 Results of the sign-off run
 ---------------------------
