@@ -12,7 +12,7 @@ BLOCKS := iref ring5 slicer ringosc
 BLOCK_SCHEMATICS := $(BLOCKS:%=cells/%.spice)
 LIBRARY := $(wildcard lib/texring/*.tcl lib/texring/leaf/*.mag) lib/texring/extblock.py
 
-.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window slicer-compare test-slicer chain-push test-chain chain-sigma test-chain-sigma chain-drift chain-drift-fault chain-drift-long test-chain-drift
+.PHONY: all layout schematics signoff test test-library test-schematics test-extblock check-guard test-guard figures test-figures size test-sizing ring-push branch-supply branch-headroom branch-noise test-branch clean iref-law iref-start iref-settle iref-preset iref-fault test-iref iref-loop ring-check test-cross-check test-block drift-window window-settle window-settle-two slicer-compare test-slicer chain-push test-chain chain-sigma test-chain-sigma chain-drift chain-drift-fault chain-drift-long test-chain-drift
 
 all: signoff
 
@@ -218,6 +218,38 @@ iref-start: size schematics
 	@status=0; $(IREF_CHECK) start --runs $(IREF) --predictions $(SIZING)/predictions.txt --misses $(IREF)/start_misses.txt \
 		|| status=$$?; test $$status = 0 -o $$status = 2
 
+# Settling from EN at every point of the current row and at the crossings.
+# The decks come from the point table of benches/iref/reference.py.
+IREF_SETTLE := $(IREF)/settle
+
+iref-settle: size schematics
+	@rm -f $(IREF_SETTLE)/settle_*.sp
+	$(IREF_CHECK) decks --runs $(IREF_SETTLE)
+	$(MAKE) --no-print-directory -j2 $$(ls $(IREF_SETTLE)/settle_*.sp | sed 's/\.sp$$/.out/')
+	@status=0; $(IREF_CHECK) settle --runs $(IREF_SETTLE) --misses $(IREF)/settle_misses.txt \
+		|| status=$$?; test $$status = 0 -o $$status = 2
+
+$(IREF_SETTLE)/settle_%.out: $(IREF_SETTLE)/settle_%.sp benches/iref/settle.inc benches/iref/reference.inc $(SCHEMATICS) cells/iref.spice
+	@rm -f $@ $(IREF_SETTLE)/settle_$*.wave
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+# The preset study: the reference from EN with its nodes held at their DC
+# values by ideal switches (outside make test, doc/iref.rst)
+IREF_PRESET := $(IREF)/preset
+IREF_PRESET_STUDY := $(PYTHON_EXE) benches/iref/preset.py
+
+iref-preset: schematics
+	rm -rf $(IREF_PRESET)
+	$(IREF_PRESET_STUDY) ops --runs $(IREF_PRESET)
+	$(MAKE) --no-print-directory -j2 $$(ls $(IREF_PRESET)/op_*.sp | sed 's/\.sp$$/.out/')
+	$(IREF_PRESET_STUDY) decks --runs $(IREF_PRESET)
+	$(MAKE) --no-print-directory -j2 $$(ls $(IREF_PRESET)/*.sp | grep -v '/op_' | sed 's/\.sp$$/.out/')
+	$(IREF_PRESET_STUDY) check --runs $(IREF_PRESET) | tee $(IREF_PRESET)/study.txt
+
+$(IREF_PRESET)/%.out: $(IREF_PRESET)/%.sp benches/iref/preset.inc benches/iref/preset_op.inc benches/iref/reference.inc $(SCHEMATICS)
+	@rm -f $@ $(IREF_PRESET)/$*.wave
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
 # The law bench on a patched copy of benches/, cells/ and design/, never on
 # the working tree
 iref-fault: size
@@ -243,7 +275,7 @@ $(IREF)/start_%.out: benches/iref/start_%.sp benches/iref/start.inc benches/iref
 # Settling of the reference loop against the sizing script's time constant
 # (doc/sizing.rst), on a copy of the reference with a sense source on
 # CORE_A's drain and a current pulse into PCORE
-IREF_LOOP_RUNS := $(SIZING_CORNERS:%=$(IREF)/loop_%.out)
+IREF_LOOP_RUNS := $(SIZING_CORNERS:%=$(IREF)/loop_%.out) $(IREF)/loop_ff_cold.out
 
 $(IREF)/iref_loop.spice: cells/iref.spice
 	@mkdir -p $(IREF)
@@ -287,6 +319,30 @@ $(BLOCK)/window/%.out: benches/block/window_%.sp benches/block/window.inc benche
 	@mkdir -p $(BLOCK)/window/$*
 	@rm -f $@ $(BLOCK)/window/$*/*.txt
 	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+# The osc window against the block settled at 350 to 400 ns (design review
+# L11): every point of the current row and TT in window-settle, outside
+# make test for its time, and two points in window-settle-two
+WINDOW_SETTLE := $(BLOCK)/settle
+WINDOW_SETTLE_TWO := fs_-40_1.08 ss_125_1.08
+
+$(WINDOW_SETTLE)/%.out: $(WINDOW_SETTLE)/%.sp benches/block/settle.inc benches/block/cells.inc $(SCHEMATICS) $(BLOCK_SCHEMATICS)
+	@rm -f $@ $(WINDOW_SETTLE)/$*/osc.txt
+	ngspice -b $< > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+window-settle window-settle-two: schematics
+	@rm -f $(WINDOW_SETTLE)/*.sp
+	$(PYTHON_EXE) benches/block/measure.py settle-decks --dir $(WINDOW_SETTLE)
+	@points="$(if $(filter window-settle-two,$@),$(WINDOW_SETTLE_TWO),$$(cd $(WINDOW_SETTLE) && ls *.sp | sed 's/\.sp$$//'))"; \
+	$(MAKE) --no-print-directory -j2 $$(for point in $$points; do echo $(WINDOW_SETTLE)/$$point.out; done) || exit 1; \
+	rm -f $(WINDOW_SETTLE)/misses.txt; \
+	for point in $$points; do \
+		echo "$@: $$point"; status=0; \
+		$(PYTHON_EXE) benches/block/measure.py settle --dir $(WINDOW_SETTLE)/$$point > $(WINDOW_SETTLE)/$$point.txt || status=$$?; \
+		cat $(WINDOW_SETTLE)/$$point.txt; \
+		test $$status = 0 -o $$status = 2 || exit 1; \
+		sed -n "s/^miss: /miss:window_settle:$$point  /p" $(WINDOW_SETTLE)/$$point.txt >> $(WINDOW_SETTLE)/misses.txt; \
+	done
 
 drift-window: schematics
 	$(MAKE) --no-print-directory -j2 $(WINDOW_RUNS)
@@ -436,7 +492,7 @@ test-sizing: size
 	@mkdir -p build/tests
 	tclsh tests/sizing.test
 
-test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-fault test-cross-check ring-check iref-loop test-block drift-window test-chain chain-push test-chain-sigma test-chain-drift signoff
+test: test-schematics test-slicer test-library test-extblock test-guard check-guard test-figures test-sizing ring-push test-branch branch-supply branch-headroom branch-noise test-iref iref-law iref-start iref-settle iref-fault test-cross-check ring-check iref-loop test-block drift-window window-settle-two test-chain chain-push test-chain-sigma test-chain-drift signoff
 
 clean:
 	rm -rf build

@@ -18,7 +18,11 @@ LEAST_CROSSINGS = 3
 # The loop's slow pole is fitted where the response has fallen from 3% to
 # 0.3% of its peak, after the fast pole has died out
 LOOP_CORNERS = ["tt", "ss", "ff"]
-LOOP_POINTS = {"tt": (1.2, 0.76), "ss": (1.08, 0.83), "ff": (1.32, 0.65)}
+LOOP_POINTS = {"tt": (1.2, 0.76), "ss": (1.08, 0.83), "ff": (1.32, 0.65), "ff_cold": (1.32, 0.71)}
+# ff at -40 C and 1.32 V has no prediction of the sizing script; it is run
+# for its undershoot and time to 1%
+LOOP_LISTED = LOOP_CORNERS + ["ff_cold"]
+LOOP_BAND = 0.01
 LOOP_RUN_NS = 320
 LOOP_TOLERANCE = 0.30
 TAIL_START = 0.03
@@ -158,6 +162,22 @@ def settling(times, response):
             "from": times[start], "to": times[end]}
 
 
+def margin(times, response):
+    """Undershoot after the peak, as a fraction of the peak, and the time
+    after the pulse from which the response stays within LOOP_BAND of its
+    peak, or None when the run ends outside it."""
+    peak_index = max(range(len(response)), key=lambda i: abs(response[i]))
+    peak = response[peak_index]
+    if peak == 0:
+        return 0.0, None
+    ratio = [value / peak for value in response]
+    undershoot = max([0.0] + [-value for value in ratio[peak_index:]])
+    outside = [i for i, value in enumerate(ratio) if abs(value) > LOOP_BAND]
+    if outside and outside[-1] == len(ratio) - 1:
+        return undershoot, None
+    return undershoot, times[outside[-1] + 1] if outside else times[0]
+
+
 def loop_corner(runs, corner):
     out = os.path.join(runs, f"loop_{corner}.out")
     figures = read_figures(out, ["core_ua", "supply_v", "vr_v", "pulse_end_ns", "stop_ns"], "loop run")
@@ -177,6 +197,7 @@ def loop_corner(runs, corner):
         raise CheckError(f"{wave_path}: no samples after the pulse at {figures['pulse_end_ns']:g} ns")
     found = settling(times, response)
     found["core_ua"] = figures["core_ua"]
+    found["undershoot"], found["band"] = margin(times, response)
     return found
 
 
@@ -185,32 +206,40 @@ def loop(runs, predictions_path):
                              "sizing predictions (make size writes them)")
     lines = ["reference loop: 1 fC into PCORE, CORE_A's current against a quiet copy; slow pole fitted from "
              f"{100 * TAIL_START:g}% to {100 * TAIL_END:g}% of the peak",
-             f"{'corner':<6} {'core':>7} {'peak':>7} {'1/e':>6} {'tail':>6} {'span':>12} {'script':>7} "
-             f"{'off':>7}  verdict"]
+             f"{'point':<7} {'core':>7} {'peak':>7} {'1/e':>6} {'tail':>6} {'span':>12} {'script':>7} "
+             f"{'off':>7} {'under':>6} {'1%':>6}  verdict"]
     misses = []
-    for corner in LOOP_CORNERS:
+    for corner in LOOP_LISTED:
         found = loop_corner(runs, corner)
-        expected = predicted[f"loop_tau_ns_{corner}"]
-        if expected <= 0:
+        expected = predicted.get(f"loop_tau_ns_{corner}")
+        if expected is not None and expected <= 0:
             raise CheckError(f"{predictions_path}: loop_tau_ns_{corner} is {expected:g}, not above zero")
         one_over_e = "-" if found["one_over_e"] is None else f"{1e9 * found['one_over_e']:.2f}"
+        band = "never" if found["band"] is None else f"{1e9 * found['band']:.1f}"
+        margin_columns = f"{100 * found['undershoot']:5.1f}% {band:>6}"
+        script = "-" if expected is None else f"{expected:.2f}"
         key = f"miss:iref_loop:{corner}"
+        head = f"{corner:<7} {abs(found['core_ua']):7.3f} {1e9 * abs(found['peak']):7.2f} {one_over_e:>6}"
         if found["tail"] is None:
-            lines.append(f"{corner:<6} {abs(found['core_ua']):7.3f} {1e9 * abs(found['peak']):7.2f} {one_over_e:>6} "
-                         f"{'-':>6} {'-':>12} {expected:7.2f} {'-':>7}  MISS, {found['reason']}")
-            misses.append(f"{key}:tail  {found['reason']}")
+            lines.append(f"{head} {'-':>6} {'-':>12} {script:>7} {'-':>7} {margin_columns}  "
+                         f"{'MISS, ' if expected is not None else ''}{found['reason']}")
+            if expected is not None:
+                misses.append(f"{key}:tail  {found['reason']}")
             continue
         tail = 1e9 * found["tail"]
+        span = f"{1e9 * found['from']:.1f}-{1e9 * found['to']:.1f}"
+        if expected is None:
+            lines.append(f"{head} {tail:6.2f} {span:>12} {script:>7} {'-':>7} {margin_columns}  listed")
+            continue
         off = expected / tail - 1
         verdict = "ok" if abs(off) <= LOOP_TOLERANCE else "MISS"
-        span = f"{1e9 * found['from']:.1f}-{1e9 * found['to']:.1f}"
-        lines.append(f"{corner:<6} {abs(found['core_ua']):7.3f} {1e9 * abs(found['peak']):7.2f} {one_over_e:>6} "
-                     f"{tail:6.2f} {span:>12} {expected:7.2f} {100 * off:+6.1f}%  {verdict}")
+        lines.append(f"{head} {tail:6.2f} {span:>12} {script:>7} {100 * off:+6.1f}% {margin_columns}  {verdict}")
         if verdict == "MISS":
             misses.append(f"{key}:time_constant  simulated {tail:.2f} ns against the sizing script's {expected:.2f} ns, "
                           f"{100 * off:+.1f}%, tolerance {100 * LOOP_TOLERANCE:g}%")
     lines.append("core: CORE_A's DC current in uA; peak: the response in nA; 1/e, tail and script in ns, "
-                 "span in ns after the pulse")
+                 f"span in ns after the pulse; under: the undershoot after the peak; 1%: ns after the pulse "
+                 f"from which the response stays within {100 * LOOP_BAND:g}% of its peak")
     return lines, misses
 
 

@@ -21,7 +21,7 @@ Findings of the first review
      - At SS, -40 C and 1.08 V the opamp's tail alone must charge the header gate line from VDD, which takes 14 to 60 ns against a start-up limit of 20 ns.
      - high
      - BIAS_P is a diode-connected PMOS fed through a copy device and ``core_nmirror``, not the opamp output. The start-up pulls it down with a kick sized for its charge, and the compensation MIM sits on the core's own line.
-     - ``make iref-start`` prints the settling of BIAS_P at TT and at SS, -40 C, 1.08 V beside the sizing script's figure (``doc/iref.rst``). It settles within 5 mV 40.8 ns and 42.5 ns after EN on commit d245d92, against 10 ns, and the script predicted 26.6 and 25.6 ns. With the headers at W/L 5 (commit 2584fe1) it took 39.3 and 19.0 ns. Both are listed misses on ``signoff/pending``. The osc bench's tstart_ns is pending as ``build:bench:osc``.
+     - ``make iref-start`` prints the settling of BIAS_P at TT and at SS, -40 C, 1.08 V beside the sizing script's figure (``doc/iref.rst``). It settles within 5 mV 40.8 ns and 42.5 ns after EN on commit d245d92, against 10 ns, and the script predicted 26.6 and 25.6 ns. With the headers at W/L 5 (commit 2584fe1) it took 39.3 and 19.0 ns. Both are listed misses on ``signoff/pending``. The preset study (``make iref-preset``) shows that the line left to the kick is still 16 to 24% high in header current at 30 ns when every node of the core is held at its DC point for the first 5 ns, so the kick alone cannot meet DR1. The osc bench's tstart_ns is pending as ``build:bench:osc``.
    * - DR2
      - A PMOS slicer pair at the VR/2 threshold keeps about 0.06 V for its tail at SS, -40 C, 1.08 V, and CLK stops toggling.
      - high
@@ -125,7 +125,7 @@ These cases came from simulations of the extracted ``core_nmirror`` and ``hdr_mi
 Cases of the reviews of the reference's schematic
 -------------------------------------------------
 
-These cases came from the first schematic of the reference with ``hdr_mirror`` and the sizing script's stand-in ring. We list here those that are repaired, with the figures before the repair (commits 4c76c77, 7197617 and 9b46970) and after it (commits 2584fe1 and d245d92). L8, R3.3 and R3.4 are still open and keep their rows on ``signoff/pending``. R3.2 is repaired, but its long check misses by a little and stays listed.
+These cases came from the first schematic of the reference with ``hdr_mirror`` and the sizing script's stand-in ring. We list here those that are repaired, with the figures before the repair (commits 4c76c77, 7197617 and 9b46970) and after it (commits 2584fe1 and d245d92). L8, R3.3 and R3.4 are still open and keep their rows on ``signoff/pending``, and R3.3 has a row below with the figures of its new bench. R3.2 is repaired, but its long check misses by a little and stays listed.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +156,11 @@ These cases came from the first schematic of the reference with ``hdr_mirror`` a
      - Each run of the chain drift and push benches and of the block's drift and push benches starts from a DC point in which ``.ic`` holds VR at the ring's oscillating mean, found by a first 15 ns run, and the ring nodes at alternate rails. ngspice releases them at t = 0.
      - The chain's drift is within 1.697% at every corner, temperature end and supply on commit f4723af (1.750% on commit f14f357). Against runs of 9 and 12 us at ff, 1.32 V, more than five RC of the filter, the 35 ns runs read the frequency 0.249% high at 125 C and 0.182% at 27 C, and the drift 0.068% high (commit 80c4fe7). The frequency at 125 C is over DR5's 0.2% and listed. With the HBTs at 1:1 the chain's drift reads +7.70 to -13.22% at tt, and the block's 7.22 to 13.99% at all 20 points.
      - ``make chain-drift``, ``make chain-drift-long`` and ``make chain-drift-fault`` (``doc/chain_drift.rst``)
+   * - R3.3
+     - The osc window between 30 and 50 ns reads the reference's start-up tail with the filter's bypass still closed. The review found the window's frequency 2.6% above the settled one at TT, 5.4% above at FF, 125 C, 5.4% below at FF, -40 C, 1.32 V and 2.0% below at SS, -40 C.
+     - Not repaired. The header current must be within 1% of its DC value from 30 ns on at every start point, and the osc window's frequency within 1% of the settled block's. Issue 3d carries it with L11.
+     - ``make window-settle`` runs the whole block for 400 ns at the 20 points of the current row and at TT. On commit d68c95d's schematic the window reads 16.7% below the settled frequency at SS, 125 C, 1.08 V and 69.5% above at FS, -40 C, 1.08 V, and 20 of the 21 points are more than 1% off (``doc/ringosc.rst``). There is no figure after a repair yet.
+     - ``make window-settle``, with two points in ``make window-settle-two`` inside ``make test``, each miss listed on ``signoff/pending``
 
 Further cases found while building the reference
 -------------------------------------------------
@@ -173,4 +178,34 @@ Further cases found while building the reference
    * - With the supply ramping slowly in 10 us at -40 C, the filter's release runs before the supply is up, and 5 us after the ramp the header current was 0.536, 0.814 and 0.976 of its DC value at ss, tt and ff.
      - Not mended. The rhigh filter's shorter time constant brings these to 0.807, 0.904 and 0.985 on commit 2584fe1 and 0.813, 0.900 and 0.975 on commit d245d92. The release needs a condition on the supply (L8 and R3.4 of the review of the fixes).
      - The ramp points of ``make iref-start``, listed as misses on ``signoff/pending``.
+
+Cases of the review of the block on schematic
+---------------------------------------------
+
+The review of the whole ``ringosc`` schematic and the review of its fixes raised L9 to L12 and R4.1 to R4.5. These are the rows that the work on the reference's settling from EN has reached so far. None is repaired, and the figures are those of commit d68c95d's schematic, run with the benches that now cover each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 26 22 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Figures before and after
+     - Covered by
+   * - L11
+     - The osc window reads an unsettled reference. At FS, -40 C, 1.08 V it read 1.671 GHz, 34.0% and 1.58 mA against 0.958 GHz, 44.3% and 0.87 mA settled.
+     - The header current within 1% of its DC value from 30 ns after EN at every point of the current row and at the crossings, by a start-up that begins close to the final state (R4.1).
+     - ``make iref-settle`` misses at all 26 points, with the header current 0.735 to 2.107 of its DC value at 30 ns and 2.149 at 36 ns at the worst point, FS, -40 C, 1.08 V. ``make window-settle`` reads the block's window 1.6234 GHz, 33.9% and 1.588 mA there against 0.9578 GHz, 44.3% and 0.868 mA settled. There is no figure after a repair yet.
+     - ``make iref-settle`` in ``make test``, ``make window-settle`` and ``make window-settle-two`` (``doc/iref.rst``, ``doc/ringosc.rst``)
+   * - R4.1
+     - The core loop cannot be made fast, because node A's capacitor holds the right-half-plane zero in the left half plane. A probe with four times the tail and two units on node A still needed about 30 ns to reach 1%.
+     - The reference starts close to its final state. The strong start stops near the final current, PCORE and BIAS_P are preset from a replica branch within a few percent, and node A keeps its capacitor.
+     - The loop bench reaches 1% of its response 65.0, 69.8, 84.8 and 44.3 ns after the pulse at SS, -40 C, TT, FF, 125 C and FF, -40 C, 1.32 V, with 1.3% undershoot at the last. Probes with less capacitance on node A or PCORE, caps on node B or a resistor with node A's units (not committed) did not settle within 1% in under 30 ns at all four points. The preset study gives the start's allowance. With every node held at its DC point for 5 ns and the tail boost and weak start held off, the header current is within 0.5% from 30 ns at five points, and an error of 6 mV on PCORE becomes 1.2 to 2.9% at 30 ns. With the tail boost and weak start acting as drawn the same preset is 3.6 to 5.9% high. No replica branch is drawn yet.
+     - ``make iref-loop`` and ``make iref-preset`` (``doc/iref.rst``)
+   * - R4.4
+     - A 5 ns BIAS_P line leaves no time to switch a boost off before 30 ns, and FF, 125 C is the slowest point of the line.
+     - The line's time constant and the boost's switch-off time are sized together at SS, TT and FF, 125 C.
+     - Not built. The preset study shows that the line left to the kick is 16 to 24% high at 30 ns with the core held at its DC point, and 1.3 to 2.2% high when it starts 6 mV low. A probe of a diode of 2.5 times the main one on BIAS_P, fed from 2.5 times the mirror's output and switched off at 20 ns through its source (not committed), left the header current 35 to 41% high at 30 ns and BIAS_P 17 to 32 mV low, with the core held at its DC point for 5 ns. We did not separate the causes of that step.
+     - ``make iref-preset``; the boost's own bench is not built
 

@@ -133,7 +133,7 @@ The plan in the architecture describes the reference in outline. We changed it i
 Benches of the reference
 ------------------------
 
-We test the reference on its schematics with three ngspice benches in ``benches/iref/``. Each deck includes ``cells/iref.spice`` and the cells it uses, runs one thread and drives the five headers of ``hdr_mirror`` into one fixed rail VR, which stands in for the ring until the ring is built. VR is 0.76 V at tt, sf and fs and 0.83 V at ss. At ff it is 0.71 V at -40 C and 0.65 V at 125 C, linear in between, so 0.686 V at 27 C. The corners are the five locked ones of ``signoff/texring.limits.toml``, with worst-case resistors, capacitors and HBTs at ss, best-case ones at ff and typical ones elsewhere. The checker ``benches/iref/reference.py`` reads the runs from ``build/iref/`` and prints every figure.
+We test the reference on its schematics with four ngspice benches and a study in ``benches/iref/``. Each deck includes ``cells/iref.spice`` and the cells it uses, runs one thread and drives the five headers of ``hdr_mirror`` into one fixed rail VR, which stands in for the ring until the ring is built. VR is 0.76 V at tt, sf and fs and 0.83 V at ss. At ff it is 0.71 V at -40 C and 0.65 V at 125 C, linear in between, so 0.686 V at 27 C. The corners are the five locked ones of ``signoff/texring.limits.toml``, with worst-case resistors, capacitors and HBTs at ss, best-case ones at ff and typical ones elsewhere. The checker ``benches/iref/reference.py`` reads the runs from ``build/iref/`` and prints every figure.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,12 @@ We test the reference on its schematics with three ngspice benches in ``benches/
    * - ``make iref-fault``
      - The law decks on a copy of ``benches/``, ``cells/`` and ``design/`` in ``build/iref/fault/``, with ``tests/faults/hbt_ratio_1to1.patch`` applied and the schematics written again.
      - A defined operating point at every point, which means a header current of 5% to 300% of the predicted one and node A above 0.3 V (DR4). The temperature law is printed beside the asked one.
+   * - ``make iref-settle``
+     - The DC point with EN high, then 250 ns from EN at 1 ns, at the 26 points of the section on settling below (``settle.inc``).
+     - The header current within 1% of its DC value from 30 ns on at every point (L11).
+   * - ``make iref-preset``
+     - The same runs for 120 ns at five points with nodes held at their DC values by ideal switches, outside ``make test`` (``preset.py``).
+     - None, a study of what the start-up must reach.
 
 A slope 150 ppm/K away from the asked one moves the frequency by 0.79 x 150 ppm/K x 98 K = 1.2% at 125 C, and with the sizing script's worst predicted drift (``doc/sizing.rst``) that still stays under the 4% drift row. The 15% on the current catches a mirror ratio that is off by a factor of two. The header current rings by about 0.2% from one time step to the next, so the checker takes its final value as the mean of the last 10 ns and its value at 30 ns as the mean from 29.5 to 30.5 ns.
 
@@ -296,3 +302,284 @@ Special cases
 ~~~~~~~~~~~~~
 
 A supply that ramps slowly with EN tied to it does not leave the filter right. ``make iref-start`` runs three such points (``start_ramp_*.sp``): VDD, EN and the stand-in VR rise from 0 in 10 us at -40 C, and the run ends 5 us later. On commit d245d92 the header current at 15 us was 0.813, 0.900 and 0.975 of its DC value at ss, tt and ff, with BIAS_F 12.9, 7.2 and 2.2 mV above BIAS_P, all three listed misses. On commit 2584fe1 they were 0.807, 0.904 and 0.985. With the MOS filter resistor (commit 7d95349) they were 0.536, 0.814 and 0.976. The release ramps run while the supply is still low. In one-off runs with VR held at its final value instead (not committed) the wide bypass opened at VDD = 0.70, 0.62 and 0.52 V. In those runs an offset of -8.3, 0 or +8.3 mV in series with the opamp's B input left node A at 0.759 to 0.778 V each time, so the weak start brought the core out of its false state, as the second review's case 2 asks. The filter recovers only through FILTER_R, whose time constant at ss, -40 C is now about 4.5 us, down from several microseconds and tens of microseconds with the MOS resistor. Five microseconds after the ramp is not enough for it at ss. The release needs a condition on the supply or a shorter path, which the design does not have yet.
+
+Settling from EN
+----------------
+
+The block's rows read frequency, current and duty between 30 and 50 ns of a run in which EN rises at 1 ns, so the header current must be within 1% of its DC value from 30 ns on. That must hold at every point of the current row (the five locked corners with their passives, at -40 and 125 C and at 1.08 and 1.32 V) and at the crossings that the specification's ranges allow (design review L11). We measure how far the reference is from this with a settling bench, the loop bench at four points and a study with ideal presets. The start-up itself is not changed yet, so every figure in this section is of the schematic of commit d68c95d.
+
+The settling bench
+~~~~~~~~~~~~~~~~~~
+
+``make iref-settle`` runs the reference and ``hdr_mirror`` into the fixed VR of the other benches at 26 points. ``benches/iref/reference.py decks`` writes one deck for each point from its table, and each deck includes ``benches/iref/settle.inc``. The run takes the DC point with EN high, then 250 ns from the DC point with EN low, with EN rising at 1 ns and a step of at most 0.1 ns. Twenty points are those of the current row. The six crossings are ss with best-case passives at -40 C (both supplies), ff with worst-case passives at 125 C and at -40 C (1.08 V), and tt at -40 C, 1.08 V with best-case resistors and worst-case HBTs and at 125 C, 1.32 V the other way round.
+
+The checker takes the header current's mean over windows of 1 ns centred on 30, 31 and so on to 249 ns, against the DC point's current. A point misses when any window is more than 1% off, and the checker prints the window at 30 ns, the farthest one and the time from which every window is within 1%. A run that cannot be read fails the target, and so does a DC current of zero or less, a supply or VR that is not the point's, or a run that stopped early. ``make test-iref`` tests the checker on made-up runs. The 26 runs take about 2 CPU minutes, so they are part of ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - DC header current (uA)
+     - At 30 ns over DC
+     - Farthest from 30 ns on
+     - Within 1% from
+   * - tt, -40 C, 1.08 V
+     - 444.3
+     - 1.2402
+     - 1.2402 at 30 ns
+     - 183 ns
+   * - tt, -40 C, 1.32 V
+     - 458.8
+     - 1.1462
+     - 1.1462 at 30 ns
+     - 121 ns
+   * - tt, 125 C, 1.08 V
+     - 402.2
+     - 0.8927
+     - 0.8927 at 30 ns
+     - never
+   * - tt, 125 C, 1.32 V
+     - 411.5
+     - 1.2252
+     - 1.2252 at 30 ns
+     - 196 ns
+   * - ss, -40 C, 1.08 V
+     - 392.6
+     - 1.1228
+     - 1.1228 at 30 ns
+     - 206 ns
+   * - ss, -40 C, 1.32 V
+     - 412.5
+     - 1.2078
+     - 1.2078 at 30 ns
+     - 145 ns
+   * - ss, 125 C, 1.08 V
+     - 361.7
+     - 0.7351
+     - 0.7351 at 30 ns
+     - 95 ns
+   * - ss, 125 C, 1.32 V
+     - 373.2
+     - 1.1819
+     - 1.1819 at 30 ns
+     - 204 ns
+   * - ff, -40 C, 1.08 V
+     - 502.2
+     - 1.2290
+     - 1.2290 at 30 ns
+     - 163 ns
+   * - ff, -40 C, 1.32 V
+     - 514.1
+     - 1.0500
+     - 1.0500 at 30 ns
+     - 103 ns
+   * - ff, 125 C, 1.08 V
+     - 452.2
+     - 0.9924
+     - 1.0600 at 44 ns
+     - 230 ns
+   * - ff, 125 C, 1.32 V
+     - 460.2
+     - 1.1976
+     - 1.1976 at 30 ns
+     - 178 ns
+   * - sf, -40 C, 1.08 V
+     - 440.0
+     - 1.1715
+     - 1.1715 at 30 ns
+     - 216 ns
+   * - sf, -40 C, 1.32 V
+     - 456.8
+     - 1.1398
+     - 1.1398 at 30 ns
+     - 129 ns
+   * - sf, 125 C, 1.08 V
+     - 400.0
+     - 0.8111
+     - 0.8111 at 30 ns
+     - never
+   * - sf, 125 C, 1.32 V
+     - 410.1
+     - 1.2084
+     - 1.2084 at 30 ns
+     - 201 ns
+   * - fs, -40 C, 1.08 V
+     - 447.5
+     - 2.1068
+     - 2.1486 at 36 ns
+     - 213 ns
+   * - fs, -40 C, 1.32 V
+     - 460.4
+     - 1.0746
+     - 1.0746 at 30 ns
+     - 115 ns
+   * - fs, 125 C, 1.08 V
+     - 403.9
+     - 0.9549
+     - 1.0652 at 56 ns
+     - never
+   * - fs, 125 C, 1.32 V
+     - 412.8
+     - 1.2281
+     - 1.2281 at 30 ns
+     - 197 ns
+   * - ss with best-case passives, -40 C, 1.08 V
+     - 469.0
+     - 1.0278
+     - 1.0342 at 40 ns
+     - 150 ns
+   * - ss with best-case passives, -40 C, 1.32 V
+     - 496.1
+     - 1.1330
+     - 1.1330 at 30 ns
+     - 117 ns
+   * - ff with worst-case passives, 125 C, 1.08 V
+     - 377.7
+     - 1.0580
+     - 1.0904 at 49 ns
+     - never
+   * - ff with worst-case passives, -40 C, 1.08 V
+     - 416.9
+     - 1.5248
+     - 1.5248 at 30 ns
+     - never
+   * - tt with best-case resistors and worst-case HBTs, -40 C, 1.08 V
+     - 496.0
+     - 1.1835
+     - 1.1835 at 30 ns
+     - 162 ns
+   * - tt with worst-case resistors and best-case HBTs, 125 C, 1.32 V
+     - 370.4
+     - 1.2914
+     - 1.2914 at 30 ns
+     - 200 ns
+
+Every point misses. At 30 ns the header current is 0.735 to 2.107 of its DC value, and the worst point is fs, -40 C, 1.08 V, where it reaches 2.149 at 36 ns. Most points come within 1% only after 95 to 230 ns. At five points no window after a step near the end of the run is within 1%. At tt, 125 C, 1.08 V we looked at that step in a run with the bypass's gates written out (not committed). The wide bypass opens between 215 and 245 ns, BIAS_F moves by -0.5 mV against BIAS_P, and the header current rises by 1.1%, where the sizing script predicts 0.46% for the release at tt, 27 C.
+
+The loop at four points
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make iref-loop`` now also runs ff at -40 C and 1.32 V, a point for which the sizing script has no prediction, and prints for each point the undershoot after the peak and the time after the pulse from which the response stays within 1% of its peak. These figures are from the loop bench on commit d68c95d's schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Slow pole fitted (ns)
+     - Sizing script (ns)
+     - Undershoot
+     - Within 1% after
+   * - tt, 27 C, 1.2 V
+     - 20.48
+     - 21.63
+     - none
+     - 69.8 ns
+   * - ss, -40 C, 1.08 V
+     - 22.64
+     - 21.03
+     - none
+     - 65.0 ns
+   * - ff, 125 C, 1.32 V
+     - 20.98
+     - 24.93
+     - none
+     - 84.8 ns
+   * - ff, -40 C, 1.32 V
+     - 15.12
+     - none
+     - 1.3%
+     - 44.3 ns
+
+A change of PCORE therefore takes 44 to 85 ns to settle within 1%, so any start that leaves PCORE off by more than a few percent at a few nanoseconds after EN misses the window. In probes of the loop bench (not committed) we tried to make the loop itself faster, with two, one or no units on node A, with three units in ``iref_cc`` instead of ten, with the tail boost forced on, with caps on node B, with a resistor in series with node A's units and with node A's units between A and B. None settled within 1% in under 30 ns at every one of the four points, and those with less capacitance on node A or PCORE rang, with undershoots of 10 to 97%. This agrees with design review R4.1.
+
+The preset study
+~~~~~~~~~~~~~~~~
+
+``make iref-preset`` asks what a start-up must reach. It takes the DC point with EN high at five points, then runs the reference from EN with ideal switches that hold chosen nodes at their DC values from EN for 5 or 15 ns and then open. Some variants add an offset to a held node or hold the opamp's tail boost or the weak start's pull on PCORE off. Ideal switches have no place in a circuit, so this is a study and stays outside ``make test``. ``benches/iref/preset.py`` writes the decks and prints the table, and ``make test-iref`` tests it. The figures are the header current over its DC value at 30 ns and the farthest window from 30 to 120 ns, on commit d68c95d's schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held from EN
+     - tt, -40 C, 1.08 V
+     - ss, 125 C, 1.08 V
+     - fs, -40 C, 1.08 V
+     - ff, 125 C, 1.32 V
+     - tt, 125 C, 1.32 V
+   * - every node, 5 ns
+     - 1.040
+     - 1.036 (1.050)
+     - 1.055
+     - 1.059 (1.066)
+     - 1.052 (1.059)
+   * - every node, 15 ns
+     - 1.039
+     - 1.019 (1.048)
+     - 1.057 (1.060)
+     - 1.042 (1.058)
+     - 1.032 (1.054)
+   * - every node but NMIR and NCOPY, 5 ns
+     - 0.926
+     - 0.813
+     - 0.962
+     - 0.950
+     - 0.897
+   * - the core's nodes but not BIAS_P and BIAS_F, 5 ns
+     - 1.209
+     - 1.236
+     - 1.162
+     - 1.207
+     - 1.238
+   * - every node, 5 ns, tail boost off
+     - 1.027
+     - 1.007
+     - 1.033
+     - 1.027
+     - 1.024
+   * - every node, 15 ns, tail boost off
+     - 1.009
+     - 1.001
+     - 1.012
+     - 1.005
+     - 1.003 (1.004)
+   * - every node, 5 ns, tail boost and weak start off
+     - 1.002 (1.005)
+     - 1.000 (1.001)
+     - 1.002 (1.003)
+     - 1.003 (1.005)
+     - 1.001 (1.002)
+   * - the same with PCORE 6 mV high
+     - 0.987
+     - 0.972
+     - 0.988
+     - 0.978
+     - 0.973
+   * - the same with PCORE 6 mV low
+     - 1.016
+     - 1.027
+     - 1.014
+     - 1.029
+     - 1.029
+   * - the same with A and B 10 mV high
+     - 1.012
+     - 1.006 (1.010)
+     - 1.013
+     - 1.011 (1.012)
+     - 1.009 (1.011)
+   * - the same with BIAS_P and BIAS_F 6 mV low
+     - 1.022
+     - 1.018
+     - 1.013
+     - 1.013
+     - 1.013
+
+A figure in brackets is the farthest window where it differs from the one at 30 ns. The nodes are PCORE, A, B, NMIR, NCOPY, TAIL and DB of the core and opamp, and BIAS_P and BIAS_F of the line. The study's full table, with PCORE 3 mV off while the tail boost and weak start act, is in ``build/iref/preset/study.txt`` after the run.
+
+Four things follow for the start-up that issue 3d asks for.
+
+1. Held exactly at its DC point for 5 ns, the reference as drawn is still 3.6 to 5.9% high at 30 ns. The tail boost, which runs until 30 to 40 ns after EN, and the weak start's pull on PCORE, which fades between about 10 and 20 ns after EN, add that error. With both held off the same preset is within 0.5% from 30 ns at all five points, so the loop itself is fast enough once it starts in the right place.
+2. The mirror lines NMIR and NCOPY are charged only by COPY's 20 uA today. In a probe at ss, 125 C, 1.08 V (not committed) NCOPY was still 14 mV low 20 ns after EN. Left out of the preset the lines pull the header current 4 to 19% low at 30 ns.
+3. The BIAS_P line must be preset as well. Left to the kick, the header current is 16 to 24% high at 30 ns even with the core held.
+4. PCORE must be within about 3 mV of its point when it is released. An error of 6 mV becomes 1.2 to 2.9% at 30 ns, while 10 mV on A and B becomes at most 1.3%, and 6 mV on the line at most 2.2%.
+
+The strong start as drawn leaves PCORE 52 mV (tt) and 74 mV (fs) below its point 8 ns after EN at -40 C, 1.08 V (probes not committed), more than ten times that allowance. A preset of PCORE within 3 mV, about 5% of the core current, at every point of the current row needs an estimate of the final current that follows the law over process, supply and temperature. We have not found one that fits under the core's headroom at 1.08 V and -40 C, where node A sits about 0.3 V below VDD. That is the open part of issue 3d.

@@ -60,6 +60,149 @@ Window of the drift and push runs
 
 Design review DR5 asks for 35 ns runs whose window starts five loop time constants after the kick. The sizing script now puts the reference loop's slow pole at 21 to 25 ns (``doc/sizing.rst``), so five of them are 125 ns, and a 35 ns run cannot hold such a window. Because each run starts from the held DC point, the loop hardly moves. ``make drift-window`` runs the drift bench's two runs stretched to 150 ns at FF, 125 C, 1.32 V and SS, -40 C, 1.08 V, and compares the drift in the window of a 12 ns run (6 to 12 ns) and in the bench's window with the drift from 120 to 150 ns. On commit 78d7bc2 both errors were 0.002% or less at both points, and on commit d245d92, with the frequency centred and the headers at W/L 8, at most 0.008% (ff) and 0.004% (ss), against DR5's 0.2%. The rule of five time constants is still not met and is listed as ``miss:drift_window:five_time_constants``.
 
+The osc window against the settled block
+----------------------------------------
+
+Design review L11 found that the osc bench's window reads a reference that has not settled. ``make window-settle`` runs the whole ``ringosc`` schematic as the osc bench does, with EN rising at 1 ns and 100 fF on CLK, but for 400 ns, and ``benches/block/measure.py settle`` prints the frequency, duty and VDD current over the whole cycles inside 30 to 50 ns beside those inside 350 to 400 ns. A frequency more than 1% off the settled one is a listed miss. The points are those of the current row and tt at 27 C, 1.2 V, 21 runs of about 200 CPU seconds each, so the target stays outside ``make test``. ``make window-settle-two`` runs fs, -40 C, 1.08 V and ss, 125 C, 1.08 V inside it. These figures come from ``make window-settle`` on commit d68c95d's schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Window (GHz)
+     - Settled (GHz)
+     - Window over settled
+     - Duty in the window and settled (%)
+     - VDD current in the window and settled (mA)
+   * - tt, 27 C, 1.2 V
+     - 1.0313
+     - 0.9725
+     - +6.05%
+     - 48.3, 49.0
+     - 0.941, 0.879
+   * - tt, -40 C, 1.08 V
+     - 1.0210
+     - 0.9520
+     - +7.25%
+     - 46.7, 47.8
+     - 0.924, 0.863
+   * - tt, -40 C, 1.32 V
+     - 1.0281
+     - 0.9753
+     - +5.42%
+     - 51.0, 51.6
+     - 0.989, 0.939
+   * - tt, 125 C, 1.08 V
+     - 0.9299
+     - 0.9740
+     - -4.52%
+     - 47.1, 46.4
+     - 0.810, 0.812
+   * - tt, 125 C, 1.32 V
+     - 1.0870
+     - 0.9874
+     - +10.08%
+     - 48.8, 50.1
+     - 0.997, 0.880
+   * - ss, -40 C, 1.08 V
+     - 0.8410
+     - 0.8152
+     - +3.17%
+     - 46.8, 47.3
+     - 0.793, 0.757
+   * - ss, -40 C, 1.32 V
+     - 0.9142
+     - 0.8451
+     - +8.18%
+     - 50.7, 51.6
+     - 0.899, 0.833
+   * - ss, 125 C, 1.08 V
+     - 0.6924
+     - 0.8309
+     - -16.68%
+     - 48.6, 45.8
+     - 0.632, 0.715
+   * - ss, 125 C, 1.32 V
+     - 0.9248
+     - 0.8445
+     - +9.51%
+     - 48.7, 49.8
+     - 0.885, 0.788
+   * - ff, -40 C, 1.08 V
+     - 1.1737
+     - 1.1217
+     - +4.63%
+     - 47.1, 47.8
+     - 1.025, 0.989
+   * - ff, -40 C, 1.32 V
+     - 1.1547
+     - 1.1409
+     - +1.21%
+     - 51.3, 51.4
+     - 1.084, 1.073
+   * - ff, 125 C, 1.08 V
+     - 1.1589
+     - 1.1523
+     - +0.58%
+     - 46.5, 46.6
+     - 0.963, 0.931
+   * - ff, 125 C, 1.32 V
+     - 1.2581
+     - 1.1654
+     - +7.95%
+     - 49.3, 50.4
+     - 1.109, 1.011
+   * - sf, -40 C, 1.08 V
+     - 0.9675
+     - 0.9409
+     - +2.82%
+     - 50.2, 50.7
+     - 0.882, 0.855
+   * - sf, -40 C, 1.32 V
+     - 1.0134
+     - 0.9685
+     - +4.63%
+     - 53.8, 54.4
+     - 0.979, 0.936
+   * - sf, 125 C, 1.08 V
+     - 0.8844
+     - 0.9659
+     - -8.43%
+     - 50.1, 48.7
+     - 0.775, 0.810
+   * - sf, 125 C, 1.32 V
+     - 1.0767
+     - 0.9809
+     - +9.77%
+     - 51.2, 52.5
+     - 0.992, 0.879
+   * - fs, -40 C, 1.08 V
+     - 1.6234
+     - 0.9578
+     - +69.50%
+     - 33.9, 44.3
+     - 1.588, 0.868
+   * - fs, -40 C, 1.32 V
+     - 1.0053
+     - 0.9771
+     - +2.89%
+     - 48.0, 48.3
+     - 0.967, 0.941
+   * - fs, 125 C, 1.08 V
+     - 0.9587
+     - 0.9733
+     - -1.50%
+     - 43.6, 43.4
+     - 0.834, 0.811
+   * - fs, 125 C, 1.32 V
+     - 1.0836
+     - 0.9857
+     - +9.94%
+     - 46.0, 47.0
+     - 0.995, 0.879
+
+Twenty of the 21 points miss, from -16.7% at ss, 125 C, 1.08 V to +69.5% at fs, -40 C, 1.08 V, and only ff, 125 C, 1.08 V is within 1%. The settled block meets the current row everywhere, with 1.073 mA at ff, -40 C, 1.32 V the highest, and its duty at fs, -40 C, 1.08 V is 44.3% where the window reads 33.9%. The settled frequency at tt, 27 C, 1.2 V is 0.972 GHz, 5.7% under the window's 1.031 GHz and 5% under the 1.023 GHz of the chain without the slicer from its DC point (``make ring-check`` on commit d245d92, ``doc/sizing.rst``). In 25 ns windows of the same run the frequency is 0.984 GHz from 55 to 80 ns and between 0.964 and 0.976 GHz from 80 ns on. So the centre of 1.03 GHz that the sizing script asks for holds only in the unsettled window, and its later centring on the extracted ring must start from the settled figure.
+
 Results of the sign-off run
 ---------------------------
 

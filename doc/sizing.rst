@@ -384,7 +384,7 @@ Settling of the reference loop
 
 We disturb PCORE because it is the node where the opamp integrates. Only the loop pulls PCORE back, through the core devices, nodes A and B and the opamp, so the core current's return after the charge is the closed loop's response and nothing else. The pulse moves the core current by 54 to 63 nA of its 10.5 to 11.3 uA, small enough to stay linear.
 
-The response has two parts. The fast one falls to 1/e in 7.9 to 13.6 ns. The slow one decays with 20 to 23 ns and still holds 3% of the peak 41 to 62 ns after the pulse. In a probe outside the make targets, a copy without node A's seven MIM units showed no slow part at tt and ff, so it belongs to node A. The checker fits a straight line to the logarithm of the response from its last fall through 3% of the peak to its next fall through 0.3%, where only the slow pole is left, and holds the script's time constant within 30% of that fit. It lists a response that does not fall to 0.3% within the 320 ns run, or that changes its sign after its last fall through 3%, as a miss. A missing or garbled run fails.
+The response has two parts. The fast one falls to 1/e in 7.9 to 13.6 ns. The slow one decays with 20 to 23 ns and still holds 3% of the peak 41 to 62 ns after the pulse. In a probe outside the make targets, a copy without node A's seven MIM units showed no slow part at tt and ff, so it belongs to node A. The checker fits a straight line to the logarithm of the response from its last fall through 3% of the peak to its next fall through 0.3%, where only the slow pole is left, and holds the script's time constant within 30% of that fit. It lists a response that does not fall to 0.3% within the 320 ns run, or that changes its sign after its last fall through 3%, as a miss. A missing or garbled run fails. The bench also runs ff at -40 C and 1.32 V, where the script makes no prediction, and prints at every point the undershoot after the peak and the time after the pulse from which the response stays within 1% of its peak. ``doc/iref.rst`` gives those figures in its section on settling from EN.
 
 These figures come from ``make iref-loop`` on commit d245d92.
 

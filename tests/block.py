@@ -302,6 +302,50 @@ def test_window_error_past_limit_other_sense():
     assert result.returncode == 2 and "miss:" in result.stdout
 
 
+# settle: the osc window against the settled block
+
+def settle_case(name, window_period, settled_period, end=400e-9):
+    """A clock of WINDOW_PERIOD to 200 ns and SETTLED_PERIOD after, each with
+    a duty of 50%, and 0.9 mA of VDD current to 200 ns and 0.8 mA after."""
+    def clock_of(time):
+        if time < 200e-9:
+            return clock(time, window_period, window_period / 2, 2e-9)
+        return clock(time, settled_period, settled_period / 2, 200e-9)
+
+    path = folder(name)
+    write(path, "osc.txt", [clock_of, enable, lambda time: -0.9e-3 if time < 200e-9 else -0.8e-3], end)
+    return run("settle", path)
+
+
+def test_settle_hand_values():
+    result = settle_case("settle_hand", 1.05e-9, 1.0e-9)
+    assert result.returncode == 2, result.stdout + result.stderr
+    values = figures(result.stdout)
+    close(values["f_window_ghz"], 1 / 1.05, 1e-5)
+    close(values["f_settled_ghz"], 1.0, 1e-5)
+    close(values["f_error_pct"], 100 * (1 / 1.05 - 1), 1e-3)
+    close(values["duty_window_pct"], 50.0, 1e-3)
+    close(values["idd_window_ma"], 0.9, 1e-6)
+    close(values["idd_settled_ma"], 0.8, 1e-6)
+
+
+def test_settle_just_past_both_senses():
+    for name, period in (("settle_past_fast", 1e-9 / 1.0102), ("settle_past_slow", 1e-9 * 1.0102)):
+        result = settle_case(name, period, 1e-9)
+        assert result.returncode == 2 and "miss: the osc window reads" in result.stdout, result.stdout
+
+
+def test_settle_just_inside_both_senses():
+    for name, period in (("settle_inside_fast", 1e-9 / 1.0098), ("settle_inside_slow", 1e-9 * 1.0098)):
+        result = settle_case(name, period, 1e-9)
+        assert result.returncode == 0, result.stdout
+
+
+def test_settle_short_run_fails():
+    result = settle_case("settle_short", 1e-9, 1e-9, end=380e-9)
+    assert result.returncode == 1 and "before 400.0 ns" in result.stderr, result.stderr
+
+
 # the wrdata format as ngspice writes it, against ngspice's own measure
 
 def test_ngspice_wrdata_and_measure():

@@ -29,7 +29,7 @@ class Case:
         shutil.rmtree(self.path, ignore_errors=True)
         shutil.copytree(os.path.join(CASES, "ring_check"), os.path.join(self.path, "ring"))
         shutil.copytree(os.path.join(CASES, "iref_loop"), os.path.join(self.path, "loop"))
-        for corner in ("tt", "ss", "ff"):
+        for corner in ("tt", "ss", "ff", "ff_cold"):
             self.write_wave(corner, lambda t: 50e-9 * math.exp(-t / 20e-9))
 
     def file(self, *parts):
@@ -194,7 +194,7 @@ def test_ring_prediction_missing_fails():
 def test_loop_nominal():
     result = Case("loop_nominal").loop()
     passes(result)
-    check("tt       9.800   50.00  20.00  20.00" in result.stdout, result.stdout)
+    check("tt        9.800   50.00  20.00  20.00" in result.stdout, result.stdout)
 
 
 def test_loop_just_past_in_both_senses():
@@ -228,13 +228,63 @@ def test_loop_peak_after_the_pulse():
     case.write_wave("tt", lambda t: 50e-9 * (math.exp(-t / 20e-9) - math.exp(-t / 1e-9)))
     result = case.loop()
     passes(result)
-    check(result.stdout.splitlines()[2].startswith("tt       9.800   "), result.stdout)
+    check(result.stdout.splitlines()[2].startswith("tt        9.800   "), result.stdout)
 
 
 def test_loop_negative_response():
     case = Case("loop_negative")
     case.write_wave("ff", lambda t: -50e-9 * math.exp(-t / 20e-9))
     passes(case.loop())
+
+
+def loop_row(result, point):
+    """The undershoot, the time to 1% and the verdict of a point's row."""
+    found = [text for text in result.stdout.splitlines() if text.split()[:1] == [point]]
+    check(len(found) == 1, f"no row of {point} in: {result.stdout}")
+    # The two columns after the fixed-width head of 66 characters
+    return found[0][66:80].split() + [found[0][80:].strip()]
+
+
+def test_loop_time_to_one_percent_by_hand():
+    # 20 ns x ln(100) = 92.1 ns, the next sample of 0.4 ns is at 92.4 ns
+    result = Case("loop_one_percent").loop()
+    passes(result)
+    check(loop_row(result, "tt") == ["0.0%", "92.4", "ok"], result.stdout)
+
+
+def test_loop_undershoot_by_hand():
+    # 1.3 exp(-t/4) - 0.3 exp(-t/20) has its least value at t = 15.38 ns,
+    # -0.111 of the peak, and its tail falls within 1% at 20 ln(30) = 68.0 ns
+    case = Case("loop_undershoot")
+    case.write_wave("ff_cold", lambda t: 50e-9 * (1.3 * math.exp(-t / 4e-9) - 0.3 * math.exp(-t / 20e-9)))
+    result = case.loop()
+    passes(result)
+    row = loop_row(result, "ff_cold")
+    check(row[0] == "11.1%" and 67.8 <= float(row[1]) <= 68.4, row)
+
+
+def test_loop_cold_point_not_compared():
+    # ff_cold has no prediction: a tail ten times the others' is listed, not a miss
+    case = Case("loop_cold_slow")
+    case.write_wave("ff_cold", lambda t: 50e-9 * math.exp(-t / 40e-9))
+    result = case.loop()
+    passes(result)
+    check(loop_row(result, "ff_cold")[-1] == "listed", result.stdout)
+
+
+def test_loop_cold_point_never_within_one_percent():
+    case = Case("loop_cold_never")
+    case.write_wave("ff_cold", lambda t: 50e-9 * math.exp(-t / 200e-9))
+    result = case.loop()
+    passes(result)
+    check(loop_row(result, "ff_cold")[1] == "never", result.stdout)
+
+
+def test_loop_missing_cold_run_fails():
+    case = Case("loop_missing_cold")
+    os.remove(case.file("loop", "loop_ff_cold.out"))
+    result = case.loop()
+    check(result.returncode == 1 and "loop_ff_cold.out" in result.stderr, result.stdout + result.stderr)
 
 
 def test_loop_ringing_in_the_tail_is_a_miss():

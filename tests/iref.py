@@ -634,6 +634,256 @@ def test_fault_garbled_run_fails():
     fails(case.run("fault"), "law_sf.out: 'header_ua_125_1.08 = -' is not a number")
 
 
+# Settling at every point
+
+sys.path.insert(0, os.path.dirname(SCRIPT))
+import reference  # noqa: E402
+
+SETTLE_POINTS = reference.settle_points()
+SETTLE_DC_UA = 400.0
+
+
+class SettleCase:
+    """Made-up settling runs: at every point the header current rises from
+    zero at EN to its DC value at 20 ns and stays there to 250 ns."""
+
+    def __init__(self, name):
+        self.runs = os.path.join(WORK, name)
+        shutil.rmtree(self.runs, ignore_errors=True)
+        os.makedirs(self.runs)
+        for point in SETTLE_POINTS:
+            self.write(point, [(20, 1.0), (250, 1.0)])
+
+    def write(self, point, ratios, stop_ns=250.0, supply=None, extra=None):
+        """RATIOS: (ns, header current over its DC value) after EN at 1 ns."""
+        setting = SETTLE_POINTS[point]
+        supply = setting["supply"] if supply is None else supply
+        en = [(0, 0), (1.0, 0), (1.1, supply), (stop_ns, supply)]
+        header = [(0, 0), (1.1, 0)] + [(t, ratio) for t, ratio in ratios]
+        times = sorted({t for wave in (en, header) for t, _ in wave if t <= stop_ns} | {stop_ns})
+        rows = ["time v(en) header"]
+        rows += [f"{1e-9 * t:.9e} {at(en, t):.9e} {1e-6 * SETTLE_DC_UA * at(header, t):.9e}" for t in times]
+        if extra:
+            rows.append(extra)
+        with open(os.path.join(self.runs, f"settle_{point}.wave"), "w") as handle:
+            handle.write("\n".join(rows) + "\n")
+        with open(os.path.join(self.runs, f"settle_{point}.out"), "w") as handle:
+            handle.write("Note: made up for the tests, in ngspice's form\n"
+                         f"dc_header_ua = {SETTLE_DC_UA:g}\nsupply_v = {supply:g}\nvr_v = {setting['rail']:g}\n"
+                         f"stop_ns = {stop_ns:g}\n")
+
+    def run(self):
+        return subprocess.run([sys.executable, SCRIPT, "settle", "--runs", self.runs],
+                              capture_output=True, text=True)
+
+
+def test_settle_every_point_settled_passes():
+    result = SettleCase("settle_nominal").run()
+    passes(result)
+    check(len([text for text in result.stdout.splitlines() if text.endswith("  ok")]) == 26, result.stdout)
+
+
+def test_settle_just_past_both_sides():
+    case = SettleCase("settle_past")
+    case.write("ss_-40_1.08", [(20, 1.0), (35, 1.0), (36, 1.0102), (45, 1.0102), (46, 1.0), (250, 1.0)])
+    case.write("ff_125_1.32", [(20, 1.0), (35, 1.0), (36, 0.9898), (45, 0.9898), (46, 1.0), (250, 1.0)])
+    misses(case.run(), "miss:iref_settle:ss_-40_1.08  header current 1.0102 of its DC value at 37 ns (1.0000 at 30 ns), "
+           "within 1% only from 45 ns",
+           "miss:iref_settle:ff_125_1.32  header current 0.9898 of its DC value at 37 ns")
+
+
+def test_settle_just_inside_both_sides():
+    case = SettleCase("settle_inside")
+    case.write("ss_-40_1.08", [(20, 1.0), (35, 1.0), (36, 1.0098), (45, 1.0098), (46, 1.0), (250, 1.0)])
+    case.write("ff_125_1.32", [(20, 1.0), (35, 1.0), (36, 0.9902), (45, 0.9902), (46, 1.0), (250, 1.0)])
+    passes(case.run())
+
+
+def test_settle_before_30_ns_is_not_read():
+    case = SettleCase("settle_early")
+    case.write("tt_-40_1.08", [(20, 1.5), (29.4, 1.5), (29.5, 1.0), (250, 1.0)])
+    passes(case.run())
+
+
+def test_settle_worst_first_point():
+    case = SettleCase("settle_worst_first")
+    case.write("tt_-40_1.08", [(20, 1.03), (250, 1.0)])
+    case.write("fs_125_1.32", [(20, 1.02), (250, 1.0)])
+    check("worst point tt_-40_1.08:" in case.run().stdout, "the larger error was not picked")
+
+
+def test_settle_worst_second_point():
+    case = SettleCase("settle_worst_second")
+    case.write("tt_-40_1.08", [(20, 1.02), (250, 1.0)])
+    case.write("fs_125_1.32", [(20, 0.97), (250, 1.0)])
+    result = case.run()
+    check("worst point fs_125_1.32: 0.9" in result.stdout, result.stdout)
+
+
+def test_settle_not_settled_by_the_end():
+    case = SettleCase("settle_never")
+    case.write("ff_wcs_-40_1.08", [(20, 1.2), (250, 1.05)])
+    misses(case.run(), "miss:iref_settle:ff_wcs_-40_1.08  header current 1.1")
+    check("within 1% not by the end of the run" in case.run().stdout, "the end of the run was not named")
+
+
+def test_settle_missing_run_fails():
+    case = SettleCase("settle_missing")
+    os.remove(os.path.join(case.runs, "settle_tt_rwcs_hbcs_125_1.32.wave"))
+    fails(case.run(), "settle_tt_rwcs_hbcs_125_1.32.wave")
+
+
+def test_settle_garbled_run_fails():
+    case = SettleCase("settle_garbled")
+    case.write("sf_125_1.08", [(20, 1.0), (250, 1.0)], extra="2.0e-07 1.08 nan")
+    fails(case.run(), "settle_sf_125_1.08.wave line")
+
+
+def test_settle_stopped_run_fails():
+    case = SettleCase("settle_stopped")
+    case.write("ss_bcs_-40_1.32", [(20, 1.0), (120, 1.0)], stop_ns=120.0)
+    fails(case.run(), "the run stopped at 120 ns, not 250 ns")
+
+
+def test_settle_wrong_supply_fails():
+    case = SettleCase("settle_wrong_supply")
+    case.write("tt_125_1.08", [(20, 1.0), (250, 1.0)], supply=1.2)
+    fails(case.run(), "supply_v is 1.2, not the 1.08 of point tt_125_1.08")
+
+
+def test_settle_point_table():
+    # Twenty points of the current row and six crossings, each VR its corner's
+    check(len(SETTLE_POINTS) == 26, sorted(SETTLE_POINTS))
+    check(SETTLE_POINTS["ff_125_1.32"]["rail"] == 0.65 and SETTLE_POINTS["ff_-40_1.08"]["rail"] == 0.71,
+          SETTLE_POINTS["ff_125_1.32"])
+    check(SETTLE_POINTS["ss_-40_1.08"]["res"] == "wcs" and SETTLE_POINTS["ss_bcs_-40_1.08"]["res"] == "bcs",
+          SETTLE_POINTS["ss_bcs_-40_1.08"])
+
+
+# Preset study
+
+import preset  # noqa: E402
+
+PRESET_SCRIPT = os.path.join(os.path.dirname(SCRIPT), "preset.py")
+NODE_VALUES = {"pcore": 0.6, "a": 0.77, "b": 0.7701, "nmir": 0.38, "ncopy": 0.81, "tail": 0.41, "db": 0.59,
+               "bias_p": 0.59, "bias_f": 0.5901}
+
+
+class PresetCase:
+    """Made-up DC points of the study's five points, and a netlist with one
+    '.ends iref' and the tail boost's and the weak start's lines."""
+
+    def __init__(self, name):
+        self.runs = os.path.join(WORK, name)
+        shutil.rmtree(self.runs, ignore_errors=True)
+        os.makedirs(self.runs)
+        self.netlist = os.path.join(self.runs, "iref.spice")
+        with open(self.netlist, "w") as handle:
+            handle.write(".subckt iref VDD VSS EN BIAS_P BIAS_F\n"
+                         "XTAIL_SWITCH TAIL_SWITCH BOOST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\n"
+                         "XNUDGE_ENABLE NUDGE EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\n.ends iref\n")
+        for point in preset.POINTS:
+            self.write_op(point)
+
+    def write_op(self, point, skip=None, garble=None):
+        setting = SETTLE_POINTS[point]
+        lines = ["Note: made up for the tests, in ngspice's form", f"dc_header_ua = {SETTLE_DC_UA:g}",
+                 f"supply_v = {setting['supply']:g}", f"vr_v = {setting['rail']:g}"]
+        for node, value in NODE_VALUES.items():
+            if node != skip:
+                lines.append(f"node_{node} = {'x' if node == garble else value}")
+        with open(os.path.join(self.runs, f"op_{point}.out"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def decks(self):
+        return subprocess.run([sys.executable, PRESET_SCRIPT, "decks", "--runs", self.runs, "--netlist", self.netlist],
+                              capture_output=True, text=True)
+
+    def write_run(self, variant, point, ratio, stop_ns=120.0):
+        """A run whose header current is RATIO of its DC value from 20 ns on."""
+        run = f"{variant}_{point}"
+        supply = SETTLE_POINTS[point]["supply"]
+        rows = ["time v(en) header"]
+        for t in (0.0, 1.0, 1.1, 20.0, stop_ns):
+            header = 0.0 if t < 20 else ratio * SETTLE_DC_UA * 1e-6
+            rows.append(f"{1e-9 * t:.9e} {supply if t >= 1.1 else 0.0:.9e} {header:.9e}")
+        with open(os.path.join(self.runs, f"{run}.wave"), "w") as handle:
+            handle.write("\n".join(rows) + "\n")
+        with open(os.path.join(self.runs, f"{run}.out"), "w") as handle:
+            handle.write(f"dc_header_ua = {SETTLE_DC_UA:g}\nsupply_v = {supply:g}\nstop_ns = {stop_ns:g}\n")
+
+    def check(self):
+        return subprocess.run([sys.executable, PRESET_SCRIPT, "check", "--runs", self.runs],
+                              capture_output=True, text=True)
+
+
+def test_preset_decks_hold_the_dc_values():
+    case = PresetCase("preset_decks")
+    passes(case.decks())
+    with open(os.path.join(case.runs, "pcore_up_3mv_ss_125_1.08.spice")) as handle:
+        text = handle.read()
+    check("VPRESET_PCORE PRESET_PCORE 0 0.603000" in text, text)
+    check("VPRESET_A PRESET_A 0 0.770000" in text and "pulse(0 1 1n 0.05n 0.05n 5n 1)" in text, text)
+    with open(os.path.join(case.runs, "core_only_tt_-40_1.08.spice")) as handle:
+        check("PRESET_BIAS_P" not in handle.read(), "core_only holds BIAS_P")
+
+
+def test_preset_decks_apply_the_edits():
+    case = PresetCase("preset_edits")
+    passes(case.decks())
+    with open(os.path.join(case.runs, "every_5ns_no_starts_fs_-40_1.08.spice")) as handle:
+        text = handle.read()
+    check("XTAIL_SWITCH TAIL_SWITCH VSS VSS VSS" in text and "XNUDGE_ENABLE NUDGE VSS VSS VSS" in text, text)
+
+
+def test_preset_missing_node_fails():
+    case = PresetCase("preset_missing_node")
+    case.write_op("ff_125_1.32", skip="ncopy")
+    fails(case.decks(), "op_ff_125_1.32.out: no line 'node_ncopy = ...'")
+
+
+def test_preset_garbled_node_fails():
+    case = PresetCase("preset_garbled_node")
+    case.write_op("tt_125_1.32", garble="db")
+    fails(case.decks(), "'node_db = x' is not a number")
+
+
+def test_preset_netlist_without_edit_line_fails():
+    case = PresetCase("preset_no_edit_line")
+    with open(case.netlist, "w") as handle:
+        handle.write(".subckt iref VDD VSS EN BIAS_P BIAS_F\n.ends iref\n")
+    fails(case.decks(), "no single 'XTAIL_SWITCH TAIL_SWITCH BOOST VSS VSS'")
+
+
+def preset_runs(case, ratios=None):
+    for variant in preset.VARIANTS:
+        for point in preset.POINTS:
+            case.write_run(variant, point, (ratios or {}).get((variant, point), 1.0))
+
+
+def test_preset_check_picks_the_farthest():
+    case = PresetCase("preset_check")
+    preset_runs(case, {("core_only", "ss_125_1.08"): 1.2, ("no_mirror", "tt_-40_1.08"): 0.9})
+    result = case.check()
+    passes(result)
+    check(line(result, "core_only ").split()[2] == "1.200/1.200", result.stdout)
+    check(line(result, "no_mirror ").split()[1] == "0.900/0.900", result.stdout)
+
+
+def test_preset_stopped_run_fails():
+    case = PresetCase("preset_stopped")
+    preset_runs(case)
+    case.write_run("every_15ns", "fs_-40_1.08", 1.0, stop_ns=80.0)
+    fails(case.check(), "every_15ns_fs_-40_1.08: the run stopped at 80 ns, not 120 ns")
+
+
+def test_preset_missing_run_fails():
+    case = PresetCase("preset_missing_run")
+    preset_runs(case)
+    os.remove(os.path.join(case.runs, "every_5ns_tt_125_1.32.wave"))
+    fails(case.check(), "every_5ns_tt_125_1.32.wave")
+
+
 def main():
     return suite.run("iref", globals(), WORK)
 

@@ -20,6 +20,13 @@ SHORT_WINDOW_NS = (6.0, 12.0)
 SETTLED_WINDOW_NS = (120.0, 150.0)
 WINDOW_ERROR_LIMIT_PCT = 0.2
 
+# The osc window against the settled block (design review L11): the same
+# run stretched to 400 ns, at every point of the current row and at TT
+SETTLED_BLOCK_WINDOW_NS = (350.0, 400.0)
+SETTLE_LIMIT_PCT = 1.0
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+
 # A ring that stopped, or a figure that follows from one
 STOPPED_PCT = 100.0
 
@@ -132,6 +139,14 @@ def start_ns(times, clock, enable, supply):
     return (settled - en_half[0]) * 1e9
 
 
+def window_figures(times, clock, current, level, span):
+    """Frequency, duty and VDD current over the whole cycles inside SPAN in ns."""
+    f_ghz, inside = frequency_ghz(times, clock, level, *span)
+    if not inside:
+        return 0.0, 0.0, -mean(times, current, span[0] * 1e-9, span[1] * 1e-9) * 1e3
+    return f_ghz, duty_pct(times, clock, level, inside), -mean(times, current, inside[0], inside[-1]) * 1e3
+
+
 def osc(folder):
     times, (clock, enable, current) = read_waveforms(os.path.join(folder, "osc.txt"), 3)
     supply = max(enable)
@@ -204,7 +219,54 @@ def window(folder):
     return figures
 
 
-BENCHES = {"osc": osc, "drift": drift, "push": push, "window": window}
+def settle_points():
+    """Point name to corner, temperature and supply: the current row's twenty and TT."""
+    points = {"tt_27_1.2": ("tt", 27, 1.2)}
+    for corner in PASSIVES:
+        for celsius in (-40, 125):
+            for supply in (1.08, 1.32):
+                points[f"{corner}_{celsius:g}_{supply:g}"] = (corner, celsius, supply)
+    return points
+
+
+def settle_decks(folder):
+    for point, (corner, celsius, supply) in settle_points().items():
+        passives = PASSIVES[corner]
+        os.makedirs(os.path.join(folder, point), exist_ok=True)
+        with open(os.path.join(folder, f"{point}.sp"), "w") as handle:
+            handle.write(f"* The block from EN for 400 ns, {corner} with {passives} passives, {celsius:g} C, "
+                         f"{supply:g} V\n"
+                         f".lib {MODELS}/cornerMOSlv.lib mos_{corner}\n"
+                         f".lib {MODELS}/cornerHBT.lib hbt_{passives}\n"
+                         f".lib {MODELS}/cornerRES.lib res_{passives}\n"
+                         f".lib {MODELS}/cornerCAP.lib cap_{passives}\n"
+                         f".temp {celsius:g}\n.param vdd={supply:g}\n\n"
+                         f".control\nset out = {folder}/{point}\n.endc\n\n"
+                         ".include benches/block/settle.inc\n.end\n")
+    return {"decks": len(settle_points())}
+
+
+def settle(folder):
+    """The osc window's figures beside the settled block's, from one 400 ns run."""
+    times, (clock, enable, current) = read_waveforms(os.path.join(folder, "osc.txt"), 3)
+    if times[-1] < SETTLED_BLOCK_WINDOW_NS[1] * 1e-9 * 0.999:
+        raise MeasureError(f"the run ends at {times[-1] * 1e9:.3f} ns, before {SETTLED_BLOCK_WINDOW_NS[1]} ns")
+    level = max(enable) / 2
+    figures = {}
+    for name, span in (("window", OSC_WINDOW_NS), ("settled", SETTLED_BLOCK_WINDOW_NS)):
+        f_ghz, duty, current_ma = window_figures(times, clock, current, level, span)
+        figures[f"f_{name}_ghz"] = f_ghz
+        figures[f"duty_{name}_pct"] = duty
+        figures[f"idd_{name}_ma"] = current_ma
+    if figures["f_settled_ghz"] > 0:
+        figures["f_error_pct"] = (figures["f_window_ghz"] / figures["f_settled_ghz"] - 1) * 100
+    else:
+        figures["f_error_pct"] = STOPPED_PCT
+    return figures
+
+
+BENCHES = {"osc": osc, "drift": drift, "push": push, "window": window, "settle": settle,
+           "settle-decks": settle_decks}
 
 
 def main(arguments):
@@ -223,6 +285,12 @@ def main(arguments):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if options.bench == "settle" and abs(figures["f_error_pct"]) > SETTLE_LIMIT_PCT:
+        print(f"miss: the osc window reads {figures['f_window_ghz']:.4f} GHz, {figures['duty_window_pct']:.2f}% and "
+              f"{figures['idd_window_ma']:.3f} mA against {figures['f_settled_ghz']:.4f} GHz, "
+              f"{figures['duty_settled_pct']:.2f}% and {figures['idd_settled_ma']:.3f} mA settled, "
+              f"{figures['f_error_pct']:+.2f}% in frequency, limit {SETTLE_LIMIT_PCT:g}% (design review L11)")
+        return 2
     if options.bench == "window" and figures["error_bench_pct"] > WINDOW_ERROR_LIMIT_PCT:
         print(f"miss: the bench's window reads the drift {figures['error_bench_pct']:.4f}% off the settled "
               f"window, limit {WINDOW_ERROR_LIMIT_PCT}% (design review DR5)")

@@ -43,6 +43,47 @@ START_POINTS = {
 }
 RUN_NS = 600
 STOP_TOLERANCE_NS = 0.001
+
+# Settling from EN at every point of the current row (the five locked
+# corners, with their passives, at both temperature and supply ends) and at
+# crossings that the specification's ranges allow: process, passives and
+# HBTs each at their own worst case (L11)
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
+CROSSINGS = [
+    ("ss", "bcs", "bcs", "bcs", -40, 1.08),
+    ("ss", "bcs", "bcs", "bcs", -40, 1.32),
+    ("ff", "wcs", "wcs", "wcs", 125, 1.08),
+    ("ff", "wcs", "wcs", "wcs", -40, 1.08),
+    ("tt", "bcs", "wcs", "typ", -40, 1.08),
+    ("tt", "wcs", "bcs", "typ", 125, 1.32),
+]
+
+
+def settle_points():
+    """Point name to corner, resistor, HBT and capacitor libraries, temperature, supply and VR."""
+    rows = [(corner, PASSIVES[corner], PASSIVES[corner], PASSIVES[corner], celsius, supply)
+            for corner in CORNERS for celsius in (-40, 125) for supply in (1.08, 1.32)]
+    points = {}
+    for corner, resistor, hbt, capacitor, celsius, supply in rows + CROSSINGS:
+        if (resistor, hbt, capacitor) == (PASSIVES[corner],) * 3:
+            label = corner
+        elif resistor == hbt == capacitor:
+            label = f"{corner}_{resistor}"
+        else:
+            label = f"{corner}_r{resistor}_h{hbt}"
+        cold, hot = RAILS[corner]
+        points[f"{label}_{name(celsius)}_{name(supply)}"] = {
+            "corner": corner, "res": resistor, "hbt": hbt, "cap": capacitor, "celsius": celsius,
+            "supply": supply, "rail": cold if celsius < 0 else hot}
+    return points
+
+
+SETTLE_RUN_NS = 250
+SETTLE_FROM_NS = 30
+SETTLE_LIMIT = 0.01
+SETTLE_WINDOW_NS = 1
+SETTLE_COLUMNS = ["time", "v(en)", "header"]
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 SETTLING_BAND_V = 0.005
 SETTLING_LIMIT_NS = 10
 EARLY_NS = 30
@@ -137,15 +178,15 @@ def law_figures(runs, corner, empty_allowed=False):
     return points
 
 
-def read_wave(path):
+def read_wave(path, names=WAVE_COLUMNS):
     """Columns of a transient's wrdata file, with time rising."""
     lines = read_text(path, "waveform").splitlines()
-    if not lines or lines[0].split() != WAVE_COLUMNS:
-        raise BenchError(f"{path}: the first line is not the columns {' '.join(WAVE_COLUMNS)}")
-    columns = [[] for _ in WAVE_COLUMNS]
+    if not lines or lines[0].split() != names:
+        raise BenchError(f"{path}: the first line is not the columns {' '.join(names)}")
+    columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
-        if len(words) != len(WAVE_COLUMNS) or not all(re.fullmatch(NUMBER, word) for word in words):
+        if len(words) != len(names) or not all(re.fullmatch(NUMBER, word) for word in words):
             raise BenchError(f"{path} line {number}: cannot read '{line.strip()}'")
         values = [float(word) for word in words]
         if not all(math.isfinite(value) for value in values):
@@ -156,7 +197,7 @@ def read_wave(path):
             column.append(value)
     if len(columns[0]) < 2:
         raise BenchError(f"{path}: fewer than two time points")
-    return dict(zip(WAVE_COLUMNS, columns))
+    return dict(zip(names, columns))
 
 
 # Law
@@ -382,6 +423,93 @@ def start(runs, predictions_path=None):
     return lines, misses
 
 
+# Settling at every point
+
+def settle_decks(folder):
+    """One deck for each settling point, each including benches/iref/settle.inc."""
+    os.makedirs(folder, exist_ok=True)
+    for point, setting in settle_points().items():
+        with open(os.path.join(folder, f"settle_{point}.sp"), "w") as handle:
+            handle.write(
+                f"* Settling of the reference, {setting['corner']}, resistors {setting['res']}, HBTs "
+                f"{setting['hbt']}, capacitors {setting['cap']}, {name(setting['celsius'])} C, "
+                f"{name(setting['supply'])} V, VR {name(setting['rail'])} V\n"
+                f".lib {MODELS}/cornerMOSlv.lib mos_{setting['corner']}\n"
+                f".lib {MODELS}/cornerHBT.lib hbt_{setting['hbt']}\n"
+                f".lib {MODELS}/cornerRES.lib res_{setting['res']}\n"
+                f".lib {MODELS}/cornerCAP.lib cap_{setting['cap']}\n"
+                f".temp {name(setting['celsius'])}\n"
+                f".param supply={name(setting['supply'])} rail={name(setting['rail'])}\n\n"
+                f".control\nset run = settle_{point}\n.endc\n\n"
+                ".include benches/iref/settle.inc\n.end\n")
+    return [f"written {len(settle_points())} decks in {folder}"], []
+
+
+def settle_point(runs, point, setting):
+    out = os.path.join(runs, f"settle_{point}.out")
+    figures = read_figures(out, ["dc_header_ua", "supply_v", "vr_v", "stop_ns"], "settling run")
+    for figure, expected in (("supply_v", setting["supply"]), ("vr_v", setting["rail"])):
+        if abs(figures[figure] - expected) > RAIL_TOLERANCE_V:
+            raise BenchError(f"{out}: {figure} is {figures[figure]:g}, not the {expected:g} of point {point}")
+    if figures["dc_header_ua"] <= 0:
+        raise BenchError(f"{out}: the DC point's header current is {figures['dc_header_ua']:g} uA")
+    wave_path = os.path.join(runs, f"settle_{point}.wave")
+    wave = read_wave(wave_path, SETTLE_COLUMNS)
+    times = wave["time"]
+    for stop, source in ((1e9 * times[-1], wave_path), (figures["stop_ns"], out)):
+        if abs(stop - SETTLE_RUN_NS) > STOP_TOLERANCE_NS:
+            raise BenchError(f"{source}: the run stopped at {stop:g} ns, not {SETTLE_RUN_NS} ns")
+    if crossing(times, wave["v(en)"], setting["supply"] / 2) is None:
+        raise BenchError(f"{wave_path}: EN never rises through VDD/2")
+
+    # Means over windows of 1 ns centred on 30, 31, ... ns, because the
+    # header current rings from step to step
+    dc = figures["dc_header_ua"]
+    centres = [SETTLE_FROM_NS + k * SETTLE_WINDOW_NS
+               for k in range(int((SETTLE_RUN_NS - SETTLE_FROM_NS) / SETTLE_WINDOW_NS))]
+    ratios = [1e6 * mean(times, wave["header"], 1e-9 * (centre - SETTLE_WINDOW_NS / 2),
+                         1e-9 * (centre + SETTLE_WINDOW_NS / 2)) / dc for centre in centres]
+    errors = [abs(ratio - 1) for ratio in ratios]
+    worst = max(range(len(errors)), key=lambda k: errors[k])
+    outside = [k for k, error in enumerate(errors) if error > SETTLE_LIMIT]
+    if not outside:
+        within = centres[0]
+    elif outside[-1] == len(errors) - 1:
+        within = None
+    else:
+        within = centres[outside[-1] + 1]
+    return {"dc_ua": dc, "at_30": ratios[0], "worst": ratios[worst], "worst_ns": centres[worst],
+            "within_ns": within}
+
+
+def settle(runs):
+    lines = [f"{'point':<24} {'T':>4} {'VDD':>5} {'IDC':>7} {'I30/IDC':>8} {'worst':>8} {'at':>5} "
+             f"{'within 1%':>9}  verdict"]
+    misses = []
+    worst = None
+    for point, setting in settle_points().items():
+        found = settle_point(runs, point, setting)
+        error = abs(found["worst"] - 1)
+        within = "never" if found["within_ns"] is None else f"{found['within_ns']:g}"
+        verdict = "MISS" if error > SETTLE_LIMIT else "ok"
+        lines.append(f"{point:<24} {name(setting['celsius']):>4} {name(setting['supply']):>5} "
+                     f"{found['dc_ua']:7.1f} {found['at_30']:8.4f} {found['worst']:8.4f} "
+                     f"{found['worst_ns']:5g} {within:>9}  {verdict}")
+        if verdict == "MISS":
+            shown = ("not by the end of the run" if found["within_ns"] is None
+                     else f"only from {found['within_ns']:g} ns")
+            misses.append(f"miss:iref_settle:{point}  header current {found['worst']:.4f} of its DC value at "
+                          f"{found['worst_ns']:g} ns ({found['at_30']:.4f} at 30 ns), within 1% {shown}, "
+                          f"limit 1% from {SETTLE_FROM_NS} ns (L11)")
+        if worst is None or error > worst[0]:
+            worst = (error, point, found)
+    lines.append("currents: IDC the DC point's in uA; I30, worst: means over 1 ns windows after EN at 1 ns, "
+                 f"from {SETTLE_FROM_NS} to {SETTLE_RUN_NS} ns; within 1%: ns from which every window is")
+    lines.append(f"worst point {worst[1]}: {worst[2]['worst']:.4f} of its DC value at {worst[2]['worst_ns']:g} ns, "
+                 f"{worst[2]['at_30']:.4f} at 30 ns")
+    return lines, misses
+
+
 # Fault
 
 def npn_ratio(path):
@@ -433,8 +561,8 @@ def fault(runs, law_path, npn_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="reference", description=__doc__)
-    parser.add_argument("bench", choices=["law", "start", "fault"])
-    parser.add_argument("--runs", required=True, help="folder of the runs' outputs")
+    parser.add_argument("bench", choices=["law", "start", "settle", "decks", "fault"])
+    parser.add_argument("--runs", required=True, help="folder of the runs' outputs, or of the decks for decks")
     parser.add_argument("--law", help="build/sizing/law.txt, for law and fault")
     parser.add_argument("--npn", help="the faulted iref_npn.spice, for fault")
     parser.add_argument("--predictions", help="build/sizing/predictions.txt, for start")
@@ -444,6 +572,10 @@ def main(argv=None):
     try:
         if options.bench == "start":
             lines, misses = start(options.runs, options.predictions)
+        elif options.bench == "settle":
+            lines, misses = settle(options.runs)
+        elif options.bench == "decks":
+            lines, misses = settle_decks(options.runs)
         elif not options.law:
             raise BenchError(f"the {options.bench} bench needs --law")
         elif options.bench == "law":
@@ -457,6 +589,8 @@ def main(argv=None):
         return 1
 
     print("\n".join(lines))
+    if options.bench == "decks":
+        return 0
     print(f"iref-{options.bench}: {len(misses)} misses")
     for miss in misses:
         print(miss)

@@ -34,7 +34,9 @@ On a fresh machine of the project's image, these two commands do all the set-up 
 
 `make branch-supply` and `make branch-headroom` run the BIAS_P branch alone against an ideal DIODE current over the supply and at its headroom, and `make branch-noise` compares the header current noise with and without the reference's filter against the sizing script's prediction. `doc/branch.rst` and `doc/sizing.rst` describe them, and `make test` runs them too.
 
-`make iref-law`, `make iref-start` and `make iref-fault` run the reference's benches on the schematics. They compare its header current over temperature with the sizing script's law, measure its start-up and try the HBT 1:1 fault. `doc/iref.rst` describes them. A point outside its limit is printed as a `miss:` row and does not stop `make test`.
+`make iref-law`, `make iref-start`, `make iref-settle` and `make iref-fault` run the reference's benches on the schematics. They compare its header current over temperature with the sizing script's law, measure its start-up and its settling from EN at every point of the current row and at the crossings, and try the HBT 1:1 fault. `make iref-loop` measures the reference loop at four points. `make iref-preset` is a study with ideal switches that hold the reference's nodes at their DC values after EN, and stays outside `make test`. `doc/iref.rst` describes them all. A point outside its limit is printed as a `miss:` row and does not stop `make test`.
+
+`make window-settle` runs the whole block from EN for 400 ns at every point of the current row and at TT and prints the osc window's frequency, duty and current beside the settled block's. It takes about 70 CPU minutes and stays outside `make test`, which runs two of its points as `make window-settle-two`. `doc/ringosc.rst` describes it.
 
 `make slicer-compare` runs the two slicer candidates in the chain of reference, headers and ring5 and prints their comparison, and `make test-slicer` tests its checker. `doc/slicer.rst` describes the kept slicer and the comparison. The comparison takes about 8 minutes on two jobs and stays outside `make test`, and `make test` runs `test-slicer`.
 
