@@ -225,7 +225,8 @@ IREF_SETTLE := $(IREF)/settle
 iref-settle: size schematics
 	@rm -f $(IREF_SETTLE)/settle_*.sp
 	$(IREF_CHECK) decks --runs $(IREF_SETTLE)
-	$(MAKE) --no-print-directory -j2 $$(ls $(IREF_SETTLE)/settle_*.sp | sed 's/\.sp$$/.out/')
+	@runs="$$(ls $(IREF_SETTLE)/settle_*.sp | sed 's/\.sp$$/.out/')"; test -n "$$runs" || { echo "iref-settle: no decks"; exit 1; }; \
+	$(MAKE) --no-print-directory -j2 $$runs
 	@status=0; $(IREF_CHECK) settle --runs $(IREF_SETTLE) --misses $(IREF)/settle_misses.txt \
 		|| status=$$?; test $$status = 0 -o $$status = 2
 
@@ -241,9 +242,11 @@ IREF_PRESET_STUDY := $(PYTHON_EXE) benches/iref/preset.py
 iref-preset: schematics
 	rm -rf $(IREF_PRESET)
 	$(IREF_PRESET_STUDY) ops --runs $(IREF_PRESET)
-	$(MAKE) --no-print-directory -j2 $$(ls $(IREF_PRESET)/op_*.sp | sed 's/\.sp$$/.out/')
+	@runs="$$(ls $(IREF_PRESET)/op_*.sp | sed 's/\.sp$$/.out/')"; test -n "$$runs" || { echo "iref-preset: no DC decks"; exit 1; }; \
+	$(MAKE) --no-print-directory -j2 $$runs
 	$(IREF_PRESET_STUDY) decks --runs $(IREF_PRESET)
-	$(MAKE) --no-print-directory -j2 $$(ls $(IREF_PRESET)/*.sp | grep -v '/op_' | sed 's/\.sp$$/.out/')
+	@runs="$$(ls $(IREF_PRESET)/*.sp | grep -v '/op_' | sed 's/\.sp$$/.out/')"; test -n "$$runs" || { echo "iref-preset: no decks"; exit 1; }; \
+	$(MAKE) --no-print-directory -j2 $$runs
 	$(IREF_PRESET_STUDY) check --runs $(IREF_PRESET) | tee $(IREF_PRESET)/study.txt
 
 $(IREF_PRESET)/%.out: $(IREF_PRESET)/%.sp benches/iref/preset.inc benches/iref/preset_op.inc benches/iref/reference.inc $(SCHEMATICS)
@@ -334,6 +337,7 @@ window-settle window-settle-two: schematics
 	@rm -f $(WINDOW_SETTLE)/*.sp
 	$(PYTHON_EXE) benches/block/measure.py settle-decks --dir $(WINDOW_SETTLE)
 	@points="$(if $(filter window-settle-two,$@),$(WINDOW_SETTLE_TWO),$$(cd $(WINDOW_SETTLE) && ls *.sp | sed 's/\.sp$$//'))"; \
+	test -n "$$points" || { echo "$@: no decks"; exit 1; }; \
 	$(MAKE) --no-print-directory -j2 $$(for point in $$points; do echo $(WINDOW_SETTLE)/$$point.out; done) || exit 1; \
 	rm -f $(WINDOW_SETTLE)/misses.txt; \
 	for point in $$points; do \

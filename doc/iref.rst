@@ -454,7 +454,7 @@ The checker takes the header current's mean over windows of 1 ns centred on 30, 
      - 1.2914 at 30 ns
      - 200 ns
 
-Every point misses. At 30 ns the header current is 0.735 to 2.107 of its DC value, and the worst point is fs, -40 C, 1.08 V, where it reaches 2.149 at 36 ns. Most points come within 1% only after 95 to 230 ns. At five points no window after a step near the end of the run is within 1%. At tt, 125 C, 1.08 V we looked at that step in a run with the bypass's gates written out (not committed). The wide bypass opens between 215 and 245 ns, BIAS_F moves by -0.5 mV against BIAS_P, and the header current rises by 1.1%, where the sizing script predicts 0.46% for the release at tt, 27 C.
+Every point misses. At 30 ns the header current is 0.735 to 2.107 of its DC value, and the worst point is fs, -40 C, 1.08 V, where it reaches 2.149 at 36 ns. A probe of that point with the opamp's nodes written out (not committed) shows why. After the strong start PCORE sits 58 to 64 mV below its point from 15 to 30 ns, node B is at 0.97 to 0.98 V against A's 0.81 V, and the opamp's mirror node DB has fallen to 0.43 V, 15 mV above the tail node. The B-side input device is then in triode, so the opamp no longer acts on the 150 to 170 mV between its inputs, and PCORE recovers only after the tail boost ends, between 30 and 40 ns. Most points come within 1% only after 95 to 230 ns. At five points no window after a step near the end of the run is within 1%. At tt, 125 C, 1.08 V we looked at that step in a run with the bypass's gates written out (not committed). The wide bypass opens between 215 and 245 ns, BIAS_F moves by -0.5 mV against BIAS_P, and the header current rises by 1.1%, where the sizing script predicts 0.46% for the release at tt, 27 C.
 
 The loop at four points
 ~~~~~~~~~~~~~~~~~~~~~~~
