@@ -158,7 +158,7 @@ These cases came from the first schematic of the reference with ``hdr_mirror`` a
      - ``make chain-drift``, ``make chain-drift-long`` and ``make chain-drift-fault`` (``doc/chain_drift.rst``)
    * - R3.3
      - The osc window between 30 and 50 ns reads the reference's start-up tail with the filter's bypass still closed. The review found the window's frequency 2.6% above the settled one at TT, 5.4% above at FF, 125 C, 5.4% below at FF, -40 C, 1.32 V and 2.0% below at SS, -40 C.
-     - Not repaired. The header current must be within 1% of its DC value from 30 ns on at every start point, and the osc window's frequency within 1% of the settled block's. Issue 3d carries it with L11.
+     - Not repaired. The header current must be within 1% of its DC value from 30 ns on at every start point, and the osc window's frequency within 1% of the settled block's. It is repaired together with L11 below.
      - ``make window-settle`` runs the whole block for 400 ns at the 20 points of the current row and at TT. On commit d68c95d's schematic the window reads 16.7% below the settled frequency at SS, 125 C, 1.08 V and 69.5% above at FS, -40 C, 1.08 V, and 20 of the 21 points are more than 1% off (``doc/ringosc.rst``). There is no figure after a repair yet.
      - ``make window-settle``, with two points in ``make window-settle-two`` inside ``make test``, each miss listed on ``signoff/pending``
 

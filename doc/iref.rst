@@ -490,7 +490,7 @@ The loop at four points
      - 1.3%
      - 44.3 ns
 
-A change of PCORE therefore takes 44 to 85 ns to settle within 1%, so any start that leaves PCORE off by more than a few percent at a few nanoseconds after EN misses the window. In probes of the loop bench (not committed) we tried to make the loop itself faster, with two, one or no units on node A, with three units in ``iref_cc`` instead of ten, with the tail boost forced on, with caps on node B, with a resistor in series with node A's units and with node A's units between A and B. None settled within 1% in under 30 ns at every one of the four points, and those with less capacitance on node A or PCORE rang, with undershoots of 10 to 97%. This agrees with design review R4.1.
+A change of PCORE therefore takes 44 to 85 ns to settle within 1%, so any start that leaves PCORE off by more than a few percent at a few nanoseconds after EN misses the window. In probes of the loop bench (not committed) we tried to make the loop itself faster, with two, one or no units on node A, with three units in ``iref_cc`` instead of ten, with the tail boost forced on, with caps on node B, with a resistor in series with node A's units and with node A's units between A and B. None settled within 1% in under 30 ns at every one of the four points, which agrees with design review R4.1. With less capacitance on PCORE, caps on node B, node A's units between A and B or the tail boost forced on the response rang, with undershoots of 10 to 97%. Without node A's units and with the rest as drawn it stayed damped, with at most 10.2% undershoot at all 20 points of the current row, and reached 1% in 31 to 77 ns against 44 ns to over 100 ns with them. So node A's units may not be needed for the loop's margin in this design, although they do not set its speed alone. We ran no AC analysis of that case.
 
 The preset study
 ~~~~~~~~~~~~~~~~
@@ -575,11 +575,11 @@ The preset study
 
 A figure in brackets is the farthest window where it differs from the one at 30 ns. The nodes are PCORE, A, B, NMIR, NCOPY, TAIL and DB of the core and opamp, and BIAS_P and BIAS_F of the line. The study's full table, with PCORE 3 mV off while the tail boost and weak start act, is in ``build/iref/preset/study.txt`` after the run.
 
-Four things follow for the start-up that issue 3d asks for.
+Four things follow for the start-up.
 
 1. Held exactly at its DC point for 5 ns, the reference as drawn is still 3.6 to 5.9% high at 30 ns. The tail boost, which runs until 30 to 40 ns after EN, and the weak start's pull on PCORE, which fades between about 10 and 20 ns after EN, add that error. With both held off the same preset is within 0.5% from 30 ns at all five points, so the loop itself is fast enough once it starts in the right place.
 2. The mirror lines NMIR and NCOPY are charged only by COPY's 20 uA today. In a probe at ss, 125 C, 1.08 V (not committed) NCOPY was still 14 mV low 20 ns after EN. Left out of the preset the lines pull the header current 4 to 19% low at 30 ns.
 3. The BIAS_P line must be preset as well. Left to the kick, the header current is 16 to 24% high at 30 ns even with the core held.
 4. PCORE must be within about 3 mV of its point when it is released. An error of 6 mV becomes 1.2 to 2.9% at 30 ns, while 10 mV on A and B becomes at most 1.3%, and 6 mV on the line at most 2.2%.
 
-The strong start as drawn leaves PCORE 52 mV (tt) and 74 mV (fs) below its point 8 ns after EN at -40 C, 1.08 V (probes not committed), more than ten times that allowance. A preset of PCORE within 3 mV, about 5% of the core current, at every point of the current row needs an estimate of the final current that follows the law over process, supply and temperature. We have not found one that fits under the core's headroom at 1.08 V and -40 C, where node A sits about 0.3 V below VDD. That is the open part of issue 3d.
+The strong start as drawn leaves PCORE 52 mV (tt) and 74 mV (fs) below its point 8 ns after EN at -40 C, 1.08 V (probes not committed), more than ten times that allowance. A preset of PCORE within 3 mV, about 5% of the core current, at every point of the current row needs an estimate of the final current that follows the law over process, supply and temperature. We have not found one that fits under the core's headroom at 1.08 V and -40 C, where node A sits about 0.3 V below VDD. That is the open part of the repair of the start-up.
