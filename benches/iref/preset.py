@@ -46,7 +46,6 @@ VARIANTS = {
 
 RUN_NS = 120
 FROM_NS = 30
-WINDOW_NS = 1
 COLUMNS = ["time", "v(en)", "header"]
 CELLS = ["hdr_mirror", "core_nmirror", "iref_pair", "iref_npn", "iref_cc", "iref_r1", "iref_r2"]
 NODE_NAMES = {"pcore": "PCORE", "a": "A", "b": "B", "nmir": "NMIR", "ncopy": "NCOPY", "tail": "TAIL", "db": "DB",
@@ -57,23 +56,13 @@ class StudyError(Exception):
     pass
 
 
-def libraries(setting):
-    models = reference.MODELS
-    return (f".lib {models}/cornerMOSlv.lib mos_{setting['corner']}\n"
-            f".lib {models}/cornerHBT.lib hbt_{setting['hbt']}\n"
-            f".lib {models}/cornerRES.lib res_{setting['res']}\n"
-            f".lib {models}/cornerCAP.lib cap_{setting['cap']}\n"
-            f".temp {reference.name(setting['celsius'])}\n"
-            f".param supply={reference.name(setting['supply'])} rail={reference.name(setting['rail'])}\n")
-
-
 def op_decks(folder):
     os.makedirs(folder, exist_ok=True)
     points = reference.settle_points()
     for point in POINTS:
         with open(os.path.join(folder, f"op_{point}.sp"), "w") as handle:
             handle.write(f"* DC point of the reference for the preset study, {point}\n"
-                         f"{libraries(points[point])}\n.include benches/iref/preset_op.inc\n.end\n")
+                         f"{reference.point_libraries(points[point])}\n.include benches/iref/preset_op.inc\n.end\n")
     return [f"written {len(POINTS)} DC decks in {folder}"]
 
 
@@ -113,7 +102,7 @@ def run_decks(folder, netlist_path="cells/iref.spice"):
                 handle.write(preset_netlist(netlist, values, variant))
             includes = "".join(f".include cells/{cell}.spice\n" for cell in CELLS)
             with open(os.path.join(folder, f"{run}.sp"), "w") as handle:
-                handle.write(f"* Preset study, {variant}, {point}\n{libraries(points[point])}"
+                handle.write(f"* Preset study, {variant}, {point}\n{reference.point_libraries(points[point])}"
                              f".include {folder}/{run}.spice\n{includes}\n"
                              f".control\nset run = {run}\n.endc\n\n.include benches/iref/preset.inc\n.end\n")
             written += 1
@@ -134,11 +123,8 @@ def settling(folder, run, supply):
         raise StudyError(f"{run}: the run stopped at {1e9 * wave['time'][-1]:g} ns, not {RUN_NS} ns")
     if figures["dc_header_ua"] <= 0:
         raise StudyError(f"{run}: the DC point's header current is {figures['dc_header_ua']:g} uA")
-    times = wave["time"]
-    ratios = []
-    for centre in range(FROM_NS, RUN_NS):
-        start, end = 1e-9 * (centre - WINDOW_NS / 2), 1e-9 * (centre + WINDOW_NS / 2)
-        ratios.append(1e6 * reference.mean(times, wave["header"], start, end) / figures["dc_header_ua"])
+    _, ratios = reference.window_ratios(wave["time"], wave["header"], figures["dc_header_ua"], FROM_NS,
+                                        RUN_NS - reference.SETTLE_WINDOW_NS)
     worst = max(ratios, key=lambda ratio: abs(ratio - 1))
     return ratios[0], worst
 

@@ -425,6 +425,26 @@ def start(runs, predictions_path=None):
 
 # Settling at every point
 
+def point_libraries(setting):
+    """The model libraries, temperature, supply and VR of a settling point, as deck lines."""
+    return (f".lib {MODELS}/cornerMOSlv.lib mos_{setting['corner']}\n"
+            f".lib {MODELS}/cornerHBT.lib hbt_{setting['hbt']}\n"
+            f".lib {MODELS}/cornerRES.lib res_{setting['res']}\n"
+            f".lib {MODELS}/cornerCAP.lib cap_{setting['cap']}\n"
+            f".temp {name(setting['celsius'])}\n"
+            f".param supply={name(setting['supply'])} rail={name(setting['rail'])}\n")
+
+
+def window_ratios(times, header, dc_ua, first_ns, last_ns):
+    """Header current over DC_UA, as means over windows of SETTLE_WINDOW_NS
+    centred on FIRST_NS, FIRST_NS + 1 ns, ... up to LAST_NS, because the
+    header current rings from step to step."""
+    centres = [first_ns + k * SETTLE_WINDOW_NS for k in range(int((last_ns - first_ns) / SETTLE_WINDOW_NS) + 1)]
+    ratios = [1e6 * mean(times, header, 1e-9 * (centre - SETTLE_WINDOW_NS / 2),
+                         1e-9 * (centre + SETTLE_WINDOW_NS / 2)) / dc_ua for centre in centres]
+    return centres, ratios
+
+
 def settle_decks(folder):
     """One deck for each settling point, each including benches/iref/settle.inc."""
     os.makedirs(folder, exist_ok=True)
@@ -434,12 +454,7 @@ def settle_decks(folder):
                 f"* Settling of the reference, {setting['corner']}, resistors {setting['res']}, HBTs "
                 f"{setting['hbt']}, capacitors {setting['cap']}, {name(setting['celsius'])} C, "
                 f"{name(setting['supply'])} V, VR {name(setting['rail'])} V\n"
-                f".lib {MODELS}/cornerMOSlv.lib mos_{setting['corner']}\n"
-                f".lib {MODELS}/cornerHBT.lib hbt_{setting['hbt']}\n"
-                f".lib {MODELS}/cornerRES.lib res_{setting['res']}\n"
-                f".lib {MODELS}/cornerCAP.lib cap_{setting['cap']}\n"
-                f".temp {name(setting['celsius'])}\n"
-                f".param supply={name(setting['supply'])} rail={name(setting['rail'])}\n\n"
+                f"{point_libraries(setting)}\n"
                 f".control\nset run = settle_{point}\n.endc\n\n"
                 ".include benches/iref/settle.inc\n.end\n")
     return [f"written {len(settle_points())} decks in {folder}"], []
@@ -462,13 +477,8 @@ def settle_point(runs, point, setting):
     if crossing(times, wave["v(en)"], setting["supply"] / 2) is None:
         raise BenchError(f"{wave_path}: EN never rises through VDD/2")
 
-    # Means over windows of 1 ns centred on 30, 31, ... ns, because the
-    # header current rings from step to step
     dc = figures["dc_header_ua"]
-    centres = [SETTLE_FROM_NS + k * SETTLE_WINDOW_NS
-               for k in range(int((SETTLE_RUN_NS - SETTLE_FROM_NS) / SETTLE_WINDOW_NS))]
-    ratios = [1e6 * mean(times, wave["header"], 1e-9 * (centre - SETTLE_WINDOW_NS / 2),
-                         1e-9 * (centre + SETTLE_WINDOW_NS / 2)) / dc for centre in centres]
+    centres, ratios = window_ratios(times, wave["header"], dc, SETTLE_FROM_NS, SETTLE_RUN_NS - SETTLE_WINDOW_NS)
     errors = [abs(ratio - 1) for ratio in ratios]
     worst = max(range(len(errors)), key=lambda k: errors[k])
     outside = [k for k, error in enumerate(errors) if error > SETTLE_LIMIT]
