@@ -35,7 +35,7 @@ The headers have an overdrive of 0.131 V at SS, -40 C, 1.08 V, where design revi
 Benches
 -------
 
-The three decks are in ``benches/block/`` and listed in ``signoff/texring.toml``. Each writes its waveforms with ``wrdata`` into its run folder, and ``benches/block/measure.py`` reads them there and prints the figures. The script counts rising crossings of CLK at VDD/2 in a fixed window and interpolates each one. If CLK runs fewer than three whole cycles in the window, or its first or last crossing is more than two periods from the window's edge, the frequency is 0 and the drift or pushing that follows is 100%. A missing, short or garbled waveform file fails the run.
+The four decks are in ``benches/block/`` and listed in ``signoff/texring.toml``. Each writes its waveforms with ``wrdata`` into its run folder, and ``benches/block/measure.py`` reads them there and prints the figures. The script counts rising crossings of CLK at VDD/2 in a fixed window and interpolates each one. If CLK runs fewer than three whole cycles in the window, or its first or last crossing is more than two periods from the window's edge, the frequency is 0 and the drift or pushing that follows is 100%. A missing, short or garbled waveform file fails the run.
 
 .. list-table::
    :header-rows: 1
@@ -46,6 +46,9 @@ The three decks are in ``benches/block/`` and listed in ``signoff/texring.toml``
    * - osc
      - The DC point with EN low, then 50 ns with EN rising at 1 ns
      - ``idd_off_ua`` from the DC point. ``f_ghz``, ``duty_pct`` and ``idd_ma`` over the whole cycles from the first rising crossing after 30 ns. ``tstart_ns`` from EN at VDD/2 to the first rising crossing after which every cycle swings below 10% and above 90% of VDD. ``window_start_ns`` beside it (DR9)
+   * - restart
+     - From the DC point with EN low, EN rises at 1 ns, falls at 60 ns and rises again ``low_ns`` later, and the run ends 50 ns after that second edge
+     - ``f_ghz``, ``duty_pct``, ``idd_ma`` and ``tstart_ns`` as the osc bench reads them, but counted from EN's second rising edge. ``en_low_ns`` as measured, and ``f_first_ghz`` from the window after the first edge
    * - drift
      - Two pairs of runs with EN high, at the corner's temperature and at 27 C
      - ``drift_pct`` and both frequencies, from the window of 20 to 35 ns

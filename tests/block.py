@@ -211,6 +211,136 @@ def test_no_folder_fails():
     assert result.returncode == 1 and "no run folder" in result.stderr
 
 
+# restart: the osc figures from EN's second rising edge
+
+def restart_enable(time, fall=60e-9, rise=90e-9):
+    """EN high from 1 ns to FALL and again from RISE, with 100 ps edges."""
+    def edge(start):
+        return min(max((time - start) / 0.1e-9, 0.0), 1.0)
+    return SUPPLY * (edge(1e-9) - edge(fall) + edge(rise))
+
+
+def restart_case(name, clock_of, enable_of=restart_enable, current_of=lambda time: -0.8e-3, end=145e-9):
+    path = folder(name)
+    write(path, "restart.txt", [clock_of, enable_of, current_of], end)
+    return run("restart", path)
+
+
+def first_and_second(second_of):
+    """The hand clock of 1.05 ns to 60.3 ns, held low while EN is low, then SECOND_OF."""
+    def clock_of(time):
+        if time < 60.3e-9:
+            return clock(time, 1.05e-9, 0.65e-9, 5e-9)
+        return second_of(time)
+    return clock_of
+
+
+def test_restart_hand_values():
+    # EN at VDD/2 falling at 60.05 ns and rising at 90.05 ns; the second
+    # clock's first mid-rise is at 93.025 ns, its high time 0.5 of 0.95 ns
+    result = restart_case("restart_hand", first_and_second(lambda time: clock(time, 0.95e-9, 0.5e-9, 93e-9)),
+                          current_of=lambda time: -0.9e-3 if time < 90e-9 else -0.7e-3)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    close(values["f_ghz"], 1 / 0.95, 1e-5)
+    close(values["duty_pct"], 100 * 0.5 / 0.95, 1e-3)
+    close(values["idd_ma"], 0.7, 1e-6)
+    close(values["tstart_ns"], 93.025 - 90.05, 1e-4)
+    close(values["en_low_ns"], 30.0, 1e-4)
+    close(values["f_first_ghz"], 1 / 1.05, 1e-5)
+
+
+def test_restart_counts_only_cycles_after_the_edge():
+    # the cycle that spans the EN-low time swings fully, but the start-up
+    # is counted from the first rise after EN's second edge
+    result = restart_case("restart_span", first_and_second(lambda time: clock(time, 1e-9, 0.5e-9, 90.5e-9)))
+    close(figures(result.stdout)["tstart_ns"], 90.525 - 90.05, 1e-4)
+
+
+def test_restart_clock_running_through_a_short_low():
+    # the clock never stops; the first rise after 62.05 ns is at 62.225 ns
+    result = restart_case("restart_short_low", lambda time: clock(time, 1e-9, 0.5e-9, 0.2e-9),
+                          enable_of=lambda time: restart_enable(time, 60e-9, 62e-9), end=115e-9)
+    values = figures(result.stdout)
+    close(values["en_low_ns"], 2.0, 1e-4)
+    close(values["tstart_ns"], 62.225 - 62.05, 1e-4)
+    close(values["f_ghz"], 1.0, 1e-5)
+
+
+def test_restart_start_needs_full_swing():
+    # after the second edge the cycles swing down to 11% of VDD until
+    # 100 ns, just past the specification's 10%, and to 9% from there
+    def second(time):
+        return clock(time, 1e-9, 0.5e-9, 93e-9, low_level=(0.11 if time < 100.3e-9 else 0.09) * SUPPLY)
+    values = figures(restart_case("restart_partial", first_and_second(second)).stdout)
+    close(values["tstart_ns"], 100 + PARTIAL_MID_RISE_NS - 90.05, 1e-4)
+
+
+def test_restart_start_just_inside_full_swing():
+    def second(time):
+        return clock(time, 1e-9, 0.5e-9, 93e-9, low_level=0.09 * SUPPLY)
+    values = figures(restart_case("restart_full", first_and_second(second)).stdout)
+    close(values["tstart_ns"], 93 + 0.05 * (0.5 - 0.09) / (1 - 0.09) - 90.05, 1e-4)
+
+
+def test_restart_late_clock_gives_zero():
+    result = restart_case("restart_late", first_and_second(lambda time: clock(time, 1e-9, 0.5e-9, 123e-9)))
+    values = figures(result.stdout)
+    assert values["f_ghz"] == 0 and values["duty_pct"] == 0
+
+
+def test_restart_one_edge_fails():
+    result = restart_case("restart_one_edge", lambda time: clock(time, 1e-9, 0.5e-9, 5e-9), enable_of=enable)
+    assert result.returncode == 1 and "EN rises 1 and falls 0 times" in result.stderr, result.stderr
+
+
+def test_restart_three_edges_fails():
+    def three(time):
+        edges = ((1e-9, 1), (60e-9, -1), (90e-9, 1), (100e-9, -1), (110e-9, 1))
+        return SUPPLY * sum(sign * min(max((time - start) / 0.1e-9, 0.0), 1.0) for start, sign in edges)
+    result = restart_case("restart_three_edges", lambda time: clock(time, 1e-9, 0.5e-9, 5e-9), enable_of=three)
+    assert result.returncode == 1 and "EN rises 3 and falls 2 times" in result.stderr, result.stderr
+
+
+def test_restart_short_run_fails():
+    result = restart_case("restart_short_run", first_and_second(lambda time: clock(time, 1e-9, 0.5e-9, 93e-9)),
+                          end=135e-9)
+    assert result.returncode == 1 and "before 140.050 ns" in result.stderr, result.stderr
+
+
+def test_restart_missing_file_fails():
+    result = run("restart", folder("restart_empty"))
+    assert result.returncode == 1 and "no such file" in result.stderr
+
+
+def test_restart_garbled_line_fails():
+    path = folder("restart_garbled")
+    write(path, "restart.txt", [lambda time: 0.0, restart_enable, lambda time: -1e-3], 145e-9)
+    with open(os.path.join(path, "restart.txt"), "a") as handle:
+        print("1.46e-07 0 1.46e-07 1.2 1.46e-07", file=handle)
+    result = run("restart", path)
+    assert result.returncode == 1 and "expected 6" in result.stderr
+
+
+def test_restart_against_ngspice_measure():
+    path = folder("restart_ngspice")
+    deck = os.path.join(CASES, "restart_pulse.sp")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    measured = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("period", "duty", "start", "low"):
+            measured[name] = float(value.split()[0])
+    assert len(measured) == 4, f"ngspice printed {sorted(measured)}"
+    values = figures(run("restart", path).stdout)
+    close(values["f_ghz"], 1e-9 / measured["period"], 1e-4)
+    close(values["duty_pct"], measured["duty"], 0.05)
+    close(values["tstart_ns"], measured["start"] * 1e9, 1e-3)
+    close(values["en_low_ns"], measured["low"] * 1e9, 1e-3)
+    close(values["idd_ma"], 0.8, 1e-6)
+
+
 # drift and push
 
 def held_case(name, files, periods):

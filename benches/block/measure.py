@@ -1,4 +1,4 @@
-"""Figures of the osc, drift and push benches from the waveforms their decks write."""
+"""Figures of the osc, restart, drift and push benches from the waveforms their decks write."""
 
 import argparse
 import os
@@ -119,13 +119,14 @@ def mean(times, values, start, end):
     return area / (end - start)
 
 
-def start_ns(times, clock, enable, supply):
-    """From EN at VDD/2 to the first rising crossing after which every cycle
-    falls below 10% and rises above 90% of VDD; the run's end if none."""
+def start_ns(times, clock, enable, supply, edge=0):
+    """From EN's rising crossing of VDD/2 numbered EDGE to the first CLK rising
+    crossing after it from which every cycle falls below 10% and rises above
+    90% of VDD; the run's end if none."""
     en_half = crossings(times, enable, supply / 2, True)
-    if not en_half:
-        raise MeasureError("EN never crosses VDD/2")
-    rises = crossings(times, clock, supply / 2, True)
+    if len(en_half) <= edge:
+        raise MeasureError("EN never crosses VDD/2" if not en_half else f"EN crosses VDD/2 only {len(en_half)} times")
+    rises = [time for time in crossings(times, clock, supply / 2, True) if time >= en_half[edge]]
     settled = None
     for index in range(len(rises) - 2, -1, -1):
         low = min(value for time, value in zip(times, clock) if rises[index] <= time <= rises[index + 1])
@@ -135,8 +136,8 @@ def start_ns(times, clock, enable, supply):
         else:
             break
     if settled is None:
-        return (times[-1] - en_half[0]) * 1e9
-    return (settled - en_half[0]) * 1e9
+        return (times[-1] - en_half[edge]) * 1e9
+    return (settled - en_half[edge]) * 1e9
 
 
 def window_figures(times, clock, current, level, span):
@@ -166,6 +167,32 @@ def osc(folder):
         "idd_ma": -mean(times, current, *window) * 1e3,
         "tstart_ns": start_ns(times, clock, enable, supply),
         "window_start_ns": window[0] * 1e9,
+    }
+
+
+def restart(folder):
+    """The osc figures counted from EN's second rising edge, in a run in which
+    EN rose, fell and rose again, beside the first edge's frequency."""
+    times, (clock, enable, current) = read_waveforms(os.path.join(folder, "restart.txt"), 3)
+    supply = max(enable)
+    level = supply / 2
+    rises = crossings(times, enable, level, True)
+    falls = crossings(times, enable, level, False)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise MeasureError(f"EN rises {len(rises)} and falls {len(falls)} times, where it should rise, fall "
+                           "and rise again")
+    edge_ns = rises[1] * 1e9
+    if times[-1] < (edge_ns + OSC_END_NS) * 1e-9 * 0.999:
+        raise MeasureError(f"the run ends at {times[-1] * 1e9:.3f} ns, before {edge_ns + OSC_END_NS:.3f} ns")
+    f_ghz, duty, current_ma = window_figures(times, clock, current, level,
+                                             (edge_ns + OSC_WINDOW_NS[0], edge_ns + OSC_WINDOW_NS[1]))
+    return {
+        "f_ghz": f_ghz,
+        "duty_pct": duty,
+        "idd_ma": current_ma,
+        "tstart_ns": start_ns(times, clock, enable, supply, edge=1),
+        "en_low_ns": (rises[1] - falls[0]) * 1e9,
+        "f_first_ghz": frequency_ghz(times, clock, level, *OSC_WINDOW_NS)[0],
     }
 
 
@@ -265,7 +292,7 @@ def settle(folder):
     return figures
 
 
-BENCHES = {"osc": osc, "drift": drift, "push": push, "window": window, "settle": settle,
+BENCHES = {"osc": osc, "restart": restart, "drift": drift, "push": push, "window": window, "settle": settle,
            "settle-decks": settle_decks}
 
 
