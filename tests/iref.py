@@ -603,6 +603,19 @@ def test_fault_point_without_dc_solution_is_a_miss():
     check("fs 1.08 V none" in result.stdout, result.stdout)
 
 
+def test_fault_point_with_signed_nan_is_a_miss():
+    # ngspice prints a device's current after a failed DC point as -NAN
+    case = Case("fault_signed_nan")
+    case.set_law("ff", -40, "1.08", header_ua="", a_v="", vr_v="", filter_mv="", copy_ua="-NAN")
+    misses(case.run("fault"), "miss:iref_fault:ff:-40:1.08:operating_point  ngspice found no DC point")
+
+
+def test_law_point_with_signed_nan_fails():
+    case = Case("law_signed_nan")
+    case.set_law("ff", -40, "1.08", copy_ua="-NAN")
+    fails(case.run("law"), "law_ff.out: 'copy_ua_-40_1.08 = -NAN' is not a number")
+
+
 def test_law_point_without_dc_solution_fails():
     case = Case("law_no_solution")
     case.set_law("fs", 27, "1.08", header_ua="")

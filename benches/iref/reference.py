@@ -139,7 +139,7 @@ def read_figures(path, names, what, empty_allowed=False):
         if len(found) > 1:
             raise BenchError(f"{path}: '{figure}' is printed {len(found)} times")
         text = found[0].split("=", 1)[1].strip()
-        if empty_allowed and text in ("", "NAN", "nan"):
+        if empty_allowed and re.fullmatch(r"([+-]?(NAN|nan))?", text):
             values[figure] = None
             continue
         if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
