@@ -23,9 +23,11 @@ XTAIL_SWITCH TAIL_SWITCH BOOST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMIRROR VSS NCOPY NMIR BIAS_P core_nmirror
 XEN_N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XEN_P ENB EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XOFF_PCORE PCORE EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XOFF_BIAS_P BIAS_P EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XOFF_PCORE PCORE EN VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1
+XOFF_BIAS_P BIAS_P EN VDD VDD sg13_lv_pmos w=12.0u l=0.13u ng=1 m=1
 XOFF_NMIR NMIR ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XOFF_A A ENB VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XOFF_B B ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSENSE_A SENSE_A A VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XHOLD_A SENSE_A ENB VDD VDD sg13_lv_pmos w=0.15u l=10.0u ng=1 m=1
 XPRESET_A SENSE_A EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1

@@ -63,6 +63,9 @@ set iref(tail) {w 4.0 l 1.0 fingers 1}
 set iref(tail_boost) {w 4.0 l 1.0 fingers 3}
 set iref(switch_p) {w 1.0 l 0.13 fingers 1}
 set iref(switch_n) {w 0.5 l 0.13 fingers 1}
+set iref(reset_pcore) {w 4.0 l 0.13 fingers 1}
+set iref(reset_bias_p) {w 12.0 l 0.13 fingers 1}
+set iref(reset_a) {w 1.0 l 0.13 fingers 1}
 set iref(sense_a) {w 0.5 l 0.5 fingers 1}
 set iref(weak_pull_up) {w 0.15 l 10.0 fingers 1}
 set iref(store) {w 2.0 l 2.0 fingers 1}

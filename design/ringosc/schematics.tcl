@@ -182,9 +182,19 @@ lappend lines \
 # own, because EN low closes the bypass and OFF_BIAS_P parks both lines;
 # a minimum-length device on BIAS_F would leak through the filter.
 lappend lines {*}[inverter EN EN ENB] \
-    [mos OFF_PCORE PCORE EN VDD VDD pmos $iref(switch_p)] \
-    [mos OFF_BIAS_P BIAS_P EN VDD VDD pmos $iref(switch_p)] \
+    [mos OFF_PCORE PCORE EN VDD VDD pmos $iref(reset_pcore)] \
+    [mos OFF_BIAS_P BIAS_P EN VDD VDD pmos $iref(reset_bias_p)] \
     [mos OFF_NMIR NMIR ENB VSS VSS nmos $iref(switch_n)]
+
+# EN low also empties nodes A and B, so that the strong start, which
+# reads A, finds the state of a cold start whenever EN rises again; node
+# A's MIM units would otherwise hold it near an NMOS threshold for tens
+# of nanoseconds. OFF_PCORE, OFF_BIAS_P and OFF_A are wide so that all
+# three lines reach their off rails within a few nanoseconds of each
+# other, and a short EN low leaves a state close to the cold start's path.
+lappend lines \
+    [mos OFF_A A ENB VSS VSS nmos $iref(reset_a)] \
+    [mos OFF_B B ENB VSS VSS nmos $iref(switch_n)]
 
 # strong start while node A is below an NMOS threshold: pulls PCORE down
 # and lifts A and B
