@@ -118,7 +118,31 @@ With the kick on BIAS_F and its source lifted, BIAS_P settles at ss, -40 C, 1.08
 EN low
 ------
 
-EN low pulls PCORE and BIAS_P to VDD and NMIR to VSS, closes both bypasses so that BIAS_F follows BIAS_P, resets the ramps and turns every sense off. Every path from VDD to VSS then holds an off device. The kick's source inverter is one of them, its 2/0.13 um NMOS off with the full supply across it. One-off DC points on commit 2584fe1 (decks not committed) gave a VDD current of 15 nA at tt, 27 C, 1.2 V, 1.7 nA at ss, -40 C, 1.08 V, 21 nA at ff, -40 C, 1.32 V and 1.42 uA at ff, 125 C, 1.32 V for the reference with ``hdr_mirror`` and VR at 0 V. The last is over the 1 uA of the stretch row for the whole block, and close to the 1.44 uA of commit 4c76c77 before the leakage repair. Before that commit the ramps' charging devices were on with EN low and drew 1.1 to 3.0 uA.
+EN low pulls PCORE and BIAS_P to VDD and NMIR to VSS, empties nodes A and B, closes both bypasses so that BIAS_F follows BIAS_P, resets the ramps and turns every sense off. Every path from VDD to VSS then holds an off device. The kick's source inverter is one of them, its 2/0.13 um NMOS off with the full supply across it. One-off DC points on commit 2584fe1 (decks not committed) gave a VDD current of 15 nA at tt, 27 C, 1.2 V, 1.7 nA at ss, -40 C, 1.08 V, 21 nA at ff, -40 C, 1.32 V and 1.42 uA at ff, 125 C, 1.32 V for the reference with ``hdr_mirror`` and VR at 0 V. The last is over the 1 uA of the stretch row for the whole block, and close to the 1.44 uA of commit 4c76c77 before the leakage repair. Before that commit the ramps' charging devices were on with EN low and drew 1.1 to 3.0 uA.
+
+EN low also brings the reference back to the state of a cold start, so that EN may rise again at any time. The strong start acts while node A is below an NMOS threshold, and node A's MIM units would otherwise keep their charge through R2 for tens of nanoseconds, so two NMOS switches on ENB empty node A (``OFF_A``, 1/0.13 um) and node B (``OFF_B``, 0.5/0.13 um). The strong start then runs as long as it does from a cold start, but it pulls PCORE down from wherever PCORE is, so PCORE and BIAS_P must be back at VDD about as soon as node A is at VSS. ``OFF_PCORE`` is therefore 4/0.13 um and ``OFF_BIAS_P`` 12/0.13 um. In probes of the whole block after 30 ns of EN high (not committed), node A fell under 50 mV, PCORE rose within 50 mV of VDD and BIAS_F within 50 mV of VDD these times after EN fell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Node A
+     - PCORE
+     - BIAS_F
+   * - tt, 27 C, 1.2 V
+     - 3.3 ns
+     - 2.9 ns
+     - 4.7 ns
+   * - ss, -40 C, 1.08 V
+     - 5.8 ns
+     - 4.5 ns
+     - 7.9 ns
+   * - ff, 125 C, 1.32 V
+     - 2.5 ns
+     - 1.9 ns
+     - 3.5 ns
+
+An EN low shorter than these leaves the lines part of the way, and the block then starts from a state off the cold start's path. The section on the restart in ``doc/ringosc.rst`` gives the block's figures for short and long EN lows. The three wide devices leak into their nodes while EN is high. ``OFF_BIAS_P`` leaks into the low-impedance BIAS_P, not into the filter, and the law bench's header current at ff, 125 C is 0.16% lower than without them (451.6 against 452.3 uA at 1.08 V, against commit c6bf87b's schematic).
 
 Departures from the plan
 ------------------------
@@ -164,7 +188,7 @@ A point outside its limit is printed as a row starting with ``miss:``, which goe
 Results
 ~~~~~~~
 
-These figures come from ``make iref-law``, ``make iref-start`` and ``make iref-fault`` on commit d245d92, with the rhigh filter, the leakage repair, the frequency centred 3% above 1.0 GHz (R1 and R2 of 7 and 27 units) and the headers at W/L 8 (``doc/sizing.rst``). The sizing script asked for -772 ppm/K and predicted 435.8 uA at tt, 27 C, 1.2 V. The simulation gave 435.8 uA there, 1.000 of the prediction.
+These figures come from ``make iref-law``, ``make iref-start`` and ``make iref-fault`` on commit ec80dc4, with the rhigh filter, the leakage repair, the frequency centred 3% above 1.0 GHz (R1 and R2 of 7 and 27 units), the headers at W/L 8 and the EN-low reset (``doc/sizing.rst``). The sizing script asked for -772 ppm/K and predicted 435.8 uA at tt, 27 C, 1.2 V. The simulation gave 435.8 uA there, 1.000 of the prediction.
 
 The law bench gives these slopes in ppm/K. The column of the copy current is the core's own law, and the last column is BIAS_F - BIAS_P at -40, 27 and 125 C at the DC point.
 
@@ -179,66 +203,66 @@ The law bench gives these slopes in ppm/K. The column of the copy current is the
      - BIAS_F - BIAS_P in mV
    * - tt
      - 1.08 V
-     - -597
-     - +175, a miss
-     - -695
+     - -599
+     - +173, a miss
+     - -697
      - 0.26, 0.29, 0.25
    * - tt
      - 1.32 V
-     - -652
-     - +120
-     - -702
+     - -654
+     - +118
+     - -703
      - 0.23, 0.25, 0.21
    * - ss
      - 1.08 V
      - -491
      - +281, a miss
-     - -609
+     - -610
      - 0.14, 0.13, 0.10
    * - ss
      - 1.32 V
-     - -599
-     - +173, a miss
-     - -663
+     - -600
+     - +172, a miss
+     - -664
      - 0.12, 0.11, 0.08
    * - ff
      - 1.08 V
-     - -629
-     - +143
-     - -737
+     - -639
+     - +133
+     - -744
      - 0.43, 0.53, 0.49
    * - ff
      - 1.32 V
-     - -664
-     - +108
-     - -719
+     - -673
+     - +99
+     - -725
      - 0.38, 0.45, 0.39
    * - sf
      - 1.08 V
-     - -571
-     - +201, a miss
-     - -666
-     - 0.37, 0.44, 0.42
+     - -576
+     - +196, a miss
+     - -669
+     - 0.37, 0.44, 0.41
    * - sf
      - 1.32 V
-     - -647
-     - +126
-     - -694
+     - -652
+     - +121
+     - -698
      - 0.33, 0.38, 0.34
    * - fs
      - 1.08 V
-     - -614
-     - +158, a miss
+     - -615
+     - +157, a miss
      - -714
      - 0.18, 0.18, 0.15
    * - fs
      - 1.32 V
-     - -654
-     - +118
-     - -706
+     - -655
+     - +117
+     - -707
      - 0.16, 0.16, 0.11
 
-The core's copy current follows the asked law to within 163 ppm/K everywhere. The header current is flatter than the core at every point, by 47 to 64 ppm/K at 1.32 V and by 95 to 118 ppm/K at 1.08 V, because the BIAS_P branch adds a positive slope where its cascode has little headroom (L4, ``doc/branch.rst``). At ss, 1.08 V the branch bench's ratio rises by 0.93% from 27 to 125 C, about 95 ppm/K of the 118 ppm/K between the two slopes there. The filter's DC error is at most 0.53 mV and moves by at most 0.10 mV over temperature, so it does not bend the law. On commit 2584fe1, with R1 and R2 of 8 and 30 units and the headers at W/L 5, the misses were at the same points but fs (-814 ppm/K asked, up to +258 off), and on commit 4c76c77, with the MOS filter resistor and the leakage on BIAS_F, BIAS_F rose by up to 2.28 mV at 125 C and made the law steeper at ff, sf and tt. With 0.15/20 um in the filter the same bench had missed at eight of the ten points, by up to 955 ppm/K (commit 8ffcbcd).
+The core's copy current follows the asked law to within 162 ppm/K everywhere. The header current is flatter than the core at every point, by 46 to 64 ppm/K at 1.32 V and by 93 to 119 ppm/K at 1.08 V, because the BIAS_P branch adds a positive slope where its cascode has little headroom (L4, ``doc/branch.rst``). At ss, 1.08 V the branch bench's ratio rises by 0.93% from 27 to 125 C, about 95 ppm/K of the 119 ppm/K between the two slopes there. The filter's DC error is at most 0.53 mV and moves by at most 0.10 mV over temperature, so it does not bend the law. On commit 2584fe1, with R1 and R2 of 8 and 30 units and the headers at W/L 5, the misses were at the same points but fs (-814 ppm/K asked, up to +258 off), and on commit 4c76c77, with the MOS filter resistor and the leakage on BIAS_F, BIAS_F rose by up to 2.28 mV at 125 C and made the law steeper at ff, sf and tt. With 0.15/20 um in the filter the same bench had missed at eight of the ten points, by up to 955 ppm/K (commit 8ffcbcd).
 
 The start-up bench gives the following. Settling counts from EN at VDD/2 until BIAS_P stays within 5 mV of its final value.
 
@@ -259,44 +283,44 @@ The start-up bench gives the following. Settling counts from EN at VDD/2 until B
      - 1.005
    * - ss, -40 C, 1.08 V
      - 42.5 ns, a miss
-     - 1.114, a miss
+     - 1.113, a miss
      - 395.8 uA
      - 392.6 uA
      - 1.008
    * - ff, 125 C, 1.32 V
-     - 46.2 ns
-     - 1.193
-     - 462.1 uA
-     - 460.2 uA
+     - 46.4 ns
+     - 1.194
+     - 461.3 uA
+     - 459.4 uA
      - 1.004
    * - sf, 27 C, 1.2 V
-     - 38.6 ns
+     - 38.5 ns
      - 1.130
      - 436.0 uA
      - 433.4 uA
      - 1.006
    * - fs, 27 C, 1.2 V
      - 41.5 ns
-     - 1.154
+     - 1.153
      - 439.2 uA
      - 437.3 uA
      - 1.004
    * - ss, -40 C, 1.32 V
-     - 36.1 ns
-     - 1.202
+     - 35.9 ns
+     - 1.201
      - 414.5 uA
      - 412.5 uA
      - 1.005
    * - ff, -40 C, 1.32 V
-     - 23.1 ns
-     - 1.044, a miss
+     - 23.2 ns
+     - 1.045, a miss
      - 517.0 uA
      - 514.1 uA
      - 1.006
 
 DR1's settling is missed at tt and ss, L3 is missed at both of its points, and L5 is met everywhere. The sizing script predicted 26.6 ns of settling at tt and 25.6 ns at ss, against the simulated 40.8 and 42.5 ns, ratios of 1.53 and 1.66, which the bench holds within a factor of two. On commit 2584fe1, with headers at W/L 5, the same points gave 39.3 and 19.0 ns, 1.007 and 0.867 at 30 ns, and 1.012 at 600 ns at ss. The wider headers put half again as much gate capacitance on BIAS_F, and the kick, which stops at half a finger's current, leaves BIAS_P farther from its point, so BIAS_P now overshoots at ss and the header current is 11% high at 30 ns. The start-up is sensitive to small changes. One gate's delay more in the ramps' enable moved the header current at 30 ns from 0.913 to 0.990 at ss and from 0.919 to 0.866 at ff, -40 C, 1.32 V (commit 4c76c77).
 
-With the HBTs at 1:1 the reference has a defined operating point at 29 of the 30 points (``make iref-fault`` on commit d245d92). At fs, -40 C, 1.08 V ngspice found no DC point, which the bench lists as ``miss:iref_fault:fs:-40:1.08:operating_point``. The slopes are -2359 to -2482 ppm/K, 1587 to 1710 ppm/K steeper than the asked one. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. On commit 2584fe1 all 30 points had a DC point, with slopes of -2363 to -2620 ppm/K. The DC point of the fault is delicate to find, and on commit b3ff40c ngspice had also found none at fs, -40 C, 1.08 V. The law decks run with a raised iteration limit, 100 GOhm from every node to ground and, since commit e718805, DC points that start from gmin stepping. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
+With the HBTs at 1:1 the reference has a defined operating point at 28 of the 30 points (``make iref-fault`` on commit ec80dc4). At ff and fs, -40 C, 1.08 V ngspice found no DC point, which the bench lists as ``miss:iref_fault:ff:-40:1.08:operating_point`` and ``miss:iref_fault:fs:-40:1.08:operating_point``. The slopes are -2359 to -2476 ppm/K, 1587 to 1704 ppm/K steeper than the asked one. That is the CTAT-only outcome that DR4 names, which the drift bench must catch. On commit d245d92, before the EN-low reset, only fs, -40 C, 1.08 V had no DC point. On commit 2584fe1 all 30 points had a DC point, with slopes of -2363 to -2620 ppm/K. The DC point of the fault is delicate to find, and on commit b3ff40c ngspice had also found none at fs, -40 C, 1.08 V. The law decks run with a raised iteration limit, 100 GOhm from every node to ground and, since commit e718805, DC points that start from gmin stepping. The fault bench uses DC points only, so it does not show how the reference reaches that point from EN.
 
 Special cases
 ~~~~~~~~~~~~~
@@ -306,7 +330,7 @@ A supply that ramps slowly with EN tied to it does not leave the filter right. `
 Settling from EN
 ----------------
 
-The block's rows read frequency, current and duty between 30 and 50 ns of a run in which EN rises at 1 ns, so the header current must be within 1% of its DC value from 30 ns on. That must hold at every point of the current row (the five locked corners with their passives, at -40 and 125 C and at 1.08 and 1.32 V) and at the crossings that the specification's ranges allow (design review L11). We measure how far the reference is from this with a settling bench, the loop bench at four points and a study with ideal presets. The start-up itself is not changed yet, so every figure in this section is of the schematic of commit d68c95d.
+The block's rows read frequency, current and duty between 30 and 50 ns of a run in which EN rises at 1 ns, so the header current must be within 1% of its DC value from 30 ns on. That must hold at every point of the current row (the five locked corners with their passives, at -40 and 125 C and at 1.08 and 1.32 V) and at the crossings that the specification's ranges allow (design review L11). We measure how far the reference is from this with a settling bench, the loop bench at four points and a study with ideal presets. The start-up is not changed beyond the EN-low reset, and every figure in this section is of commit ec80dc4's schematic.
 
 The settling bench
 ~~~~~~~~~~~~~~~~~~
@@ -325,141 +349,141 @@ The checker takes the header current's mean over windows of 1 ns centred on 30, 
      - Within 1% from
    * - tt, -40 C, 1.08 V
      - 444.3
-     - 1.2402
-     - 1.2402 at 30 ns
+     - 1.2375
+     - 1.2375 at 30 ns
      - 183 ns
    * - tt, -40 C, 1.32 V
      - 458.8
-     - 1.1462
-     - 1.1462 at 30 ns
+     - 1.1467
+     - 1.1467 at 30 ns
      - 121 ns
    * - tt, 125 C, 1.08 V
-     - 402.2
-     - 0.8927
-     - 0.8927 at 30 ns
+     - 402.0
+     - 0.8907
+     - 0.8907 at 30 ns
      - never
    * - tt, 125 C, 1.32 V
-     - 411.5
-     - 1.2252
-     - 1.2252 at 30 ns
+     - 411.4
+     - 1.2250
+     - 1.2250 at 30 ns
      - 196 ns
    * - ss, -40 C, 1.08 V
      - 392.6
-     - 1.1228
-     - 1.1228 at 30 ns
-     - 206 ns
+     - 1.1219
+     - 1.1219 at 30 ns
+     - 207 ns
    * - ss, -40 C, 1.32 V
      - 412.5
-     - 1.2078
-     - 1.2078 at 30 ns
+     - 1.2068
+     - 1.2068 at 30 ns
      - 145 ns
    * - ss, 125 C, 1.08 V
      - 361.7
-     - 0.7351
-     - 0.7351 at 30 ns
+     - 0.7332
+     - 0.7332 at 30 ns
      - 95 ns
    * - ss, 125 C, 1.32 V
      - 373.2
-     - 1.1819
-     - 1.1819 at 30 ns
+     - 1.1800
+     - 1.1800 at 30 ns
      - 204 ns
    * - ff, -40 C, 1.08 V
      - 502.2
-     - 1.2290
-     - 1.2290 at 30 ns
+     - 1.2253
+     - 1.2253 at 30 ns
      - 163 ns
    * - ff, -40 C, 1.32 V
      - 514.1
-     - 1.0500
-     - 1.0500 at 30 ns
+     - 1.0505
+     - 1.0505 at 30 ns
      - 103 ns
    * - ff, 125 C, 1.08 V
-     - 452.2
-     - 0.9924
-     - 1.0600 at 44 ns
+     - 451.5
+     - 0.9934
+     - 1.0609 at 44 ns
      - 230 ns
    * - ff, 125 C, 1.32 V
-     - 460.2
-     - 1.1976
-     - 1.1976 at 30 ns
+     - 459.4
+     - 1.1987
+     - 1.1987 at 30 ns
      - 178 ns
    * - sf, -40 C, 1.08 V
      - 440.0
-     - 1.1715
-     - 1.1715 at 30 ns
+     - 1.1699
+     - 1.1699 at 30 ns
      - 216 ns
    * - sf, -40 C, 1.32 V
      - 456.8
-     - 1.1398
-     - 1.1398 at 30 ns
+     - 1.1391
+     - 1.1391 at 30 ns
      - 129 ns
    * - sf, 125 C, 1.08 V
-     - 400.0
-     - 0.8111
-     - 0.8111 at 30 ns
+     - 399.7
+     - 0.8089
+     - 0.8089 at 30 ns
      - never
    * - sf, 125 C, 1.32 V
-     - 410.1
-     - 1.2084
-     - 1.2084 at 30 ns
-     - 201 ns
+     - 409.8
+     - 1.2083
+     - 1.2083 at 30 ns
+     - 202 ns
    * - fs, -40 C, 1.08 V
      - 447.5
-     - 2.1068
-     - 2.1486 at 36 ns
+     - 2.0871
+     - 2.1209 at 35 ns
      - 213 ns
    * - fs, -40 C, 1.32 V
      - 460.4
-     - 1.0746
-     - 1.0746 at 30 ns
-     - 115 ns
+     - 1.0747
+     - 1.0747 at 30 ns
+     - 116 ns
    * - fs, 125 C, 1.08 V
      - 403.9
-     - 0.9549
-     - 1.0652 at 56 ns
+     - 0.9534
+     - 1.0650 at 56 ns
      - never
    * - fs, 125 C, 1.32 V
      - 412.8
-     - 1.2281
-     - 1.2281 at 30 ns
+     - 1.2277
+     - 1.2277 at 30 ns
      - 197 ns
    * - ss with best-case passives, -40 C, 1.08 V
      - 469.0
-     - 1.0278
-     - 1.0342 at 40 ns
+     - 1.0273
+     - 1.0338 at 40 ns
      - 150 ns
    * - ss with best-case passives, -40 C, 1.32 V
      - 496.1
-     - 1.1330
-     - 1.1330 at 30 ns
+     - 1.1325
+     - 1.1325 at 30 ns
      - 117 ns
    * - ff with worst-case passives, 125 C, 1.08 V
-     - 377.7
-     - 1.0580
-     - 1.0904 at 49 ns
+     - 377.0
+     - 1.0603
+     - 1.0918 at 49 ns
      - never
    * - ff with worst-case passives, -40 C, 1.08 V
      - 416.9
-     - 1.5248
-     - 1.5248 at 30 ns
+     - 1.5161
+     - 1.5161 at 30 ns
      - never
    * - tt with best-case resistors and worst-case HBTs, -40 C, 1.08 V
      - 496.0
-     - 1.1835
-     - 1.1835 at 30 ns
+     - 1.1799
+     - 1.1799 at 30 ns
      - 162 ns
    * - tt with worst-case resistors and best-case HBTs, 125 C, 1.32 V
-     - 370.4
-     - 1.2914
-     - 1.2914 at 30 ns
+     - 370.2
+     - 1.2909
+     - 1.2909 at 30 ns
      - 200 ns
 
-Every point misses. At 30 ns the header current is 0.735 to 2.107 of its DC value, and the worst point is fs, -40 C, 1.08 V, where it reaches 2.149 at 36 ns. A probe of that point with the opamp's nodes written out (not committed) shows why. After the strong start PCORE sits 58 to 64 mV below its point from 15 to 30 ns, node B is at 0.97 to 0.98 V against A's 0.81 V, and the opamp's mirror node DB has fallen to 0.43 V, 15 mV above the tail node. The B-side input device is then in triode, so the opamp no longer acts on the 150 to 170 mV between its inputs, and PCORE recovers only after the tail boost ends, between 30 and 40 ns. Most points come within 1% only after 95 to 230 ns. At five points no window after a step near the end of the run is within 1%. At tt, 125 C, 1.08 V we looked at that step in a run with the bypass's gates written out (not committed). The wide bypass opens between 215 and 245 ns, BIAS_F moves by -0.5 mV against BIAS_P, and the header current rises by 1.1%, where the sizing script predicts 0.46% for the release at tt, 27 C.
+Every point misses. At 30 ns the header current is 0.733 to 2.087 of its DC value, and the worst point is fs, -40 C, 1.08 V, where it reaches 2.121 at 35 ns. A probe of that point with the opamp's nodes written out (not committed) shows why. After the strong start PCORE sits 58 to 64 mV below its point from 15 to 30 ns, node B is at 0.97 to 0.98 V against A's 0.81 V, and the opamp's mirror node DB has fallen to 0.43 V, 15 mV above the tail node. The B-side input device is then in triode, so the opamp no longer acts on the 150 to 170 mV between its inputs, and PCORE recovers only after the tail boost ends, between 30 and 40 ns. Most points come within 1% only after 95 to 230 ns. At five points no window after a step near the end of the run is within 1%. At tt, 125 C, 1.08 V we looked at that step in a run with the bypass's gates written out (not committed). The wide bypass opens between 215 and 245 ns, BIAS_F moves by -0.5 mV against BIAS_P, and the header current rises by 1.1%, where the sizing script predicts 0.46% for the release at tt, 27 C.
 
 The loop at four points
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make iref-loop`` now also runs ff at -40 C and 1.32 V, a point for which the sizing script has no prediction, and prints for each point the undershoot after the peak and the time after the pulse from which the response stays within 1% of its peak. These figures are from the loop bench on commit d68c95d's schematic.
+``make iref-loop`` now also runs ff at -40 C and 1.32 V, a point for which the sizing script has no prediction, and prints for each point the undershoot after the peak and the time after the pulse from which the response stays within 1% of its peak. These figures are from the loop bench on commit ec80dc4's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -475,15 +499,15 @@ The loop at four points
      - none
      - 69.8 ns
    * - ss, -40 C, 1.08 V
-     - 22.64
+     - 22.65
      - 21.03
      - none
      - 65.0 ns
    * - ff, 125 C, 1.32 V
-     - 20.98
+     - 21.11
      - 24.93
      - none
-     - 84.8 ns
+     - 85.3 ns
    * - ff, -40 C, 1.32 V
      - 15.12
      - none
@@ -495,7 +519,7 @@ A change of PCORE therefore takes 44 to 85 ns to settle within 1%, so any start 
 The preset study
 ~~~~~~~~~~~~~~~~
 
-``make iref-preset`` asks what a start-up must reach. It takes the DC point with EN high at five points, then runs the reference from EN with ideal switches that hold chosen nodes at their DC values from EN for 5 or 15 ns and then open. Some variants add an offset to a held node or hold the opamp's tail boost or the weak start's pull on PCORE off. Ideal switches have no place in a circuit, so this is a study and stays outside ``make test``. ``benches/iref/preset.py`` writes the decks and prints the table, and ``make test-iref`` tests it. The figures are the header current over its DC value at 30 ns and the farthest window from 30 to 120 ns, on commit d68c95d's schematic.
+``make iref-preset`` asks what a start-up must reach. It takes the DC point with EN high at five points, then runs the reference from EN with ideal switches that hold chosen nodes at their DC values from EN for 5 or 15 ns and then open. Some variants add an offset to a held node or hold the opamp's tail boost or the weak start's pull on PCORE off. Ideal switches have no place in a circuit, so this is a study and stays outside ``make test``. ``benches/iref/preset.py`` writes the decks and prints the table, and ``make test-iref`` tests it. The figures are the header current over its DC value at 30 ns and the farthest window from 30 to 120 ns, on commit ec80dc4's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -507,17 +531,17 @@ The preset study
      - ff, 125 C, 1.32 V
      - tt, 125 C, 1.32 V
    * - every node, 5 ns
-     - 1.040
+     - 1.040 (1.041)
      - 1.036 (1.050)
-     - 1.055
-     - 1.059 (1.066)
+     - 1.055 (1.056)
+     - 1.060 (1.067)
      - 1.052 (1.059)
    * - every node, 15 ns
-     - 1.039
+     - 1.039 (1.040)
      - 1.019 (1.048)
      - 1.057 (1.060)
      - 1.042 (1.058)
-     - 1.032 (1.054)
+     - 1.032 (1.055)
    * - every node but NMIR and NCOPY, 5 ns
      - 0.926
      - 0.813
@@ -528,13 +552,13 @@ The preset study
      - 1.209
      - 1.236
      - 1.162
-     - 1.207
-     - 1.238
+     - 1.209
+     - 1.239
    * - every node, 5 ns, tail boost off
      - 1.027
      - 1.007
      - 1.033
-     - 1.027
+     - 1.028
      - 1.024
    * - every node, 15 ns, tail boost off
      - 1.009
@@ -577,7 +601,7 @@ A figure in brackets is the farthest window where it differs from the one at 30 
 
 Four things follow for the start-up.
 
-1. Held exactly at its DC point for 5 ns, the reference as drawn is still 3.6 to 5.9% high at 30 ns. The tail boost, which runs until 30 to 40 ns after EN, and the weak start's pull on PCORE, which fades between about 10 and 20 ns after EN, add that error. With both held off the same preset is within 0.5% from 30 ns at all five points, so the loop itself is fast enough once it starts in the right place.
+1. Held exactly at its DC point for 5 ns, the reference as drawn is still 3.6 to 6.0% high at 30 ns. The tail boost, which runs until 30 to 40 ns after EN, and the weak start's pull on PCORE, which fades between about 10 and 20 ns after EN, add that error. With both held off the same preset is within 0.5% from 30 ns at all five points, so the loop itself is fast enough once it starts in the right place.
 2. The mirror lines NMIR and NCOPY are charged only by COPY's 20 uA today. In a probe at ss, 125 C, 1.08 V (not committed) NCOPY was still 14 mV low 20 ns after EN. Left out of the preset the lines pull the header current 4 to 19% low at 30 ns.
 3. The BIAS_P line must be preset as well. Left to the kick, the header current is 16 to 24% high at 30 ns even with the core held.
 4. PCORE must be within about 3 mV of its point when it is released. An error of 6 mV becomes 1.2 to 2.9% at 30 ns, while 10 mV on A and B becomes at most 1.3%, and 6 mV on the line at most 2.2%.

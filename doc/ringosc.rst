@@ -66,7 +66,7 @@ Design review DR5 asks for 35 ns runs whose window starts five loop time constan
 The osc window against the settled block
 ----------------------------------------
 
-Design review L11 found that the osc bench's window reads a reference that has not settled. ``make window-settle`` runs the whole ``ringosc`` schematic as the osc bench does, with EN rising at 1 ns and 100 fF on CLK, but for 400 ns, and ``benches/block/measure.py settle`` prints the frequency, duty and VDD current over the whole cycles inside 30 to 50 ns beside those inside 350 to 400 ns. A frequency more than 1% off the settled one is a listed miss. The points are those of the current row and tt at 27 C, 1.2 V, 21 runs of about 200 CPU seconds each, so the target stays outside ``make test``. ``make window-settle-two`` runs fs, -40 C, 1.08 V and ss, 125 C, 1.08 V inside it. These figures come from ``make window-settle`` on commit d68c95d's schematic.
+Design review L11 found that the osc bench's window reads a reference that has not settled. ``make window-settle`` runs the whole ``ringosc`` schematic as the osc bench does, with EN rising at 1 ns and 100 fF on CLK, but for 400 ns, and ``benches/block/measure.py settle`` prints the frequency, duty and VDD current over the whole cycles inside 30 to 50 ns beside those inside 350 to 400 ns. A frequency more than 1% off the settled one is a listed miss. The points are those of the current row and tt at 27 C, 1.2 V, 21 runs of about 200 CPU seconds each, so the target stays outside ``make test``. ``make window-settle-two`` runs fs, -40 C, 1.08 V and ss, 125 C, 1.08 V inside it. These figures come from ``make window-settle`` on commit ec80dc4's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -78,138 +78,138 @@ Design review L11 found that the osc bench's window reads a reference that has n
      - Duty in the window and settled (%)
      - VDD current in the window and settled (mA)
    * - tt, 27 C, 1.2 V
-     - 1.0313
+     - 1.0323
      - 0.9725
-     - +6.05%
+     - +6.16%
      - 48.3, 49.0
-     - 0.941, 0.879
+     - 0.942, 0.879
    * - tt, -40 C, 1.08 V
-     - 1.0210
+     - 1.0198
      - 0.9520
-     - +7.25%
+     - +7.12%
      - 46.7, 47.8
-     - 0.924, 0.863
+     - 0.923, 0.863
    * - tt, -40 C, 1.32 V
-     - 1.0281
+     - 1.0277
      - 0.9753
-     - +5.42%
+     - +5.37%
      - 51.0, 51.6
      - 0.989, 0.939
    * - tt, 125 C, 1.08 V
-     - 0.9299
-     - 0.9740
-     - -4.52%
-     - 47.1, 46.4
-     - 0.810, 0.812
+     - 0.9293
+     - 0.9737
+     - -4.57%
+     - 47.2, 46.4
+     - 0.809, 0.812
    * - tt, 125 C, 1.32 V
-     - 1.0870
-     - 0.9874
-     - +10.08%
-     - 48.8, 50.1
+     - 1.0863
+     - 0.9872
+     - +10.05%
+     - 48.9, 50.1
      - 0.997, 0.880
    * - ss, -40 C, 1.08 V
-     - 0.8410
+     - 0.8403
      - 0.8152
-     - +3.17%
+     - +3.08%
      - 46.8, 47.3
-     - 0.793, 0.757
+     - 0.794, 0.757
    * - ss, -40 C, 1.32 V
-     - 0.9142
-     - 0.8451
-     - +8.18%
+     - 0.9133
+     - 0.8450
+     - +8.08%
      - 50.7, 51.6
-     - 0.899, 0.833
+     - 0.898, 0.833
    * - ss, 125 C, 1.08 V
-     - 0.6924
+     - 0.6914
      - 0.8309
-     - -16.68%
+     - -16.79%
      - 48.6, 45.8
-     - 0.632, 0.715
+     - 0.631, 0.715
    * - ss, 125 C, 1.32 V
-     - 0.9248
+     - 0.9240
      - 0.8445
-     - +9.51%
+     - +9.42%
      - 48.7, 49.8
-     - 0.885, 0.788
+     - 0.884, 0.789
    * - ff, -40 C, 1.08 V
-     - 1.1737
-     - 1.1217
-     - +4.63%
+     - 1.1723
+     - 1.1218
+     - +4.51%
      - 47.1, 47.8
-     - 1.025, 0.989
+     - 1.024, 0.989
    * - ff, -40 C, 1.32 V
-     - 1.1547
+     - 1.1550
      - 1.1409
-     - +1.21%
-     - 51.3, 51.4
-     - 1.084, 1.073
+     - +1.24%
+     - 51.2, 51.4
+     - 1.085, 1.073
    * - ff, 125 C, 1.08 V
-     - 1.1589
-     - 1.1523
-     - +0.58%
-     - 46.5, 46.6
-     - 0.963, 0.931
+     - 1.1583
+     - 1.1509
+     - +0.64%
+     - 46.6, 46.6
+     - 0.962, 0.929
    * - ff, 125 C, 1.32 V
-     - 1.2581
-     - 1.1654
-     - +7.95%
-     - 49.3, 50.4
-     - 1.109, 1.011
+     - 1.2571
+     - 1.1640
+     - +8.00%
+     - 49.4, 50.4
+     - 1.108, 1.010
    * - sf, -40 C, 1.08 V
-     - 0.9675
+     - 0.9669
      - 0.9409
-     - +2.82%
+     - +2.76%
      - 50.2, 50.7
      - 0.882, 0.855
    * - sf, -40 C, 1.32 V
-     - 1.0134
+     - 1.0127
      - 0.9685
-     - +4.63%
+     - +4.56%
      - 53.8, 54.4
-     - 0.979, 0.936
+     - 0.978, 0.936
    * - sf, 125 C, 1.08 V
-     - 0.8844
-     - 0.9659
-     - -8.43%
+     - 0.8835
+     - 0.9653
+     - -8.47%
      - 50.1, 48.7
-     - 0.775, 0.810
+     - 0.774, 0.809
    * - sf, 125 C, 1.32 V
-     - 1.0767
-     - 0.9809
-     - +9.77%
+     - 1.0758
+     - 0.9802
+     - +9.76%
      - 51.2, 52.5
-     - 0.992, 0.879
+     - 0.991, 0.878
    * - fs, -40 C, 1.08 V
-     - 1.6234
-     - 0.9578
-     - +69.50%
-     - 33.9, 44.3
-     - 1.588, 0.868
+     - 1.6103
+     - 0.9577
+     - +68.14%
+     - 34.2, 44.3
+     - 1.570, 0.868
    * - fs, -40 C, 1.32 V
-     - 1.0053
+     - 1.0055
      - 0.9771
-     - +2.89%
+     - +2.90%
      - 48.0, 48.3
-     - 0.967, 0.941
+     - 0.968, 0.941
    * - fs, 125 C, 1.08 V
-     - 0.9587
-     - 0.9733
-     - -1.50%
-     - 43.6, 43.4
+     - 0.9583
+     - 0.9732
+     - -1.53%
+     - 43.7, 43.4
      - 0.834, 0.811
    * - fs, 125 C, 1.32 V
-     - 1.0836
-     - 0.9857
-     - +9.94%
+     - 1.0849
+     - 0.9856
+     - +10.08%
      - 46.0, 47.0
-     - 0.995, 0.879
+     - 0.997, 0.879
 
-Twenty of the 21 points miss, from -16.7% at ss, 125 C, 1.08 V to +69.5% at fs, -40 C, 1.08 V, and only ff, 125 C, 1.08 V is within 1%. The settled block meets the current row everywhere, with 1.073 mA at ff, -40 C, 1.32 V the highest, and its duty at fs, -40 C, 1.08 V is 44.3% where the window reads 33.9%. The settled frequency at tt, 27 C, 1.2 V is 0.972 GHz, 5.7% under the window's 1.031 GHz and 5% under the 1.023 GHz of the chain without the slicer from its DC point (``make ring-check`` on commit d245d92, ``doc/sizing.rst``). In 25 ns windows of the same run the frequency is 0.984 GHz from 55 to 80 ns and between 0.964 and 0.976 GHz from 80 ns on. So the centre of 1.03 GHz that the sizing script asks for holds only in the unsettled window, and its later centring on the extracted ring must start from the settled figure.
+Twenty of the 21 points miss, from -16.8% at ss, 125 C, 1.08 V to +68.1% at fs, -40 C, 1.08 V, and only ff, 125 C, 1.08 V is within 1%. The settled block meets the current row everywhere, with 1.073 mA at ff, -40 C, 1.32 V the highest, and its duty at fs, -40 C, 1.08 V is 44.3% where the window reads 34.2%. The settled frequency at tt, 27 C, 1.2 V is 0.972 GHz, 5.8% under the window's 1.032 GHz and 5% under the 1.023 GHz of the chain without the slicer from its DC point (``make ring-check`` on commit d245d92, ``doc/sizing.rst``). In 25 ns windows of the same run the frequency is 0.984 GHz from 55 to 80 ns and between 0.964 and 0.976 GHz from 80 ns on. So the centre of 1.03 GHz that the sizing script asks for holds only in the unsettled window, and its later centring on the extracted ring must start from the settled figure.
 
 Results of the sign-off run
 ---------------------------
 
-These figures come from ``signoff run signoff/texring.toml --only spec`` on commit d245d92, on the schematic, with 20 mismatch samples for the frequency and duty rows and 10 for drift. That commit has the reference's repaired filter (design review L6 and R3.1), the frequency centred 3% above 1.0 GHz (L7) and the headers at W/L 8 (``doc/sizing.rst``). The run took 1278 s on three jobs, 63 minutes of user CPU time.
+These figures come from the sign-off run of ``make test`` on commit ec80dc4, on the schematic, with 20 mismatch samples for the frequency and duty rows and 10 for drift. That commit has the reference's repaired filter (design review L6 and R3.1), the frequency centred 3% above 1.0 GHz (L7), the headers at W/L 8 (``doc/sizing.rst``) and the reference's EN-low reset (``doc/iref.rst``). Its spec check took 807 s on this 8-core machine while other runs shared it. The restart rows are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -220,19 +220,19 @@ These figures come from ``signoff run signoff/texring.toml --only spec`` on comm
      - Where
    * - frequency
      - 0.9 to 1.1 GHz
-     - 0.9890 to 1.0485 GHz over the three supplies
+     - 0.9884 to 1.0479 GHz over the three supplies
      - tt, 1.08 and 1.32 V
    * - frequency under mismatch
      - 0.9 to 1.1 GHz
-     - 0.9943 to 1.0710 GHz over 20 samples
+     - 1.0006 to 1.0666 GHz over 20 samples
      - tt, 1.2 V
    * - drift
      - at most 4%
-     - 1.84%
+     - 1.72%
      - ff, 125 C, 1.08 V
    * - drift under mismatch
      - at most 4%
-     - 1.94%
+     - 1.89%
      - tt, 125 C, 1.2 V
    * - pushing
      - at most 3% per 100 mV
@@ -240,28 +240,129 @@ These figures come from ``signoff run signoff/texring.toml --only spec`` on comm
      - ss, -40 C, 1.08 V
    * - current
      - at most 1.2 mA
-     - 1.588 mA, a miss (the next worst is 1.109 mA at ff, 125 C, 1.32 V)
+     - 1.570 mA, a miss (the next worst is 1.108 mA at ff, 125 C, 1.32 V)
      - fs, -40 C, 1.08 V
    * - start-up
      - at most 20 ns
-     - 12.45 ns
+     - 12.50 ns
      - ss, -40 C, 1.08 V
    * - duty
      - 45 to 55%
-     - 33.95% and 43.65%, misses
+     - 34.23% and 43.65%, misses
      - fs, -40 C and 125 C, 1.08 V
    * - duty under mismatch
      - 45 to 55%
-     - 43.24% at the least, 4 of 20 samples under 45%
+     - 43.23% at the least, 2 of 20 samples under 45%
      - tt, 1.2 V
    * - shutdown current (stretch)
      - at most 1 uA
      - 1.95 uA, a miss
      - ff, 125 C, 1.32 V
 
-The frequency rows are met on the schematic now. On commit 2584fe1, before the centre moved, the block gave 0.8948 GHz at tt, 1.08 V and 3 of 20 mismatch samples under 0.9 GHz, the least at 0.8915 GHz. The larger current costs 0.2% of pushing at SS, -40 C, 1.08 V (2.065% before) and 0.13 mA of supply current at the worst point but one (0.979 mA before). The first sign-off run, on commit 9b46970 with the MOS filter resistor, gave 3.33% per 100 mV of pushing there, a miss, and 2.32% of drift at FS, 125 C, 1.08 V.
+The mismatch samples of the duty row are not those of commit d245d92, where 4 of 20 were under 45% and the least was 43.24%. The EN-low reset's devices are the only change to the schematic since, and we did not look into which draws moved. The frequency rows are met on the schematic now. On commit 2584fe1, before the centre moved, the block gave 0.8948 GHz at tt, 1.08 V and 3 of 20 mismatch samples under 0.9 GHz, the least at 0.8915 GHz. The larger current costs 0.2% of pushing at SS, -40 C, 1.08 V (2.065% before) and 0.13 mA of supply current at the worst point but one (0.979 mA before). The first sign-off run, on commit 9b46970 with the MOS filter resistor, gave 3.33% per 100 mV of pushing there, a miss, and 2.32% of drift at FS, 125 C, 1.08 V.
 
 The current and duty misses at FS, -40 C, 1.08 V come from the reference's start-up. There BIAS_P fell to 0.47 V after the kick and was still rising at 50 ns on commit 9b46970, the ring ran at 1.55 GHz in the window, and the VDD current peaked at 1.67 mA near 30 ns. The same point started from its DC point (the drift bench) runs normally. ``signoff/pending`` lists each miss with its figure.
+
+Enabled again after EN low
+--------------------------
+
+The specification limits no EN-low time, so a block that is enabled again after a short power-down must meet its rows as after its first enable. The restart bench (``benches/block/restart.sp``) runs the whole schematic with EN rising at 1 ns, falling at 60 ns and rising again ``low_ns`` later, and reads the osc bench's figures from that second edge. Seven rows of ``signoff/texring.toml`` hold it to the specification's limits. The frequency row applies at tt with 30 and 100 ns of EN low. The start-up, current and duty rows apply at tt, ss and ff at their own temperature and supply with both lows, and at fs, -40 C, 1.08 V with 30 ns, the point where the reference overshoots most after EN. The reference's EN-low reset makes this work (``doc/iref.rst``).
+
+These figures come from the same sign-off run on commit ec80dc4. The first edge's frequency is the same run's window 30 to 50 ns after EN first rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - EN low
+     - Frequency after the second edge (GHz)
+     - After the first edge (GHz)
+     - Duty (%)
+     - VDD current (mA)
+     - Start-up (ns)
+   * - tt, 27 C, 1.2 V
+     - 30 ns
+     - 1.0361
+     - 1.0323
+     - 48.21
+     - 0.943
+     - 7.07
+   * - tt, 27 C, 1.2 V
+     - 100 ns
+     - 1.0342
+     - 1.0323
+     - 48.23
+     - 0.941
+     - 6.96
+   * - ss, -40 C, 1.08 V
+     - 30 ns
+     - 0.8475
+     - 0.8403
+     - 46.67
+     - 0.799
+     - 10.28
+   * - ss, -40 C, 1.08 V
+     - 100 ns
+     - 0.8453
+     - 0.8403
+     - 46.71
+     - 0.797
+     - 11.44
+   * - ff, 125 C, 1.32 V
+     - 30 ns
+     - 1.2542
+     - 1.2571
+     - 49.39
+     - 1.102
+     - 5.05
+   * - ff, 125 C, 1.32 V
+     - 100 ns
+     - 1.2543
+     - 1.2571
+     - 49.39
+     - 1.103
+     - 5.38
+   * - fs, -40 C, 1.08 V
+     - 30 ns
+     - 1.6121
+     - 1.6103
+     - 34.12, a miss
+     - 1.564, a miss
+     - 8.08
+
+Every row holds but the current and duty at fs, -40 C, 1.08 V, which miss there after the first edge too (the osc window reads 1.570 mA and 34.23%), because the reference overshoots after any enable (design review L11). The frequency after the second edge is within 0.9% of the first edge's at every point. The seven runs took 67 to 99 s each by their logs.
+
+A short EN low leaves the reference part of the way to its off state. ``signoff sim signoff/texring.toml restart --corner tt --schematic --at low_ns=1,2,3,5,10,300`` on commit ec80dc4 ran these lows at tt, 27 C, 1.2 V and, because the fs rows set their own temperature and supply, at tt, -40 C, 1.08 V as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN low
+     - tt, 27 C, 1.2 V (GHz)
+     - tt, -40 C, 1.08 V (GHz)
+   * - 1 ns
+     - 1.0325
+     - 0.9777
+   * - 2 ns
+     - 1.0284
+     - 0.9402
+   * - 3 ns
+     - 1.0353
+     - 0.9632
+   * - 5 ns
+     - 1.0392
+     - 1.0160
+   * - 10 ns
+     - 1.0389
+     - 1.0271
+   * - 300 ns
+     - 1.0345
+     - 1.0226
+   * - after the first edge
+     - 1.0323
+     - 1.0198
+
+At tt, 27 C, where the frequency row applies, every low reads 1.028 to 1.039 GHz. At -40 C and 1.08 V the block restarts up to 7.8% slow after 1 to 3 ns of EN low, because PCORE and BIAS_F are still on their way to VDD when EN rises again, so the start begins off the cold start's path. In a probe after 2 ns of EN low (not committed) PCORE was at 0.93 V and BIAS_F at 0.70 V when EN rose. The current, duty and start-up of these runs are within their rows, with 46.6 to 48.3% of duty and at most 8.8 ns of start-up.
 
 The HBT 1:1 fault
 -----------------

@@ -284,7 +284,7 @@ The script's ratio is 11.6% above the simulated one, inside the checker's 20%. W
 Start-up figures
 ~~~~~~~~~~~~~~~~
 
-These figures come from ``make size`` and ``make iref-loop`` on commit d245d92. The header current predicted at TT is 87.2 uA a header, 435.8 uA for five.
+These figures come from ``make size`` and ``make iref-loop`` on commit ec80dc4. The header current predicted at TT is 87.2 uA a header, 435.8 uA for five.
 
 .. list-table::
    :header-rows: 1
@@ -341,8 +341,8 @@ These figures come from ``make size`` and ``make iref-loop`` on commit d245d92. 
      - at least 3.2 ns in the plan (DR5)
    * - loop time constant simulated (``make iref-loop``)
      - 20.48 ns
-     - 22.64 ns
-     - 20.98 ns
+     - 22.65 ns
+     - 21.11 ns
      - script within 30%
    * - filter resistance (four rhigh units) and capacitance on BIAS_F
      - 260.3 kOhm, 11.68 pF
@@ -384,9 +384,9 @@ Settling of the reference loop
 
 We disturb PCORE because it is the node where the opamp integrates. Only the loop pulls PCORE back, through the core devices, nodes A and B and the opamp, so the core current's return after the charge is the closed loop's response and nothing else. The pulse moves the core current by 54 to 63 nA of its 10.5 to 11.3 uA, small enough to stay linear.
 
-The response has two parts. The fast one falls to 1/e in 7.9 to 13.6 ns. The slow one decays with 20 to 23 ns and still holds 3% of the peak 41 to 62 ns after the pulse. In a probe outside the make targets, a copy without node A's seven MIM units showed no slow part at tt and ff, so it belongs to node A. The checker fits a straight line to the logarithm of the response from its last fall through 3% of the peak to its next fall through 0.3%, where only the slow pole is left, and holds the script's time constant within 30% of that fit. It lists a response that does not fall to 0.3% within the 320 ns run, or that changes its sign after its last fall through 3%, as a miss. A missing or garbled run fails. The bench also runs ff at -40 C and 1.32 V, where the script makes no prediction, and prints at every point the undershoot after the peak and the time after the pulse from which the response stays within 1% of its peak. ``doc/iref.rst`` gives those figures in its section on settling from EN.
+The response has two parts. The fast one falls to 1/e in 7.9 to 13.7 ns. The slow one decays with 20 to 23 ns and still holds 3% of the peak 41 to 62 ns after the pulse. In a probe outside the make targets, a copy without node A's seven MIM units showed no slow part at tt and ff, so it belongs to node A. The checker fits a straight line to the logarithm of the response from its last fall through 3% of the peak to its next fall through 0.3%, where only the slow pole is left, and holds the script's time constant within 30% of that fit. It lists a response that does not fall to 0.3% within the 320 ns run, or that changes its sign after its last fall through 3%, as a miss. A missing or garbled run fails. The bench also runs ff at -40 C and 1.32 V, where the script makes no prediction, and prints at every point the undershoot after the peak and the time after the pulse from which the response stays within 1% of its peak. ``doc/iref.rst`` gives those figures in its section on settling from EN.
 
-These figures come from ``make iref-loop`` on commit d245d92.
+These figures come from ``make iref-loop`` on commit ec80dc4.
 
 .. list-table::
    :header-rows: 1
@@ -398,22 +398,22 @@ These figures come from ``make iref-loop`` on commit d245d92.
      - Script with node A
      - Script without node A
    * - tt, 27 C, 1.2 V
-     - 9.49 ns
+     - 9.50 ns
      - 20.48 ns
      - 47.4 to 94.4 ns
      - 21.63 ns (+5.6%)
      - 9.95 ns (-51%)
    * - ss, -40 C, 1.08 V
-     - 7.86 ns
-     - 22.64 ns
+     - 7.88 ns
+     - 22.65 ns
      - 40.6 to 91.9 ns
      - 21.03 ns (-7.1%)
      - 6.91 ns (-69%)
    * - ff, 125 C, 1.32 V
-     - 13.64 ns
-     - 20.98 ns
-     - 61.7 to 110.0 ns
-     - 24.93 ns (+18.8%)
+     - 13.68 ns
+     - 21.11 ns
+     - 62.1 to 110.7 ns
+     - 24.93 ns (+18.1%)
      - 15.73 ns (-25%)
 
 The model without node A's capacitor was off by more than 30% at tt and ss. It describes the fast part well, since its 9.95, 6.91 and 15.73 ns lie near the 1/e times. The drift and push windows, however, must wait for the slow part, and the model with node A puts five time constants at 124.6 ns after the kick, set by ff.
