@@ -20,7 +20,7 @@ Ports
      - ground and substrate
    * - EN
      - input
-     - high runs the oscillator, low powers it down and holds CLK low
+     - a logic input, to be driven from a CMOS gate on VDD such as a standard-cell buffer. High runs the oscillator, low powers it down and holds CLK low. The start-up figures hold for such an edge
    * - CLK
      - output
      - rail-to-rail clock, specified into 100 fF
@@ -248,7 +248,7 @@ These figures come from the sign-off run of ``make test`` on commit ec80dc4, on 
      - ss, -40 C, 1.08 V
    * - duty
      - 45 to 55%
-     - 34.23% and 43.65%, misses
+     - 34.23% and 43.65%, misses. The duty fails at fs at 1.08 V at every temperature from -40 to 125 C and at 1.14 V from 0 to 125 C, settled as well as in the window, because the open-loop slicer does not track fs (``doc/slicer.rst``)
      - fs, -40 C and 125 C, 1.08 V
    * - duty under mismatch
      - 45 to 55%
@@ -261,7 +261,7 @@ These figures come from the sign-off run of ``make test`` on commit ec80dc4, on 
 
 The mismatch samples of the duty row are not those of commit d245d92, where 4 of 20 were under 45% and the least was 43.24%. The EN-low reset's devices are the only change to the schematic since, and we did not look into which draws moved. The frequency rows are met on the schematic now. On commit 2584fe1, before the centre moved, the block gave 0.8948 GHz at tt, 1.08 V and 3 of 20 mismatch samples under 0.9 GHz, the least at 0.8915 GHz. The larger current costs 0.2% of pushing at SS, -40 C, 1.08 V (2.065% before) and 0.13 mA of supply current at the worst point but one (0.979 mA before). The first sign-off run, on commit 9b46970 with the MOS filter resistor, gave 3.33% per 100 mV of pushing there, a miss, and 2.32% of drift at FS, 125 C, 1.08 V.
 
-The current and duty misses at FS, -40 C, 1.08 V come from the reference's start-up. There BIAS_P fell to 0.47 V after the kick and was still rising at 50 ns on commit 9b46970, the ring ran at 1.55 GHz in the window, and the VDD current peaked at 1.67 mA near 30 ns. The same point started from its DC point (the drift bench) runs normally. ``signoff/pending`` lists each miss with its figure.
+The current miss at FS, -40 C, 1.08 V comes from the reference's start-up, which also pulls the duty there far below the slicer's own shortfall at fs. There BIAS_P fell to 0.47 V after the kick and was still rising at 50 ns on commit 9b46970, the ring ran at 1.55 GHz in the window, and the VDD current peaked at 1.67 mA near 30 ns. The same point started from its DC point (the drift bench) runs normally. ``signoff/pending`` lists each miss with its figure.
 
 Enabled again after EN low
 --------------------------
