@@ -120,7 +120,7 @@ EN low
 
 EN low pulls PCORE and BIAS_P to VDD and NMIR to VSS, empties nodes A and B, closes both bypasses so that BIAS_F follows BIAS_P, resets the ramps and turns every sense off. Every path from VDD to VSS then holds an off device. The kick's source inverter is one of them, its 2/0.13 um NMOS off with the full supply across it. One-off DC points on commit 2584fe1 (decks not committed) gave a VDD current of 15 nA at tt, 27 C, 1.2 V, 1.7 nA at ss, -40 C, 1.08 V, 21 nA at ff, -40 C, 1.32 V and 1.42 uA at ff, 125 C, 1.32 V for the reference with ``hdr_mirror`` and VR at 0 V. The last is over the 1 uA of the stretch row for the whole block, and close to the 1.44 uA of commit 4c76c77 before the leakage repair. Before that commit the ramps' charging devices were on with EN low and drew 1.1 to 3.0 uA.
 
-EN low also brings the reference back to the state of a cold start, so that EN may rise again at any time. The strong start acts while node A is below an NMOS threshold, and node A's MIM units would otherwise keep their charge through R2 for tens of nanoseconds, so two NMOS switches on ENB empty node A (``OFF_A``, 1/0.13 um) and node B (``OFF_B``, 0.5/0.13 um). The strong start then runs as long as it does from a cold start, but it pulls PCORE down from wherever PCORE is, so PCORE and BIAS_P must be back at VDD about as soon as node A is at VSS. ``OFF_PCORE`` is therefore 4/0.13 um and ``OFF_BIAS_P`` 12/0.13 um. In probes of the whole block after 30 ns of EN high (not committed), node A fell under 50 mV, PCORE rose within 50 mV of VDD and BIAS_F within 50 mV of VDD these times after EN fell.
+EN low also brings the reference back to the state of a cold start, so that EN may rise again soon after it fell. The strong start acts while node A is below an NMOS threshold, and node A's MIM units would otherwise keep their charge through R2 for tens of nanoseconds, so two NMOS switches on ENB empty node A (``OFF_A``, 1/0.13 um) and node B (``OFF_B``, 0.5/0.13 um). The strong start then runs as long as it does from a cold start, but it pulls PCORE down from wherever PCORE is, so PCORE and BIAS_P must be back at VDD about as soon as node A is at VSS. ``OFF_PCORE`` is therefore 4/0.13 um and ``OFF_BIAS_P`` 12/0.13 um. In probes of the whole block with EN high from 1 to 60 ns (not committed), node A fell under 50 mV, PCORE rose within 50 mV of VDD and BIAS_F within 50 mV of VDD these times after EN fell.
 
 .. list-table::
    :header-rows: 1
