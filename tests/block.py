@@ -341,6 +341,126 @@ def test_restart_against_ngspice_measure():
     close(values["idd_ma"], 0.8, 1e-6)
 
 
+# powerup: the start-up from the end of the supply ramp
+
+def ramp(time, end=20e-9):
+    return SUPPLY * min(time / end, 1.0)
+
+
+def powerup_case(name, clock_of, supply_of=ramp, enable_of=ramp, end=140e-9):
+    path = folder(name)
+    write(path, "powerup.txt", [clock_of, enable_of, supply_of], end)
+    return run("powerup", path)
+
+
+def test_powerup_hand_values():
+    # the ramp ends at 20 ns; the clock's first mid-rise is at 25.025 ns
+    result = powerup_case("powerup_hand", lambda time: clock(time, 1e-9, 0.5e-9, 25e-9))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    close(values["ramp_ns"], 20.0, 1e-6)
+    close(values["tstart_ns"], 5.025, 1e-4)
+
+
+def test_powerup_counts_from_the_ramp_end():
+    # a clock at full swing from 5 ns: its first mid-rise after 20 ns is at
+    # 20.025 ns, whatever ran during the ramp
+    values = figures(powerup_case("powerup_early", lambda time: clock(time, 1e-9, 0.5e-9, 5e-9)).stdout)
+    close(values["tstart_ns"], 0.025, 1e-4)
+
+
+def test_powerup_start_needs_full_swing():
+    # cycles down to 11% of VDD until 40 ns, just past the specification's
+    # 10%, and to 9% from there
+    def partial(time):
+        return clock(time, 1e-9, 0.5e-9, 25e-9, low_level=(0.11 if time < 40.3e-9 else 0.09) * SUPPLY)
+    values = figures(powerup_case("powerup_partial", partial).stdout)
+    close(values["tstart_ns"], 40 + PARTIAL_MID_RISE_NS - 20, 1e-4)
+
+
+def test_powerup_start_just_inside_full_swing():
+    def full(time):
+        return clock(time, 1e-9, 0.5e-9, 25e-9, low_level=0.09 * SUPPLY, high_level=0.91 * SUPPLY)
+    values = figures(powerup_case("powerup_full", full).stdout)
+    close(values["tstart_ns"], 25 + 0.05 * (0.5 - 0.09) / (0.91 - 0.09) - 20, 1e-4)
+
+
+def test_powerup_start_just_short_of_the_top():
+    # the cycles rise to 89% of VDD, just under the specification's 90%
+    values = figures(powerup_case("powerup_low_top",
+                                  lambda time: clock(time, 1e-9, 0.5e-9, 25e-9, high_level=0.89 * SUPPLY)).stdout)
+    close(values["tstart_ns"], 120.0, 1e-4)
+
+
+def test_powerup_ramps_of_both_lengths():
+    # a 100 ns ramp and a 20 ns ramp, each with its clock 7 ns after the
+    # ramp, read the same start-up
+    long_ramp = figures(powerup_case("powerup_long", lambda time: clock(time, 1e-9, 0.5e-9, 107e-9),
+                                     supply_of=lambda time: ramp(time, 100e-9),
+                                     enable_of=lambda time: ramp(time, 100e-9), end=220e-9).stdout)
+    short_ramp = figures(powerup_case("powerup_short", lambda time: clock(time, 1e-9, 0.5e-9, 27e-9)).stdout)
+    close(long_ramp["ramp_ns"], 100.0, 1e-6)
+    close(long_ramp["tstart_ns"], 7.025, 1e-4)
+    close(short_ramp["tstart_ns"], 7.025, 1e-4)
+
+
+def test_powerup_stopped_clock_reads_the_run():
+    values = figures(powerup_case("powerup_stopped", lambda time: 0.0).stdout)
+    close(values["tstart_ns"], 120.0, 1e-4)
+
+
+def test_powerup_supply_from_high_fails():
+    result = powerup_case("powerup_no_ramp", lambda time: 0.0, supply_of=lambda time: SUPPLY)
+    assert result.returncode == 1 and "where it should rise from 0" in result.stderr, result.stderr
+
+
+def test_powerup_supply_falling_again_fails():
+    def dip(time):
+        return ramp(time) - (0.1 if 50e-9 <= time < 51e-9 else 0.0)
+    result = powerup_case("powerup_dip", lambda time: 0.0, supply_of=dip)
+    assert result.returncode == 1 and "falls again" in result.stderr, result.stderr
+
+
+def test_powerup_enable_low_fails():
+    result = powerup_case("powerup_enable_low", lambda time: 0.0, enable_of=lambda time: 0.0)
+    assert result.returncode == 1 and "where it should be tied high" in result.stderr, result.stderr
+
+
+def test_powerup_short_run_fails():
+    result = powerup_case("powerup_short_run", lambda time: clock(time, 1e-9, 0.5e-9, 25e-9), end=139e-9)
+    assert result.returncode == 1 and "before 120 ns" in result.stderr, result.stderr
+
+
+def test_powerup_missing_file_fails():
+    result = run("powerup", folder("powerup_empty"))
+    assert result.returncode == 1 and "no such file" in result.stderr
+
+
+def test_powerup_garbled_line_fails():
+    path = folder("powerup_garbled")
+    write(path, "powerup.txt", [lambda time: 0.0, ramp, ramp], 140e-9)
+    with open(os.path.join(path, "powerup.txt"), "a") as handle:
+        print("1.41e-07 0 1.41e-07 1.2 1.41e-07 x", file=handle)
+    result = run("powerup", path)
+    assert result.returncode == 1 and "not a number" in result.stderr
+
+
+def test_powerup_against_ngspice_measure():
+    path = folder("powerup_ngspice")
+    deck = os.path.join(CASES, "powerup_ramp.sp")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    measured = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("ramp", "start"):
+            measured[name] = float(value.split()[0])
+    assert len(measured) == 2, f"ngspice printed {sorted(measured)}"
+    values = figures(run("powerup", path).stdout)
+    close(values["ramp_ns"], measured["ramp"] * 1e9, 1e-3)
+    close(values["tstart_ns"], measured["start"] * 1e9, 1e-3)
+
+
 # drift and push
 
 def held_case(name, files, periods):

@@ -1,6 +1,7 @@
-"""Figures of the osc, restart, drift and push benches from the waveforms their decks write."""
+"""Figures of the osc, restart, powerup, drift and push benches from the waveforms their decks write."""
 
 import argparse
+import bisect
 import os
 import sys
 
@@ -26,6 +27,11 @@ SETTLED_BLOCK_WINDOW_NS = (350.0, 400.0)
 SETTLE_LIMIT_PCT = 1.0
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+
+# Supply ramp of the powerup bench: the ramp ends where VDD comes within
+# this fraction of its final value, and the run goes on this long after it
+RAMP_TOLERANCE = 1e-6
+POWERUP_AFTER_NS = 120.0
 
 # A ring that stopped, or a figure that follows from one
 STOPPED_PCT = 100.0
@@ -126,18 +132,24 @@ def start_ns(times, clock, enable, supply, edge=0):
     en_half = crossings(times, enable, supply / 2, True)
     if len(en_half) <= edge:
         raise MeasureError("EN never crosses VDD/2" if not en_half else f"EN crosses VDD/2 only {len(en_half)} times")
-    rises = [time for time in crossings(times, clock, supply / 2, True) if time >= en_half[edge]]
+    return swing_ns(times, clock, supply, en_half[edge])
+
+
+def swing_ns(times, clock, supply, start):
+    """From START to the first CLK rising crossing of VDD/2 after it from which
+    every cycle falls below 10% and rises above 90% of VDD; the run's end if
+    none."""
+    rises = [time for time in crossings(times, clock, supply / 2, True) if time >= start]
     settled = None
     for index in range(len(rises) - 2, -1, -1):
-        low = min(value for time, value in zip(times, clock) if rises[index] <= time <= rises[index + 1])
-        high = max(value for time, value in zip(times, clock) if rises[index] <= time <= rises[index + 1])
-        if low < 0.1 * supply and high > 0.9 * supply:
+        cycle = clock[bisect.bisect_left(times, rises[index]):bisect.bisect_right(times, rises[index + 1])]
+        if min(cycle) < 0.1 * supply and max(cycle) > 0.9 * supply:
             settled = rises[index]
         else:
             break
     if settled is None:
-        return (times[-1] - en_half[edge]) * 1e9
-    return (settled - en_half[edge]) * 1e9
+        return (times[-1] - start) * 1e9
+    return (settled - start) * 1e9
 
 
 def window_figures(times, clock, current, level, span):
@@ -193,6 +205,27 @@ def restart(folder):
         "tstart_ns": start_ns(times, clock, enable, supply, edge=1),
         "en_low_ns": (rises[1] - falls[0]) * 1e9,
         "f_first_ghz": frequency_ghz(times, clock, level, *OSC_WINDOW_NS)[0],
+    }
+
+
+def powerup(folder):
+    """The start-up counted from the end of the supply ramp, in a run in which
+    EN follows VDD."""
+    times, (clock, enable, supply) = read_waveforms(os.path.join(folder, "powerup.txt"), 3)
+    final = max(supply)
+    if final <= 0 or supply[0] > 0.1 * final:
+        raise MeasureError(f"VDD starts at {supply[0]:.4g} V and reaches {final:.4g} V, where it should rise from 0")
+    ramp_end = times[next(index for index, value in enumerate(supply) if value >= final * (1 - RAMP_TOLERANCE))]
+    if min(value for time, value in zip(times, supply) if time >= ramp_end) < final * (1 - RAMP_TOLERANCE):
+        raise MeasureError("VDD falls again after its ramp")
+    if times[-1] < ramp_end + POWERUP_AFTER_NS * 1e-9 * 0.999:
+        raise MeasureError(f"the run ends {(times[-1] - ramp_end) * 1e9:.3f} ns after the ramp, before "
+                           f"{POWERUP_AFTER_NS:g} ns")
+    if enable[-1] < 0.9 * final:
+        raise MeasureError(f"EN ends at {enable[-1]:.4g} V with VDD at {final:.4g} V, where it should be tied high")
+    return {
+        "tstart_ns": swing_ns(times, clock, final, ramp_end),
+        "ramp_ns": ramp_end * 1e9,
     }
 
 
@@ -292,8 +325,8 @@ def settle(folder):
     return figures
 
 
-BENCHES = {"osc": osc, "restart": restart, "drift": drift, "push": push, "window": window, "settle": settle,
-           "settle-decks": settle_decks}
+BENCHES = {"osc": osc, "restart": restart, "powerup": powerup, "drift": drift, "push": push, "window": window,
+           "settle": settle, "settle-decks": settle_decks}
 
 
 def main(arguments):

@@ -17,7 +17,7 @@ The library (`lib/texring`) draws matched devices for such blocks. Hand-drawn le
 | `texring::guard` | a closed ptap ring in the substrate or ntap ring in an n-well around a box, contacted on Metal1 |
 | `texring::strap`, `texring::via1`, `texring::port_box` | routing helpers |
 
-`doc/library.rst` describes the procedures and the cells built so far, `doc/iref.rst` the reference on schematic, `doc/slicer.rst` the slicer and its comparison, `doc/ringosc.rst` the whole oscillator on schematic with its osc, restart, drift and push benches, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
+`doc/library.rst` describes the procedures and the cells built so far, `doc/iref.rst` the reference on schematic, `doc/slicer.rst` the slicer and its comparison, `doc/ringosc.rst` the whole oscillator on schematic with its osc, restart, powerup, drift and push benches, and `doc/design_review.rst` lists the design review's findings with the run or pending row that covers each.
 
 ## Commands
 
