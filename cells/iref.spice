@@ -15,8 +15,8 @@ XCA5 A VSS cap_cmim w=10.0u l=10.0u
 XCA6 A VSS cap_cmim w=10.0u l=10.0u
 XCA7 A VSS cap_cmim w=10.0u l=10.0u
 XPAIR VSS TAIL A B PCORE DB iref_pair
-XLOAD_A PCORE DB VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=2
-XLOAD_B DB DB VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=2
+XLOAD_A PCORE DB VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=4
+XLOAD_B DB DB VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=4
 XTAIL TAIL NMIR VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=1
 XTAIL_BOOST TAIL NMIR TAIL_SWITCH VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 m=3
 XTAIL_SWITCH TAIL_SWITCH BOOST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -31,7 +31,7 @@ XOFF_B B ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSENSE_A SENSE_A A VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XHOLD_A SENSE_A ENB VDD VDD sg13_lv_pmos w=0.15u l=10.0u ng=1 m=1
 XPRESET_A SENSE_A EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XSTORE_A VSS SENSE_A VSS VSS sg13_lv_nmos w=2.0u l=2.0u ng=1 m=1
+XSTORE_A SENSE_A VDD cap_cmim w=6.0u l=6.0u
 XSTRONG_NA STRONGB SENSE_A STRONG_S VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSTRONG_NB STRONG_S EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSTRONG_PA STRONGB SENSE_A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
@@ -44,7 +44,7 @@ XLIFT_B B STRONGB VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
 XSENSE_Q SENSE_Q A VSS VSS npn13G2 Nx=1
 XHOLD_Q SENSE_Q ENB VDD VDD sg13_lv_pmos w=0.15u l=10.0u ng=1 m=1
 XPRESET_Q SENSE_Q EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XSTORE_Q VSS SENSE_Q VSS VSS sg13_lv_nmos w=2.0u l=2.0u ng=1 m=1
+XSTORE_Q SENSE_Q VDD cap_cmim w=6.0u l=6.0u
 XNUDGE_PCORE PCORE SENSE_Q NUDGE VSS sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
 XNUDGE_ENABLE NUDGE EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XKICK_SENSE KICK_SENSE BIAS_F VDD VDD sg13_lv_pmos w=12.0u l=1.5u ng=1 m=1

@@ -2,7 +2,7 @@
 
 # Leaf units of the mirrors, two fingers each. iref_pair uses unit(nmos),
 # hdr_mirror unit(pmos_long) and core_nmirror unit(nmos_wide).
-set unit(pmos) {w 2.5 l 0.5 fingers 2}
+set unit(pmos) {w 2.5 l 0.5 fingers 4}
 set unit(nmos) {w 2.0 l 1.0 fingers 2}
 set unit(pmos_long) {w 12.0 l 1.5 fingers 2}
 set unit(nmos_wide) {w 4.0 l 1.0 fingers 2}
@@ -68,7 +68,7 @@ set iref(reset_bias_p) {w 12.0 l 0.13 fingers 1}
 set iref(reset_a) {w 1.0 l 0.13 fingers 1}
 set iref(sense_a) {w 0.5 l 0.5 fingers 1}
 set iref(weak_pull_up) {w 0.15 l 10.0 fingers 1}
-set iref(store) {w 2.0 l 2.0 fingers 1}
+set iref(store_side) 6.0
 set iref(pull_down) {w 1.0 l 0.5 fingers 1}
 set iref(lift_a) {w 4.0 l 0.5 fingers 1}
 set iref(lift_b) {w 0.5 l 0.5 fingers 1}

@@ -168,7 +168,10 @@ for {set i 1} {$i <= $iref(node_a_units)} {incr i} {
     lappend lines [mim CA$i A VSS $iref_cc(w)]
 }
 
-# opamp: output PCORE on the A side, mirror diode on DB
+# opamp: output PCORE on the A side, mirror diode on DB. The load has four
+# fingers a side because with two, a start with too much core current at
+# FS, -40 C, 1.08 V pulled DB down onto the tail node, and the pair then
+# held PCORE over 0.1 V low for tens of nanoseconds.
 lappend lines \
     "XPAIR VSS TAIL A B PCORE DB iref_pair" \
     [mos LOAD_A PCORE DB VDD VDD pmos $load] \
@@ -197,12 +200,15 @@ lappend lines \
     [mos OFF_B B ENB VSS VSS nmos $iref(switch_n)]
 
 # strong start while node A is below an NMOS threshold: pulls PCORE down
-# and lifts A and B
+# and lifts A and B. Both sense nodes store on MIM units to VDD, so that a
+# supply ramp with EN tied high carries them up with VDD and arms both
+# starts, as the presets do while EN is low; the keepers alone take tens
+# of nanoseconds to charge them.
 lappend lines \
     [mos SENSE_A SENSE_A A VSS VSS nmos $iref(sense_a)] \
     [mos HOLD_A SENSE_A ENB VDD VDD pmos $iref(weak_pull_up)] \
     [mos PRESET_A SENSE_A EN VDD VDD pmos $iref(switch_p)] \
-    [mos STORE_A VSS SENSE_A VSS VSS nmos $iref(store)] \
+    [mim STORE_A SENSE_A VDD $iref(store_side)] \
     {*}[nand STRONG SENSE_A EN STRONGB] \
     {*}[inverter STRONG STRONGB STRONG] \
     [mos PULL_PCORE PCORE STRONG VSS VSS nmos $iref(pull_down)] \
@@ -216,7 +222,7 @@ lappend lines \
     "XSENSE_Q SENSE_Q A VSS VSS npn13G2 Nx=1" \
     [mos HOLD_Q SENSE_Q ENB VDD VDD pmos $iref(weak_pull_up)] \
     [mos PRESET_Q SENSE_Q EN VDD VDD pmos $iref(switch_p)] \
-    [mos STORE_Q VSS SENSE_Q VSS VSS nmos $iref(store)] \
+    [mim STORE_Q SENSE_Q VDD $iref(store_side)] \
     [mos NUDGE_PCORE PCORE SENSE_Q NUDGE VSS nmos $iref(weak_pull_down)] \
     [mos NUDGE_ENABLE NUDGE EN VSS VSS nmos $iref(switch_n)]
 

@@ -72,7 +72,7 @@ namespace eval sizing {
 
     # Sizes this script carries unchanged into params.tcl until it derives them
     variable carried {
-        unit(pmos) {w 2.5 l 0.5 fingers 2}
+        unit(pmos) {w 2.5 l 0.5 fingers 4}
         unit(nmos) {w 2.0 l 1.0 fingers 2}
         unit(rppd) {w 1.0 l 11.6}
         hdr_mirror(rows) 2
@@ -101,7 +101,7 @@ namespace eval sizing {
         iref(reset_a) {w 1.0 l 0.13 fingers 1}
         iref(sense_a) {w 0.5 l 0.5 fingers 1}
         iref(weak_pull_up) {w 0.15 l 10.0 fingers 1}
-        iref(store) {w 2.0 l 2.0 fingers 1}
+        iref(store_side) 6.0
         iref(pull_down) {w 1.0 l 0.5 fingers 1}
         iref(lift_a) {w 4.0 l 0.5 fingers 1}
         iref(lift_b) {w 0.5 l 0.5 fingers 1}
