@@ -86,7 +86,7 @@ The limits are these.
 Results
 -------
 
-The table gives the figures of ``make chain-push`` on commit d245d92, with the repaired filter, no leaking device on BIAS_F (``doc/iref.rst``), the frequency centred 3% above 1.0 GHz and the headers at W/L 8 (``doc/sizing.rst``). Pushing, share and the BIAS_P current's change are in % per 100 mV, and the filter's error is in mV.
+The table gives the figures of ``make chain-push`` on commit 04a7978, with the repaired filter, no leaking device on BIAS_F, the reference's opamp load at four fingers a side (``doc/iref.rst``), the frequency centred 3% above 1.0 GHz and the headers at W/L 8 (``doc/sizing.rst``). Pushing, share and the BIAS_P current's change are in % per 100 mV, and the filter's error is in mV.
 
 .. list-table::
    :header-rows: 1
@@ -100,107 +100,107 @@ The table gives the figures of ``make chain-push`` on commit d245d92, with the r
      - Filter error at V
      - Its change
    * - tt, -40 C, 1.08 V
-     - 0.9971
-     - +1.434
-     - +1.092
-     - +0.342
-     - +0.425
-     - 0.2612
-     - -0.0069
+     - 0.9873
+     - +1.506
+     - +1.086
+     - +0.420
+     - +0.524
+     - 0.2584
+     - -0.0066
    * - tt, -40 C, 1.26 V
-     - 1.0187
-     - +0.848
-     - +0.665
-     - +0.183
-     - +0.214
-     - 0.2409
-     - -0.0073
+     - 1.0102
+     - +0.934
+     - +0.664
+     - +0.271
+     - +0.329
+     - 0.2386
+     - -0.0072
    * - tt, 125 C, 1.08 V
-     - 1.0238
-     - +0.780
-     - +0.552
-     - +0.228
-     - +0.295
-     - 0.2449
-     - -0.0119
+     - 1.0071
+     - +0.925
+     - +0.545
+     - +0.380
+     - +0.503
+     - 0.2394
+     - -0.0116
    * - tt, 125 C, 1.26 V
-     - 1.0363
-     - +0.509
-     - +0.357
-     - +0.152
-     - +0.194
-     - 0.2096
+     - 1.0219
+     - +0.632
+     - +0.355
+     - +0.277
+     - +0.363
+     - 0.2053
      - -0.0091
    * - ss, -40 C, 1.08 V
-     - 0.8528
-     - +2.344
-     - +1.322
-     - +1.023
-     - +1.265
-     - 0.1359
-     - -0.0045
+     - 0.8449
+     - +2.392
+     - +1.313
+     - +1.079
+     - +1.337
+     - 0.1344
+     - -0.0044
    * - ss, -40 C, 1.26 V
-     - 0.8808
-     - +1.125
-     - +0.755
-     - +0.369
-     - +0.448
-     - 0.1222
+     - 0.8737
+     - +1.211
+     - +0.754
+     - +0.457
+     - +0.553
+     - 0.1211
      - -0.0047
    * - ss, 125 C, 1.08 V
-     - 0.8729
-     - +1.063
-     - +0.683
-     - +0.379
-     - +0.493
-     - 0.0983
-     - -0.0056
+     - 0.8589
+     - +1.204
+     - +0.672
+     - +0.532
+     - +0.694
+     - 0.0958
+     - -0.0054
    * - ss, 125 C, 1.26 V
-     - 0.8868
-     - +0.629
-     - +0.409
-     - +0.220
-     - +0.280
-     - 0.0811
-     - -0.0058
+     - 0.8747
+     - +0.755
+     - +0.406
+     - +0.349
+     - +0.449
+     - 0.0790
+     - -0.0056
    * - ff, -40 C, 1.08 V
-     - 1.1756
-     - +0.955
-     - +0.914
-     - +0.041
-     - +0.029
-     - 0.4378
-     - -0.0146
+     - 1.1637
+     - +1.038
+     - +0.910
+     - +0.128
+     - +0.142
+     - 0.4333
+     - -0.0144
    * - ff, -40 C, 1.26 V
-     - 1.1934
-     - +0.652
-     - +0.587
-     - +0.065
-     - +0.061
-     - 0.3917
-     - -0.0124
+     - 1.1832
+     - +0.739
+     - +0.586
+     - +0.153
+     - +0.176
+     - 0.3879
+     - -0.0120
    * - ff, 125 C, 1.08 V
-     - 1.2096
-     - +0.627
-     - +0.465
-     - +0.162
-     - +0.187
-     - 0.4923
-     - -0.0304
+     - 1.1888
+     - +0.769
+     - +0.460
+     - +0.309
+     - +0.394
+     - 0.4790
+     - -0.0284
    * - ff, 125 C, 1.26 V
-     - 1.2216
-     - +0.443
-     - +0.316
-     - +0.126
-     - +0.140
-     - 0.4178
-     - -0.0251
+     - 1.2035
+     - +0.560
+     - +0.315
+     - +0.245
+     - +0.308
+     - 0.4077
+     - -0.0250
 
-The BIAS_P current column is the change of the chain's branch current over the step, printed beside the share and held to no limit. The worst pushing is 2.344% per 100 mV at SS, -40 C, 1.08 V, under its 2.5%. The worst share is 1.023% per 100 mV at the same point, 0.023% over its 1%, and it is listed as ``miss:chain_push:share:ss_-40_1.08``. There the BIAS_P current itself rises by 1.27% per 100 mV, because CASCODE_OUT keeps only 16 mV of margin (``doc/branch.rst``), so most of the share is the branch's, not the filter's. Every other point meets every limit. The filter's error is at most 0.492 mV, at FF, 125 C, 1.08 V, and moves by at most 0.030 mV on a step.
+The BIAS_P current column is the change of the chain's branch current over the step, printed beside the share and held to no limit. The worst pushing is 2.392% per 100 mV at SS, -40 C, 1.08 V, under its 2.5%. The worst share is 1.079% per 100 mV at the same point, 0.079% over its 1%, and it is listed as ``miss:chain_push:share:ss_-40_1.08``. There the BIAS_P current itself rises by 1.34% per 100 mV, because CASCODE_OUT keeps only 16 mV of margin (``doc/branch.rst``), so most of the share is the branch's, not the filter's. Every other point meets every limit. The filter's error is at most 0.479 mV, at FF, 125 C, 1.08 V, and moves by at most 0.028 mV on a step.
 
-On commit 2584fe1, before the frequency centre moved, the worst pushing was 2.137% and the worst share 0.889% at the same point. The larger header and branch currents of the centred design cost 0.2% of pushing there. With the centre moved but the headers still at W/L 5, in a working tree before commit 7a3eca3, the share was 1.097%.
+On commit d245d92, with the opamp's load at two fingers a side, the worst pushing was 2.344% and the worst share 1.023% there. On commit 2584fe1, before the frequency centre moved, they were 2.137% and 0.889% at the same point. The larger header and branch currents of the centred design cost 0.2% of pushing there. With the centre moved but the headers still at W/L 5, in a working tree before commit 7a3eca3, the share was 1.097%.
 
-The checker also compares the sizing script's prediction of the filter's error at FF, 125 C, 1.32 V, the higher supply of the point ff, 125 C, 1.26 V, with the simulated one, and lists a ratio outside 0.8 to 1.25 as a miss. On commit d245d92 the script predicted +0.3762 mV from the gate current of one header finger and the resistor's value, and the chain gave +0.3927 mV, a ratio of 1.044.
+The checker also compares the sizing script's prediction of the filter's error at FF, 125 C, 1.32 V, the higher supply of the point ff, 125 C, 1.26 V, with the simulated one, and lists a ratio outside 0.8 to 1.25 as a miss. On commit 04a7978 the script predicted +0.3762 mV from the gate current of one header finger and the resistor's value, and the chain gave +0.3827 mV, a ratio of 1.017.
 
 Before the repair, on commit 7197617 with the MOS resistor of 0.15/2 um and the EN-low pull-up and the kick leaking into BIAS_F, the same bench gave 3.400% per 100 mV at SS, -40 C, 1.08 V with a share of 2.152%, and the filter's error moved by more than 0.05 mV at eight of the twelve points. It was 2.26 mV at FF, 125 C, 1.08 V, and it fell from 1.04 to 0.36 mV on the step at SS, -40 C, 1.08 V. Those ten misses are gone.
 

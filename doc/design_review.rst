@@ -159,7 +159,7 @@ These cases came from the first schematic of the reference with ``hdr_mirror`` a
    * - R3.3
      - The osc window between 30 and 50 ns reads the reference's start-up tail with the filter's bypass still closed. The review found the window's frequency 2.6% above the settled one at TT, 5.4% above at FF, 125 C, 5.4% below at FF, -40 C, 1.32 V and 2.0% below at SS, -40 C.
      - Not repaired. The header current must be within 1% of its DC value from 30 ns on at every start point, and the osc window's frequency within 1% of the settled block's. It is repaired together with L11 below.
-     - ``make window-settle`` runs the whole block for 400 ns at the 20 points of the current row and at TT. On commit ec80dc4's schematic the window reads 16.8% below the settled frequency at SS, 125 C, 1.08 V and 68.1% above at FS, -40 C, 1.08 V, and 20 of the 21 points are more than 1% off (``doc/ringosc.rst``). There is no figure after a repair yet.
+     - ``make window-settle`` runs the whole block for 400 ns at the 20 points of the current row and at TT. On commit 04a7978's schematic the window reads 4.2% below the settled frequency at SS, 125 C, 1.08 V and 14.7% above at SS, 125 C, 1.32 V, and 19 of the 21 points are more than 1% off (``doc/ringosc.rst``). There is no figure after a repair yet.
      - ``make window-settle``, with two points in ``make window-settle-two`` inside ``make test``, each miss listed on ``signoff/pending``
 
 Further cases found while building the reference
@@ -181,11 +181,14 @@ Further cases found while building the reference
    * - After 30 ns of EN low, CLK restarted at 0.313 GHz at TT, since node A stayed charged.
      - EN low now empties A and B and lifts PCORE and BIAS_P fast. CLK restarts at 1.036 GHz.
      - ``restart`` rows of ``signoff/texring.toml``
+   * - With EN tied to VDD, CLK started up to 106 ns after a supply ramp, since only EN low armed the starts.
+     - The sense nodes store to VDD, and the opamp's load doubled. At most 17.1 ns now.
+     - ``powerup`` rows
 
 Cases of the review of the block on schematic
 ---------------------------------------------
 
-The review of the whole ``ringosc`` schematic and the review of its fixes raised L9 to L12 and R4.1 to R4.5. These are the rows that the work on the reference's settling from EN has reached so far. None is repaired, and the figures are those of commit ec80dc4's schematic, run with the benches that now cover each case.
+The review of the whole ``ringosc`` schematic and the review of its fixes raised L9 to L12 and R4.1 to R4.5. These are the rows that the work on the reference's settling from EN has reached so far. None is repaired, and the figures are those of commit 04a7978's schematic, run with the benches that now cover each case.
 
 .. list-table::
    :header-rows: 1
@@ -199,16 +202,16 @@ The review of the whole ``ringosc`` schematic and the review of its fixes raised
    * - L11
      - The osc window reads an unsettled reference. At FS, -40 C, 1.08 V it read 1.671 GHz, 34.0% and 1.58 mA against 0.958 GHz, 44.3% and 0.87 mA settled.
      - The header current within 1% of its DC value from 30 ns after EN at every point of the current row and at the crossings, by a start-up that begins close to the final state (R4.1).
-     - ``make iref-settle`` misses at all 26 points, with the header current 0.733 to 2.087 of its DC value at 30 ns and 2.121 at 35 ns at the worst point, FS, -40 C, 1.08 V. ``make window-settle`` reads the block's window 1.6103 GHz, 34.2% and 1.570 mA there against 0.9577 GHz, 44.3% and 0.868 mA settled. There is no figure after a repair yet.
+     - ``make iref-settle`` misses at all 26 points, with the header current 0.904 to 1.336 of its DC value at 30 ns. At FS, -40 C, 1.08 V it is 1.297, and ``make window-settle`` reads the block's window 1.0308 GHz, 43.2% and 0.930 mA there against 0.9477 GHz, 44.4% and 0.857 mA settled, since the opamp's larger load keeps it out of triode. There is no figure after a repair yet.
      - ``make iref-settle`` in ``make test``, ``make window-settle`` and ``make window-settle-two`` (``doc/iref.rst``, ``doc/ringosc.rst``)
    * - R4.1
      - The core loop cannot be made fast, because node A's capacitor holds the right-half-plane zero in the left half plane. A probe with four times the tail and two units on node A still needed about 30 ns to reach 1%.
      - The reference starts close to its final state. The strong start stops near the final current, PCORE and BIAS_P are preset from a replica branch within a few percent, and node A keeps its capacitor.
-     - The loop bench reaches 1% of its response 65.0, 69.8, 85.3 and 44.3 ns after the pulse at SS, -40 C, TT, FF, 125 C and FF, -40 C, 1.32 V, with 1.3% undershoot at the last. Probes with less capacitance on node A or PCORE, caps on node B or a resistor with node A's units (not committed) did not settle within 1% in under 30 ns at all four points. The preset study gives the start's allowance. With every node held at its DC point for 5 ns and the tail boost and weak start held off, the header current is within 0.5% from 30 ns at five points, and an error of 6 mV on PCORE becomes 1.2 to 2.9% at 30 ns. With the tail boost and weak start acting as drawn the same preset is 3.6 to 6.0% high. No replica branch is drawn yet.
+     - The loop bench reaches 1% of its response 69.0, 73.3, 88.1 and 47.0 ns after the pulse at SS, -40 C, TT, FF, 125 C and FF, -40 C, 1.32 V, with 2.2% undershoot at the last. Probes with less capacitance on node A or PCORE, caps on node B or a resistor with node A's units (not committed) did not settle within 1% in under 30 ns at all four points. The preset study gives the start's allowance. With every node held at its DC point for 5 ns and the tail boost and weak start held off, the header current is within 0.5% from 30 ns at four of five points, and an error of 6 mV on PCORE becomes 1.2 to 2.9% at 30 ns there. At SS, 125 C, 1.08 V the strong start outlasts the hold and the same preset is 9.9% high. With the tail boost and weak start acting as drawn the preset is 3.8 to 9.4% high. No replica branch is drawn yet.
      - ``make iref-loop`` and ``make iref-preset`` (``doc/iref.rst``)
    * - R4.4
      - A 5 ns BIAS_P line leaves no time to switch a boost off before 30 ns, and FF, 125 C is the slowest point of the line.
      - The line's time constant and the boost's switch-off time are sized together at SS, TT and FF, 125 C.
-     - Not built. The preset study shows that the line left to the kick is 16 to 24% high at 30 ns with the core held at its DC point, and 1.3 to 2.2% high when it starts 6 mV low. A probe of a diode of 2.5 times the main one on BIAS_P, fed from 2.5 times the mirror's output and switched off at 20 ns through its source (not committed), left the header current 35 to 41% high at 30 ns and BIAS_P 17 to 32 mV low, with the core held at its DC point for 5 ns. We did not separate the causes of that step.
+     - Not built. The preset study shows that the line left to the kick is 15 to 31% high at 30 ns with the core held at its DC point, and 1.3 to 2.3% high when it starts 6 mV low at the four points where the strong start ends within the hold. A probe of a diode of 2.5 times the main one on BIAS_P, fed from 2.5 times the mirror's output and switched off at 20 ns through its source (not committed), left the header current 35 to 41% high at 30 ns and BIAS_P 17 to 32 mV low, with the core held at its DC point for 5 ns. We did not separate the causes of that step.
      - ``make iref-preset``; the boost's own bench is not built
 

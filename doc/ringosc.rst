@@ -20,7 +20,7 @@ Ports
      - ground and substrate
    * - EN
      - input
-     - a logic input, to be driven from a CMOS gate on VDD such as a standard-cell buffer. High runs the oscillator, low powers it down and holds CLK low. The start-up figures hold for such an edge
+     - a logic input, to be driven from a CMOS gate on VDD such as a standard-cell buffer. High runs the oscillator, low powers it down and holds CLK low. The start-up figures hold for such an edge, and for EN tied to VDD while the supply comes up
    * - CLK
      - output
      - rail-to-rail clock, specified into 100 fF
@@ -35,7 +35,7 @@ The headers have an overdrive of 0.131 V at SS, -40 C, 1.08 V, where design revi
 Benches
 -------
 
-The four decks are in ``benches/block/`` and listed in ``signoff/texring.toml``. Each writes its waveforms with ``wrdata`` into its run folder, and ``benches/block/measure.py`` reads them there and prints the figures. The script counts rising crossings of CLK at VDD/2 in a fixed window and interpolates each one. If CLK runs fewer than three whole cycles in the window, or its first or last crossing is more than two periods from the window's edge, the frequency is 0 and the drift or pushing that follows is 100%. A missing, short or garbled waveform file fails the run.
+The five decks are in ``benches/block/`` and listed in ``signoff/texring.toml``. Each writes its waveforms with ``wrdata`` into its run folder, and ``benches/block/measure.py`` reads them there and prints the figures. The script counts rising crossings of CLK at VDD/2 in a fixed window and interpolates each one. If CLK runs fewer than three whole cycles in the window, or its first or last crossing is more than two periods from the window's edge, the frequency is 0 and the drift or pushing that follows is 100%. A missing, short or garbled waveform file fails the run.
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +49,9 @@ The four decks are in ``benches/block/`` and listed in ``signoff/texring.toml``.
    * - restart
      - From the DC point with EN low, EN rises at 1 ns, falls at 60 ns and rises again ``low_ns`` later, and the run ends 50 ns after that second edge
      - ``f_ghz``, ``duty_pct``, ``idd_ma`` and ``tstart_ns`` as the osc bench reads them, but counted from EN's second rising edge. ``en_low_ns`` as measured, and ``f_first_ghz`` from the window after the first edge
+   * - powerup
+     - VDD ramps from 0 V to its value in ``ramp_ns``, EN comes from the kit's ``sg13g2_buf_2`` on VDD with its input on VDD, and the run ends 120 ns after the ramp
+     - ``tstart_ns`` from the ramp's end to the first rising crossing after which every cycle swings below 10% and above 90% of the final VDD. ``ramp_ns`` as measured
    * - drift
      - Two pairs of runs with EN high, at the corner's temperature and at 27 C
      - ``drift_pct`` and both frequencies, from the window of 20 to 35 ns
@@ -66,7 +69,7 @@ Design review DR5 asks for 35 ns runs whose window starts five loop time constan
 The osc window against the settled block
 ----------------------------------------
 
-Design review L11 found that the osc bench's window reads a reference that has not settled. ``make window-settle`` runs the whole ``ringosc`` schematic as the osc bench does, with EN rising at 1 ns and 100 fF on CLK, but for 400 ns, and ``benches/block/measure.py settle`` prints the frequency, duty and VDD current over the whole cycles inside 30 to 50 ns beside those inside 350 to 400 ns. A frequency more than 1% off the settled one is a listed miss. The points are those of the current row and tt at 27 C, 1.2 V, 21 runs of about 200 CPU seconds each, so the target stays outside ``make test``. ``make window-settle-two`` runs fs, -40 C, 1.08 V and ss, 125 C, 1.08 V inside it. These figures come from ``make window-settle`` on commit ec80dc4's schematic.
+Design review L11 found that the osc bench's window reads a reference that has not settled. ``make window-settle`` runs the whole ``ringosc`` schematic as the osc bench does, with EN rising at 1 ns and 100 fF on CLK, but for 400 ns, and ``benches/block/measure.py settle`` prints the frequency, duty and VDD current over the whole cycles inside 30 to 50 ns beside those inside 350 to 400 ns. A frequency more than 1% off the settled one is a listed miss. The points are those of the current row and tt at 27 C, 1.2 V, 21 runs of about 200 CPU seconds each, so the target stays outside ``make test``. ``make window-settle-two`` runs fs, -40 C, 1.08 V and ss, 125 C, 1.08 V inside it. These figures come from ``make window-settle`` on commit 04a7978's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -78,138 +81,138 @@ Design review L11 found that the osc bench's window reads a reference that has n
      - Duty in the window and settled (%)
      - VDD current in the window and settled (mA)
    * - tt, 27 C, 1.2 V
-     - 1.0323
-     - 0.9725
-     - +6.16%
-     - 48.3, 49.0
-     - 0.942, 0.879
+     - 1.0293
+     - 0.9615
+     - +7.05%
+     - 48.3, 49.1
+     - 0.938, 0.867
    * - tt, -40 C, 1.08 V
-     - 1.0198
-     - 0.9520
-     - +7.12%
-     - 46.7, 47.8
-     - 0.923, 0.863
+     - 1.0094
+     - 0.9426
+     - +7.09%
+     - 46.9, 47.9
+     - 0.917, 0.853
    * - tt, -40 C, 1.32 V
-     - 1.0277
-     - 0.9753
-     - +5.37%
-     - 51.0, 51.6
-     - 0.989, 0.939
+     - 1.0325
+     - 0.9676
+     - +6.70%
+     - 51.0, 51.7
+     - 0.992, 0.931
    * - tt, 125 C, 1.08 V
-     - 0.9293
-     - 0.9737
-     - -4.57%
-     - 47.2, 46.4
-     - 0.809, 0.812
+     - 0.9555
+     - 0.9579
+     - -0.25%
+     - 46.7, 46.6
+     - 0.826, 0.796
    * - tt, 125 C, 1.32 V
-     - 1.0863
-     - 0.9872
-     - +10.05%
-     - 48.9, 50.1
-     - 0.997, 0.880
+     - 1.0830
+     - 0.9743
+     - +11.16%
+     - 48.9, 50.2
+     - 0.989, 0.866
    * - ss, -40 C, 1.08 V
-     - 0.8403
-     - 0.8152
-     - +3.08%
-     - 46.8, 47.3
-     - 0.794, 0.757
+     - 0.8692
+     - 0.8075
+     - +7.63%
+     - 46.2, 47.4
+     - 0.817, 0.749
    * - ss, -40 C, 1.32 V
-     - 0.9133
-     - 0.8450
-     - +8.08%
-     - 50.7, 51.6
-     - 0.898, 0.833
+     - 0.9305
+     - 0.8387
+     - +10.94%
+     - 50.5, 51.6
+     - 0.915, 0.826
    * - ss, 125 C, 1.08 V
-     - 0.6914
-     - 0.8309
-     - -16.79%
-     - 48.6, 45.8
-     - 0.631, 0.715
+     - 0.7830
+     - 0.8175
+     - -4.21%
+     - 46.8, 46.1
+     - 0.706, 0.701
    * - ss, 125 C, 1.32 V
-     - 0.9240
-     - 0.8445
-     - +9.42%
-     - 48.7, 49.8
-     - 0.884, 0.789
+     - 0.9559
+     - 0.8336
+     - +14.68%
+     - 48.2, 49.9
+     - 0.907, 0.777
    * - ff, -40 C, 1.08 V
-     - 1.1723
-     - 1.1218
-     - +4.51%
-     - 47.1, 47.8
-     - 1.024, 0.989
+     - 1.1527
+     - 1.1105
+     - +3.80%
+     - 47.4, 47.9
+     - 1.014, 0.977
    * - ff, -40 C, 1.32 V
-     - 1.1550
-     - 1.1409
-     - +1.24%
-     - 51.2, 51.4
-     - 1.085, 1.073
+     - 1.1673
+     - 1.1320
+     - +3.11%
+     - 51.1, 51.5
+     - 1.095, 1.063
    * - ff, 125 C, 1.08 V
-     - 1.1583
-     - 1.1509
-     - +0.64%
-     - 46.6, 46.6
-     - 0.962, 0.929
+     - 1.1427
+     - 1.1322
+     - +0.92%
+     - 46.7, 46.8
+     - 0.945, 0.911
    * - ff, 125 C, 1.32 V
-     - 1.2571
-     - 1.1640
-     - +8.00%
-     - 49.4, 50.4
-     - 1.108, 1.010
+     - 1.2375
+     - 1.1488
+     - +7.73%
+     - 49.6, 50.5
+     - 1.085, 0.994
    * - sf, -40 C, 1.08 V
-     - 0.9669
-     - 0.9409
-     - +2.76%
-     - 50.2, 50.7
-     - 0.882, 0.855
+     - 0.9829
+     - 0.9322
+     - +5.44%
+     - 50.0, 50.8
+     - 0.895, 0.846
    * - sf, -40 C, 1.32 V
-     - 1.0127
-     - 0.9685
-     - +4.56%
+     - 1.0148
+     - 0.9613
+     - +5.57%
      - 53.8, 54.4
-     - 0.978, 0.936
+     - 0.979, 0.928
    * - sf, 125 C, 1.08 V
-     - 0.8835
-     - 0.9653
-     - -8.47%
-     - 50.1, 48.7
-     - 0.774, 0.809
+     - 0.9215
+     - 0.9500
+     - -3.01%
+     - 49.5, 49.0
+     - 0.801, 0.794
    * - sf, 125 C, 1.32 V
-     - 1.0758
-     - 0.9802
-     - +9.76%
-     - 51.2, 52.5
-     - 0.991, 0.878
+     - 1.0770
+     - 0.9678
+     - +11.29%
+     - 51.2, 52.7
+     - 0.988, 0.865
    * - fs, -40 C, 1.08 V
-     - 1.6103
-     - 0.9577
-     - +68.14%
-     - 34.2, 44.3
-     - 1.570, 0.868
+     - 1.0308
+     - 0.9477
+     - +8.77%
+     - 43.2, 44.4
+     - 0.930, 0.857
    * - fs, -40 C, 1.32 V
-     - 1.0055
-     - 0.9771
-     - +2.90%
-     - 48.0, 48.3
-     - 0.968, 0.941
+     - 1.0219
+     - 0.9693
+     - +5.42%
+     - 47.9, 48.4
+     - 0.982, 0.932
    * - fs, 125 C, 1.08 V
-     - 0.9583
-     - 0.9732
-     - -1.53%
-     - 43.7, 43.4
-     - 0.834, 0.811
+     - 0.9719
+     - 0.9568
+     - +1.57%
+     - 43.4, 43.6
+     - 0.839, 0.795
    * - fs, 125 C, 1.32 V
-     - 1.0849
-     - 0.9856
-     - +10.08%
-     - 46.0, 47.0
-     - 0.997, 0.879
+     - 1.0784
+     - 0.9724
+     - +10.90%
+     - 46.1, 47.2
+     - 0.986, 0.865
 
-Twenty of the 21 points miss, from -16.8% at ss, 125 C, 1.08 V to +68.1% at fs, -40 C, 1.08 V, and only ff, 125 C, 1.08 V is within 1%. The settled block meets the current row everywhere, with 1.073 mA at ff, -40 C, 1.32 V the highest, and its duty at fs, -40 C, 1.08 V is 44.3% where the window reads 34.2%. The settled frequency at tt, 27 C, 1.2 V is 0.972 GHz, 5.8% under the window's 1.032 GHz and 5% under the 1.023 GHz of the chain without the slicer from its DC point (``make ring-check`` on commit d245d92, ``doc/sizing.rst``). In 25 ns windows of the same run the frequency is 0.984 GHz from 55 to 80 ns and between 0.964 and 0.976 GHz from 80 ns on. So the centre of 1.03 GHz that the sizing script asks for holds only in the unsettled window, and its later centring on the extracted ring must start from the settled figure.
+Nineteen of the 21 points miss, from -4.21% at ss, 125 C, 1.08 V to +14.68% at ss, 125 C, 1.32 V, and only tt and ff at 125 C, 1.08 V are within 1%. The settled block meets the current row everywhere, with 1.063 mA at ff, -40 C, 1.32 V the highest, and its duty at fs, -40 C, 1.08 V is 44.4% where the window reads 43.2%. The settled frequency at tt, 27 C, 1.2 V is 0.962 GHz, 6.6% under the window's 1.029 GHz and 6% under the 1.023 GHz of the chain without the slicer from its DC point (``make ring-check`` on commit d245d92, ``doc/sizing.rst``). In 25 ns windows of the same run the frequency is 0.974 GHz from 55 to 80 ns and between 0.953 and 0.965 GHz from 80 ns on. So the centre of 1.03 GHz that the sizing script asks for holds only in the unsettled window, and its later centring on the extracted ring must start from the settled figure.
 
 Results of the sign-off run
 ---------------------------
 
-These figures come from the sign-off run of ``make test`` on commit ec80dc4, on the schematic, with 20 mismatch samples for the frequency and duty rows and 10 for drift. That commit has the reference's repaired filter (design review L6 and R3.1), the frequency centred 3% above 1.0 GHz (L7), the headers at W/L 8 (``doc/sizing.rst``) and the reference's EN-low reset (``doc/iref.rst``). Its spec check took 807 s on this 8-core machine while other runs shared it. The restart rows are in the next section.
+These figures come from the sign-off run of ``make test`` on commit 04a7978, on the schematic, with 20 mismatch samples for the frequency and duty rows and 10 for drift. That commit has the reference's repaired filter (design review L6 and R3.1), the frequency centred 3% above 1.0 GHz (L7), the headers at W/L 8 (``doc/sizing.rst``), the reference's EN-low reset, its sense nodes stored to VDD and its opamp's load at four fingers a side (``doc/iref.rst``). Its spec check took 1118 s on this 8-core machine while other runs shared it. The restart and power-up rows are in the next sections.
 
 .. list-table::
    :header-rows: 1
@@ -220,55 +223,55 @@ These figures come from the sign-off run of ``make test`` on commit ec80dc4, on 
      - Where
    * - frequency
      - 0.9 to 1.1 GHz
-     - 0.9884 to 1.0479 GHz over the three supplies
+     - 0.9911 to 1.0463 GHz over the three supplies
      - tt, 1.08 and 1.32 V
    * - frequency under mismatch
      - 0.9 to 1.1 GHz
-     - 1.0006 to 1.0666 GHz over 20 samples
+     - 0.9946 to 1.0614 GHz over 20 samples
      - tt, 1.2 V
    * - drift
      - at most 4%
-     - 1.72%
+     - 1.36%
      - ff, 125 C, 1.08 V
    * - drift under mismatch
      - at most 4%
-     - 1.89%
+     - 1.63%
      - tt, 125 C, 1.2 V
    * - pushing
      - at most 3% per 100 mV
-     - 2.268%
+     - 2.323%
      - ss, -40 C, 1.08 V
    * - current
      - at most 1.2 mA
-     - 1.570 mA, a miss (the next worst is 1.108 mA at ff, 125 C, 1.32 V)
-     - fs, -40 C, 1.08 V
+     - 1.095 mA
+     - ff, -40 C, 1.32 V
    * - start-up
      - at most 20 ns
      - 12.50 ns
      - ss, -40 C, 1.08 V
    * - duty
      - 45 to 55%
-     - 34.23% and 43.65%, misses. The duty fails at fs at 1.08 V at every temperature from -40 to 125 C and at 1.14 V from 0 to 125 C, settled as well as in the window, because the open-loop slicer does not track fs (``doc/slicer.rst``)
+     - 43.23% and 43.44%, misses. The duty fails at fs at 1.08 V at every temperature from -40 to 125 C and at 1.14 V from 0 to 125 C, settled as well as in the window, because the open-loop slicer does not track fs (``doc/slicer.rst``)
      - fs, -40 C and 125 C, 1.08 V
    * - duty under mismatch
      - 45 to 55%
-     - 43.23% at the least, 2 of 20 samples under 45%
+     - 42.43% at the least, 3 of 20 samples under 45%
      - tt, 1.2 V
    * - shutdown current (stretch)
      - at most 1 uA
-     - 1.95 uA, a miss
+     - 1.90 uA, a miss
      - ff, 125 C, 1.32 V
 
-The mismatch samples of the duty row are not those of commit d245d92, where 4 of 20 were under 45% and the least was 43.24%. The EN-low reset's devices are the only change to the schematic since, and we did not look into which draws moved. The frequency rows are met on the schematic now. On commit 2584fe1, before the centre moved, the block gave 0.8948 GHz at tt, 1.08 V and 3 of 20 mismatch samples under 0.9 GHz, the least at 0.8915 GHz. The larger current costs 0.2% of pushing at SS, -40 C, 1.08 V (2.065% before) and 0.13 mA of supply current at the worst point but one (0.979 mA before). The first sign-off run, on commit 9b46970 with the MOS filter resistor, gave 3.33% per 100 mV of pushing there, a miss, and 2.32% of drift at FS, 125 C, 1.08 V.
+The duty's mismatch samples moved with commit 04a7978's changes to the reference, from 2 of 20 under 45% on commit ec80dc4 to 3 of 20, and we did not look into which draws moved. The frequency rows are met on the schematic now. On commit 2584fe1, before the centre moved, the block gave 0.8948 GHz at tt, 1.08 V and 3 of 20 mismatch samples under 0.9 GHz, the least at 0.8915 GHz. On commit 2584fe1 the block pushed 2.065% per 100 mV at SS, -40 C, 1.08 V and drew at most 0.979 mA outside FS, -40 C, 1.08 V, so the larger current costs some pushing and supply current. The first sign-off run, on commit 9b46970 with the MOS filter resistor, gave 3.33% per 100 mV of pushing there, a miss, and 2.32% of drift at FS, 125 C, 1.08 V.
 
-The current miss at FS, -40 C, 1.08 V comes from the reference's start-up, which also pulls the duty there far below the slicer's own shortfall at fs. There BIAS_P fell to 0.47 V after the kick and was still rising at 50 ns on commit 9b46970, the ring ran at 1.55 GHz in the window, and the VDD current peaked at 1.67 mA near 30 ns. The same point started from its DC point (the drift bench) runs normally. ``signoff/pending`` lists each miss with its figure.
+The current row holds at every point. At FS, -40 C, 1.08 V the block drew 1.570 mA in the window on commit ec80dc4, because the reference's opamp fell into triode after the strong start and the ring ran at 1.61 GHz. With the opamp's load at four fingers a side it draws 0.930 mA there and runs at 1.031 GHz (``doc/iref.rst``). ``signoff/pending`` lists each miss with its figure.
 
 Enabled again after EN low
 --------------------------
 
 The specification limits no EN-low time, so a block that is enabled again after a short power-down must meet its rows as after its first enable. The restart bench (``benches/block/restart.sp``) runs the whole schematic with EN rising at 1 ns, falling at 60 ns and rising again ``low_ns`` later, and reads the osc bench's figures from that second edge. Seven rows of ``signoff/texring.toml`` hold it to the specification's limits. The frequency row applies at tt with 30 and 100 ns of EN low. The start-up, current and duty rows apply at tt, ss and ff at their own temperature and supply with both lows, and at fs, -40 C, 1.08 V with 30 ns, the point where the reference overshoots most after EN. The reference's EN-low reset makes this work (``doc/iref.rst``).
 
-These figures come from the same sign-off run on commit ec80dc4. The first edge's frequency is the same run's window 30 to 50 ns after EN first rises.
+These figures come from the same sign-off run on commit 04a7978. The first edge's frequency is the same run's window 30 to 50 ns after EN first rises.
 
 .. list-table::
    :header-rows: 1
@@ -282,57 +285,57 @@ These figures come from the same sign-off run on commit ec80dc4. The first edge'
      - Start-up (ns)
    * - tt, 27 C, 1.2 V
      - 30 ns
-     - 1.0361
-     - 1.0323
-     - 48.21
-     - 0.943
-     - 7.07
+     - 1.0324
+     - 1.0293
+     - 48.24
+     - 0.938
+     - 6.69
    * - tt, 27 C, 1.2 V
      - 100 ns
-     - 1.0342
-     - 1.0323
-     - 48.23
-     - 0.941
-     - 6.96
+     - 1.0310
+     - 1.0293
+     - 48.26
+     - 0.937
+     - 7.44
    * - ss, -40 C, 1.08 V
      - 30 ns
-     - 0.8475
-     - 0.8403
-     - 46.67
-     - 0.799
-     - 10.28
+     - 0.8711
+     - 0.8692
+     - 46.22
+     - 0.819
+     - 10.50
    * - ss, -40 C, 1.08 V
      - 100 ns
-     - 0.8453
-     - 0.8403
-     - 46.71
-     - 0.797
-     - 11.44
+     - 0.8685
+     - 0.8692
+     - 46.27
+     - 0.816
+     - 10.44
    * - ff, 125 C, 1.32 V
      - 30 ns
-     - 1.2542
-     - 1.2571
-     - 49.39
-     - 1.102
-     - 5.05
+     - 1.2350
+     - 1.2375
+     - 49.58
+     - 1.081
+     - 5.56
    * - ff, 125 C, 1.32 V
      - 100 ns
-     - 1.2543
-     - 1.2571
-     - 49.39
-     - 1.103
-     - 5.38
+     - 1.2353
+     - 1.2375
+     - 49.58
+     - 1.082
+     - 5.26
    * - fs, -40 C, 1.08 V
      - 30 ns
-     - 1.6121
-     - 1.6103
-     - 34.12, a miss
-     - 1.564, a miss
-     - 8.08
+     - 1.0268
+     - 1.0308
+     - 43.30, a miss
+     - 0.929
+     - 8.20
 
-Every row holds but the current and duty at fs, -40 C, 1.08 V, which miss there after the first edge too (the osc window reads 1.570 mA and 34.23%), because the reference overshoots after any enable (design review L11). The frequency after the second edge is within 0.9% of the first edge's at every point. The seven runs took 67 to 99 s each by their logs.
+Every row holds but the duty at fs, -40 C, 1.08 V, which misses there after the first edge too (43.23%), because the open-loop slicer does not track fs. The frequency after the second edge is within 0.4% of the first edge's at every point. The seven runs took 99 to 140 s each by their logs, while other runs shared the machine.
 
-A short EN low leaves the reference part of the way to its off state. ``signoff sim signoff/texring.toml restart --corner tt --schematic --at low_ns=1,2,3,5,10,300`` on commit ec80dc4 ran these lows at tt, 27 C, 1.2 V and, because the fs rows set their own temperature and supply, at tt, -40 C, 1.08 V as well.
+A short EN low leaves the reference part of the way to its off state. ``signoff sim signoff/texring.toml restart --corner tt --schematic --samples 0 --at low_ns=1,2,3,5,10,300`` on commit 04a7978 ran these lows at tt, 27 C, 1.2 V and, because the fs rows set their own temperature and supply, at tt, -40 C, 1.08 V as well.
 
 .. list-table::
    :header-rows: 1
@@ -341,28 +344,71 @@ A short EN low leaves the reference part of the way to its off state. ``signoff 
      - tt, 27 C, 1.2 V (GHz)
      - tt, -40 C, 1.08 V (GHz)
    * - 1 ns
-     - 1.0325
-     - 0.9777
+     - 1.0228
+     - 0.9808
    * - 2 ns
-     - 1.0284
-     - 0.9402
+     - 1.0209
+     - 0.9514
    * - 3 ns
-     - 1.0353
-     - 0.9632
+     - 1.0287
+     - 0.9731
    * - 5 ns
-     - 1.0392
-     - 1.0160
+     - 1.0347
+     - 1.0075
    * - 10 ns
-     - 1.0389
-     - 1.0271
+     - 1.0328
+     - 1.0180
    * - 300 ns
-     - 1.0345
-     - 1.0226
+     - 1.0299
+     - 1.0136
    * - after the first edge
-     - 1.0323
-     - 1.0198
+     - 1.0293
+     - 1.0094
 
-At tt, 27 C, where the frequency row applies, every low reads 1.028 to 1.039 GHz. At -40 C and 1.08 V the block restarts up to 7.8% slow after 1 to 3 ns of EN low, because PCORE and BIAS_F are still on their way to VDD when EN rises again, so the start begins off the cold start's path. In a probe after 2 ns of EN low (not committed) PCORE was at 0.93 V and BIAS_F at 0.70 V when EN rose. The current, duty and start-up of these runs are within their rows, with 46.6 to 48.3% of duty and at most 8.8 ns of start-up.
+At tt, 27 C, where the frequency row applies, every low reads 1.021 to 1.035 GHz. At -40 C and 1.08 V the block restarts up to 5.7% slow after 1 to 3 ns of EN low, because PCORE and BIAS_F are still on their way to VDD when EN rises again, so the start begins off the cold start's path. In a probe on commit ec80dc4 after 2 ns of EN low (not committed) PCORE was at 0.93 V and BIAS_F at 0.70 V when EN rose. The current, duty and start-up of these runs are within their rows, with 46.8 to 48.4% of duty and at most 9.4 ns of start-up.
+
+Powered up with EN tied high
+----------------------------
+
+A chip may tie EN to its supply, so the block must also start within the start-up row when the supply itself comes up. The powerup bench (``benches/block/powerup.sp``) ramps VDD linearly from 0 V and drives EN from the kit's two-stage buffer ``sg13g2_buf_2`` on VDD, whose input is VDD, so EN follows the supply once the buffer's devices conduct. It reads the start-up from the end of the ramp with the osc bench's test of each cycle's swing. Three rows of ``signoff/texring.toml`` hold it to the 20 ns of the start-up row after ramps of 20, 100 and 200 ns and 1 us. They apply at tt, ff and fs at -40 C, 1.08 V, at tt, 0 C, 1.08 V and at fs, -40 C, 1.32 V, the cold points where the start-up is slowest. The deck steps at 20 ps, which reads the same first full cycle as 5 ps to within one period and keeps the 1 us ramp's run under three minutes.
+
+The block starts during the ramp because the reference's starts are armed by the supply itself (``doc/iref.rst``). These figures come from the sign-off run of ``make test`` on commit 04a7978.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 20 ns ramp (ns)
+     - 100 ns ramp (ns)
+     - 200 ns ramp (ns)
+     - 1 us ramp (ns)
+   * - tt, -40 C, 1.08 V
+     - 11.17
+     - 0.23
+     - 0.14
+     - 0.69
+   * - ff, -40 C, 1.08 V
+     - 7.36
+     - 0.10
+     - 0.57
+     - 0.17
+   * - fs, -40 C, 1.08 V
+     - 17.14
+     - 0.39
+     - 0.09
+     - 1.16
+   * - tt, 0 C, 1.08 V
+     - 12.52
+     - 0.30
+     - 0.32
+     - 0.79
+   * - fs, -40 C, 1.32 V
+     - 4.40
+     - 0.23
+     - 0.18
+     - 0.39
+
+Every point meets the row. After ramps of 100 ns and more the first cycle after the ramp already swings fully, so the figure is under one period. After a 20 ns ramp the reference is still settling, and fs, -40 C, 1.08 V comes closest to the limit. The rows read only the start-up. The filter's release runs during the ramp, as in the slow ramps of ``make iref-start``, so the frequency after a power-up can be far from the settled one (the special cases of ``doc/iref.rst``). The 20 runs took 29 to 178 s each by their logs, 26 CPU minutes in all.
 
 The HBT 1:1 fault
 -----------------

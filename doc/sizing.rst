@@ -242,7 +242,7 @@ So the header current noise is sqrt(i_h^2 + gm^2 v_p^2) with BIAS_F tied and ``s
 
 We first drew FILTER_R as a PMOS of 0.15/20 um with its gate on VSS. It carries the gate current of the headers, 0.89 nA at TT, and ``make branch-noise`` on commit e95e340 found BIAS_F 3.40 mV above BIAS_P and the header current 3.83% low. The law bench of the reference found the same offset at up to 19.5 mV over the corners. A PMOS of 0.15/2 um held the error to 2.3 mV, but its resistance followed the supply through BIAS_P, and at SS, -40 C, 1.08 V it was in weak inversion. Its error then moved by 0.69 mV on the push bench's 60 mV step, and the chain pushed 3.40% per 100 mV there (design review L6, ``doc/chain.rst``). A poly resistor has no such dependence. The error is the gate current times R, and R is bounded from below by the corner, so the script takes the fewest rhigh units that keep the corner at or below 100 kHz at every corner, and prints the error beside its 1 mV limit.
 
-These figures come from ``make size`` and ``make branch-noise`` on commit d245d92, with four rhigh units in FILTER_R.
+These figures come from ``make size`` and ``make branch-noise`` on commit 04a7978, with four rhigh units in FILTER_R.
 
 .. list-table::
    :header-rows: 1
@@ -254,37 +254,37 @@ These figures come from ``make size`` and ``make branch-noise`` on commit d245d9
      - 0.260 MOhm
      -
    * - capacitance on BIAS_F
-     - 10.67 pF, 0.61 pF of MIM and 10.06 pF of header gates
+     - 10.65 pF, 0.61 pF of MIM and 10.04 pF of header gates
      -
    * - filter corner
-     - 57.32 kHz
+     - 57.42 kHz
      -
    * - headers' own noise
-     - 12.06 pA/rtHz
+     - 12.00 pA/rtHz
      -
    * - noise from BIAS_P, whole and through the filter
-     - 181.20 and 10.37 pA/rtHz
+     - 183.29 and 10.51 pA/rtHz
      -
    * - noise of the resistor through the filter
-     - 21.39 pA/rtHz
+     - 21.24 pA/rtHz
      -
    * - header current noise with BIAS_F tied
-     - 181.60 pA/rtHz
-     - 182.18 pA/rtHz, 4.17e-7 /rtHz of the 437.3 uA
+     - 183.68 pA/rtHz
+     - 184.27 pA/rtHz, 4.28e-7 /rtHz of the 431.0 uA
    * - header current noise with the filter
-     - 26.66 pA/rtHz
-     - 23.96 pA/rtHz, 5.5e-8 /rtHz of the 435.6 uA
+     - 26.56 pA/rtHz
+     - 23.87 pA/rtHz, 5.56e-8 /rtHz of the 429.3 uA
    * - ratio with the filter over BIAS_F tied
-     - 0.1468 (-16.7 dB)
-     - 0.1315 (-17.6 dB)
+     - 0.1446 (-16.8 dB)
+     - 0.1296 (-17.8 dB)
 
-The script's ratio is 11.6% above the simulated one, inside the checker's 20%. With six rhigh units and headers at W/L 5 (commit 2584fe1) the two ratios were 0.1449 and 0.1304. With the filter the resistor's noise is the largest part, then the headers' own noise and what is left of the reference's. With the MOS resistor of 0.15/2 um (commit b3ff40c) the simulated ratio was 0.1645. In the same run BIAS_F sat 0.3 mV above BIAS_P, and the header current was 0.42% below its value with BIAS_F tied.
+The script's ratio is 11.6% above the simulated one, inside the checker's 20%. On commit d245d92, before the opamp's load grew, they were 0.1468 and 0.1315, and with six rhigh units and headers at W/L 5 (commit 2584fe1) 0.1449 and 0.1304. With the filter the resistor's noise is the largest part, then the headers' own noise and what is left of the reference's. With the MOS resistor of 0.15/2 um (commit b3ff40c) the simulated ratio was 0.1645. In the same run BIAS_F sat 0.3 mV above BIAS_P, and the header current was 0.42% below its value with BIAS_F tied.
 
 
 Start-up figures
 ~~~~~~~~~~~~~~~~
 
-These figures come from ``make size`` and ``make iref-loop`` on commit ec80dc4. The header current predicted at TT is 87.2 uA a header, 435.8 uA for five.
+These figures come from ``make size`` and ``make iref-loop`` on commit 04a7978. The header current predicted at TT is 87.2 uA a header, 435.8 uA for five.
 
 .. list-table::
    :header-rows: 1
@@ -340,9 +340,9 @@ These figures come from ``make size`` and ``make iref-loop`` on commit ec80dc4. 
      - 24.93 and 5.61 ns
      - at least 3.2 ns in the plan (DR5)
    * - loop time constant simulated (``make iref-loop``)
-     - 20.48 ns
-     - 22.65 ns
-     - 21.11 ns
+     - 21.86 ns
+     - 24.53 ns
+     - 22.04 ns
      - script within 30%
    * - filter resistance (four rhigh units) and capacitance on BIAS_F
      - 260.3 kOhm, 11.68 pF
@@ -382,11 +382,11 @@ Settling of the reference loop
 
 ``make iref-loop`` measures the loop on the reference itself at tt (27 C, 1.2 V, typical passives), ss (-40 C, 1.08 V, worst-case passives) and ff (125 C, 1.32 V, best-case passives), with the headers into the fixed VR of the reference benches. The Makefile writes a copy of ``cells/iref.spice`` with a zero-volt source on CORE_A's drain and a current source into PCORE. The deck ``benches/iref/loop.inc`` runs two such copies side by side from the DC point with EN high, and gives one of them 1 uA for 1 ns into PCORE at 20 ns, about 1 fC. The difference of the two copies' CORE_A currents is the loop's response. A single copy is not enough. In a probe at tt outside the make targets, the transient of one copy drifted by about 40 uV on nodes A and B over its first 100 ns from the DC point, and that drift would enter the fit.
 
-We disturb PCORE because it is the node where the opamp integrates. Only the loop pulls PCORE back, through the core devices, nodes A and B and the opamp, so the core current's return after the charge is the closed loop's response and nothing else. The pulse moves the core current by 54 to 63 nA of its 10.5 to 11.3 uA, small enough to stay linear.
+We disturb PCORE because it is the node where the opamp integrates. Only the loop pulls PCORE back, through the core devices, nodes A and B and the opamp, so the core current's return after the charge is the closed loop's response and nothing else. The pulse moves the core current by 54 to 63 nA of its 10.4 to 11.1 uA, small enough to stay linear.
 
-The response has two parts. The fast one falls to 1/e in 7.9 to 13.7 ns. The slow one decays with 20 to 23 ns and still holds 3% of the peak 41 to 62 ns after the pulse. In a probe outside the make targets, a copy without node A's seven MIM units showed no slow part at tt and ff, so it belongs to node A. The checker fits a straight line to the logarithm of the response from its last fall through 3% of the peak to its next fall through 0.3%, where only the slow pole is left, and holds the script's time constant within 30% of that fit. It lists a response that does not fall to 0.3% within the 320 ns run, or that changes its sign after its last fall through 3%, as a miss. A missing or garbled run fails. The bench also runs ff at -40 C and 1.32 V, where the script makes no prediction, and prints at every point the undershoot after the peak and the time after the pulse from which the response stays within 1% of its peak. ``doc/iref.rst`` gives those figures in its section on settling from EN.
+The response has two parts. The fast one falls to 1/e in 7.9 to 13.7 ns. The slow one decays with 22 to 25 ns and still holds 3% of the peak 42 to 64 ns after the pulse. In a probe outside the make targets, a copy without node A's seven MIM units showed no slow part at tt and ff, so it belongs to node A. The checker fits a straight line to the logarithm of the response from its last fall through 3% of the peak to its next fall through 0.3%, where only the slow pole is left, and holds the script's time constant within 30% of that fit. It lists a response that does not fall to 0.3% within the 320 ns run, or that changes its sign after its last fall through 3%, as a miss. A missing or garbled run fails. The bench also runs ff at -40 C and 1.32 V, where the script makes no prediction, and prints at every point the undershoot after the peak and the time after the pulse from which the response stays within 1% of its peak. ``doc/iref.rst`` gives those figures in its section on settling from EN.
 
-These figures come from ``make iref-loop`` on commit ec80dc4.
+These figures come from ``make iref-loop`` on commit 04a7978.
 
 .. list-table::
    :header-rows: 1
@@ -399,21 +399,21 @@ These figures come from ``make iref-loop`` on commit ec80dc4.
      - Script without node A
    * - tt, 27 C, 1.2 V
      - 9.50 ns
-     - 20.48 ns
-     - 47.4 to 94.4 ns
-     - 21.63 ns (+5.6%)
-     - 9.95 ns (-51%)
+     - 21.86 ns
+     - 49.3 to 99.5 ns
+     - 21.63 ns (-1.0%)
+     - 9.95 ns (-54%)
    * - ss, -40 C, 1.08 V
-     - 7.88 ns
-     - 22.65 ns
-     - 40.6 to 91.9 ns
-     - 21.03 ns (-7.1%)
-     - 6.91 ns (-69%)
+     - 7.87 ns
+     - 24.53 ns
+     - 42.0 to 98.2 ns
+     - 21.03 ns (-14.3%)
+     - 6.91 ns (-72%)
    * - ff, 125 C, 1.32 V
-     - 13.68 ns
-     - 21.11 ns
-     - 62.1 to 110.7 ns
-     - 24.93 ns (+18.1%)
-     - 15.73 ns (-25%)
+     - 13.72 ns
+     - 22.04 ns
+     - 63.9 to 114.6 ns
+     - 24.93 ns (+13.1%)
+     - 15.73 ns (-29%)
 
 The model without node A's capacitor was off by more than 30% at tt and ss. It describes the fast part well, since its 9.95, 6.91 and 15.73 ns lie near the 1/e times. The drift and push windows, however, must wait for the slow part, and the model with node A puts five time constants at 124.6 ns after the kick, set by ff.
