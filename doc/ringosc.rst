@@ -370,7 +370,7 @@ At tt, 27 C, where the frequency row applies, every low reads 1.021 to 1.035 GHz
 Powered up with EN tied high
 ----------------------------
 
-A chip may tie EN to its supply, so the block must also start within the start-up row when the supply itself comes up. The powerup bench (``benches/block/powerup.sp``) ramps VDD linearly from 0 V and drives EN from the kit's two-stage buffer ``sg13g2_buf_2`` on VDD, whose input is VDD, so EN follows the supply once the buffer's devices conduct. It reads the start-up from the end of the ramp with the osc bench's test of each cycle's swing. Three rows of ``signoff/texring.toml`` hold it to the 20 ns of the start-up row after ramps of 20, 100 and 200 ns and 1 us. They apply at tt, ff and fs at -40 C, 1.08 V, at tt, 0 C, 1.08 V and at fs, -40 C, 1.32 V, the cold points where the start-up is slowest. The deck steps at 20 ps, which reads the same first full cycle as 5 ps to within one period and keeps the 1 us ramp's run under three minutes.
+A chip may tie EN to its supply, so the block must also start within the start-up row when the supply itself comes up. The powerup bench (``benches/block/powerup.sp``) ramps VDD linearly from 0 V and drives EN from the kit's two-stage buffer ``sg13g2_buf_2`` on VDD, whose input is VDD, so EN follows the supply once the buffer's devices conduct. It reads the start-up from the end of the ramp with the osc bench's test of each cycle's swing. Three rows of ``signoff/texring.toml`` hold it to the 20 ns of the start-up row after ramps of 20, 100 and 200 ns and 1 us. They apply at tt, ff and fs at -40 C, 1.08 V, at tt, 0 C, 1.08 V and at fs, -40 C, 1.32 V, the cold points where the start-up is slowest. The deck steps at 20 ps. At tt, -40 C, 1.08 V on commit c9447e6 that read the same first full cycle as 5 ps to within one period, after ramps of 20 ns and 1 us, and it keeps the 1 us ramp's run under three minutes.
 
 The block starts during the ramp because the reference's starts are armed by the supply itself (``doc/iref.rst``). These figures come from the sign-off run of ``make test`` on commit 04a7978.
 
