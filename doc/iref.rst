@@ -37,7 +37,7 @@ We use a Banba core. The opamp holds node A (Q1, one npn13G2 unit, and one R2 st
 
 R1 is ``iref_r1`` and the two R2 strings are ``iref_r2``, both rppd unit strings whose unit counts the sizing script sets. Two PMOS devices of four 7.5/1.5 um fingers on the gate line PCORE feed A and B with 10 uA each, and a third of eight fingers (COPY) passes 20 uA into the BIAS_P branch.
 
-The opamp is the common-centroid NMOS pair ``iref_pair`` with a PMOS mirror load of four 2.5/0.5 um fingers a side. Its output is the drain on the A side, so that a rise of B above A raises PCORE and lowers the core current. The tail takes 10 uA from the NMOS mirror line NMIR, so the opamp is biased by the core it regulates. That bias has a hazard. A start that leaves the core with too much current also gives the tail too much, and the load's diode then drops so far that the mirror node DB reaches the tail node and the pair is in triode. It can then no longer raise PCORE, and the core stays high. The four fingers a side keep DB clear of the tail node at fs, -40 C, 1.08 V, where the load's PMOS devices are slow and node A sits high. In probes of the whole block there (not committed), DB came within 26 mV of the tail for a few nanoseconds, and PCORE was within 20 mV of its point from 27 ns after EN and from 43 ns after the start of a 20 ns supply ramp.
+The opamp is the common-centroid NMOS pair ``iref_pair`` with a PMOS mirror load of four 2.5/0.5 um fingers a side. Its output is the drain on the A side, so that a rise of B above A raises PCORE and lowers the core current. The tail takes 10 uA from the NMOS mirror line NMIR, so the opamp is biased by the core it regulates. That bias has a hazard. A start that leaves the core with too much current also gives the tail too much, and the load's diode then drops so far that the mirror node DB reaches the tail node and the pair is in triode. It can then no longer raise PCORE, and the core stays high. The four fingers a side keep DB clear of the tail node at fs, -40 C, 1.08 V, where the load's PMOS devices are slow and node A sits high. In probes of the whole block there on commit 04a7978's schematic (not committed), DB came within 26 mV of the tail for a few nanoseconds, and PCORE was within 20 mV of its point from 27 ns after EN and from 43 ns after the start of a 20 ns supply ramp.
 
 The loop needs two capacitors. ``iref_cc`` (ten cap_cmim units, 1.5 pF) from PCORE to VDD sets the dominant pole. The second is about 1 pF of cap_cmim from node A to VSS. Node B sees R1 in series with the Q2 array, a larger resistance than node A's Q1, so with equal node capacitances the difference of the two node voltages, which the opamp amplifies, has a zero in the right half plane that took all phase margin in a first probe. With the extra capacitance on A that zero moves to the left half plane. An AC probe of the loop broken at PCORE (gates driven, not committed) gave phase margins of 31 to 64 degrees at crossovers of 25 to 56 MHz at tt 27 C, ss -40 C, ff 125 C and ff -40 C. The 31 degrees at ff, -40 C, 1.32 V is thin, and the probe left out the gates on PCORE, which add about 1 pF to its capacitance and some margin.
 
