@@ -269,7 +269,7 @@ The current row holds at every point. At FS, -40 C, 1.08 V the block drew 1.570 
 Enabled again after EN low
 --------------------------
 
-The specification limits no EN-low time, so a block that is enabled again after a short power-down must meet its rows as after its first enable. The restart bench (``benches/block/restart.sp``) runs the whole schematic with EN rising at 1 ns, falling at 60 ns and rising again ``low_ns`` later, and reads the osc bench's figures from that second edge. Seven rows of ``signoff/texring.toml`` hold it to the specification's limits. The frequency row applies at tt with 30 and 100 ns of EN low. The start-up, current and duty rows apply at tt, ss and ff at their own temperature and supply with both lows, and at fs, -40 C, 1.08 V with 30 ns, the point where the reference overshoots most after EN. The reference's EN-low reset makes this work (``doc/iref.rst``).
+The specification limits no EN-low time, so a block that is enabled again after a short power-down must meet its rows as after its first enable. The restart bench (``benches/block/restart.sp``) runs the whole schematic with EN rising at 1 ns, falling at 60 ns and rising again ``low_ns`` later, and reads the osc bench's figures from that second edge. Seven rows of ``signoff/texring.toml`` hold it to the specification's limits. The frequency row applies at tt with 30 and 100 ns of EN low. The start-up, current and duty rows apply at tt, ss and ff at their own temperature and supply with both lows, and at fs, -40 C, 1.08 V with 30 ns, the point of the current row where the opamp of the reference has the least headroom. The reference's EN-low reset makes this work (``doc/iref.rst``).
 
 These figures come from the same sign-off run on commit 04a7978. The first edge's frequency is the same run's window 30 to 50 ns after EN first rises.
 

@@ -1,7 +1,7 @@
 # Sizes of the ringosc cells, written by design/ringosc/sizing.tcl (make size)
 
-# Leaf units of the mirrors, two fingers each. iref_pair uses unit(nmos),
-# hdr_mirror unit(pmos_long) and core_nmirror unit(nmos_wide).
+# Leaf units of the mirrors. The reference's opamp load uses unit(pmos), iref_pair
+# unit(nmos), hdr_mirror unit(pmos_long) and core_nmirror unit(nmos_wide).
 set unit(pmos) {w 2.5 l 0.5 fingers 4}
 set unit(nmos) {w 2.0 l 1.0 fingers 2}
 set unit(pmos_long) {w 12.0 l 1.5 fingers 2}

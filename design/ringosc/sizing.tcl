@@ -933,8 +933,8 @@ proc sizing::write_params {path stage length mix filter_units} {
     set lines [list \
         "# Sizes of the ringosc cells, written by design/ringosc/sizing.tcl (make size)" \
         "" \
-        "# Leaf units of the mirrors, two fingers each. iref_pair uses unit(nmos)," \
-        "# hdr_mirror unit(pmos_long) and core_nmirror unit(nmos_wide)." \
+        "# Leaf units of the mirrors. The reference's opamp load uses unit(pmos), iref_pair" \
+        "# unit(nmos), hdr_mirror unit(pmos_long) and core_nmirror unit(nmos_wide)." \
         "set unit(pmos) [list [dict get $carried unit(pmos)]]" \
         "set unit(nmos) [list [dict get $carried unit(nmos)]]" \
         "set unit(pmos_long) {w $w l $l fingers 2}" \
