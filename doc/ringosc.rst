@@ -251,7 +251,7 @@ These figures come from the sign-off run of ``make test`` on commit 04a7978, on 
      - ss, -40 C, 1.08 V
    * - duty
      - 45 to 55%
-     - 43.23% and 43.44%, misses. The duty fails at fs at 1.08 V at every temperature from -40 to 125 C and at 1.14 V from 0 to 125 C, settled as well as in the window, because the open-loop slicer does not track fs (``doc/slicer.rst``)
+     - 43.23% and 43.44%, misses. The duty fails at fs at 1.08 V at every temperature from -40 to 125 C and at 1.14 V from 0 to 125 C (window-settle and probes on commit ec80dc4's schematic, not run again since), settled as well as in the window, because the open-loop slicer does not track fs (``doc/slicer.rst``)
      - fs, -40 C and 125 C, 1.08 V
    * - duty under mismatch
      - 45 to 55%

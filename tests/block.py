@@ -80,6 +80,20 @@ def close(value, expected, tolerance):
     assert abs(value - expected) <= tolerance, f"{value} against {expected}"
 
 
+def ngspice_measures(path, deck, names):
+    """Run a committed deck of tests/cases/block in PATH and return the figures
+    it echoes under NAMES, all of which must be there."""
+    result = subprocess.run(["ngspice", "-b", os.path.join(CASES, deck)], cwd=path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    measured = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in names:
+            measured[name] = float(value.split()[0])
+    assert len(measured) == len(names), f"ngspice printed {sorted(measured)}"
+    return measured
+
+
 # osc: figures against hand values
 
 def test_osc_hand_values():
@@ -173,12 +187,18 @@ def test_osc_missing_file_fails():
     assert result.returncode == 1 and "no such file" in result.stderr
 
 
+def garbled_case(name, bench, columns, end, line):
+    """A run of BENCH whose waveform file ends in the garbled LINE."""
+    path = folder(name)
+    write(path, f"{bench}.txt", columns, end)
+    with open(os.path.join(path, f"{bench}.txt"), "a") as handle:
+        print(line, file=handle)
+    return run(bench, path)
+
+
 def test_osc_garbled_line_fails():
-    path = folder("garbled")
-    write(path, "osc.txt", [lambda time: clock(time, 1e-9, 0.5e-9, 5e-9), enable, lambda time: -1e-3], 50e-9)
-    with open(os.path.join(path, "osc.txt"), "a") as handle:
-        print("5.0e-08 0.6 5.0e-08 nan-ish 5.0e-08 -1e-3", file=handle)
-    result = run("osc", path)
+    result = garbled_case("garbled", "osc", [lambda time: clock(time, 1e-9, 0.5e-9, 5e-9), enable, lambda time: -1e-3],
+                          50e-9, "5.0e-08 0.6 5.0e-08 nan-ish 5.0e-08 -1e-3")
     assert result.returncode == 1 and "not a number" in result.stderr
 
 
@@ -314,25 +334,14 @@ def test_restart_missing_file_fails():
 
 
 def test_restart_garbled_line_fails():
-    path = folder("restart_garbled")
-    write(path, "restart.txt", [lambda time: 0.0, restart_enable, lambda time: -1e-3], 145e-9)
-    with open(os.path.join(path, "restart.txt"), "a") as handle:
-        print("1.46e-07 0 1.46e-07 1.2 1.46e-07", file=handle)
-    result = run("restart", path)
+    result = garbled_case("restart_garbled", "restart", [lambda time: 0.0, restart_enable, lambda time: -1e-3], 145e-9,
+                          "1.46e-07 0 1.46e-07 1.2 1.46e-07")
     assert result.returncode == 1 and "expected 6" in result.stderr
 
 
 def test_restart_against_ngspice_measure():
     path = folder("restart_ngspice")
-    deck = os.path.join(CASES, "restart_pulse.sp")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=path, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:]
-    measured = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name in ("period", "duty", "start", "low"):
-            measured[name] = float(value.split()[0])
-    assert len(measured) == 4, f"ngspice printed {sorted(measured)}"
+    measured = ngspice_measures(path, "restart_pulse.sp", ("period", "duty", "start", "low"))
     values = figures(run("restart", path).stdout)
     close(values["f_ghz"], 1e-9 / measured["period"], 1e-4)
     close(values["duty_pct"], measured["duty"], 0.05)
@@ -437,25 +446,14 @@ def test_powerup_missing_file_fails():
 
 
 def test_powerup_garbled_line_fails():
-    path = folder("powerup_garbled")
-    write(path, "powerup.txt", [lambda time: 0.0, ramp, ramp], 140e-9)
-    with open(os.path.join(path, "powerup.txt"), "a") as handle:
-        print("1.41e-07 0 1.41e-07 1.2 1.41e-07 x", file=handle)
-    result = run("powerup", path)
+    result = garbled_case("powerup_garbled", "powerup", [lambda time: 0.0, ramp, ramp], 140e-9,
+                          "1.41e-07 0 1.41e-07 1.2 1.41e-07 x")
     assert result.returncode == 1 and "not a number" in result.stderr
 
 
 def test_powerup_against_ngspice_measure():
     path = folder("powerup_ngspice")
-    deck = os.path.join(CASES, "powerup_ramp.sp")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=path, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:]
-    measured = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name in ("ramp", "start"):
-            measured[name] = float(value.split()[0])
-    assert len(measured) == 2, f"ngspice printed {sorted(measured)}"
+    measured = ngspice_measures(path, "powerup_ramp.sp", ("ramp", "start"))
     values = figures(run("powerup", path).stdout)
     close(values["ramp_ns"], measured["ramp"] * 1e9, 1e-3)
     close(values["tstart_ns"], measured["start"] * 1e9, 1e-3)

@@ -13,7 +13,7 @@ Xtie en vdd vdd 0 sg13g2_buf_2
 
 * The figures of the run come from benches/block/measure.py powerup. The
 * step is 20 ps, a fiftieth of a cycle, which keeps the 1 us ramp's run
-* near two minutes and reads the same start-up as 5 ps within a cycle.
+* under three minutes and reads the same start-up as 5 ps within a cycle.
 .control
 set num_threads=1
 tran 20p $&stop
